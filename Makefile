@@ -1,0 +1,39 @@
+# Ormsel build and checks
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps build test signoff check loop clean
+
+all: build
+
+include $(wildcard mk/*.mk)
+
+# Install the Python packages the project imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: deps $(BUILD_TARGETS)
+
+# Run the unit tests of the measurements, model and logic
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# Run sign-off on every configuration, then list what is still pending
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# Close the loop at the typical corner and plot its lock transient
+loop: build
+	signoff sim signoff/ormsel.toml loop --corner tt
+	$(PYTHON) scripts/plot_lock.py build/signoff/ormsel.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+clean:
+	rm -rf build

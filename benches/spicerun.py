@@ -1,0 +1,146 @@
+"""ngspice runs for the Ormsel benches"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELL_SPICE = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|^Too (few|many) parameters for subcircuit|unknown subckt|could not find a valid modelname",
+    re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    """Print one progress line; it must never read as a figure, so '=' is replaced."""
+    print(message.replace("=", ":"), flush=True)
+
+
+def figure(name, value, digits=6):
+    """Print one figure in the form that signoff reads."""
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def corner():
+    """Corner name, supplies and temperature, from signoff's environment."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vcc": float(os.environ["SIGNOFF_VCC"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "seed": os.environ.get("SIGNOFF_SEED", ""),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run the bench through 'signoff sim' or 'signoff run'") from None
+
+
+def workdir():
+    """The run folder, prepared with the corner header, the cell netlist and the start-up file."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run the bench through 'signoff sim' or 'signoff run'") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    if header.resolve() != (folder / "header.spice").resolve():
+        shutil.copyfile(header, folder / "header.spice")
+    if netlist.resolve() != (folder / "cells.spice").resolve():
+        shutil.copyfile(netlist, folder / "cells.spice")
+    osdi = sorted((PDK / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError(f"no OSDI models under {PDK}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def prelude(cells=True, stdcells=False):
+    """Lines that load the corner, the listed leaf cells and, where asked, the kit's standard cells."""
+    lines = ['.include "header.spice"']
+    if cells:
+        lines.append('.include "cells.spice"')
+    if stdcells:
+        lines.append(f'.include "{STDCELL_SPICE}"')
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, deck, minutes=30):
+    """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode there and return its log.
+
+    Any error line, a non-zero exit or a time-out raises BenchError, so no figure is printed from a failed run.
+    """
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    log(f"ngspice {name} in {folder}")
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60, text=True, errors="replace")
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice {name} timed out after {minutes} minutes") from None
+    text = done.stdout
+    (folder / f"{name}.log").write_text(text)
+    found = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if found or done.returncode != 0:
+        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {'; '.join(found[:3])}; see {folder}/{name}.log")
+    return text
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise BenchError(f"{path} has no header of vector names")
+    if len(set(name.lower() for name in names)) != len(names):
+        raise BenchError(f"{path} names a vector twice (a complex vector writes two columns)")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path} has a line that is not numbers: {error}") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise BenchError(f"{path} has {rows.shape} values for {len(names)} names")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def measured(text, name):
+    """A value printed by ngspice as 'name = value' in a run's log."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+    if not found:
+        raise BenchError(f"the log has no value for {name}")
+    return float(found[-1])
+
+
+def main(function):
+    """Run a bench's function, turning a BenchError into a message and a non-zero exit."""
+    try:
+        function()
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

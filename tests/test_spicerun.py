@@ -1,0 +1,57 @@
+"""ngspice run helper tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spicerun  # noqa: E402
+
+
+def test_table_by_name(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" time v(a) V(B)\n 0 1.0 2.0\n 1e-9 1.5 -2.0\n")
+    table = spicerun.read_table(path)
+    assert list(table) == ["time", "v(a)", "v(b)"]
+    assert table["v(b)"][1] == -2.0
+    assert table["time"][1] == 1e-9
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time\n0\n1\n",
+    "time v(a)\n0 1\n1 x\n",
+    "time v(a)\n0 1\n1 2 3\n",
+    "time v(a)\n0 1\n",
+    "time v(a) v(a)\n0 1 0\n1 2 0\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(spicerun.BenchError):
+        spicerun.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(spicerun.BenchError):
+        spicerun.read_table(tmp_path / "none.txt")
+
+
+def test_measured_takes_the_last_value():
+    text = "period = 4.1e-10\nother = 2\nperiod = 4.2e-10\n"
+    assert spicerun.measured(text, "period") == 4.2e-10
+    with pytest.raises(spicerun.BenchError):
+        spicerun.measured(text, "missing")
+
+
+def test_figure_refuses_no_value(capsys):
+    spicerun.figure("dco.f_low_ghz", 2.25)
+    assert capsys.readouterr().out == "dco.f_low_ghz = 2.25\n"
+    with pytest.raises(spicerun.BenchError):
+        spicerun.figure("dco.f_low_ghz", float("nan"))
+
+
+def test_progress_never_reads_as_a_figure(capsys):
+    spicerun.log("band 3 fine=512")
+    assert "=" not in capsys.readouterr().out
