@@ -1,0 +1,66 @@
+// Ormsel logic for d_cosim
+
+`timescale 1ns / 1ps
+
+// Bit map of the ngspice vectors
+//   in[0] clk, in[1] reset_n, in[2] standby, in[4:3] ratio, in[5] div_half,
+//   in[6] tdc_sign, in[70:7] tdc_q[63:0]
+//   out[3:0] band, out[13:4] fine, out[15:14] m, out[16] div_sync,
+//   out[17] bias_standby, out[18] lock, out[19] loss_of_lock
+// List the d_cosim nodes from the highest bit down: in[70] first, in[0] last, out[19] first.
+//
+// The input comes in three words because the ivlng and Verilator shims hold each port in
+// one 32-bit word and drop the bits above it. Declared in this order, the words give the
+// same node order as one 71-bit port would, in Icarus and in Verilator alike.
+
+module ormsel_cosim #(
+    parameter logic [3:0]  PRESET_BAND         = 4'd8,
+    parameter logic [9:0]  PRESET_FINE         = 10'd512,
+    parameter logic [7:0]  KP_MANTISSA         = 8'd138,
+    parameter logic [3:0]  KP_SHIFT            = 4'd5,
+    parameter logic [7:0]  KI_MANTISSA         = 8'd130,
+    parameter logic [3:0]  KI_SHIFT            = 4'd10,
+    parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd20,
+    parameter logic [15:0] DESIGN_DRIFT        = 16'd1704,
+    parameter logic [9:0]  DESIGN_BAND_STEP    = 10'd640
+) (
+    input  logic [10:0] in_high,
+    input  logic [29:0] in_middle,
+    input  logic [29:0] in_low,
+    output logic [19:0] out
+);
+
+  logic [70:0] in;
+
+  assign in = {in_high, in_middle, in_low};
+
+  ormsel_logic #(
+      .PRESET_BAND        (PRESET_BAND),
+      .PRESET_FINE        (PRESET_FINE),
+      .KP_MANTISSA        (KP_MANTISSA),
+      .KP_SHIFT           (KP_SHIFT),
+      .KI_MANTISSA        (KI_MANTISSA),
+      .KI_SHIFT           (KI_SHIFT),
+      .DESIGN_PERIOD_STEPS(DESIGN_PERIOD_STEPS),
+      .DESIGN_DRIFT       (DESIGN_DRIFT),
+      .DESIGN_BAND_STEP   (DESIGN_BAND_STEP)
+  ) logic_core (
+      .clk         (in[0]),
+      .reset_n     (in[1]),
+      .standby     (in[2]),
+      .ratio       (in[4:3]),
+      .div_half    (in[5]),
+      .tdc_sign    (in[6]),
+      .tdc_q       (in[70:7]),
+      .reg_addr    (4'd0),
+      .band        (out[3:0]),
+      .fine        (out[13:4]),
+      .m           (out[15:14]),
+      .div_sync    (out[16]),
+      .bias_standby(out[17]),
+      .lock        (out[18]),
+      .loss_of_lock(out[19]),
+      .reg_data    ()
+  );
+
+endmodule

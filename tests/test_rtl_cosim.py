@@ -1,0 +1,65 @@
+"""The Ormsel logic inside ngspice through d_cosim"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+BUILD = ROOT / "scripts" / "build_cosim.py"
+
+
+def build(folder, *settings):
+    command = [sys.executable, str(BUILD), str(folder)] + [f"-P{setting}" for setting in settings]
+    done = subprocess.run(command, capture_output=True, text=True)
+    print(done.stdout, done.stderr, flush=True)
+    return done
+
+
+def smoke(folder):
+    """Run the smoke deck in FOLDER and return its measured values."""
+    # Check the model first, because d_cosim waits for ever on a missing vvp file
+    if not (folder / "ormsel_cosim.vvp").is_file():
+        raise FileNotFoundError(f"{folder}/ormsel_cosim.vvp is missing")
+    print(f"running ngspice on {DECK.name} in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True,
+                          timeout=300, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    (folder / "cosim_smoke.log").write_text(log)
+    assert done.returncode == 0, log[-3000:]
+    assert not re.search(r"^\s*(Error|error:)|failed!", log, re.M), log[-3000:]
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", log, re.M)}
+    print(values, flush=True)
+    return values, log
+
+
+def test_fine_code_rises(tmp_path):
+    assert build(tmp_path).returncode == 0
+    values, log = smoke(tmp_path)
+    assert values["fine_start"] == 512
+    assert values["fine_end"] > values["fine_start"] + 100
+    assert values["band_end"] == 8 and values["m_end"] == 1
+    assert values["div_sync_start"] > 1.1 and values["div_sync_end"] < 0.1
+    assert values["bias_standby_end"] < 0.1
+    assert "the fine code rises for a late div edge" in log
+
+    # First move on the reference edge 17 cycles after the reset release, plus the delays
+    edge = 1.1e-9 + 20 * (1 / 150e6)
+    assert edge < values["first_move"] < edge + 0.2e-9
+
+
+def test_parameters_reach_the_logic(tmp_path):
+    assert build(tmp_path, "PRESET_FINE=300", "PRESET_BAND=3").returncode == 0
+    values, _ = smoke(tmp_path)
+    assert values["fine_start"] == 300 and values["band_end"] == 3
+    assert values["fine_end"] > 300
+
+
+@pytest.mark.parametrize("setting", ["NOPARAMETER=1", "KP_SHIFT=16", "PRESET_FINE=x"])
+def test_bad_parameter_is_refused(tmp_path, setting):
+    done = build(tmp_path, setting)
+    assert done.returncode != 0 and not (tmp_path / "ormsel_cosim.vvp").exists()
+
