@@ -1,0 +1,47 @@
+Ormsel divider bench
+@PRELUDE@
+.param period=@PERIOD@
+.param swing=0.39
+.param common={vcc - 1.1}
+
+* Supplies. The counter rises from 0 V over the first nanosecond while sync is held, so the
+* operating point holds no undecided latch, and the logic side has a source of its own.
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Vcount vdd_count 0 pwl(0 0 1n {vdd})
+Vlogic vdd_logic 0 pwl(0 0 1n {vdd})
+Vstandby standby 0 0
+
+* DCO-like input, trapezoids with the DCO's swing and common mode, through 50 ohm
+Vinp sp 0 pulse({common - swing} {common + swing} 0 {0.35*period} {0.35*period} {0.15*period} {period})
+Vinn sn 0 pulse({common + swing} {common - swing} 0 {0.35*period} {0.35*period} {0.15*period} {period})
+XRinp sp inp 0 rppd w=4u l=0.8u
+XRinn sn inn 0 rppd w=4u l=0.8u
+
+* Ratio and sync from the logic. The ratio bits are launched by div, as the logic launches them from the
+* reference edge in lock, and are held at zero through sync.
+Vm0 m0_in 0 pwl(@M0@)
+Vm1 m1_in 0 pwl(@M1@)
+Vsync sync_in 0 pwl(0 {vdd} @SYNC_END@ {vdd} {@SYNC_END@ + 50p} 0)
+Vrun run 0 pwl(0 0 @SYNC_END@ 0 {@SYNC_END@ + 50p} {vdd})
+Xm0 m0 div_logic m0_in run vdd_logic 0 sg13g2_dfrbpq_1
+Xm1 m1 div_logic m1_in run vdd_logic 0 sg13g2_dfrbpq_1
+Xsync sync sync_in vdd_logic 0 sg13g2_buf_1
+
+* Blocks
+Xbias vcc vdd 0 standby vb_dco vb_div vb_drv bias
+Xfront vcc vdd 0 vb_div inp inn sel0 sel1 sel2 sel3 ph0 ph1 ph2 ph3 f4 div_frontend
+Xcount vdd_count 0 ph0 ph1 ph2 ph3 f4 m0 m1 sync sel0 sel1 sel2 sel3 div div_half div_counter
+
+* Loads, the TDC's input buffer and two logic inputs
+Xtdc div_tdc div vdd_logic 0 sg13g2_buf_1
+Xlogic1 div_logic div vdd_logic 0 sg13g2_buf_1
+Xlogic2 half_logic div_half vdd_logic 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran @STEP@ @STOP@ 0 @STEP@
+wrdata @TABLE@ @VECTORS@
+.endc
+.end
