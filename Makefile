@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps build test signoff check loop clean
+.PHONY: all deps build test signoff check loop clean divider-sweep
 
 all: build
 
@@ -37,3 +37,9 @@ loop: build
 
 clean:
 	rm -rf build
+
+# Sweep the divider from 2.2 to 3.1 GHz in 20 MHz steps at one corner (long; not part of CI)
+CORNER ?= tt
+divider-sweep: build
+	signoff sim signoff/ormsel.toml divider --corner $(CORNER)
+	$(PYTHON) benches/divider_sweep.py $(CORNER) --table doc/sweeps/divider_$(CORNER).csv

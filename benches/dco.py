@@ -309,6 +309,10 @@ def bench():
             text += f", overlap with band {band + 1} {overlaps[band]:.1f} %"
         log(text)
 
+    # Keep the tuning curve for the datasheet plot
+    rows = ["band,fine,f_ghz"] + [f"{band},{code},{at[(band, code)] / 1e9:.5f}" for band, code in sorted(at)]
+    (Path(folder) / "tuning.csv").write_text("\n".join(rows) + "\n")
+
     # Count the divider at M = 0 from the end of start-up
     t = table["time"]
     difference = table["v(divp)"] - table["v(divn)"]

@@ -51,7 +51,7 @@ class TableError(RuntimeError):
     pass
 
 
-# Measurement helpers
+# Measurements
 
 def _vectors(*arrays, minimum=2):
     """Equal-length finite float arrays, or TableError."""

@@ -1,4 +1,4 @@
-"""ngspice run helper tests"""
+"""ngspice run tests"""
 
 import sys
 from pathlib import Path

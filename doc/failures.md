@@ -1,0 +1,85 @@
+# Design failures
+
+Each failure met while the design was built, with its cause and the fix that was made.
+
+## Device tables
+
+- **Capacitance columns read zero.** In an AC plot `frequency` is complex, so `imag(i)/(2*pi*frequency)` was complex too, `wrdata` wrote two columns under one name and the reader kept the zero imaginary part. The division now uses `real(frequency)`, and `spicerun.read_table` refuses a table that names a vector twice.
+- **`{param}` in a control section.** `dc vg 0 {vdd} 0.01` inside `.control` gave "Bad syntax", because control commands do not expand parameter expressions. The table script writes the corner's numbers into the deck.
+- **Unequal TDC inverter edges.** With a 1:2 NMOS to PMOS width, the fall delay was 11 % above the rise delay at FO1. A 1.6 um PMOS keeps the two within 6 % from FO1 to FO1 plus 8 fF at tt.
+
+## Logic and co-simulation
+
+- **Wide d_cosim port lost bits.** A single 71-bit input lost bits above 31, because the ivlng and Verilator shims keep one 32-bit word a port. The wrapper takes three words of at most 30 bits and joins them.
+- **Unknown levels counted as edges.** START ended after 9 reference edges instead of 17. adc_bridge passes a level between in_low and in_high as unknown, and the logic saw 0 to x and x to 1 as two rising edges. Every adc_bridge now has in_low = in_high = vdd/2.
+- **d_cosim delay.** d_cosim has its own delay parameter, 1 ns by default. The decks set 10 ps.
+- **Missing vvp file.** ngspice hangs with no error when the compiled logic is missing, so every run checks the file first.
+- **Logic never reset.** With reset_n high from time zero the outputs stayed unknown. Benches pulse reset_n low at the start.
+- **Testbench delays dropped.** Testbenches without a timescale turned `#0.1` into zero. Each has a timescale.
+- **Three cycles of loop latency.** A sample register after the TDC made the loop delay three reference cycles, which left at most 43 degrees of margin at 13 % gain error. The register was removed, so the code taken at one edge moves the fine code after the next.
+- **Loop filter path too long.** The filter path missed the slow corner by 2.0 ns. Moving the sticky saturation into the encoder, finding the span ends with their own reduction tree and trimming widths brought it to -0.62 ns with the default adder map.
+
+## TDC
+
+- **Every code read 0.** The sense-amplifier flip-flop took the data as arrived only 55 to 120 ps after its clock. The divider input is delayed by two stages and the reference by a trim, which cancel that decision offset.
+- **Early line's step moved with the error.** With the flip-flop inputs wired straight to the chain, a flip-flop that had fired loaded the chain more and slowed it by about 9 ps a stage. Each sampler input has its own local buffer.
+- **Unequal line steps (26 ps against -1 ps).** The flip-flop's clock input loads about three times as much as its data input. Clock and data now have identical buffer inputs.
+- **Stage delays rippled by 3 ps.** This was integration error at a 30 ps maximum time step, not the circuit. The bench uses a 10 ps maximum step.
+- **Middle bin of 17.8 ps beside 10 ps bins.** The first stage was driven by the slow edge of the loaded input node. The input stage is of double strength, with half trims on the first cells.
+- **Half-level output at ss_cold.** When the data turned round during a decision, one regenerative source node floated and q43 sat at 0.615 V for over 1 ns. An always-on 0.3 um NMOS joins the two source nodes.
+- **Middle bin of 20.3 ps at ss_hot.** Trimming the tap node changed only the slow chain's edge at the sampler, so the two lines' decision offsets differed by up to 7 ps. Only the inner node is trimmed now, and the offsets agree within 2 ps.
+- **Sweep out of budget.** A fixed-step sweep cost 13 s a reference cycle. The bench takes each threshold from the tap skews plus one fitted offset for each line.
+
+## Bias and output driver
+
+- **Current spread of a vcc-fed reference.** A resistor from vcc into a diode gave -18 to +16 % of current over the corners. A PTAT core with an rsil resistor replaced it.
+- **Bias stress in standby.** Once standby grounds the vb lines, any single device between vcc and vb exceeds its rating. The bias runs from vdd, and the unit source's emitter drop was cut to 0.1 V for headroom.
+- **Start-up stuck at zero.** An NMOS sensing the core turned the injector off at 0.5 V, before the core's HBT conducted, so the core stayed in a leakage-held zero state. The sense is a PMOS copy of the core current.
+- **Start-up stuck at ss_cold.** Injecting into the wrong core node made a PMOS diode over an HBT diode that carries only nA at 1.14 V. The injector pulls the other node to vss.
+- **Output mirror length.** L = 0.5 um lost 8 % of current at ss_cold, and L = 2 um restarted too slowly. L = 1 um is used.
+- **Slow restart after standby.** Restart took 167 ns at ss_hot, because the sense node floated high in standby. It is pulled low in standby and the injector is stronger, so restart takes 47 to 78 ns.
+- **Operating point with `.ic` on the ring.** Initial conditions on the ring nodes made the transient operating point fail in the HBT self-heating limiter. The buffer bench sets none, and the ring starts from its own asymmetry within about 1 ns.
+- **Too few edges in a scan segment.** 1.5 ns segments held fewer than three rising edges at band 0. Segments are 2.5 ns after 0.8 ns of settling.
+- **Figures not read.** Names printed as `buffer.duty_pct` were not taken by signoff, which wants the bare name after the bench's own.
+- **Duty spread from the predriver.** Single predriver devices gave a duty sigma of 1.05 % (worst 47.5 %), partly because the pair ran below its knee current. Each side of the predriver is four Nx = 2 devices and each side of the output pair four Nx = 1 devices, which cut the driver's own sigma to 0.11 %.
+- **DCO follower offset.** The follower offset alone moved one mismatch sample to 47.6 %. AC coupling at the driver input removes it (49.6 % in that sample).
+- **Search time step.** 5 ps gave only 41 points a period at 4.85 GHz. The search uses 4 ps.
+
+## DCO
+
+- **Band code polarity.** An NMOS switch closing on a high bit made the frequency fall as the band code rose. Kit inverters close each switch on a low bit.
+- **Stale copies of the unit source.** The unit source moved from 2 kohm and 0.2 V to 1 kohm and 0.1 V, and the merged sources kept the old resistor, so their currents halved. Merged sources follow the rule written in the bias file.
+- **Tail source Vce.** With 0.1 V across the unit's emitter resistor, the tail sources sat near 1.5 V Vce at tt and above it at high vcc. Series resistors of 0.3 to 0.4 V in the tails and 0.2 V in the follower sources keep them below the rating.
+- **Fine range too wide and curved.** The first DAC (0.39 mA a stage) gave about 20 % of range. Halving it to 0.19 mA gave 10.6 to 12.8 %.
+- **rhigh DAC bits 12 % weak.** Their lengths were trimmed from a DC sweep at tt.
+- **Top band too high.** The first bank reached 4.12 GHz at tt, about 5.2 GHz at ff_cold, more than the divider needs to follow. New bank and fixed capacitors put the top band at 3.71 GHz.
+- **Operating point with a kick.** `.ic` on any ring node made the operating point fail. A 1 mA current kick on divp, released at 100 ps, starts the ring.
+- **Ideal link tail.** An ideal 2 mA source on the link load's tail gave a NaN operating point. A 680 ohm rppd serves in the bench.
+- **Operating point of the whole bench.** With the divider blocks loaded, the operating point can fail in NaN. It is solved in a run of its own with a sequence of aids, and the transient starts from its node sets.
+- **Divider never ran.** With sync low from time zero the one-hot select started all zero. The bench pulses sync at start-up.
+- **Boundary miscounts.** Counting on one DCO edge falsely flagged periods of 17, 15 and 17 when a div edge landed within a few ps of a DCO edge. A period is counted on both edges and is wrong only if both counts miss.
+- **Vce table of 215 MB.** Saving every HBT node over the whole run was too large. Vce comes from a short run at the four corner codes.
+
+## Divider
+
+- **Level converter dead at the slow corners.** The self-biased complementary converter gave no output at ss_cold and 39 to 44 % duty at ss_hot, because Vtn plus |Vtp| and headroom do not fit in 1.14 V. An NMOS pair with a mirror load and a resistor-referenced tail replaced it, fed from a tap at 0.57 of the follower level, with a low-threshold first inverter that keeps the duty at or above 50 %.
+- **Select path too slow.** The new gate turned on at 191 ps and the old one off at 239 ps at tt, because the phase edges took 100 ps and the stack and drivers were weak. Wider phase drivers, a 4 um stack, a 5 um clear PMOS and a stronger select driver fixed it.
+- **Move outside its window at ss_hot, 3.1 GHz.** The margin was -98 ps, because the glitch filter took 630 ps over six small stages and the kit flip-flop for the request took 415 ps. The filter is a two-inverter delay line and a Muller element, and the request is a TSPC stage.
+- **M never loaded at ss_hot.** The ratio register's load multiplexer settled 11 ps before its clock. The register is clocked by the falling edge of div with D = m directly, and the move enable is a TSPC stage on the rising edge of F4.
+- **No operating point with the whole counter.** Latches with keepers and floating TSPC nodes stopped the solver. Benches bring the counter's supply up from 0 V over the first nanosecond with sync high.
+- **Bias off for 24 ns.** A bench that ramped all of vdd held the bias (now fed from vdd) off. Bias and front end start at full supply, and only the counter and logic supplies ramp.
+- **Follower sources at 1.65 V Vce at ff_cold.** The unit source's emitter drop had been cut to 0.1 V. 600 ohm in series on each side brings them to 1.40 V.
+- **Feedback from dynamic nodes.** The Johnson feedback and the div_half toggle were fed from dynamic TSPC nodes, a hazard seen in the netlist. They are fed through static inverters.
+- **Last move without a window.** The bench stopped on a move after the last div edge, whose window had no closing edge. Such moves are not judged.
+- **Fine gain step at code 512 at ss_hot.** The most significant DAC bit is a unit source with 0.1 V across its emitter resistor, while the lower bits carry a Vbe difference, so when vb_dco sagged to 0.80 V under load the top bit fell by more than the rest. A rebuild with equal emitter drops brought the DAC's static spread under 0.7 %, but it did not lower the DCO's fine gain spread (see next), so the original DAC was kept and the spread is listed as pending.
+- **A linear DAC did not give a linear fine gain.** With a DAC linear to 0.1 %, the fine gain still spread 8.4 % at tt, because the ring's frequency bends with tail current by about 12 % across the middle 80 % of the codes. Small bits with MOhm rppd resistors also settled slowly after a code step (their resistor capacitance charged at 0.2 uA). The cure lies in the cell's current ratio or a narrower fine range.
+
+## Closed loop
+
+- **d_cosim dropped input bits.** A 71-bit input read zeros above bit 33, because the Icarus shim keeps each port in one 32-bit word. The wrapper's input is three words.
+- **Second Icarus instance in one run.** ngspice stopped with "VVP simulation has already run" and then crashed, because one process can hold only one Icarus d_cosim. A behavioural TDC used while the loop was first closed was built from XSPICE delays and flip-flops instead.
+- **Logic outputs at zero at the operating point.** The dac_bridge outputs read 0 before the Verilog has run. Each code output drives its node through 1 kohm, and the nodes are held at the preset code for the operating point.
+- **Start error of 68 ps instead of 200 ps.** In the settling run the div path had one buffer fewer than the reference path. The div path now copies the reference buffer chain.
+- **Settling run too slow.** 150 cycles on the transistor TDC took over 14 minutes of CPU, because the TDC holds 3,550 devices. The run takes 48 cycles, with START on fast edges.
+- **No operating point for the whole core.** Gmin and source stepping failed with the bias and the whole counter on one supply, with or without node sets for the bias and the counter, and a start from zero with ramped supplies stopped on a time step too small at 1.25 ns. With the counter removed the operating point solved in seconds. The counter now has its own supply pin in ormsel_core, which the loop bench raises after the operating point with the divider held in sync, as the divider bench does.
+- **A mean that passes by being negative.** The settled error and the error ratio were signed, so a loop that overshot read as a negative error. Both now compare magnitudes.
