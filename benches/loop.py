@@ -199,6 +199,8 @@ def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, re
     With preset (band, fine), each code output drives its node through 1 kohm, about a kit cell's output
     resistance, and the nodes start at the preset code.
     """
+    # Name the compiled logic from the run folder
+    # ngspice lower-cases the model line, quoted strings too, so a whole path with capitals is not found.
     ratio_bits = [(ratio >> k) & 1 for k in range(2)]
     inputs = [f"{tdc_code}{k}" for k in range(63, -1, -1)]
     inputs += [tdc_sign, div_half, "logicratio1", "logicratio0", "logicstandby", "logicreset", refclk]
@@ -227,7 +229,7 @@ def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, re
         f"Alogicin [{' '.join(inputs)}] [{' '.join(digital_in)}] logicin",
         f".model logicin adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12",
         f"Alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100e-12',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=100e-12',
         f"Alogicout [{' '.join(digital_out)}] [{' '.join(driven)}] logicout",
         f".model logicout dac_bridge out_low=0 out_high={vdd:.4g} t_rise=50p t_fall=50p",
     ]

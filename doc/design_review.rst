@@ -118,7 +118,8 @@ Second review
      - serious
      - The old gate must be off 60 ps before the window closes, with a fast clear path.
      - ``divider.switch_margin_ps`` is measured from the window's opening to the new gate turning on and
-       from the old gate turning off to the window's closing.
+       from the old gate turning off to the window's closing, at every code at 2.2, 2.65 and 3.1 GHz. The
+       least margin on the schematic is 103 ps, at ss_cold (row switch_margin).
    * - 3
      - A ratio change made during standby resumes tracking at the old frequency, with a saturated TDC,
        and misses the 1 us relock.
@@ -132,4 +133,6 @@ Second review
      - serious
      - Loss-of-lock detection is armed only once lock has been asserted after the last reset, ratio
        change or standby exit.
-     - Not built yet: standby exit and loss-of-lock cases in the logic bench (pending).
+     - The lock detector flags loss of lock only while lock is asserted, and lock clears on reset, ratio
+       change and standby exit (rtl/ormsel_lock_detect.sv). The logic bench case with several wake-up
+       phases is not built yet (pending).
