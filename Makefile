@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps build test signoff check loop clean divider-sweep
+.PHONY: all deps build test signoff check loop clean divider-sweep plots
 
 all: build
 
@@ -43,3 +43,9 @@ CORNER ?= tt
 divider-sweep: build
 	signoff sim signoff/ormsel.toml divider --corner $(CORNER)
 	$(PYTHON) benches/divider_sweep.py $(CORNER) --table doc/sweeps/divider_$(CORNER).csv
+
+# Plot the tuning curves and the lock transient of the last whole signoff run
+RUN_DIR ?= build/signoff/ormsel/spec
+plots:
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png $(RUN_DIR)/dco/tt $(RUN_DIR)/dco/ss_hot $(RUN_DIR)/dco/ff_cold $(RUN_DIR)/dco/ss_cold
+	$(PYTHON) scripts/plot_lock.py $(RUN_DIR)/loop/tt doc/plots/lock_transient.png

@@ -25,10 +25,11 @@ def main():
     parser = argparse.ArgumentParser(description="Write the results table of a signoff run into README.md.")
     parser.add_argument("--table", type=Path, default=ROOT / "build/signoff/ormsel/spec/table.md")
     parser.add_argument("--run", required=True, help="words naming the run, such as 'CI of 2026-12-21'")
+    parser.add_argument("--commit", help="commit that the run was made at (default: HEAD)")
     arguments = parser.parse_args()
     rows = table(arguments.table)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "uncommitted"
+    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                                capture_output=True, text=True).stdout.strip() or "uncommitted"
 
     # Replace the marked block of the README
     readme = ROOT / "README.md"
