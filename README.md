@@ -33,7 +33,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | The main job: builds the logic, closes the loop at the typical corner (settling run and ten reference cycles on transistors) and plots the lock transient to `doc/plots/lock_transient.png` |
 | `make check` | The tests: unit tests of every measurement and of the logic, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` is what CI runs (`.ci/run`). The Python packages that the project imports (matplotlib and pytest, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples; CI_TIME_PLACEHOLDER
+`make check` is what CI runs (`.ci/run`). The Python packages that the project imports (matplotlib and pytest, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples. On 8 cores a whole CI run takes about 45 minutes: in the clean-clone run of 2026-12-21 the block benches were done after 16 minutes, and the loop bench takes 25 to 30 CPU minutes a corner, well inside the 120-minute limit but above the 30-minute aim.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
 
@@ -57,3 +57,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `tests/` | Unit tests; `tests/cases` holds inputs written here, `tests/fixtures` files taken from elsewhere, `tests/faults` planted bugs |
 | `doc/` | Datasheet, design review, design failures, device tables, plots |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+
+## Plots
+
+`make plots` draws `doc/plots/tuning.png` (every DCO band at both fine ends, four corners, from the dco bench) and `doc/plots/lock_transient.png` (phase error and fine code per reference cycle at tt, from the loop bench's settling run and whole-loop run) from the last whole signoff run. Both come from the schematic.
