@@ -30,19 +30,6 @@ FINAL_SETTLE = 1.5e-9
 FINAL_PERIODS = 8
 
 
-def fill(values):
-    """The deck template with every @KEY@ replaced; a key left over or unused raises."""
-    text = (HERE / "buffer.sp").read_text()
-    for key, value in values.items():
-        marker = f"@{key}@"
-        if marker not in text:
-            raise BenchError(f"buffer.sp has no {marker}")
-        text = text.replace(marker, str(value))
-    if "@" in text:
-        raise BenchError("buffer.sp still holds an @ marker")
-    return text
-
-
 def code_sources(segments, length, vdd):
     """PWL sources and kit buffers that hold each (band, fine) pair for one segment of the given length."""
     lines = []
@@ -64,7 +51,7 @@ def simulate(folder, name, segments, length, step, vdd, saves):
     """One transient through the segments; returns the table of the saved vectors."""
     stop = length * len(segments)
     table_path = folder / f"{name}.txt"
-    deck = fill({
+    deck = spicerun.fill(HERE / "buffer.sp", {
         "PRELUDE": spicerun.prelude(stdcells=True),
         "CODES": code_sources(segments, length, vdd),
         "SAVE": " ".join(saves),

@@ -129,20 +129,6 @@ def count_errors(rise_edges, fall_edges, div_edges, expected=DIVIDE):
 
 # deck
 
-def fill(template, values):
-    """Replace every @KEY@ of a deck template, and refuse a key that is unused or left over."""
-    text = (HERE / template).read_text()
-    for key, value in values.items():
-        marker = f"@{key}@"
-        if marker not in text:
-            raise BenchError(f"{template} has no {marker}")
-        text = text.replace(marker, str(value))
-    left = sorted({word for word in text.split() if word.startswith("@") and word.endswith("@")})
-    if left:
-        raise BenchError(f"{template} still holds {', '.join(left)}")
-    return text
-
-
 def schedule(states, cycles):
     """Start and end time of each (band, fine) state, long enough for the cycles at the slowest band plan."""
     segments, start = [], 0.0
@@ -190,7 +176,7 @@ def deck_text(folder, name, segments, vdd, with_vce):
     values = {"PRELUDE": spicerun.prelude(stdcells=True), "CODES": code_sources(segments, vdd)}
     analysis = f"tran {STEP:g} {segments[-1][3]:.6g} 0 {STEP:g}"
     saves, writes = [f"save {waves}"], [f"wrdata {name}_wave.txt {waves}"]
-    draft = fill("dco.sp", values | {"START": "", "ANALYSIS": analysis, "SAVES": "", "WRITES": ""})
+    draft = spicerun.fill(HERE / "dco.sp", values | {"START": "", "ANALYSIS": analysis, "SAVES": "", "WRITES": ""})
     devices = []
     if with_vce:
         devices = hbt_devices(folder, draft)
@@ -200,7 +186,7 @@ def deck_text(folder, name, segments, vdd, with_vce):
             saves.append("save " + " ".join(vectors[start:start + 20]))
         writes.append(f"wrdata {name}_vce.txt " + " ".join(vectors))
     start = f'.include "{name}_nodeset.spice"'
-    deck = fill("dco.sp", values | {"START": start, "ANALYSIS": analysis, "SAVES": "\n".join(saves),
+    deck = spicerun.fill(HERE / "dco.sp", values | {"START": start, "ANALYSIS": analysis, "SAVES": "\n".join(saves),
                                      "WRITES": "\n".join(writes)})
     probe = {"PRELUDE": values["PRELUDE"], "CODES": values["CODES"], "SAVES": "", "WRITES": "",
              "ANALYSIS": f"op\nwrnodev {name}_op.txt"}
@@ -213,12 +199,15 @@ def operating_point(folder, name, probe):
     for attempt, aid in enumerate(OP_AIDS):
         (folder / f"{name}_op.txt").unlink(missing_ok=True)
         try:
-            spicerun.run(folder, f"{name}_op", fill("dco.sp", probe | {"START": aid}), minutes=2)
+            deck = spicerun.fill(HERE / "dco.sp", probe | {"START": aid})
+            spicerun.run(folder, f"{name}_op", deck, minutes=2)
         except BenchError as error:
             log(f"operating point attempt {attempt + 1} failed: {str(error)[:120]}")
             continue
         lines = (folder / f"{name}_op.txt").read_text().split("\n")
-        nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines if line.startswith(".ic v(")]
+        skipped = spicerun.resistor_nodes(folder, deck)
+        nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines
+                    if line.startswith(".ic v(") and line[5:].split(")")[0].lower() not in skipped]
         if not nodesets:
             raise BenchError(f"{name}_op.txt holds no node voltages")
         (folder / f"{name}_nodeset.spice").write_text("\n".join(nodesets) + "\n")

@@ -1,12 +1,10 @@
 """Ormsel model and loop benches"""
 
-import contextlib
 import importlib
-import io
 import re
 import resource
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,21 +32,8 @@ TRAN_CYCLES = 10
 TRAN_RATIO = 1
 TRAN_ERROR = 80e-12
 
-
-# deck templates
-
-def fill(template, values):
-    """Replace every @KEY@ of a deck template, and refuse a key left over or unused."""
-    text = (HERE / template).read_text()
-    for key, value in values.items():
-        marker = f"@{key}@"
-        if marker not in text:
-            raise BenchError(f"{template} has no {marker}")
-        text = text.replace(marker, str(value))
-    if "@" in text.replace("@@", ""):
-        left = sorted({word for word in text.split() if word.startswith("@") and word.endswith("@")})
-        raise BenchError(f"{template} still holds {', '.join(left) or 'an @ marker'}")
-    return text
+# Time-out of one loop run, because the settling run took over 30 minutes at tt and at ss_cold
+RUN_MINUTES = 60
 
 
 def words(prefix, count):
@@ -99,22 +84,14 @@ def nearest_band(scan, target):
     return int(np.clip(round(position), 0, 15))
 
 
-def measure_tdc(folder):
-    """TDC step and span at this corner, in seconds, from a run of the TDC bench in this folder.
-
-    The TDC bench prints its results as its own figures, so they are read back from its output and
-    logged as progress lines instead of being printed again.
-    """
+def measure_tdc(folder, corner):
+    """TDC step and span at this corner, in seconds, from the TDC bench's sweep run in this folder."""
     tdc = block_bench("tdc")
-    output = io.StringIO()
     try:
-        with contextlib.redirect_stdout(output):
-            tdc.main()
-    finally:
-        for line in output.getvalue().splitlines():
-            log(f"tdc bench: {line}")
-    text = output.getvalue()
-    return spicerun.measured(text, "step_ps") * 1e-12, spicerun.measured(text, "span_ps") * 1e-12
+        _, result, _ = tdc.sweep(folder, corner)
+    except tdc.TdcError as error:
+        raise BenchError(f"the TDC sweep failed: {error}") from None
+    return result["step"], result["span"]
 
 
 def fit_band(codes, frequencies):
@@ -264,7 +241,11 @@ def loop_gains(kdco, frequency, step):
 # settling run
 
 def settling_run(folder, corner, fits, step):
-    """Mean phase error over the last 16 cycles of the loop closed on the fitted phase integrator."""
+    """Mean phase error over the last 16 cycles of the loop closed on the fitted phase integrator.
+
+    The run has a folder of its own, so that it can go on beside the transistor run.
+    """
+    folder = spicerun.subfolder(folder, "settling")
     vdd = corner["vdd"]
     ratio = SETTLE_RATIO
     target = TARGETS_GHZ[ratio] * 1e9
@@ -286,7 +267,7 @@ def settling_run(folder, corner, fits, step):
     codes.update({f"fine{k}": f"fine{k}" for k in range(10)})
     loads = "\n".join(f"Xqbuf{k} q{k} tdcq{k} vdd vss sg13g2_buf_1" for k in range(64))
     loads += "\nXqbufsign sign tdcsign vdd vss sg13g2_buf_1"
-    deck = fill("loop_settle.sp", {
+    deck = spicerun.fill(HERE / "loop_settle.sp", {
         "PRELUDE": spicerun.prelude(stdcells=True).strip(),
         "REF_PWL": pulse_pwl(edges, vdd, high),
         "FIT": fit_expression({b: fits[b] for b in (band - 1, band, band + 1) if b in fits}, vdd),
@@ -300,7 +281,7 @@ def settling_run(folder, corner, fits, step):
         "MAX_STEP": f"{REF_PERIOD / 200:.6g}",
         "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
     })
-    spicerun.run(folder, "settle", deck)
+    spicerun.run(folder, "settle", deck, minutes=RUN_MINUTES)
 
     table = spicerun.read_table(folder / "settle.txt")
     t = table["time"]
@@ -310,12 +291,11 @@ def settling_run(folder, corner, fits, step):
     errors = loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
     check_closing(t, table["v(sync)"], ref_edges, vdd)
     fine_codes = sample_code(t, table, "fine", 10, ref_edges[:errors.size], vdd)
-    record(folder, "settling", errors, fine_codes)
     for cycle in range(0, errors.size, 4):
         log(f"settling run cycle {cycle}: error {errors[cycle] * 1e12:.1f} ps, fine code {fine_codes[cycle]}")
     if errors.size < SETTLE_CYCLES:
         raise BenchError(f"the settling run lost the div edge after {errors.size} reference cycles")
-    return loopmeasure.settled_error(errors)
+    return {"errors": errors, "fine_codes": fine_codes, "settled": loopmeasure.settled_error(errors)}
 
 
 def record(folder, run, errors, fine_codes):
@@ -376,7 +356,7 @@ def start_edge(folder, corner, vvp, ratio):
     edges = PREROLL_START + PREROLL_PERIOD * np.arange(PREROLL_EDGES)
     sources = "\n".join(f"Vq{k} q{k} 0 0" for k in range(64))
     sources += "\nVsign sign 0 0\nVhalf divhalf 0 0"
-    deck = fill("loop_start.sp", {
+    deck = spicerun.fill(HERE / "loop_start.sp", {
         "VDD": f"{vdd:.6g}",
         "REF_PWL": pulse_pwl(edges, vdd, PREROLL_PERIOD / 2),
         "SOURCES": sources,
@@ -394,10 +374,13 @@ def start_edge(folder, corner, vvp, ratio):
 
 def bias_point(folder):
     """Node voltages of the bias cell alone at its operating point, named as inside ormsel_core."""
-    text = spicerun.run(folder, "bias", fill("loop_bias.sp", {"PRELUDE": spicerun.prelude().strip()}))
+    deck = spicerun.fill(HERE / "loop_bias.sp", {"PRELUDE": spicerun.prelude().strip()})
+    text = spicerun.run(folder, "bias", deck)
+    skipped = spicerun.resistor_nodes(folder, deck)
     found = {}
     for name, value in re.findall(r"^\s*(vb_\w+|xbias\.\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        found[f"xcore.{name}"] = float(value)
+        if name not in skipped:
+            found[f"xcore.{name}"] = float(value)
     if not {"xcore.vb_dco", "xcore.vb_div", "xcore.vb_drv"} <= set(found):
         raise BenchError("the bias operating point lacks a vb_ output")
     return found
@@ -405,8 +388,8 @@ def bias_point(folder):
 
 def tran_deck(corner, vvp, ratio, preset, bias, ref_edges, sync_time, stop, frequency, output):
     vdd = corner["vdd"]
-    return fill("loop_tran.sp", {
-        "BIAS_IC": "\n".join(f".nodeset v({node})={value:.6g}" for node, value in bias.items()),
+    return spicerun.fill(HERE / "loop_tran.sp", {
+        "BIAS_NODESETS": "\n".join(f".nodeset v({node})={value:.6g}" for node, value in bias.items()),
         "PRELUDE": spicerun.prelude(stdcells=True).strip(),
         "ROOT": str(HERE.parent),
         "REF_PWL": pulse_pwl(ref_edges, vdd, 0.3e-9),
@@ -446,7 +429,7 @@ def tran_run(folder, corner, fits, step):
     # Find the first div edge after the restart that leaves room for the fast edges
     stop = sync_time + 2.5 * divider_time + 3e-9
     deck = tran_deck(corner, vvp, ratio, (band, fine), bias, fast, sync_time, stop, target, "first.txt")
-    spicerun.run(folder, "first", deck)
+    spicerun.run(folder, "first", deck, minutes=RUN_MINUTES)
     table = spicerun.read_table(Path(folder) / "first.txt")
     t = table["time"]
     div_edges = measure.crossings(t, table["v(xcore.tdcdiv)"], vdd / 2, "rise")
@@ -470,12 +453,12 @@ def tran_run(folder, corner, fits, step):
     # They touch neither the DCO nor the divider, so moving them leaves the div edges where they were.
     fast = PREROLL_START + spacing * np.arange(count)
 
-    # Run the loop
-    cycles = OPEN_CYCLES + TRAN_CYCLES
+    # Run the loop to the reference edge at which the error ratio is taken
+    cycles = TRAN_CYCLES
     edges = np.concatenate([fast, first + REF_PERIOD * np.arange(cycles + 1)])
     stop = first + cycles * REF_PERIOD + 1e-9
     spicerun.run(folder, "tran", tran_deck(corner, vvp, ratio, (band, fine), bias, edges, sync_time, stop, target,
-                                            "tran.txt"))
+                                            "tran.txt"), minutes=RUN_MINUTES)
     table = spicerun.read_table(Path(folder) / "tran.txt")
     t = table["time"]
     ref_edges = measure.crossings(t, table["v(xcore.tdcref)"], vdd / 2, "rise")
@@ -484,7 +467,6 @@ def tran_run(folder, corner, fits, step):
     div_edges = div_edges[div_edges > first - 0.5e-9]
     errors = loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
     fine_codes = sample_code(t, table, "fine", 10, ref_edges[:errors.size], vdd)
-    record(folder, "transistor", errors, fine_codes)
     for cycle, error in enumerate(errors):
         log(f"transistor run cycle {cycle}: error {error * 1e12:.1f} ps, fine code {fine_codes[cycle]}")
 
@@ -497,7 +479,7 @@ def tran_run(folder, corner, fits, step):
     power = loopmeasure.supply_power(t[window], [(corner["vcc"], table["i(vvcc)"][window]),
                                                  (vdd, table["i(vvdd)"][window]),
                                                  (vdd, table["i(vvdddiv)"][window])])
-    return {"errors": errors, "count_errors": measure.count_errors(counts, n),
+    return {"errors": errors, "fine_codes": fine_codes, "count_errors": measure.count_errors(counts, n),
             "ratio": loopmeasure.error_ratio(errors, TRAN_CYCLES), "power": power}
 
 
@@ -510,11 +492,13 @@ def cpu_seconds():
 
 
 def measure_blocks(folder, corner):
-    started = cpu_seconds()
+    """Tuning fits and TDC step at this corner, the DCO and the TDC measured side by side."""
     log(f"measuring the blocks at {corner['name']}")
-    curves = measure_tuning(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweep = pool.submit(measure_tdc, spicerun.subfolder(folder, "tdc"), corner)
+        curves = measure_tuning(folder)
+        step, span = sweep.result()
     fits = {band: fit_band(*curve) for band, curve in curves.items()}
-    step, span = measure_tdc(folder)
     figure("tdc_step_ps", step * 1e12)
     figure("tdc_span_ps", span * 1e12)
     for ratio, target in enumerate(TARGETS_GHZ):
@@ -525,7 +509,6 @@ def measure_blocks(folder, corner):
         figure(f"kdco_r{ratio}_mhz_per_code", kdco / 1e6)
     band, fine = lock_point(fits, TARGETS_GHZ[0] * 1e9)
     figure("kdco_mhz_per_code", fine_gain(fits[band], fine) / 1e6)
-    log(f"block measurements took {cpu_seconds() - started:.0f} s of CPU")
     return fits, step
 
 
@@ -537,18 +520,22 @@ def bench():
     (folder / "lock_transient.csv").unlink(missing_ok=True)
     fits, step = measure_blocks(folder, corner)
     if sys.argv[1] == "model":
+        log(f"the blocks took {cpu_seconds():.0f} s of CPU")
         return
-    started = cpu_seconds()
-    tran = tran_run(folder, corner, fits, step)
-    log(f"transistor run took {cpu_seconds() - started:.0f} s of CPU")
+
+    # Run the settling run beside the transistor run
+    # Each takes one core, and the transistor run is the longest part of any bench.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, folder, corner, fits, step)
+        tran = tran_run(folder, corner, fits, step)
+        settled = settling.result()
+    log(f"the bench took {cpu_seconds():.0f} s of CPU")
+    record(folder, "transistor", tran["errors"], tran["fine_codes"])
+    record(folder, "settling", settled["errors"], settled["fine_codes"])
     figure("tran_count_errors", tran["count_errors"])
     figure("tran_error_ratio", tran["ratio"])
     figure("power_mw", tran["power"] * 1e3)
-
-    started = cpu_seconds()
-    settled = settling_run(folder, corner, fits, step)
-    log(f"settling run took {cpu_seconds() - started:.0f} s of CPU")
-    figure("settled_error_ps", settled * 1e12)
+    figure("settled_error_ps", settled["settled"] * 1e12)
 
 
 def checked_bench():

@@ -53,6 +53,9 @@ Xtdc vdd vss tdcref tdcdiv @TDC_CODE@ tdcsign tdc
 * logic in d_cosim
 @LOGIC@
 
+* KLU, because the TDC makes this deck large
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

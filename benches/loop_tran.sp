@@ -8,7 +8,7 @@ Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Vvdddiv vdd_div 0 pwl(0 0 1n {vdd})
 Vvss vss 0 0
-@BIAS_IC@
+@BIAS_NODESETS@
 
 * Unbalance the divider clock at the operating point and release it after 100 ps to start the ring
 Ikick xcore.dcodivp 0 pwl(0 1m 100p 1m 110p 0)
@@ -42,6 +42,9 @@ XRl3 linktail vss vss rppd w=2u l=5u
 
 * logic in d_cosim
 @LOGIC@
+
+* KLU, because the whole loop makes this deck large
+.options klu
 
 .control
 set wr_singlescale

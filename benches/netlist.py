@@ -3,6 +3,7 @@
 import re
 
 HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
+RESISTOR_MODELS = {"rsil", "rppd", "rhigh"}
 
 
 class NetlistError(ValueError):
@@ -53,20 +54,17 @@ def subcircuits(text):
     return found
 
 
-def hbts(text, top):
-    """Every HBT below the top-level X lines in top, as (path, collector node, emitter node) in ngspice's names."""
+def leaves(text, top):
+    """Every instance below the top-level X lines in top whose subcircuit text does not define, as
+    (path, nodes, subcircuit) in ngspice's names."""
     library = subcircuits(text)
     found = []
 
     def walk(path, nodes, name, depth):
         if depth > 30:
             raise NetlistError(f"hierarchy deeper than 30 levels at {path}")
-        if name in HBT_MODELS:
-            if len(nodes) < 3:
-                raise NetlistError(f"{path} has {len(nodes)} nodes, an HBT needs collector, base and emitter")
-            found.append((path, nodes[0], nodes[2]))
-            return
         if name not in library:
+            found.append((path, nodes, name))
             return
         ports, instances = library[name]
         if len(ports) != len(nodes):
@@ -81,3 +79,28 @@ def hbts(text, top):
             instance, nodes, name = _instance(card)
             walk(instance, nodes, name, 0)
     return found
+
+
+def hbts(text, top):
+    """Every HBT below the top-level X lines in top, as (path, collector node, emitter node) in ngspice's names."""
+    found = []
+    for path, nodes, name in leaves(text, top):
+        if name in HBT_MODELS:
+            if len(nodes) < 3:
+                raise NetlistError(f"{path} has {len(nodes)} nodes, an HBT needs collector, base and emitter")
+            found.append((path, nodes[0], nodes[2]))
+    return found
+
+
+def resistor_nodes(text, top):
+    """Nodes that only kit resistors and voltage sources join."""
+    touches = {}
+    for _, nodes, name in leaves(text, top):
+        for node in nodes:
+            touches.setdefault(node, set()).add(name in RESISTOR_MODELS)
+    for card in _cards(top):
+        words = card.split()
+        if words[0][0] not in "xv.":
+            for node in words[1:3]:
+                touches.setdefault(node, set()).add(False)
+    return {node for node, kinds in touches.items() if kinds == {True} and node != "0"}

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL_SPICE = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -55,17 +57,17 @@ def workdir():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run the bench through 'signoff sim' or 'signoff run'") from None
-    for path in (header, netlist):
+    for path in (header, cells):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     if header.resolve() != (folder / "header.spice").resolve():
         shutil.copyfile(header, folder / "header.spice")
-    if netlist.resolve() != (folder / "cells.spice").resolve():
-        shutil.copyfile(netlist, folder / "cells.spice")
+    if cells.resolve() != (folder / "cells.spice").resolve():
+        shutil.copyfile(cells, folder / "cells.spice")
     osdi = sorted((PDK / "libs.tech/ngspice/osdi").glob("*.osdi"))
     if not osdi:
         raise BenchError(f"no OSDI models under {PDK}")
@@ -73,6 +75,18 @@ def workdir():
     lines += [f"osdi {path}" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
+
+
+def subfolder(folder, name):
+    """A folder inside a run folder with its header, cells and start-up file, for a run that goes on beside
+    another."""
+    inner = Path(folder) / name
+    inner.mkdir(exist_ok=True)
+    for file in ("header.spice", "cells.spice", ".spiceinit"):
+        if not (Path(folder) / file).is_file():
+            raise BenchError(f"{folder} has no {file}")
+        shutil.copyfile(Path(folder) / file, inner / file)
+    return inner
 
 
 def prelude(cells=True, stdcells=False):
@@ -83,6 +97,23 @@ def prelude(cells=True, stdcells=False):
     if stdcells:
         lines.append(f'.include "{STDCELL_SPICE}"')
     return "\n".join(lines) + "\n"
+
+
+def fill(template, values):
+    """Deck template with every @KEY@ replaced; a key that is unused or left over raises."""
+    template = Path(template)
+    if not template.is_file():
+        raise BenchError(f"{template} is missing")
+    text = template.read_text()
+    for key, value in values.items():
+        marker = f"@{key}@"
+        if marker not in text:
+            raise BenchError(f"{template.name} has no {marker}")
+        text = text.replace(marker, str(value))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise BenchError(f"{template.name} still holds {', '.join(left)}")
+    return text
 
 
 def run(folder, name, deck, minutes=30):
@@ -144,3 +175,15 @@ def main(function):
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+def resistor_nodes(folder, deck):
+    """Nodes of a deck in folder that must take no node set, because only kit resistors join them.
+
+    Such a node has no diagonal entry in the matrix, and KLU cannot add one, so a node set there stops
+    the run.
+    """
+    try:
+        return netlist.resistor_nodes((Path(folder) / "cells.spice").read_text() + "\n" + deck, deck)
+    except (OSError, netlist.NetlistError) as error:
+        raise BenchError(f"the node sets cannot be chosen: {error}") from None

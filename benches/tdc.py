@@ -214,19 +214,14 @@ def deck(errors):
     chains = [f"v(xdut.{line}.{chain}{tap})" for line in LINES for chain in "rd" for tap in range(1, TAPS + 1)]
     vectors = ["v(ref)", "v(div)"] + [f"v({name})" for name in outputs] + chains
     end = FIRST + len(errors) * PERIOD
-    fill = {
+    values = {
         "PRELUDE": spicerun.prelude(stdcells=True).strip(),
         "PERIOD": f"{PERIOD:.6e}", "EDGE": f"{EDGE:.3e}", "FIRST": f"{FIRST:.3e}",
         "DIVPWL": " ".join(points), "QNODES": " ".join(outputs[:-1]), "LOADS": "\n".join(loads),
         "STOP": f"{end + 0.3e-9:.6e}", "TMAX": "10p", "TABLE": "tdc.txt", "VECTORS": " ".join(vectors),
         "POWERFROM": f"{FIRST - EDGE:.6e}", "POWERTO": f"{end - EDGE:.6e}",
     }
-    text = (Path(__file__).resolve().parent / "tdc.sp").read_text()
-    for key, value in fill.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in text:
-        raise TdcError("the deck template has a field that was not filled")
-    return text
+    return spicerun.fill(Path(__file__).resolve().parent / "tdc.sp", values)
 
 
 def analyse(table, errors, vdd):
@@ -265,16 +260,15 @@ def analyse(table, errors, vdd):
     return found
 
 
-def bench():
-    corner = spicerun.corner()
+def sweep(folder, corner):
+    """Run and judge the sweep at this corner, returning its analysis, its transfer and the TDC's power."""
     vdd = corner["vdd"]
-    folder = spicerun.workdir()
     errors = sweep_errors()
     spicerun.log(f"tdc at {corner['name']}: {errors.size} cycles from {errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
 
     # Run the sweep
     text = spicerun.run(folder, "tdc", deck(errors), minutes=20)
-    found = analyse(spicerun.read_table(folder / "tdc.txt"), errors, vdd)
+    found = analyse(spicerun.read_table(Path(folder) / "tdc.txt"), errors, vdd)
 
     # Report the codes and their timing
     counts, signs = found["counts"], found["signs"]
@@ -299,8 +293,12 @@ def bench():
     if counts[0] != 0 or counts[-1] != BITS or signs[0] != 0 or signs[-1] != 1:
         raise TdcError(f"the ends of the sweep read {counts[0]} and {counts[-1]} with signs {signs[0]} and {signs[-1]}")
 
-    result = transfer(thresholds)
     power = -spicerun.measured(text, "tdc_current") * vdd
+    return found, transfer(thresholds), power
+
+
+def bench():
+    found, result, power = sweep(spicerun.workdir(), spicerun.corner())
     spicerun.figure("span_ps", result["span"] * 1e12)
     spicerun.figure("step_ps", result["step"] * 1e12)
     spicerun.figure("step_max_ps", result["step_max"] * 1e12)

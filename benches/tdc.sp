@@ -23,6 +23,9 @@ XDUT vddt 0 ref div @QNODES@ sign tdc
 * Logic input buffers and wires on every output
 @LOADS@
 
+* KLU runs this deck about three times as fast as the default solver, with equal codes
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

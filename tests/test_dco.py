@@ -164,13 +164,3 @@ def test_code_sources_step_the_right_bits():
     assert "pwl(0 0 1e-09 0 1.03e-09 1.2)" in lines["Vfine9"]
     assert lines["Vfine8"].endswith("pwl(0 0)")
     assert "Xfine9 fine9 fine9_in vdd 0 sg13g2_buf_2" in text
-
-
-def test_fill_refuses_unknown_and_leftover_keys(tmp_path, monkeypatch):
-    (tmp_path / "deck.sp").write_text("title\n@ONE@ @TWO@\n")
-    monkeypatch.setattr(dco, "HERE", tmp_path)
-    assert dco.fill("deck.sp", {"ONE": "a", "TWO": "b"}) == "title\na b\n"
-    with pytest.raises(BenchError, match="@TWO@"):
-        dco.fill("deck.sp", {"ONE": "a"})
-    with pytest.raises(BenchError, match="@THREE@"):
-        dco.fill("deck.sp", {"ONE": "a", "TWO": "b", "THREE": "c"})

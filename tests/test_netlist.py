@@ -56,3 +56,16 @@ def test_collector_and_emitter_not_swapped():
 def test_garbled_netlist_fails(text, top):
     with pytest.raises(netlist.NetlistError):
         netlist.hbts(text, top)
+
+
+def test_nodes_that_only_resistors_join():
+    cells = CELLS + ".subckt divider a b vss\nXR1 a mid vss rsil w=1u l=9u\nXR2 mid b vss rppd w=2u l=1u\n.ends\n"
+    top = "Xdut vcc 0 a b y z vb top\nXdiv vb 0 0 divider\nVb vb 0 1\nXload y 0 sg13_lv_nmos\nRz z 0 1k\n"
+    found = netlist.resistor_nodes(cells, top)
+    assert found == {"xdiv.mid", "vcc"}
+
+
+def test_resistor_node_next_to_a_transistor_is_kept_out():
+    cells = ".subckt one a\nXR a n 0 rppd w=1u l=1u\nXq n n 0 0 npn13G2\n.ends\n"
+    assert netlist.resistor_nodes(cells, "X1 a one\nVa a 0 1\n") == {"a"}
+    assert netlist.resistor_nodes(cells, "X1 a one\nCa a 0 1p\n") == set()

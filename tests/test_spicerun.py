@@ -55,3 +55,15 @@ def test_figure_refuses_no_value(capsys):
 def test_progress_never_reads_as_a_figure(capsys):
     spicerun.log("band 3 fine=512")
     assert "=" not in capsys.readouterr().out
+
+
+def test_fill_refuses_unknown_and_leftover_keys(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n@ONE@ @TWO@ a@b.c\n")
+    assert spicerun.fill(deck, {"ONE": "a", "TWO": 2}) == "title\na 2 a@b.c\n"
+    with pytest.raises(spicerun.BenchError, match="@TWO@"):
+        spicerun.fill(deck, {"ONE": "a"})
+    with pytest.raises(spicerun.BenchError, match="@THREE@"):
+        spicerun.fill(deck, {"ONE": "a", "TWO": "b", "THREE": "c"})
+    with pytest.raises(spicerun.BenchError, match="missing"):
+        spicerun.fill(tmp_path / "none.sp", {})

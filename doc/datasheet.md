@@ -113,7 +113,7 @@ The loop bench closes the loop twice at each corner. The settling run keeps the 
 | Figure (loop bench) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Settled error, mean of the last 16 cycles (ps) | 30.2 | 33.4 | 25.3 | 34.5 |
-| Whole loop: periods not equal to N in 13 cycles | 0 | 0 | 0 | 0 |
+| Whole loop: periods not equal to N in ten cycles | 0 | 0 | 0 | 0 |
 | Whole loop: error after ten cycles over the start error | 0.48 | 0.06 | 0.21 | 2.96 |
 | Whole loop: power of the transistor blocks, both rails (mW) | 42.8 | 37.1 | 49.5 | 31.9 |
 

@@ -83,3 +83,12 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Settling run too slow.** 150 cycles on the transistor TDC took over 14 minutes of CPU, because the TDC holds 3,550 devices. The run takes 48 cycles, with START on fast edges.
 - **No operating point for the whole core.** Gmin and source stepping failed with the bias and the whole counter on one supply, with or without node sets for the bias and the counter, and a start from zero with ramped supplies stopped on a time step too small at 1.25 ns. With the counter removed the operating point solved in seconds. The counter now has its own supply pin in ormsel_core, which the loop bench raises after the operating point with the divider held in sync, as the divider bench does.
 - **A mean that passes by being negative.** The settled error and the error ratio were signed, so a loop that overshot read as a negative error. Both now compare magnitudes.
+
+## Benches and CI
+
+- **Benches past their time-outs.** A CI run took 88 minutes and failed. Rerun alone at ss_cold, the TDC sweep took 27 minutes of CPU with ngspice's default solver, past the tdc bench's 10 minutes and the 20 minutes that the loop bench allows that run, and the divider bench at ss_cold passed its 50 minutes. KLU runs the same sweep in 8 minutes with identical codes, thresholds and span, so the decks that hold the TDC (tdc, loop settling, whole loop) use it, and each bench's time-out now allows about twice its longest run at ss_cold.
+- **KLU refused a node set.** With KLU, a node set on the junction of the bias core's rsil and rppd resistors stopped the run with "KLU mode cannot create a new element", because the kit's resistor model gives a node joined only by resistors no diagonal entry. Node sets are left off such nodes, which are found from the netlist.
+- **KLU no faster for the DCO and divider.** The DCO deck ran 10 % faster with KLU (742 against 827 s at ss_cold) and the divider deck slower (15 against about 12 minutes), because their time is set by the number of steps, not by the size of the matrix. Both stay on the default solver.
+- **Loop bench as the longest run.** At ss_cold the loop bench measured the DCO, swept the TDC, ran the whole loop and then the settling run one after another, and passed 45 minutes. The TDC sweep now runs beside the DCO measurement and the settling run beside the whole loop, each in a folder of its own, and the whole-loop run stops just after the tenth reference edge, where its ratio is taken, instead of the thirteenth.
+- **Divider runs at 200 steps a period.** The divider bench took about 45 minutes at ss_cold. At 100 steps a period one run gave the same switch margins within 0.1 ps in 57 % of the time, and the whole bench at ff_cold and ss_hot gave the margins of the last CI run (109.6 and 112.2 ps), so the bench uses 100 steps and runs two runs at once.
+- **Settling run past 30 minutes.** After the changes above, the settling run timed out at tt and at ss_cold on the 30 minutes that a single ngspice run was allowed. Each loop run now has 60 minutes and the loop bench 90.
