@@ -23,7 +23,7 @@ TARGETS_GHZ = [2.40, 2.55, 2.70, 2.85]
 SCAN_BANDS = (0, 4, 8, 12, 15)
 FIT_CODES = (102, 512, 921)
 
-SETTLE_CYCLES = 48
+SETTLE_CYCLES = 36
 SETTLE_RATIO = 0
 SETTLE_FINE_OFFSET = 20
 SETTLE_ERROR = 200e-12
@@ -32,8 +32,8 @@ TRAN_CYCLES = 10
 TRAN_RATIO = 1
 TRAN_ERROR = 80e-12
 
-# Time-out of one loop run, because the settling run took over 30 minutes at tt and at ss_cold
-RUN_MINUTES = 60
+# Time-out of one loop run, because the settling run takes about 40 minutes alone at tt
+RUN_MINUTES = 80
 
 
 def words(prefix, count):

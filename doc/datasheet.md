@@ -108,7 +108,7 @@ In the 16-sample mismatch run at tt the duty cycle lay between 49.4 and 51.1 %, 
 
 The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1). A gain is an 8-bit mantissa times a power of two. The loop bench sets Kp G = 0.112 and Ki G = 0.0033 from the corner's measured fine gain and TDC step, which puts the crossover near 2.7 MHz and the integral zero near 0.7 MHz. The high gear doubles Kp and quadruples Ki for the first 32 cycles of tracking. A saturated TDC keeps the sign of the first saturation until the phase returns into range.
 
-The loop bench closes the loop twice at each corner. The settling run keeps the transistor TDC and the RTL and replaces the DCO and dividers by a phase integrator fitted to the corner's measured tuning curve, starting 20 codes off the lock code with a phase error and running 48 reference cycles. The whole-loop run holds every analog block as transistors and starts in lock with the first div edge 80 ps late.
+The loop bench closes the loop twice at each corner. The settling run keeps the transistor TDC and the RTL and replaces the DCO and dividers by a phase integrator fitted to the corner's measured tuning curve, starting 20 codes off the lock code with a phase error and running 36 reference cycles. The whole-loop run holds every analog block as transistors and starts in lock with the first div edge 80 ps late.
 
 | Figure (loop bench) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -117,7 +117,7 @@ The loop bench closes the loop twice at each corner. The settling run keeps the 
 | Whole loop: error after ten cycles over the start error | 0.48 | 0.06 | 0.21 | 2.96 |
 | Whole loop: power of the transistor blocks, both rails (mW) | 42.8 | 37.1 | 49.5 | 31.9 |
 
-The ss_hot, ff_cold and ss_cold columns were made by `signoff sim signoff/ormsel.toml loop --corner CORNER`, and the tt column by the same bench in the final CI run (see the README). At ss_cold the whole loop moved the fine code 9 codes down against a positive error when it closed, and the error grew to 2.96 times its start. The settling run at ss_cold, with the same TDC and logic, corrects the right way, so the fault lies in the whole-loop run and is not found yet. This row is pending.
+The settled errors in the table come from the 48-cycle settling runs made before the run was cut to 36 cycles, and the whole-loop figures from runs of 13 cycles, whose ratio is taken at the same tenth cycle. The ss_hot, ff_cold and ss_cold columns were made by `signoff sim signoff/ormsel.toml loop --corner CORNER`, and the tt column by the same bench in the final CI run (see the README). At ss_cold the whole loop moved the fine code 9 codes down against a positive error when it closed, and the error grew to 2.96 times its start. The settling run at ss_cold, with the same TDC and logic, corrects the right way, so the fault lies in the whole-loop run and is not found yet. This row is pending.
 
 ## Known limitations
 

@@ -91,4 +91,4 @@ Each failure met while the design was built, with its cause and the fix that was
 - **KLU no faster for the DCO and divider.** The DCO deck ran 10 % faster with KLU (742 against 827 s at ss_cold) and the divider deck slower (15 against about 12 minutes), because their time is set by the number of steps, not by the size of the matrix. Both stay on the default solver.
 - **Loop bench as the longest run.** At ss_cold the loop bench measured the DCO, swept the TDC, ran the whole loop and then the settling run one after another, and passed 45 minutes. The TDC sweep now runs beside the DCO measurement and the settling run beside the whole loop, each in a folder of its own, and the whole-loop run stops just after the tenth reference edge, where its ratio is taken, instead of the thirteenth.
 - **Divider runs at 200 steps a period.** The divider bench took about 45 minutes at ss_cold. At 100 steps a period one run gave the same switch margins within 0.1 ps in 57 % of the time, and the whole bench at ff_cold and ss_hot gave the margins of the last CI run (109.6 and 112.2 ps), so the bench uses 100 steps and runs two runs at once.
-- **Settling run past 30 minutes.** After the changes above, the settling run timed out at tt and at ss_cold on the 30 minutes that a single ngspice run was allowed. Each loop run now has 60 minutes and the loop bench 90.
+- **Settling run past 30 minutes.** After the changes above, the settling run timed out at tt and at ss_cold on the 30 minutes that a single ngspice run was allowed. The settling run steps about every 14 ps however long its maximum step, and its first 30 ns took 4 minutes alone at tt. The whole run thus takes about 40 minutes alone and more with every core busy, and each loop run now has 80 minutes and the loop bench 100. The run is also cut from 48 to 36 reference cycles, because at tt the 48-cycle run was within about 10 ps of its final error by cycle 24.
