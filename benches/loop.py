@@ -524,7 +524,7 @@ def bench():
         return
 
     # Run the settling run beside the transistor run
-    # Each takes one core, and the transistor run is the longest part of any bench.
+    # Each takes one core, and together they are the longest part of any bench.
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, folder, corner, fits, step)
         tran = tran_run(folder, corner, fits, step)
