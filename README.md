@@ -75,7 +75,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | The main job: builds the logic, closes the loop at the typical corner (settling run and ten reference cycles on transistors) and plots the lock transient to `doc/plots/lock_transient.png` |
 | `make check` | The tests: unit tests of every measurement and of the logic, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` is what CI runs (`.ci/run`). The Python packages that the project imports (matplotlib and pytest, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples. On 8 cores the clean-clone CI run of 2026-12-21 took 42 minutes, well inside the 120-minute limit but above the 30-minute aim, because the loop bench takes 25 to 30 CPU minutes a corner.
+`make check` is what CI runs (`.ci/run`). The Python packages that the project imports (matplotlib and pytest, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples. On 8 cores the clean-clone CI run of 2026-12-21 took 42 minutes. On the slower 8-core machine of 2026-12-22, a clean-clone run at commit 5a35c0c reached the loop bench, which signoff starts last, after about 47 minutes, by which point the dco, divider and tdc benches had printed the figures of the results table above at every corner, within 0.1 ps of switch margin (102.4 ps at ss_cold). A loop bench alone took about 11 minutes to measure the blocks, and its settling run about 4 minutes for each 30 ns, so a CI run there is estimated at 90 to 105 minutes: inside the 120-minute limit, but far above the 30-minute aim. That run had not finished when this was written.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
 
