@@ -110,9 +110,9 @@ def fill(template, values):
         if marker not in text:
             raise BenchError(f"{template.name} has no {marker}")
         text = text.replace(marker, str(value))
-    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
-    if left:
-        raise BenchError(f"{template.name} still holds {', '.join(left)}")
+    if "@" in text:
+        left = sorted(set(re.findall(r"@\w+@", text)))
+        raise BenchError(f"{template.name} still holds {', '.join(left) or 'an @'}")
     return text
 
 

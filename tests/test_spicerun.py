@@ -59,8 +59,10 @@ def test_progress_never_reads_as_a_figure(capsys):
 
 def test_fill_refuses_unknown_and_leftover_keys(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n@ONE@ @TWO@ a@b.c\n")
-    assert spicerun.fill(deck, {"ONE": "a", "TWO": 2}) == "title\na 2 a@b.c\n"
+    deck.write_text("title\n@ONE@ @TWO@\n")
+    assert spicerun.fill(deck, {"ONE": "a", "TWO": 2}) == "title\na 2\n"
+    with pytest.raises(spicerun.BenchError, match="an @"):
+        spicerun.fill(deck, {"ONE": "a@b", "TWO": "b"})
     with pytest.raises(spicerun.BenchError, match="@TWO@"):
         spicerun.fill(deck, {"ONE": "a"})
     with pytest.raises(spicerun.BenchError, match="@THREE@"):
