@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -168,13 +169,24 @@ def measured(text, name):
     return float(found[-1])
 
 
+def cpu_minutes():
+    """User CPU time of this process and of every child it has waited for, in minutes."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + children.ru_utime) / 60
+
+
 def main(function):
-    """Run a bench's function, turning a BenchError into a message and a non-zero exit."""
+    """Run a bench's function, turning a BenchError into a message and a non-zero exit.
+
+    The last line of every bench's log gives its user CPU time, which the README's bench-cost table reads.
+    """
     try:
         function()
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
+        log(f"bench cpu minutes {cpu_minutes():.2f}")
         sys.exit(1)
+    log(f"bench cpu minutes {cpu_minutes():.2f}")
 
 
 def resistor_nodes(folder, deck):

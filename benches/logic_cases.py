@@ -1,0 +1,830 @@
+"""Ormsel logic cases around the plant"""
+
+import json
+import math
+import os
+from collections import namedtuple
+from functools import partial
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from logicsim import HOLD_BOUND_S, LOCK_BOUND_S, LOCK_WINDOW, window_locked
+from model.plant import BANDS, Plant
+
+SETUP = json.loads(Path(os.environ["ORMSEL_LOGIC_SETUP"]).read_text())
+PARAMETERS = SETUP["parameters"]
+PERIOD_S = 1.0 / PARAMETERS["ref_hz"]
+
+# Keep the clock period an even number of femtoseconds so both halves are whole steps
+REFERENCE_FS = 2 * round(0.5e15 * PERIOD_S)
+SETTLE_FS = 10_000
+READ_FS = 1_000
+
+# Limits by count of reference cycles
+COLD_START_CYCLES = 450
+RELOCK_CYCLES = 150
+RETRY_CYCLES = 300
+SYNC_CYCLES = 2
+BIAS_WAIT_CYCLES = 15
+STANDBY_RELOCK_S = 300e-9
+STANDBY_RELOCK_CYCLES = SYNC_CYCLES + BIAS_WAIT_CYCLES + math.ceil(STANDBY_RELOCK_S / PERIOD_S)
+HOLD_CYCLES = 32
+RESET_CYCLES = 4
+
+# Register fields as (address, lowest bit, width), and the state codes, as the RTL's register table gives them
+FIELDS = {
+    "state": (0, 0, 3),
+    "lock": (0, 3, 1),
+    "loss_of_lock": (0, 4, 1),
+    "no_band": (0, 5, 1),
+    "ratio": (0, 6, 2),
+    "band": (1, 0, 4),
+    "fine": (2, 0, 10),
+    "band_step": (3, 0, 10),
+    "period_steps": (4, 0, 8),
+    "drift": (5, 0, 16),
+    "gains": (6, 0, 16),
+    "tdc_ones": (7, 0, 7),
+    "tdc_sign": (7, 7, 1),
+    "window_sum": (8, 0, 16),
+    "cycles_to_lock": (9, 0, 16),
+}
+REGISTERS = 10
+STATES = ("START", "TRACK", "STANDBY", "SEARCH", "ACQUIRE", "NORMALISE", "NOBAND", "WAKE")
+
+OUTPUTS = ("band", "fine", "m", "div_sync", "bias_standby", "lock", "loss_of_lock", "reg_data")
+Record = namedtuple("Record", "band fine m div_sync bias_standby lock loss_of_lock status phase_error_s "
+                              "frequency_hz tdc_code ratio standby reset_n")
+
+
+def state_name(status):
+    return STATES[status & 7]
+
+
+def field(registers, name):
+    address, low, width = FIELDS[name]
+    return (registers[address] >> low) & ((1 << width) - 1)
+
+
+def field_of_status(record, name):
+    address, low, width = FIELDS[name]
+    return (record.status >> low) & ((1 << width) - 1)
+
+
+def signed(value, width=16):
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+def unknown_bits(value):
+    return sum(character not in "01" for character in str(value))
+
+
+def scaled_bands(parameters, factor):
+    return {**parameters, "band_hz": [value * factor for value in parameters["band_hz"]]}
+
+
+def centred_bands(parameters, ratio, offset_hz=0.0, band_fraction=0.0):
+    """Bands moved so that the ratio's target sits offset_hz plus band_fraction of a step above a band centre."""
+    bands = np.array(parameters["band_hz"])
+    target = (16 + ratio) * parameters["ref_hz"]
+    nearest = int(np.argmin(abs(bands - target)))
+    nearest = min(nearest, BANDS - 2)
+    step = bands[nearest + 1] / bands[nearest] - 1
+    centre = (target - offset_hz) / (1 + band_fraction * step)
+    return scaled_bands(parameters, centre / bands[nearest])
+
+
+class Harness:
+    """Drives the logic's pins from the plant once a reference cycle and keeps a record of each cycle."""
+
+    def __init__(self, dut, parameters, seed):
+        self.dut = dut
+        self.parameters = parameters
+        self.seed = seed
+        self.plants = 0
+        self.plant = None
+        self.records = []
+        self.clock = None
+        self.ratio = 0
+        self.standby = 0
+        self.reset_n = 0
+        self.lock_pin_cycles = None
+
+    def note(self, message):
+        self.dut._log.info(message)
+
+    def new_plant(self, parameters=None, divider_count=None, repeat=False):
+        """Power the plant up afresh, as at a cold start, with the last plant's seed if repeat is set."""
+        self.plants += 0 if repeat else 1
+        self.plant = Plant(parameters or self.parameters, self.seed + self.plants)
+        if divider_count is not None:
+            self.plant.divider_count = float(divider_count)
+
+    async def start(self, ratio=0):
+        dut = self.dut
+        self.ratio, self.standby, self.reset_n = ratio, 0, 0
+        dut.reset_n.value = 0
+        dut.standby.value = 0
+        dut.ratio.value = ratio
+        dut.tdc_q.value = (1 << 32) - 1
+        dut.tdc_sign.value = 0
+        dut.div_half.value = 0
+        dut.reg_addr.value = 0
+        self.new_plant()
+        self.clock = Clock(dut.clk, REFERENCE_FS, unit="fs")
+        self.clock.start()
+
+    def stop(self):
+        if self.clock is not None:
+            self.clock.stop()
+
+    @property
+    def now(self):
+        return len(self.records)
+
+    def set_pins(self, ratio=None, standby=None, reset_n=None):
+        if ratio is not None:
+            self.ratio = ratio
+            self.dut.ratio.value = ratio
+        if standby is not None:
+            self.standby = standby
+            self.dut.standby.value = standby
+        if reset_n is not None:
+            self.reset_n = reset_n
+            self.dut.reset_n.value = reset_n
+
+    async def read_registers(self):
+        """Read every register through the port, 1 ps apart, and leave the address at 0."""
+        values = []
+        for address in range(REGISTERS):
+            self.dut.reg_addr.value = address
+            await Timer(READ_FS, "fs")
+            value = self.dut.reg_data.value
+            if unknown_bits(value):
+                raise AssertionError(f"register {address} reads {value} at cycle {self.now}")
+            values.append(int(str(value), 2))
+        self.dut.reg_addr.value = 0
+        await Timer(READ_FS, "fs")
+        return values
+
+    async def run(self, cycles=1, action=None):
+        """Run whole reference cycles. An action runs at the start of the first, before its outputs are read.
+
+        Returns the index of the first cycle run and the action's result.
+        """
+        dut = self.dut
+        first = self.now
+        result = None
+        for count in range(cycles):
+            await RisingEdge(dut.clk)
+            await Timer(SETTLE_FS, "fs")
+            elapsed = SETTLE_FS
+            if count == 0 and action is not None:
+                before = get_sim_time("fs")
+                result = await action()
+                elapsed += get_sim_time("fs") - before
+
+            # Read the outputs
+            values = {}
+            for name in OUTPUTS:
+                value = getattr(dut, name).value
+                if unknown_bits(value):
+                    raise AssertionError(f"cycle {self.now}: output {name} is unknown ({value})")
+                values[name] = int(str(value), 2)
+
+            # Step the plant and drive the TDC and div_half
+            cycle = self.plant.step(values["band"], values["fine"], values["m"], values["div_sync"],
+                                    values["bias_standby"])
+            dut.tdc_q.value = cycle.tdc_word
+            dut.tdc_sign.value = cycle.tdc_sign
+            self.records.append(Record(values["band"], values["fine"], values["m"], values["div_sync"],
+                                       values["bias_standby"], values["lock"], values["loss_of_lock"],
+                                       values["reg_data"], cycle.phase_error_s, cycle.frequency_hz,
+                                       cycle.tdc_code, self.ratio, self.standby, self.reset_n))
+            for offset, level in cycle.div_half_edges:
+                at = round(offset * 1e15)
+                if at > elapsed:
+                    await Timer(at - elapsed, "fs")
+                    elapsed = at
+                dut.div_half.value = level
+        return first, result
+
+    # Judging the true phase
+
+    def locked(self, end, ratio, bound_s=LOCK_BOUND_S):
+        """Whether the window of cycles ending at end is locked at the ratio, judged on the true phase."""
+        if end < LOCK_WINDOW - 1:
+            return False
+        window = self.records[end - LOCK_WINDOW + 1:end + 1]
+        return window_locked([record.phase_error_s for record in window], [record.m for record in window],
+                             [record.frequency_hz for record in window], ratio, self.parameters["ref_hz"], bound_s)
+
+    async def run_until_lock(self, start, limit, ratio):
+        """Run until the first locked window that lies wholly at or after start; return its end or None."""
+        while self.now <= start + limit:
+            end = self.now - 1
+            if end >= start + LOCK_WINDOW - 1 and self.locked(end, ratio):
+                return end
+            await self.run()
+        return None
+
+    async def wait_for_lock_pin(self, start, limit):
+        """Run until the lock pin is high at or after start; return that cycle or None."""
+        while self.now <= start + limit:
+            if self.now > start and self.records[-1].lock:
+                return self.now - 1
+            await self.run()
+        return None
+
+    async def hold(self, cycles, ratio):
+        """Run on, keeping the true phase within the hold bound, and require lock at the end on both sides."""
+        first, _ = await self.run(cycles)
+        for end in range(first, self.now):
+            if not self.locked(end, ratio, HOLD_BOUND_S):
+                error = np.nanmean(np.abs([r.phase_error_s for r in self.records[end - LOCK_WINDOW + 1:end + 1]]))
+                raise AssertionError(f"lock lost at cycle {end}: mean error {error * 1e12:.0f} ps, m "
+                                     f"{self.records[end].m}")
+        if not self.locked(self.now - 1, ratio):
+            raise AssertionError(f"true phase not locked {cycles} cycles after the lock pin rose")
+        if not self.records[-1].lock:
+            raise AssertionError(f"lock pin fell within {cycles} cycles of rising")
+
+    async def settle(self, start, limit, ratio, what):
+        """Judge one lock from start: the true phase and the lock pin each within limit cycles, the pin rising
+        only on a locked phase, then a hold with loss_of_lock clear throughout. Returns the true lock time.
+        """
+        end = await self.run_until_lock(start, limit, ratio)
+        if end is None:
+            raise AssertionError(f"{what}: no lock at ratio {ratio} within {limit} cycles{self.describe(start)}")
+        risen = await self.wait_for_lock_pin(start, limit)
+        if risen is None:
+            raise AssertionError(f"{what}: true phase locked after {end - start} cycles, but the lock pin stayed "
+                                 f"low for {limit}{self.describe(start)}")
+        if not any(self.locked(index, ratio) for index in range(risen - 3, risen + 1)):
+            raise AssertionError(f"{what}: lock pin rose at cycle {risen - start}, before the true phase locked")
+        self.lock_pin_cycles = risen - start
+        await self.hold(HOLD_CYCLES, ratio)
+        self.check_no_loss(start, SYNC_CYCLES + 4)
+        return end - start
+
+    def check_no_loss(self, start, grace=0):
+        """loss_of_lock must be clear from start on, after grace cycles for a flag that a pin change clears."""
+        for index in range(start + grace, self.now):
+            record = self.records[index]
+            if record.loss_of_lock:
+                raise AssertionError(f"loss_of_lock asserted at cycle {index - start} in state "
+                                     f"{state_name(record.status)}")
+
+    async def reset(self, cycles=RESET_CYCLES):
+        self.set_pins(reset_n=0)
+        await self.run(cycles)
+
+    async def release(self):
+        return await self.change(reset_n=1)
+
+    async def cold_start(self, ratio, limit=COLD_START_CYCLES, parameters=None, divider_count=None, repeat=False):
+        """Power up, reset and lock at a ratio; return the release cycle and the lock time in cycles."""
+        self.set_pins(ratio=ratio, standby=0)
+        self.new_plant(parameters, divider_count, repeat)
+        await self.reset()
+        release = await self.release()
+        cycles = await self.settle(release, limit, ratio, "cold start")
+        return release, cycles
+
+    async def change(self, **pins):
+        """Change pins at the start of the next cycle and return that cycle's index."""
+        async def action():
+            self.set_pins(**pins)
+        first, _ = await self.run(1, action)
+        return first
+
+    def describe(self, start):
+        """A short account of the codes and true phase since start, for failure messages."""
+        tail = self.records[start:]
+        if not tail:
+            return ""
+        last = tail[-1]
+        errors = np.array([record.phase_error_s for record in tail[-LOCK_WINDOW:]])
+        bands = sorted({record.band for record in tail})
+        return (f" (bands visited {bands}, last band {last.band} fine {last.fine} m {last.m}, "
+                f"DCO {last.frequency_hz / 1e9:.4f} GHz, last mean error "
+                f"{np.nanmean(np.abs(errors)) * 1e12 if np.any(np.isfinite(errors)) else float('nan'):.0f} ps, "
+                f"state {state_name(last.status)}, status {last.status:#06x}, lock {last.lock}, "
+                f"loss {last.loss_of_lock})")
+
+
+def us(cycles):
+    return cycles * PERIOD_S * 1e6
+
+
+def save_records(case, records):
+    """Write one line a reference cycle, for reading a failure afterwards."""
+    path = Path(SETUP["results"]).parent / f"{case}.csv"
+    with open(path, "w") as table:
+        table.write(",".join(Record._fields) + "\n")
+        for record in records:
+            table.write(",".join(f"{value:.4g}" if isinstance(value, float) else str(value) for value in record) + "\n")
+
+
+def report(case, passed, message, figures):
+    with open(SETUP["results"], "a") as results:
+        results.write(json.dumps({"case": case, "passed": passed, "message": message, "figures": figures}) + "\n")
+
+
+async def judge(dut, case, body, number):
+    harness = Harness(dut, PARAMETERS, SETUP["seed"] * 1000 + number * 50)
+    figures = {}
+    await harness.start()
+    try:
+        message = await body(harness, figures)
+        passed = True
+    except AssertionError as failure:
+        passed, message = False, str(failure)
+    except Exception as failure:  # noqa: BLE001 a crash of the case is a failure, reported like any other
+        passed, message = False, f"{type(failure).__name__}: {failure}"
+    finally:
+        harness.stop()
+    save_records(case, harness.records)
+    report(case, passed, message, figures)
+    dut._log.info(f"{case}: {'pass' if passed else 'FAIL'}: {message}")
+    assert passed, message
+
+
+# Cold starts
+
+async def cold_starts(harness, figures, ratio):
+    worst = 0
+    for phase in range(4):
+        _, cycles = await harness.cold_start(ratio, divider_count=4 * phase + 0.5)
+        await check_period(harness, ratio)
+        harness.note(f"ratio {ratio}, start phase {phase}: locked in {us(cycles):.3f} us, lock pin after "
+                     f"{us(harness.lock_pin_cycles):.3f} us")
+        worst = max(worst, cycles)
+    figures["lock_us"] = us(worst)
+    return f"worst lock {us(worst):.3f} us over 4 start phases"
+
+
+async def check_period(harness, ratio):
+    _, registers = await harness.run(1, harness.read_registers)
+    last = harness.records[-1]
+    expected = harness.plant.period_steps(last.band, last.fine)
+    measured = field(registers, "period_steps")
+    if abs(measured - expected) > max(2.0, 0.08 * expected):
+        raise AssertionError(f"ratio {ratio}: P reads {measured}, the plant's DCO period is {expected:.1f} steps "
+                             f"(register 0 reads {registers[0]:#06x})")
+
+
+async def gain_start(harness, figures, parameters):
+    _, cycles = await harness.cold_start(2, parameters=parameters)
+    figures["lock_us"] = us(cycles)
+    return f"locked in {us(cycles):.3f} us"
+
+
+@cocotb.test()
+async def cold_start_ratio0(dut):
+    await judge(dut, "cold_start_ratio0", partial(cold_starts, ratio=0), 1)
+
+
+@cocotb.test()
+async def cold_start_ratio1(dut):
+    await judge(dut, "cold_start_ratio1", partial(cold_starts, ratio=1), 2)
+
+
+@cocotb.test()
+async def cold_start_ratio2(dut):
+    await judge(dut, "cold_start_ratio2", partial(cold_starts, ratio=2), 3)
+
+
+@cocotb.test()
+async def cold_start_ratio3(dut):
+    await judge(dut, "cold_start_ratio3", partial(cold_starts, ratio=3), 4)
+
+
+@cocotb.test()
+async def cold_start_low_gain(dut):
+    # Fine gain at 0.7 of the plant's, target half a band step above a band centre
+    parameters = centred_bands(PARAMETERS, 2, band_fraction=0.5)
+    parameters["fine_gain"] *= 0.7
+    await judge(dut, "cold_start_low_gain", partial(gain_start, parameters=parameters), 5)
+
+
+@cocotb.test()
+async def cold_start_high_gain(dut):
+    # Fine gain at 1.4 of the plant's, target one search count (50 MHz) above a band centre
+    parameters = centred_bands(PARAMETERS, 2, offset_hz=50e6)
+    parameters["fine_gain"] *= 1.4
+    await judge(dut, "cold_start_high_gain", partial(gain_start, parameters=parameters), 6)
+
+
+# No band and a silent DCO
+
+def no_band_parameters():
+    """Bands scaled so that the top band's highest code lies 50 MHz below the ratio 3 target."""
+    probe = Plant(PARAMETERS, 0)
+    top = probe.frequency(BANDS - 1, 1023)
+    return scaled_bands(PARAMETERS, (19 * PARAMETERS["ref_hz"] - 50e6) / top)
+
+
+async def no_band_case(harness, figures):
+    parameters = no_band_parameters()
+    harness.set_pins(ratio=3, standby=0)
+    harness.new_plant(parameters)
+    await harness.reset()
+    release = await harness.release()
+
+    # Wait for the flag
+    flagged = None
+    while harness.now <= release + COLD_START_CYCLES:
+        await harness.run()
+        if field_of_status(harness.records[-1], "no_band"):
+            flagged = harness.now - 1
+            break
+    if flagged is None:
+        raise AssertionError(f"no-band flag not set within {COLD_START_CYCLES} cycles{harness.describe(release)}")
+
+    # Require two retries, each within 2 us of entering NOBAND and each returning to it
+    retries = []
+    stay = flagged
+    while True:
+        retry = None
+        while retry is None and harness.now <= stay + RETRY_CYCLES + 30:
+            await harness.run()
+            if harness.records[-1].div_sync and not harness.records[-2].div_sync:
+                retry = harness.now - 1
+        if retry is None:
+            raise AssertionError(f"no retry within {RETRY_CYCLES + 30} cycles of entering NOBAND at cycle "
+                                 f"{stay - release}")
+        retries.append(retry - stay)
+        if len(retries) == 2:
+            break
+        stay = None
+        while stay is None and harness.now <= retry + COLD_START_CYCLES:
+            await harness.run()
+            if state_name(harness.records[-1].status) == "NOBAND":
+                stay = harness.now - 1
+        if stay is None:
+            raise AssertionError(f"the retry at cycle {retry - release} did not return to NOBAND"
+                                 f"{harness.describe(retry)}")
+    if any(record.lock for record in harness.records[release:]):
+        raise AssertionError("lock asserted with no reachable band")
+    if any(harness.locked(end, 3) for end in range(release, harness.now)):
+        raise AssertionError("the true phase locked with no reachable band")
+    if not field_of_status(harness.records[-1], "no_band"):
+        raise AssertionError("no-band flag cleared while the ratio is still unreachable")
+
+    # Change to a reachable ratio
+    changed = await harness.change(ratio=2)
+    cycles = await harness.settle(changed, SYNC_CYCLES + COLD_START_CYCLES, 2, "change to ratio 2")
+    if field_of_status(harness.records[-1], "no_band"):
+        raise AssertionError("no-band flag still set after lock at ratio 2")
+    figures["lock_us"] = us(cycles)
+    return (f"flagged at cycle {flagged - release}, retried {retries[0]} and {retries[1]} cycles after entering "
+            f"NOBAND, locked at ratio 2 in {us(cycles):.3f} us")
+
+
+@cocotb.test()
+async def no_band(dut):
+    await judge(dut, "no_band", no_band_case, 7)
+
+
+async def silent_dco_case(harness, figures):
+    harness.set_pins(ratio=1, standby=0)
+    harness.new_plant()
+    harness.plant.silent = True
+    await harness.reset()
+    release = await harness.release()
+    await harness.run(1500)
+    if any(record.lock for record in harness.records[release:]):
+        raise AssertionError("lock asserted while the DCO was silent")
+    harness.plant.silent = False
+    woken = harness.now
+    cycles = await harness.settle(woken, RETRY_CYCLES + COLD_START_CYCLES, 1, "DCO started")
+    figures["lock_us"] = us(cycles)
+    return f"silent for 10 us, then locked {us(cycles):.3f} us after the DCO started"
+
+
+@cocotb.test()
+async def silent_dco(dut):
+    await judge(dut, "silent_dco", silent_dco_case, 8)
+
+
+# Ratio changes
+
+async def relock(harness, ratio, limit=RELOCK_CYCLES, start=None, what="ratio change"):
+    """Judge a relock from a ratio change, or from start when the change was made already."""
+    slips = harness.plant.slips
+    changed = start if start is not None else await harness.change(ratio=ratio)
+    while harness.now <= changed + SYNC_CYCLES + 4 and harness.records[-1].lock:
+        await harness.run()
+    if harness.records[-1].lock:
+        raise AssertionError(f"{what}: the lock pin stayed high into the relock to ratio {ratio}")
+    cycles = await harness.settle(changed, limit, ratio, what)
+    if harness.plant.slips != slips:
+        raise AssertionError(f"{what}: {harness.plant.slips - slips} cycle slips in the relock to ratio {ratio}")
+    return cycles
+
+
+async def ratio_steps_case(harness, figures):
+    await harness.cold_start(0)
+    worst = 0
+    times = []
+    for ratio in (1, 2, 3, 2, 1, 0):
+        cycles = await relock(harness, ratio, what=f"change to ratio {ratio}")
+        times.append(f"{us(cycles):.3f}")
+        worst = max(worst, cycles)
+    figures["relock_us"] = us(worst)
+    return f"relock times 0-1-2-3-2-1-0: {', '.join(times)} us"
+
+
+@cocotb.test()
+async def ratio_steps(dut):
+    await judge(dut, "ratio_steps", ratio_steps_case, 9)
+
+
+async def ratio_during_relock_case(harness, figures):
+    await harness.cold_start(1)
+    await harness.change(ratio=2)
+    await harness.run(20)
+    cycles = await relock(harness, 3, what="change to ratio 3 during a relock")
+    figures["relock_us"] = us(cycles)
+    return f"ratio 3 requested 20 cycles into the relock to 2, relocked in {us(cycles):.3f} us"
+
+
+@cocotb.test()
+async def ratio_change_during_relock(dut):
+    await judge(dut, "ratio_change_during_relock", ratio_during_relock_case, 10)
+
+
+# Standby
+
+async def enter_standby(harness, cycles):
+    entered = await harness.change(standby=1)
+    await harness.run(cycles - 1)
+    held = harness.records[entered:]
+    if not any(record.bias_standby for record in held):
+        raise AssertionError("bias_standby never asserted in standby")
+    if harness.records[-1].frequency_hz != 0:
+        raise AssertionError("the DCO still runs at the end of standby")
+    return entered
+
+
+async def standby_kept_case(harness, figures):
+    await harness.cold_start(2)
+    entered = await enter_standby(harness, 100)
+    held = [record for record in harness.records[entered:] if record.bias_standby]
+    kept = (held[0].band, held[0].fine)
+    if any((record.band, record.fine) != kept for record in held):
+        raise AssertionError("band or fine code changed while bias_standby was asserted")
+    released = await harness.change(standby=0)
+    if (harness.records[released].band, harness.records[released].fine) != kept:
+        raise AssertionError("codes not kept at standby exit")
+    cycles = await harness.settle(released, STANDBY_RELOCK_CYCLES, 2, "standby exit")
+    harness.check_no_loss(entered)
+    figures["standby_relock_ns"] = cycles * PERIOD_S * 1e9
+    return f"relocked {cycles * PERIOD_S * 1e9:.0f} ns after standby release"
+
+
+@cocotb.test()
+async def standby_kept_codes(dut):
+    await judge(dut, "standby_kept_codes", standby_kept_case, 11)
+
+
+async def standby_ratio_case(harness, figures):
+    await harness.cold_start(1)
+    entered = await enter_standby(harness, 30)
+    await harness.change(ratio=2)
+    await harness.run(29)
+    released = await harness.change(standby=0)
+    cycles = await harness.settle(released, SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES, 2, "standby exit")
+    harness.check_no_loss(entered)
+    figures["relock_us"] = us(cycles)
+    return f"ratio 1 to 2 in standby, relocked {us(cycles):.3f} us after release"
+
+
+@cocotb.test()
+async def standby_ratio_change(dut):
+    await judge(dut, "standby_ratio_change", standby_ratio_case, 12)
+
+
+async def standby_before_lock_case(harness, figures):
+    harness.set_pins(ratio=2, standby=0)
+    harness.new_plant()
+    await harness.reset()
+    release = await harness.release()
+    await harness.run(100)
+    await enter_standby(harness, 60)
+    released = await harness.change(standby=0)
+    if any(record.lock for record in harness.records[release:]):
+        raise AssertionError("lock asserted before the first lock")
+    cycles = await harness.settle(released, SYNC_CYCLES + COLD_START_CYCLES, 2, "standby exit before lock")
+    if "SEARCH" not in {state_name(record.status) for record in harness.records[released:]}:
+        raise AssertionError("no band search after standby exit before the first lock")
+    figures["lock_us"] = us(cycles)
+    return f"standby in the band search, then locked {us(cycles):.3f} us after release"
+
+
+@cocotb.test()
+async def standby_before_lock(dut):
+    await judge(dut, "standby_before_lock", standby_before_lock_case, 13)
+
+
+async def standby_wake_case(harness, figures):
+    await harness.cold_start(2)
+    times = []
+    for phase in range(4):
+        entered = await enter_standby(harness, 40)
+        harness.plant.divider_count = 4.0 * phase + 1.5
+        released = await harness.change(standby=0)
+        cycles = await harness.settle(released, SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES, 2,
+                                      f"standby exit at divider count {4 * phase + 1.5}")
+        harness.check_no_loss(entered)
+        times.append(f"{cycles * PERIOD_S * 1e9:.0f}")
+    figures["standby_relock_ns"] = max(float(value) for value in times)
+    return f"woke at divider counts 1.5, 5.5, 9.5, 13.5, relocked in {', '.join(times)} ns, no loss of lock"
+
+
+@cocotb.test()
+async def standby_wake_phases(dut):
+    await judge(dut, "standby_wake_phases", standby_wake_case, 14)
+
+
+# Reset in every state
+
+async def reset_case(harness, figures):
+    reference = {}
+    mismatches = []
+    figures["unknown_outputs"] = 0
+
+    async def assert_reset():
+        harness.set_pins(reset_n=0)
+        await Timer(1_000_000, "fs")
+        values = {name: getattr(harness.dut, name).value for name in OUTPUTS if name != "reg_data"}
+        snapshot = {name: str(value) for name, value in values.items()}
+        for address in range(REGISTERS):
+            harness.dut.reg_addr.value = address
+            await Timer(READ_FS, "fs")
+            snapshot[f"register {address}"] = str(harness.dut.reg_data.value)
+        harness.dut.reg_addr.value = 0
+        await Timer(READ_FS, "fs")
+        figures["unknown_outputs"] += sum(unknown_bits(value) for value in snapshot.values())
+        return snapshot
+
+    async def reset_here(label):
+        state = harness.records[-1].status & 7
+        _, snapshot = await harness.run(1, assert_reset)
+        for name, value in snapshot.items():
+            if value != reference[name]:
+                mismatches.append(f"{label} ({STATES[state]}): {name} {value} against {reference[name]}")
+        harness.set_pins(standby=0)
+        await harness.run(RESET_CYCLES)
+        return state
+
+    async def run_to_lock(repeat=False):
+        """Run a cold start until lock on both sides or the cold-start limit, without judging it."""
+        harness.new_plant(repeat=repeat)
+        release = await harness.release()
+        while harness.now <= release + COLD_START_CYCLES:
+            await harness.run()
+            if harness.locked(harness.now - 1, 2) and harness.records[-1].lock:
+                break
+        return release
+
+    # Take the reset values
+    harness.set_pins(ratio=2, standby=0)
+    _, snapshot = await harness.run(1, assert_reset)
+    reference.update(snapshot)
+    await harness.run(RESET_CYCLES)
+
+    # Find the states of a cold start and where each one lasts
+    release = await run_to_lock()
+    spans = {}
+    for index in range(release, harness.now):
+        state = field_of_status(harness.records[index], "state")
+        if state not in spans or spans[state][1] == index - 1:
+            spans[state] = (spans.get(state, (index,))[0], index)
+    visited = [await reset_here("locked")]
+
+    # Repeat that cold start with the same plant seed and reset in the middle of each state's first stay
+    for state, (first, last) in sorted(spans.items(), key=lambda item: item[1]):
+        harness.new_plant(repeat=True)
+        again = await harness.release()
+        await harness.run((first + last) // 2 - release)
+        reached = harness.records[-1].status & 7
+        if reached != state:
+            mismatches.append(f"the repeated cold start was in {STATES[reached]}, not {STATES[state]}")
+        visited.append(await reset_here(f"{STATES[state]} at cycle {harness.now - again}"))
+
+    # Reset in the bias wait after standby, in standby before lock and in the no-band state
+    await run_to_lock()
+    await enter_standby(harness, 20)
+    await harness.change(standby=0)
+    await harness.run(4)
+    visited.append(await reset_here("bias wait"))
+    harness.new_plant()
+    await harness.release()
+    await harness.run(COLD_START_CYCLES // 2)
+    await enter_standby(harness, 20)
+    visited.append(await reset_here("standby"))
+    harness.set_pins(ratio=3)
+    harness.new_plant(no_band_parameters())
+    await harness.release()
+    await harness.run(COLD_START_CYCLES + 10)
+    visited.append(await reset_here("no band"))
+
+    if figures["unknown_outputs"]:
+        raise AssertionError(f"{figures['unknown_outputs']} unknown output bits in reset")
+    if mismatches:
+        raise AssertionError("outputs differ from their reset values: " + "; ".join(mismatches[:6]))
+    names = ", ".join(STATES[state] for state in visited)
+    return f"{len(visited)} resets, every output at its reset value, in states {names}"
+
+
+@cocotb.test()
+async def reset_every_state(dut):
+    await judge(dut, "reset_every_state", reset_case, 15)
+
+
+# Loop latency
+
+async def latency_case(harness, figures):
+    traces = []
+    for late in (0.0, 1.0):
+        release, _ = await harness.cold_start(1, repeat=bool(traces))
+        start = harness.now
+
+        # Hold back the divider by one DCO cycle, which delays the next div edge by one period
+        harness.plant.divider_count -= late
+        await harness.run(12)
+        traces.append((harness.records[release:start], harness.records[start:]))
+
+    # Compare the two runs, which must agree up to the step
+    (before, base), (_, moved) = traces
+    if [record.fine for record in before] != [record.fine for record in traces[1][0]]:
+        raise AssertionError("the repeated cold start did not repeat, so the step cannot be timed")
+    codes = [index for index in range(len(base)) if base[index].tdc_code != moved[index].tdc_code]
+    fines = [index for index in range(len(base)) if base[index].fine != moved[index].fine]
+    if not codes or not fines:
+        raise AssertionError(f"a one-period step changed the TDC code at {codes[:1]} and the fine code at {fines[:1]}")
+    latency = fines[0] - codes[0]
+    figures["latency_cycles"] = latency
+    if latency != 2:
+        raise AssertionError(f"the fine code moved {latency} reference edges after the edge that took the step, "
+                             f"not 2")
+    return "the fine code moves 2 reference edges after the edge whose TDC code took a step"
+
+
+@cocotb.test()
+async def loop_latency(dut):
+    await judge(dut, "loop_latency", latency_case, 17)
+
+
+# Registers
+
+async def registers_case(harness, figures):
+    ratio = 3
+    release, cycles = await harness.cold_start(ratio)
+    risen = release + harness.lock_pin_cycles
+    _, registers = await harness.run(1, harness.read_registers)
+    last = harness.records[-1]
+    plant = harness.plant
+    problems = []
+
+    def expect(name, condition, detail):
+        if not condition:
+            problems.append(f"{name} {field(registers, name)} ({detail})")
+
+    expect("lock", field(registers, "lock") == last.lock == 1, "lock pin and flag")
+    expect("loss_of_lock", field(registers, "loss_of_lock") == last.loss_of_lock == 0, "loss pin clear")
+    expect("no_band", field(registers, "no_band") == 0, "a band was found")
+    expect("ratio", field(registers, "ratio") == ratio, f"ratio {ratio}")
+    expect("band", field(registers, "band") == last.band, f"band pin {last.band}")
+    expect("fine", field(registers, "fine") == last.fine, f"fine pin {last.fine}")
+    step = plant.band_step_codes(last.band, last.fine)
+    expect("band_step", 0.5 * step <= field(registers, "band_step") <= 2 * step, f"plant {step:.0f} codes")
+    period = plant.period_steps(last.band, last.fine)
+    expect("period_steps", abs(field(registers, "period_steps") - period) <= max(2, 0.08 * period),
+           f"plant {period:.1f} steps")
+    drift = plant.drift_steps(last.band, last.fine) * 65536
+    expect("drift", abs(field(registers, "drift") - drift) <= 0.25 * drift, f"plant {drift:.0f}")
+    expect("gains", field(registers, "gains") != 0, "nonzero")
+    codes = [record.tdc_code for record in harness.records[-4:]]
+    expect("tdc_ones", field(registers, "tdc_ones") in codes, f"plant codes {codes}")
+    mean_steps = abs(signed(field(registers, "window_sum")))
+    expect("window_sum", mean_steps <= LOCK_WINDOW * LOCK_BOUND_S / PARAMETERS["tdc_step_s"],
+           "a locked window")
+    to_lock = risen - release
+    expect("cycles_to_lock", abs(field(registers, "cycles_to_lock") - to_lock) <= 8,
+           f"lock pin rose {to_lock} cycles after release")
+    if problems:
+        raise AssertionError("registers inconsistent with the plant: " + "; ".join(problems))
+    return "registers 0 to 9 agree with the plant at ratio 3"
+
+
+@cocotb.test()
+async def registers(dut):
+    await judge(dut, "registers", registers_case, 16)

@@ -1,0 +1,167 @@
+"""Ormsel logic around the plant, in Icarus under cocotb"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+
+from model.plant import check_parameters  # noqa: E402
+
+TOP = "ormsel_logic"
+TEST_MODULE = "logic_cases"
+SETUP_VARIABLE = "ORMSEL_LOGIC_SETUP"
+
+CASES = (
+    "cold_start_ratio0",
+    "cold_start_ratio1",
+    "cold_start_ratio2",
+    "cold_start_ratio3",
+    "cold_start_low_gain",
+    "cold_start_high_gain",
+    "no_band",
+    "silent_dco",
+    "ratio_steps",
+    "ratio_change_during_relock",
+    "standby_kept_codes",
+    "standby_ratio_change",
+    "standby_before_lock",
+    "standby_wake_phases",
+    "reset_every_state",
+    "registers",
+    "loop_latency",
+)
+
+
+# Lock is a 16-cycle window of true phase error under 100 ps mean magnitude at the ratio's frequency.
+# Once locked, the loop is held to the 200 ps of the logic's own loss-of-lock rule
+LOCK_WINDOW = 16
+LOCK_BOUND_S = 100e-12
+HOLD_BOUND_S = 200e-12
+FREQUENCY_TOLERANCE = 0.01
+
+
+class LogicSimError(RuntimeError):
+    pass
+
+
+def window_locked(errors, moves, frequencies, ratio, ref_hz, bound_s=LOCK_BOUND_S):
+    """Whether one window of cycles is locked at a ratio.
+
+    The mean is taken of the error's magnitude, so a loop that rings evenly about zero is not locked.
+    A cycle without a div edge near its reference edge (nan) breaks the window, and so does a cycle with
+    m other than the ratio or a mean DCO frequency off the target.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size != LOCK_WINDOW or len(moves) != LOCK_WINDOW or len(frequencies) != LOCK_WINDOW:
+        raise LogicSimError(f"a lock window holds {LOCK_WINDOW} cycles, not {errors.size}")
+    if not np.all(np.isfinite(errors)) or np.mean(np.abs(errors)) >= bound_s:
+        return False
+    if any(move != ratio for move in moves):
+        return False
+    target = (16 + ratio) * ref_hz
+    return abs(np.mean(frequencies) / target - 1) < FREQUENCY_TOLERANCE
+
+
+def first_lock(errors, moves, frequencies, start, ratio, ref_hz):
+    """Index of the last cycle of the first locked window that begins at or after start, or None."""
+    for end in range(start + LOCK_WINDOW - 1, len(errors)):
+        window = slice(end - LOCK_WINDOW + 1, end + 1)
+        if window_locked(errors[window], moves[window], frequencies[window], ratio, ref_hz):
+            return end
+    return None
+
+
+def log(message):
+    print(message.replace("=", ":"), flush=True)
+
+
+def sources():
+    found = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "ormsel_cosim.sv")
+    if not any(path.stem == TOP for path in found):
+        raise LogicSimError(f"{TOP}.sv is missing from {ROOT / 'rtl'}")
+    return found
+
+
+def build(folder, rtl_parameters=None):
+    """Compile the logic for cocotb into folder/build and return the runner."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    runner = get_runner("icarus")
+    log(f"logicsim: building {TOP} in {folder / 'build'}")
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "build", always=True,
+                     parameters=dict(rtl_parameters or {}), timescale=("1ps", "1fs"),
+                     log_file=folder / "build.log")
+    except (SystemExit, Exception) as failure:
+        text = (folder / "build.log").read_text() if (folder / "build.log").exists() else ""
+        raise LogicSimError(f"the logic did not build: {failure}\n{text[-3000:]}") from None
+    return runner
+
+
+def run(folder, parameters, cases, rtl_parameters=None, seed=1):
+    """Build the logic and run the named cases around a plant with these parameters.
+
+    Returns {case: {"passed", "message", "figures", "reported"}}. A case that never reports, because the
+    simulation stopped or crashed, is returned as failed and not reported.
+    """
+    clean = check_parameters(parameters)
+    cases = list(cases)
+    unknown = [case for case in cases if case not in CASES]
+    if not cases or unknown:
+        raise LogicSimError(f"unknown or no cases {unknown or cases}; the cases are {', '.join(CASES)}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = build(folder, rtl_parameters)
+
+    # Write the setup that the cases read
+    results_path = folder / "results.json"
+    results_path.unlink(missing_ok=True)
+    setup = {"parameters": {**clean, "band_hz": [float(value) for value in clean["band_hz"]]},
+             "seed": int(seed), "results": str(results_path)}
+    setup_path = folder / "setup.json"
+    setup_path.write_text(json.dumps(setup, indent=1))
+
+    # Skip cocotb's assertion rewriting, which costs over a CPU-second a process. The cases raise their own messages
+    environment = {SETUP_VARIABLE: str(setup_path), "COCOTB_REWRITE_ASSERTION_FILES": ""}
+
+    # Run each case in a simulator process of its own, so that a crash stops only that case. The runner hands
+    # sys.path to the simulator as PYTHONPATH, so it is made absolute with the project first
+    results = {}
+    saved_path = list(sys.path)
+    sys.path[:] = [str(ROOT), str(HERE)] + [os.path.abspath(path or os.curdir) for path in saved_path]
+    try:
+        for case in cases:
+            log(f"logicsim: running {case}, seed {seed}, log in {folder / (case + '.log')}")
+            try:
+                runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", testcase=case,
+                            seed=seed, extra_env=environment, build_dir=folder / "build", test_dir=folder,
+                            results_xml=str(folder / f"{case}.xml"), log_file=folder / f"{case}.log")
+            except (SystemExit, Exception) as failure:
+                log(f"logicsim: the simulator stopped in {case} ({failure})")
+            results[case] = collect(results_path, case)
+            verdict = "pass" if results[case]["passed"] else "FAIL"
+            log(f"logicsim: {case}: {verdict}: {results[case]['message']}")
+    finally:
+        sys.path[:] = saved_path
+    return results
+
+
+def collect(results_path, case):
+    """The verdict that a case wrote, or a failure if it wrote none."""
+    entries = []
+    if results_path.exists():
+        entries = [json.loads(line) for line in results_path.read_text().splitlines()]
+    entries = [entry for entry in entries if entry["case"] == case]
+    if len(entries) != 1:
+        return {"passed": False, "message": f"the case reported {len(entries)} times; see {case}.log", "figures": {},
+                "reported": False}
+    entry = entries[0]
+    return {"passed": bool(entry["passed"]), "message": entry["message"], "figures": entry["figures"],
+            "reported": True}

@@ -1,0 +1,1 @@
+"""Ormsel loop model"""

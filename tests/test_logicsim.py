@@ -1,0 +1,137 @@
+"""Logic bench harness and its lock judgement"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import logic  # noqa: E402
+import logicsim  # noqa: E402
+from logicsim import LogicSimError, first_lock, window_locked  # noqa: E402
+from model.plant import PlantError, design_parameters  # noqa: E402
+
+REF = 150e6
+
+
+def record(errors, ratio=1, moves=None, frequency=None):
+    """Cycle lists for a run held at one ratio, with the given true phase errors."""
+    count = len(errors)
+    moves = [ratio] * count if moves is None else moves
+    frequency = (16 + ratio) * REF if frequency is None else frequency
+    return list(errors), moves, [frequency] * count
+
+
+def test_steady_small_error_locks_after_one_window():
+    errors, moves, frequencies = record([50e-12] * 40)
+    assert first_lock(errors, moves, frequencies, 0, 1, REF) == 15
+    assert first_lock(errors, moves, frequencies, 10, 1, REF) == 25
+
+
+@pytest.mark.parametrize("order", ["large first", "small first"])
+def test_lock_starts_where_the_error_falls_under_the_bound(order):
+    large, small = [1e-9] * 20, [60e-12] * 30
+    errors = large + small if order == "large first" else small + large
+    errors, moves, frequencies = record(errors)
+    found = first_lock(errors, moves, frequencies, 0, 1, REF)
+    print(order, "locks at", found, flush=True)
+    assert found == (20 + 15 if order == "large first" else 15)
+
+
+def test_mean_is_of_the_magnitude_so_ringing_is_not_lock():
+    errors, moves, frequencies = record([150e-12, -150e-12] * 20)
+    assert first_lock(errors, moves, frequencies, 0, 1, REF) is None
+    errors, moves, frequencies = record([-90e-12] * 20)
+    assert first_lock(errors, moves, frequencies, 0, 1, REF) == 15
+
+
+def test_bound_is_one_hundred_picoseconds():
+    below = record([99e-12] * 16)
+    above = record([101e-12] * 16)
+    assert window_locked(*below, 1, REF)
+    assert not window_locked(*above, 1, REF)
+    assert window_locked(*above, 1, REF, bound_s=200e-12)
+
+
+def test_missing_div_edge_breaks_the_window():
+    errors = [20e-12] * 40
+    errors[10] = float("nan")
+    errors, moves, frequencies = record(errors)
+    assert first_lock(errors, moves, frequencies, 0, 1, REF) == 26
+
+
+def test_wrong_ratio_or_frequency_is_not_lock():
+    errors, moves, frequencies = record([10e-12] * 16, moves=[0] * 16)
+    assert not window_locked(errors, moves, frequencies, 1, REF)
+    errors, moves, frequencies = record([10e-12] * 16, frequency=16 * REF)
+    assert not window_locked(errors, [1] * 16, frequencies, 1, REF)
+
+
+def test_garbled_window_fails():
+    with pytest.raises(LogicSimError):
+        window_locked([10e-12] * 15, [1] * 15, [17 * REF] * 15, 1, REF)
+
+
+def test_run_refuses_garbled_parameters_and_unknown_cases(tmp_path):
+    parameters = design_parameters()
+    del parameters["tdc_step_s"]
+    with pytest.raises(PlantError):
+        logicsim.run(tmp_path, parameters, ["cold_start_ratio0"])
+    with pytest.raises(LogicSimError):
+        logicsim.run(tmp_path, design_parameters(), ["cold_start_ratio7"])
+    with pytest.raises(LogicSimError):
+        logicsim.run(tmp_path, design_parameters(), [])
+
+
+def test_logic_that_does_not_build_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "ormsel_logic.sv"
+    broken.write_text("module ormsel_logic (input logic clk;\nendmodule\n")
+    monkeypatch.setattr(logicsim, "sources", lambda: [broken])
+    with pytest.raises(LogicSimError):
+        logicsim.run(tmp_path / "run", design_parameters(), ["cold_start_ratio0"])
+
+
+def test_harness_builds_runs_and_reports_one_case(tmp_path):
+    """The case may fail on the logic as it stands; the harness must still run it and report."""
+    results = logicsim.run(tmp_path, design_parameters(), ["cold_start_ratio2"], seed=3)
+    result = results["cold_start_ratio2"]
+    print("cold_start_ratio2:", result, flush=True)
+    assert set(results) == {"cold_start_ratio2"}
+    assert isinstance(result["passed"], bool) and result["message"]
+    reported = [json.loads(line) for line in (tmp_path / "results.json").read_text().splitlines()]
+    assert [entry["case"] for entry in reported] == ["cold_start_ratio2"]
+    table = (tmp_path / "cold_start_ratio2.csv").read_text().splitlines()
+    assert table[0].startswith("band,fine,m") and len(table) > 100
+    errors = np.array([float(line.split(",")[8]) for line in table[1:]])
+    assert np.any(np.isfinite(errors)), "the plant gave no true phase error at all"
+    if result["passed"]:
+        assert 0 < result["figures"]["lock_us"] <= 3
+
+
+def fake_reset_bench(folder, text):
+    bench = folder / "tb_reset.sv"
+    bench.write_text(f"module tb_reset;\n  initial begin\n{text}    $finish;\n  end\nendmodule\n")
+    return bench
+
+
+def test_reset_count_is_read(tmp_path, monkeypatch):
+    bench = fake_reset_bench(tmp_path, '    $display("reset_unknown_outputs = 3 over 7 checks");\n')
+    monkeypatch.setattr(logic, "RESET_BENCH", bench)
+    monkeypatch.setattr(logicsim, "sources", lambda: [])
+    assert logic.reset_test(tmp_path / "run") == 3
+
+
+@pytest.mark.parametrize("text", ['    $display("all checks passed");\n',
+                                  '    $display("reset_unknown_outputs = 0 over 7 checks");\n'
+                                  '    $display("reset_unknown_outputs = 0 over 9 checks");\n',
+                                  "    oops\n"])
+def test_reset_test_without_one_count_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(logic, "RESET_BENCH", fake_reset_bench(tmp_path, text))
+    monkeypatch.setattr(logicsim, "sources", lambda: [])
+    with pytest.raises(LogicSimError):
+        logic.reset_test(tmp_path / "run")
