@@ -14,15 +14,16 @@
 // same node order as one 71-bit port would, in Icarus and in Verilator alike.
 
 module ormsel_cosim #(
+    parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd37,
+    parameter logic [15:0] DESIGN_DRIFT        = 16'd4719,
+    parameter logic [9:0]  DESIGN_BAND_STEP    = 10'd512,
+    parameter logic [15:0] KP_NORMALISED       = 16'd7340,
+    parameter logic [15:0] KI_NORMALISED       = 16'd216,
+    parameter bit          PRESET_TRACK        = 1'b0,
     parameter logic [3:0]  PRESET_BAND         = 4'd8,
     parameter logic [9:0]  PRESET_FINE         = 10'd512,
-    parameter logic [7:0]  KP_MANTISSA         = 8'd138,
-    parameter logic [3:0]  KP_SHIFT            = 4'd5,
-    parameter logic [7:0]  KI_MANTISSA         = 8'd130,
-    parameter logic [3:0]  KI_SHIFT            = 4'd10,
-    parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd20,
-    parameter logic [15:0] DESIGN_DRIFT        = 16'd1704,
-    parameter logic [9:0]  DESIGN_BAND_STEP    = 10'd640
+    parameter logic [7:0]  PRESET_PERIOD_STEPS = DESIGN_PERIOD_STEPS,
+    parameter logic [15:0] PRESET_DRIFT        = DESIGN_DRIFT
 ) (
     input  logic [10:0] in_high,
     input  logic [29:0] in_middle,
@@ -35,15 +36,16 @@ module ormsel_cosim #(
   assign in = {in_high, in_middle, in_low};
 
   ormsel_logic #(
-      .PRESET_BAND        (PRESET_BAND),
-      .PRESET_FINE        (PRESET_FINE),
-      .KP_MANTISSA        (KP_MANTISSA),
-      .KP_SHIFT           (KP_SHIFT),
-      .KI_MANTISSA        (KI_MANTISSA),
-      .KI_SHIFT           (KI_SHIFT),
       .DESIGN_PERIOD_STEPS(DESIGN_PERIOD_STEPS),
       .DESIGN_DRIFT       (DESIGN_DRIFT),
-      .DESIGN_BAND_STEP   (DESIGN_BAND_STEP)
+      .DESIGN_BAND_STEP   (DESIGN_BAND_STEP),
+      .KP_NORMALISED      (KP_NORMALISED),
+      .KI_NORMALISED      (KI_NORMALISED),
+      .PRESET_TRACK       (PRESET_TRACK),
+      .PRESET_BAND        (PRESET_BAND),
+      .PRESET_FINE        (PRESET_FINE),
+      .PRESET_PERIOD_STEPS(PRESET_PERIOD_STEPS),
+      .PRESET_DRIFT       (PRESET_DRIFT)
   ) logic_core (
       .clk         (in[0]),
       .reset_n     (in[1]),

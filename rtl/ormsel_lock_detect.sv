@@ -1,78 +1,97 @@
 // Lock and loss-of-lock detector
 
 module ormsel_lock_detect #(
-    parameter int WINDOW_CYCLES    = 16,
-    parameter int LOCK_STEPS       = 5,
-    parameter int LOSS_STEPS       = 10,
     parameter int LOSS_SATURATIONS = 4
 ) (
     input  logic               clk,
     input  logic               reset_n,
     input  logic               enable,
     input  logic               restart,
+    input  logic               lock_allowed,
+    input  logic [10:0]        lock_limit,
+    input  logic [10:0]        loss_limit,
     input  logic signed [6:0]  error,
     input  logic               saturated,
+    input  logic               timeout,
+    input  logic               clear_loss,
     output logic               lock,
     output logic               loss_of_lock,
-    output logic signed [15:0] window_sum,
-    output logic [15:0]        cycles_to_lock
+    output logic               high_gear,
+    output logic               window_full,
+    output logic               window_quiet,
+    output logic               window_below,
+    output logic signed [15:0] window_sum
 );
 
-  logic [3:0]         window_cycle;
-  logic [9:0]         magnitude_sum;
-  logic signed [10:0] signed_sum;
-  logic [4:0]         saturation_count;
-  logic [9:0]         magnitude_total;
-  logic signed [10:0] signed_total;
-  logic [4:0]         saturation_total;
-  logic [5:0]         magnitude;
+  logic [15:0][7:0]   history;
+  logic [4:0]         filled;
+  logic signed [6:0]  oldest;
+  logic               oldest_saturated;
+  logic [5:0]         magnitude, oldest_magnitude;
+  logic [9:0]         magnitude_sum, magnitude_next;
+  logic signed [10:0] signed_sum, signed_next;
+  logic [4:0]         saturation_sum, saturation_next;
+  logic               full_next, below, quiet, lost;
 
-  // Add the current cycle
+  // Slide a 16-cycle window over the codes
+  // Each cycle adds the new code and drops the one taken 16 cycles before, so every cycle ends
+  // a window once 16 codes have been taken.
+  assign {oldest_saturated, oldest} = {history[15][7], $signed(history[15][6:0])};
   assign magnitude        = error < 0 ? 6'(-error) : 6'(error);
-  assign magnitude_total  = magnitude_sum + 10'(magnitude);
-  assign signed_total     = signed_sum + 11'(error);
-  assign saturation_total = saturation_count + 5'(saturated);
+  assign oldest_magnitude = oldest < 0 ? 6'(-oldest) : 6'(oldest);
+  assign full_next        = filled >= 5'd15;
+  assign magnitude_next   = magnitude_sum + 10'(magnitude) - (filled == 5'd16 ? 10'(oldest_magnitude) : 10'd0);
+  assign signed_next      = signed_sum + 11'(error) - (filled == 5'd16 ? 11'(oldest) : 11'sd0);
+  assign saturation_next  = saturation_sum + 5'(saturated)
+                            - (filled == 5'd16 ? 5'(oldest_saturated) : 5'd0);
+  assign below            = 11'(magnitude_next) < lock_limit;
+  assign quiet            = saturation_next == 5'd0;
+  assign lost = 11'(magnitude_next) > loss_limit || saturation_next >= 5'(LOSS_SATURATIONS);
 
-  // Judge each window
+  // Judge the window
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      window_cycle     <= '0;
-      magnitude_sum    <= '0;
-      signed_sum       <= '0;
-      saturation_count <= '0;
-      window_sum       <= '0;
-      lock             <= 1'b0;
-      loss_of_lock     <= 1'b0;
+      history        <= '0;
+      filled         <= '0;
+      magnitude_sum  <= '0;
+      signed_sum     <= '0;
+      saturation_sum <= '0;
+      window_sum     <= '0;
+      window_full    <= 1'b0;
+      window_quiet   <= 1'b0;
+      window_below   <= 1'b0;
+      lock           <= 1'b0;
+      high_gear      <= 1'b1;
     end else if (restart || !enable) begin
-      window_cycle     <= '0;
-      magnitude_sum    <= '0;
-      signed_sum       <= '0;
-      saturation_count <= '0;
-      lock             <= 1'b0;
-      if (restart) loss_of_lock <= 1'b0;
-    end else if (window_cycle == 4'(WINDOW_CYCLES - 1)) begin
-      window_cycle     <= '0;
-      magnitude_sum    <= '0;
-      signed_sum       <= '0;
-      saturation_count <= '0;
-      window_sum       <= 16'(signed_total);
-      if (magnitude_total < 10'(WINDOW_CYCLES * LOCK_STEPS)) lock <= 1'b1;
-      else if (lock && (magnitude_total > 10'(WINDOW_CYCLES * LOSS_STEPS)
-                        || saturation_total >= 5'(LOSS_SATURATIONS))) begin
-        lock         <= 1'b0;
-        loss_of_lock <= 1'b1;
-      end
+      filled         <= '0;
+      magnitude_sum  <= '0;
+      signed_sum     <= '0;
+      saturation_sum <= '0;
+      window_full    <= 1'b0;
+      lock           <= 1'b0;
+      if (restart) high_gear <= 1'b1;
     end else begin
-      window_cycle     <= window_cycle + 4'd1;
-      magnitude_sum    <= magnitude_total;
-      signed_sum       <= signed_total;
-      saturation_count <= saturation_total;
+      history        <= {history[14:0], {saturated, error}};
+      filled         <= filled == 5'd16 ? filled : filled + 5'd1;
+      magnitude_sum  <= magnitude_next;
+      signed_sum     <= signed_next;
+      saturation_sum <= saturation_next;
+      window_full    <= full_next;
+      if (full_next) begin
+        window_sum   <= 16'(signed_next);
+        window_quiet <= quiet;
+        window_below <= below;
+        if (quiet) high_gear <= 1'b0;
+        if (lock && lost) lock <= 1'b0;
+        else if (lock_allowed && below && !lost) lock <= 1'b1;
+      end
     end
 
-  // Count unlocked cycles since the relock began
+  // Flag a lost lock, or a relock past its budget
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) cycles_to_lock <= '0;
-    else if (restart) cycles_to_lock <= '0;
-    else if (!lock && cycles_to_lock != 16'hFFFF) cycles_to_lock <= cycles_to_lock + 16'd1;
+    if (!reset_n) loss_of_lock <= 1'b0;
+    else if (clear_loss) loss_of_lock <= 1'b0;
+    else if (timeout) loss_of_lock <= 1'b1;
+    else if (enable && !restart && full_next && lock && lost) loss_of_lock <= 1'b1;
 
 endmodule

@@ -1,15 +1,18 @@
 // Ormsel loop logic
 
-module ormsel_logic #(
+module ormsel_logic
+  import ormsel_arithmetic::*;
+#(
+    parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd37,
+    parameter logic [15:0] DESIGN_DRIFT        = 16'd4719,
+    parameter logic [9:0]  DESIGN_BAND_STEP    = 10'd512,
+    parameter logic [15:0] KP_NORMALISED       = 16'd7340,
+    parameter logic [15:0] KI_NORMALISED       = 16'd216,
+    parameter bit          PRESET_TRACK        = 1'b0,
     parameter logic [3:0]  PRESET_BAND         = 4'd8,
     parameter logic [9:0]  PRESET_FINE         = 10'd512,
-    parameter logic [7:0]  KP_MANTISSA         = 8'd138,
-    parameter logic [3:0]  KP_SHIFT            = 4'd5,
-    parameter logic [7:0]  KI_MANTISSA         = 8'd130,
-    parameter logic [3:0]  KI_SHIFT            = 4'd10,
-    parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd20,
-    parameter logic [15:0] DESIGN_DRIFT        = 16'd1704,
-    parameter logic [9:0]  DESIGN_BAND_STEP    = 10'd640
+    parameter logic [7:0]  PRESET_PERIOD_STEPS = DESIGN_PERIOD_STEPS,
+    parameter logic [15:0] PRESET_DRIFT        = DESIGN_DRIFT
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -29,34 +32,65 @@ module ormsel_logic #(
     output logic [15:0] reg_data
 );
 
+  localparam logic [7:0]  RESET_PERIOD_STEPS = PRESET_TRACK ? PRESET_PERIOD_STEPS : DESIGN_PERIOD_STEPS;
+  localparam logic [15:0] RESET_DRIFT        = PRESET_TRACK ? PRESET_DRIFT : DESIGN_DRIFT;
+  localparam logic [9:0]  RESET_FINE         = PRESET_TRACK ? PRESET_FINE : 10'd512;
+
   logic               reset_n_sync;
   logic               standby_sync;
   logic [1:0]         ratio_sync;
   logic [2:0]         state;
   logic               preset;
-  logic               restore;
-  logic               closed;
-  logic               ratio_change;
-  logic               capture;
-  logic               lock_restart;
+  logic [9:0]         preset_fine;
+  logic               update;
+  logic               clear_saturation;
   logic [6:0]         tdc_ones;
   logic               tdc_sample_sign;
   logic signed [6:0]  error;
   logic               saturated;
+  logic               search_check;
+  logic               search_start;
+  logic [7:0]         search_target;
+  logic               search_done;
+  logic               search_running;
+  logic [3:0]         trial_band;
+  logic [3:0]         found_band;
+  logic signed [7:0]  residual;
+  logic [7:0]         search_count;
+  logic               normalise_start;
+  logic               ratio_zero;
+  logic               offset_load;
+  logic signed [10:0] offset;
+  logic               normalise_move;
+  logic               normalise_done;
+  logic               normalise_busy;
+  logic               normalise_failed;
   logic [7:0]         period_steps;
   logic [15:0]        drift;
-  logic [7:0]         kp_mantissa;
-  logic [3:0]         kp_shift;
-  logic [7:0]         ki_mantissa;
-  logic [3:0]         ki_shift;
+  logic [11:0]        kp_code;
+  logic [11:0]        ki_code;
+  logic [15:0]        codes_per_step;
+  logic [11:0]        codes_per_ratio;
+  logic [11:0]        codes_per_count;
+  logic [9:0]         integral_code;
+  logic               at_top;
+  logic               at_bottom;
   logic               high_gear;
-  logic [3:0]         search_band;
-  logic [9:0]         band_step;
+  logic               window_full;
+  logic               window_quiet;
+  logic               window_below;
+  logic               lock_restart;
+  logic               lock_allowed;
+  logic               timeout;
+  logic               clear_loss;
   logic               no_band;
-  logic [3:0]         stored_band;
-  logic [9:0]         stored_fine;
-  logic signed [15:0] window_sum;
+  logic [9:0]         band_step;
+  logic [1:0]         ratio_now;
+  logic               ever_locked;
   logic [15:0]        cycles_to_lock;
+  logic signed [15:0] window_sum;
+  logic [10:0]        lock_limit;
+  logic [10:0]        loss_limit;
 
   // Synchronise the pins
   ormsel_reset_sync reset_synchroniser (
@@ -79,28 +113,11 @@ module ormsel_logic #(
       .out    (ratio_sync)
   );
 
-  // Sequence the loop
-  ormsel_sequencer sequencer (
-      .clk         (clk),
-      .reset_n     (reset_n_sync),
-      .standby     (standby_sync),
-      .ratio       (ratio_sync),
-      .state       (state),
-      .preset      (preset),
-      .restore     (restore),
-      .closed      (closed),
-      .ratio_change(ratio_change),
-      .capture     (capture),
-      .lock_restart(lock_restart),
-      .m           (m),
-      .div_sync    (div_sync),
-      .bias_standby(bias_standby)
-  );
-
   // Encode the TDC
   ormsel_tdc_encoder encoder (
       .clk      (clk),
       .reset_n  (reset_n_sync),
+      .clear    (clear_saturation),
       .tdc_q    (tdc_q),
       .tdc_sign (tdc_sign),
       .ones     (tdc_ones),
@@ -110,111 +127,192 @@ module ormsel_logic #(
   );
 
   // Find the band
-  ormsel_band_search #(
-      .PRESET_BAND     (PRESET_BAND),
-      .DESIGN_BAND_STEP(DESIGN_BAND_STEP)
-  ) band_search (
-      .clk      (clk),
-      .reset_n  (reset_n_sync),
-      .div_half (div_half),
-      .band     (search_band),
-      .band_step(band_step),
-      .no_band  (no_band)
+  ormsel_band_search band_search (
+      .clk       (clk),
+      .reset_n   (reset_n_sync),
+      .div_half  (div_half),
+      .abort     (standby_sync),
+      .check     (search_check),
+      .search    (search_start),
+      .target    (search_target),
+      .busy      (),
+      .done      (search_done),
+      .running   (search_running),
+      .trial_band(trial_band),
+      .found_band(found_band),
+      .residual  (residual),
+      .count     (search_count)
   );
 
   // Normalise the gains
   ormsel_normaliser #(
       .DESIGN_PERIOD_STEPS(DESIGN_PERIOD_STEPS),
       .DESIGN_DRIFT       (DESIGN_DRIFT),
-      .KP_MANTISSA        (KP_MANTISSA),
-      .KP_SHIFT           (KP_SHIFT),
-      .KI_MANTISSA        (KI_MANTISSA),
-      .KI_SHIFT           (KI_SHIFT)
+      .KP_NORMALISED      (KP_NORMALISED),
+      .KI_NORMALISED      (KI_NORMALISED),
+      .RESET_PERIOD_STEPS (RESET_PERIOD_STEPS),
+      .RESET_DRIFT        (RESET_DRIFT)
   ) normaliser (
-      .period_steps(period_steps),
-      .drift       (drift),
-      .kp_mantissa (kp_mantissa),
-      .kp_shift    (kp_shift),
-      .ki_mantissa (ki_mantissa),
-      .ki_shift    (ki_shift)
+      .clk            (clk),
+      .reset_n        (reset_n_sync),
+      .start          (normalise_start),
+      .abort          (standby_sync),
+      .ratio_zero     (ratio_zero),
+      .error          (error),
+      .saturated      (saturated),
+      .offset_load    (offset_load),
+      .offset         (offset),
+      .move           (normalise_move),
+      .done           (normalise_done),
+      .busy           (normalise_busy),
+      .failed         (normalise_failed),
+      .period_steps   (period_steps),
+      .drift          (drift),
+      .kp_code        (kp_code),
+      .ki_code        (ki_code),
+      .codes_per_step (codes_per_step),
+      .codes_per_ratio(codes_per_ratio),
+      .codes_per_count(codes_per_count)
   );
 
-  // Keep the codes over standby
-  ormsel_code_store #(
-      .RESET_BAND(PRESET_BAND),
-      .RESET_FINE(PRESET_FINE)
-  ) code_store (
-      .clk    (clk),
-      .reset_n(reset_n_sync),
-      .capture(capture),
-      .band_in(band),
-      .fine_in(fine),
-      .band   (stored_band),
-      .fine   (stored_fine)
+  // Sequence the loop
+  ormsel_sequencer #(
+      .PRESET_TRACK    (PRESET_TRACK),
+      .PRESET_BAND     (PRESET_BAND),
+      .PRESET_FINE     (PRESET_FINE),
+      .DESIGN_BAND_STEP(DESIGN_BAND_STEP)
+  ) sequencer (
+      .clk            (clk),
+      .reset_n        (reset_n_sync),
+      .standby        (standby_sync),
+      .ratio          (ratio_sync),
+      .error          (error),
+      .saturated      (saturated),
+      .search_check   (search_check),
+      .search_start   (search_start),
+      .search_target  (search_target),
+      .search_done    (search_done),
+      .search_running (search_running),
+      .trial_band     (trial_band),
+      .found_band     (found_band),
+      .residual       (residual),
+      .normalise_start(normalise_start),
+      .ratio_zero     (ratio_zero),
+      .offset_load    (offset_load),
+      .offset         (offset),
+      .normalise_move (normalise_move),
+      .normalise_done (normalise_done),
+      .codes_per_step (codes_per_step),
+      .codes_per_ratio(codes_per_ratio),
+      .codes_per_count(codes_per_count),
+      .fine           (fine),
+      .integral_code  (integral_code),
+      .at_top         (at_top),
+      .at_bottom      (at_bottom),
+      .preset         (preset),
+      .preset_fine    (preset_fine),
+      .update         (update),
+      .clear_saturation(clear_saturation),
+      .lock           (lock),
+      .window_full    (window_full),
+      .window_quiet   (window_quiet),
+      .window_below   (window_below),
+      .lock_restart   (lock_restart),
+      .lock_allowed   (lock_allowed),
+      .timeout        (timeout),
+      .clear_loss     (clear_loss),
+      .state          (state),
+      .band           (band),
+      .m              (m),
+      .div_sync       (div_sync),
+      .bias_standby   (bias_standby),
+      .no_band        (no_band),
+      .band_step      (band_step),
+      .ratio_now      (ratio_now),
+      .ever_locked    (ever_locked),
+      .cycles_to_lock (cycles_to_lock)
   );
 
   // Filter the phase error
   ormsel_loop_filter #(
-      .RESET_FINE(PRESET_FINE)
+      .RESET_FINE(RESET_FINE)
   ) loop_filter (
-      .clk         (clk),
-      .reset_n     (reset_n_sync),
-      .preset      (preset),
-      .preset_fine (restore ? stored_fine : PRESET_FINE),
-      .closed      (closed),
-      .restart_gear(ratio_change),
-      .error       (error),
-      .kp_mantissa (kp_mantissa),
-      .kp_shift    (kp_shift),
-      .ki_mantissa (ki_mantissa),
-      .ki_shift    (ki_shift),
-      .fine        (fine),
-      .high_gear   (high_gear)
+      .clk          (clk),
+      .reset_n      (reset_n_sync),
+      .preset       (preset),
+      .preset_fine  (preset_fine),
+      .update       (update),
+      .high_gear    (high_gear),
+      .error        (error),
+      .kp_code      (kp_code),
+      .ki_code      (ki_code),
+      .fine         (fine),
+      .integral_code(integral_code),
+      .at_top       (at_top),
+      .at_bottom    (at_bottom)
   );
 
-  // Load the band
+  // Set the lock bounds for the ratio in use
   always_ff @(posedge clk or negedge reset_n_sync)
-    if (!reset_n_sync) band <= PRESET_BAND;
-    else if (preset) band <= restore ? stored_band : search_band;
+    if (!reset_n_sync) begin
+      lock_limit <= '0;
+      loss_limit <= '0;
+    end else begin
+      lock_limit <= lock_bound(period_steps, ratio_now);
+      loss_limit <= loss_bound(period_steps, ratio_now);
+    end
 
   // Detect lock
   ormsel_lock_detect lock_detect (
-      .clk           (clk),
-      .reset_n       (reset_n_sync),
-      .enable        (closed),
-      .restart       (lock_restart),
-      .error         (error),
-      .saturated     (saturated),
-      .lock          (lock),
-      .loss_of_lock  (loss_of_lock),
-      .window_sum    (window_sum),
-      .cycles_to_lock(cycles_to_lock)
+      .clk         (clk),
+      .reset_n     (reset_n_sync),
+      .enable      (update),
+      .restart     (lock_restart),
+      .lock_allowed(lock_allowed),
+      .lock_limit  (lock_limit),
+      .loss_limit  (loss_limit),
+      .error       (error),
+      .saturated   (saturated),
+      .timeout     (timeout),
+      .clear_loss  (clear_loss),
+      .lock        (lock),
+      .loss_of_lock(loss_of_lock),
+      .high_gear   (high_gear),
+      .window_full (window_full),
+      .window_quiet(window_quiet),
+      .window_below(window_below),
+      .window_sum  (window_sum)
   );
 
   // Read the registers
   ormsel_registers registers (
-      .reg_addr      (reg_addr),
-      .state         (state),
-      .lock          (lock),
-      .loss_of_lock  (loss_of_lock),
-      .no_band       (no_band),
-      .m             (m),
-      .high_gear     (high_gear),
-      .band          (band),
-      .fine          (fine),
-      .band_step     (band_step),
-      .period_steps  (period_steps),
-      .kp_shift      (kp_shift),
-      .ki_shift      (ki_shift),
-      .drift         (drift),
-      .kp_mantissa   (kp_mantissa),
-      .ki_mantissa   (ki_mantissa),
-      .tdc_ones      (tdc_ones),
-      .tdc_sign      (tdc_sample_sign),
-      .tdc_saturated (saturated),
-      .window_sum    (window_sum),
-      .cycles_to_lock(cycles_to_lock),
-      .reg_data      (reg_data)
+      .reg_addr        (reg_addr),
+      .state           (state),
+      .lock            (lock),
+      .loss_of_lock    (loss_of_lock),
+      .no_band         (no_band),
+      .ratio           (ratio_now),
+      .high_gear       (high_gear),
+      .closed          (update),
+      .normalise_busy  (normalise_busy),
+      .normalise_failed(normalise_failed),
+      .ever_locked     (ever_locked),
+      .band            (band),
+      .search_count    (search_count),
+      .fine            (fine),
+      .band_step       (band_step),
+      .period_steps    (period_steps),
+      .drift           (drift),
+      .kp_mantissa     (kp_code[7:0]),
+      .kp_shift        (kp_code[11:8]),
+      .ki_mantissa     (ki_code[7:0]),
+      .ki_shift        (ki_code[11:8]),
+      .tdc_ones        (tdc_ones),
+      .tdc_sign        (tdc_sample_sign),
+      .tdc_saturated   (saturated),
+      .window_sum      (window_sum),
+      .cycles_to_lock  (cycles_to_lock),
+      .reg_data        (reg_data)
   );
 
 endmodule

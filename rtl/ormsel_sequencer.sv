@@ -1,79 +1,685 @@
-// Start-up sequencer
+// Loop sequencer
 
 module ormsel_sequencer #(
-    parameter int START_CYCLES = 15
+    parameter bit         PRESET_TRACK     = 1'b0,
+    parameter logic [3:0] PRESET_BAND      = 4'd8,
+    parameter logic [9:0] PRESET_FINE      = 10'd512,
+    parameter logic [9:0] DESIGN_BAND_STEP = 10'd512,
+    parameter int         WAIT_CYCLES      = 15,
+    parameter int         SYNC_CYCLES      = 2,
+    parameter int         PHASE_TRIES      = 2,
+    parameter int         WALK_CYCLES      = 16,
+    parameter int         RETRY_CYCLES     = 300,
+    parameter int         COLD_BUDGET      = 450,
+    parameter int         RATIO_BUDGET     = 150,
+    parameter int         STANDBY_BUDGET   = 45
 ) (
-    input  logic       clk,
-    input  logic       reset_n,
-    input  logic       standby,
-    input  logic [1:0] ratio,
-    output logic [2:0] state,
-    output logic       preset,
-    output logic       restore,
-    output logic       closed,
-    output logic       ratio_change,
-    output logic       capture,
-    output logic       lock_restart,
-    output logic [1:0] m,
-    output logic       div_sync,
-    output logic       bias_standby
+    input  logic               clk,
+    input  logic               reset_n,
+    input  logic               standby,
+    input  logic [1:0]         ratio,
+    input  logic signed [6:0]  error,
+    input  logic               saturated,
+
+    output logic               search_check,
+    output logic               search_start,
+    output logic [7:0]         search_target,
+    input  logic               search_done,
+    input  logic               search_running,
+    input  logic [3:0]         trial_band,
+    input  logic [3:0]         found_band,
+    input  logic signed [7:0]  residual,
+
+    output logic               normalise_start,
+    output logic               ratio_zero,
+    input  logic               offset_load,
+    input  logic signed [10:0] offset,
+    input  logic               normalise_move,
+    input  logic               normalise_done,
+    input  logic [15:0]        codes_per_step,
+    input  logic [11:0]        codes_per_ratio,
+    input  logic [11:0]        codes_per_count,
+
+    input  logic [9:0]         fine,
+    input  logic [9:0]         integral_code,
+    input  logic               at_top,
+    input  logic               at_bottom,
+    output logic               preset,
+    output logic [9:0]         preset_fine,
+    output logic               update,
+    output logic               clear_saturation,
+
+    input  logic               lock,
+    input  logic               window_full,
+    input  logic               window_quiet,
+    input  logic               window_below,
+    output logic               lock_restart,
+    output logic               lock_allowed,
+    output logic               timeout,
+    output logic               clear_loss,
+
+    output logic [2:0]         state,
+    output logic [3:0]         band,
+    output logic [1:0]         m,
+    output logic               div_sync,
+    output logic               bias_standby,
+    output logic               no_band,
+    output logic [9:0]         band_step,
+    output logic [1:0]         ratio_now,
+    output logic               ever_locked,
+    output logic [15:0]        cycles_to_lock
 );
 
   typedef enum logic [2:0] {
-    START   = 3'd0,
-    TRACK   = 3'd1,
-    STANDBY = 3'd2
+    START     = 3'd0,
+    TRACK     = 3'd1,
+    STANDBY   = 3'd2,
+    SEARCH    = 3'd3,
+    ACQUIRE   = 3'd4,
+    NORMALISE = 3'd5,
+    NOBAND    = 3'd6,
+    WAKE      = 3'd7
   } state_t;
 
-  state_t     current, next;
-  logic [3:0] wait_count;
-  logic [1:0] ratio_last;
-  logic       ratio_steady;
-  logic       standby_exit;
+  typedef enum logic [3:0] {
+    WAIT,
+    CHECK,
+    RUN,
+    MULTIPLY,
+    ADD,
+    MOVE,
+    SYNC,
+    SETTLE,
+    PHASE,
+    PHASE_WAIT,
+    DRIFT,
+    CLOSED
+  } phase_t;
+
+  typedef enum logic [1:0] {
+    FROM_SEARCH,
+    FROM_RATIO,
+    FROM_DRIFT,
+    FROM_BOUND
+  } origin_t;
+
+  state_t             current;
+  phase_t             phase;
+  origin_t            origin;
+  logic [8:0]         step;
+  logic [1:0]         ratio_last;
+  logic               ratio_steady;
+  logic               ratio_changed;
+  logic               calibrate;
+  logic               resume;
+  logic               take_ratio;
+  logic               closed;
+  logic [1:0]         sync_age;
+  logic               codes_valid;
+  logic               preset_request;
+  logic [9:0]         preset_value;
+  logic [3:0]         band_pending;
+  logic               restart_request;
+  logic signed [7:0]  operand;
+  logic [15:0]        multiplier;
+  logic [3:0]         product_shift;
+  logic [9:0]         base;
+  logic signed [24:0] product;
+  logic signed [25:0] sum;
+  logic signed [15:0] target;
+  logic signed [3:0]  moved;
+  logic signed [3:0]  learn_moved;
+  logic [3:0]         band_code;
+  logic signed [15:0] ratio_fine;
+  logic               learn_pending;
+  logic [9:0]         normalise_fine;
+  logic [1:0]         tries;
+  logic [1:0]         drift_tries;
+  logic               drift_taken;
+  logic signed [7:0]  drift_bound;
+  logic               phase_move;
+  logic [4:0][6:0]    codes;
+  logic [4:0]         codes_saturated;
+  logic               pair_found;
+  logic signed [7:0]  pair_difference;
+  logic [1:0]         pair_log2;
+  logic [4:0]         top_count, bottom_count;
+  logic               walk_up, walk_down;
+  logic [9:0]         relock_count;
+  logic [9:0]         relock_budget;
+  logic               relock_active;
+  logic               lock_last;
+  logic signed [15:0] step_error;
+  logic               learn_usable;
+  logic signed [15:0] learned_step;
+  logic               locked_now;
+  logic [1:0]         m_next;
+  logic signed [10:0] offset_fine;
 
   // Accept a ratio only once both bits agree on two edges
-  assign ratio_steady = ratio == ratio_last;
-  assign ratio_change = current == TRACK && !standby && ratio_steady && ratio != m;
-  assign standby_exit = current == STANDBY && !standby;
+  assign ratio_steady  = ratio == ratio_last;
+  assign ratio_changed = ratio_steady && ratio != ratio_now;
 
-  // Choose the next state
+  // Take codes from the third reference edge after div_sync falls
+  // The TDC reads full scale while the divider is held, and its first code after the restart is
+  // read on that edge.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) sync_age <= '0;
+    else if (div_sync) sync_age <= '0;
+    else if (sync_age != 2'd3) sync_age <= sync_age + 2'd1;
+
+  assign codes_valid = sync_age == 2'd3;
+
+  // Choose the longest span of unsaturated codes among the drift samples
+  function automatic logic [10:0] drift_pair(input logic [4:0][6:0] samples, input logic [4:0] skipped);
+    logic [10:0] choice;
+    choice = '0;
+    for (int span_log2 = 0; span_log2 <= 2; span_log2++)
+      for (int first = 4 - (1 << span_log2); first >= 0; first--)
+        if (!skipped[first] && !skipped[first+(1<<span_log2)])
+          choice = {1'b1, 2'(span_log2),
+                    8'($signed(samples[first+(1<<span_log2)])) - 8'($signed(samples[first]))};
+    return choice;
+  endfunction
+
+  assign {pair_found, pair_log2, pair_difference} = drift_pair(codes, codes_saturated);
+
+  // Bound the drift from below when the phase leaves the span within a cycle
+  // The first saturated code gives the sign, and the room left by the code before it the least
+  // drift, with 8 steps more. A first code already saturated is taken as 24 steps.
+  function automatic logic signed [7:0] least_drift(input logic signed [6:0] first,
+                                                     input logic signed [6:0] second,
+                                                     input logic first_saturated);
+    if (first_saturated) return first > 0 ? 8'sd24 : -8'sd24;
+    return (second > 0 ? 8'sd40 : -8'sd40) - 8'(first);
+  endfunction
+
+  assign drift_bound = least_drift(codes[0], codes[1], codes_saturated[0]);
+
+  // Decide a move that brings the phase into the TDC span
+  // A late div edge leaves one move out and an early one adds one, so M stays within 0 to 3.
+  assign phase_move = current == ACQUIRE && phase == PHASE && saturated && tries != 2'(PHASE_TRIES)
+                      && (error > 0 ? ratio_now != 2'd0 : ratio_now != 2'd3);
+
+  // Drive the divider ratio
   always_comb begin
-    next = current;
+    m_next = ratio_now;
     case (current)
-      START:   if (standby) next = STANDBY;
-               else if (wait_count == 4'(START_CYCLES - 1)) next = TRACK;
-      TRACK:   if (standby) next = STANDBY;
-      STANDBY: if (!standby) next = START;
-      default: next = START;
+      START, SEARCH: m_next = 2'd0;
+      WAKE:          if (take_ratio) m_next = ratio;
+      NORMALISE:     if (normalise_move) m_next = ratio_now == 2'd0 ? 2'd1 : ratio_now - 2'd1;
+      ACQUIRE:       if (phase_move) m_next = error > 0 ? ratio_now - 2'd1 : ratio_now + 2'd1;
+      default:       m_next = ratio_now;
     endcase
   end
+
+  // Preset the fine code
+  assign offset_fine = $signed({1'b0, normalise_fine}) + offset;
+  assign preset      = preset_request || (offset_load && current == NORMALISE);
+  assign preset_fine = !(offset_load && current == NORMALISE) ? preset_value
+                     : offset_fine < 0 ? 10'd0 : offset_fine > 11'sd1023 ? 10'd1023 : offset_fine[9:0];
+
+  // Learn the band step from a relock that moved the band
+  // The ratio preset asked for ratio_fine on the old band, and the loop settled on integral_code
+  // after learn_moved bands, which gives the step of each band moved.
+  assign step_error   = ratio_fine - $signed({6'd0, integral_code});
+  assign learned_step = learn_moved == 4'sd1  ? step_error
+                      : learn_moved == -4'sd1 ? -step_error
+                      : learn_moved == 4'sd2  ? step_error >>> 1
+                      :                        -(step_error >>> 1);
+  assign learn_usable = learn_moved == 4'sd1 || learn_moved == -4'sd1 || learn_moved == 4'sd2
+                        || learn_moved == -4'sd2;
+  assign locked_now   = lock && !lock_last;
+
+  // Walk the band when the integrator rests at either end
+  assign walk_up   = top_count == 5'(WALK_CYCLES);
+  assign walk_down = bottom_count == 5'(WALK_CYCLES);
+
+  // Pulse the band search and the normaliser
+  assign search_check    = current == START && phase == WAIT && step == 9'(WAIT_CYCLES - 1);
+  assign search_start    = current == START && phase == CHECK && search_done && search_running;
+  assign search_target   = 8'd48 + 8'd3 * 8'(ratio_now);
+  assign normalise_start = current == ACQUIRE && phase == CLOSED && calibrate && window_full
+                           && window_quiet && window_below && !walk_up && !walk_down
+                           && !standby;
+  assign ratio_zero      = ratio_now == 2'd0;
 
   // Step the sequence
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      current      <= START;
-      wait_count   <= '0;
-      restore      <= 1'b0;
-      ratio_last   <= '0;
-      m            <= '0;
-      div_sync     <= 1'b1;
-      bias_standby <= 1'b0;
+      current         <= PRESET_TRACK ? WAKE : START;
+      phase           <= WAIT;
+      origin          <= FROM_SEARCH;
+      step            <= '0;
+      ratio_last      <= '0;
+      ratio_now       <= '0;
+      calibrate       <= 1'b0;
+      resume          <= PRESET_TRACK;
+      take_ratio      <= PRESET_TRACK;
+      ever_locked     <= PRESET_TRACK;
+      closed          <= 1'b0;
+      div_sync        <= 1'b1;
+      bias_standby    <= 1'b0;
+      no_band         <= 1'b0;
+      band_code       <= PRESET_TRACK ? PRESET_BAND : 4'd8;
+      band_pending    <= PRESET_TRACK ? PRESET_BAND : 4'd8;
+      band_step       <= DESIGN_BAND_STEP;
+      preset_request  <= 1'b0;
+      preset_value    <= PRESET_TRACK ? PRESET_FINE : 10'd512;
+      restart_request <= 1'b0;
+      operand         <= '0;
+      multiplier      <= '0;
+      product_shift   <= '0;
+      base            <= '0;
+      product         <= '0;
+      target          <= '0;
+      moved           <= '0;
+      learn_moved     <= '0;
+      ratio_fine      <= '0;
+      learn_pending   <= 1'b0;
+      normalise_fine  <= '0;
+      tries           <= '0;
+      drift_tries     <= '0;
+      drift_taken     <= 1'b0;
+      codes           <= '0;
+      codes_saturated <= '1;
+      top_count       <= '0;
+      bottom_count    <= '0;
+      relock_count    <= '0;
+      relock_budget   <= 10'(PRESET_TRACK ? STANDBY_BUDGET : COLD_BUDGET);
+      relock_active   <= 1'b1;
+      timeout         <= 1'b0;
+      clear_loss      <= 1'b0;
+      cycles_to_lock  <= '0;
+      lock_last       <= 1'b0;
+      m               <= '0;
     end else begin
-      current      <= next;
-      ratio_last   <= ratio;
-      div_sync     <= next == START;
-      bias_standby <= next == STANDBY;
-      wait_count   <= current == START && next == START ? wait_count + 4'd1 : '0;
-      if (standby_exit) restore <= 1'b1;
-      else if (next == TRACK) restore <= 1'b0;
-      if ((current == START && ratio_steady) || ratio_change) m <= ratio;
+      ratio_last      <= ratio;
+      lock_last       <= lock;
+      m               <= m_next;
+      preset_request  <= 1'b0;
+      restart_request <= 1'b0;
+      timeout         <= 1'b0;
+      clear_loss      <= 1'b0;
+      step            <= step + 9'd1;
+      if (preset_request) band_code <= band_pending;
+
+      // Time each relock, flagging one that overruns its budget
+      if (relock_active) begin
+        relock_count <= relock_count + 10'd1;
+        if (locked_now) begin
+          relock_active  <= 1'b0;
+          cycles_to_lock <= 16'(relock_count);
+        end else if (relock_count == relock_budget - 10'd1) begin
+          relock_active <= 1'b0;
+          timeout       <= 1'b1;
+        end
+      end
+
+      // Learn the band step on the lock that ends a relock
+      if (locked_now) begin
+        ever_locked   <= 1'b1;
+        learn_pending <= 1'b0;
+        if (learn_pending && learn_usable) begin
+          band_step <= learned_step < 16'sd64 ? 10'd64
+                     : learned_step > 16'sd1023 ? 10'd1023 : 10'(learned_step);
+        end
+      end
+
+      // Count updates at either end of the integrator
+      if (preset || !closed) begin
+        top_count    <= '0;
+        bottom_count <= '0;
+      end else if (update) begin
+        top_count    <= at_top ? (walk_up ? top_count : top_count + 5'd1) : '0;
+        bottom_count <= at_bottom ? (walk_down ? bottom_count : bottom_count + 5'd1) : '0;
+      end
+
+      if (standby && current != STANDBY) begin
+        // Hold every code through standby
+        current       <= STANDBY;
+        closed        <= 1'b0;
+        div_sync      <= 1'b0;
+        bias_standby  <= 1'b1;
+        relock_active <= 1'b0;
+        if (current != WAKE) resume <= ever_locked;
+      end else begin
+        case (current)
+          START: begin
+            // Take a new ratio before the search, clearing the flag of an overrun
+            if (ratio_changed) begin
+              ratio_now  <= ratio;
+              clear_loss <= 1'b1;
+              if (!relock_active) begin
+                relock_active <= 1'b1;
+                relock_count  <= '0;
+                relock_budget <= 10'(COLD_BUDGET);
+              end
+            end
+            case (phase)
+              WAIT:
+                if (step == 9'(WAIT_CYCLES - 1)) begin
+                  div_sync <= 1'b0;
+                  phase    <= CHECK;
+                end
+              default:
+                // Leave once a count shows the DCO running
+                if (search_done) begin
+                  if (search_running) begin
+                    current   <= SEARCH;
+                    phase     <= RUN;
+                    ratio_now <= ratio;
+                  end else begin
+                    current <= NOBAND;
+                    no_band <= 1'b1;
+                    relock_active <= 1'b0;
+                    step    <= '0;
+                  end
+                end
+            endcase
+          end
+
+          SEARCH:
+            if (ratio_changed) begin
+              // Search again for the new ratio
+              current        <= START;
+              phase          <= WAIT;
+              step           <= '0;
+              div_sync       <= 1'b1;
+              preset_request <= 1'b1;
+              preset_value   <= 10'd512;
+              band_pending   <= 4'd8;
+              ratio_now      <= ratio;
+              clear_loss     <= 1'b1;
+              relock_active  <= 1'b1;
+              relock_count   <= '0;
+              relock_budget  <= 10'(COLD_BUDGET);
+            end else if (search_done) begin
+              current      <= ACQUIRE;
+              phase        <= MULTIPLY;
+              origin       <= FROM_SEARCH;
+              operand      <= residual;
+              multiplier   <= 16'(codes_per_count);
+              product_shift <= '0;
+              base         <= 10'd512;
+              band_code    <= found_band;
+              band_pending <= found_band;
+              moved        <= '0;
+              calibrate    <= 1'b1;
+            end
+
+          ACQUIRE:
+            case (phase)
+              // Preset arithmetic: target = base + operand multiplier / 2^shift
+              MULTIPLY: begin
+                product <= operand * $signed({1'b0, multiplier});
+                phase   <= ADD;
+              end
+              ADD: begin
+                target <= sum > 26'sd16383 ? 16'sd16383 : sum < -26'sd16383 ? -16'sd16383 : 16'(sum);
+                if (origin == FROM_RATIO)
+                  ratio_fine <= sum > 26'sd16383 ? 16'sd16383 : sum < -26'sd16383 ? -16'sd16383 : 16'(sum);
+                phase  <= MOVE;
+              end
+
+              // Move the band until the fine code fits
+              MOVE:
+                if (target > 16'sd1023 && band_pending != 4'd15) begin
+                  band_pending <= band_pending + 4'd1;
+                  target       <= target - $signed({6'd0, band_step});
+                  moved        <= moved + 4'sd1;
+                end else if (target < 16'sd0 && band_pending != 4'd0) begin
+                  band_pending <= band_pending - 4'd1;
+                  target       <= target + $signed({6'd0, band_step});
+                  moved        <= moved - 4'sd1;
+                end else if ((origin == FROM_SEARCH || origin == FROM_RATIO)
+                             && (target > 16'sd1023 || target < 16'sd0)) begin
+                  current <= NOBAND;
+                  no_band <= 1'b1;
+                  relock_active <= 1'b0;
+                  step    <= '0;
+                end else begin
+                  preset_request <= 1'b1;
+                  preset_value   <= target < 0 ? 10'd0 : target > 16'sd1023 ? 10'd1023 : 10'(target);
+                  if (origin == FROM_BOUND) begin
+                    learn_moved <= learn_moved + moved;
+                    phase       <= SYNC;
+                    step        <= '0;
+                    div_sync    <= 1'b1;
+                  end else if (origin == FROM_DRIFT) begin
+                    // Restart the divider once more, so the loop closes near zero phase
+                    learn_moved <= learn_moved + moved;
+                    drift_taken <= 1'b1;
+                    phase       <= SYNC;
+                    step        <= '0;
+                    div_sync    <= 1'b1;
+                  end else begin
+                    phase    <= SYNC;
+                    step     <= '0;
+                    div_sync <= 1'b1;
+                    no_band  <= 1'b0;
+                    drift_tries <= '0;
+                    if (origin == FROM_RATIO) begin
+                      learn_moved   <= moved;
+                      learn_pending <= 1'b1;
+                    end
+                  end
+                end
+
+              // Restart the divider and wait for its first codes
+              SYNC:
+                if (step == 9'(SYNC_CYCLES - 1)) begin
+                  div_sync <= 1'b0;
+                  phase    <= SETTLE;
+                end
+              SETTLE:
+                if (sync_age == 2'd2) begin
+                  phase <= PHASE;
+                  tries <= '0;
+                end
+
+              // Bring the phase into the span
+              PHASE:
+                if (phase_move) begin
+                  phase <= PHASE_WAIT;
+                  tries <= tries + 2'd1;
+                  step  <= '0;
+                end else if (drift_taken) begin
+                  drift_taken     <= 1'b0;
+                  phase           <= CLOSED;
+                  closed          <= 1'b1;
+                  restart_request <= 1'b1;
+                  if (!calibrate) current <= TRACK;
+                end else begin
+                  codes[0]           <= error;
+                  codes_saturated[0] <= saturated;
+                  phase              <= DRIFT;
+                  step               <= 9'd1;
+                end
+              PHASE_WAIT:
+                if (step == 9'd1) phase <= PHASE;
+
+              // Measure the drift over four open-loop cycles, from the first code read
+              DRIFT:
+                if (step <= 9'd4) begin
+                  codes[step[2:0]]           <= error;
+                  codes_saturated[step[2:0]] <= saturated;
+                end else if (pair_found) begin
+                  phase         <= MULTIPLY;
+                  origin        <= FROM_DRIFT;
+                  operand       <= pair_difference;
+                  multiplier    <= codes_per_step;
+                  product_shift <= 4'd8 + 4'(pair_log2);
+                  base          <= integral_code;
+                  band_pending  <= band;
+                  moved         <= '0;
+                end else if (drift_tries != 2'd2) begin
+                  // Step the fine code by the least drift and measure again
+                  phase         <= MULTIPLY;
+                  origin        <= FROM_BOUND;
+                  operand       <= drift_bound;
+                  multiplier    <= codes_per_step;
+                  product_shift <= 4'd8;
+                  base          <= integral_code;
+                  band_pending  <= band;
+                  moved         <= '0;
+                  drift_tries   <= drift_tries + 2'd1;
+                end else begin
+                  // Close with the sticky saturation alone when no drift was readable
+                  phase           <= CLOSED;
+                  closed          <= 1'b1;
+                  restart_request <= 1'b1;
+                  if (!calibrate) current <= TRACK;
+                end
+
+              // Close in the high gear until a quiet window under the lock bound
+              default:
+                if (normalise_start) begin
+                  current        <= NORMALISE;
+                  closed         <= 1'b0;
+                  normalise_fine <= fine;
+                end
+            endcase
+
+          NORMALISE:
+            if (normalise_done) begin
+              current         <= TRACK;
+              closed          <= 1'b1;
+              restart_request <= 1'b1;
+              calibrate       <= 1'b0;
+            end
+
+          TRACK:
+            if (ratio_changed) begin
+              // Preset for the new ratio and acquire
+              current       <= ACQUIRE;
+              phase         <= MULTIPLY;
+              origin        <= FROM_RATIO;
+              operand       <= 8'($signed({1'b0, ratio}) - $signed({1'b0, ratio_now}));
+              multiplier    <= 16'(codes_per_ratio);
+              product_shift <= '0;
+              base          <= integral_code;
+              band_pending  <= band;
+              moved         <= '0;
+              ratio_now     <= ratio;
+              closed        <= 1'b0;
+              calibrate     <= 1'b0;
+              clear_loss    <= 1'b1;
+              relock_active <= 1'b1;
+              relock_count  <= '0;
+              relock_budget <= 10'(RATIO_BUDGET);
+            end
+
+          NOBAND:
+            if (ratio_changed || step == 9'(RETRY_CYCLES - 1)) begin
+              // Retry from the start with a fresh budget
+              // The no-band flag already reports the failure, so the relock time-out runs only
+              // from a retry, and a DCO that starts late can still lock without loss of lock.
+              current        <= START;
+              relock_active  <= 1'b1;
+              relock_count   <= '0;
+              relock_budget  <= 10'(COLD_BUDGET);
+              phase          <= WAIT;
+              step           <= '0;
+              div_sync       <= 1'b1;
+              ever_locked    <= 1'b0;
+              preset_request <= 1'b1;
+              preset_value   <= 10'd512;
+              band_pending   <= 4'd8;
+              if (ratio_changed) begin
+                ratio_now  <= ratio;
+                clear_loss <= 1'b1;
+              end
+            end
+
+          STANDBY:
+            if (!standby) begin
+              bias_standby  <= 1'b0;
+              div_sync      <= 1'b1;
+              step          <= '0;
+              clear_loss    <= 1'b1;
+              relock_active <= 1'b1;
+              relock_count  <= '0;
+              if (!resume) begin
+                // A standby before the first lock restarts from the start
+                current        <= START;
+                phase          <= WAIT;
+                preset_request <= 1'b1;
+                preset_value   <= 10'd512;
+                band_pending   <= 4'd8;
+                relock_budget  <= 10'(COLD_BUDGET);
+              end else begin
+                current       <= WAKE;
+                relock_budget <= 10'(ratio != ratio_now ? WAIT_CYCLES + RATIO_BUDGET : STANDBY_BUDGET);
+              end
+            end
+
+          WAKE:
+            if (step == 9'(WAIT_CYCLES - 1)) begin
+              take_ratio <= 1'b0;
+              if (!take_ratio && ratio != ratio_now) begin
+                // Take the ratio changed during standby
+                current       <= ACQUIRE;
+                phase         <= MULTIPLY;
+                origin        <= FROM_RATIO;
+                operand       <= 8'($signed({1'b0, ratio}) - $signed({1'b0, ratio_now}));
+                multiplier    <= 16'(codes_per_ratio);
+                product_shift <= '0;
+                base          <= integral_code;
+                band_pending  <= band;
+                moved         <= '0;
+                ratio_now     <= ratio;
+                calibrate     <= 1'b0;
+              end else begin
+                current         <= TRACK;
+                div_sync        <= 1'b0;
+                closed          <= 1'b1;
+                restart_request <= 1'b1;
+                if (take_ratio) ratio_now <= ratio;
+              end
+            end
+
+          default: current <= START;
+        endcase
+
+        // Walk the band, or give up at the end bands
+        if (closed && (walk_up || walk_down) && !preset_request && !standby
+            && ((current == TRACK && !ratio_changed) || (current == ACQUIRE && phase == CLOSED))) begin
+          if ((walk_up && band == 4'd15) || (walk_down && band == 4'd0)) begin
+            current <= NOBAND;
+            closed  <= 1'b0;
+            no_band <= 1'b1;
+            relock_active <= 1'b0;
+            step    <= '0;
+          end else begin
+            preset_request  <= 1'b1;
+            restart_request <= 1'b1;
+            learn_pending   <= 1'b0;
+            band_pending    <= walk_up ? band + 4'd1 : band - 4'd1;
+            preset_value    <= walk_up ? (integral_code > band_step ? integral_code - band_step : 10'd0)
+                             : (11'(integral_code) + 11'(band_step) > 11'd1023 ? 10'd1023
+                                : integral_code + band_step);
+          end
+        end
+
+        // Forget the first lock on a cold restart
+        if (current == START && phase == WAIT && step == 9'd0) ever_locked <= 1'b0;
+      end
     end
 
+  // Add the preset arithmetic
+  assign sum = 26'($signed({1'b0, base})) + 26'(product >>> product_shift);
+
   // Drive the loop
+  // The band search drives the band while it runs.
   assign state        = current;
-  assign preset       = current == START;
-  assign closed       = current == TRACK && !standby;
-  assign capture      = current != STANDBY && standby;
-  assign lock_restart = ratio_change || standby_exit;
+  assign band         = current == SEARCH ? trial_band : band_code;
+  assign update       = closed && codes_valid;
+  assign lock_restart = restart_request;
+  assign lock_allowed = current == TRACK;
+
+  // Forget the held saturation direction on a preset and over a divider restart, where the TDC
+  // reads full scale without meaning
+  assign clear_saturation = preset || !codes_valid;
 
 endmodule

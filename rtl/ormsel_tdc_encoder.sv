@@ -3,6 +3,7 @@
 module ormsel_tdc_encoder (
     input  logic              clk,
     input  logic              reset_n,
+    input  logic              clear,
     input  logic [63:0]       tdc_q,
     input  logic              tdc_sign,
     output logic [6:0]        ones,
@@ -49,8 +50,9 @@ module ormsel_tdc_encoder (
   // Keep the direction of the first saturated reading
   // Beyond the span the arbiter decides, so a div edge more than half a reference period
   // late reads as early for the following edge. While readings stay saturated, the first
-  // direction holds, so a cycle slip never reverses the correction.
-  assign direction = saturated ? late : tdc_sign;
+  // direction holds, so a cycle slip never reverses the correction. A preset clears the held
+  // direction, because the codes after it belong to a new phase.
+  assign direction = saturated && !clear ? late : tdc_sign;
 
   // Read the code on the reference edge
   always_ff @(posedge clk or negedge reset_n)

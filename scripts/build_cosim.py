@@ -9,8 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "ormsel_cosim"
-PARAMETERS = {"PRESET_BAND": 4, "PRESET_FINE": 10, "KP_MANTISSA": 8, "KP_SHIFT": 4, "KI_MANTISSA": 8,
-              "KI_SHIFT": 4, "DESIGN_PERIOD_STEPS": 8, "DESIGN_DRIFT": 16, "DESIGN_BAND_STEP": 10}
+# Width in bits of each parameter of ormsel_cosim
+PARAMETERS = {"DESIGN_PERIOD_STEPS": 8, "DESIGN_DRIFT": 16, "DESIGN_BAND_STEP": 10, "KP_NORMALISED": 16,
+              "KI_NORMALISED": 16, "PRESET_TRACK": 1, "PRESET_BAND": 4, "PRESET_FINE": 10,
+              "PRESET_PERIOD_STEPS": 8, "PRESET_DRIFT": 16}
 
 
 def sources():

@@ -11,41 +11,83 @@ RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 LOGIC_SOURCES = sorted(path for path in RTL.glob("*.sv") if path.name != "ormsel_cosim.sv")
 
+# Sources of each unit testbench, in compile order
+UNIT_SOURCES = {
+    "tb_tdc_encoder": ["ormsel_tdc_encoder.sv"],
+    "tb_loop_filter": ["ormsel_arithmetic.sv", "ormsel_loop_filter.sv"],
+    "tb_band_search": ["ormsel_sync.sv", "ormsel_band_search.sv"],
+    "tb_lock_detect": ["ormsel_lock_detect.sv"],
+    "tb_normaliser": ["ormsel_arithmetic.sv", "ormsel_divider.sv", "ormsel_normaliser.sv"],
+}
+
 
 def run(command, cwd=ROOT):
     print("running", " ".join(str(part) for part in command[:6]), "...", flush=True)
-    done = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True)
+    done = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True,
+                          timeout=600)
     return done.returncode, done.stdout + done.stderr
 
 
-def simulate(bench, sources, folder):
-    """Compile one testbench with Icarus, run it and return its log."""
+def compile_bench(bench, sources, folder, parameters=()):
+    """Compile one testbench with Icarus into FOLDER and return the compiled file."""
     target = folder / bench
-    code, log = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench, "-o", target,
-                     BENCHES / f"{bench}.sv", *sources])
+    settings = [f"-P{bench}.{setting}" for setting in parameters]
+    code, log = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *settings, "-s", bench, "-o",
+                     target, BENCHES / f"{bench}.sv", *sources])
     assert code == 0 and not log.strip(), f"iverilog failed or warned on {bench}:\n{log}"
-    code, log = run(["vvp", "-n", target])
+    return target
+
+
+def simulate(bench, sources, folder, parameters=(), arguments=()):
+    """Compile one testbench, run it and return its log, failing on any failed check."""
+    target = compile_bench(bench, sources, folder, parameters)
+    code, log = run(["vvp", "-n", target, *arguments])
     print(log)
     assert code == 0, f"{bench} exited with {code}:\n{log}"
     assert "FAIL" not in log and f"{bench}: all checks passed" in log, log
     return log
 
 
-def test_tdc_encoder(tmp_path):
-    simulate("tb_tdc_encoder", [RTL / "ormsel_tdc_encoder.sv"], tmp_path)
-
-
-def test_loop_filter(tmp_path):
-    simulate("tb_loop_filter", [RTL / "ormsel_loop_filter.sv"], tmp_path)
+@pytest.mark.parametrize("bench", sorted(UNIT_SOURCES))
+def test_unit(bench, tmp_path):
+    simulate(bench, [RTL / name for name in UNIT_SOURCES[bench]], tmp_path)
 
 
 def test_logic(tmp_path):
-    log = simulate("tb_logic", LOGIC_SOURCES, tmp_path)
-    assert "fine moves on the rising edge 2 after the code changes" in log
+    log = simulate("tb_logic", LOGIC_SOURCES, tmp_path, arguments=["+case=main"])
+    assert "fine moves on the second edge after the edge that took the code" in log
+    assert log.count("pass ratio") >= 14, "some ratio changes were not checked"
 
 
-def test_reset(tmp_path):
-    log = simulate("tb_reset", LOGIC_SOURCES, tmp_path)
+@pytest.mark.parametrize("ratio", [0, 1, 2, 3])
+@pytest.mark.parametrize("gain", ["0.7", "1.0", "1.4"])
+def test_logic_cold_start(gain, ratio, tmp_path):
+    log = simulate("tb_logic", LOGIC_SOURCES, tmp_path,
+                   arguments=["+case=gain", f"+gain={gain}", f"+ratio={ratio}"])
+    assert "G measured" in log and "cold start" in log
+
+
+@pytest.mark.parametrize("case", ["silent", "dead_dac", "no_band", "band_walk", "early_standby", "late_restart",
+                                  "early_restart"])
+def test_logic_case(case, tmp_path):
+    simulate("tb_logic", LOGIC_SOURCES, tmp_path, arguments=[f"+case={case}"])
+
+
+def test_logic_preset_track(tmp_path):
+    log = simulate("tb_logic", LOGIC_SOURCES, tmp_path, parameters=["PRESET_TRACK=1"],
+                   arguments=["+case=preset_track"])
+    assert "lock from preset codes" in log
+
+
+def test_logic_unknown_case_fails(tmp_path):
+    target = compile_bench("tb_logic", LOGIC_SOURCES, tmp_path)
+    code, log = run(["vvp", "-n", target, "+case=nocase"])
+    assert code != 0 and "FAIL known case" in log, log
+
+
+@pytest.mark.parametrize("preset_track", [0, 1])
+def test_reset(preset_track, tmp_path):
+    log = simulate("tb_reset", LOGIC_SOURCES, tmp_path, parameters=[f"PRESET_TRACK={preset_track}"])
     found = re.search(r"reset_unknown_outputs = (\d+) over (\d+) checks", log)
     assert found and int(found.group(1)) == 0 and int(found.group(2)) > 200, log
 
@@ -69,21 +111,69 @@ def test_synthesis(tmp_path):
     print(f"synthesis gives {cells[-1]} cells", flush=True)
 
 
-@pytest.mark.parametrize("bench", ["tb_tdc_encoder", "tb_loop_filter"])
-def test_bench_catches_a_wrong_sign(bench, tmp_path):
-    """A copy of the block with its sign reversed must fail its testbench."""
-    block = {"tb_tdc_encoder": "ormsel_tdc_encoder.sv", "tb_loop_filter": "ormsel_loop_filter.sv"}[bench]
+# A slip of sign or of a factor of 2 in a block, which its testbench must catch
+MUTATIONS = {
+    "encoder sign": ("tb_tdc_encoder", "ormsel_tdc_encoder.sv",
+                     "$signed(count - MID_SCALE)", "$signed(MID_SCALE - count)"),
+    "filter sign": ("tb_loop_filter", "ormsel_loop_filter.sv",
+                    "words[7] = factor[6] ? ~(SUM_BITS'(gain) << 6) : '0;",
+                    "words[7] = factor[6] ? (SUM_BITS'(gain) << 6) : '0;"),
+    "gear of 2 Kp": ("tb_loop_filter", "ormsel_arithmetic.sv",
+                     "renormalise(10'(code[7:0]) + 10'(code[7:1]), code[11:8])",
+                     "renormalise({1'b0, code[7:0], 1'b0}, code[11:8])"),
+    "search comparison": ("tb_band_search", "ormsel_band_search.sv",
+                          "assign kept        = count <= target;", "assign kept        = count >= target;"),
+    "lock bound doubled": ("tb_lock_detect", "ormsel_lock_detect.sv",
+                           "assign below            = 11'(magnitude_next) < lock_limit;",
+                           "assign below            = 11'(magnitude_next) < 2 * lock_limit;"),
+    "loss on 2 saturations": ("tb_lock_detect", "ormsel_lock_detect.sv",
+                              "parameter int LOSS_SATURATIONS = 4",
+                              "parameter int LOSS_SATURATIONS = 2"),
+    "period sign": ("tb_normaliser", "ormsel_normaliser.sv",
+                    "(sign_positive ? period_sixteenths : -period_sixteenths)",
+                    "(sign_positive ? -period_sixteenths : period_sixteenths)"),
+    "drift doubled": ("tb_normaliser", "ormsel_normaliser.sv",
+                      "<<< (12 - STEP_LOG2)", "<<< (13 - STEP_LOG2)"),
+    "ratio preset sign": ("tb_logic", "ormsel_sequencer.sv",
+                          "operand       <= 8'($signed({1'b0, ratio}) - $signed({1'b0, ratio_now}));\n"
+                          "              multiplier    <= 16'(codes_per_ratio);\n"
+                          "              product_shift <= '0;\n"
+                          "              base          <= integral_code;\n"
+                          "              band_pending  <= band;\n"
+                          "              moved         <= '0;\n"
+                          "              ratio_now     <= ratio;\n"
+                          "              closed ",
+                          "operand       <= 8'($signed({1'b0, ratio_now}) - $signed({1'b0, ratio}));\n"
+                          "              multiplier    <= 16'(codes_per_ratio);\n"
+                          "              product_shift <= '0;\n"
+                          "              base          <= integral_code;\n"
+                          "              band_pending  <= band;\n"
+                          "              moved         <= '0;\n"
+                          "              ratio_now     <= ratio;\n"
+                          "              closed "),
+    "phase move reversed": ("tb_logic", "ormsel_sequencer.sv",
+                            "m_next = error > 0 ? ratio_now - 2'd1 : ratio_now + 2'd1;",
+                            "m_next = error > 0 ? ratio_now + 2'd1 : ratio_now - 2'd1;"),
+    "time-out budget doubled": ("tb_logic", "ormsel_sequencer.sv",
+                                "parameter int         COLD_BUDGET      = 450,",
+                                "parameter int         COLD_BUDGET      = 900,"),
+}
+
+MUTATION_CASES = {"ratio preset sign": "+case=main", "time-out budget doubled": "+case=dead_dac",
+                  "phase move reversed": "+case=late_restart"}
+
+
+@pytest.mark.parametrize("name", sorted(MUTATIONS))
+def test_bench_catches_a_slip(name, tmp_path):
+    """A copy of the block with the slip must fail its testbench."""
+    bench, block, original, slipped = MUTATIONS[name]
     text = (RTL / block).read_text()
-    if bench == "tb_tdc_encoder":
-        broken = text.replace("$signed(count - MID_SCALE)", "$signed(MID_SCALE - count)")
-    else:
-        broken = text.replace("integrator_wide + error *", "integrator_wide - error *")
-    assert broken != text
-    copy = tmp_path / block
-    copy.write_text(broken)
-    target = tmp_path / bench
-    code, log = run(["iverilog", "-g2012", "-Wno-timescale", "-s", bench, "-o", target,
-                     BENCHES / f"{bench}.sv", copy])
-    assert code == 0, log
-    code, log = run(["vvp", "-n", target])
-    assert code != 0 and "FAIL" in log, f"{bench} passed a block with a reversed sign:\n{log}"
+    assert text.count(original) == 1, f"{original!r} is not found once in {block}"
+    copy = tmp_path / "slipped" / block
+    copy.parent.mkdir()
+    copy.write_text(text.replace(original, slipped))
+    names = UNIT_SOURCES.get(bench, [path.name for path in LOGIC_SOURCES])
+    sources = [copy if item == block else RTL / item for item in names]
+    target = compile_bench(bench, sources, tmp_path)
+    code, log = run(["vvp", "-n", target, MUTATION_CASES.get(name, "+case=main")])
+    assert code != 0 and "FAIL" in log, f"{bench} passed a block with the slip {name}:\n{log[-2000:]}"

@@ -36,30 +36,46 @@ def smoke(folder):
     return values, log
 
 
+def expected_fine(updates, error=8):
+    """Fine code after UPDATES updates on a constant error, with the default gains.
+
+    The first 16 updates run in the high gear (1.5 Kp and 2.25 Ki, renormalised to 8-bit mantissas).
+    """
+    integrator = 512.5
+    fine = 512
+    for update in range(updates):
+        kp, ki = (149 / 2 ** 6, 210 / 2 ** 11) if update < 16 else (199 / 2 ** 7, 187 / 2 ** 12)
+        fine = int(integrator + (kp + ki) * error)
+        integrator += ki * error
+    return fine
+
+
 def test_fine_code_rises(tmp_path):
-    assert build(tmp_path).returncode == 0
+    assert build(tmp_path, "PRESET_TRACK=1").returncode == 0
     values, log = smoke(tmp_path)
     assert values["fine_start"] == 512
-    assert values["fine_end"] > values["fine_start"] + 100
     assert values["band_end"] == 8 and values["m_end"] == 1
     assert values["div_sync_start"] > 1.1 and values["div_sync_end"] < 0.1
     assert values["bias_standby_end"] < 0.1
     assert "the fine code rises for a late div edge" in log
 
-    # First move on the reference edge 17 cycles after the reset release, plus the delays
-    edge = 1.1e-9 + 20 * (1 / 150e6)
+    # First move on the fourth reference edge after div_sync falls, 17 edges after the reset release
+    edge = 1.1e-9 + 23 * (1 / 150e6)
     assert edge < values["first_move"] < edge + 0.2e-9
+
+    # Updates on the edges from there to 390 ns
+    updates = int((390e-9 - 1e-9) * 150e6) - 23 + 1
+    assert abs(values["fine_end"] - expected_fine(updates)) <= 2, expected_fine(updates)
 
 
 def test_parameters_reach_the_logic(tmp_path):
-    assert build(tmp_path, "PRESET_FINE=300", "PRESET_BAND=3").returncode == 0
+    assert build(tmp_path, "PRESET_TRACK=1", "PRESET_FINE=300", "PRESET_BAND=3").returncode == 0
     values, _ = smoke(tmp_path)
     assert values["fine_start"] == 300 and values["band_end"] == 3
     assert values["fine_end"] > 300
 
 
-@pytest.mark.parametrize("setting", ["NOPARAMETER=1", "KP_SHIFT=16", "PRESET_FINE=x"])
+@pytest.mark.parametrize("setting", ["NOPARAMETER=1", "PRESET_TRACK=2", "PRESET_FINE=x"])
 def test_bad_parameter_is_refused(tmp_path, setting):
     done = build(tmp_path, setting)
     assert done.returncode != 0 and not (tmp_path / "ormsel_cosim.vvp").exists()
-

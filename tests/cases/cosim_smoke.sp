@@ -1,6 +1,7 @@
 Ormsel logic in d_cosim with a fixed TDC code
 
-* Run from the folder that holds ormsel_cosim.vvp (scripts/build_cosim.py).
+* Run from the folder that holds ormsel_cosim.vvp (scripts/build_cosim.py), built with
+* PRESET_TRACK=1 so that the logic tracks from its preset codes after the bias wait.
 
 * Levels
 vhigh high 0 1.2

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module tb_reset;
+module tb_reset #(
+    parameter bit PRESET_TRACK = 1'b0
+);
 
   logic        clk = 1'b0;
   logic        reset_n = 1'b1;
@@ -23,7 +25,7 @@ module tb_reset;
   int          unknown_outputs = 0;
   int          checks = 0;
 
-  ormsel_logic dut (.*);
+  ormsel_logic #(.PRESET_TRACK(PRESET_TRACK)) dut (.*);
 
   always #3.333 clk = ~clk;
   always #27.0 div_half = ~div_half;

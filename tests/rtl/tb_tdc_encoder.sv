@@ -6,6 +6,7 @@ module tb_tdc_encoder;
 
   logic              clk = 1'b0;
   logic              reset_n = 1'b0;
+  logic              clear = 1'b0;
   logic [63:0]       tdc_q = '0;
   logic              tdc_sign = 1'b0;
   logic [6:0]        ones;
@@ -27,18 +28,20 @@ module tb_tdc_encoder;
   // Apply a code and check it on the next edge
   task automatic check(input string name, input logic [63:0] code, input logic code_sign,
                        input int expected_error, input logic expected_saturated,
-                       input bit keep = 1'b0);
+                       input bit keep = 1'b0, input bit with_clear = 1'b0);
     logic signed [6:0] previous;
     @(negedge clk);
     previous = error;
     tdc_q    = code;
     tdc_sign = code_sign;
+    clear    = with_clear;
     #1;
     if (error !== previous) begin
       failures++;
       $display("FAIL %s: error moves to %0d before the clock edge", name, error);
     end
     @(negedge clk);
+    clear = 1'b0;
     if (error !== 7'(expected_error) || saturated !== expected_saturated) begin
       failures++;
       $display("FAIL %s: error %0d saturated %b, expected %0d %b", name, error, saturated,
@@ -85,7 +88,11 @@ module tb_tdc_encoder;
     check("back in range", thermometer(30), 1'b0, -2, 1'b0, 1'b1);
     check("run starts early", thermometer(0), 1'b0, -32, 1'b1, 1'b1);
     check("run slips to late", thermometer(1), 1'b1, -32, 1'b1, 1'b1);
-    check("run with a bubble", thermometer(64) & ~(64'd1 << 9), 1'b1, -32, 1'b1);
+    check("run with a bubble", thermometer(64) & ~(64'd1 << 9), 1'b1, -32, 1'b1, 1'b1);
+
+    // Drop the held direction on a preset
+    check("preset clears the held direction", thermometer(64), 1'b1, 32, 1'b1, 1'b1, 1'b1);
+    check("new run holds late", thermometer(0), 1'b0, 32, 1'b1);
 
     if (failures != 0) $fatal(1, "tb_tdc_encoder: %0d failures", failures);
     $display("tb_tdc_encoder: all checks passed");
