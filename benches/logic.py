@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 import logicsim  # noqa: E402
+import spicerun  # noqa: E402
 from logicsim import LogicSimError, log  # noqa: E402
 from model.plant import design_parameters  # noqa: E402
 
@@ -43,12 +43,6 @@ def reset_test(folder):
     return unknown
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + children.ru_utime) / 60
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     try:
@@ -63,14 +57,14 @@ def main():
     failed = [case for case, result in results.items() if not result["passed"]]
     reset_case = results["reset_every_state"]["figures"].get("unknown_outputs")
     if reset_case is None:
-        log("logic: the cocotb reset case gave no count of unknown outputs")
-    else:
-        unknown += int(reset_case)
+        log("logic: the cocotb reset case gave no count of unknown outputs, so the reset test failed")
+        return 1
+    unknown += int(reset_case)
     for case, result in results.items():
         for name, value in result["figures"].items():
             log(f"logic: {case} {name} {value:.4g}")
     log(f"logic: failed cases: {', '.join(failed) or 'none'}")
-    log(f"logic: {cpu_minutes():.2f} CPU minutes")
+    log(f"bench cpu minutes {spicerun.cpu_minutes():.2f}")
     print(f"failures = {len(failed)}", flush=True)
     print(f"cases_passed = {len(passed)}", flush=True)
     print(f"reset_unknown_outputs = {unknown}", flush=True)

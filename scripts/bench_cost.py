@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Bench-cost table of a whole signoff run"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
+CPU_LINE = re.compile(r"^bench cpu minutes ([0-9.]+)\s*$", re.M)
+BEGIN, END = "<!-- cost:begin -->", "<!-- cost:end -->"
+
+
+def bench_minutes(spec):
+    """CPU minutes of every bench run under a signoff spec folder, as {bench: {run: minutes}}.
+
+    A run folder without a command log, or whose log has no CPU line, stops the table, because a bench
+    that printed no cost cannot be left out of the total.
+    """
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise SystemExit(f"bench_cost: {spec} is not a folder")
+    found = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            log = run / "command.log"
+            if not log.is_file():
+                raise SystemExit(f"bench_cost: {run} has no command.log")
+            lines = CPU_LINE.findall(log.read_text(errors="replace"))
+            if not lines:
+                raise SystemExit(f"bench_cost: {log} has no 'bench cpu minutes' line")
+            found.setdefault(bench.name, {})[run.name] = float(lines[-1])
+    if not found:
+        raise SystemExit(f"bench_cost: no bench runs under {spec}")
+    return found
+
+
+def table(found, wall_minutes, cpu_minutes, name):
+    """Markdown table: a row a bench, a column a corner, the other runs (mismatch samples) summed."""
+    lines = [f"CPU minutes of user time, read from each bench's log in {name}.", "",
+             "| Bench | " + " | ".join(CORNERS) + " | Other runs | Total |",
+             "|---|" + "---:|" * (len(CORNERS) + 2)]
+    total = 0.0
+    for bench, runs in sorted(found.items(), key=lambda item: -sum(item[1].values())):
+        cells = [f"{runs[corner]:.1f}" if corner in runs else "" for corner in CORNERS]
+        others = [minutes for run, minutes in runs.items() if run not in CORNERS]
+        cells.append(f"{sum(others):.1f} ({len(others)})" if others else "")
+        subtotal = sum(runs.values())
+        total += subtotal
+        lines.append(f"| {bench} | " + " | ".join(cells) + f" | {subtotal:.1f} |")
+    lines.append("| All benches |" + " |" * (len(CORNERS) + 1) + f" {total:.1f} |")
+    lines += ["", f"The whole `.ci/run` took {wall_minutes:.0f} minutes of wall time and {cpu_minutes:.0f} "
+              "CPU minutes of user time, against 240."]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", help="the spec folder of a whole run, e.g. build/signoff/ormsel/spec")
+    parser.add_argument("--wall", type=float, required=True, help="wall minutes of the whole .ci/run")
+    parser.add_argument("--cpu", type=float, required=True, help="user CPU minutes of the whole .ci/run")
+    parser.add_argument("--name", required=True, help="the run that made the figures")
+    parser.add_argument("--readme", type=Path, help="write the table between the cost markers of this file")
+    arguments = parser.parse_args()
+
+    print(f"bench_cost: reading {arguments.spec}", flush=True)
+    text = table(bench_minutes(arguments.spec), arguments.wall, arguments.cpu, arguments.name)
+    if arguments.readme is None:
+        print(text)
+        return 0
+    readme = arguments.readme.read_text()
+    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
+        raise SystemExit(f"bench_cost: {arguments.readme} needs one {BEGIN} and one {END}")
+    head, rest = readme.split(BEGIN)
+    _, tail = rest.split(END)
+    arguments.readme.write_text(f"{head}{BEGIN}\n<!-- made by scripts/bench_cost.py -->\n{text}\n{END}{tail}")
+    print(f"bench_cost: wrote the table into {arguments.readme}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+"""Bench-cost table"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import bench_cost  # noqa: E402
+
+
+def write_run(spec, bench, run, text):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_sums_corners_and_samples(tmp_path):
+    write_run(tmp_path, "dco", "tt", "band 0\nbench cpu minutes 2.50\n")
+    write_run(tmp_path, "dco", "ss_hot", "bench cpu minutes 1.25\n")
+    write_run(tmp_path, "buffer", "tt", "bench cpu minutes 1.00\n")
+    write_run(tmp_path, "buffer", "sample3", "bench cpu minutes 0.75\n")
+    found = bench_cost.bench_minutes(tmp_path)
+    assert found == {"dco": {"tt": 2.5, "ss_hot": 1.25}, "buffer": {"tt": 1.0, "sample3": 0.75}}
+    text = bench_cost.table(found, 30, 200, "a test run")
+    print(text)
+    assert "| dco | 2.5 | 1.2 |  |  |  | 3.8 |" in text
+    assert "| buffer | 1.0 |  |  |  | 0.8 (1) | 1.8 |" in text
+    assert "| All benches | | | | | | 5.5 |" in text
+
+
+def test_missing_cpu_line_fails(tmp_path):
+    write_run(tmp_path, "tdc", "tt", "span_ps = 500\n")
+    with pytest.raises(SystemExit, match="no 'bench cpu minutes' line"):
+        bench_cost.bench_minutes(tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    (tmp_path / "tdc" / "tt").mkdir(parents=True)
+    with pytest.raises(SystemExit, match="no command.log"):
+        bench_cost.bench_minutes(tmp_path)
+
+
+def test_garbled_cpu_line_fails(tmp_path):
+    write_run(tmp_path, "tdc", "tt", "bench cpu minutes lots\n")
+    with pytest.raises(SystemExit):
+        bench_cost.bench_minutes(tmp_path)
