@@ -1,6 +1,5 @@
-"""Ormsel model and loop benches"""
+"""Ormsel loop bench"""
 
-import importlib
 import re
 import resource
 import sys
@@ -9,89 +8,86 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# Import the model package before benches/ goes first on the path, where benches/model.py would shadow it
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+try:
+    from model import loop as loopmodel  # noqa: E402
+except ImportError:
+    loopmodel = None
 
+sys.path.insert(0, str(HERE))
 import loopmeasure  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import BenchError, figure, log  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
 REF_FREQ = 150e6
 REF_PERIOD = 1 / REF_FREQ
 TARGETS_GHZ = [2.40, 2.55, 2.70, 2.85]
-SCAN_BANDS = (0, 4, 8, 12, 15)
-FIT_CODES = (102, 512, 921)
+Q16 = 1 << 16
 
-SETTLE_CYCLES = 36
+# Fine codes of the short DCO run around the transistor run's lock code
+LOCK_SPREAD = 64
+
 SETTLE_RATIO = 0
-SETTLE_FINE_OFFSET = 20
-SETTLE_ERROR = 200e-12
+SETTLE_FINE_OFFSET = 0
+SETTLE_CYCLES = 35
+SETTLE_AFTER_GEAR = 16
+GEAR_WINDOW = 16
+SETTLE_MAX_STEP = 1e-9
 
 TRAN_CYCLES = 10
 TRAN_RATIO = 1
 TRAN_ERROR = 80e-12
+TRIGGER_LAG = 10e-12
 
-# Time-out of one loop run, because the settling run takes about 40 minutes alone at tt
-RUN_MINUTES = 80
+RESET_TIME = 0.5e-9
+PREROLL_START = 1e-9
+PREROLL_PERIOD = 0.7e-9
+PREROLL_EDGES = 40
+PREROLL_GAP = 1.2e-9
+
+# The logic takes codes from the third reference edge after div_sync falls, that is the comparison made on
+# the second. Both runs are judged from that second edge, which is the first real one of the transistor run.
+FIRST_COMPARISON = 2
+
+# Time-out of one ngspice run
+RUN_MINUTES = 90
 
 
 def words(prefix, count):
     return " ".join(f"{prefix}{k}" for k in range(count))
 
 
+def sum_expression(nodes, weights, vdd):
+    """B-source expression that reads a set of logic nodes as a number."""
+    return "{(" + "+".join(f"{weight}*v({node})" for node, weight in zip(nodes, weights)) + f")/{vdd:.6g}" + "}"
+
+
 # block measurements
 
-def block_bench(name):
-    """Import a block bench by its file name, so that its measurement functions can be reused."""
+def measure_blocks(folder, corner):
+    """Plant parameters at this corner from the model's short block runs."""
     try:
-        return importlib.import_module(name)
+        import blocks
     except ImportError as error:
-        raise BenchError(f"benches/{name}.py cannot be imported: {error}") from None
+        raise BenchError(f"benches/blocks.py cannot be imported: {error}") from None
+    found = blocks.measure(folder, corner)
+    for key in ("band_hz", "fine_gain", "tdc_step_s", "tdc_offset_s", "lock_band", "lock_fine"):
+        if key not in found:
+            raise BenchError(f"the block measurement gave no {key}")
+    if len(found["band_hz"]) != 16 or len(found["lock_band"]) != len(TARGETS_GHZ):
+        raise BenchError("the block measurement has the wrong number of bands or targets")
+    return found
 
 
-def measure_tuning(folder):
-    """Tuning curve of the DCO at this corner near the four targets, as {band: (fine codes, frequencies in Hz)}.
-
-    A scan of a few bands at mid-code finds the band nearest to each target, and only those bands are
-    measured across the fine range, which keeps the bench within its CPU budget.
-    """
-    dco = block_bench("dco")
-    scan = [(band, 512) for band in SCAN_BANDS]
-    found = np.array(dco.frequencies(folder, scan, name="loop_scan")) * 1e9
-    for band, value in zip(SCAN_BANDS, found):
-        log(f"band {band} at mid-code: {value / 1e9:.4f} GHz")
-    if np.any(np.diff(found) <= 0):
-        raise BenchError("the DCO frequency does not rise with the band code")
-    bands = sorted({nearest_band(found, target * 1e9) for target in TARGETS_GHZ})
-
-    # Measure each band in a run of its own
-    # A run that stepped through all of them in turn once stopped on a time step too small in the link load
-    # after a band change, while each band alone ran cleanly.
-    curve = {}
-    for band in bands:
-        codes = [(band, code) for code in FIT_CODES]
-        values = np.array(dco.frequencies(folder, codes, name=f"loop_band{band}")) * 1e9
-        log(f"band {band}: " + ", ".join(f"{value / 1e9:.4f}" for value in values) + " GHz at fine codes "
-            + ", ".join(str(code) for code in FIT_CODES))
-        curve[band] = (np.array(FIT_CODES), values)
-    return curve
-
-
-def nearest_band(scan, target):
-    """Band whose mid-code frequency lies nearest to the target, interpolating the scan in log frequency."""
-    position = np.interp(np.log(target), np.log(scan), SCAN_BANDS)
-    return int(np.clip(round(position), 0, 15))
-
-
-def measure_tdc(folder, corner):
-    """TDC step and span at this corner, in seconds, from the TDC bench's sweep run in this folder."""
-    tdc = block_bench("tdc")
-    try:
-        _, result, _ = tdc.sweep(folder, corner)
-    except tdc.TdcError as error:
-        raise BenchError(f"the TDC sweep failed: {error}") from None
-    return result["step"], result["span"]
+def plant_fit(parameters, band):
+    """Quadratic of a band's frequency in GHz over the fine code less 512, as the model holds it."""
+    base = parameters["band_hz"][band] / 1e9
+    gain = parameters["fine_gain"]
+    bend = parameters.get("fine_bend", 0.0)
+    return np.array([base * gain * bend / 2046, base * gain, base])
 
 
 def fit_band(codes, frequencies):
@@ -106,7 +102,7 @@ def fit_band(codes, frequencies):
 
 
 def band_frequency(fit, code):
-    return 1e9 * np.polyval(fit, code - 512)
+    return 1e9 * np.polyval(fit, np.asarray(code, dtype=float) - 512)
 
 
 def lock_code(fit, target):
@@ -116,18 +112,6 @@ def lock_code(fit, target):
     if not values[0] <= target <= values[-1]:
         return None
     return int(codes[np.argmin(np.abs(values - target))])
-
-
-def lock_point(fits, target):
-    """Band and fine code that reach the target with the code nearest to mid-scale."""
-    best = None
-    for band, fit in fits.items():
-        code = lock_code(fit, target)
-        if code is not None and (best is None or abs(code - 512) < abs(best[1] - 512)):
-            best = (band, code)
-    if best is None:
-        raise BenchError(f"no measured band reaches {target / 1e9:.3f} GHz")
-    return best
 
 
 def fine_gain(fit, code):
@@ -154,7 +138,52 @@ def fit_expression(fits, vdd):
     return "{" + "+".join(terms) + "}"
 
 
+def local_fit(folder, band, centre):
+    """Fit of one band from a short DCO run at three codes around the expected lock code."""
+    try:
+        import dco
+    except ImportError as error:
+        raise BenchError(f"benches/dco.py cannot be imported: {error}") from None
+    centre = int(np.clip(centre, LOCK_SPREAD, 1023 - LOCK_SPREAD))
+    codes = (centre - LOCK_SPREAD, centre, centre + LOCK_SPREAD)
+    values = np.array(dco.frequencies(folder, [(band, code) for code in codes], name="lock_band")) * 1e9
+    log(f"band {band}: " + ", ".join(f"{value / 1e9:.5f}" for value in values) + " GHz at fine codes "
+        + ", ".join(str(code) for code in codes))
+    return fit_band(codes, values)
+
+
 # logic in d_cosim
+
+def rtl_text():
+    path = HERE.parent / "rtl" / "ormsel_logic.sv"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path.read_text()
+
+
+def normalised_gains():
+    """Kp G and Ki G that the RTL holds as its defaults, as fractions."""
+    text = rtl_text()
+    found = {}
+    for name in ("KP_NORMALISED", "KI_NORMALISED"):
+        match = re.search(rf"{name}\s*=\s*16'd(\d+)", text)
+        if not match:
+            raise BenchError(f"rtl/ormsel_logic.sv has no default for {name}")
+        found[name] = int(match.group(1)) / Q16
+    return found["KP_NORMALISED"], found["KI_NORMALISED"]
+
+
+def logic_parameters(band, fine, period_steps, drift):
+    """RTL parameters that start the logic tracking in the high gear from the given codes."""
+    if "PRESET_TRACK" not in rtl_text():
+        raise BenchError("rtl/ormsel_logic.sv has no PRESET_TRACK, so the logic cannot start in lock")
+    period = int(round(period_steps))
+    drift_code = int(round(drift * Q16))
+    if not 1 <= period <= 255 or not 1 <= drift_code < Q16:
+        raise BenchError(f"P of {period_steps:.3g} or G of {drift:.4g} does not fit the logic's parameters")
+    return {"PRESET_TRACK": 1, "PRESET_BAND": band, "PRESET_FINE": fine, "PRESET_PERIOD_STEPS": period,
+            "PRESET_DRIFT": drift_code}
+
 
 def build_logic(folder, parameters):
     """Compile a copy of the RTL for d_cosim with the given parameters, returning the .vvp file."""
@@ -168,7 +197,7 @@ def build_logic(folder, parameters):
         raise BenchError(f"building the logic failed: {error}") from None
 
 
-def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, reset_time=2 * REF_PERIOD,
+def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, reset_time=RESET_TIME,
                 preset=None):
     """adc bridges, the d_cosim instance and dac bridges of the logic.
 
@@ -213,132 +242,12 @@ def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, re
     return "\n".join(lines)
 
 
-def logic_parameters(band, fine, gains):
-    parameters = {"PRESET_BAND": band, "PRESET_FINE": fine}
-    parameters.update(gains)
-    return parameters
-
-
-def mantissa(name, gain):
-    """An 8-bit mantissa and a shift that give the gain within half a mantissa step."""
-    for shift in range(15, -1, -1):
-        value = round(gain * (1 << shift))
-        if 1 <= value <= 255:
-            return {f"{name}_MANTISSA": value, f"{name}_SHIFT": shift}
-    raise BenchError(f"a gain of {gain:.4g} has no 8-bit mantissa")
-
-
-def loop_gains(kdco, frequency, step):
-    """Loop filter settings for the measured plant.
-
-    The drift G is the change of the TDC code per reference cycle for one fine code. Kp G = 0.112 and
-    Ki G = 0.0033 put the crossover near 2.7 MHz and the integral zero near 0.7 MHz.
-    """
-    drift = REF_PERIOD * kdco / frequency / step
-    return mantissa("KP", 0.112 / drift) | mantissa("KI", 0.0033 / drift)
-
-
-# settling run
-
-def settling_run(folder, corner, fits, step):
-    """Mean phase error over the last 16 cycles of the loop closed on the fitted phase integrator.
-
-    The run has a folder of its own, so that it can go on beside the transistor run.
-    """
-    folder = spicerun.subfolder(folder, "settling")
-    vdd = corner["vdd"]
-    ratio = SETTLE_RATIO
-    target = TARGETS_GHZ[ratio] * 1e9
-    band, fine = lock_point(fits, target)
-    kdco = fine_gain(fits[band], fine)
-    preset = fine + SETTLE_FINE_OFFSET
-    log(f"settling run: band {band}, lock code {fine}, preset code {preset}, start error {SETTLE_ERROR * 1e12:.0f} ps")
-    vvp = build_logic(folder, logic_parameters(band, preset, loop_gains(kdco, target, step)))
-
-    # Run START on fast edges, so that the loop closes on the third reference cycle
-    leave = start_edge(folder, corner, vvp, ratio)
-    fast = PREROLL_START + PREROLL_PERIOD * np.arange(leave - (OPEN_CYCLES - 1))
-    first = fast[-1] + 1.2e-9
-    edges = np.concatenate([fast, first + REF_PERIOD * np.arange(SETTLE_CYCLES + 1)])
-    high = np.concatenate([np.full(fast.size, 0.3e-9), np.full(SETTLE_CYCLES + 1, REF_PERIOD / 2)])
-
-    codes = {name: name for name in ["bias_standby", "sync", "m0", "m1"]}
-    codes.update({f"band{k}": f"band{k}" for k in range(4)})
-    codes.update({f"fine{k}": f"fine{k}" for k in range(10)})
-    loads = "\n".join(f"Xqbuf{k} q{k} tdcq{k} vdd vss sg13g2_buf_1" for k in range(64))
-    loads += "\nXqbufsign sign tdcsign vdd vss sg13g2_buf_1"
-    deck = spicerun.fill(HERE / "loop_settle.sp", {
-        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
-        "REF_PWL": pulse_pwl(edges, vdd, high),
-        "FIT": fit_expression({b: fits[b] for b in (band - 1, band, band + 1) if b in fits}, vdd),
-        "REF_FREQ": f"{REF_FREQ:.9g}",
-        "PHASE0": f"{-REF_FREQ * (first + SETTLE_ERROR):.9g}",
-        "TDC_CODE": words("tdcq", 64),
-        "TDC_LOADS": loads,
-        "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", codes, RESET_TIME),
-        "STEP": "10p",
-        "STOP": f"{first + (SETTLE_CYCLES + 0.5) * REF_PERIOD:.9g}",
-        "MAX_STEP": f"{REF_PERIOD / 200:.6g}",
-        "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
-    })
-    spicerun.run(folder, "settle", deck, minutes=RUN_MINUTES)
-
-    table = spicerun.read_table(folder / "settle.txt")
-    t = table["time"]
-    ref_edges = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > first - 0.5e-9]
-    div_edges = measure.crossings(t, table["v(tdcdiv)"], vdd / 2, "rise")
-    errors = loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
-    check_closing(t, table["v(sync)"], ref_edges, vdd)
-    fine_codes = sample_code(t, table, "fine", 10, ref_edges[:errors.size], vdd)
-    for cycle in range(0, errors.size, 4):
-        log(f"settling run cycle {cycle}: error {errors[cycle] * 1e12:.1f} ps, fine code {fine_codes[cycle]}")
-    if errors.size < SETTLE_CYCLES:
-        raise BenchError(f"the settling run lost the div edge after {errors.size} reference cycles")
-    return {"errors": errors, "fine_codes": fine_codes, "settled": loopmeasure.settled_error(errors)}
-
-
-def record(folder, run, errors, fine_codes):
-    """Append a run's phase error and fine code for each reference cycle to lock_transient.csv."""
-    path = Path(folder) / "lock_transient.csv"
-    lines = [] if path.exists() else ["run,cycle,error_ps,fine"]
-    lines += [f"{run},{cycle},{error * 1e12:.2f},{code}" for cycle, (error, code) in enumerate(zip(errors, fine_codes))]
-    with path.open("a") as stream:
-        stream.write("\n".join(lines) + "\n")
-
-
-def check_closing(t, sync, ref_edges, vdd):
-    """Refuse a run in which the logic did not leave START on the third reference edge."""
-    release = measure.crossings(t, sync, vdd / 2, "fall")
-    closing = ref_edges[OPEN_CYCLES - 1]
-    if release.size == 0 or not closing < release[0] < closing + REF_PERIOD:
-        raise BenchError("the logic did not leave START on the third reference edge")
-
-
-def sample_code(t, table, name, bits, instants, vdd):
-    """Code held on the logic's output bits at each instant."""
-    code = np.zeros(len(instants), dtype=int)
-    for k in range(bits):
-        levels = np.interp(instants, t, table[f"v({name}{k})"])
-        code += (levels > vdd / 2).astype(int) << k
-    return code
-
-
-# whole loop on transistors
-
-RESET_TIME = 0.5e-9
-PREROLL_START = 1e-9
-PREROLL_PERIOD = 0.7e-9
-PREROLL_EDGES = 40
-OPEN_CYCLES = 3
-
-
 def pulse_pwl(edges, vdd, high, edge=100e-12):
     """PWL points of a clock whose rising edges pass mid-level at the given times, high for high seconds."""
     points = [(0.0, 0.0)]
-    for start, high in zip(edges, np.broadcast_to(high, np.shape(edges))):
+    for start, width in zip(edges, np.broadcast_to(high, np.shape(edges))):
         points += [(start - edge / 2, 0.0), (start + edge / 2, vdd),
-                   (start + high - edge / 2, vdd), (start + high + edge / 2, 0.0)]
+                   (start + width - edge / 2, vdd), (start + width + edge / 2, 0.0)]
     return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
 
 
@@ -350,8 +259,8 @@ def core_codes():
     return codes
 
 
-def start_edge(folder, corner, vvp, ratio):
-    """Index of the reference edge on which the logic leaves START, from a run of the logic alone."""
+def release_edge(folder, corner, vvp, ratio):
+    """Index of the reference edge on which the logic lets div_sync fall, from a run of the logic alone."""
     vdd = corner["vdd"]
     edges = PREROLL_START + PREROLL_PERIOD * np.arange(PREROLL_EDGES)
     sources = "\n".join(f"Vq{k} q{k} 0 0" for k in range(64))
@@ -360,7 +269,7 @@ def start_edge(folder, corner, vvp, ratio):
         "VDD": f"{vdd:.6g}",
         "REF_PWL": pulse_pwl(edges, vdd, PREROLL_PERIOD / 2),
         "SOURCES": sources,
-        "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", core_codes(), RESET_TIME),
+        "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", core_codes()),
         "STOP": f"{edges[-1] + PREROLL_PERIOD:.6g}",
     })
     spicerun.run(folder, "start", deck)
@@ -371,6 +280,149 @@ def start_edge(folder, corner, vvp, ratio):
         raise BenchError(f"the logic kept div_sync asserted through {PREROLL_EDGES} reference edges")
     return int(np.searchsorted(rises, falls[0])) - 1
 
+
+def check_release(t, sync, edges, index, vdd):
+    """Refuse a run in which the logic's div_sync did not fall just after the given reference edge."""
+    release = measure.crossings(t, sync, vdd / 2, "fall")
+    if release.size == 0 or index + 1 >= edges.size or not edges[index] < release[0] < edges[index + 1]:
+        raise BenchError(f"the logic did not release div_sync just after reference edge {index}")
+
+
+# cycle records
+
+def sample_code(t, table, name, bits, instants, vdd):
+    """Code held on the logic's output bits at each instant."""
+    code = np.zeros(len(instants), dtype=int)
+    for k in range(bits):
+        levels = np.interp(instants, t, table[f"v({name}{k})"])
+        code += (levels > vdd / 2).astype(int) << k
+    return code
+
+
+def cycle_record(t, table, ref_edges, div_edges, errors, vdd):
+    """Per reference cycle: the edges, the phase error, the TDC reading of that comparison and the fine code.
+
+    The TDC reading is taken just before the next reference edge, where the logic reads it, and the fine
+    code at the cycle's own reference edge.
+    """
+    count = min(errors.size, ref_edges.size - 1)
+    if count < 1:
+        raise BenchError("the run ends before the first TDC reading is taken")
+    reads = ref_edges[1:count + 1] - 20e-12
+    ones = np.rint(np.interp(reads, t, table["v(tdcones)"])).astype(int)
+    signs = (np.interp(reads, t, table["v(sign)"]) > vdd / 2).astype(int)
+    paired = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] for edge in ref_edges[:count]])
+    return {
+        "ref": ref_edges[:count], "div": paired, "errors": errors[:count], "ones": ones, "signs": signs,
+        "fine": sample_code(t, table, "fine", 10, ref_edges[:count], vdd),
+    }
+
+
+def log_record(run, record):
+    for cycle in range(record["errors"].size):
+        log(f"{run} run cycle {cycle}: reference {record['ref'][cycle] * 1e9:.4f} ns, div "
+            f"{record['div'][cycle] * 1e9:.4f} ns, error {record['errors'][cycle] * 1e12:.1f} ps, TDC "
+            f"{record['ones'][cycle]} ones sign {record['signs'][cycle]}, fine code {record['fine'][cycle]}")
+
+
+def write_record(folder, run, record):
+    """Append a run's cycles to lock_transient.csv in the run folder."""
+    path = Path(folder) / "lock_transient.csv"
+    lines = [] if path.exists() else ["run,cycle,reference_ns,div_ns,error_ps,tdc_ones,tdc_sign,fine"]
+    for cycle in range(record["errors"].size):
+        lines.append(f"{run},{cycle},{record['ref'][cycle] * 1e9:.5f},{record['div'][cycle] * 1e9:.5f},"
+                     f"{record['errors'][cycle] * 1e12:.2f},{record['ones'][cycle]},{record['signs'][cycle]},"
+                     f"{record['fine'][cycle]}")
+    with path.open("a") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def gear_shift(ones, taps=64):
+    """Cycle after which the high gear has ended: the end of the first 16-cycle window without a saturated
+    code, the windows counted from the first code that the logic takes."""
+    saturated = (np.asarray(ones) <= 0) | (np.asarray(ones) >= taps)
+    for end in range(GEAR_WINDOW, saturated.size + 1, GEAR_WINDOW):
+        if not saturated[end - GEAR_WINDOW:end].any():
+            return end
+    raise BenchError("no 16-cycle window of the settling run is free of saturated TDC codes")
+
+
+# settling run
+
+def settling_run(folder, corner, parameters):
+    """The loop closed on the transistor TDC and the RTL, with the DCO and dividers replaced by a phase
+    integrator fitted to this corner's tuning curve.
+
+    The run has a folder of its own, so that it can go on beside the transistor run.
+    """
+    folder = spicerun.subfolder(folder, "settling")
+    vdd = corner["vdd"]
+    ratio = SETTLE_RATIO
+    band = int(parameters["lock_band"][ratio])
+    fits = {b: plant_fit(parameters, b) for b in (band - 1, band, band + 1) if 0 <= b < 16}
+    target = TARGETS_GHZ[ratio] * 1e9
+    fine = lock_code(fits[band], target)
+    if fine is None:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.2f} GHz in the fitted tuning curve")
+    preset = fine + SETTLE_FINE_OFFSET
+    step = parameters["tdc_step_s"]
+    drift = REF_PERIOD * fine_gain(fits[band], fine) / target / step
+    log(f"settling run: band {band}, lock code {fine}, preset code {preset}, P {1 / (target * step):.1f}, "
+        f"G {drift:.4f}")
+    vvp = build_logic(folder, logic_parameters(band, preset, 1 / (target * step), drift))
+
+    # Step the logic's wake-up on fast edges and let the real ones begin on the edge that releases div_sync
+    release = release_edge(folder, corner, vvp, ratio)
+    fast = PREROLL_START + PREROLL_PERIOD * np.arange(release)
+    first = fast[-1] + PREROLL_GAP
+    edges = np.concatenate([fast, first + REF_PERIOD * np.arange(SETTLE_CYCLES + 2)])
+    high = np.concatenate([np.full(fast.size, 0.3e-9), np.full(SETTLE_CYCLES + 2, REF_PERIOD / 2)])
+
+    codes = {name: name for name in ["bias_standby", "sync", "m0", "m1"]}
+    codes.update({f"band{k}": f"band{k}" for k in range(4)})
+    codes.update({f"fine{k}": f"fine{k}" for k in range(10)})
+    loads = "\n".join(f"Xqbuf{k} q{k} tdcq{k} vdd vss sg13g2_buf_1" for k in range(64))
+    loads += "\nXqbufsign sign tdcsign vdd vss sg13g2_buf_1"
+    deck = spicerun.fill(HERE / "loop_settle.sp", {
+        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
+        "REF_PWL": pulse_pwl(edges, vdd, high),
+        "TDC_REF_PWL": pulse_pwl(edges[fast.size:], vdd, REF_PERIOD / 2),
+        "FIT": fit_expression(fits, vdd),
+        "REF_FREQ": f"{REF_FREQ:.9g}",
+        "TDC_CODE": words("tdcq", 64),
+        "TDC_LOADS": loads,
+        "ONES": sum_expression([f"q{k}" for k in range(64)], [1] * 64, vdd),
+        "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", codes),
+        "STEP": "10p",
+        "STOP": f"{first + (SETTLE_CYCLES + 1.2) * REF_PERIOD:.9g}",
+        "MAX_STEP": f"{SETTLE_MAX_STEP:.6g}",
+        "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
+    })
+    spicerun.run(folder, "settle", deck, minutes=RUN_MINUTES)
+
+    table = spicerun.read_table(folder / "settle.txt")
+    t = table["time"]
+    clock_edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+    check_release(t, table["v(sync)"], clock_edges, release, vdd)
+    ref_edges = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")
+    div_edges = measure.crossings(t, table["v(tdcdiv)"], vdd / 2, "rise")
+    div_edges = div_edges[div_edges > first]
+
+    # Judge from the first comparison that the logic takes
+    ref_edges = ref_edges[FIRST_COMPARISON:]
+    errors = loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
+    record = cycle_record(t, table, ref_edges, div_edges, errors, vdd)
+    log_record("settling", record)
+    shift = gear_shift(record["ones"])
+    log(f"settling run: the high gear ends after cycle {shift - 1}, and the run holds {errors.size} cycles")
+    if errors.size < shift + SETTLE_AFTER_GEAR:
+        raise BenchError(f"the settling run holds {errors.size} cycles, fewer than {SETTLE_AFTER_GEAR} past the "
+                         f"gear shift after cycle {shift - 1}")
+    return {"record": record, "settled": loopmeasure.settled_error(errors), "band": band, "lock": fine,
+            "preset": preset, "gear_cycles": shift}
+
+
+# whole loop on transistors
 
 def bias_point(folder):
     """Node voltages of the bias cell alone at its operating point, named as inside ormsel_core."""
@@ -386,104 +438,135 @@ def bias_point(folder):
     return found
 
 
-def tran_deck(corner, vvp, ratio, preset, bias, ref_edges, sync_time, stop, frequency, output):
-    vdd = corner["vdd"]
-    return spicerun.fill(HERE / "loop_tran.sp", {
-        "BIAS_NODESETS": "\n".join(f".nodeset v({node})={value:.6g}" for node, value in bias.items()),
-        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
-        "ROOT": str(HERE.parent),
-        "REF_PWL": pulse_pwl(ref_edges, vdd, 0.3e-9),
-        "SYNC_TIME": f"{sync_time:.12g}",
-        "SYNC_END": f"{sync_time + 100e-12:.12g}",
-        "TDC_CODE": words("q", 64),
-        "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", core_codes(), RESET_TIME, preset),
-        "STEP": "5p",
-        "STOP": f"{stop:.12g}",
-        "MAX_STEP": f"{1 / (50 * frequency):.4g}",
-        "OUTPUT": output,
-        "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
-    })
+def reference_path(folder):
+    """Delay from the reference source to the TDC's reference input, with the TDC as its load."""
+    deck = spicerun.fill(HERE / "loop_path.sp", {"PRELUDE": spicerun.prelude(stdcells=True).strip(),
+                                                  "TDC_CODE": words("tdcq", 64)})
+    spicerun.run(folder, "path", deck)
+    table = spicerun.read_table(Path(folder) / "path.txt")
+    vdd = float(np.max(table["v(vdd)"]))
+    source = measure.crossings(table["time"], table["v(refsource)"], vdd / 2, "rise")
+    arrival = measure.crossings(table["time"], table["v(tdcref)"], vdd / 2, "rise")
+    if source.size != 1 or arrival.size != 1 or not 0 < arrival[0] - source[0] < 1e-9:
+        raise BenchError("the reference path run gave no single edge at the TDC")
+    return float(arrival[0] - source[0])
 
 
-def tran_run(folder, corner, fits, step):
+def tran_run(folder, corner, parameters, fit, fine):
     """Ten reference cycles of the transistor loop, started in lock with the first div edge late."""
     vdd = corner["vdd"]
     ratio = TRAN_RATIO
     n = 16 + ratio
+    band = int(parameters["lock_band"][ratio])
     target = TARGETS_GHZ[ratio] * 1e9
-    band, fine = lock_point(fits, target)
-    kdco = fine_gain(fits[band], fine)
-    log(f"transistor run: ratio {ratio}, band {band}, fine code {fine}, start error {TRAN_ERROR * 1e12:.0f} ps")
-    vvp = build_logic(folder, logic_parameters(band, fine, loop_gains(kdco, target, step)))
-
+    step = parameters["tdc_step_s"]
+    frequency = band_frequency(fit, fine)
+    drift = REF_PERIOD * fine_gain(fit, fine) / target / step
+    log(f"transistor run: ratio {ratio}, band {band}, fine code {fine} at {frequency / 1e9:.5f} GHz, "
+        f"P {1 / (target * step):.1f}, G {drift:.4f}, start error {TRAN_ERROR * 1e12:.0f} ps")
+    vvp = build_logic(folder, logic_parameters(band, fine, 1 / (target * step), drift))
     bias = bias_point(folder)
+    path = reference_path(spicerun.subfolder(folder, "path"))
+    release = release_edge(folder, corner, vvp, ratio)
 
-    # Count the start-up edges that the logic needs before the loop closes on the third reference edge
-    leave = start_edge(folder, corner, vvp, ratio)
-    count = leave - (OPEN_CYCLES - 1)
+    # Step the logic through its wake-up on fast edges, the last of them just before the comparison it takes
+    count = release + FIRST_COMPARISON
     fast = PREROLL_START + PREROLL_PERIOD * np.arange(count)
-    log(f"transistor run: the logic leaves START on edge {leave}, so {count} fast edges precede the reference")
-    divider_time = n / target
-    sync_time = fast[-1] + 1.5e-9 - divider_time / 2 - 0.5e-9
+    log(f"transistor run: the logic releases div_sync on edge {release}, so {count} fast edges precede the "
+        f"reference; reference path {path * 1e12:.1f} ps")
 
-    # Find the first div edge after the restart that leaves room for the fast edges
-    stop = sync_time + 2.5 * divider_time + 3e-9
-    deck = tran_deck(corner, vvp, ratio, (band, fine), bias, fast, sync_time, stop, target, "first.txt")
-    spicerun.run(folder, "first", deck, minutes=RUN_MINUTES)
-    table = spicerun.read_table(Path(folder) / "first.txt")
-    t = table["time"]
-    div_edges = measure.crossings(t, table["v(xcore.tdcdiv)"], vdd / 2, "rise")
-    # Skip the first div edge after the restart
-    # The ratio register is cleared by sync and loaded when div falls, so the period that the first edge starts
-    # still counts 16. The run starts in lock only from the second edge.
-    div_edges = div_edges[div_edges > sync_time][1:]
-    ref_edges = measure.crossings(t, table["v(xcore.tdcref)"], vdd / 2, "rise")
-    if div_edges.size == 0 or ref_edges.size != fast.size:
-        raise BenchError(f"the first run gave {div_edges.size} div edges and {ref_edges.size} of {fast.size} reference edges")
-    path = ref_edges[-1] - fast[-1]
-    starts = div_edges - TRAN_ERROR - path
-    spacings = (starts - 1.2e-9 - PREROLL_START) / (count - 1)
-    usable = np.nonzero(spacings >= 0.6e-9)[0]
-    if usable.size == 0 or spacings[usable[0]] > 2 * PREROLL_PERIOD:
-        raise BenchError(f"no div edge after the restart at {sync_time * 1e9:.3f} ns leaves room for the fast edges")
-    first, spacing = starts[usable[0]], spacings[usable[0]]
-    log(f"transistor run: div edge {div_edges[usable[0]] * 1e9:.4f} ns taken, reference path {path * 1e12:.1f} ps")
+    # Restart the divider so that its first edge comes during the fast edges
+    # The reference then starts on a trigger from that edge. The period that the first edge starts still
+    # counts 16, because the ratio register is cleared by sync and loaded when div falls.
+    sync_time = max(3e-9, fast[-1] + PREROLL_GAP - REF_PERIOD)
+    arm = sync_time + 0.2e-9
+    delay = 16 / frequency - TRAN_ERROR - path - TRIGGER_LAG
+    stop = sync_time + 0.5 * n / frequency + 1e-9 + 16 / frequency + TRAN_CYCLES * REF_PERIOD + 1e-9
 
-    # Fit the fast edges in ahead of the first reference edge
-    # They touch neither the DCO nor the divider, so moving them leaves the div edges where they were.
-    fast = PREROLL_START + spacing * np.arange(count)
+    deck = spicerun.fill(HERE / "loop_tran.sp", {
+        "BIAS_NODESETS": "\n".join(f".nodeset v({node})={value:.6g}" for node, value in bias.items()),
+        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
+        "ROOT": str(HERE.parent),
+        "REF_PWL": pulse_pwl(fast, vdd, 0.3e-9),
+        "ARM": f"{arm:.12g}",
+        "DELAY": f"{delay:.12g}",
+        "REF_FREQ": f"{REF_FREQ:.9g}",
+        "SYNC_TIME": f"{sync_time:.12g}",
+        "SYNC_END": f"{sync_time + 100e-12:.12g}",
+        "TDC_CODE": words("q", 64),
+        "ONES": sum_expression([f"q{k}" for k in range(64)], [1] * 64, vdd),
+        "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", core_codes(), preset=(band, fine)),
+        "STEP": "5p",
+        "STOP": f"{stop:.12g}",
+        "MAX_STEP": f"{1 / (50 * frequency):.4g}",
+        "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
+    })
+    spicerun.run(folder, "tran", deck, minutes=RUN_MINUTES)
 
-    # Run the loop to the reference edge at which the error ratio is taken
-    cycles = TRAN_CYCLES
-    edges = np.concatenate([fast, first + REF_PERIOD * np.arange(cycles + 1)])
-    stop = first + cycles * REF_PERIOD + 1e-9
-    spicerun.run(folder, "tran", tran_deck(corner, vvp, ratio, (band, fine), bias, edges, sync_time, stop, target,
-                                            "tran.txt"), minutes=RUN_MINUTES)
     table = spicerun.read_table(Path(folder) / "tran.txt")
     t = table["time"]
     ref_edges = measure.crossings(t, table["v(xcore.tdcref)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > first - 0.5e-9]
+    if ref_edges.size < count + TRAN_CYCLES + 1:
+        raise BenchError(f"the run holds {ref_edges.size} reference edges, fewer than {count + TRAN_CYCLES + 1}")
+    check_release(t, table["v(logicsync)"], ref_edges, release, vdd)
+    if ref_edges[count] - ref_edges[count - 1] < PREROLL_GAP:
+        raise BenchError(f"the first div edge came too early: the reference began "
+                         f"{(ref_edges[count] - ref_edges[count - 1]) * 1e9:.2f} ns after the last fast edge")
+    ref_edges = ref_edges[count:]
     div_edges = measure.crossings(t, table["v(xcore.tdcdiv)"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > first - 0.5e-9]
+    div_edges = div_edges[div_edges > sync_time]
     errors = loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
-    fine_codes = sample_code(t, table, "fine", 10, ref_edges[:errors.size], vdd)
-    for cycle, error in enumerate(errors):
-        log(f"transistor run cycle {cycle}: error {error * 1e12:.1f} ps, fine code {fine_codes[cycle]}")
+    record = cycle_record(t, table, ref_edges, div_edges, errors, vdd)
+    log_record("transistor", record)
 
-    check_closing(t, table["v(logicsync)"], ref_edges, vdd)
-
-    dco_edges = measure.crossings(t, table["v(xcore.dcodivp)"] - table["v(xcore.dcodivn)"], 0.0, "rise")
-    counts = measure.cycle_counts(dco_edges, div_edges)
+    difference = table["v(xcore.dcodivp)"] - table["v(xcore.dcodivn)"]
+    judged = div_edges[div_edges > ref_edges[0] - 0.5 * REF_PERIOD]
+    counts, wrong = loopmeasure.divider_counts(measure.crossings(t, difference, 0.0, "rise"),
+                                               measure.crossings(t, difference, 0.0, "fall"), judged, n)
     log(f"transistor run: DCO cycles between div edges {' '.join(str(c) for c in counts)}")
-    window = t >= ref_edges[OPEN_CYCLES]
+    window = t >= ref_edges[0]
     power = loopmeasure.supply_power(t[window], [(corner["vcc"], table["i(vvcc)"][window]),
                                                  (vdd, table["i(vvdd)"][window]),
                                                  (vdd, table["i(vvdddiv)"][window])])
-    return {"errors": errors, "fine_codes": fine_codes, "count_errors": measure.count_errors(counts, n),
+    return {"record": record, "count_errors": wrong,
             "ratio": loopmeasure.error_ratio(errors, TRAN_CYCLES), "power": power}
 
 
-# model and loop benches
+def transistor_part(folder, corner, parameters):
+    """The lock band measured around its lock code, then the transistor run, in a folder of their own."""
+    folder = spicerun.subfolder(folder, "transistor")
+    band = int(parameters["lock_band"][TRAN_RATIO])
+    fit = local_fit(folder, band, int(parameters["lock_fine"][TRAN_RATIO]))
+    fine = lock_code(fit, TARGETS_GHZ[TRAN_RATIO] * 1e9)
+    if fine is None:
+        raise BenchError(f"band {band} does not reach {TARGETS_GHZ[TRAN_RATIO]:.2f} GHz")
+    return tran_run(folder, corner, parameters, fit, fine)
+
+
+# comparison with the model
+
+def model_comparison(parameters, settled):
+    """Settling time and overshoot of the model after the settling run's own step, against the run's."""
+    if loopmodel is None:
+        raise BenchError("model/loop.py cannot be imported, so the settling run has nothing to compare with")
+    kp, ki = normalised_gains()
+    errors = settled["record"]["errors"]
+    gains = {"kp_normalised": kp, "ki_normalised": ki, "high_gear_cycles": settled["gear_cycles"]}
+    try:
+        offset = settled["preset"] - loopmodel.lock_code(parameters, settled["band"], SETTLE_RATIO)
+        predicted = np.asarray(loopmodel.phase_step(parameters, gains, float(errors[0]), offset, errors.size,
+                                                    ratio=SETTLE_RATIO), dtype=float)
+    except (loopmodel.ModelError, KeyError, ValueError) as error:
+        raise BenchError(f"the model's phase step failed: {error}") from None
+    found = {}
+    for name, values in (("model", predicted), ("settling run", errors)):
+        found[name] = (loopmeasure.settling_time(values), loopmeasure.overshoot(values))
+        log(f"{name}: settles in {found[name][0]} cycles, overshoot {found[name][1] * 100:.1f} % of the step")
+    return (loopmeasure.settling_disagreement(found["model"][0], found["settling run"][0]),
+            loopmeasure.overshoot_disagreement(found["model"][1], found["settling run"][1]))
+
+
+# bench
 
 def cpu_seconds():
     """CPU time of this script and of every simulator run it has waited for."""
@@ -491,51 +574,34 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def measure_blocks(folder, corner):
-    """Tuning fits and TDC step at this corner, the DCO and the TDC measured side by side."""
-    log(f"measuring the blocks at {corner['name']}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweep = pool.submit(measure_tdc, spicerun.subfolder(folder, "tdc"), corner)
-        curves = measure_tuning(folder)
-        step, span = sweep.result()
-    fits = {band: fit_band(*curve) for band, curve in curves.items()}
-    figure("tdc_step_ps", step * 1e12)
-    figure("tdc_span_ps", span * 1e12)
-    for ratio, target in enumerate(TARGETS_GHZ):
-        band, fine = lock_point(fits, target * 1e9)
-        kdco = fine_gain(fits[band], fine)
-        figure(f"lock_band_r{ratio}", band)
-        figure(f"lock_fine_r{ratio}", fine)
-        figure(f"kdco_r{ratio}_mhz_per_code", kdco / 1e6)
-    band, fine = lock_point(fits, TARGETS_GHZ[0] * 1e9)
-    figure("kdco_mhz_per_code", fine_gain(fits[band], fine) / 1e6)
-    return fits, step
-
-
 def bench():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        raise BenchError("usage: loop.py model|loop")
+    if len(sys.argv) != 2 or sys.argv[1] != "loop":
+        raise BenchError("usage: loop.py loop")
     corner = spicerun.corner()
     folder = spicerun.workdir()
     (folder / "lock_transient.csv").unlink(missing_ok=True)
-    fits, step = measure_blocks(folder, corner)
-    if sys.argv[1] == "model":
-        log(f"the blocks took {cpu_seconds():.0f} s of CPU")
-        return
+    parameters = measure_blocks(folder, corner)
+    log(f"the blocks took {cpu_seconds():.0f} s of CPU")
 
-    # Run the settling run beside the transistor run
+    figure("tdc_offset_ps", parameters["tdc_offset_s"] * 1e12)
+
+    # Run the settling run beside the transistor part
     # Each takes one core, and together they are the longest part of any bench.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, folder, corner, fits, step)
-        tran = tran_run(folder, corner, fits, step)
+        settling = pool.submit(settling_run, folder, corner, parameters)
+        tran = transistor_part(folder, corner, parameters)
+        log(f"the transistor part ended with {cpu_seconds():.0f} s of CPU taken")
+        write_record(folder, "transistor", tran["record"])
+        figure("tran_count_errors", tran["count_errors"])
+        figure("tran_error_ratio", tran["ratio"])
+        figure("power_mw", tran["power"] * 1e3)
         settled = settling.result()
     log(f"the bench took {cpu_seconds():.0f} s of CPU")
-    record(folder, "transistor", tran["errors"], tran["fine_codes"])
-    record(folder, "settling", settled["errors"], settled["fine_codes"])
-    figure("tran_count_errors", tran["count_errors"])
-    figure("tran_error_ratio", tran["ratio"])
-    figure("power_mw", tran["power"] * 1e3)
+    write_record(folder, "settling", settled["record"])
     figure("settled_error_ps", settled["settled"] * 1e12)
+    settling_pct, overshoot_pct = model_comparison(parameters, settled)
+    figure("settling_error_pct", settling_pct)
+    figure("overshoot_error_pct", overshoot_pct)
 
 
 def checked_bench():

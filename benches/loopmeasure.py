@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import measure
 from measure import MeasureError, average
 
 
@@ -58,6 +59,20 @@ def error_ratio(errors, cycles):
     return float(abs(errors[cycles]) / abs(start))
 
 
+def divider_counts(rise_edges, fall_edges, div_edges, expected):
+    """DCO cycles in each div period, and the number of periods that do not hold the expected count.
+
+    Each period is counted on rising and on falling DCO edges, and it is wrong only if both counts are,
+    because a div edge within a few ps of one kind of DCO edge can move that edge across the boundary.
+    """
+    for edges in (rise_edges, fall_edges, div_edges):
+        if not np.all(np.isfinite(np.asarray(edges, dtype=float))):
+            raise MeasureError("an edge time is not finite")
+    rising = measure.cycle_counts(rise_edges, div_edges)
+    falling = measure.cycle_counts(fall_edges, div_edges)
+    return rising, int(np.count_nonzero((rising != expected) & (falling != expected)))
+
+
 def supply_power(time, rails):
     """Average power drawn from the rails, each given as (voltage, current into the source's + node).
 
@@ -70,3 +85,51 @@ def supply_power(time, rails):
     for voltage, current in rails:
         total += average(time, -voltage * np.asarray(current, dtype=float))
     return total
+
+
+def settling_time(errors, band=0.3):
+    """Reference cycles from the first error until the error stays within band of its starting size.
+
+    The band is a share of the starting error, so a run and a model that start from the same step are held
+    to the same bound. It lies above the loop's designed overshoot of about a quarter of the step, which
+    the integral path takes some 30 cycles to remove, so the time is that of the main transient. A record
+    that has not settled by its last cycle raises.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"a settling time needs two or more finite errors, not {errors.size}")
+    if not 0 < band < 1:
+        raise MeasureError(f"the settling band must lie between 0 and 1, not {band}")
+    start = abs(errors[0])
+    if start < 1e-12:
+        raise MeasureError("the starting phase error is below 1 ps, so there is no step to settle")
+    outside = np.nonzero(np.abs(errors) > band * start)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise MeasureError(f"the error has not settled within {band:.0%} of its start by the last cycle")
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def overshoot(errors):
+    """Largest error past zero on the side opposite the starting error, as a share of the starting error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"an overshoot needs two or more finite errors, not {errors.size}")
+    start = errors[0]
+    if abs(start) < 1e-12:
+        raise MeasureError("the starting phase error is below 1 ps, so there is no step to overshoot")
+    return float(max(0.0, np.max(-np.sign(start) * errors[1:])) / abs(start))
+
+
+def settling_disagreement(model, simulated):
+    """Difference of the model's settling time from the simulated one, in percent of the simulated one."""
+    if not simulated > 0:
+        raise MeasureError(f"a simulated settling time of {simulated} cycles leaves nothing to compare")
+    return 100.0 * abs(model - simulated) / simulated
+
+
+def overshoot_disagreement(model, simulated):
+    """Difference of two overshoots, each a share of the same step, in percent of that step."""
+    values = np.array([model, simulated], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasureError(f"overshoots of {model} and {simulated} are not shares of a step")
+    return 100.0 * abs(model - simulated)

@@ -1,15 +1,17 @@
-* TDC bench: Vernier TDC swept across its span
+* TDC bench: Vernier TDC, one reference cycle a run
 
 @PRELUDE@
-.param period=@PERIOD@ edge=@EDGE@ first=@FIRST@
+.param period=@PERIOD@ edge=@EDGE@ lead=@LEAD@
 
 * Supplies, the TDC on its own rail for the power figure
 VDD vdd 0 {vdd}
 VDDT vddt 0 {vdd}
 
 * Reference and divider sources behind 100 ohm, then kit buffers
-VREF refs 0 PULSE(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
-VDIV divs 0 PWL(@DIVPWL@)
+* The script sets both pulses by alter before each run, because each divider edge depends on the codes
+* read so far.
+VREF refs 0 PULSE(0 {vdd} {lead-edge/2} {edge} {edge} {period/2-edge} {period})
+VDIV divs 0 PULSE(0 {vdd} {lead-edge/2} {edge} {edge} {period/2-edge} {period})
 RREF refs refr 100
 RDIV divs divr 100
 XBREF ref refr vdd 0 sg13g2_buf_2
@@ -23,14 +25,6 @@ XDUT vddt 0 ref div @QNODES@ sign tdc
 * Logic input buffers and wires on every output
 @LOADS@
 
-* KLU runs this deck about three times as fast as the default solver, with equal codes
 .options klu
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p @STOP@ 0 @TMAX@
-wrdata @TABLE@ @VECTORS@
-meas tran tdc_current AVG i(VDDT) FROM=@POWERFROM@ TO=@POWERTO@
-.endc
+.save @SAVES@
 .end

@@ -5,8 +5,8 @@ module ormsel_normaliser
 #(
     parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd37,
     parameter logic [15:0] DESIGN_DRIFT        = 16'd4719,
-    parameter logic [15:0] KP_NORMALISED       = 16'd7340,
-    parameter logic [15:0] KI_NORMALISED       = 16'd216,
+    parameter logic [15:0] KP_NORMALISED       = 16'd7406,
+    parameter logic [15:0] KI_NORMALISED       = 16'd223,
     parameter logic [7:0]  RESET_PERIOD_STEPS  = DESIGN_PERIOD_STEPS,
     parameter logic [15:0] RESET_DRIFT         = DESIGN_DRIFT
 ) (

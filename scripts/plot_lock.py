@@ -20,10 +20,11 @@ def read(path):
     with path.open() as stream:
         for row in csv.DictReader(stream):
             try:
-                run = runs.setdefault(row["run"], ([], [], []))
+                run = runs.setdefault(row["run"], ([], [], [], []))
                 run[0].append(int(row["cycle"]))
                 run[1].append(float(row["error_ps"]))
                 run[2].append(int(row["fine"]))
+                run[3].append(int(row["tdc_ones"]) - 32)
             except (KeyError, TypeError, ValueError) as error:
                 sys.exit(f"plot_lock: {path} has a bad row {row}: {error}")
     if not runs:
@@ -39,14 +40,16 @@ def main():
     runs = read(arguments.folder / "lock_transient.csv")
     corner = arguments.folder.name
 
-    # Draw phase error and fine code per reference cycle
-    figure, (error_axis, code_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    # Draw phase error, TDC reading and fine code per reference cycle
+    figure, (error_axis, tdc_axis, code_axis) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
     labels = {"settling": "settling run (TDC and logic, fitted DCO)", "transistor": "whole loop on transistors"}
-    for name, (cycles, errors, codes) in runs.items():
+    for name, (cycles, errors, codes, readings) in runs.items():
         error_axis.plot(cycles, errors, marker=".", label=labels.get(name, name))
+        tdc_axis.plot(cycles, readings, marker=".", label=labels.get(name, name))
         code_axis.plot(cycles, codes, marker=".", label=labels.get(name, name))
     error_axis.axhspan(-100, 100, color="0.9", zorder=0)
     error_axis.set_ylabel("phase error (ps)")
+    tdc_axis.set_ylabel("TDC ones less 32")
     code_axis.set_ylabel("fine code")
     code_axis.set_xlabel("reference cycle")
     error_axis.legend(fontsize=8)

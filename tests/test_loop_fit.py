@@ -1,4 +1,4 @@
-"""Tests of the tuning fit and the loop settings of the loop bench"""
+"""Tests of the tuning fit, the logic settings and the cycle records of the loop bench"""
 
 import re
 import sys
@@ -21,12 +21,16 @@ def band(f_mid, gain, curvature=0.0):
     return f_mid + gain * x + curvature * x**2
 
 
-def evaluate(expression, band_code, fine_code, vdd):
-    """Value of a fit expression with the code bits set at the logic's levels."""
-    values = {f"band{k}": vdd * ((band_code >> k) & 1) for k in range(4)}
-    values |= {f"fine{k}": vdd * ((fine_code >> k) & 1) for k in range(10)}
+def evaluate(expression, values):
+    """Value of a B-source expression with the named nodes at the given voltages."""
     text = re.sub(r"v\((\w+)\)", lambda match: repr(values[match.group(1)]), expression.strip("{}"))
     return eval(text, {"min": min, "max": max, "abs": abs})
+
+
+def code_levels(band_code, fine_code, vdd):
+    values = {f"band{k}": vdd * ((band_code >> k) & 1) for k in range(4)}
+    values |= {f"fine{k}": vdd * ((fine_code >> k) & 1) for k in range(10)}
+    return values
 
 
 def test_fit_recovers_a_quadratic_band():
@@ -45,21 +49,24 @@ def test_fit_refuses_a_falling_or_short_band():
         loop.fit_band(CODES[:2], band(2.5e9, 0.2e6)[:2])
 
 
-def test_lock_point_prefers_the_code_nearest_mid_scale():
-    print("choosing between two bands that both reach the target")
-    fits = {5: loop.fit_band(CODES, band(2.45e9, 0.2e6)), 6: loop.fit_band(CODES, band(2.55e9, 0.2e6))}
-    assert loop.lock_point(fits, 2.40e9) == (5, 262)
-    assert loop.lock_point(fits, 2.52e9) == (6, 362)
-    assert loop.lock_point(fits, 2.49e9) == (5, 712)
-    reversed_fits = dict(reversed(list(fits.items())))
-    assert loop.lock_point(reversed_fits, 2.49e9) == (5, 712)
+def test_lock_code_and_a_target_beyond_the_band():
+    print("finding the lock code of a band, and refusing a target it cannot reach")
+    fit = loop.fit_band(CODES, band(2.45e9, 0.2e6))
+    assert loop.lock_code(fit, 2.40e9) == 262
+    assert loop.lock_code(fit, 2.49e9) == 712
+    assert loop.lock_code(fit, 2.7e9) is None
 
 
-def test_lock_point_refuses_an_unreachable_target():
-    print("refusing a target beyond every band")
-    fits = {5: loop.fit_band(CODES, band(2.45e9, 0.2e6))}
-    with pytest.raises(BenchError):
-        loop.lock_point(fits, 2.7e9)
+def test_plant_fit_follows_the_model():
+    print("the integrator's fit from the model's band frequency, gain and bend")
+    parameters = {"band_hz": [2.4e9 + 0.15e9 * k for k in range(16)], "fine_gain": 1e-4, "fine_bend": -0.1}
+    fit = loop.plant_fit(parameters, 3)
+    base = parameters["band_hz"][3]
+    for code in (0, 300, 512, 900, 1023):
+        offset = code - 512
+        expected = base * (1 + 1e-4 * (offset - 0.1 * offset**2 / 2046))
+        assert loop.band_frequency(fit, code) == pytest.approx(expected, rel=1e-12)
+    assert loop.fine_gain(fit, 512) == pytest.approx(base * 1e-4)
 
 
 def test_fit_expression_follows_the_code_bits():
@@ -68,33 +75,70 @@ def test_fit_expression_follows_the_code_bits():
     expression = loop.fit_expression(fits, 1.2)
     for band_code, fine_code in [(7, 512), (7, 100), (8, 900), (8, 3), (12, 512), (2, 700)]:
         expected = loop.band_frequency(fits[min(max(band_code, 7), 8)], fine_code) / 1e9
-        assert evaluate(expression, band_code, fine_code, 1.2) == pytest.approx(expected, rel=1e-9)
+        assert evaluate(expression, code_levels(band_code, fine_code, 1.2)) == pytest.approx(expected, rel=1e-9)
 
 
-def test_nearest_band_interpolates_the_scan():
-    print("finding a band from a scan of five")
-    scan = np.array([1.9e9, 2.25e9, 2.7e9, 3.3e9, 3.9e9])
-    assert loop.nearest_band(scan, 2.7e9) == 8
-    assert loop.nearest_band(scan, 2.4e9) == 5
-    assert loop.nearest_band(scan, 2.0e9) == 1
-    assert loop.nearest_band(scan, 5e9) == 15
+def test_sum_expression_counts_ones():
+    print("reading 64 TDC outputs as a count of ones")
+    nodes = [f"q{k}" for k in range(64)]
+    expression = loop.sum_expression(nodes, [1] * 64, 1.14)
+    levels = {name: (1.14 if k < 41 else 0.0) for k, name in enumerate(nodes)}
+    assert evaluate(expression, levels) == pytest.approx(41)
+    levels = {name: (1.14 if k >= 60 else 0.0) for k, name in enumerate(nodes)}
+    assert evaluate(expression, levels) == pytest.approx(4)
 
 
-def test_mantissa_keeps_eight_bits():
-    print("splitting gains into a mantissa and a shift")
-    assert loop.mantissa("KP", 4.3125) == {"KP_MANTISSA": 138, "KP_SHIFT": 5}
-    assert loop.mantissa("KI", 130 / 1024) == {"KI_MANTISSA": 130, "KI_SHIFT": 10}
+def test_logic_parameters_of_a_plant():
+    print("P and G in the logic's formats")
+    found = loop.logic_parameters(6, 530, 37.4, 0.072)
+    assert found == {"PRESET_TRACK": 1, "PRESET_BAND": 6, "PRESET_FINE": 530, "PRESET_PERIOD_STEPS": 37,
+                     "PRESET_DRIFT": 4719}
     with pytest.raises(BenchError):
-        loop.mantissa("KP", 300.0)
+        loop.logic_parameters(6, 530, 300.0, 0.072)
+    with pytest.raises(BenchError):
+        loop.logic_parameters(6, 530, 37.4, 1.5)
 
 
-def test_loop_gains_scale_inversely_with_the_drift():
-    print("loop gains for two plants, one twice as steep")
-    slow = loop.loop_gains(0.2e6, 2.4e9, 15e-12)
-    fast = loop.loop_gains(0.4e6, 2.4e9, 15e-12)
-    drift = loop.REF_PERIOD * 0.2e6 / 2.4e9 / 15e-12
-    kp = slow["KP_MANTISSA"] / 2 ** slow["KP_SHIFT"]
-    ki = slow["KI_MANTISSA"] / 2 ** slow["KI_SHIFT"]
-    assert kp * drift == pytest.approx(0.112, rel=0.01)
-    assert ki * drift == pytest.approx(0.0033, rel=0.01)
-    assert fast["KP_MANTISSA"] / 2 ** fast["KP_SHIFT"] == pytest.approx(kp / 2, rel=0.01)
+def test_normalised_gains_come_from_the_rtl():
+    print("Kp G and Ki G from the RTL's defaults")
+    kp, ki = loop.normalised_gains()
+    assert 0.05 < kp < 0.3
+    assert 0.001 < ki < 0.01
+    assert kp > 10 * ki
+
+
+def test_gear_shift_after_the_first_clean_window():
+    print("the high gear ends with the first 16-cycle window free of saturated codes")
+    clean = np.full(48, 35)
+    assert loop.gear_shift(clean) == 16
+    early = clean.copy()
+    early[3] = 64
+    assert loop.gear_shift(early) == 32
+    late = clean.copy()
+    late[20] = 0
+    assert loop.gear_shift(late) == 16
+    with pytest.raises(BenchError):
+        loop.gear_shift(np.tile([64, 30], 24))
+
+
+def test_cycle_record_reads_the_tdc_before_the_next_edge():
+    print("a made-up run with the TDC reading changing 0.5 ns after each reference edge")
+    period = loop.REF_PERIOD
+    ref = 1e-9 + period * np.arange(5)
+    t = np.linspace(0, 1e-9 + 5 * period, 20001)
+    readings = np.array([40, 36, 33, 31, 30])
+    ones = np.full(t.size, 32.0)
+    for edge, reading in zip(ref, readings):
+        ones[t >= edge + 0.5e-9] = reading
+    fine = np.full(t.size, 600)
+    fine[t >= ref[2] + 0.2e-9] = 605
+    table = {"v(tdcones)": ones, "v(sign)": np.where(ones > 32, 1.2, 0.0)}
+    table |= {f"v(fine{k})": 1.2 * ((fine >> k) & 1) for k in range(10)}
+    errors = np.array([80e-12, 60e-12, 30e-12, 10e-12, -5e-12])
+    record = loop.cycle_record(t, table, ref, ref + errors, errors, 1.2)
+    assert list(record["ones"]) == [40, 36, 33, 31]
+    assert list(record["signs"]) == [1, 1, 1, 0]
+    assert list(record["fine"]) == [600, 600, 600, 605]
+    assert record["div"] == pytest.approx(ref[:4] + errors[:4])
+    with pytest.raises(BenchError):
+        loop.cycle_record(t, table, ref[:1], ref[:1] + errors[:1], errors[:1], 1.2)

@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from loopmeasure import error_ratio, phase_errors, settled_error, supply_power  # noqa: E402
+from loopmeasure import (divider_counts, error_ratio, overshoot, overshoot_disagreement, phase_errors,  # noqa: E402
+                         settled_error, settling_disagreement, settling_time, supply_power)
 from measure import MeasureError  # noqa: E402
 
 PERIOD = 1 / 150e6
@@ -108,3 +109,79 @@ def test_supply_power_refuses_bad_input(time, rails):
     print("refusing a missing or garbled rail")
     with pytest.raises(MeasureError):
         supply_power(time, rails)
+
+
+def test_divider_counts_of_a_known_divider():
+    print("counting 17 DCO cycles a div period, with one period short")
+    rise = 1e-9 + np.arange(200) * 0.4e-9
+    fall = rise + 0.2e-9
+    div = rise[[3, 20, 37, 53, 70]] + 0.05e-9
+    counts, wrong = divider_counts(rise, fall, div, 17)
+    assert list(counts) == [17, 17, 16, 17]
+    assert wrong == 1
+    assert divider_counts(rise, fall, div, 16)[1] == 3
+
+
+def test_divider_counts_forgive_a_div_edge_on_one_kind_of_edge():
+    print("a div edge on a rising DCO edge is counted right on the falling ones")
+    rise = 1e-9 + np.arange(200) * 0.4e-9
+    fall = rise + 0.2e-9
+    div = rise[[3, 20, 37, 54]].copy()
+    div[1] += 1e-15
+    counts, wrong = divider_counts(rise, fall, div, 17)
+    assert list(counts) == [18, 16, 17]
+    assert wrong == 0
+
+
+@pytest.mark.parametrize("div", [np.array([0.5e-9, 8e-9]), np.array([2e-9, np.nan, 9e-9]), np.array([2e-9])])
+def test_divider_counts_refuse_bad_edges(div):
+    print(f"refusing div edges {div}")
+    rise = 1e-9 + np.arange(50) * 0.4e-9
+    with pytest.raises(MeasureError):
+        divider_counts(rise, rise + 0.2e-9, div, 17)
+
+
+def test_settling_time_of_a_known_decay():
+    print("a step that halves each cycle settles within 20 % after three cycles")
+    errors = 200e-12 * 0.5 ** np.arange(12)
+    assert settling_time(errors, band=0.2) == 3
+    assert settling_time(-errors, band=0.2) == 3
+    assert settling_time(errors) == 2
+    assert settling_time(errors, band=0.6) == 1
+    ringing = np.array([200, -150, 100, -60, 30, -45, 20, 10, -10, 5, 0, 0]) * 1e-12
+    assert settling_time(ringing, band=0.2) == 6
+    assert settling_time(ringing) == 3
+
+
+@pytest.mark.parametrize("errors", [np.array([200e-12]), np.array([0.0, 10e-12, 0.0]),
+                                    np.array([200e-12, np.nan, 0.0]), np.linspace(200e-12, 100e-12, 10)])
+def test_settling_time_refuses_bad_or_unsettled_records(errors):
+    print(f"refusing a settling time from {errors.size} errors")
+    with pytest.raises(MeasureError):
+        settling_time(errors)
+
+
+def test_overshoot_of_known_records():
+    print("overshoot past zero as a share of the step, either sign of step")
+    errors = np.array([200, 50, -30, -60, -20, 5, 0]) * 1e-12
+    assert overshoot(errors) == pytest.approx(0.3)
+    assert overshoot(-errors) == pytest.approx(0.3)
+    assert overshoot(np.array([200, 100, 50, 20]) * 1e-12) == 0.0
+    with pytest.raises(MeasureError):
+        overshoot(np.array([0.0, -30e-12]))
+    with pytest.raises(MeasureError):
+        overshoot(np.array([200e-12, np.nan]))
+
+
+def test_disagreements_in_both_orders():
+    print("model against run, each larger in turn")
+    assert settling_disagreement(12, 10) == pytest.approx(20.0)
+    assert settling_disagreement(10, 12) == pytest.approx(100 * 2 / 12)
+    assert overshoot_disagreement(0.30, 0.18) == pytest.approx(12.0)
+    assert overshoot_disagreement(0.18, 0.30) == pytest.approx(12.0)
+    with pytest.raises(MeasureError):
+        settling_disagreement(5, 0)
+    with pytest.raises(MeasureError):
+        overshoot_disagreement(-0.1, 0.2)
+    with pytest.raises(MeasureError):
+        overshoot_disagreement(float("nan"), 0.2)

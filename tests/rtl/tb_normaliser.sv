@@ -93,9 +93,9 @@ module tb_normaliser;
                 $sformatf("P %0d for %.1f", period_steps, p));
     expect_true({name, ": G"}, found_g > 0.95 * g && found_g < 1.05 * g,
                 $sformatf("G %.5f for %.5f", found_g, g));
-    expect_true({name, ": Kp"}, kp * found_g > 0.112 * 0.985 && kp * found_g < 0.112 * 1.015,
+    expect_true({name, ": Kp"}, kp * found_g > 0.11301 * 0.985 && kp * found_g < 0.11301 * 1.015,
                 $sformatf("Kp %.4f, Kp G %.4f", kp, kp * found_g));
-    expect_true({name, ": Ki"}, ki * found_g > 0.0033 * 0.985 && ki * found_g < 0.0033 * 1.015,
+    expect_true({name, ": Ki"}, ki * found_g > 0.0034027 * 0.985 && ki * found_g < 0.0034027 * 1.015,
                 $sformatf("Ki %.5f, Ki G %.5f", ki, ki * found_g));
     expect_true({name, ": codes a step"}, codes_per_step / 256.0 > 0.99 / found_g
                 && codes_per_step / 256.0 < 1.01 / found_g,
@@ -115,8 +115,8 @@ module tb_normaliser;
     $display("tb_normaliser: start");
     #1 reset_n = 1'b0;
     #10 reset_n = 1'b1;
-    expect_true("reset values", period_steps == 8'd37 && drift == 16'd4719 && kp_code == {4'd7, 8'd199}
-                && ki_code == {4'd12, 8'd187}, $sformatf("P %0d G %0d Kp %h Ki %h", period_steps, drift,
+    expect_true("reset values", period_steps == 8'd37 && drift == 16'd4719 && kp_code == {4'd7, 8'd200}
+                && ki_code == {4'd12, 8'd193}, $sformatf("P %0d G %0d Kp %h Ki %h", period_steps, drift,
                 kp_code, ki_code));
 
     // Measure at the design point, and away from it on both sides

@@ -1,0 +1,379 @@
+"""Ormsel model bench"""
+
+import json
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+# Import the model package before anything puts benches/ first on the path, where this file would shadow it
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from model import loop  # noqa: E402
+from model import noise as dconoise  # noqa: E402
+
+sys.path.insert(0, str(HERE))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import BenchError, figure, log  # noqa: E402
+
+# Normalised loop gains Kp G = 0.113 and Ki G = 0.0034, as the logic holds them in Q0.16
+Q16 = 1 << 16
+KP_NORMALISED = 7406 / Q16
+KI_NORMALISED = 223 / Q16
+
+# Impulse sensitivity run: kicks spaced 2 + 1/KICKS periods apart walk once round the cycle
+# A kick's shift is read at least one period after it, because a shift read half a period after the kick
+# came out up to a fifth short of the settled one.
+KICKS = 20
+KICK_SPACING = 2
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 2e-12
+KICK_START = 1.5e-9
+STEPS_A_PERIOD = 120
+
+# Bias points of the noise runs as shares of the input swing, mirrored to negative inputs, because the
+# differential cell's noise is even in its input. The cell is fully switched from about half the swing.
+NOISE_LEVELS = (0.0, 0.25, 1.0)
+NOISE_POINTS = "dec 3 1k 1g"
+
+# Phase record of the jitter estimate, and the cycles dropped while the loop settles from the start
+RECORD_CYCLES = 20000
+SETTLE_CYCLES = 2000
+JITTER_SEED = 11
+
+COLD_START_CASES = ("cold_start_ratio0", "cold_start_ratio1", "cold_start_ratio2", "cold_start_ratio3")
+RELOCK_CASE = "ratio_steps"
+STANDBY_CASE = "standby_kept_codes"
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def code_bits(band, fine):
+    return [(f"band{k}", (band >> k) & 1) for k in range(4)] + [(f"fine{k}", (fine >> k) & 1) for k in range(10)]
+
+
+# impulse sensitivity
+
+def isf_copy(name, band, fine):
+    """Bias and DCO with its codes from kit buffers; the followers carry wire loads only."""
+    lines = [f"Xstandby_{name} standby_{name} low vdd 0 sg13g2_buf_2"]
+    for bit, level in code_bits(band, fine):
+        lines.append(f"X{bit}_{name} {bit}_{name} {'high' if level else 'low'} vdd 0 sg13g2_buf_2")
+    bands = " ".join(f"band{k}_{name}" for k in range(4))
+    fines = " ".join(f"fine{k}_{name}" for k in range(10))
+    lines += [
+        f"Xbias_{name} vcc vdd 0 standby_{name} vb_dco_{name} vb_div_{name} vb_drv_{name} bias",
+        f"Xdco_{name} vcc vdd 0 vb_dco_{name} {bands} {fines} divp_{name} divn_{name} drvp_{name} drvn_{name} dco",
+        f".nodeset v(vb_dco_{name})=0.9 v(vb_div_{name})=0.9 v(vb_drv_{name})=0.9",
+        f"Istart_{name} divp_{name} 0 pwl(0 1m 100p 1m 110p 0)",
+    ]
+    lines += [f"XW{node}_{name} {node}_{name} 0 cparasitic c=20f" for node in ("divp", "divn", "drvp", "drvn")]
+    return "\n".join(lines)
+
+
+def kick_times(period):
+    return KICK_START + (KICK_SPACING + 1 / KICKS) * period * np.arange(KICKS)
+
+
+def isf_deck(band, fine, period):
+    kicks = kick_times(period)
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"] + [f"{t - KICK_WIDTH / 2:.6e} 0 {t:.6e} {peak:.6g} {t + KICK_WIDTH / 2:.6e} 0" for t in kicks]
+    vectors = " ".join(f"v(xdco_{copy}.{node})" for copy in "ab" for node in ("ringp1", "ringn1", "ringp3", "ringn3"))
+    return spicerun.fill(HERE / "model_isf.sp", {
+        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
+        "COPIES": isf_copy("a", band, fine) + "\n\n" + isf_copy("b", band, fine),
+        "KICKS": " ".join(points),
+        "VECTORS": vectors,
+        "STEP": f"{period / STEPS_A_PERIOD:.4g}",
+        "STOP": f"{kicks[-1] + 2.6 * period:.6e}",
+    }), kicks
+
+
+def sensitivity_run(folder, band, fine, period):
+    """Impulse sensitivity of the first ring node pair and the cell input over one cycle."""
+    deck, kicks = isf_deck(band, fine, period)
+    spicerun.run(folder, "isf", deck)
+    table = spicerun.read_table(Path(folder) / "isf.txt")
+    t = table["time"]
+    edges = {}
+    for copy in "ab":
+        difference = table[f"v(xdco_{copy}.ringp1)"] - table[f"v(xdco_{copy}.ringn1)"]
+        found = measure.crossings(t, difference, 0.0, "rise")
+        try:
+            edges[copy] = dconoise.debounced(found[found > KICK_START / 2])
+        except dconoise.NoiseError as error:
+            raise BenchError(f"copy {copy} of the oscillator gave no clean edges: {error}") from None
+    # Drop an edge that the kicks moved across the end of the run; the pairing check catches any other
+    if abs(edges["a"].size - edges["b"].size) > 1:
+        raise BenchError(f"the kicked copy has {edges['a'].size} edges and the other {edges['b'].size}")
+    count = min(edges["a"].size, edges["b"].size)
+    edges = {copy: found[:count] for copy, found in edges.items()}
+    try:
+        phases, sensitivity, measured = dconoise.impulse_sensitivity(edges["a"], edges["b"], kicks, KICK_CHARGE)
+    except dconoise.NoiseError as error:
+        raise BenchError(f"the impulse sensitivity cannot be taken: {error}") from None
+    log(f"undisturbed period {measured * 1e12:.2f} ps against {period * 1e12:.2f} ps from the block points")
+    log("sensitivity fs/fC at phases " + ", ".join(f"{p:.2f}:{s:.0f}"
+                                                  for p, s in zip(phases, sensitivity)))
+
+    # Take the input of the first cell at each kick phase, over the last whole undisturbed cycle
+    rise = edges["b"]
+    start, end = rise[-3], rise[-2]
+    inside = (t >= start) & (t <= end)
+    phase_axis = (t[inside] - start) / (end - start)
+    differential = table["v(xdco_b.ringp3)"][inside] - table["v(xdco_b.ringn3)"][inside]
+    common = 0.5 * (table["v(xdco_b.ringp3)"][inside] + table["v(xdco_b.ringn3)"][inside])
+    inputs = np.interp(phases, phase_axis, differential)
+    return {"phases": phases, "sensitivity": sensitivity, "period": measured, "inputs": inputs,
+            "swing": (float(differential.min()), float(differential.max())), "common": measure.average(
+                t[inside], common)}
+
+
+# device noise
+
+def open_dco(cells):
+    """The DCO subcircuit with its ring opened at the first cell's input, as dco_open with ports openp, openn.
+
+    The first cell then sits at whatever bias point its held input gives, with the rest of the DCO as its
+    load and its own DAC as its tail.
+    """
+    lines = []
+    for line in cells.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    try:
+        first = next(k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "dco"])
+        last = next(k for k in range(first, len(lines)) if lines[k].lower().split()[:1] == [".ends"])
+    except StopIteration:
+        raise BenchError("the cell netlist holds no subcircuit dco") from None
+    body = lines[first + 1:last]
+    cells_at = [k for k, line in enumerate(body) if line.split()[:1] == ["Xcell1"]]
+    if len(cells_at) != 1 or not {"ringp3", "ringn3", "ringp1", "ringn1"} <= set(body[cells_at[0]].split()):
+        raise BenchError("the DCO has no single Xcell1 from ringp3, ringn3 to ringp1, ringn1")
+    words = body[cells_at[0]].split()
+    body[cells_at[0]] = " ".join({"ringp3": "openp", "ringn3": "openn"}.get(word, word) for word in words)
+    header = lines[first].split()
+    return "\n".join([" ".join([header[0], "dco_open"] + header[2:] + ["openp", "openn"])] + body
+                     + [".ends dco_open"])
+
+
+def noise_deck(folder, band, fine, level, common, start):
+    codes = [f"X{bit} {bit} {'high' if value else 'low'} vdd 0 sg13g2_buf_2" for bit, value in code_bits(band, fine)]
+    bands = " ".join(f"band{k}" for k in range(4))
+    fines = " ".join(f"fine{k}" for k in range(10))
+    cells = [open_dco((Path(folder) / "cells.spice").read_text()), "",
+             "Xbias vcc vdd 0 standby vb vb_div vb_drv bias",
+             f"Xdco vcc vdd 0 vb {bands} {fines} divp divn drvp drvn inp inn dco_open",
+             f"Vinp inp 0 dc {common + level / 2:.6g}",
+             f"Vinn inn 0 dc {common - level / 2:.6g}",
+             "Iprobe xdco.ringn1 xdco.ringp1 dc 0 ac 1"]
+    cells += [f"XW{node} {node} 0 cparasitic c=20f" for node in ("divp", "divn", "drvp", "drvn")]
+    analyses = ["set wr_singlescale", "set wr_vecnames"]
+    if start is None:
+        analyses += ["op", "wrnodev noise_op.txt"]
+    else:
+        analyses += [f"noise v(xdco.ringp1,xdco.ringn1) vnoise {NOISE_POINTS}", "setplot noise1",
+                     "wrdata noise.txt onoise_spectrum", f"ac {NOISE_POINTS}",
+                     "let zr = real(v(xdco.ringp1)-v(xdco.ringn1))", "let zi = imag(v(xdco.ringp1)-v(xdco.ringn1))",
+                     "wrdata impedance.txt zr zi"]
+    return spicerun.fill(HERE / "model_noise.sp", {
+        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
+        "CODES": "\n".join(codes),
+        "CELLS": "\n".join(cells),
+        "START": start or ".nodeset v(vb)=0.9",
+        "ANALYSES": "\n".join(analyses),
+    })
+
+
+def device_noise(folder, band, fine, levels, common):
+    """Current noise of the first delay cell at each input level, in A^2/Hz.
+
+    Each level has a run of its own, because the noise analysis's cost grows with the square of the circuit.
+    The operating point is solved first and passed on as node sets, because the noise analysis's own
+    operating point does not converge from scratch with the latch pairs.
+    """
+    folder = Path(folder)
+    frequencies, spectra = None, []
+    for k, level in enumerate(levels):
+        inner = folder / f"level{k}"
+        inner.mkdir(exist_ok=True)
+        for name in ("header.spice", "cells.spice", ".spiceinit"):
+            (inner / name).write_bytes((folder / name).read_bytes())
+        spicerun.run(inner, "noise_op", noise_deck(inner, band, fine, level, common, None), minutes=5)
+        lines = (inner / "noise_op.txt").read_text().split("\n")
+        skipped = spicerun.resistor_nodes(inner, noise_deck(inner, band, fine, level, common, ""))
+        nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines
+                    if line.startswith(".ic v(") and line[5:].split(")")[0].lower() not in skipped]
+        if not nodesets:
+            raise BenchError("noise_op.txt holds no node voltages")
+        spicerun.run(inner, "noise", noise_deck(inner, band, fine, level, common, "\n".join(nodesets)), minutes=5)
+        impedance = spicerun.read_table(inner / "impedance.txt")
+        table = spicerun.read_table(inner / "noise.txt")
+        if frequencies is None:
+            frequencies = table["frequency"]
+        if not (np.allclose(table["frequency"], frequencies, rtol=1e-6)
+                and np.allclose(impedance["frequency"], frequencies, rtol=1e-6)):
+            raise BenchError(f"the noise and impedance of level {k} are at different frequencies")
+        try:
+            spectra.append(dconoise.current_noise(table["onoise_spectrum"], impedance["zr"] + 1j * impedance["zi"]))
+        except dconoise.NoiseError as error:
+            raise BenchError(f"the noise at level {k} cannot be taken: {error}") from None
+    return frequencies, np.array(spectra)
+
+
+def dco_noise(folder, band, fine, period, ref_hz):
+    isf = sensitivity_run(spicerun.subfolder(folder, "isf"), band, fine, period)
+    low, high = isf["swing"]
+    swing = max(-low, high)
+    log(f"cell input swings {low * 1e3:.0f} to {high * 1e3:.0f} mV about {isf['common']:.3f} V")
+    frequencies, spectra = device_noise(spicerun.subfolder(folder, "noise"), band, fine,
+                                        swing * np.array(NOISE_LEVELS), isf["common"])
+    levels = swing * np.concatenate([-np.array(NOISE_LEVELS[:0:-1]), NOISE_LEVELS])
+    spectra = np.concatenate([spectra[:0:-1], spectra])
+    for level, spectrum in zip(levels, spectra):
+        log(f"input {level * 1e3:6.0f} mV: cell noise {np.sqrt(spectrum[0]) * 1e12:.2f} pA/rtHz at "
+            f"{frequencies[0]:.0f} Hz, {np.sqrt(spectrum[-1]) * 1e12:.2f} pA/rtHz at {frequencies[-1]:.3g} Hz")
+    try:
+        white, excess = dconoise.rate_spectrum(isf["phases"], isf["sensitivity"], isf["inputs"], levels, frequencies,
+                                               spectra)
+        found = dconoise.per_cycle(white, excess, frequencies, ref_hz)
+    except dconoise.NoiseError as error:
+        raise BenchError(f"the DCO noise cannot be combined: {error}") from None
+    found["isf"] = isf
+    found["frequencies"] = frequencies
+    found["excess_rate"] = excess
+    found["white_rate"] = white
+    return found
+
+
+# loop figures
+
+def linear_figures():
+    rows = loop.loop_figures(KP_NORMALISED, KI_NORMALISED, blocks.REF_HZ)
+    for row in rows:
+        log(f"normalisation error {row['scale']:.2f}: bandwidth {row['bandwidth'] / 1e6:.3f} MHz, crossover "
+            f"{row['crossover'] / 1e6:.3f} MHz, margin {row['margin']:.1f} deg, high gear {row['gear_margin']:.1f} deg")
+    return {
+        "bandwidth_mhz": loop.worst_in_window([row["bandwidth"] / 1e6 for row in rows], 4, 6),
+        "phase_margin_deg": loop.least([row["margin"] for row in rows]),
+        "gear_phase_margin_deg": loop.least([row["gear_margin"] for row in rows]),
+    }
+
+
+def gains():
+    return {"kp_normalised": KP_NORMALISED, "ki_normalised": KI_NORMALISED}
+
+
+def jitter(parameters, noise):
+    """Worst integrated jitter over the four ratios, each from its own phase record."""
+    found = []
+    for ratio in range(4):
+        errors, codes = loop.simulate(parameters, gains(), 0.0, 0, RECORD_CYCLES, ratio=ratio, noise=noise,
+                                      seed=JITTER_SEED + ratio)
+        value = loop.integrated_jitter(errors[SETTLE_CYCLES:], parameters["ref_hz"])
+        log(f"ratio {ratio}: {value * 1e12:.2f} ps rms from 10 kHz to 75 MHz over "
+            f"{RECORD_CYCLES - SETTLE_CYCLES} cycles, fine codes {codes[SETTLE_CYCLES:].min()} to "
+            f"{codes[SETTLE_CYCLES:].max()}")
+        found.append(value)
+    return max(found)
+
+
+def time_figures(folder, parameters):
+    """Cold start, relock and standby relock from the RTL around the plant."""
+    try:
+        import logicsim
+    except ImportError as error:
+        raise BenchError(f"benches/logicsim.py cannot be imported: {error}") from None
+    rtl = {"KP_NORMALISED": round(KP_NORMALISED * Q16), "KI_NORMALISED": round(KI_NORMALISED * Q16)}
+    cases = list(COLD_START_CASES) + [RELOCK_CASE, STANDBY_CASE]
+    plant = {key: parameters[key] for key in ("ref_hz", "band_hz", "fine_gain", "fine_bend", "tdc_step_s",
+                                             "tdc_offset_s", "tdc_taps", "dco_jitter_s", "ref_jitter_s",
+                                             "bias_wake_cycles")}
+    try:
+        results = logicsim.run(Path(folder) / "logic", plant, cases, rtl_parameters=rtl, seed=1)
+    except Exception as error:
+        raise BenchError(f"the logic bench did not run: {error}") from None
+    failed = [case for case in cases if not results.get(case, {}).get("passed")]
+    if failed:
+        raise BenchError("logic cases failed: " + "; ".join(f"{case}: {results.get(case, {}).get('message')}"
+                                                            for case in failed))
+
+    def taken(case, name):
+        value = results[case]["figures"].get(name)
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"case {case} gave no {name}")
+        return float(value)
+
+    return {
+        "cold_start_us": max(taken(case, "lock_us") for case in COLD_START_CASES),
+        "relock_us": taken(RELOCK_CASE, "relock_us"),
+        "standby_relock_ns": taken(STANDBY_CASE, "standby_relock_ns"),
+    }
+
+
+# bench
+
+def bench():
+    corner = spicerun.corner()
+    folder = spicerun.workdir()
+    log(f"model bench at {corner['name']}, normalised gains Kp G {KP_NORMALISED:.5f} and Ki G {KI_NORMALISED:.5f}")
+    band_hz, fine_gain = blocks.measure_dco(folder)
+    log(f"the DCO points took {cpu_seconds():.0f} s of CPU")
+    band, fine = blocks.lock_point(band_hz, fine_gain, blocks.TARGETS_HZ[1])
+    period = 1 / blocks.frequency(band_hz, fine_gain, band, fine)
+    log(f"noise taken at band {band}, fine {fine}, {1e-9 / period:.4f} GHz")
+
+    # Run the TDC beside the noise runs, each on one core
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tdc = pool.submit(blocks.measure_tdc, folder, corner)
+        noise = dco_noise(folder, band, fine, period, blocks.REF_HZ)
+        parameters = blocks.assemble(band_hz, fine_gain, tdc.result())
+    blocks.report(parameters)
+    parameters["dco_jitter_s"] = noise["dco_jitter_s"]
+    log(f"DCO white noise {noise['dco_jitter_s'] * 1e15:.1f} fs a reference cycle; reference path taken at "
+        f"{parameters['ref_jitter_s'] * 1e12:.1f} ps a cycle")
+    log(f"the blocks and noise runs took {cpu_seconds():.0f} s of CPU")
+
+    # Keep what the phase noise plot needs
+    record = {"parameters": {key: value for key, value in parameters.items()},
+              "gains": gains(),
+              "noise": {"dco_jitter_s": noise["dco_jitter_s"], "ref_jitter_s": parameters["ref_jitter_s"],
+                        "excess_frequencies": noise["frequencies"].tolist(),
+                        "excess_ratio": noise["dco_excess"][1].tolist()}}
+    (folder / "model_noise.json").write_text(json.dumps(record, indent=1))
+
+    figures = linear_figures()
+    model_noise = {"dco_jitter_s": noise["dco_jitter_s"], "dco_excess": noise["dco_excess"],
+                   "ref_jitter_s": parameters["ref_jitter_s"]}
+    log("the jitter is an estimate from the simulated impulse sensitivity, device noise and TDC quantisation")
+    figures["jitter_ps"] = jitter(parameters, model_noise) * 1e12
+    log(f"the model took the bench to {cpu_seconds():.0f} s of CPU")
+    for name, value in figures.items():
+        figure(name, value)
+
+    # Print the time-domain figures only once every case has run and passed
+    timed = time_figures(folder, parameters)
+    log(f"the bench took {cpu_seconds():.0f} s of CPU")
+    for name, value in timed.items():
+        figure(name, value)
+
+
+def checked_bench():
+    try:
+        bench()
+    except (measure.MeasureError, loop.ModelError) as error:
+        raise BenchError(f"a model measurement failed: {error}") from None
+
+
+if __name__ == "__main__":
+    spicerun.main(checked_bench)
