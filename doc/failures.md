@@ -19,6 +19,16 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Three cycles of loop latency.** A sample register after the TDC made the loop delay three reference cycles, which left at most 43 degrees of margin at 13 % gain error. The register was removed, so the code taken at one edge moves the fine code after the next.
 - **Loop filter path too long.** The filter path missed the slow corner by 2.0 ns. Moving the sticky saturation into the encoder, finding the span ends with their own reduction tree and trimming widths brought it to -0.62 ns with the default adder map.
 
+- **Held saturation kept the divider hold's direction.** Full-scale codes read while div_sync held the divider set the held direction to late, so ACQUIRE moved the phase the wrong way. The held direction is cleared on every preset and while codes are not yet valid.
+- **Drift pair lost to phase ordering.** The drift measurement skipped the first two codes after the restart, so a large drift left no unsaturated pair. It starts at the first valid code.
+- **Phase far out at closing.** The open-loop drift measurement left the phase about 100 steps out. The divider is restarted after the drift preset, and if no pair is readable the fine code is stepped by a lower bound on the drift and the measurement repeated.
+- **Relock timer stopped at once.** The timer stopped on the stale lock flag one cycle after a ratio change, so register 9 read 0 and the ratio time-out could never fire. It stops on the rising edge of lock.
+- **Band search missed commands.** A search interrupted by standby kept running and ignored START's check, which delayed START by about 100 cycles. Every command restarts the search, and standby aborts it.
+- **Lock flag toggled under saturation.** A window below the bound but with four saturated codes asserted lock again. Lock also needs fewer than four saturated codes.
+- **Filter path too long.** The gains are aligned and summed three registers ahead of their use, each sum is one carry-save tree and a prefix adder, and the serial gain division and the band-search total have registered stages. A Yosys and OpenSTA estimate on the slow library without wires gives -1.84 ns against -3.54 ns for the old filter by the same method; the routed flow has not been run.
+- **Loss of lock after a late DCO.** A DCO silent for 10 us ran the 450-cycle cold-start budget out in NOBAND, and the loss-of-lock flag stayed set after the DCO started and the loop locked. The no-band flag already reports that case, so NOBAND stops the relock timer and each retry starts a fresh budget.
+- **Gains of the model and the logic apart.** The logic's defaults (Kp G 7340, Ki G 216 in Q0.16) differed from the model's (7406, 223). Both use 7406 and 223.
+
 ## TDC
 
 - **Every code read 0.** The sense-amplifier flip-flop took the data as arrived only 55 to 120 ps after its clock. The divider input is delayed by two stages and the reference by a trim, which cancel that decision offset.
@@ -29,6 +39,11 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Half-level output at ss_cold.** When the data turned round during a decision, one regenerative source node floated and q43 sat at 0.615 V for over 1 ns. An always-on 0.3 um NMOS joins the two source nodes.
 - **Middle bin of 20.3 ps at ss_hot.** Trimming the tap node changed only the slow chain's edge at the sampler, so the two lines' decision offsets differed by up to 7 ps. Only the inner node is trimmed now, and the offsets agree within 2 ps.
 - **Sweep out of budget.** A fixed-step sweep cost 13 s a reference cycle. The bench takes each threshold from the tap skews plus one fitted offset for each line.
+- **Modelled span.** Thresholds beyond plus or minus 201.5 ps came from the tap skews and one fitted offset for each line, so the decisions observed proved only about 403 ps at ff_cold. The span is taken from cycles aimed at each end that read inside it (463 ps at ff_cold).
+- **Failed measure read 0 mW.** The TDC power came from an AVG measure that keeps its old value when it fails. The power is integrated in Python over one whole reference cycle, and a missing window fails the bench.
+- **Moved divider edge without breakpoints.** A pulse altered in a paused run got no breakpoints, so its 50 ps ramp was stepped over and the error read 13 ps off. Each cycle is a run of its own, altered before it starts.
+- **No operating point at the slow corners.** Source stepping fails on the slow models, so the ss corners use gmin stepping, and the others fall back on it.
+- **Decision time at ss_hot.** An output still moved 0.3 ns after both edges reached its tap. Taps count as decided 0.9 ns after.
 
 ## Bias and output driver
 
@@ -83,6 +98,15 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Settling run too slow.** 150 cycles on the transistor TDC took over 14 minutes of CPU, because the TDC holds 3,550 devices. The run takes 48 cycles, with START on fast edges.
 - **No operating point for the whole core.** Gmin and source stepping failed with the bias and the whole counter on one supply, with or without node sets for the bias and the counter, and a start from zero with ramped supplies stopped on a time step too small at 1.25 ns. With the counter removed the operating point solved in seconds. The counter now has its own supply pin in ormsel_core, which the loop bench raises after the operating point with the divider held in sync, as the divider bench does.
 - **A mean that passes by being negative.** The settled error and the error ratio were signed, so a loop that overshot read as a negative error. Both now compare magnitudes.
+- **TDC read low in the whole-loop run at ss_cold.** The whole-transistor run drove its reference as 0.3 ns pulses, while the TDC bench and the settling run use half-period pulses. At ss_cold the TDC read the short pulses about 10 steps low for a late div edge (29 to 30 ones at +112 ps against 41), so the loop pulled the fine code down against a positive error and ended at 2.96 times its start error. The run gives the reference half-period pulses, and the ratio at ss_cold is 0.74.
+- **Whole-transistor deck run twice.** A first run found the div edge and a second repeated it. The reference starts on a trigger from the first div edge after the restart, with the reference path's delay taken from a short run.
+- **Settling divider ran through div_sync.** The behavioural divider kept counting while the logic held div_sync, so the settling run never saw the restart. It is held at zero and restarts a whole count later.
+- **A/D bridges on the TDC outputs.** Bridge events on the 65 TDC outputs took 4.4 times the time points of a run without them, so the settling run's TDC reference skips the wake-up edges.
+- **Plant import shadowed.** With benches/ first on the path, benches/model.py hid the model package. The package has an __init__.py and the project root goes first on the path.
+- **cocotb lost the import path.** The cocotb runner hands sys.path to the simulator as PYTHONPATH, so relative entries broke imports there. The harness makes every entry absolute.
+- **Noise analysis would not start.** The .noise operating point did not converge from scratch with the latch pairs, and the analysis stopped without an AC value on its input. An operating-point run hands it node sets, and a separate unconnected AC source serves as its input.
+- **Kick shift read too early.** A kick's phase shift read half a period after the kick came out up to 20 % short. It is read at least one period later.
+- **Clustered kick phases.** Kicks bunched in one part of the cycle raised the mean sensitivity (238 against 80 fs/fC) and the jitter estimate from 4.5 to 7.2 ps. The kicks are weighted by trapezoids round the cycle.
 
 ## Benches and CI
 
