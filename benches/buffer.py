@@ -15,23 +15,42 @@ from spicerun import BenchError, figure, log  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 TARGETS_GHZ = [2.40, 2.85]
+
+# A mismatch sample runs only 2.40 GHz. Mismatch moved the duty cycle alike at both frequencies (50.50 and
+# 50.49 % in one tt sample), as an offset does on near-sinusoidal edges, where it shifts each crossing by a
+# share of the period that does not depend on frequency. 2.40 GHz read further from 50 % in that sample and
+# in the first tt corner run (49.94 against 49.96 %).
+MISMATCH_TARGETS_GHZ = [2.40]
 BANDS = 16
 FINE_CODES = 1024
 FINE_MID = 512
 FINE_PROBES = [128, 896]
-SCAN_BANDS = [0, 5, 10, 15]
+SCAN_BANDS = [2, 8, 14]
 BAND_MOVES = 2
 
+# Search segments and the final run. The ring starts within 0.8 ns, a band step settles within 0.4 ns and
+# a fine step drifts 0.3 % over the next 2 ns, and the duty cycle is within 0.03 % of its final value 1 ns
+# after the start.
 EDGE = 20e-12
-SEGMENT = 2.5e-9
-SETTLE = 0.8e-9
+WARMUP = 1.0e-9
+SEGMENT = 1.6e-9
+SETTLE = 0.4e-9
 SEARCH_STEP = 4e-12
-FINAL_SETTLE = 1.5e-9
-FINAL_PERIODS = 8
+FINAL_SETTLE = 1.0e-9
+FINAL_PERIODS = 4
+FINAL_STEPS_PER_PERIOD = 100
 
 
-def code_sources(segments, length, vdd):
-    """PWL sources and kit buffers that hold each (band, fine) pair for one segment of the given length."""
+def segment_starts(count, length, first=None):
+    """Start times of count segments, the first lasting first (length if not given) and the rest length."""
+    first = length if first is None else first
+    return [0.0] + [first + index * length for index in range(count - 1)]
+
+
+def code_sources(segments, length, vdd, first=None):
+    """PWL sources and kit buffers that hold each (band, fine) pair for one segment of the given length, the
+    first segment lasting first where given."""
+    starts = segment_starts(len(segments), length, first)
     lines = []
     names = [(f"band{bit}", lambda band, fine, bit=bit: (band >> bit) & 1) for bit in range(4)]
     names += [(f"fine{bit}", lambda band, fine, bit=bit: (fine >> bit) & 1) for bit in range(10)]
@@ -39,7 +58,7 @@ def code_sources(segments, length, vdd):
         levels = [bit_of(band, fine) * vdd for band, fine in segments]
         points = [f"0 {levels[0]:g}"]
         for index in range(1, len(levels)):
-            start = index * length
+            start = starts[index]
             points.append(f"{start:.6g} {levels[index - 1]:g} {start + EDGE:.6g} {levels[index]:g}")
         lines.append(f"V{name} {name}_source 0 pwl({' '.join(points)})")
         lines.append(f"R{name} {name}_source {name}_in 50")
@@ -47,13 +66,13 @@ def code_sources(segments, length, vdd):
     return "\n".join(lines)
 
 
-def simulate(folder, name, segments, length, step, vdd, saves):
+def simulate(folder, name, segments, length, step, vdd, saves, first=None):
     """One transient through the segments; returns the table of the saved vectors."""
-    stop = length * len(segments)
+    stop = segment_starts(len(segments), length, first)[-1] + length
     table_path = folder / f"{name}.txt"
     deck = spicerun.fill(HERE / "buffer.sp", {
         "PRELUDE": spicerun.prelude(stdcells=True),
-        "CODES": code_sources(segments, length, vdd),
+        "CODES": code_sources(segments, length, vdd, first),
         "SAVE": " ".join(saves),
         "STEP": f"{step:.4g}",
         "STOP": f"{stop:.6g}",
@@ -69,7 +88,7 @@ def differential(table):
 
 
 def segment_frequency(t, v, start, end):
-    """Frequency of v between start and end from its rising zero crossings, or nan when fewer than three."""
+    """Frequency of v between start and end from its rising zero crossings, or nan without a whole period."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
         raise BenchError(f"time and value differ in shape: {t.shape} and {v.shape}")
@@ -79,7 +98,7 @@ def segment_frequency(t, v, start, end):
     if np.count_nonzero(inside) < 10:
         raise BenchError(f"no samples between {start:.3g} and {end:.3g} s")
     edges = measure.crossings(t[inside], v[inside], 0.0, "rise")
-    if edges.size < 3:
+    if edges.size < 2:
         return float("nan")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
@@ -113,25 +132,26 @@ def swing(v):
 
 def probe(folder, name, segments, vdd):
     """Frequency of each (band, fine) segment of one transient."""
-    # Repeat the first segment so that the ring has started before the first measured one
-    table = simulate(folder, name, segments[:1] + segments, SEGMENT, SEARCH_STEP, vdd, ["v(outp)", "v(outn)"])
+    # Hold the first code for a warm-up segment so that the ring has started before the first measured one
+    table = simulate(folder, name, segments[:1] + segments, SEGMENT, SEARCH_STEP, vdd, ["v(outp)", "v(outn)"],
+                     WARMUP)
     t, v = differential(table)
-    return [segment_frequency(t, v, index * SEGMENT + SETTLE, (index + 1) * SEGMENT)
-            for index in range(1, len(segments) + 1)]
+    starts = segment_starts(len(segments) + 1, SEGMENT, WARMUP)
+    return [segment_frequency(t, v, start + SETTLE, start + SEGMENT) for start in starts[1:]]
 
 
-def band_estimate(folder, corner):
+def band_estimate(folder, corner, targets):
     """Band for each target from a straight line through log frequency at a few bands, mid fine code."""
     found = probe(folder, "buffer_bands", [(band, FINE_MID) for band in SCAN_BANDS], corner["vdd"])
     log("bands " + " ".join(map(str, SCAN_BANDS)) + " at mid fine: " + " ".join(f"{f / 1e9:.3f}" for f in found) + " GHz")
-    return [band_for(SCAN_BANDS, found, target * 1e9) for target in TARGETS_GHZ]
+    return [band_for(SCAN_BANDS, found, target * 1e9) for target in targets]
 
 
-def fine_codes(folder, corner, bands):
+def fine_codes(folder, corner, bands, targets):
     """Fine code for each target by a straight line through two probes in its band, moving the band where the
     code would leave the range."""
     bands = list(bands)
-    codes = [None] * len(TARGETS_GHZ)
+    codes = [None] * len(targets)
     for attempt in range(BAND_MOVES + 1):
         open_targets = [index for index, code in enumerate(codes) if code is None]
         if not open_targets:
@@ -140,9 +160,9 @@ def fine_codes(folder, corner, bands):
         found = probe(folder, f"buffer_fine{attempt}", segments, corner["vdd"])
         for position, index in enumerate(open_targets):
             low, high = found[2 * position:2 * position + 2]
-            code = fine_for(TARGETS_GHZ[index] * 1e9, low, high)
+            code = fine_for(targets[index] * 1e9, low, high)
             log(f"band {bands[index]}: {low / 1e9:.4f} and {high / 1e9:.4f} GHz at fine {FINE_PROBES}, "
-                f"fine {code} for {TARGETS_GHZ[index]} GHz")
+                f"fine {code} for {targets[index]} GHz")
             step = -1 if code < 0 else 1 if code >= FINE_CODES else 0
             if step and 0 <= bands[index] + step < BANDS and attempt < BAND_MOVES:
                 bands[index] += step
@@ -173,7 +193,7 @@ def final(folder, corner, band, fine, target, devices, node_vectors):
     length = FINAL_SETTLE + (FINAL_PERIODS + 1) * period
     saves = ["v(outp)", "v(outn)", "i(vccd)"] + [name for name in node_vectors if name not in ("v(outp)", "v(outn)")]
     name = f"buffer_{int(round(target * 100))}"
-    table = simulate(folder, name, [(band, fine)], length, period / 200, corner["vdd"], saves)
+    table = simulate(folder, name, [(band, fine)], length, period / FINAL_STEPS_PER_PERIOD, corner["vdd"], saves)
     t, v = differential(table)
     window = t >= FINAL_SETTLE
     tw, vw = t[window], v[window]
@@ -190,24 +210,43 @@ def final(folder, corner, band, fine, target, devices, node_vectors):
     return frequency, duty, amplitude, power, vce
 
 
+def summary(results, targets):
+    """The bench's figures from (frequency, duty, swing, driver power, largest Vce) at each target: a duty
+    cycle in percent for each target, the largest Vce, and the swing and power at the highest target."""
+    if not results or len(results) != len(targets):
+        raise BenchError(f"{len(results)} results for {len(targets)} targets")
+    values = np.array(results, dtype=float)
+    if values.ndim != 2 or values.shape[1] != 5 or not np.all(np.isfinite(values)):
+        raise BenchError("a result needs five finite values")
+    for (frequency, duty, _, _, _), target in zip(values, targets):
+        if abs(frequency / (target * 1e9) - 1) > 0.03:
+            raise BenchError(f"the code search reached {frequency / 1e9:.4f} GHz for {target} GHz")
+        if not 0 < duty < 1:
+            raise BenchError(f"a duty cycle of {duty} is not a share of the period")
+    top = int(np.argmax(targets))
+    return {"duty_pct": [float(duty) * 100 for duty in values[:, 1]], "vce_max_v": float(values[:, 4].max()),
+            "swing_mv": float(values[top, 2]) * 1e3, "power_mw": float(values[top, 3]) * 1e3}
+
+
 def bench():
     corner = spicerun.corner()
     folder = spicerun.workdir()
-    log(f"buffer bench at {corner['name']}" + (f" sample {corner['seed']}" if corner["seed"] else ""))
+    targets = MISMATCH_TARGETS_GHZ if corner["seed"] else TARGETS_GHZ
+    log(f"buffer bench at {corner['name']}" + (f" sample {corner['seed']}" if corner["seed"] else "")
+        + f", {' and '.join(f'{target} GHz' for target in targets)}")
     devices, node_vectors = hbt_nodes(folder)
     log(f"{len(devices)} HBTs in the bench")
 
-    bands, fines = fine_codes(folder, corner, band_estimate(folder, corner))
+    bands, fines = fine_codes(folder, corner, band_estimate(folder, corner, targets), targets)
 
     results = [final(folder, corner, band, fine, target, devices, node_vectors)
-               for band, fine, target in zip(bands, fines, TARGETS_GHZ)]
-    for (frequency, duty, _, _, _), target in zip(results, TARGETS_GHZ):
-        if abs(frequency / (target * 1e9) - 1) > 0.03:
-            raise BenchError(f"the code search reached {frequency / 1e9:.4f} GHz for {target} GHz")
-        figure("duty_pct", duty * 100)
-    figure("vce_max_v", max(result[4] for result in results))
-    figure("swing_mv", results[-1][2] * 1e3)
-    figure("power_mw", results[-1][3] * 1e3)
+               for band, fine, target in zip(bands, fines, targets)]
+    figures = summary(results, targets)
+    for duty in figures["duty_pct"]:
+        figure("duty_pct", duty)
+    figure("vce_max_v", figures["vce_max_v"])
+    figure("swing_mv", figures["swing_mv"])
+    figure("power_mw", figures["power_mw"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
 

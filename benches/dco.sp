@@ -6,6 +6,10 @@ Vdd vdd 0 {vdd}
 Vccdco vcc_dco 0 {vcc}
 Vdddco vdd_dco 0 {vdd}
 
+* The counter rises from 0 V over the first nanosecond while sync is held, so the operating point holds
+* no undecided latch
+Vcount vdd_count 0 pwl(0 0 1n {vdd})
+
 * Static controls, low through kit buffers
 Vlow low_source 0 0
 Rlow low_source low_in 50
@@ -13,10 +17,10 @@ Xstandby standby low_in vdd 0 sg13g2_buf_2
 Xm0 m0 low_in vdd 0 sg13g2_buf_2
 Xm1 m1 low_in vdd 0 sg13g2_buf_2
 
-* Pulse div_sync during start-up, as the logic does, to load the one-hot select
-Vsync sync_source 0 pwl(0 0 0.2n 0 0.23n {vdd} 0.9n {vdd} 0.93n 0)
+* Hold div_sync through start-up, as the logic does, to load the one-hot select
+Vsync sync_source 0 pwl(0 {vdd} 1.2n {vdd} 1.23n 0)
 Rsync sync_source sync_in 50
-Xsync sync sync_in vdd 0 sg13g2_buf_2
+Xsync sync sync_in vdd_count 0 sg13g2_buf_2
 
 * Code bits, stepped through 50 ohm into kit buffers
 @CODES@
@@ -26,7 +30,7 @@ Xbias vcc vdd 0 standby vb_dco vb_div vb_drv bias
 Xdco vcc_dco vdd_dco 0 vb_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + divp divn drvp drvn dco
 Xfront vcc vdd 0 vb_div divp divn sel0 sel1 sel2 sel3 ph0 ph1 ph2 ph3 f4 div_frontend
-Xcount vdd 0 ph0 ph1 ph2 ph3 f4 m0 m1 sync sel0 sel1 sel2 sel3 div div_half div_counter
+Xcount vdd_count 0 ph0 ph1 ph2 ph3 f4 m0 m1 sync sel0 sel1 sel2 sel3 div div_half div_counter
 Xdrv vcc 0 vb_drv drvp drvn clkp clkn cml_driver
 
 * Link clock driver, an npn13G2 pair with 100 fF of wire a side

@@ -41,7 +41,9 @@ Xlogic2 half_logic div_half vdd_logic 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran @STEP@ @STOP@ 0 @STEP@
+save @SAVE@
+tran @MAXSTEP@ @STOP@ 0 @MAXSTEP@
 wrdata @TABLE@ @VECTORS@
+@VCE@
 .endc
 .end

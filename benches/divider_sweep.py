@@ -12,7 +12,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import divider  # noqa: E402
-import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import BenchError, log  # noqa: E402
 
@@ -36,31 +35,15 @@ def corner_of(folder):
 
 
 def point(folder, frequency, vdd):
-    """One sweep frequency: count errors, periods checked and least switch margin."""
+    """One sweep frequency: count errors, move errors, periods checked and least switch distance."""
     name = f"sweep_{frequency / 1e6:.0f}"
-    period = 1.0 / frequency
-    time = divider.SYNC_END + divider.START_PERIODS * divider.BASE * period
-    changes = [(0.0, 0), (divider.SYNC_END, SWEEP_CODES[0])]
-    for index, code in enumerate(SWEEP_CODES):
-        if index:
-            changes.append((time, code))
-        time += SWEEP_PERIODS * (divider.BASE + code) * period
-    step = period / divider.STEPS_PER_PERIOD
-    spicerun.run(folder, name, divider.deck(frequency, changes, time, step, f"{name}.txt",
+    changes, stop = divider.schedule(frequency, SWEEP_CODES, SWEEP_PERIODS)
+    spicerun.run(folder, name, divider.deck(frequency, changes, stop, divider.MAX_STEP, f"{name}.txt",
                                            divider.signal_vectors(), vdd))
     table = spicerun.read_table(folder / f"{name}.txt")
-    t = table["time"]
-    start = divider.SYNC_END + divider.START_PERIODS * divider.BASE * period
-    edges = measure.crossings(t, table["v(inp)"] - table["v(inn)"], 0.0, "rise")
-    rises = measure.crossings(t, table["v(div)"], vdd / 2, "rise")
-    falls = measure.crossings(t, table["v(div)"], vdd / 2, "fall")
-    counts, expected = divider.period_checks(edges, rises, falls, divider.launched(changes, rises), start)
-    margins = divider.switch_margins(t, [table[f"v(ph{k})"] for k in range(4)],
-                                     [table[f"v(sel{k})"] for k in range(4)],
-                                     [table[f"v({divider.SELECT_B.format(k)})"] for k in range(4)], vdd / 2, start,
-                                     rises[-1])
+    result = divider.judge(table, vdd, divider.SYNC_END + divider.START_PERIODS * divider.BASE / frequency)
     (folder / f"{name}.txt").unlink()
-    return frequency, measure.count_errors(counts, expected), counts.size, divider.least_margin(margins)
+    return frequency, result["errors"], result["move_errors"], result["checked"], divider.least_margin(result["margins"])
 
 
 def sweep():
@@ -86,12 +69,13 @@ def sweep():
     log(f"sweep at {name}: {frequencies.size} points, codes {SWEEP_CODES}")
     rows = []
     with ThreadPoolExecutor(max_workers=divider.RUNS_AT_ONCE) as pool:
-        for frequency, errors, checked, margin in pool.map(lambda f: point(folder, f, vdd), frequencies):
-            log(f"{frequency / 1e9:.2f} GHz: {errors} of {checked} periods wrong, least margin {margin * 1e12:.0f} ps")
-            rows.append(f"{frequency / 1e9:.3f},{errors},{checked},{margin * 1e12:.1f}")
+        for frequency, errors, move_errors, checked, margin in pool.map(lambda f: point(folder, f, vdd), frequencies):
+            log(f"{frequency / 1e9:.2f} GHz: {errors} of {checked} periods miscounted, {move_errors} with wrong moves, "
+                f"least switch distance {margin * 1e12:.0f} ps")
+            rows.append(f"{frequency / 1e9:.3f},{errors},{move_errors},{checked},{margin * 1e12:.1f}")
 
     # Write the table
-    table.write_text("frequency_ghz,count_errors,counts_checked,switch_margin_ps\n" + "\n".join(rows) + "\n")
+    table.write_text("frequency_ghz,count_errors,move_errors,counts_checked,switch_margin_ps\n" + "\n".join(rows) + "\n")
     log(f"table written to {table}")
 
 

@@ -86,11 +86,33 @@ def cycle_counts(input_edges, output_edges):
 
 
 def count_errors(counts, expected):
-    """Periods whose count is not the expected one."""
+    """Periods whose count is not the expected one; expected is one count for all or one for each period."""
     counts = np.asarray(counts)
+    expected = np.asarray(expected)
     if counts.size == 0:
         raise MeasureError("no counts to check")
+    if counts.ndim != 1 or (expected.ndim != 0 and expected.shape != counts.shape):
+        raise MeasureError(f"{counts.shape} counts against {expected.shape} expected")
     return int(np.count_nonzero(counts != expected))
+
+
+def events_per_period(times, edges):
+    """Events in each period between successive edges: how many of times lie in [first, second)."""
+    times = np.sort(np.asarray(times, dtype=float))
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("a period needs at least two edges")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(times))):
+        raise MeasureError("an event time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("the period edges are not in time order")
+    return (np.searchsorted(times, edges[1:]) - np.searchsorted(times, edges[:-1])).astype(int)
+
+
+def high(t, v, level):
+    """Where v is at or above level, after the checks that every waveform gets."""
+    t, v = _signal(t, v)
+    return v >= level
 
 
 def average(t, y):

@@ -3,20 +3,22 @@
 .include parts/isrc.spice
 .include parts/dco_cell.spice
 .include parts/dco_bank.spice
+.include parts/dco_unit.spice
 .include parts/dco_dac.spice
 .include parts/dco_follower.spice
 
 .subckt dco vcc vdd vss vb band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + divp divn drvp drvn
 * Ring, inverted once at the last stage
-Xcell1 vcc vss vb ringp3 ringn3 ringp1 ringn1 sink1 dco_cell
-Xcell2 vcc vss vb ringp1 ringn1 ringp2 ringn2 sink2 dco_cell
-Xcell3 vcc vss vb ringp2 ringn2 ringn3 ringp3 sink3 dco_cell
+Xcell1 vcc vss vb ringp3 ringn3 ringp1 ringn1 sink1 tail1 dco_cell
+Xcell2 vcc vss vb ringp1 ringn1 ringp2 ringn2 sink2 tail2 dco_cell
+Xcell3 vcc vss vb ringp2 ringn2 ringn3 ringp3 sink3 tail3 dco_cell
 
-* Fine DACs, one per tail
-Xdac1 sink1 vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco_dac
-Xdac2 sink2 vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco_dac
-Xdac3 sink3 vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco_dac
+* Fine DACs, one per cell. The groups sink from the tail source's node and the ladder from the tail
+* itself, whose low impedance keeps the ladder's gain equal to the groups'
+Xdac1 sink1 tail1 vdd vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco_dac
+Xdac2 sink2 tail2 vdd vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco_dac
+Xdac3 sink3 tail3 vdd vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 dco_dac
 
 * Band switches close on a low bit, so the frequency rises with the band code
 Xinv0 on0 band0 vdd vss sg13g2_inv_1

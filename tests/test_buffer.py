@@ -36,6 +36,12 @@ def test_segment_frequency_too_few_edges_is_nan():
     assert np.isnan(buffer.segment_frequency(t, v, 0.1e-9, 1.5e-9))
 
 
+def test_segment_frequency_of_one_whole_period():
+    print("one period of 1.6 GHz inside a 1.2 ns window")
+    t, v = sine(1.6e9, 6e-9)
+    assert buffer.segment_frequency(t, v, 0.5e-9, 1.7e-9) == pytest.approx(1.6e9, rel=1e-3)
+
+
 def test_segment_frequency_refuses_bad_input():
     t, v = sine(2.4e9, 6e-9)
     with pytest.raises(BenchError):
@@ -117,3 +123,64 @@ def test_code_sources_hold_each_segment():
 def test_block_of_groups_by_top_instance():
     assert buffer.block_of("xdriver.xs1.xq1") == "xdriver"
     assert buffer.block_of("xqlinkp") == "link load"
+
+
+# figures
+
+def result(frequency=2.85e9, duty=0.5, swing=0.4, power=0.015, vce=1.3):
+    return (frequency, duty, swing, power, vce)
+
+
+def test_summary_gives_duty_in_percent_for_each_target():
+    print("duty shares of 0.482 and 0.517 print as 48.2 and 51.7 %")
+    figures = buffer.summary([result(2.40e9, 0.482), result(2.85e9, 0.517)], [2.40, 2.85])
+    assert figures["duty_pct"] == pytest.approx([48.2, 51.7])
+
+
+def test_summary_takes_the_largest_vce_in_either_order():
+    print("Vce of 1.21 and 1.47 V give 1.47 V, listed either way round")
+    low, high = result(2.40e9, vce=1.21), result(2.85e9, vce=1.47)
+    assert buffer.summary([low, high], [2.40, 2.85])["vce_max_v"] == pytest.approx(1.47)
+    low, high = result(2.40e9, vce=1.47), result(2.85e9, vce=1.21)
+    assert buffer.summary([low, high], [2.40, 2.85])["vce_max_v"] == pytest.approx(1.47)
+
+
+def test_summary_takes_swing_and_power_at_the_highest_target():
+    print("swing and power come from 2.85 GHz whichever order the targets are in")
+    runs = [result(2.40e9, swing=0.35, power=0.012), result(2.85e9, swing=0.41, power=0.016)]
+    for order in (slice(None), slice(None, None, -1)):
+        figures = buffer.summary(runs[order], [2.40, 2.85][order])
+        assert figures["swing_mv"] == pytest.approx(410.0)
+        assert figures["power_mw"] == pytest.approx(16.0)
+
+
+def test_summary_of_one_mismatch_target():
+    target = buffer.MISMATCH_TARGETS_GHZ[0]
+    figures = buffer.summary([result(target * 1e9, 0.493)], buffer.MISMATCH_TARGETS_GHZ)
+    assert figures["duty_pct"] == pytest.approx([49.3])
+
+
+def test_summary_refuses_garbled_results():
+    print("a missed frequency, a duty outside 0 to 1, a value that is not finite or a missing target raise")
+    with pytest.raises(BenchError):
+        buffer.summary([result(2.60e9)], [2.85])
+    with pytest.raises(BenchError):
+        buffer.summary([result(duty=49.3)], [2.85])
+    with pytest.raises(BenchError):
+        buffer.summary([result(vce=float("nan"))], [2.85])
+    with pytest.raises(BenchError):
+        buffer.summary([result()], [2.40, 2.85])
+    with pytest.raises(BenchError):
+        buffer.summary([(2.85e9, 0.5, 0.4)], [2.85])
+
+
+def test_segment_starts_after_a_shorter_first():
+    print("a 1 ns warm-up, then 1.6 ns segments")
+    assert buffer.segment_starts(4, 1.6e-9, 1.0e-9) == pytest.approx([0.0, 1.0e-9, 2.6e-9, 4.2e-9])
+    assert buffer.segment_starts(3, 2e-9) == pytest.approx([0.0, 2e-9, 4e-9])
+
+
+def test_code_sources_follow_a_warm_up():
+    text = buffer.code_sources([(5, 0), (9, 0)], 2e-9, 1.2, first=1e-9)
+    lines = {line.split()[0]: line for line in text.split("\n")}
+    assert "pwl(0 0 1e-09 0 1.02e-09 1.2)" in lines["Vband3"]

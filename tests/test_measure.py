@@ -41,6 +41,15 @@ def test_duty_tells_high_from_low():
     assert measure.duty(t, 1.0 - v, 0.5) == pytest.approx(0.7, abs=0.005)
 
 
+def test_duty_of_a_shifted_sine():
+    print("a sine lifted by 0.1 of its amplitude is high for 0.5 + asin(0.1) / pi of each period")
+    t, v = sine(2.85e9, 12, points=400)
+    share = 0.5 + np.arcsin(0.1) / np.pi
+    assert measure.duty(t, v + 0.1, 0.0) == pytest.approx(share, abs=2e-4)
+    assert measure.duty(t, v - 0.1, 0.0) == pytest.approx(1 - share, abs=2e-4)
+    assert measure.duty(t, -v - 0.1, 0.0) == pytest.approx(1 - share, abs=2e-4)
+
+
 def test_duty_rejects_a_glitch():
     t = np.linspace(0, 4, 401)
     v = np.where((t % 2 < 0.4) | ((t % 2 > 0.6) & (t % 2 < 0.8)), 1.0, 0.0)
@@ -59,6 +68,28 @@ def test_cycle_counts_find_a_swallowed_cycle():
 def test_cycle_counts_need_input_around_output():
     with pytest.raises(measure.MeasureError):
         measure.cycle_counts(np.arange(10, 20) * 1.0, np.array([5.0, 15.0]))
+
+
+def test_count_errors_take_one_count_or_one_per_period():
+    counts = [16, 17, 18, 19]
+    assert measure.count_errors(counts, [16, 17, 18, 19]) == 0
+    assert measure.count_errors(counts, [19, 18, 17, 16]) == 4
+    assert measure.count_errors(counts, 17) == 3
+    print("a list of expected counts of another length is refused")
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(counts, [16, 17, 18])
+
+
+def test_events_per_period_count_half_open_periods():
+    edges = [0.0, 10.0, 20.0, 30.0]
+    print("an event on an edge belongs to the period that it opens")
+    assert list(measure.events_per_period([10.0, 12.0, 25.0, 27.0, 29.0], edges)) == [0, 2, 3]
+    assert list(measure.events_per_period([29.0, 25.0, 12.0], edges)) == [0, 1, 2]
+    assert list(measure.events_per_period([], edges)) == [0, 0, 0]
+
+
+def test_high_marks_levels_at_and_above():
+    assert list(measure.high([0, 1, 2], [0.0, 0.6, 1.2], 0.6)) == [False, True, True]
 
 
 def test_average_of_a_ramp():
@@ -90,6 +121,10 @@ def test_vce_sign_is_collector_minus_emitter():
     lambda: measure.frequency([0, 1, 2], [0, 1, 0], 0.5),
     lambda: measure.periods([1.0]),
     lambda: measure.count_errors([], 16),
+    lambda: measure.events_per_period([1.0], [0.0]),
+    lambda: measure.events_per_period([1.0], [0.0, 2.0, 1.0]),
+    lambda: measure.events_per_period([np.nan], [0.0, 2.0]),
+    lambda: measure.high([0, 1], [0.0], 0.5),
     lambda: measure.vce_max({}, [("q", "c", "e")]),
     lambda: measure.vce_max({"v(c)": np.array([1.0])}, []),
 ])

@@ -47,9 +47,18 @@ def test_cold_start_is_the_worst_ratio_in_any_order(monkeypatch, tmp_path, lock_
     assert found == {"cold_start_us": 2.7, "relock_us": 0.6, "standby_relock_ns": 120.0}
 
 
-def test_failed_case_fails_the_bench(monkeypatch, tmp_path):
-    print("a failed relock case leaves no figure")
-    monkeypatch.setitem(sys.modules, "logicsim", fake_logicsim([1, 1, 1, 1], failed=(bench.RELOCK_CASE,)))
+def test_failed_case_keeps_its_time(monkeypatch, tmp_path, capsys):
+    print("a relock case that failed another check still gives its relock time, and says so")
+    monkeypatch.setitem(sys.modules, "logicsim", fake_logicsim([1, 1, 1, 1], relock_us=0.7,
+                                                               failed=(bench.RELOCK_CASE,)))
+    figures = bench.time_figures(tmp_path, PLANT)
+    assert figures["relock_us"] == 0.7
+    assert f"logic case {bench.RELOCK_CASE} FAILED" in capsys.readouterr().out
+
+
+def test_failed_case_without_its_time_fails_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "logicsim", fake_logicsim([1, 1, 1, 1], failed=(bench.RELOCK_CASE,),
+                                                               missing=(bench.RELOCK_CASE,)))
     with pytest.raises(BenchError):
         bench.time_figures(tmp_path, PLANT)
 

@@ -1,6 +1,6 @@
 * DCO delay cell
 
-.subckt dco_cell vcc vss vb inp inn outp outn sink
+.subckt dco_cell vcc vss vb inp inn outp outn sink tail
 * 350 ohm: 1.2 to 1.4 mA gives 0.4 to 0.5 V a side at DC, small enough that the next pair stays out of
 * saturation without followers
 XR1 vcc outp vss rppd w=2u l=2.4u

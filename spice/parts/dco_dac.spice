@@ -1,42 +1,44 @@
 * DCO fine tail-current DAC
 
-.subckt dco_dac out vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-* Bit 9 is one isrc unit with its emitter resistor switched to ground
-Xs9 out vb e9 isrc
+.subckt dco_dac out ladder vdd vb vss fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
+* Bits 9 to 7, binary groups of unit sources into the sink
+X9a out vb vss fine9 dco_unit
+X9b out vb vss fine9 dco_unit
+X9c out vb vss fine9 dco_unit
+X9d out vb vss fine9 dco_unit
+X8a out vb vss fine8 dco_unit
+X8b out vb vss fine8 dco_unit
+X7a out vb vss fine7 dco_unit
 
-* Bits 8 to 0 halve the current at each step. Each resistor also carries the drop in Vbe at the lower
-* density (VT ln 2 a bit), and the rhigh lengths were set 12 % short of sheet value from a DC sweep at tt
-Xq8 out vb n8 vss npn13G2 Nx=1
-XR8 n8 e8 vss rppd w=0.5u l=4.4u
-Xq7 out vb n7 vss npn13G2 Nx=1
-XR7 n7 e7 vss rppd w=0.5u l=10.55u
-Xq6 out vb n6 vss npn13G2 Nx=1
-XR6 n6 e6 vss rppd w=0.5u l=24.4u
-Xq5 out vb n5 vss npn13G2 Nx=1
-XR5 n5 e5 vss rhigh w=0.5u l=9u
-Xq4 out vb n4 vss npn13G2 Nx=1
-XR4 n4 e4 vss rhigh w=0.5u l=19.9u
-Xq3 out vb n3 vss npn13G2 Nx=1
-XR3 n3 e3 vss rhigh w=0.5u l=44.5u
-Xq2 out vb n2 vss npn13G2 Nx=1
-XR2 n2 e2 vss rhigh w=0.5u l=96.5u
-Xq1 out vb n1 vss npn13G2 Nx=1
-XR1 n1 e1 vss rhigh w=0.5u l=208u
-Xq0 out vb n0 vss npn13G2 Nx=1
-XR0 n0 e0 vss rhigh w=0.5u l=448u
+* Bits 6 to 0, one unit each into a node of the ladder
+X6 l6 vb vss fine6 dco_unit
+X5 l5 vb vss fine5 dco_unit
+X4 l4 vb vss fine4 dco_unit
+X3 l3 vb vss fine3 dco_unit
+X2 l2 vb vss fine2 dco_unit
+X1 l1 vb vss fine1 dco_unit
+X0 l0 vb vss fine0 dco_unit
 
-* Switches, width scaled with current so every bit loses the same share to Ron
-XM9 e9 fine9 vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XM8 e8 fine8 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM7 e7 fine7 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM6 e6 fine6 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM5 e5 fine5 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM4 e4 fine4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM3 e3 fine3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM2 e2 fine2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM1 e1 fine1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM0 e0 fine0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* R-2R ladder from vdd into the tail. Each 2R is one 76.27 um resistor, which stays within 0.04 % of two
+* 38 um resistors in series from -40 to 125 C. The shunts return to vdd, because the ladder's weights hold
+* against the groups' only while its reference is stiff
+XRo l6 ladder vss rppd w=1u l=38u
+XRs6 l6 l5 vss rppd w=1u l=38u
+XRs5 l5 l4 vss rppd w=1u l=38u
+XRs4 l4 l3 vss rppd w=1u l=38u
+XRs3 l3 l2 vss rppd w=1u l=38u
+XRs2 l2 l1 vss rppd w=1u l=38u
+XRs1 l1 l0 vss rppd w=1u l=38u
+XRp6 l6 vdd vss rppd w=1u l=76.27u
+XRp5 l5 vdd vss rppd w=1u l=76.27u
+XRp4 l4 vdd vss rppd w=1u l=76.27u
+XRp3 l3 vdd vss rppd w=1u l=76.27u
+XRp2 l2 vdd vss rppd w=1u l=76.27u
+XRp1 l1 vdd vss rppd w=1u l=76.27u
+XRp0 l0 vdd vss rppd w=1u l=76.27u
+XRt l0 vdd vss rppd w=1u l=76.27u
 
-* Wire load
+* Wire loads
 XW1 out vss cparasitic c=8f
+XW2 ladder vss cparasitic c=4f
 .ends dco_dac

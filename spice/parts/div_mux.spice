@@ -1,14 +1,16 @@
 * Phase multiplexer and glitch filter
 
 .subckt div_mux vdd vss ph0 ph1 ph2 ph3 sel0 sel1 sel2 sel3 f4
-* Select inverters for the PMOS halves, with a strong pull-up because the old gate is off only once selb rises
-XMi0 selb0 sel0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Select inverters for the PMOS halves, with a strong pull-up because the old gate is off only once selb rises.
+* The 3u pull-down turns the new gate's PMOS half on 66 ps before its window closes at ss_cold and 3.1 GHz
+* (78 ps at ss_hot, where 1u left 52 ps).
+XMi0 selb0 sel0 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMi1 selb0 sel0 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMi2 selb1 sel1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMi2 selb1 sel1 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMi3 selb1 sel1 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMi4 selb2 sel2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMi4 selb2 sel2 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMi5 selb2 sel2 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMi6 selb3 sel3 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMi6 selb3 sel3 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMi7 selb3 sel3 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * Pass gates, 1u and 2u, about 2 k in parallel against 20 fF on mux
