@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps build test signoff check loop clean divider-sweep plots
+.PHONY: all deps build test signoff check loop clean divider-sweep plots model
 
 all: build
 
@@ -44,8 +44,14 @@ divider-sweep: build
 	signoff sim signoff/ormsel.toml divider --corner $(CORNER)
 	$(PYTHON) benches/divider_sweep.py $(CORNER) --table doc/sweeps/divider_$(CORNER).csv
 
+# Run the model bench at one corner and plot its phase noise by source
+model: build
+	signoff sim signoff/ormsel.toml model --corner $(CORNER)
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/ormsel.sim.model/spec/model/$(CORNER) doc/phase_noise.png
+
 # Plot the tuning curves and the lock transient of the last whole signoff run
 RUN_DIR ?= build/signoff/ormsel/spec
 plots:
 	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png $(RUN_DIR)/dco/tt $(RUN_DIR)/dco/ss_hot $(RUN_DIR)/dco/ff_cold $(RUN_DIR)/dco/ss_cold
 	$(PYTHON) scripts/plot_lock.py $(RUN_DIR)/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) scripts/plot_phase_noise.py $(RUN_DIR)/model/tt doc/phase_noise.png

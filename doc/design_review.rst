@@ -4,7 +4,8 @@ Design review
 The plan was read before any circuit was drawn, by reviewers who had only the requirements and the plan.
 Each finding below came with a failing case worked by hand from the kit's model cards and Liberty. Every
 finding changed the plan, no limit was eased, and each is covered by the test or run named in its row. A
-row whose part is not built yet says so, and the part stands in ``signoff/pending``.
+row whose part is not built yet says so, and the part stands in ``signoff/pending``. The third review read
+the first closed loop and its benches.
 
 First review
 ------------
@@ -56,35 +57,39 @@ First review
      - serious
      - A Vernier TDC with a step of at most 20 ps at ss_hot and a span of at least 417 ps at ff_cold; the
        model quantises in time over a record of at least 100 us.
-     - Row tdc_span at every corner; ``tdc.step_ps`` is printed. The jitter model is not built yet
-       (pending).
+     - Row tdc_span at every corner, from codes observed at each end; ``tdc.step_ps`` is printed. Row
+       jitter (``model.jitter_ps``) from a 100 us record with the measured step; tests/test_model.py
+       checks a 50 ps step with 1 ps of noise and a noiseless loop against step/sqrt(12).
    * - 6
      - The planned gains gave a 5 MHz crossover but a 9.1 MHz closed-loop bandwidth, and 44 degrees with
        the RTL's latency.
      - serious
      - The bandwidth row is the closed-loop -3 dB frequency; targets 5 MHz at -3 dB, crossover near
        2.7 MHz, zero near 0.7 MHz.
-     - Not built yet: the z-domain model and its bandwidth measurement (pending).
+     - Rows bandwidth, phase_margin and gear_phase_margin (``model`` bench); tests/test_model.py checks
+       the bandwidth on a loop whose crossover and -3 dB frequency differ by 1.8 times.
    * - 7
      - At ratio 3 one extra move wraps M to 0, so the measured P is negative and every lock threshold is
        wrong.
      - serious
      - At ratios 1 to 3, P is measured from one move left out with the phase near +P/2.
-     - Not built yet: the normaliser (pending).
+     - tests/rtl/tb_normaliser.sv and the logic bench's cold starts at every ratio, which check P
+       against the plant.
    * - 8
      - With 100 MHz a count, a quarter to half of cold starts ended in NOBAND, and a late vcc left the
        logic in NOBAND for good.
      - serious
      - Nearest band and band walk; NOBAND only beyond the end bands' reach; START waits for a count;
        NOBAND retried on a ratio change and every 2 us.
-     - Not built yet: band search and sequencer states (pending).
+     - tb_logic cases silent, no_band and band_walk; logic bench cases no_band and silent_dco.
    * - 9
      - Band-search resolution left up to 190 MHz of error, beyond the fine reach, so acquisition took up
        to 1,050 cycles.
      - serious
      - Both edges of div_half counted (50 MHz a count), fine preset from the residual, a 4-cycle drift
        measurement and a second preset.
-     - Not built yet: band search and ACQUIRE (pending).
+     - Logic bench cold starts at 0.7 and 1.4 of the design gain and from four start phases; row
+       cold_start.
    * - 10
      - Emitter followers feeding an emitter-coupled pair put 2 Vbe, up to 2.0 V at -40 C, across the off
        device, against the 1.6 V rating.
@@ -111,7 +116,7 @@ Second review
      - After SEARCH the logic issues div_sync, brings the phase into the TDC span with extra or omitted
        moves, and takes drift from unsaturated codes only. The cold-start row runs from several start
        phases.
-     - Not built yet: SEARCH and ACQUIRE (pending).
+     - Logic bench cold starts at every ratio from four start phases; row cold_start.
    * - 2
      - At 3.1 GHz and ss_hot the old pass gate turned off only 23 ps before phase k fell, while the bench
        timed only the new gate.
@@ -126,13 +131,97 @@ Second review
      - serious
      - The standby store keeps the ratio with the codes. On exit a changed ratio takes the ratio-change
        preset and ACQUIRE, and a standby that began before the first lock restarts from START.
-     - Not built yet: standby store and its logic bench cases (pending).
+     - Logic bench cases standby_ratio_change and standby_before_lock.
    * - 4
      - A normal wake-up from standby saturates the TDC for about 10 cycles and sets the sticky
        loss-of-lock flag together with lock.
      - serious
      - Loss-of-lock detection is armed only once lock has been asserted after the last reset, ratio
        change or standby exit.
-     - The lock detector flags loss of lock only while lock is asserted, and lock clears on reset, ratio
-       change and standby exit (rtl/ormsel_lock_detect.sv). The logic bench case with several wake-up
-       phases is not built yet (pending).
+     - Logic bench case standby_wake_phases, waking at four divider phases with loss_of_lock checked
+       clear.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Twice Kp and four times Ki in the high gear doubled the crossover to 5.67 MHz, where 2.5 cycles of
+       latency left 42.5 degrees, and 39.7 degrees at a normalisation error of 1.13.
+     - serious
+     - The high gear is 1.5 Kp with 2.25 Ki and ends after the first 16 codes without a saturated one.
+     - Row gear_phase_margin (``model.gear_phase_margin_deg``, 48.9 degrees at tt); tests/rtl/tb_loop_filter.sv.
+   * - 2
+     - The logic's default drift, period and band step were 2 to 3.7 times off the built blocks, so its
+       high gear was unstable with its own defaults.
+     - serious
+     - Defaults from the built blocks (P 37, G 0.072, band step 512), and the gains in operation come only
+       from the normaliser as KP_NORMALISED / G and KI_NORMALISED / G.
+     - tests/rtl/tb_normaliser.sv (reset values and gains at three drifts); the logic bench runs on the
+       defaults.
+   * - 3
+     - The loop closed on TDC codes taken while div_sync held the divider, so the first updates used
+       full-scale codes and kicked the phase by 175 ps or more.
+     - serious
+     - Codes are taken only from the third reference edge after div_sync falls, the preset clears the
+       held saturation, and the settling run's divider obeys div_sync.
+     - tb_logic cases early_restart and late_restart; the loop bench's settling run.
+   * - 4
+     - A ratio step needs about 551 fine codes at tt against 512 either side of mid-scale, and the band
+       was loaded only in START, so a ratio change could never relock and nothing flagged it.
+     - serious
+     - The ratio-change preset with a band move and the learned band step, and a relock time-out that
+       raises loss of lock.
+     - Logic bench cases ratio_steps (every one-step change both ways) and ratio_change_during_relock; row relock.
+   * - 5
+     - The fine DAC's rhigh, rppd and isrc weights drift apart over corners, so at ss_hot the local gain
+       turned negative near code 512.
+     - serious
+     - A DAC of identical unit sources and an R-2R ladder of one rppd size, substrate on vss.
+     - Row fine_dnl (``dco.fine_dnl_lsb``, at most 0.12 LSB at every corner in the dco bench runs).
+   * - 6
+     - The settled error was averaged inside the high-gear transient.
+     - serious
+     - The settling run lasts until at least 16 cycles after the gear shift, and the TDC's offset is
+       printed on its own.
+     - Rows lock_corners and model_settling; figure ``loop.tdc_offset_ps``.
+   * - 7
+     - The filter path missed the slow corner by 0.62 ns, and a third register would break the bandwidth
+       and gear rows.
+     - serious
+     - Gains aligned and summed ahead of their use, carry-save sums, two registers of latency kept.
+     - The logic bench's latency case; the routed flow's slack rows (flow not built yet, pending).
+   * - 8
+     - Thresholds beyond 201.5 ps were modelled, so the observed span was only about 403 ps at ff_cold.
+     - serious
+     - The span is taken from cycles aimed at each end that read inside it.
+     - Row tdc_span (463 ps at ff_cold in the tdc bench run).
+   * - 9
+     - The lines that compute the benches' figures were untested, so a swapped minimum or a factor of 2
+       passed every test.
+     - serious
+     - Each figure has a test with a known answer, both orders where a worst is picked, and a garbled
+       input.
+     - tests/test_dco.py, test_divider.py, test_buffer.py, test_tdc.py, test_loop_measure.py.
+   * - 10
+     - A failed AVG measure kept its old value, so the TDC printed 0 mW.
+     - serious
+     - No figure comes from a .meas any more; power is integrated in Python and a missing window fails the
+       bench.
+     - tests/test_tdc.py (power window); the benches' own checks.
+   * - 11
+     - The switch margin covered two of its four distances and did not compare moves made with moves
+       wanted.
+     - serious
+     - All four distances are measured, and the moves of each period are counted against M. The new
+       distance found the new gate's PMOS half late at ss_hot (52 ps), mended with a stronger select
+       pull-down.
+     - Row switch_margin (least of four distances) and figure ``divider.move_errors``.

@@ -5,10 +5,17 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+LIMITS = ROOT / "signoff/ormsel.limits.toml"
+
+# Where each bench's figures come from
+SOURCES = {"model": "model (z-domain loop; time rows with the RTL under cocotb)", "logic": "RTL in Icarus",
+           "flow": "routed logic", "loop": "schematic (loop runs)"}
+SCHEMATIC = "schematic"
 
 
 def table(path):
@@ -21,13 +28,36 @@ def table(path):
     return lines
 
 
+def sources(limits=LIMITS):
+    """Source of each row's figure, keyed by the row's words as the table prints them."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text())["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"results: {limits} cannot be read: {error}")
+    return {row["about"]: SOURCES.get(row["figure"].split(".")[0], SCHEMATIC) for row in rows}
+
+
+def with_sources(rows, found):
+    """The table with a column naming where each row's figure comes from; an unknown row stops it."""
+    out = [rows[0].rstrip() + " Source |", rows[1].rstrip() + "---|"]
+    for row in rows[2:]:
+        words = row.split("|")[1].strip()
+        if words not in found:
+            sys.exit(f"results: the row {words!r} is not in {LIMITS.name}")
+        # Keep signoff's status words from naming the schematic for a model or logic figure
+        if not found[words].startswith(SCHEMATIC):
+            row = row.replace(" on the schematic", "")
+        out.append(row.rstrip() + f" {found[words]} |")
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the results table of a signoff run into README.md.")
     parser.add_argument("--table", type=Path, default=ROOT / "build/signoff/ormsel/spec/table.md")
     parser.add_argument("--run", required=True, help="words naming the run, such as 'CI of 2026-12-21'")
     parser.add_argument("--commit", help="commit that the run was made at (default: HEAD)")
     arguments = parser.parse_args()
-    rows = table(arguments.table)
+    rows = with_sources(table(arguments.table), sources())
     commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                                 capture_output=True, text=True).stdout.strip() or "uncommitted"
 
@@ -39,9 +69,10 @@ def main():
     block = "\n".join([
         BEGIN,
         f"Made by scripts/results.py from `signoff run signoff/ormsel.toml`, {arguments.run}, at commit {commit}.",
-        "Every figure comes from the schematic: hand-written transistor SPICE with junction areas and estimated",
-        "wire loads, at the four corners of the locked limits. Rows that the table shows as unmet or missing are",
-        "listed with their reasons in `signoff/pending`.",
+        "The Source column says where each figure comes from. Schematic figures are hand-written transistor SPICE",
+        "with junction areas and estimated wire loads, at the four corners of the locked limits. Model figures come",
+        "from the z-domain model with its parameters measured at the same corner in the same bench. Rows that the",
+        "table shows as unmet or missing are listed with their reasons in `signoff/pending`.",
         "",
         *rows,
         END,

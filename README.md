@@ -75,18 +75,26 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | The main job: builds the logic, closes the loop at the typical corner (settling run and ten reference cycles on transistors) and plots the lock transient to `doc/plots/lock_transient.png` |
 | `make check` | The tests: unit tests of every measurement and of the logic, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` is what CI runs (`.ci/run`). The Python packages that the project imports (matplotlib and pytest, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples. On 8 cores the clean-clone CI run of 2026-12-21 took 42 minutes. On the slower 8-core machine of 2026-12-22, a clean-clone run at commit 5a35c0c reached the loop bench, which signoff starts last, after about 47 minutes, by which point the dco, divider and tdc benches had printed the figures of the results table above at every corner, within 0.1 ps of switch margin (102.4 ps at ss_cold). A loop bench alone took about 11 minutes to measure the blocks, and its settling run about 4 minutes for each 30 ns, so a CI run there is estimated at 90 to 105 minutes: inside the 120-minute limit, but far above the 30-minute aim. That run had not finished when this was written.
+`make check` is what CI runs (`.ci/run`). The Python packages that the project imports (matplotlib, pytest and cocotb, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples, and runs the logic bench (cocotb around the RTL in Icarus) once.
+
+### Bench cost
+
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which fits 30 minutes on 8 cores and CI's 120 minutes on 2. The run below misses it, mostly in the loop and divider benches, and the miss stands in `signoff/pending` (row ci_cost).
+
+<!-- cost:begin -->
+<!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
 
 | Target | What it does |
 |---|---|
+| `make model CORNER=ss_hot` | The model bench at one corner, and `doc/phase_noise.png` from it |
 | `make divider-sweep CORNER=ss_hot` | The divider from 2.2 to 3.1 GHz in 20 MHz steps at one corner, written to `doc/sweeps/` |
 | `make tables` | The gm/ID, fT and delay tables of `doc/tables/`, regenerated with ngspice |
 
 ## Sign-off status
 
-`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is transistor-free RTL; every other block in the loop runs is transistors. The rows of the z-domain model, the logic bench, the OpenROAD flow and the drawn front end are pending because those parts come next. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
+`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The OpenROAD flow, the drawn front end and the planted faults come next and are pending. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 
@@ -94,7 +102,8 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 |---|---|
 | `spice/` | One SPICE subcircuit a block (bias, dco, div_frontend, div_counter, tdc, cml_driver) and the top `ormsel_core`; their parts in `spice/parts/` |
 | `rtl/` | The loop logic in SystemVerilog and its d_cosim wrapper |
-| `benches/` | The command benches that signoff runs at each corner, and their measurements |
+| `benches/` | The command benches that signoff runs at each corner, their measurements, and the cocotb harness of the logic bench |
+| `model/` | The z-domain loop model, the DCO noise from impulse sensitivity, and the per-cycle plant that the cocotb harness closes around the RTL |
 | `scripts/` | Device tables, the logic build for d_cosim, plots |
 | `tests/` | Unit tests; `tests/cases` holds inputs written here, `tests/fixtures` files taken from elsewhere, `tests/faults` planted bugs |
 | `doc/` | Datasheet, design review, design failures, device tables, plots |
@@ -102,4 +111,4 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Plots
 
-`make plots` draws `doc/plots/tuning.png` (every DCO band at both fine ends, four corners, from the dco bench) and `doc/plots/lock_transient.png` (phase error and fine code per reference cycle at tt, from the loop bench's settling run and whole-loop run) from the last whole signoff run. Both come from the schematic.
+`make plots` draws `doc/plots/tuning.png` (every DCO band at both fine ends, four corners, from the dco bench) and `doc/plots/lock_transient.png` (phase error and fine code per reference cycle at tt, from the loop bench's settling run and whole-loop run) from the last whole signoff run. Both come from the schematic. `doc/phase_noise.png` (phase noise by source at tt, an estimate from the model bench) is drawn by `scripts/plot_phase_noise.py` from a model bench run.

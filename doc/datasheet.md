@@ -89,35 +89,63 @@ The count of ones is 32 at zero phase error and rises as the div edge comes late
 
 In the 16-sample mismatch run at tt the duty cycle lay between 49.4 and 51.1 %, with a sigma of 0.40 %.
 
+## Operating modes
+
+After reset_n is released, the logic starts the DCO and finds its band by itself. You only need to hold ratio steady and wait for lock.
+
+| State (register 0) | What the logic does | Budget, reference cycles |
+|---|---|---|
+| START (0) | Bias on, fine code at mid-scale, div_sync. Leaves once a count of div_half shows the DCO running, else goes to NOBAND | 15 |
+| SEARCH (3) | M = 0. Binary search over the 16 bands with 48-cycle windows on both edges of div_half, then the nearest band and a fine preset from the residual count | 192 |
+| ACQUIRE (4) | Restarts the divider, brings the phase into the TDC span with extra or omitted moves, measures the drift over 4 open-loop cycles from unsaturated codes, presets the fine code and closes the loop in the high gear | 40 |
+| NORMALISE (5) | Measures P, the DCO period in TDC steps (one move added at ratio 0, one left out at ratios 1 to 3), and G, the drift for one fine code, then sets the gains | 32 |
+| TRACK (1) | Normalised gains. The high gear (1.5 Kp, 2.25 Ki) ends after the first 16 codes without a saturated one | 60 |
+| NOBAND (6) | The target lies beyond the end bands plus the fine range. no_band is set and lock stays low. Retried every 2 us and on a ratio change | |
+| STANDBY (2) | Bias off, every code, gain and state kept | |
+| WAKE (7) | 15 cycles of bias wait after standby, then div_sync and TRACK in the high gear | 15 |
+
+A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, the band moves by one or two and the fine code by the learned band step, which is updated from each settled relock. ACQUIRE then runs from its drift measurement. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk).
+
+Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below 0.24 P (16 + ratio) steps, which is 100 ps of mean error, with fewer than four saturated codes. Loss of lock is flagged in TRACK when that sum exceeds twice the bound or four of 16 codes saturate, and stays set until reset, a ratio change or standby exit. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 45 after standby) also raises loss of lock, so that no failure is silent. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
+
 ## Registers
 
-| Address | Contents |
-|---|---|
-| 0 | [2:0] state (0 START, 1 TRACK, 2 STANDBY), [3] lock, [4] loss of lock, [5] no band, [7:6] M, [8] high gear |
-| 1 | Band |
-| 2 | Fine code |
-| 3 | Band step in fine codes (design value) |
-| 4 | [7:0] P, [11:8] Kp shift, [15:12] Ki shift |
-| 5 | G in 2^-16 steps a cycle for one fine code |
-| 6 | [7:0] Kp mantissa, [15:8] Ki mantissa |
-| 7 | [6:0] count of ones, [7] sign, [8] saturated |
-| 8 | Signed sum of the error over the last 16-cycle window |
-| 9 | Unlocked cycles since the relock began |
+reg_data is combinational from reference-domain registers.
+
+| Address | Bits | Contents |
+|---|---|---|
+| 0 | [2:0] | State (see Operating modes) |
+| 0 | [3], [4], [5] | Lock, loss of lock, no band |
+| 0 | [7:6] | Ratio in use |
+| 0 | [8], [9], [10] | High gear, loop closed, normaliser busy |
+| 0 | [11], [12] | Last normalisation failed (P, G and gains kept), locked since the last cold start |
+| 1 | [3:0], [15:8] | Band, edge count of the last band-search window |
+| 2 | [9:0] | Fine code |
+| 3 | [9:0] | Learned band step in fine codes |
+| 4 | [7:0], [11:8], [15:12] | P in TDC steps, Kp shift, Ki shift |
+| 5 | [15:0] | G, TDC steps a reference cycle for one fine code, unsigned Q0.16 |
+| 6 | [7:0], [15:8] | Kp mantissa, Ki mantissa (normal gear) |
+| 7 | [6:0], [7], [8] | Count of ones of the last TDC code, its sign, saturated |
+| 8 | [15:0] | Signed sum of the error over the last 16 codes |
+| 9 | [15:0] | Cycles from the start of the last relock to its lock |
 
 ## Loop
 
-The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1). A gain is an 8-bit mantissa times a power of two. The loop bench sets Kp G = 0.112 and Ki G = 0.0033 from the corner's measured fine gain and TDC step, which puts the crossover near 2.7 MHz and the integral zero near 0.7 MHz. The high gear doubles Kp and quadruples Ki for the first 32 cycles of tracking. A saturated TDC keeps the sign of the first saturation until the phase returns into range.
+The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1), plus the half-cycle hold of the fine code. The normaliser computes Kp = 0.1130 / G and Ki = 0.003403 / G (the parameters KP_NORMALISED = 7406 and KI_NORMALISED = 223 in Q0.16) as 8-bit mantissas with shifts, so the loop gains do not depend on the corner's TDC step or fine gain. The design values P = 37 steps, G = 0.072 and a band step of 512 codes are the reset values and come from the built blocks at tt.
 
-The loop bench closes the loop twice at each corner. The settling run keeps the transistor TDC and the RTL and replaces the DCO and dividers by a phase integrator fitted to the corner's measured tuning curve, starting 20 codes off the lock code with a phase error and running 36 reference cycles. The whole-loop run holds every analog block as transistors and starts in lock with the first div edge 80 ps late.
+| Figure (model bench, `signoff sim signoff/ormsel.toml model --corner tt`, model) | Value | Limit |
+|---|---|---|
+| Closed-loop -3 dB bandwidth, worst of normalisation errors 0.87 and 1.13 | 4.16 to 5.85 MHz | 4 to 6 MHz |
+| Phase margin, worst of 0.87 and 1.13 | 58.4 deg | at least 45 |
+| High-gear phase margin, worst of 0.87 and 1.13 | 48.9 deg | at least 45 |
+| Integrated jitter, 10 kHz to 75 MHz (estimate) | 4.46 ps | at most 15 |
+| Cold start, worst of four ratios and four start phases | 1.84 us | at most 3 |
+| Relock after a one-step ratio change, worst | 0.45 us | at most 1 |
+| Relock from standby | 227 ns | 300 (stretch) |
 
-| Figure (loop bench) | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| Settled error, mean of the last 16 cycles (ps) | 30.2 | 33.4 | 25.3 | 34.5 |
-| Whole loop: periods not equal to N in ten cycles | 0 | 0 | 0 | 0 |
-| Whole loop: error after ten cycles over the start error | 0.48 | 0.06 | 0.21 | 2.96 |
-| Whole loop: power of the transistor blocks, both rails (mW) | 42.8 | 37.1 | 49.5 | 31.9 |
+The jitter is an estimate from the DCO's simulated impulse sensitivity (charge kicks in one transient against an unkicked run) and device noise from .noise at the cycle's bias points, the TDC quantised in time over a 100 us phase record, the fine DAC's steps and a reference path taken at 1 ps a cycle (not simulated). ngspice devices are silent in transient, so no figure here is the jitter of a noiseless run. `doc/phase_noise.png` shows the phase noise by source. The time rows run the RTL under cocotb and Icarus around the Python plant with the corner's measured parameters. The results table of the README gives every corner.
 
-The settled errors in the table come from the 48-cycle settling runs made before the run was cut to 36 cycles, and the whole-loop figures from runs of 13 cycles, whose ratio is taken at the same tenth cycle. The ss_hot, ff_cold and ss_cold columns were made by `signoff sim signoff/ormsel.toml loop --corner CORNER`, and the tt column by the same bench in the final CI run (see the README). At ss_cold the whole loop moved the fine code 9 codes down against a positive error when it closed, and the error grew to 2.96 times its start. The settling run at ss_cold, with the same TDC and logic, corrects the right way, so the fault lies in the whole-loop run and is not found yet. This row is pending.
+The loop bench closes the loop twice at each corner. The settling run keeps the transistor TDC and the RTL and replaces the DCO and dividers by a phase integrator fitted to the corner's measured tuning curve, whose divider obeys div_sync. It starts in lock with a phase step and runs at least 16 cycles past the gear shift, and the model is run on the same step for the comparison rows. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
 
 ## Known limitations
 
