@@ -66,11 +66,13 @@ package ormsel_arithmetic;
     return 12'((24'(per_ratio) * 24'd683) >> 11);
   endfunction
 
-  // Window sums of |error| at 100 ps and 200 ps
-  // 16 cycles of 100 ps at f = (16 + ratio) 150 MHz are P (16 + ratio) 0.24 steps, and 15729 / 2^16 is
-  // 0.24 to 0.003 %.
+  // Window sums of |error| at 75 ps and 200 ps
+  // 16 cycles of 100 ps at f = (16 + ratio) 150 MHz are P (16 + ratio) 0.24 steps. Lock is judged at
+  // 75 ps (11797 / 2^16 = 0.18), because the TDC's offset (up to 16 ps) and its half-step rounding can
+  // make the codes read up to about 25 ps below the true mean error, and the flag must never rise on a
+  // phase that is still above 100 ps.
   function automatic logic [10:0] lock_bound(input logic [7:0] period_steps, input logic [1:0] ratio);
-    return 11'((27'(period_steps) * 27'(5'd16 + 5'(ratio)) * 27'd15729) >> 16);
+    return 11'((27'(period_steps) * 27'(5'd16 + 5'(ratio)) * 27'd11797) >> 16);
   endfunction
 
   function automatic logic [10:0] loss_bound(input logic [7:0] period_steps, input logic [1:0] ratio);

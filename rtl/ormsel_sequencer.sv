@@ -676,7 +676,8 @@ module ormsel_sequencer #(
   assign band         = current == SEARCH ? trial_band : band_code;
   assign update       = closed && codes_valid;
   assign lock_restart = restart_request;
-  assign lock_allowed = current == TRACK;
+  // Withhold lock while the integrator sits at an end, because a band walk may follow
+  assign lock_allowed = current == TRACK && !at_top && !at_bottom;
 
   // Forget the held saturation direction on a preset and over a divider restart, where the TDC
   // reads full scale without meaning

@@ -206,9 +206,9 @@ module tb_logic #(
                 $sformatf("P %0d, plant %.2f", shifts[7:0], period));
     expect_true({label, ": G measured"}, value / 65536.0 > 0.92 * drift && value / 65536.0 < 1.08 * drift,
                 $sformatf("G %.5f, plant %.5f", value / 65536.0, drift));
-    expect_true({label, ": Kp normalised"}, kp * drift > 0.112 * 0.9 && kp * drift < 0.112 * 1.1,
+    expect_true({label, ": Kp normalised"}, kp * drift > 0.11301 * 0.9 && kp * drift < 0.11301 * 1.1,
                 $sformatf("Kp %.4f, Kp G %.4f", kp, kp * drift));
-    expect_true({label, ": Ki normalised"}, ki * drift > 0.0033 * 0.9 && ki * drift < 0.0033 * 1.1,
+    expect_true({label, ": Ki normalised"}, ki * drift > 0.0034027 * 0.9 && ki * drift < 0.0034027 * 1.1,
                 $sformatf("Ki %.5f, Ki G %.5f", ki, ki * drift));
     wait_lock(450, cycles);
     expect_true({label, ": cold start"}, lock === 1'b1 && cycle < 450 && true_mean_ps() < 110.0,

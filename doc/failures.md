@@ -28,6 +28,9 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Filter path too long.** The gains are aligned and summed three registers ahead of their use, each sum is one carry-save tree and a prefix adder, and the serial gain division and the band-search total have registered stages. A Yosys and OpenSTA estimate on the slow library without wires gives -1.84 ns against -3.54 ns for the old filter by the same method; the routed flow has not been run.
 - **Loss of lock after a late DCO.** A DCO silent for 10 us ran the 450-cycle cold-start budget out in NOBAND, and the loss-of-lock flag stayed set after the DCO started and the loop locked. The no-band flag already reports that case, so NOBAND stops the relock timer and each retry starts a fresh budget.
 - **Gains of the model and the logic apart.** The logic's defaults (Kp G 7340, Ki G 216 in Q0.16) differed from the model's (7406, 223). Both use 7406 and 223.
+- **Lock pin ahead of the true phase.** At ss_hot and ss_cold the lock pin rose while the true mean error was still above 100 ps, because the TDC's offset (up to 16 ps) and half-step rounding made the codes read low. Lock is judged at 75 ps of code error.
+- **Lock while the integrator was pinned.** After a ratio change the fine code sat at 1023 when lock rose, and the band walk that followed threw the phase out by 450 ps. Lock is withheld while the integrator sits at either end.
+- **G measurement saturated at ff_cold (open).** With a 7.6 ps TDC step and a band step of 381 codes, G is 1.86 times its design value, and 8 cycles at the design fine step carry the phase out of the TDC span, so normalisation fails and P and G keep their design values. Halving the step kept the phase in the span but slowed the approach to -P/2 past its last cycle, so every corner failed, and the change was taken back. The step must follow the drift that ACQUIRE measures.
 
 ## TDC
 
@@ -107,6 +110,11 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Noise analysis would not start.** The .noise operating point did not converge from scratch with the latch pairs, and the analysis stopped without an AC value on its input. An operating-point run hands it node sets, and a separate unconnected AC source serves as its input.
 - **Kick shift read too early.** A kick's phase shift read half a period after the kick came out up to 20 % short. It is read at least one period later.
 - **Clustered kick phases.** Kicks bunched in one part of the cycle raised the mean sensitivity (238 against 80 fs/fC) and the jitter estimate from 4.5 to 7.2 ps. The kicks are weighted by trapezoids round the cycle.
+- **Settling run too short at ff_cold (open).** The 234 ps start error saturates the TDC at ff_cold (span 229 to 234 ps), so the high gear lasted to cycle 31 and the 35-cycle run held fewer than 16 cycles past the gear shift, and the bench stopped. The step must lie inside the span at every corner.
+- **Divider miscount across a frequency step.** The dco bench counted one period of 15 at ss_cold where the frequency fell 12 % inside one div period. The delay from a DCO edge to its div edge is fixed in time, so a step inside a period moves a cycle from one count to the next. The bench now finds that delay (1036 ps at ss_cold, every div edge within 0.01 of a period of it) and counts between the making edges.
+- **New gate's PMOS half late at ss_hot.** Judged by its later half, the new pass gate turned on only 52 ps before its window closed at 3.1 GHz, because the select inverter pulled selb down through a 1 um NMOS. A 3 um pull-down gives 78 ps at ss_hot and 66 ps at ss_cold.
+- **Divider steps above 4.5 ps stop.** Maximum steps of 8 to 64 ps stopped on a time step too small in a bias or latch HBT, whatever the integration method or tolerance, so the divider bench keeps 4.5 ps and costs about 40 CPU-minutes a corner.
+- **Fine DAC weights that drift apart.** The DAC was rebuilt from identical unit sources and an R-2R ladder of one rppd size. A vcc follower as the ladder's reference scaled it by 0.5 % through its 84 ohm output (0.64 LSB of DNL), so the shunts return to vdd.
 
 ## Benches and CI
 
