@@ -166,7 +166,7 @@ def count_errors(rise_edges, fall_edges, div_edges, expected=DIVIDE, delay=0.0):
 
 
 def divider_delay(edges, div_edges, longest=DIVIDER_LATENCY, resolution=1e-12):
-    """Delay from the rising oscillator edge that makes a div edge to that div edge.
+    """Delay from the oscillator edge that makes a div edge to that div edge.
 
     The oscillator period varies over the run, so only one delay puts every div edge a whole number of
     local periods after an oscillator edge of the given kind. The delay is the one, up to longest, whose worst
@@ -176,7 +176,7 @@ def divider_delay(edges, div_edges, longest=DIVIDER_LATENCY, resolution=1e-12):
     edges = np.asarray(edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
     if edges.size < 3 or div_edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise BenchError("the divider delay needs rising oscillator edges in order and div edges")
+        raise BenchError("the divider delay needs oscillator edges in order and div edges")
     delays = np.arange(0.0, longest, resolution)
     making = div_edges[None, :] - delays[:, None]
     index = np.searchsorted(edges, making)

@@ -1,7 +1,6 @@
 """Ormsel loop bench"""
 
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -568,12 +567,6 @@ def model_comparison(parameters, settled):
 
 # bench
 
-def cpu_seconds():
-    """CPU time of this script and of every simulator run it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def bench():
     if len(sys.argv) != 2 or sys.argv[1] != "loop":
         raise BenchError("usage: loop.py loop")
@@ -581,7 +574,7 @@ def bench():
     folder = spicerun.workdir()
     (folder / "lock_transient.csv").unlink(missing_ok=True)
     parameters = measure_blocks(folder, corner)
-    log(f"the blocks took {cpu_seconds():.0f} s of CPU")
+    log(f"the blocks took {spicerun.cpu_seconds():.0f} s of CPU")
 
     figure("tdc_offset_ps", parameters["tdc_offset_s"] * 1e12)
 
@@ -590,13 +583,13 @@ def bench():
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, folder, corner, parameters)
         tran = transistor_part(folder, corner, parameters)
-        log(f"the transistor part ended with {cpu_seconds():.0f} s of CPU taken")
+        log(f"the transistor part ended with {spicerun.cpu_seconds():.0f} s of CPU taken")
         write_record(folder, "transistor", tran["record"])
         figure("tran_count_errors", tran["count_errors"])
         figure("tran_error_ratio", tran["ratio"])
         figure("power_mw", tran["power"] * 1e3)
         settled = settling.result()
-    log(f"the bench took {cpu_seconds():.0f} s of CPU")
+    log(f"the bench took {spicerun.cpu_seconds():.0f} s of CPU")
     write_record(folder, "settling", settled["record"])
     figure("settled_error_ps", settled["settled"] * 1e12)
     settling_pct, overshoot_pct = model_comparison(parameters, settled)

@@ -1,7 +1,6 @@
 """Ormsel model bench"""
 
 import json
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -48,11 +47,6 @@ JITTER_SEED = 11
 COLD_START_CASES = ("cold_start_ratio0", "cold_start_ratio1", "cold_start_ratio2", "cold_start_ratio3")
 RELOCK_CASE = "ratio_steps"
 STANDBY_CASE = "standby_kept_codes"
-
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def code_bits(band, fine):
@@ -331,7 +325,7 @@ def bench():
     folder = spicerun.workdir()
     log(f"model bench at {corner['name']}, normalised gains Kp G {KP_NORMALISED:.5f} and Ki G {KI_NORMALISED:.5f}")
     band_hz, fine_gain = blocks.measure_dco(folder)
-    log(f"the DCO points took {cpu_seconds():.0f} s of CPU")
+    log(f"the DCO points took {spicerun.cpu_seconds():.0f} s of CPU")
     band, fine = blocks.lock_point(band_hz, fine_gain, blocks.TARGETS_HZ[1])
     period = 1 / blocks.frequency(band_hz, fine_gain, band, fine)
     log(f"noise taken at band {band}, fine {fine}, {1e-9 / period:.4f} GHz")
@@ -345,7 +339,7 @@ def bench():
     parameters["dco_jitter_s"] = noise["dco_jitter_s"]
     log(f"DCO white noise {noise['dco_jitter_s'] * 1e15:.1f} fs a reference cycle; reference path taken at "
         f"{parameters['ref_jitter_s'] * 1e12:.1f} ps a cycle")
-    log(f"the blocks and noise runs took {cpu_seconds():.0f} s of CPU")
+    log(f"the blocks and noise runs took {spicerun.cpu_seconds():.0f} s of CPU")
 
     # Keep what the phase noise plot needs
     record = {"parameters": {key: value for key, value in parameters.items()},
@@ -360,13 +354,13 @@ def bench():
                    "ref_jitter_s": parameters["ref_jitter_s"]}
     log("the jitter is an estimate from the simulated impulse sensitivity, device noise and TDC quantisation")
     figures["jitter_ps"] = jitter(parameters, model_noise) * 1e12
-    log(f"the model took the bench to {cpu_seconds():.0f} s of CPU")
+    log(f"the model took the bench to {spicerun.cpu_seconds():.0f} s of CPU")
     for name, value in figures.items():
         figure(name, value)
 
     # Print the time-domain figures once every case has given its time
     timed = time_figures(folder, parameters)
-    log(f"the bench took {cpu_seconds():.0f} s of CPU")
+    log(f"the bench took {spicerun.cpu_seconds():.0f} s of CPU")
     for name, value in timed.items():
         figure(name, value)
 

@@ -175,6 +175,12 @@ def cpu_minutes():
     return (own.ru_utime + children.ru_utime) / 60
 
 
+def cpu_seconds():
+    """User and system CPU time of this process and of every child it has waited for, for progress lines."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(function):
     """Run a bench's function, turning a BenchError into a message and a non-zero exit.
 
@@ -184,9 +190,9 @@ def main(function):
         function()
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
-        log(f"bench cpu minutes {cpu_minutes():.2f}")
         sys.exit(1)
-    log(f"bench cpu minutes {cpu_minutes():.2f}")
+    finally:
+        log(f"bench cpu minutes {cpu_minutes():.2f}")
 
 
 def resistor_nodes(folder, deck):
