@@ -27,10 +27,10 @@ START_PERIODS = 1
 PERIODS_PER_CODE = 6
 TAIL_PERIODS = 0.5
 
-# Keep the step at or under 4.5 ps, which was 100 steps a period at 2.2 GHz. Caps of 8 to 64 ps stopped on
-# a time step too small in the bias or the first latch, most within 2 ns of the start and some after 11 ns,
-# with gear integration, a tighter reltol or itl4 = 40 as well.
-MAX_STEP = 4.5e-12
+# Fixed 6 ps steps. From about 8 ps up, a Newton solve fails at a switching edge and, with HBT self-heating
+# on, no retry recovers at any smaller step, whatever the method, tolerances or iteration limit. 6 ps gave
+# the switch distances of 4.5 ps within 0.3 ps.
+MAX_STEP = 6e-12
 
 # Ratio bit edges closer than this to a div fall leave the loaded code in doubt, and bit edges closer
 # than MERGE to each other are one change of code.

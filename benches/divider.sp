@@ -12,9 +12,12 @@ Vcount vdd_count 0 pwl(0 0 1n {vdd})
 Vlogic vdd_logic 0 pwl(0 0 1n {vdd})
 Vstandby standby 0 0
 
-* DCO-like input, trapezoids with the DCO's swing and common mode, through 50 ohm
-Vinp sp 0 pulse({common - swing} {common + swing} 0 {0.35*period} {0.35*period} {0.15*period} {period})
-Vinn sn 0 pulse({common + swing} {common - swing} 0 {0.35*period} {0.35*period} {0.15*period} {period})
+* DCO-like input with the DCO's swing and common mode, through 50 ohm. The waveform is a trapezoid of
+* 35 % edges summed to its ninth harmonic, within 11 mV of the trapezoid. A source with corners would set
+* a breakpoint at each, and every breakpoint costs about four extra time steps.
+.func trapezoid(x) {1.0317*sin(x) - 0.0201*sin(3*x) - 0.0328*sin(5*x) + 0.0233*sin(7*x) - 0.0065*sin(9*x)}
+Binp sp 0 v = common + swing*trapezoid(2*pi*(time/period - 0.175))
+Binn sn 0 v = common - swing*trapezoid(2*pi*(time/period - 0.175))
 XRinp sp inp 0 rppd w=4u l=0.8u
 XRinn sn inn 0 rppd w=4u l=0.8u
 

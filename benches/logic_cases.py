@@ -36,6 +36,10 @@ STANDBY_RELOCK_CYCLES = SYNC_CYCLES + BIAS_WAIT_CYCLES + math.ceil(STANDBY_RELOC
 HOLD_CYCLES = 32
 RESET_CYCLES = 4
 
+# The drift G of the logic's design point (DESIGN_DRIFT in Q0.16), and the tolerance of a measured G
+DESIGN_DRIFT = 4719 / 65536
+DRIFT_TOLERANCE = 0.10
+
 # Register fields as (address, lowest bit, width), and the state codes, as the RTL's register table gives them
 FIELDS = {
     "state": (0, 0, 3),
@@ -53,6 +57,7 @@ FIELDS = {
     "tdc_sign": (7, 7, 1),
     "window_sum": (8, 0, 16),
     "cycles_to_lock": (9, 0, 16),
+    "normalise_failed": (0, 11, 1),
 }
 REGISTERS = 10
 STATES = ("START", "TRACK", "STANDBY", "SEARCH", "ACQUIRE", "NORMALISE", "NOBAND", "WAKE")
@@ -206,8 +211,11 @@ class Harness:
                                        values["bias_standby"], values["lock"], values["loss_of_lock"],
                                        values["reg_data"], cycle.phase_error_s, cycle.frequency_hz,
                                        cycle.tdc_code, self.ratio, self.standby, self.reset_n))
+            # Keep each div_half edge before the logic's next clock edge. The plant's reference edges carry
+            # jitter and the logic's clock does not, so a div edge just ahead of a reference edge could fall
+            # after the next clock edge, and the logic would see two clock edges for one plant cycle.
             for offset, level in cycle.div_half_edges:
-                at = round(offset * 1e15)
+                at = min(round(offset * 1e15), REFERENCE_FS - READ_FS)
                 if at > elapsed:
                     await Timer(at - elapsed, "fs")
                     elapsed = at
@@ -374,6 +382,9 @@ async def check_period(harness, ratio):
     last = harness.records[-1]
     expected = harness.plant.period_steps(last.band, last.fine)
     measured = field(registers, "period_steps")
+    drift = harness.plant.drift_steps(last.band, last.fine)
+    harness.note(f"ratio {ratio}: P reads {measured} against the plant's {expected:.1f} steps, G reads "
+                 f"{field(registers, 'drift') / 65536:.4f} against {drift:.4f}")
     if abs(measured - expected) > max(2.0, 0.08 * expected):
         raise AssertionError(f"ratio {ratio}: P reads {measured}, the plant's DCO period is {expected:.1f} steps "
                              f"(register 0 reads {registers[0]:#06x})")
@@ -383,6 +394,47 @@ async def gain_start(harness, figures, parameters):
     _, cycles = await harness.cold_start(2, parameters=parameters)
     figures["lock_us"] = us(cycles)
     return f"locked in {us(cycles):.3f} us"
+
+
+def drift_spread(parameters, drift_factor, step_s):
+    """Plant with this TDC step and the fine gain that makes G drift_factor times the design value."""
+    gain = drift_factor * DESIGN_DRIFT * step_s * parameters["ref_hz"]
+    return {**parameters, "tdc_step_s": step_s, "fine_gain": gain}
+
+
+async def check_normalised(harness, ratio):
+    """P and G against the plant after a cold start, with the normaliser's failure flag clear."""
+    _, registers = await harness.run(1, harness.read_registers)
+    last = harness.records[-1]
+    period = harness.plant.period_steps(last.band, last.fine)
+    drift = harness.plant.drift_steps(last.band, last.fine)
+    measured_period = field(registers, "period_steps")
+    measured_drift = field(registers, "drift") / 65536
+    if field(registers, "normalise_failed"):
+        raise AssertionError(f"ratio {ratio}: the normalisation failed, P reads {measured_period} against "
+                             f"{period:.1f} steps, G {measured_drift:.4f} against {drift:.4f}")
+    if abs(measured_period - period) > max(2.0, 0.08 * period):
+        raise AssertionError(f"ratio {ratio}: P reads {measured_period}, the plant's DCO period is {period:.1f} steps")
+    if abs(measured_drift / drift - 1) > DRIFT_TOLERANCE:
+        raise AssertionError(f"ratio {ratio}: G reads {measured_drift:.4f}, the plant's drift is {drift:.4f} steps")
+    return measured_period / period, measured_drift / drift
+
+
+async def drift_spread_starts(harness, figures, drift_factor, step_s):
+    parameters = drift_spread(harness.parameters, drift_factor, step_s)
+    worst = 0
+    notes = []
+    for ratio in (0, 1):
+        for phase in range(2):
+            _, cycles = await harness.cold_start(ratio, parameters=parameters, divider_count=8 * phase + 0.5)
+            period_ratio, drift_ratio = await check_normalised(harness, ratio)
+            harness.note(f"ratio {ratio}, start phase {phase}: P {period_ratio:.3f} and G {drift_ratio:.3f} of the "
+                         f"plant's, locked in {us(cycles):.3f} us")
+            notes.append(f"{period_ratio:.2f}/{drift_ratio:.2f}")
+            worst = max(worst, cycles)
+    figures["lock_us"] = us(worst)
+    return (f"G {drift_factor} of design with a {step_s * 1e12:.1f} ps step: P/G against the plant "
+            f"{', '.join(notes)} at ratios 0, 0, 1, 1, worst lock {us(worst):.3f} us")
 
 
 @cocotb.test()
@@ -419,6 +471,18 @@ async def cold_start_high_gain(dut):
     parameters = centred_bands(PARAMETERS, 2, offset_hz=50e6)
     parameters["fine_gain"] *= 1.4
     await judge(dut, "cold_start_high_gain", partial(gain_start, parameters=parameters), 6)
+
+
+@cocotb.test()
+async def normalise_high_drift(dut):
+    # G at 1.9 of design with a fast TDC, so P is 1.6 of design at ratio 0 and 1.5 at ratio 1
+    await judge(dut, "normalise_high_drift", partial(drift_spread_starts, drift_factor=1.9, step_s=7.0e-12), 18)
+
+
+@cocotb.test()
+async def normalise_low_drift(dut):
+    # G at 0.6 of design with a slow TDC, so P is 0.77 of design at ratio 0 and 0.72 at ratio 1
+    await judge(dut, "normalise_low_drift", partial(drift_spread_starts, drift_factor=0.6, step_s=14.7e-12), 19)
 
 
 # No band and a silent DCO

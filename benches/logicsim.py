@@ -24,6 +24,8 @@ CASES = (
     "cold_start_ratio3",
     "cold_start_low_gain",
     "cold_start_high_gain",
+    "normalise_high_drift",
+    "normalise_low_drift",
     "no_band",
     "silent_dco",
     "ratio_steps",

@@ -31,6 +31,8 @@ LOCK_SPREAD = 64
 
 SETTLE_RATIO = 0
 SETTLE_FINE_OFFSET = 0
+SETTLE_ERROR = 150e-12
+SETTLE_ERROR_TOLERANCE = 15e-12
 SETTLE_CYCLES = 35
 SETTLE_AFTER_GEAR = 16
 GEAR_WINDOW = 16
@@ -380,23 +382,41 @@ def settling_run(folder, corner, parameters):
     codes = {name: name for name in ["bias_standby", "sync", "m0", "m1"]}
     codes.update({f"band{k}": f"band{k}" for k in range(4)})
     codes.update({f"fine{k}": f"fine{k}" for k in range(10)})
-    loads = "\n".join(f"Xqbuf{k} q{k} tdcq{k} vdd vss sg13g2_buf_1" for k in range(64))
-    loads += "\nXqbufsign sign tdcsign vdd vss sg13g2_buf_1"
-    deck = spicerun.fill(HERE / "loop_settle.sp", {
+    values = {
         "PRELUDE": spicerun.prelude(stdcells=True).strip(),
         "REF_PWL": pulse_pwl(edges, vdd, high),
         "TDC_REF_PWL": pulse_pwl(edges[fast.size:], vdd, REF_PERIOD / 2),
         "FIT": fit_expression(fits, vdd),
         "REF_FREQ": f"{REF_FREQ:.9g}",
-        "TDC_CODE": words("tdcq", 64),
-        "TDC_LOADS": loads,
         "ONES": sum_expression([f"q{k}" for k in range(64)], [1] * 64, vdd),
         "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", codes),
         "STEP": "10p",
-        "STOP": f"{first + (SETTLE_CYCLES + 1.2) * REF_PERIOD:.9g}",
         "MAX_STEP": f"{SETTLE_MAX_STEP:.6g}",
         "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
-    })
+    }
+
+    # Find the step that the restart gives by itself, with the TDC's inputs as its only load
+    # The TDC's outputs are held low, which the logic sees only after the cycles that this run holds.
+    loads = "\n".join(f"Vqlow{k} q{k} 0 0" for k in range(64)) + "\nVsignlow sign 0 0"
+    inputs = ("Xtdcref tdcref tdcrefmid tdcrefout vdd vss tdc_input\n"
+              "Xtdcdiv tdcdiv tdcdivmid tdcdivout vdd vss tdc_stage")
+    deck = spicerun.fill(HERE / "loop_settle.sp", values | {
+        "NAME": "restart", "TDC": inputs, "TDC_LOADS": loads, "RESTART": "0",
+        "STOP": f"{first + (FIRST_COMPARISON + 0.5) * REF_PERIOD:.9g}"})
+    spicerun.run(folder, "restart", deck, minutes=RUN_MINUTES)
+    table = spicerun.read_table(folder / "restart.txt")
+    natural = first_error(table, first, vdd)
+    restart = -(SETTLE_ERROR - natural) / REF_PERIOD
+    log(f"settling run: the restart alone gives {natural * 1e12:.1f} ps, so the divider restarts at "
+        f"{restart:+.4f} of a cycle for a {SETTLE_ERROR * 1e12:.0f} ps step")
+
+    # Close the loop on the transistor TDC
+    loads = "\n".join(f"Xqbuf{k} q{k} tdcq{k} vdd vss sg13g2_buf_1" for k in range(64))
+    loads += "\nXqbufsign sign tdcsign vdd vss sg13g2_buf_1"
+    deck = spicerun.fill(HERE / "loop_settle.sp", values | {
+        "NAME": "settle", "TDC": f"Xtdc vdd vss tdcref tdcdiv {words('tdcq', 64)} tdcsign tdc",
+        "TDC_LOADS": loads, "RESTART": f"{restart:.6f}",
+        "STOP": f"{first + (SETTLE_CYCLES + 1.2) * REF_PERIOD:.9g}"})
     spicerun.run(folder, "settle", deck, minutes=RUN_MINUTES)
 
     table = spicerun.read_table(folder / "settle.txt")
@@ -412,6 +432,9 @@ def settling_run(folder, corner, parameters):
     errors = loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
     record = cycle_record(t, table, ref_edges, div_edges, errors, vdd)
     log_record("settling", record)
+    if abs(errors[0] - SETTLE_ERROR) > SETTLE_ERROR_TOLERANCE:
+        raise BenchError(f"the settling run starts from {errors[0] * 1e12:.1f} ps, not "
+                         f"{SETTLE_ERROR * 1e12:.0f} ps")
     shift = gear_shift(record["ones"])
     log(f"settling run: the high gear ends after cycle {shift - 1}, and the run holds {errors.size} cycles")
     if errors.size < shift + SETTLE_AFTER_GEAR:
@@ -419,6 +442,17 @@ def settling_run(folder, corner, parameters):
                          f"gear shift after cycle {shift - 1}")
     return {"record": record, "settled": loopmeasure.settled_error(errors), "band": band, "lock": fine,
             "preset": preset, "gear_cycles": shift}
+
+
+def first_error(table, first, vdd):
+    """Phase error of the first comparison that the logic takes, from the TDC's two inputs."""
+    t = table["time"]
+    ref_edges = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")[FIRST_COMPARISON:]
+    div_edges = measure.crossings(t, table["v(tdcdiv)"], vdd / 2, "rise")
+    div_edges = div_edges[div_edges > first]
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise BenchError("the restart run holds no comparison")
+    return float(loopmeasure.phase_errors(ref_edges[:1], div_edges, REF_PERIOD)[0])
 
 
 # whole loop on transistors
@@ -560,7 +594,7 @@ def model_comparison(parameters, settled):
     found = {}
     for name, values in (("model", predicted), ("settling run", errors)):
         found[name] = (loopmeasure.settling_time(values), loopmeasure.overshoot(values))
-        log(f"{name}: settles in {found[name][0]} cycles, overshoot {found[name][1] * 100:.1f} % of the step")
+        log(f"{name}: settles in {found[name][0]:.2f} cycles, overshoot {found[name][1] * 100:.1f} % of the step")
     return (loopmeasure.settling_disagreement(found["model"][0], found["settling run"][0]),
             loopmeasure.overshoot_disagreement(found["model"][1], found["settling run"][1]))
 

@@ -34,10 +34,11 @@ Bfreq fghz 0 V=@FIT@
 
 * phase integrator
 * The node holds the div phase in div cycles less the reference phase, which keeps it within a few
-* volts for the whole run. While div_sync is asserted the div phase stands still at zero, pulled there
-* with a 10 ps time constant, as the counter is held at zero.
+* volts for the whole run. While div_sync is asserted the div phase stands still, pulled with a 10 ps
+* time constant to the restart phase, as the counter is held at zero. A restart phase below zero
+* delays the first div edge by that share of a cycle, which sets the step that the run starts from.
 Bphase 0 phase I=1e-12*((1-v(sync)/{vdd})*(v(fghz)*1e9/(16+v(m0)/{vdd}+2*v(m1)/{vdd})-@REF_FREQ@)
-+ -v(sync)/{vdd}*@REF_FREQ@) - 0.1*v(sync)/{vdd}*(v(phase)+@REF_FREQ@*time)
++ -v(sync)/{vdd}*@REF_FREQ@) - 0.1*v(sync)/{vdd}*(v(phase)+@REF_FREQ@*time-(@RESTART@))
 Cphase phase 0 1p
 Rphase phase 0 1e15
 .ic v(phase)=0
@@ -60,7 +61,7 @@ Xhalfbuf divhalf halfsource vdd vss sg13g2_buf_2
 XW8 divhalf vss cparasitic c=20f
 
 * TDC
-Xtdc vdd vss tdcref tdcdiv @TDC_CODE@ tdcsign tdc
+@TDC@
 @TDC_LOADS@
 
 * TDC reading as the logic takes it, a probe only
@@ -77,7 +78,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran @STEP@ @STOP@ 0 @MAX_STEP@
-wrdata settle.txt v(refclk) v(tdcref) v(tdcdiv) v(fghz) v(phase) v(sync) v(tdcones) v(sign) @CODE_VECTORS@
+wrdata @NAME@.txt v(refclk) v(tdcref) v(tdcdiv) v(fghz) v(phase) v(sync) v(tdcones) v(sign) @CODE_VECTORS@
 rusage all
 .endc
 .end

@@ -87,26 +87,32 @@ def supply_power(time, rails):
     return total
 
 
-def settling_time(errors, band=0.3):
-    """Reference cycles from the first error until the error stays within band of its starting size.
+def settling_time(errors, band=0.5):
+    """Reference cycles from the first error until the error stays within band of its starting size, with
+    the last crossing placed between two cycles by linear interpolation of the error's size.
 
     The band is a share of the starting error, so a run and a model that start from the same step are held
-    to the same bound. It lies above the loop's designed overshoot of about a quarter of the step, which
-    the integral path takes some 30 cycles to remove, so the time is that of the main transient. A record
-    that has not settled by its last cycle raises.
+    to the same bound. It lies well above the loop's undershoot of about 30 % of the step, which the
+    integral path takes some 90 cycles to remove, so the time is that of the main transient and does not
+    jump by tens of cycles when the undershoot touches the band. A record that has not settled by its last
+    cycle raises.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.size < 2 or not np.all(np.isfinite(errors)):
         raise MeasureError(f"a settling time needs two or more finite errors, not {errors.size}")
     if not 0 < band < 1:
         raise MeasureError(f"the settling band must lie between 0 and 1, not {band}")
-    start = abs(errors[0])
-    if start < 1e-12:
+    size = np.abs(errors)
+    bound = band * size[0]
+    if size[0] < 1e-12:
         raise MeasureError("the starting phase error is below 1 ps, so there is no step to settle")
-    outside = np.nonzero(np.abs(errors) > band * start)[0]
-    if outside.size and outside[-1] == errors.size - 1:
+    outside = np.nonzero(size > bound)[0]
+    last = int(outside[-1])
+    if last == errors.size - 1:
         raise MeasureError(f"the error has not settled within {band:.0%} of its start by the last cycle")
-    return int(outside[-1] + 1) if outside.size else 0
+
+    # Place the crossing of the bound between the last cycle outside and the next
+    return last + float((size[last] - bound) / (size[last] - size[last + 1]))
 
 
 def overshoot(errors):

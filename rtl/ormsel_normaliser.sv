@@ -46,25 +46,47 @@ module ormsel_normaliser
   // Timeline, in cycles after the start
   // The fine code steps on the edge after the command. The code that the TDC takes on the edge
   // j after the first step is read in cycle j + 2, so each capture sits two cycles after its edge.
-  localparam logic [5:0] AT_OUT = 6'd0, AT_BACK = 6'd9, AT_APPROACH = 6'd18, LAST_MOVE = 6'd56;
-  localparam logic [5:0] TAKE_1 = 6'd3, TAKE_9 = 6'd11, TAKE_10 = 6'd12, TAKE_18 = 6'd20;
+  localparam logic [6:0] AT_OUT = 7'd0, AT_BACK = 7'd9, AT_APPROACH = 7'd18, LAST_MOVE = 7'd56;
+  localparam logic [6:0] TAKE_1 = 7'd3, TAKE_5 = 7'd7, TAKE_9 = 7'd11, TAKE_10 = 7'd12;
+  localparam logic [6:0] TAKE_14 = 7'd16, TAKE_18 = 7'd20, SLOPE_READY = 7'd21;
+
+  // Approach target (25 steps, in sixteenths), fastest approach (steps in 8 cycles), late reads
+  // The move is made near the far end of the span, so that a jump of up to 1.6 times the design
+  // period still ends inside it. A jump that ends beyond the span is read again on up to three
+  // later edges, while the approach step carries the phase back in.
+  localparam logic signed [12:0] TARGET_SIXTEENTHS = 13'sd400;
+  localparam logic [8:0]         FAST_SLOPE        = 9'd24;
+  localparam logic [1:0]         LATE_READS        = 2'd3;
 
   logic               measuring;
-  logic [5:0]         cycle;
-  logic [5:0]         move_cycle;
+  logic [6:0]         cycle;
+  logic [6:0]         move_cycle;
   logic               moved;
   logic               sign_positive;
   logic               out_up;
-  logic               any_saturated;
-  logic signed [6:0]  code_1, code_9, code_10, code_18, code_before;
+  logic               saturated_1, saturated_5, saturated_9, saturated_10, saturated_14, saturated_18;
+  logic               window_saturated;
+  logic               before_saturated;
+  logic               after_saturated;
+  logic               missed;
+  logic               taken;
+  logic [1:0]         late_reads;
+  logic [1:0]         approach_shift;
+  logic signed [6:0]  code_1, code_5, code_9, code_10, code_14, code_18, code_before;
+  logic               wide_window;
   logic signed [8:0]  slope_out, slope_back;
   logic signed [10:0] swing;
-  logic signed [8:0]  approach_slope;
-  logic signed [12:0] period_sixteenths;
-  logic signed [12:0] period_value;
-  logic signed [21:0] drift_value;
-  logic [8:0]         threshold;
+  logic signed [10:0] slope_sum, slope_difference, approach_term;
+  logic signed [11:0] approach_next;
+  logic signed [11:0] approach_sixteenths;
+  logic signed [12:0] predicted;
   logic               crossed;
+  logic signed [13:0] late_slope;
+  logic signed [13:0] period_sixteenths;
+  logic signed [13:0] period_value;
+  logic signed [21:0] drift_value;
+  logic               take_after;
+  logic               result_bad;
   logic [7:0]         new_period;
   logic [15:0]        new_drift;
   logic               dividing;
@@ -72,79 +94,143 @@ module ormsel_normaliser
   logic [31:0]        kp_quotient, ki_quotient, step_quotient, ratio_quotient;
   logic               kp_done, ki_done, step_done, ratio_done;
 
-  // Drift and period from the captured codes
-  // The fine code first sits at +d STEP for 8 full cycles and then at -d STEP for 8 more, with d
-  // chosen so that the phase swings back through zero. The change of slope between the two,
-  // taken with the sign of d, is 16 G STEP over 8 cycles whatever drift is left. The approach
-  // towards -s P / 2 (s = +1 at ratio 0, -1 otherwise) runs at +s STEP, whose slope is one of the
-  // two, and the jump of the move less that slope is s P.
-  assign slope_out      = 9'(code_9) - 9'(code_1);
-  assign slope_back     = 9'(code_18) - 9'(code_10);
-  assign swing          = out_up ? 11'(slope_back) - 11'(slope_out) : 11'(slope_out) - 11'(slope_back);
-  assign approach_slope = out_up == sign_positive ? slope_out : slope_back;
-  assign period_sixteenths = 13'sd16 * (13'(error) - 13'(code_before)) - 13'sd2 * 13'(approach_slope);
-  assign period_value      = ((sign_positive ? period_sixteenths : -period_sixteenths) + 13'sd8) >>> 4;
-  assign drift_value       = 22'(swing) <<< (12 - STEP_LOG2);
+  // Slopes of the two drift windows, over 8 cycles
+  // The fine code first sits at +d STEP for 9 cycles and then at -d STEP for 9 more, with d chosen
+  // so that the phase swings back through zero. Each window's slope is taken over its 8 cycles, or
+  // over the 4 cycles nearest zero, doubled, when a large drift carried the phase out of the span
+  // at the turn.
+  assign wide_window = !(saturated_9 || saturated_10);
+  assign slope_out   = wide_window ? 9'(code_9) - 9'(code_1) : 9'sd2 * (9'(code_5) - 9'(code_1));
+  assign slope_back  = wide_window ? 9'(code_18) - 9'(code_10) : 9'sd2 * (9'(code_18) - 9'(code_14));
 
-  // Make the move once the phase has passed -s 5 P / 16, since it lags two cycles behind
-  assign threshold = 9'((13'(period_steps) * 13'd5) >> 4);
-  assign crossed   = sign_positive ? 10'(error) <= -$signed({1'b0, threshold})
-                                   : 10'(error) >= $signed({1'b0, threshold});
+  // Drift from the change of slope, 16 G STEP over 8 cycles whatever drift is left
+  assign swing       = out_up ? 11'(slope_back) - 11'(slope_out) : 11'(slope_out) - 11'(slope_back);
+  assign drift_value = 22'(swing) <<< (12 - STEP_LOG2);
+
+  // Approach slope in sixteenths of a step a cycle
+  // The approach runs at s STEP / 2^k (s = +1 at ratio 0, -1 otherwise), with k chosen from the
+  // first window so that it moves the phase by less than FAST_SLOPE / 8 steps a cycle. Its slope
+  // is the drift left plus the share of the step's slope.
+  assign slope_sum        = 11'(slope_out) + 11'(slope_back);
+  assign slope_difference = 11'(slope_out) - 11'(slope_back);
+  assign approach_term    = (out_up == sign_positive ? slope_difference : -slope_difference) >>> approach_shift;
+  assign approach_next    = 12'(slope_sum) + 12'(approach_term);
+
+  // Shift of the approach step
+  function automatic logic [1:0] fast_shift(input logic signed [8:0] slope);
+    logic [8:0] size;
+    logic [1:0] shift;
+    size  = slope < 0 ? 9'(-slope) : 9'(slope);
+    shift = 2'd3;
+    for (int k = 3; k >= 0; k--)
+      if ((size >> k) < FAST_SLOPE) shift = 2'(k);
+    return shift;
+  endfunction
+
+  // Move once the phase two edges ahead has passed -s 25 steps
+  assign predicted = 13'sd16 * 13'(error) + 13'sd2 * 13'(approach_sixteenths);
+  assign crossed   = sign_positive ? predicted <= -TARGET_SIXTEENTHS : predicted >= TARGET_SIXTEENTHS;
+
+  // Period from the jump, less the approach slope of the cycles that it spans
+  assign late_slope        = 14'(approach_sixteenths) * $signed({12'd0, late_reads} + 14'd1);
+  assign period_sixteenths = 14'sd16 * (14'(error) - 14'(code_before)) - late_slope;
+  assign period_value      = ((sign_positive ? period_sixteenths : -period_sixteenths) + 14'sd8) >>> 4;
+  assign take_after        = measuring && moved && !taken && cycle >= move_cycle + 7'd3
+                             && (!saturated || late_reads == LATE_READS);
+
+  // Refuse a result read from a saturated code or a move that never crossed
+  assign window_saturated = saturated_1 || saturated_18 || (!wide_window && (saturated_5 || saturated_14));
+  assign result_bad       = window_saturated || before_saturated || after_saturated || missed
+                            || new_period < 8'd8 || new_drift == 16'd0;
 
   // Run the measurement
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      measuring     <= 1'b0;
-      cycle         <= '0;
-      move_cycle    <= '0;
-      moved         <= 1'b0;
-      sign_positive <= 1'b1;
-      out_up        <= 1'b1;
-      any_saturated <= 1'b0;
-      code_1        <= '0;
-      code_9        <= '0;
-      code_10       <= '0;
-      code_18       <= '0;
-      code_before   <= '0;
-      new_period    <= RESET_PERIOD_STEPS;
-      new_drift     <= RESET_DRIFT;
-      failed        <= 1'b0;
-      divide_start  <= 1'b0;
+      measuring           <= 1'b0;
+      cycle               <= '0;
+      move_cycle          <= '0;
+      moved               <= 1'b0;
+      taken               <= 1'b0;
+      late_reads          <= '0;
+      sign_positive       <= 1'b1;
+      out_up              <= 1'b1;
+      before_saturated    <= 1'b0;
+      after_saturated     <= 1'b0;
+      missed              <= 1'b0;
+      saturated_1         <= 1'b0;
+      saturated_5         <= 1'b0;
+      saturated_9         <= 1'b0;
+      saturated_10        <= 1'b0;
+      saturated_14        <= 1'b0;
+      saturated_18        <= 1'b0;
+      approach_shift      <= '0;
+      approach_sixteenths <= '0;
+      code_1              <= '0;
+      code_5              <= '0;
+      code_9              <= '0;
+      code_10             <= '0;
+      code_14             <= '0;
+      code_18             <= '0;
+      code_before         <= '0;
+      new_period          <= RESET_PERIOD_STEPS;
+      new_drift           <= RESET_DRIFT;
+      failed              <= 1'b0;
+      divide_start        <= 1'b0;
     end else begin
       divide_start <= 1'b0;
       if (abort) begin
         measuring <= 1'b0;
       end else if (start) begin
-        measuring     <= 1'b1;
-        cycle         <= '0;
-        moved         <= 1'b0;
-        sign_positive <= ratio_zero;
-        out_up        <= error >= 0;
-        any_saturated <= 1'b0;
+        measuring        <= 1'b1;
+        cycle            <= '0;
+        moved            <= 1'b0;
+        taken            <= 1'b0;
+        late_reads       <= '0;
+        sign_positive    <= ratio_zero;
+        out_up           <= error >= 0;
+        before_saturated <= 1'b0;
+        after_saturated  <= 1'b0;
+        missed           <= 1'b0;
       end else if (measuring) begin
-        cycle <= cycle + 6'd1;
-        if (cycle == TAKE_1) code_1 <= error;
-        if (cycle == TAKE_9) code_9 <= error;
-        if (cycle == TAKE_10) code_10 <= error;
-        if (cycle == TAKE_18) code_18 <= error;
-        if (cycle >= TAKE_1 && saturated) any_saturated <= 1'b1;
+        cycle <= cycle + 7'd1;
+
+        // Capture the drift windows
+        if (cycle == TAKE_1) {code_1, saturated_1} <= {error, saturated};
+        if (cycle == TAKE_5) {code_5, saturated_5} <= {error, saturated};
+        if (cycle == TAKE_9) {code_9, saturated_9} <= {error, saturated};
+        if (cycle == TAKE_10) {code_10, saturated_10} <= {error, saturated};
+        if (cycle == TAKE_14) {code_14, saturated_14} <= {error, saturated};
+        if (cycle == TAKE_18) {code_18, saturated_18} <= {error, saturated};
+
+        // Choose the approach step from the first window
+        if (cycle == AT_APPROACH - 7'd1) approach_shift <= fast_shift(slope_out);
+        if (cycle == SLOPE_READY) approach_sixteenths <= approach_next;
 
         // Move on the crossing, or give up past the last cycle
-        if (!moved && cycle > TAKE_18 && (crossed || cycle == LAST_MOVE)) begin
-          moved         <= 1'b1;
-          move_cycle    <= cycle;
-          if (!crossed) any_saturated <= 1'b1;
+        if (!moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE)) begin
+          moved      <= 1'b1;
+          move_cycle <= cycle;
+          if (!crossed) missed <= 1'b1;
         end
-        if (moved && cycle == move_cycle + 6'd2) code_before <= error;
+        if (moved && cycle == move_cycle + 7'd2) begin
+          code_before      <= error;
+          before_saturated <= saturated;
+        end
 
-        // Check and keep the results, then divide
-        if (moved && cycle == move_cycle + 6'd3) begin
-          new_period <= period_value < 0 ? 8'd0 : period_value > 13'sd255 ? 8'd255 : 8'(period_value);
-          new_drift  <= drift_value < 0 ? 16'd0 : drift_value > 22'sd65535 ? 16'hFFFF : 16'(drift_value);
+        // Read the jump on the first edge inside the span, then keep the results
+        if (take_after) begin
+          taken           <= 1'b1;
+          after_saturated <= saturated;
+          new_period      <= period_value < 0 ? 8'd0 : period_value > 14'sd255 ? 8'd255 : 8'(period_value);
+          new_drift       <= drift_value < 0 ? 16'd0 : drift_value > 22'sd65535 ? 16'hFFFF : 16'(drift_value);
+        end else if (moved && !taken && cycle >= move_cycle + 7'd3) begin
+          late_reads <= late_reads + 2'd1;
         end
-        if (moved && cycle == move_cycle + 6'd4) begin
-          failed       <= any_saturated || new_period < 8'd8 || new_drift == 16'd0;
-          divide_start <= !(any_saturated || new_period < 8'd8 || new_drift == 16'd0);
+
+        // Check the results, then divide
+        if (taken) begin
+          failed       <= result_bad;
+          divide_start <= !result_bad;
           measuring    <= 1'b0;
         end
       end
@@ -162,12 +248,12 @@ module ormsel_normaliser
       offset      = out_up ? -STEP : STEP;
     end else if (measuring && cycle == AT_APPROACH) begin
       offset_load = 1'b1;
-      offset      = sign_positive ? STEP : -STEP;
-    end else if (measuring && moved && cycle == move_cycle + 6'd1) begin
+      offset      = (sign_positive ? STEP : -STEP) >>> approach_shift;
+    end else if (take_after) begin
       offset_load = 1'b1;
     end
-    move = measuring && !moved && cycle > TAKE_18 && (crossed || cycle == LAST_MOVE);
-    done = measuring && moved && cycle == move_cycle + 6'd2;
+    move = measuring && !moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE);
+    done = measuring && taken;
   end
 
   // Divide by the new drift

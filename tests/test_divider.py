@@ -1,5 +1,6 @@
 """Divider bench measurement tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -313,3 +314,38 @@ def test_deck_fills_every_marker():
     assert "v(xfront.c)" in text.split("save ")[1].split("\n")[0]
     with pytest.raises(BenchError):
         divider.deck(3.1e9, changes, stop, 5e-12, "run@.txt", divider.signal_vectors(), VDD)
+
+
+# input source
+
+def trapezoid_terms(text):
+    """Harmonic number and coefficient of each term of the deck's trapezoid function."""
+    line = [line for line in text.split("\n") if line.startswith(".func trapezoid(x)")]
+    assert len(line) == 1, "the deck must define the input waveform once"
+    body = line[0].split("{", 1)[1].rsplit("}", 1)[0].replace(" ", "")
+    terms = re.findall(r"([-+]?[0-9.]+)\*sin\((?:([0-9]+)\*)?x\)", body)
+    assert terms and "".join(f"{value}*sin({order + '*' if order else ''}x)" for value, order in terms) == \
+        body.lstrip("+"), "the waveform holds a term that is not a harmonic"
+    return [(int(order or 1), float(value)) for value, order in terms]
+
+
+def deviation_from_trapezoid(terms, edge=0.35):
+    """Largest distance of the summed harmonics from a trapezoid of unit swing, rising through zero at 0."""
+    phase = np.linspace(-0.5, 0.5, 4001)
+    ideal = np.clip(phase / (edge / 2), -1, 1)
+    ideal = np.where(np.abs(phase) > 0.5 - edge / 2, np.sign(phase) * (0.5 - np.abs(phase)) / (edge / 2), ideal)
+    wave = sum(value * np.sin(order * 2 * np.pi * phase) for order, value in terms)
+    return float(np.max(np.abs(wave - ideal)))
+
+
+def test_input_follows_the_trapezoid():
+    print("the input waveform stays within 3 % of its swing from a trapezoid of 35 % edges")
+    terms = trapezoid_terms((Path(divider.HERE) / "divider.sp").read_text())
+    assert [order for order, _ in terms] == [1, 3, 5, 7, 9]
+    assert deviation_from_trapezoid(terms) < 0.03
+    print("a fifth harmonic of the wrong sign, or a fundamental alone, is caught")
+    flipped = [(order, -value if order == 5 else value) for order, value in terms]
+    assert deviation_from_trapezoid(flipped) > 0.06
+    assert deviation_from_trapezoid(terms[:1]) > 0.06
+    with pytest.raises(AssertionError):
+        trapezoid_terms(".func trapezoid(x) {1.03*sin(x) - 0.02*cos(3*x)}")

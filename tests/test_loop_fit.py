@@ -142,3 +142,32 @@ def test_cycle_record_reads_the_tdc_before_the_next_edge():
     assert record["div"] == pytest.approx(ref[:4] + errors[:4])
     with pytest.raises(BenchError):
         loop.cycle_record(t, table, ref[:1], ref[:1] + errors[:1], errors[:1], 1.2)
+
+
+def pulses(edges, high, t):
+    """A 0-to-1 V pulse train with 10 ps ramps, rising at each edge and falling high seconds later."""
+    level = np.zeros_like(t)
+    for edge in edges:
+        level += np.clip((t - edge) / 10e-12 + 0.5, 0, 1) - np.clip((t - edge - high) / 10e-12 + 0.5, 0, 1)
+    return level
+
+
+@pytest.mark.parametrize("start", [150e-12, -90e-12])
+def test_first_error_is_read_at_the_first_comparison(start):
+    print(f"a div train {start * 1e12:.0f} ps from the reference reads that error at the logic's first comparison")
+    period = loop.REF_PERIOD
+    first = 5e-9
+    t = np.arange(0, first + 4 * period, 2e-12)
+    ref = first + period * np.arange(4)
+    div = first + period * np.arange(1, 4) + start + np.array([0, 40e-12, 80e-12])
+    table = {"time": t, "v(tdcref)": pulses(ref, period / 2, t), "v(tdcdiv)": pulses(div, period / 2, t)}
+    assert loop.first_error(table, first, 1.0) == pytest.approx(start + 40e-12, abs=1e-12)
+
+
+def test_first_error_refuses_a_run_without_div_edges():
+    print("a restart run whose divider never restarted gives no step")
+    t = np.arange(0, 30e-9, 5e-12)
+    table = {"time": t, "v(tdcref)": pulses(5e-9 + loop.REF_PERIOD * np.arange(4), 3e-9, t),
+             "v(tdcdiv)": np.zeros_like(t)}
+    with pytest.raises(BenchError):
+        loop.first_error(table, 5e-9, 1.0)

@@ -142,19 +142,26 @@ def test_divider_counts_refuse_bad_edges(div):
 
 
 def test_settling_time_of_a_known_decay():
-    print("a step that halves each cycle settles within 20 % after three cycles")
+    print("a step that halves each cycle crosses 20 % of itself 2.4 cycles after the start")
     errors = 200e-12 * 0.5 ** np.arange(12)
-    assert settling_time(errors, band=0.2) == 3
-    assert settling_time(-errors, band=0.2) == 3
-    assert settling_time(errors) == 2
-    assert settling_time(errors, band=0.6) == 1
+    assert settling_time(errors, band=0.2) == pytest.approx(2.4)
+    assert settling_time(-errors, band=0.2) == pytest.approx(2.4)
+    assert settling_time(errors) == pytest.approx(1.0)
+    assert settling_time(errors, band=0.3) == pytest.approx(1.8)
+    print("ringing is timed at its last exit from the band, not its first")
     ringing = np.array([200, -150, 100, -60, 30, -45, 20, 10, -10, 5, 0, 0]) * 1e-12
-    assert settling_time(ringing, band=0.2) == 6
-    assert settling_time(ringing) == 3
+    assert settling_time(ringing, band=0.2) == pytest.approx(5 + 5 / 25)
+    assert settling_time(ringing) == pytest.approx(2 + 0 / 40)
+    assert settling_time(ringing, band=0.25) == pytest.approx(3 + 10 / 30)
+    print("an undershoot just inside the band gives a time close to one just outside it")
+    inside = np.array([150, 100, 40, -10, -44, -43, -40, -35, -30, -25]) * 1e-12
+    outside = np.array([150, 100, 40, -10, -46, -45, -40, -35, -30, -25]) * 1e-12
+    assert settling_time(inside) == pytest.approx(settling_time(outside))
+    assert settling_time(inside) == pytest.approx(1 + 25 / 60)
 
 
 @pytest.mark.parametrize("errors", [np.array([200e-12]), np.array([0.0, 10e-12, 0.0]),
-                                    np.array([200e-12, np.nan, 0.0]), np.linspace(200e-12, 100e-12, 10)])
+                                    np.array([200e-12, np.nan, 0.0]), np.linspace(200e-12, 120e-12, 10)])
 def test_settling_time_refuses_bad_or_unsettled_records(errors):
     print(f"refusing a settling time from {errors.size} errors")
     with pytest.raises(MeasureError):

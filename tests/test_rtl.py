@@ -134,6 +134,16 @@ MUTATIONS = {
                     "(sign_positive ? -period_sixteenths : period_sixteenths)"),
     "drift doubled": ("tb_normaliser", "ormsel_normaliser.sv",
                       "<<< (12 - STEP_LOG2)", "<<< (13 - STEP_LOG2)"),
+    "short window not doubled": ("tb_normaliser", "ormsel_normaliser.sv",
+                                 "9'sd2 * (9'(code_5) - 9'(code_1))", "(9'(code_5) - 9'(code_1))"),
+    "approach slope sign": ("tb_normaliser", "ormsel_normaliser.sv",
+                            "(out_up == sign_positive ? slope_difference : -slope_difference)",
+                            "(out_up != sign_positive ? slope_difference : -slope_difference)"),
+    "approach to the wrong side": ("tb_normaliser", "ormsel_normaliser.sv",
+                                   "predicted <= -TARGET_SIXTEENTHS : predicted >= TARGET_SIXTEENTHS",
+                                   "predicted >= TARGET_SIXTEENTHS : predicted <= -TARGET_SIXTEENTHS"),
+    "late reads without their slope": ("tb_normaliser", "ormsel_normaliser.sv",
+                                       "$signed({12'd0, late_reads} + 14'd1)", "$signed(14'd1)"),
     "ratio preset sign": ("tb_logic", "ormsel_sequencer.sv",
                           "operand       <= 8'($signed({1'b0, ratio}) - $signed({1'b0, ratio_now}));\n"
                           "              multiplier    <= 16'(codes_per_ratio);\n"

@@ -126,11 +126,19 @@ module tb_normaliser;
     measure("low gain, ratio 0", 31.0, 0.050, 1'b1, -6.0, 0.1);
     measure("slow TDC, ratio 2", 27.0, 0.060, 1'b0, 0.0, 0.0);
 
-    // Keep every value when the swing saturates
+    // Measure at the ends of the corners' spread, 0.6 and 1.9 times the design drift
+    measure("fast TDC, high gain, ratio 0", 57.0, 0.137, 1'b1, 5.0, 0.05);
+    measure("fast TDC, high gain, ratio 1", 55.0, 0.137, 1'b0, -5.0, -0.05);
+    measure("longest period, ratio 1", 59.0, 0.144, 1'b0, 3.0, 0.0);
+    measure("jump past the span, ratio 0", 62.0, 0.144, 1'b1, 0.0, 0.0);
+    measure("slow TDC, low gain, ratio 0", 26.0, 0.043, 1'b1, -5.0, 0.05);
+    measure("slow TDC, low gain, ratio 1", 26.0, 0.043, 1'b0, 5.0, 0.0);
+
+    // Keep every value when even the short windows saturate
     kept_period = period_steps;
     kept_drift  = drift;
     period = 37.0;
-    gain   = 0.2;
+    gain   = 0.6;
     phase  = 10.0;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;

@@ -98,7 +98,7 @@ After reset_n is released, the logic starts the DCO and finds its band by itself
 | START (0) | Bias on, fine code at mid-scale, div_sync. Leaves once a count of div_half shows the DCO running, else goes to NOBAND | 15 |
 | SEARCH (3) | M = 0. Binary search over the 16 bands with 48-cycle windows on both edges of div_half, then the nearest band and a fine preset from the residual count | 192 |
 | ACQUIRE (4) | Restarts the divider, brings the phase into the TDC span with extra or omitted moves, measures the drift over 4 open-loop cycles from unsaturated codes, presets the fine code and closes the loop in the high gear | 40 |
-| NORMALISE (5) | Measures P, the DCO period in TDC steps (one move added at ratio 0, one left out at ratios 1 to 3), and G, the drift for one fine code, then sets the gains | 32 |
+| NORMALISE (5) | Measures P, the DCO period in TDC steps (one move added at ratio 0, one left out at ratios 1 to 3), and G, the drift for one fine code, then sets the gains | 32 to 45 |
 | TRACK (1) | Normalised gains. The high gear (1.5 Kp, 2.25 Ki) ends after the first 16 codes without a saturated one | 60 |
 | NOBAND (6) | The target lies beyond the end bands plus the fine range. no_band is set and lock stays low. Retried every 2 us and on a ratio change | |
 | STANDBY (2) | Bias off, every code, gain and state kept | |

@@ -30,7 +30,8 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Gains of the model and the logic apart.** The logic's defaults (Kp G 7340, Ki G 216 in Q0.16) differed from the model's (7406, 223). Both use 7406 and 223.
 - **Lock pin ahead of the true phase.** At ss_hot and ss_cold the lock pin rose while the true mean error was still above 100 ps, because the TDC's offset (up to 16 ps) and half-step rounding made the codes read low. Lock is judged at 75 ps of code error.
 - **Lock while the integrator was pinned.** After a ratio change the fine code sat at 1023 when lock rose, and the band walk that followed threw the phase out by 450 ps. Lock is withheld while the integrator sits at either end.
-- **G measurement saturated at ff_cold (open).** With a 7.6 ps TDC step and a band step of 381 codes, G is 1.86 times its design value, and 8 cycles at the design fine step carry the phase out of the TDC span, so normalisation fails and P and G keep their design values. Halving the step kept the phase in the span but slowed the approach to -P/2 past its last cycle, so every corner failed, and the change was taken back. The step must follow the drift that ACQUIRE measures.
+- **Normalisation failed at ff_cold.** At ff_cold P is 55 steps at ratio 0 and 52 at ratio 1, while the move that measures P was made at a threshold worked out from the design P of 37, so the jump ended at or beyond the end of the TDC span, the result was flagged, and P and G kept their reset values. G was only about 1.17 times its design value there. The approach now has a step of its own, sized from the first drift window, and the move is made 25 steps out whatever P is. A jump that ends past the span is read again on up to three later edges, and a drift window that saturates at its turn uses its four cycles nearest zero.
+- **Logic harness lost a clock edge.** The plant's jittered reference let a div_half edge fall after the logic's next clock edge, so the logic clocked twice in one plant cycle, and one normalisation at ff_cold read G 25 % low. The harness holds each edge before the next clock edge.
 
 ## TDC
 
@@ -110,10 +111,12 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Noise analysis would not start.** The .noise operating point did not converge from scratch with the latch pairs, and the analysis stopped without an AC value on its input. An operating-point run hands it node sets, and a separate unconnected AC source serves as its input.
 - **Kick shift read too early.** A kick's phase shift read half a period after the kick came out up to 20 % short. It is read at least one period later.
 - **Clustered kick phases.** Kicks bunched in one part of the cycle raised the mean sensitivity (238 against 80 fs/fC) and the jitter estimate from 4.5 to 7.2 ps. The kicks are weighted by trapezoids round the cycle.
-- **Settling run too short at ff_cold (open).** The 234 ps start error saturates the TDC at ff_cold (span 229 to 234 ps), so the high gear lasted to cycle 31 and the 35-cycle run held fewer than 16 cycles past the gear shift, and the bench stopped. The step must lie inside the span at every corner.
+- **Settling run too short at ff_cold.** The settling run started from the step that the restart gave by itself (234 ps at ff_cold, 292 ps at tt, 345 ps at ss_hot and ss_cold). At ff_cold that saturated the TDC (span 229 to 234 ps), so the high gear lasted to cycle 31 and the 35-cycle run held fewer than 16 cycles past the gear shift. A short run with the TDC's input stages as the only load now finds the restart's own step, and the behavioural divider restarts at the phase that makes the step 150 ps at every corner, inside the span.
+- **Settling time on the undershoot.** The settling time was the last cycle outside 30 % of the step, and the loop's undershoot of about 30 % lies on that band. The model and the run differed by 62 and 67 % at ss_hot and ss_cold while their undershoots differed by 1 to 3 %, because the model stayed inside the band from cycle 6 and the run left it again and settled at cycle 16 or 18. The band is now half the step, well above the undershoot, and the last crossing is placed between cycles by interpolation.
 - **Divider miscount across a frequency step.** The dco bench counted one period of 15 at ss_cold where the frequency fell 12 % inside one div period. The delay from a DCO edge to its div edge is fixed in time, so a step inside a period moves a cycle from one count to the next. The bench now finds that delay (1036 ps at ss_cold, every div edge within 0.01 of a period of it) and counts between the making edges.
 - **New gate's PMOS half late at ss_hot.** Judged by its later half, the new pass gate turned on only 52 ps before its window closed at 3.1 GHz, because the select inverter pulled selb down through a 1 um NMOS. A 3 um pull-down gives 78 ps at ss_hot and 66 ps at ss_cold.
-- **Divider steps above 4.5 ps stop.** Maximum steps of 8 to 64 ps stopped on a time step too small in a bias or latch HBT, whatever the integration method or tolerance, so the divider bench keeps 4.5 ps and costs about 40 CPU-minutes a corner.
+- **Divider steps above 4.5 ps stop.** From about 8 ps up, a Newton solve fails at a switching edge and every retry fails, down to steps of 1e-23 s, with trap, gear or backward Euler integration and whatever the tolerances, trtol, itl4, gmin, rshunt or solver. With the HBTs' self-heating off (tried on a copy only) the same runs got past over a hundred rejected steps at about 32 iterations a step, so the lost recovery goes with the thermal node of the kit's HBT model. The bench runs at 6 ps, which gives the switch distances of 4.5 ps within 0.3 ps.
+- **Breakpoints of the pulse source.** The divider bench's trapezoid source set a breakpoint at each corner, which added about 20 % time points at 6 ps. The input is now the 35 % trapezoid summed to its ninth harmonic, within 11 mV of it, through the same kit resistor. With the 6 ps step the bench takes 23.4 CPU-minutes at tt and 25.7 at ss_cold instead of 39.0 and 43.6, with every switch distance within 0.13 ps.
 - **Fine DAC weights that drift apart.** The DAC was rebuilt from identical unit sources and an R-2R ladder of one rppd size. A vcc follower as the ladder's reference scaled it by 0.5 % through its 84 ohm output (0.64 LSB of DNL), so the shunts return to vdd.
 
 ## Benches and CI
@@ -124,3 +127,4 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Loop bench as the longest run.** At ss_cold the loop bench measured the DCO, swept the TDC, ran the whole loop and then the settling run one after another, and passed 45 minutes. The TDC sweep now runs beside the DCO measurement and the settling run beside the whole loop, each in a folder of its own, and the whole-loop run stops just after the tenth reference edge, where its ratio is taken, instead of the thirteenth.
 - **Divider runs at 200 steps a period.** The divider bench took about 45 minutes at ss_cold. At 100 steps a period one run gave the same switch margins within 0.1 ps in 57 % of the time, and the whole bench at ff_cold and ss_hot gave the margins of the last CI run (109.6 and 112.2 ps), so the bench uses 100 steps and runs two runs at once.
 - **Settling run past 30 minutes.** After the changes above, the settling run timed out at tt and at ss_cold on the 30 minutes that a single ngspice run was allowed. The settling run steps about every 14 ps however long its maximum step, and its first 30 ns took 4 minutes alone at tt. The whole run thus takes about 40 minutes alone and more with every core busy, and each loop run now has 80 minutes and the loop bench 100. The run is also cut from 48 to 36 reference cycles, because at tt the 48-cycle run was within about 10 ps of its final error by cycle 24.
+- **CI over 240 CPU-minutes (open).** Three attempts are recorded. First, the dco, tdc, model and buffer benches were cut to the few points that their figures need (585 to 573 CPU-minutes in the clean-clone run of 2026-12-22), while the loop bench rose to 314 with half-period reference pulses. Second, the divider bench was moved from 4.5 to 6 ps steps with a source free of breakpoints (about 24 CPU-minutes a corner instead of 41). Third, the TDC's own cost was studied on a one-cycle run at tt: every cycle takes about 1,300 Newton iterations of about 24 ms each over its 2,500 or so MOS devices, and of a reltol of 3e-3, an abstol of 1e-10 with a vntol of 1e-5, a trtol of 14, gear integration and a 20 ps maximum step only the abstol saved any (3 %), while the others took 7 to 38 % more. Each of the TDC's lines ripples for about 2.8 ns on every edge of its inputs, both edges each cycle, so the TDC is switching for most of every reference period and a settling run steps about every 15 ps throughout. The settling run then costs about 65 CPU-seconds a cycle, and with the 35 cycles that the high gear and the 16 cycles after it need, and the ten whole-transistor cycles at 50 steps a DCO period, the loop bench alone needs 70 to 90 CPU-minutes a corner. A TDC whose lines are quiet for part of the cycle, or a shorter line, is the way to the budget.
