@@ -191,7 +191,8 @@ Third review
      - The settled error was averaged inside the high-gear transient.
      - serious
      - The settling run lasts until at least 16 cycles after the gear shift, and the TDC's offset is
-       printed on its own.
+       printed on its own. The run starts from a 150 ps step, set by the divider's restart phase, so the
+       step lies inside the TDC span at every corner and the gear shifts after the first 16 codes.
      - Rows lock_corners and model_settling; figure ``loop.tdc_offset_ps``.
    * - 7
      - The filter path missed the slow corner by 0.62 ns, and a third register would break the bandwidth

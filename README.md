@@ -20,7 +20,7 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run signoff/ormsel.toml`, the clean-clone .ci/run of 2026-12-22, at commit 0024eae.
+Made by scripts/results.py from `signoff run signoff/ormsel.toml`, the clean-clone .ci/run of 2026-12-23, at commit 68bf030.
 The Source column says where each figure comes from. Schematic figures are hand-written transistor SPICE
 with junction areas and estimated wire loads, at the four corners of the locked limits. Model figures come
 from the z-domain model with its parameters measured at the same corner in the same bench. Rows that the
@@ -34,32 +34,32 @@ table shows as unmet or missing are listed with their reasons in `signoff/pendin
 | Divider periods at M = 0 not equal to 16 DCO periods, every band at both ends of the fine range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | Largest differential nonlinearity of the fine DAC's current at the tail's operating voltage, every major carry | at most 1 | 0.12235 | LSB | ff_cold | 0.013075 | 0.12235 | met on the schematic | schematic |
 | Largest collector-emitter voltage of any HBT in the oscillator bench | at most 1.6 | 1.4317 | V | ff_cold | 1.2981 | 1.4317 | met on the schematic | schematic |
-| Largest collector-emitter voltage of any HBT in the divider bench | at most 1.6 | 1.54 | V | ss_hot | 1.399 | 1.54 | met on the schematic | schematic |
+| Largest collector-emitter voltage of any HBT in the divider bench | at most 1.6 | 1.536 | V | ss_hot | 1.399 | 1.536 | met on the schematic | schematic |
 | Largest collector-emitter voltage of any HBT in the buffer bench | at most 1.6 | 1.4292 | V | ff_cold | 1.2505 | 1.4292 | met on the schematic | schematic |
 | Output periods not equal to N, every code, inputs 2.2 to 3.1 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | Output periods whose count was checked | at least 64 | 72 |  | tt | 72 | 72 | met on the schematic | schematic |
-| Least distance of a phase switch from either edge of its glitch-free window | at least 60 | 65.54 | ps | ss_cold | 65.54 | 148.5 | met on the schematic | schematic |
+| Least distance of a phase switch from either edge of its glitch-free window | at least 60 | 65.5 | ps | ss_cold | 65.5 | 148.5 | met on the schematic | schematic |
 | Output duty cycle, untrimmed | at least 47, at most 53 | 49.907 | % | ff_cold | 49.907 | 50.051 | met on the schematic | schematic |
 | Output duty cycle in the mismatch run | at least 47, at most 53 | 50.934 | % | tt sample 3 | 49.415 | 50.934 | met on the schematic | schematic |
 | Signed TDC span, most negative to most positive | at least 417 | 463.26 | ps | ff_cold | 463.26 | 880.88 | met on the schematic | schematic |
-| Closed-loop -3 dB bandwidth of the phase transfer after normalisation | at least 4, at most 6 |  | MHz |  |  |  | not measured | model (z-domain loop; time rows with the RTL under cocotb) |
-| Phase margin after normalisation | at least 45 |  | deg |  |  |  | not measured | model (z-domain loop; time rows with the RTL under cocotb) |
-| Phase margin in the high gear, worst over normalisation errors of 0.87 and 1.13 | at least 45 |  | deg |  |  |  | not measured | model (z-domain loop; time rows with the RTL under cocotb) |
-| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 |  | us |  |  |  | not measured | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 |  | us |  |  |  | not measured | model (z-domain loop; time rows with the RTL under cocotb) |
-| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 |  | ps |  |  |  | not measured | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock from standby with kept codes | at most 300 |  | ns |  |  |  | not measured (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
-| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 72.048 | ps | tt | 72.048 | 72.048 | met on the schematic | schematic (loop runs) |
+| Closed-loop -3 dB bandwidth of the phase transfer after normalisation | at least 4, at most 6 | 5.8477 | MHz | tt | 5.8477 | 5.8477 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Phase margin in the high gear, worst over normalisation errors of 0.87 and 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.36 | us | ff_cold | 1.8333 | 2.36 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.36 | us | ff_cold | 0.27333 | 0.36 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.4465 | ps | ss_cold | 4.4563 | 5.4465 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock from standby with kept codes | at most 300 | 226.67 | ns | tt | 226.67 | 226.67 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
+| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 43.874 | ps | tt | 43.874 | 43.874 | met on the schematic | schematic (loop runs) |
 | Output periods not equal to N in ten reference cycles on transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic (loop runs) |
 | Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.1442 |  | tt | 0.1442 | 0.1442 | met on the schematic | schematic (loop runs) |
-| Mean phase error over the last 16 reference cycles of the settling run | at most 100 |  | ps |  |  |  | not measured | schematic (loop runs) |
-| Output periods not equal to N in ten reference cycles on transistors | at most 0 |  |  |  |  |  | not measured | schematic (loop runs) |
-| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 |  |  |  |  |  | not measured | schematic (loop runs) |
-| Model against the simulated loop: settling time after a phase step | at most 20 |  | % |  |  |  | not measured | schematic (loop runs) |
-| Model against the simulated loop: overshoot after a phase step | at most 20 |  | % |  |  |  | not measured | schematic (loop runs) |
+| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 55.596 | ps | ss_hot | 40.848 | 55.596 | met on the schematic | schematic (loop runs) |
+| Output periods not equal to N in ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic (loop runs) |
+| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.19196 |  | ss_hot | 0.056735 | 0.19196 | met on the schematic | schematic (loop runs) |
+| Model against the simulated loop: settling time after a phase step | at most 20 | 1.5634 | % | ss_cold | 0.51132 | 1.5634 | met on the schematic | schematic (loop runs) |
+| Model against the simulated loop: overshoot after a phase step | at most 20 | 9.2706 | % | ss_cold | 4.8468 | 9.2706 | met on the schematic | schematic (loop runs) |
 | Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.945 | mW | tt | 42.945 | 42.945 | met on the schematic | schematic (loop runs) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Cases of the logic bench that ran and passed | at least 6 | 17 |  | tt | 17 | 17 | met | RTL in Icarus |
+| Cases of the logic bench that ran and passed | at least 6 | 19 |  | tt | 19 | 19 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
@@ -82,24 +82,24 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which fits 30 minutes on 8 cores and CI's 120 minutes on 2. The run below misses it, mostly in the loop and divider benches, and the miss stands in `signoff/pending` (row ci_cost). That run ended in SIGNOFF FAIL, because the model bench stopped at ff_cold, ss_hot and ss_cold and the loop bench at ff_cold, and those rows were not yet on the pending list. They are listed now with their causes. After that run the logic's lock rule was tightened (lock at 75 ps of code error, never with the integrator at an end), and the model bench's logic cases were run again with that run's measured parameters: they pass at tt, ss_hot and ss_cold and still fail at ff_cold. No whole `.ci/run` has been made at the commit that carries these changes.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which fits 30 minutes on 8 cores and CI's 120 minutes on 2. The run below ended in SIGNOFF OPEN and misses that aim, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The loop bench's settling run holds the transistor TDC, whose two delay lines switch for most of every reference cycle, so it costs about 65 CPU-seconds a cycle. Benches took more CPU time beside the others than alone: the divider bench took 23.4 CPU-minutes at tt and 25.7 at ss_cold on its own, against 29.9 and 34.8 in this run.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in the clean-clone .ci/run of 2026-12-22 at commit 0024eae on 8 cores.
+CPU minutes of user time, read from each bench's log in the clean-clone .ci/run of 2026-12-23 at commit 68bf030 on 8 cores.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 79.2 | 67.1 | 91.3 | 76.2 |  | 313.8 |
-| divider | 39.0 | 40.8 | 42.9 | 43.6 |  | 166.3 |
-| dco | 5.9 | 7.4 | 7.4 | 7.2 |  | 27.9 |
-| buffer | 1.9 | 2.0 | 2.3 | 2.2 | 19.5 (16) | 27.9 |
-| model | 5.2 | 8.1 | 6.1 | 6.3 |  | 25.7 |
-| tdc | 1.9 | 2.4 | 2.2 | 2.1 |  | 8.6 |
-| logic | 0.7 |  |  |  |  | 0.7 |
-| All benches | | | | | | 571.0 |
+| loop | 80.7 | 68.8 | 91.7 | 80.6 |  | 321.8 |
+| divider | 29.9 | 30.5 | 35.0 | 34.8 |  | 130.2 |
+| buffer | 1.9 | 2.2 | 2.5 | 2.5 | 23.4 (16) | 32.6 |
+| model | 6.0 | 9.0 | 6.6 | 7.1 |  | 28.8 |
+| dco | 6.1 | 7.3 | 7.2 | 7.3 |  | 27.9 |
+| tdc | 2.1 | 2.6 | 2.6 | 2.0 |  | 9.3 |
+| logic | 0.9 |  |  |  |  | 0.9 |
+| All benches | | | | | | 551.4 |
 
-The whole `.ci/run` took 81 minutes of wall time and 573 CPU minutes of user time, against 240.
+The whole `.ci/run` took 79 minutes of wall time and 553 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:

@@ -133,20 +133,20 @@ reg_data is combinational from reference-domain registers.
 
 The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1), plus the half-cycle hold of the fine code. The normaliser computes Kp = 0.1130 / G and Ki = 0.003403 / G (the parameters KP_NORMALISED = 7406 and KI_NORMALISED = 223 in Q0.16) as 8-bit mantissas with shifts, so the loop gains do not depend on the corner's TDC step or fine gain. The design values P = 37 steps, G = 0.072 and a band step of 512 codes are the reset values and come from the built blocks at tt.
 
-| Figure (model bench, `signoff sim signoff/ormsel.toml model --corner tt`, model) | Value | Limit |
+| Figure (model bench at tt in the clean-clone .ci/run of 2026-12-23, model) | Value | Limit |
 |---|---|---|
 | Closed-loop -3 dB bandwidth, worst of normalisation errors 0.87 and 1.13 | 4.16 to 5.85 MHz | 4 to 6 MHz |
 | Phase margin, worst of 0.87 and 1.13 | 58.4 deg | at least 45 |
 | High-gear phase margin, worst of 0.87 and 1.13 | 48.9 deg | at least 45 |
-| Integrated jitter, 10 kHz to 75 MHz (estimate) | 4.46 ps | at most 15 |
-| Cold start, worst of four ratios and four start phases | 1.84 us | at most 3 |
-| Relock after a one-step ratio change, worst | 0.45 us | at most 1 |
+| Integrated jitter, 10 kHz to 75 MHz (estimate) | 4.63 ps | at most 15 |
+| Cold start, worst of four ratios and four start phases | 1.83 us | at most 3 |
+| Relock after a one-step ratio change, worst | 0.27 us | at most 1 |
 | Relock from standby | 227 ns | 300 (stretch) |
 
 The jitter is an estimate from the DCO's simulated impulse sensitivity (charge kicks in one transient against an unkicked run) and device noise from .noise at the cycle's bias points, the TDC quantised in time over a 100 us phase record, the fine DAC's steps and a reference path taken at 1 ps a cycle (not simulated). ngspice devices are silent in transient, so no figure here is the jitter of a noiseless run. `doc/phase_noise.png` shows the phase noise by source. The time rows run the RTL under cocotb and Icarus around the Python plant with the corner's measured parameters. The results table of the README gives every corner.
 
-The loop bench closes the loop twice at each corner. The settling run keeps the transistor TDC and the RTL and replaces the DCO and dividers by a phase integrator fitted to the corner's measured tuning curve, whose divider obeys div_sync. It starts in lock with a phase step and runs at least 16 cycles past the gear shift, and the model is run on the same step for the comparison rows. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
+The loop bench closes the loop twice at each corner. The settling run keeps the transistor TDC and the RTL and replaces the DCO and dividers by a phase integrator fitted to the corner's measured tuning curve, whose divider obeys div_sync. It starts in lock from a 150 ps phase step, inside the TDC span at every corner, and runs at least 16 cycles past the gear shift. The bench sets the step with the restart phase of the behavioural divider, after a short run with the TDC's input stages as the only load has found the step that the restart gives by itself (about 240 ps at ff_cold and 345 ps at the slow corners). The model is run on the same step for the comparison rows, which compare the overshoot and the settling time, the time until the error stays within half the step, placed between cycles by interpolation. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
 
 ## Known limitations
 
-Band search, normalisation, the ratio-change preset, the full lock and loss-of-lock rules, the z-domain model, the drawn front end, the routed logic and the fractional mode are not built yet. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
+The drawn front end, the routed logic and the fractional mode are not built yet. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
