@@ -405,7 +405,7 @@ def settling_run(folder, corner, parameters):
         "STOP": f"{first + (FIRST_COMPARISON + 0.5) * REF_PERIOD:.9g}"})
     spicerun.run(folder, "restart", deck, minutes=RUN_MINUTES)
     table = spicerun.read_table(folder / "restart.txt")
-    natural = first_error(table, first, vdd)
+    natural = float(comparisons(table, first, vdd)[2][0])
     restart = -(SETTLE_ERROR - natural) / REF_PERIOD
     log(f"settling run: the restart alone gives {natural * 1e12:.1f} ps, so the divider restarts at "
         f"{restart:+.4f} of a cycle for a {SETTLE_ERROR * 1e12:.0f} ps step")
@@ -423,13 +423,7 @@ def settling_run(folder, corner, parameters):
     t = table["time"]
     clock_edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
     check_release(t, table["v(sync)"], clock_edges, release, vdd)
-    ref_edges = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")
-    div_edges = measure.crossings(t, table["v(tdcdiv)"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > first]
-
-    # Judge from the first comparison that the logic takes
-    ref_edges = ref_edges[FIRST_COMPARISON:]
-    errors = loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
+    ref_edges, div_edges, errors = comparisons(table, first, vdd)
     record = cycle_record(t, table, ref_edges, div_edges, errors, vdd)
     log_record("settling", record)
     if abs(errors[0] - SETTLE_ERROR) > SETTLE_ERROR_TOLERANCE:
@@ -444,15 +438,16 @@ def settling_run(folder, corner, parameters):
             "preset": preset, "gear_cycles": shift}
 
 
-def first_error(table, first, vdd):
-    """Phase error of the first comparison that the logic takes, from the TDC's two inputs."""
+def comparisons(table, first, vdd):
+    """Reference and div edges at the TDC's inputs and the phase errors between them, from the first
+    comparison that the logic takes."""
     t = table["time"]
     ref_edges = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")[FIRST_COMPARISON:]
     div_edges = measure.crossings(t, table["v(tdcdiv)"], vdd / 2, "rise")
     div_edges = div_edges[div_edges > first]
     if ref_edges.size == 0 or div_edges.size == 0:
-        raise BenchError("the restart run holds no comparison")
-    return float(loopmeasure.phase_errors(ref_edges[:1], div_edges, REF_PERIOD)[0])
+        raise BenchError("the run holds no comparison at the TDC")
+    return ref_edges, div_edges, loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
 
 
 # whole loop on transistors

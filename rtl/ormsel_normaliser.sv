@@ -85,6 +85,8 @@ module ormsel_normaliser
   logic signed [13:0] period_sixteenths;
   logic signed [13:0] period_value;
   logic signed [21:0] drift_value;
+  logic               move_now;
+  logic               waiting;
   logic               take_after;
   logic               result_bad;
   logic [7:0]         new_period;
@@ -127,16 +129,17 @@ module ormsel_normaliser
     return shift;
   endfunction
 
-  // Move once the phase two edges ahead has passed -s 25 steps
+  // Move once the phase two edges ahead has passed -s 25 steps, or give up past the last cycle
   assign predicted = 13'sd16 * 13'(error) + 13'sd2 * 13'(approach_sixteenths);
   assign crossed   = sign_positive ? predicted <= -TARGET_SIXTEENTHS : predicted >= TARGET_SIXTEENTHS;
+  assign move_now  = measuring && !moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE);
 
   // Period from the jump, less the approach slope of the cycles that it spans
   assign late_slope        = 14'(approach_sixteenths) * $signed({12'd0, late_reads} + 14'd1);
   assign period_sixteenths = 14'sd16 * (14'(error) - 14'(code_before)) - late_slope;
   assign period_value      = ((sign_positive ? period_sixteenths : -period_sixteenths) + 14'sd8) >>> 4;
-  assign take_after        = measuring && moved && !taken && cycle >= move_cycle + 7'd3
-                             && (!saturated || late_reads == LATE_READS);
+  assign waiting           = measuring && moved && !taken && cycle >= move_cycle + 7'd3;
+  assign take_after        = waiting && (!saturated || late_reads == LATE_READS);
 
   // Refuse a result read from a saturated code or a move that never crossed
   assign window_saturated = saturated_1 || saturated_18 || (!wide_window && (saturated_5 || saturated_14));
@@ -207,7 +210,7 @@ module ormsel_normaliser
         if (cycle == SLOPE_READY) approach_sixteenths <= approach_next;
 
         // Move on the crossing, or give up past the last cycle
-        if (!moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE)) begin
+        if (move_now) begin
           moved      <= 1'b1;
           move_cycle <= cycle;
           if (!crossed) missed <= 1'b1;
@@ -223,7 +226,7 @@ module ormsel_normaliser
           after_saturated <= saturated;
           new_period      <= period_value < 0 ? 8'd0 : period_value > 14'sd255 ? 8'd255 : 8'(period_value);
           new_drift       <= drift_value < 0 ? 16'd0 : drift_value > 22'sd65535 ? 16'hFFFF : 16'(drift_value);
-        end else if (moved && !taken && cycle >= move_cycle + 7'd3) begin
+        end else if (waiting) begin
           late_reads <= late_reads + 2'd1;
         end
 
@@ -252,7 +255,7 @@ module ormsel_normaliser
     end else if (take_after) begin
       offset_load = 1'b1;
     end
-    move = measuring && !moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE);
+    move = move_now;
     done = measuring && taken;
   end
 

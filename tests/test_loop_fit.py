@@ -153,7 +153,7 @@ def pulses(edges, high, t):
 
 
 @pytest.mark.parametrize("start", [150e-12, -90e-12])
-def test_first_error_is_read_at_the_first_comparison(start):
+def test_comparisons_start_at_the_first_comparison(start):
     print(f"a div train {start * 1e12:.0f} ps from the reference reads that error at the logic's first comparison")
     period = loop.REF_PERIOD
     first = 5e-9
@@ -161,13 +161,16 @@ def test_first_error_is_read_at_the_first_comparison(start):
     ref = first + period * np.arange(4)
     div = first + period * np.arange(1, 4) + start + np.array([0, 40e-12, 80e-12])
     table = {"time": t, "v(tdcref)": pulses(ref, period / 2, t), "v(tdcdiv)": pulses(div, period / 2, t)}
-    assert loop.first_error(table, first, 1.0) == pytest.approx(start + 40e-12, abs=1e-12)
+    ref_edges, div_edges, errors = loop.comparisons(table, first, 1.0)
+    assert ref_edges[0] == pytest.approx(first + 2 * period, abs=1e-12)
+    assert errors[0] == pytest.approx(start + 40e-12, abs=1e-12)
+    assert errors[1] == pytest.approx(start + 80e-12, abs=1e-12)
 
 
-def test_first_error_refuses_a_run_without_div_edges():
+def test_comparisons_refuse_a_run_without_div_edges():
     print("a restart run whose divider never restarted gives no step")
     t = np.arange(0, 30e-9, 5e-12)
     table = {"time": t, "v(tdcref)": pulses(5e-9 + loop.REF_PERIOD * np.arange(4), 3e-9, t),
              "v(tdcdiv)": np.zeros_like(t)}
     with pytest.raises(BenchError):
-        loop.first_error(table, 5e-9, 1.0)
+        loop.comparisons(table, 5e-9, 1.0)
