@@ -1,25 +1,33 @@
 Ormsel divider bench
 @PRELUDE@
 .param period=@PERIOD@
-.param swing=0.39
-.param common={vcc - 1.1}
+.param level=@LEVEL@
 
 * Supplies. The counter rises from 0 V over the first nanosecond while sync is held, so the
-* operating point holds no undecided latch, and the logic side has a source of its own.
+* operating point holds no undecided latch, and the logic side has a source of its own. The DCO's
+* follower has its own vcc source, so that the power is the divider's alone.
 Vcc vcc 0 {vcc}
+Vccdco vccdco 0 {vcc}
 Vdd vdd 0 {vdd}
 Vcount vdd_count 0 pwl(0 0 1n {vdd})
 Vlogic vdd_logic 0 pwl(0 0 1n {vdd})
 Vstandby standby 0 0
 
-* DCO-like input with the DCO's swing and common mode, through 50 ohm. The waveform is a trapezoid of
-* 35 % edges summed to its ninth harmonic, within 11 mV of the trapezoid. A source with corners would set
-* a breakpoint at each, and every breakpoint costs about four extra time steps.
-.func trapezoid(x) {1.0317*sin(x) - 0.0201*sin(3*x) - 0.0328*sin(5*x) + 0.0233*sin(7*x) - 0.0065*sin(9*x)}
-Binp sp 0 v = common + swing*trapezoid(2*pi*(time/period - 0.175))
-Binn sn 0 v = common - swing*trapezoid(2*pi*(time/period - 0.175))
-XRinp sp inp 0 rppd w=4u l=0.8u
-XRinn sn inn 0 rppd w=4u l=0.8u
+* Ring node through 50 ohm, with the swing, level and 20-80 % edge that the DCO's last cell gave at
+* this corner. The wave is a trapezoid summed to its ninth harmonic, because a source with corners
+* would set a breakpoint at each, and every breakpoint costs about four extra time steps.
+.func wave(x) {@WAVE@}
+Bringp sp 0 v = level + wave(2*pi*(time/period - 0.25))
+Bringn sn 0 v = level - wave(2*pi*(time/period - 0.25))
+XRringp sp ringp 0 rppd w=4u l=0.8u
+XRringn sn ringn 0 rppd w=4u l=0.8u
+
+* The DCO's divider follower, biased from vb_dco and loaded by its wires in the DCO and the core
+Xfollow vccdco 0 vb_dco ringp ringn inp inn dco_follower
+XWdcop inp 0 cparasitic c=10f
+XWdcon inn 0 cparasitic c=10f
+XWcorep inp 0 cparasitic c=5f
+XWcoren inn 0 cparasitic c=5f
 
 * Ratio and sync from the logic. The ratio bits are launched by div, as the logic launches them from the
 * reference edge in lock, and are held at zero through sync.

@@ -34,12 +34,13 @@ def corner_of(folder):
     return name, float(values["vdd"]), float(values["vcc"]), float(temp.group(1))
 
 
-def point(folder, frequency, vdd):
+def point(folder, frequency, vdd, drives, includes):
     """One sweep frequency: count errors, move errors, periods checked and least switch distance."""
     name = f"sweep_{frequency / 1e6:.0f}"
     changes, stop = divider.schedule(frequency, SWEEP_CODES, SWEEP_PERIODS)
     spicerun.run(folder, name, divider.deck(frequency, changes, stop, divider.MAX_STEP, f"{name}.txt",
-                                           divider.signal_vectors(), vdd))
+                                           divider.signal_vectors(), vdd, (), divider.drive_at(drives, frequency),
+                                           includes))
     table = spicerun.read_table(folder / f"{name}.txt")
     result = divider.judge(table, vdd, divider.SYNC_END + divider.START_PERIODS * divider.BASE / frequency)
     (folder / f"{name}.txt").unlink()
@@ -64,12 +65,17 @@ def sweep():
         (folder / file).write_text((source / file).read_text())
     table = arguments.table or ROOT / f"build/divider_sweep_{arguments.corner}.csv"
 
+    # Measure the ring's drive at this corner
+    includes, _ = divider.project_blocks((folder / "cells.spice").read_text(), divider.DRIVE_BLOCKS)
+    drives = divider.ring_drives(folder, vdd, vcc, includes)
+
     # Run the points two at a time
     frequencies = LOW_HZ + STEP_HZ * np.arange(round((HIGH_HZ - LOW_HZ) / STEP_HZ) + 1)
     log(f"sweep at {name}: {frequencies.size} points, codes {SWEEP_CODES}")
     rows = []
     with ThreadPoolExecutor(max_workers=divider.RUNS_AT_ONCE) as pool:
-        for frequency, errors, move_errors, checked, margin in pool.map(lambda f: point(folder, f, vdd), frequencies):
+        for frequency, errors, move_errors, checked, margin in pool.map(lambda f: point(folder, f, vdd, drives, includes),
+                                                                           frequencies):
             log(f"{frequency / 1e9:.2f} GHz: {errors} of {checked} periods miscounted, {move_errors} with wrong moves, "
                 f"least switch distance {margin * 1e12:.0f} ps")
             rows.append(f"{frequency / 1e9:.3f},{errors},{move_errors},{checked},{margin * 1e12:.1f}")

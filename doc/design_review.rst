@@ -226,3 +226,17 @@ Third review
        distance found the new gate's PMOS half late at ss_hot (52 ps), mended with a stronger select
        pull-down.
      - Row switch_margin (least of four distances) and figure ``divider.move_errors``.
+   * - 12
+     - The divider bench drove the front end with 0.39 V a side (0.78 V peak to peak) and edges of 0.35 of a
+       period at vcc - 1.10 V at every corner, while the DCO's followers give 0.28 to 0.36 V peak to peak a
+       side with 20-80 % edges of 68 to 100 ps, at vcc - 1.00 V (ss_hot) to vcc - 1.10 V (ss_cold). The switch margin, the
+       largest Vce (1.42 to 1.54 V on the first latch's clock pair) and the first stage's tail headroom
+       were measured with a larger and steeper clock than the DCO gives.
+     - serious
+     - The divider benches measure the ring node's swing, level and edge at each corner from the DCO at codes
+       near 2.2, 2.65 and 3.1 GHz, and drive the front end through the DCO's own follower from a source
+       fitted to them. The DCO cannot reach 2.2 GHz at ff_cold nor 3.1 GHz at ss_hot, so the DCO itself
+       cannot serve as the source there. With the new drive the first stage's tail units keep 0.30 V at
+       ss_cold and 0.51 V at ss_hot.
+     - Rows switch_margin, divider_count and vce_divider on the extracted front end, and the frontend
+       configuration's switch_margin, at every corner in the clean-clone CI run.

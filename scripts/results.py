@@ -11,10 +11,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 LIMITS = ROOT / "signoff/ormsel.limits.toml"
+FRONTEND_LIMITS = ROOT / "signoff/frontend.limits.toml"
 
-# Where each bench's figures come from
+# Where each bench's figures come from. Every bench that holds the divider front end simulates its extracted
+# layout, and the rest of the blocks as schematics.
+WITH_FRONTEND = "schematic, front end extracted"
 SOURCES = {"model": "model (z-domain loop; time rows with the RTL under cocotb)", "logic": "RTL in Icarus",
-           "flow": "routed logic", "loop": "schematic (loop runs)"}
+           "flow": "routed logic", "loop": WITH_FRONTEND + " (loop runs)", "divider": WITH_FRONTEND,
+           "dco": WITH_FRONTEND, "buffer": WITH_FRONTEND, "frontend": "extracted layout"}
 SCHEMATIC = "schematic"
 
 
@@ -28,13 +32,16 @@ def table(path):
     return lines
 
 
-def sources(limits=LIMITS):
+def sources(*limits):
     """Source of each row's figure, keyed by the row's words as the table prints them."""
-    try:
-        rows = tomllib.loads(Path(limits).read_text())["spec"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"results: {limits} cannot be read: {error}")
-    return {row["about"]: SOURCES.get(row["figure"].split(".")[0], SCHEMATIC) for row in rows}
+    found = {}
+    for path in limits or (LIMITS, FRONTEND_LIMITS):
+        try:
+            rows = tomllib.loads(Path(path).read_text())["spec"]
+        except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+            sys.exit(f"results: {path} cannot be read: {error}")
+        found.update({row["about"]: SOURCES.get(row["figure"].split(".")[0], SCHEMATIC) for row in rows})
+    return found
 
 
 def with_sources(rows, found):
@@ -44,8 +51,8 @@ def with_sources(rows, found):
         words = row.split("|")[1].strip()
         if words not in found:
             sys.exit(f"results: the row {words!r} is not in {LIMITS.name}")
-        # Keep signoff's status words from naming the schematic for a model or logic figure
-        if not found[words].startswith(SCHEMATIC):
+        # Keep signoff's status words from naming the schematic for a figure of another source
+        if found[words] != SCHEMATIC:
             row = row.replace(" on the schematic", "")
         out.append(row.rstrip() + f" {found[words]} |")
     return out
@@ -54,10 +61,12 @@ def with_sources(rows, found):
 def main():
     parser = argparse.ArgumentParser(description="Write the results table of a signoff run into README.md.")
     parser.add_argument("--table", type=Path, default=ROOT / "build/signoff/ormsel/spec/table.md")
+    parser.add_argument("--frontend-table", type=Path, default=ROOT / "build/signoff/frontend/spec/table.md")
     parser.add_argument("--run", required=True, help="words naming the run, such as 'CI of 2026-12-21'")
     parser.add_argument("--commit", help="commit that the run was made at (default: HEAD)")
     arguments = parser.parse_args()
     rows = with_sources(table(arguments.table), sources())
+    rows += with_sources(table(arguments.frontend_table), sources())[2:]
     commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                                 capture_output=True, text=True).stdout.strip() or "uncommitted"
 
@@ -68,11 +77,12 @@ def main():
         sys.exit("results: README.md needs exactly one results block")
     block = "\n".join([
         BEGIN,
-        f"Made by scripts/results.py from `signoff run signoff/ormsel.toml`, {arguments.run}, at commit {commit}.",
-        "The Source column says where each figure comes from. Schematic figures are hand-written transistor SPICE",
-        "with junction areas and estimated wire loads, at the four corners of the locked limits. Model figures come",
-        "from the z-domain model with its parameters measured at the same corner in the same bench. Rows that the",
-        "table shows as unmet or missing are listed with their reasons in `signoff/pending`.",
+        f"Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, {arguments.run},",
+        f"at commit {commit}. The Source column says where each figure comes from. Schematic figures are hand-written",
+        "transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in",
+        "every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model",
+        "figures come from the z-domain model with its parameters measured at the same corner in the same bench.",
+        "Rows that the table shows as unmet or missing are listed with their reasons in `signoff/pending`.",
         "",
         *rows,
         END,

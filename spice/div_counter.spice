@@ -59,4 +59,10 @@ XW8 q1 vss cparasitic c=4f
 XW9 div_half vss cparasitic c=5f
 XW10 f4b vss cparasitic c=3f
 XW11 div vss cparasitic c=5f
+* Wire from the drawn front end's phase and f4 pins to the flip-flops
+XW12 ph0 vss cparasitic c=8f
+XW13 ph1 vss cparasitic c=8f
+XW14 ph2 vss cparasitic c=8f
+XW15 ph3 vss cparasitic c=8f
+XW16 f4 vss cparasitic c=10f
 .ends div_counter

@@ -66,11 +66,12 @@ XR6 lqp vss vss rppd w=0.5u l=16.2u
 XR7 fqn lqn vss rppd w=0.5u l=12.2u
 XR8 lqn vss vss rppd w=0.5u l=16.2u
 
-* Speed-up capacitors, 15 fF against 11 fF of tap load for a flat divider
-XC1 fip lip cap_cmim w=3.2u l=3.2u
-XC2 fin lin cap_cmim w=3.2u l=3.2u
-XC3 fqp lqp cap_cmim w=3.2u l=3.2u
-XC4 fqn lqn cap_cmim w=3.2u l=3.2u
+* Speed-up capacitors, 32 fF for a flat divider against the drawn tap load of about 24 fF (two converter
+* gates, 12 to 14 fF of wire and twice the 4.7 fF to the opposite tap)
+XC1 fip lip cap_cmim w=4.6u l=4.6u
+XC2 fin lin cap_cmim w=4.6u l=4.6u
+XC3 fqp lqp cap_cmim w=4.6u l=4.6u
+XC4 fqn lqn cap_cmim w=4.6u l=4.6u
 
 * Tail bias of the converters, about 100 uA from (vdd - 0.6 V) over 6.2 k
 XR9 vdd nbias vss rppd w=0.5u l=12u
@@ -84,26 +85,4 @@ Xl3 vdd vss lqn lqp nbias ph3 div_level
 
 * Multiplexer and glitch filter
 Xmux vdd vss ph0 ph1 ph2 ph3 sel0 sel1 sel2 sel3 f4 div_mux
-
-* Wire loads
-XW1 inp vss cparasitic c=6f
-XW2 inn vss cparasitic c=6f
-XW3 c2p vss cparasitic c=10f
-XW4 c2n vss cparasitic c=10f
-XW5 fip vss cparasitic c=4f
-XW6 fin vss cparasitic c=4f
-XW7 fqp vss cparasitic c=4f
-XW8 fqn vss cparasitic c=4f
-XW9 lip vss cparasitic c=4f
-XW10 lin vss cparasitic c=4f
-XW11 lqp vss cparasitic c=4f
-XW12 lqn vss cparasitic c=4f
-XW13 ph0 vss cparasitic c=12f
-XW14 ph1 vss cparasitic c=12f
-XW15 ph2 vss cparasitic c=12f
-XW16 ph3 vss cparasitic c=12f
-XW17 f4 vss cparasitic c=15f
-XW18 nbias vss cparasitic c=6f
-XW19 c2ps vss cparasitic c=4f
-XW20 c2ns vss cparasitic c=4f
 .ends div_frontend

@@ -303,49 +303,48 @@ def test_schedule_runs_every_code_in_order():
     assert stop > changes[-1][0] + 6 * 19 * period
 
 
+def test_schedule_takes_a_count_for_each_code():
+    print("codes 1, 2, 3 for 5, 3 and 3 periods")
+    changes, stop = divider.schedule(2.5e9, (1, 2, 3), periods=(5, 3, 3))
+    period = 0.4e-9
+    start = divider.SYNC_END + 16 * period
+    assert [code for _, code in changes] == [0, 1, 2, 3]
+    assert changes[2][0] == pytest.approx(start + 5 * 17 * period)
+    assert changes[3][0] == pytest.approx(start + 5 * 17 * period + 3 * 18 * period)
+    with pytest.raises(divider.ScheduleError):
+        divider.schedule(2.5e9, (1, 2, 3), periods=(5, 3))
+    with pytest.raises(divider.ScheduleError):
+        divider.schedule(2.5e9, (1, 2), periods=(5, 0))
+
+
+DRIVE = {"swing": 0.46, "level": 2.12, "edge": 0.15}
+
+
 def test_deck_fills_every_marker():
-    print("the deck holds the input period, both ratio bits and the Vce lines")
+    print("the deck holds the input period, the drive, both ratio bits and the Vce lines")
     changes, stop = divider.schedule(3.1e9, (0, 1, 2, 3))
     text = divider.deck(3.1e9, changes, stop, 5e-12, "run.txt", divider.signal_vectors(), VDD,
-                        [("xfront.q1", "xfront.c", "xfront.e")])
+                        [("xfront.q1", "xfront.c", "xfront.e")], DRIVE, '.include "extra.spice"\n')
     assert "@" not in text
     assert ".param period=3.22581e-10" in text
+    assert ".param level=2.12" in text
+    assert text.index('.include "cells.spice"') < text.index('.include "extra.spice"')
     assert "let vce_0 = vecmax(v(xfront.c) - v(xfront.e))" in text
     assert "v(xfront.c)" in text.split("save ")[1].split("\n")[0]
     with pytest.raises(BenchError):
-        divider.deck(3.1e9, changes, stop, 5e-12, "run@.txt", divider.signal_vectors(), VDD)
+        divider.deck(3.1e9, changes, stop, 5e-12, "run@.txt", divider.signal_vectors(), VDD, (), DRIVE)
 
 
-# input source
-
-def trapezoid_terms(text):
-    """Harmonic number and coefficient of each term of the deck's trapezoid function."""
-    line = [line for line in text.split("\n") if line.startswith(".func trapezoid(x)")]
-    assert len(line) == 1, "the deck must define the input waveform once"
-    body = line[0].split("{", 1)[1].rsplit("}", 1)[0].replace(" ", "")
-    terms = re.findall(r"([-+]?[0-9.]+)\*sin\((?:([0-9]+)\*)?x\)", body)
-    assert terms and "".join(f"{value}*sin({order + '*' if order else ''}x)" for value, order in terms) == \
-        body.lstrip("+"), "the waveform holds a term that is not a harmonic"
-    return [(int(order or 1), float(value)) for value, order in terms]
+def test_deck_needs_the_drive():
+    print("a deck without a measured drive raises")
+    changes, stop = divider.schedule(3.1e9, (0, 1, 2, 3))
+    with pytest.raises(BenchError):
+        divider.deck(3.1e9, changes, stop, 5e-12, "run.txt", divider.signal_vectors(), VDD)
 
 
-def deviation_from_trapezoid(terms, edge=0.35):
-    """Largest distance of the summed harmonics from a trapezoid of unit swing, rising through zero at 0."""
-    phase = np.linspace(-0.5, 0.5, 4001)
-    ideal = np.clip(phase / (edge / 2), -1, 1)
-    ideal = np.where(np.abs(phase) > 0.5 - edge / 2, np.sign(phase) * (0.5 - np.abs(phase)) / (edge / 2), ideal)
-    wave = sum(value * np.sin(order * 2 * np.pi * phase) for order, value in terms)
-    return float(np.max(np.abs(wave - ideal)))
-
-
-def test_input_follows_the_trapezoid():
-    print("the input waveform stays within 3 % of its swing from a trapezoid of 35 % edges")
-    terms = trapezoid_terms((Path(divider.HERE) / "divider.sp").read_text())
-    assert [order for order, _ in terms] == [1, 3, 5, 7, 9]
-    assert deviation_from_trapezoid(terms) < 0.03
-    print("a fifth harmonic of the wrong sign, or a fundamental alone, is caught")
-    flipped = [(order, -value if order == 5 else value) for order, value in terms]
-    assert deviation_from_trapezoid(flipped) > 0.06
-    assert deviation_from_trapezoid(terms[:1]) > 0.06
-    with pytest.raises(AssertionError):
-        trapezoid_terms(".func trapezoid(x) {1.03*sin(x) - 0.02*cos(3*x)}")
+def test_front_end_vectors_leave_out_the_inner_nodes():
+    print("the front end alone saves no supply current or tail node")
+    names = divider.signal_vectors(frontend=True)
+    assert "v(div)" in names and "v(sel3)" in names
+    assert not [name for name in names if name.startswith("i(") or ".t" in name or ".xu" in name]
+    assert "v(xfront.t1)" in divider.signal_vectors()

@@ -39,3 +39,14 @@ def test_garbled_limits_stop_the_table(tmp_path):
     broken.write_text("[[spec]\nname = ")
     with pytest.raises(SystemExit):
         results.sources(broken)
+
+
+def test_front_end_rows_name_the_extracted_layout():
+    found = results.sources()
+    assert found["Output periods not equal to N, every code, inputs 2.2 to 3.1 GHz"] == "schematic, front end extracted"
+    rows = HEAD + ["| Least distance of a phase switch from either edge of its glitch-free window, inputs 2.2 to "
+                   "3.1 GHz, every code | at least 60 | 70 | met |"]
+    out = results.with_sources(rows, found)
+    assert out[2].endswith("| extracted layout |")
+    rows = HEAD + ["| Output periods not equal to N, every code, inputs 2.2 to 3.1 GHz | at most 0 | 0 | met on the schematic |"]
+    assert results.with_sources(rows, found)[2].endswith("| met | schematic, front end extracted |")

@@ -17,11 +17,4 @@ Xq4 qp qn eh vss npn13G2 Nx=1
 * and the smallest device gives the least capacitance
 Xq5 ed cp tail vss npn13G2 Nx=1
 Xq6 eh cn tail vss npn13G2 Nx=1
-
-* Wire loads
-XW1 qp vss cparasitic c=4f
-XW2 qn vss cparasitic c=4f
-XW3 ed vss cparasitic c=2f
-XW4 eh vss cparasitic c=2f
-XW5 tail vss cparasitic c=3f
 .ends div_latch

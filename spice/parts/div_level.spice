@@ -12,14 +12,9 @@ XM4 amp mir vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68
 XM5 ns nbias vss vss sg13_lv_nmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Output inverters. The first has a low threshold to keep the phase duty at or above 50 % in the slow corners,
-* and the second is sized for the pass gate, two select stacks and 12 fF of wire
+* and the second is sized for the pass gate, two select stacks and about 11 fF of wire
 XM7 mid amp vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XM8 mid amp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XM9 out mid vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XM10 out mid vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.7u ps=10.7u
-
-* Wire loads
-XW1 amp vss cparasitic c=2f
-XW2 mid vss cparasitic c=2f
-XW3 mir vss cparasitic c=2f
 .ends div_level

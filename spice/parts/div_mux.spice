@@ -36,21 +36,11 @@ XMc1 nc late vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.6
 XMc2 z mux pc vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMc3 pc late vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* Output driver for three TSPC clocks, a kit inverter and 15 fF of wire
+* Output driver for three TSPC clocks, a kit inverter and about 12 fF of wire
 XMo0 f4 z vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMo1 f4 z vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 
 * Keeper, weak feedback through long devices
 XMk0 z f4 vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMk1 z f4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* Wire loads
-XW1 mux vss cparasitic c=8f
-XW2 selb0 vss cparasitic c=3f
-XW3 selb1 vss cparasitic c=3f
-XW4 selb2 vss cparasitic c=3f
-XW5 selb3 vss cparasitic c=3f
-XW7 late vss cparasitic c=2f
-XW10 d1 vss cparasitic c=1f
-XW8 z vss cparasitic c=2f
 .ends div_mux

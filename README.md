@@ -1,6 +1,6 @@
 # Ormsel
 
-Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock transmitter of a die-to-die link. It multiplies a 150 MHz reference by N = 16 + M (M = 0 to 3) to give 2.40, 2.55, 2.70 or 2.85 GHz, and relocks on every change of the link's rate. A three-stage HBT ring DCO is divided by a phase-switching prescaler with semi-sequential selection logic, a signed Vernier TDC compares the divider edge with the reference, and SystemVerilog logic at the reference rate closes a proportional-integral loop onto the DCO's band and fine codes. Every block clocked at the quarter rate or above is transistors, in hand-written SPICE on the kit's devices.
+Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock transmitter of a die-to-die link. It multiplies a 150 MHz reference by N = 16 + M (M = 0 to 3) to give 2.40, 2.55, 2.70 or 2.85 GHz, and relocks on every change of the link's rate. A three-stage HBT ring DCO is divided by a phase-switching prescaler with semi-sequential selection logic, a signed Vernier TDC compares the divider edge with the reference, and SystemVerilog logic at the reference rate closes a proportional-integral loop onto the DCO's band and fine codes. Every block clocked at the quarter rate or above is transistors, in hand-written SPICE on the kit's devices. The divider front end is drawn, and every bench that holds it simulates its extracted layout.
 
 ```
  ref (50 ohm) --> ref buffer --+----------------------------------+
@@ -69,7 +69,7 @@ table shows as unmet or missing are listed with their reasons in `signoff/pendin
 
 ## Getting started
 
-You need the machine's tools: ngspice 45, Icarus Verilog, Verilator, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the machine's tools: ngspice 45, Icarus Verilog, Verilator, Yosys, KLayout (which draws the front end), Magic and Netgen, Python 3 with NumPy, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -78,7 +78,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | The main job: builds the logic, closes the loop at the typical corner (settling run and ten reference cycles on transistors) and plots the lock transient to `doc/plots/lock_transient.png` |
 | `make check` | The tests: unit tests of every measurement and of the logic, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` is what CI runs (`.ci/run`). The Python packages that the project imports (matplotlib, pytest and cocotb, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples, and runs the logic bench (cocotb around the RTL in Icarus) once.
+`make check` is what CI runs (`.ci/run`). Both build the drawn front end's GDS into `build/layout/` first. The Python packages that the project imports (matplotlib, pytest and cocotb, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples, and runs the logic bench (cocotb around the RTL in Icarus) once.
 
 ### Bench cost
 
@@ -109,15 +109,23 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `make model CORNER=ss_hot` | The model bench at one corner, and `doc/phase_noise.png` from it |
 | `make divider-sweep CORNER=ss_hot` | The divider from 2.2 to 3.1 GHz in 20 MHz steps at one corner, written to `doc/sweeps/` |
 | `make tables` | The gm/ID, fT and delay tables of `doc/tables/`, regenerated with ngspice |
+| `make layout-plot` | The drawn front end's GDS and its plot, `doc/frontend_layout.png` |
+
+## Drawn front end
+
+The divider front end (both CML stages with their followers, the four level converters, the multiplexer and the glitch filter) is drawn by `layout/div_frontend.py`, a KLayout script that places the kit's PCells and draws the wires between them. `make layout` writes `build/layout/div_frontend.gds`; the GDS is never committed. The signal runs from left to right: the first CML stage at the DCO side, its followers, the second stage, the level shift and the four converters stacked in the order of the phases, then the multiplexer, whose four phase inputs are straight wires of one length. `signoff/frontend.toml` judges the drawn block alone: zero DRC errors in the kit's KLayout deck, an LVS match (Magic and Netgen), and the switch margin of the extracted netlist at every corner. In `signoff/ormsel.toml` the block's `layout` key makes the divider, DCO, buffer and loop benches simulate the same extracted netlist (capacitance only).
+
+![Drawn divider front end](doc/frontend_layout.png)
 
 ## Sign-off status
 
-`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The OpenROAD flow, the drawn front end and the planted faults come next and are pending. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
+`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The OpenROAD flow and three of the four planted faults come next and are pending. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
+| `layout/` | The KLayout script that draws the divider front end from the kit's PCells |
 | `spice/` | One SPICE subcircuit a block (bias, dco, div_frontend, div_counter, tdc, cml_driver) and the top `ormsel_core`; their parts in `spice/parts/` |
 | `rtl/` | The loop logic in SystemVerilog and its d_cosim wrapper |
 | `benches/` | The command benches that signoff runs at each corner, their measurements, and the cocotb harness of the logic bench |

@@ -69,6 +69,22 @@ What changed from the original design, and why:
 | Largest HBT Vce (V) | 1.50 | 1.54 | 1.40 | 1.43 |
 | Least latch tail voltage (V) | 0.57 | 0.53 | 0.64 | 0.39 |
 
+## Drawn front end
+
+The divider front end is the drawn block: `layout/div_frontend.py` places the kit's PCells and writes the GDS, 292 x 51 um with 174 devices. The signal runs from left to right, from the first CML stage at the DCO side through its followers and the second stage to the level shift, the four converters stacked in the order of the phases and the multiplexer. The four phase wires between the converters and the multiplexer are straight and of one length, and so are the four quadrature wires between the CML part and the level shift. HBT pairs are single devices drawn side by side and mirror-symmetric, MOS pairs and mirrors are interdigitated (ABBA), and the unit sources of each stage's two tails are interleaved. The block passes the kit's KLayout DRC deck with no error and matches its schematic in LVS (Magic and Netgen), and its capacitance-only extraction is what every bench that holds it simulates.
+
+![Drawn divider front end](frontend_layout.png)
+
+| Net (extracted, fF to every other net) | Drawn | Schematic estimate before drawing |
+|---|---|---|
+| inp, inn | 5.9, 7.0 | 6 |
+| c2p, c2n (second stage clock) | 12.8, 14.7 | 10 |
+| lip, lin, lqp, lqn (converter inputs) | 12.4 to 14.4, with 4.6 to 4.7 to the opposite tap | 4 |
+| ph0 to ph3 | 3.1 each, plus 8 estimated in the counter | 12 |
+| sel0 to sel3 | 1.9 to 4.7, plus 10 estimated in the counter | 10 in the counter |
+
+These come from `signoff extract signoff/ormsel.toml div_frontend` on the committed script. The tap lines were first drawn as a full-height bus at three times their estimate, which under-compensated the resistive taps and shortened every phase's high time by about 20 ps. They now span only their own taps, and the speed-up capacitors are 32 fF for the drawn load. The selects that switch together in opposite directions alternate between Metal3 and Metal5. Both are described in `doc/failures.md`.
+
 ## TDC
 
 | Figure (tdc bench) | tt | ss_hot | ff_cold | ss_cold |

@@ -92,6 +92,15 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Last move without a window.** The bench stopped on a move after the last div edge, whose window had no closing edge. Such moves are not judged.
 - **Fine gain step at code 512 at ss_hot.** The most significant DAC bit is a unit source with 0.1 V across its emitter resistor, while the lower bits carry a Vbe difference, so when vb_dco sagged to 0.80 V under load the top bit fell by more than the rest. A rebuild with equal emitter drops brought the DAC's static spread under 0.7 %, but it did not lower the DCO's fine gain spread (see next), so the original DAC was kept and the spread is listed as pending.
 - **A linear DAC did not give a linear fine gain.** With a DAC linear to 0.1 %, the fine gain still spread 8.4 % at tt, because the ring's frequency bends with tail current by about 12 % across the middle 80 % of the codes. Small bits with MOhm rppd resistors also settled slowly after a code step (their resistor capacitance charged at 0.2 uA). The cure lies in the cell's current ratio or a narrower fine range.
+- **Oversized divider clock.** The divider bench drove 0.78 V peak to peak a side with 35 % edges, 2.2 to 2.8 times the 0.28 to 0.36 V that the DCO's follower gives and far steeper, and that clock set the divider's largest Vce (1.42 to 1.54 V on the first latch's clock pair). The front end is now driven through the DCO's own follower from the ring's swing, level and edge measured at each corner, and the largest Vce is 1.23 V at ss_cold and 1.25 V at ss_hot on the schematic.
+- **Drive window too short.** The first drive measurement wanted two whole periods in a 1.2 ns probe window, which holds only one at 2.1 GHz, so it failed at ss_hot. It needs one whole period.
+
+## Drawn divider front end
+
+- **Tap nodes three times their estimate.** On the first extracted netlist the new gate turned on only 52.2 ps before its window closed at 3.1 GHz and ss_hot (78.3 ps on the schematic), and 47 to 51 ps less than the schematic at 2.2 and 2.65 GHz as well. The level-shift taps carried 17 to 22 fF of wire against the 4 fF estimate, because every tap line ran the full height of the converters as a bus. The speed-up capacitors had been sized for 11 fF of tap load, so they under-compensated the dividers and each phase was high for about 20 ps less. Each tap line now spans only its feed and its two taps (12 to 14 fF, 4.7 fF of it to the opposite tap), and the capacitors are 4.6 um squares (32 fF) for the drawn load of about 24 fF. The phases' high time at 2.65 GHz came back to within 5 ps of the schematic's, and the 3.1 GHz distance to 69.0 ps.
+- **Selects coupled to their neighbours.** The move into phase 1 turned the new gate on 27 ps later than on the schematic, the move into phase 2 16 ps later, and the move into phase 3 only 3 ps later. The selects ran up the multiplexer as neighbouring Metal3 tracks and down to the block's edge as four parallel Metal2 runs, so each select that rose had the one that fell beside it, with 1.4 to 3.1 fF between them. Neighbouring tracks now alternate between Metal3 and Metal5, and the selects are labelled where they enter the multiplexer, which leaves at most 0.5 fF between any two.
+- **Phase wires lost their far end.** The schematic's 12 fF on each phase covered the wire to the multiplexer and to the counter's select flip-flops. The drawn block holds only the first (3.1 fF), so the counter, which stays a schematic, now carries 8 fF of estimated wire on each phase input.
+- **Rule and extraction slips while drawing.** pSD closer than 0.31 um between neighbouring devices (a follower's resistors against the HBT, the converter's mirror against its inverter, the multiplexer's keeper against its driver) was mended by merging or moving the implants. The deck grows nBuLay under every well wider than 3 um and each ntap1 draws its own, which left notches (NBL.a, NBL.b), so each well gets one drawn nBuLay rectangle. Via pads of 0.31 um on Metal2 to Metal5 are under the 0.144 um2 minimum area and are drawn 0.4 um wide. A part cell named like the test wrapper's top cell was renamed on writing and lost its port labels.
 
 ## Closed loop
 
