@@ -63,7 +63,6 @@ HARMONICS = (1, 3, 5, 7, 9)
 TRAPEZOID_EDGES = (0.02, 0.5)
 
 SELECT_B = "xfront.xmux.selb{}"
-TAIL_EMITTERS = ("xfront.xu1.e", "xfront.xu7.e")
 DISTANCES = ("new gate on after the window opens", "old gate off after the window opens",
              "new gate on before the window closes", "old gate off before the window closes")
 
@@ -439,14 +438,14 @@ def deck(frequency, changes, stop, step, table, vectors, vdd, devices=(), drive=
     })
 
 
-def signal_vectors(frontend=False, selects_b=None):
+def signal_vectors(frontend=False, selects_b=None, tails=()):
     """Vectors of a divider run. The front end alone keeps only what its moves and counts need."""
     names = ["v(inp)", "v(inn)", "v(div)", "v(div_half)", "v(m0)", "v(m1)", "v(vb_dco)"]
     names += [f"v(ph{k})" for k in range(PHASES)] + [f"v(sel{k})" for k in range(PHASES)]
     names += [f"v({name})" for name in selects_b or [SELECT_B.format(k) for k in range(PHASES)]]
     if not frontend:
         names += ["i(vcc)", "i(vdd)", "i(vcount)"] + [f"v(xfront.t{k})" for k in range(1, 5)]
-        names += [f"v({node})" for node in TAIL_EMITTERS]
+        names += [f"v({node})" for node in tails]
     return names
 
 
@@ -548,6 +547,28 @@ def select_b_nodes(cells):
     return nodes
 
 
+def tail_emitter_nodes(cells):
+    """Emitter nodes of one unit source on each first-stage tail (t1, t2): the isrc instance's e where the
+    netlist keeps the hierarchy, else the emitter of the first npn13G2 from the tail to vb in the flat
+    extracted netlist."""
+    body = re.search(r"^\.subckt\s+div_frontend\b(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        raise BenchError("the netlist defines no div_frontend")
+    lines = [line.split() for line in body.group(1).lower().split("\n") if line[:1] in ("x", "X")]
+    nodes = []
+    for tail in ("t1", "t2"):
+        units = [words[0] for words in lines if words[1:4] == [tail, "vb", "vss"] and words[-1] == "isrc"]
+        emitters = [words[3] for words in lines if len(words) > 5 and words[1:3] == [tail, "vb"]
+                    and words[5] == "npn13g2"]
+        if units:
+            nodes.append(f"xfront.{units[0]}.e")
+        elif emitters:
+            nodes.append(f"xfront.{emitters[0]}")
+        else:
+            raise BenchError(f"the front end netlist has no unit source on {tail}")
+    return tuple(nodes)
+
+
 def judge(table, vdd, start, selects_b=None):
     """Counts, moves and switch distances of one run's table."""
     t = table["time"]
@@ -573,7 +594,7 @@ def judge(table, vdd, start, selects_b=None):
 
 
 def count_run(folder, frequency, codes, vdd, drive_found, includes, selects_b, devices=(),
-              periods=PERIODS_PER_CODE, frontend=False):
+              periods=PERIODS_PER_CODE, frontend=False, tails=()):
     """One run at one input frequency through the codes: counts, moves, switch distances, the drive at the
     front end's input and, for the whole divider, supply power, first-stage tail Vce and, where devices are
     given, their largest Vce."""
@@ -581,7 +602,7 @@ def count_run(folder, frequency, codes, vdd, drive_found, includes, selects_b, d
     changes, stop = schedule(frequency, codes, periods)
     log(f"{name}: codes {codes} at {frequency / 1e9:.2f} GHz, {stop * 1e9:.0f} ns")
     text = spicerun.run(folder, name, deck(frequency, changes, stop, MAX_STEP, f"{name}.txt",
-                                           signal_vectors(frontend, selects_b), vdd, devices, drive_found, includes))
+                                           signal_vectors(frontend, selects_b, tails), vdd, devices, drive_found, includes))
     table = spicerun.read_table(folder / f"{name}.txt")
     t = table["time"]
     start = SYNC_END + START_PERIODS * BASE / frequency
@@ -595,7 +616,7 @@ def count_run(folder, frequency, codes, vdd, drive_found, includes, selects_b, d
         result["power"] = measure.average(t[keep], supply[keep])
         result["tail"] = min(float(table[f"v(xfront.t{k})"][keep].min()) for k in range(1, 5))
         result["tail_vce"] = min(float(np.min(table[f"v(xfront.t{k})"][keep] - table[f"v({node})"][keep]))
-                                 for k, node in zip((1, 2), TAIL_EMITTERS))
+                                 for k, node in zip((1, 2), tails))
     if devices:
         result["vce"] = largest_vce(text, devices)
 
@@ -634,6 +655,7 @@ def bench(frontend=False):
     cells = (folder / "cells.spice").read_text()
     includes, library = project_blocks(cells, DRIVE_BLOCKS)
     selects_b = select_b_nodes(cells)
+    tails = () if frontend else tail_emitter_nodes(cells)
     if includes:
         log("from the project's files: " + ", ".join(Path(line.split('"')[1]).name for line in includes.split("\n")
                                                       if line))
@@ -646,7 +668,7 @@ def bench(frontend=False):
 
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         jobs = [pool.submit(count_run, folder, frequency, codes, vdd, drive_at(drives, frequency), includes,
-                            selects_b, devices if frequency == VCE_HZ else (), periods, frontend)
+                            selects_b, devices if frequency == VCE_HZ else (), periods, frontend, tails)
                 for frequency in FREQUENCIES_HZ]
         results = [job.result() for job in jobs]
     check_runs(results, codes, frontend)

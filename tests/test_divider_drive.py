@@ -254,3 +254,28 @@ def test_select_b_missing_fails():
         divider.select_b_nodes(cells)
     with pytest.raises(BenchError):
         divider.select_b_nodes(".subckt other a\n.ends other\n")
+
+
+# first-stage tail sources
+
+def test_tail_emitters_of_the_schematic():
+    print("a netlist that keeps the unit sources names their emitter inside the first unit of each tail")
+    cells = (".subckt div_frontend vcc vdd vss vb\nXu2 t1 vb vss isrc\nXu1 t1 vb vss isrc\nXu7 t2 vb vss isrc\n"
+             "Xu13 c2ps vb vss isrc\n.ends div_frontend\n")
+    assert divider.tail_emitter_nodes(cells) == ("xfront.xu2.e", "xfront.xu7.e")
+
+
+def test_tail_emitters_of_the_extracted_netlist():
+    print("a flat extraction names the emitter of an npn from each tail to vb, tails in order t1 then t2")
+    cells = (".subckt div_frontend vcc vdd vss vb\nX12 t2 vb emitter_b vss npn13g2 nx=1\n"
+             "X3 c2ps vb emitter_c vss npn13g2 nx=1\nX9 t1 vb emitter_a vss npn13g2 nx=1\n"
+             "Xm1_Xq5 xm1_ed inp t1 vss npn13g2 nx=1\n.ends div_frontend\n")
+    assert divider.tail_emitter_nodes(cells) == ("xfront.emitter_a", "xfront.emitter_b")
+
+
+def test_tail_emitters_missing_fail():
+    print("a front end without sources on t2, or no front end, fails")
+    with pytest.raises(BenchError):
+        divider.tail_emitter_nodes(".subckt div_frontend vb\nXu1 t1 vb vss isrc\n.ends div_frontend\n")
+    with pytest.raises(BenchError):
+        divider.tail_emitter_nodes(".subckt other a\n.ends other\n")
