@@ -35,6 +35,17 @@ def bench_minutes(spec):
     return found
 
 
+def merged(specs):
+    """Bench runs of several configurations' spec folders; a bench name found in two stops the table."""
+    found = {}
+    for spec in specs:
+        for bench, runs in bench_minutes(spec).items():
+            if bench in found:
+                raise SystemExit(f"bench_cost: the bench {bench} appears in two configurations")
+            found[bench] = runs
+    return found
+
+
 def table(found, wall_minutes, cpu_minutes, name):
     """Markdown table: a row a bench, a column a corner, the other runs (mismatch samples) summed."""
     lines = [f"CPU minutes of user time, read from each bench's log in {name}.", "",
@@ -56,15 +67,15 @@ def table(found, wall_minutes, cpu_minutes, name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", help="the spec folder of a whole run, e.g. build/signoff/ormsel/spec")
+    parser.add_argument("spec", nargs="+", help="the spec folders of a whole run, e.g. build/signoff/ormsel/spec")
     parser.add_argument("--wall", type=float, required=True, help="wall minutes of the whole .ci/run")
     parser.add_argument("--cpu", type=float, required=True, help="user CPU minutes of the whole .ci/run")
     parser.add_argument("--name", required=True, help="the run that made the figures")
     parser.add_argument("--readme", type=Path, help="write the table between the cost markers of this file")
     arguments = parser.parse_args()
 
-    print(f"bench_cost: reading {arguments.spec}", flush=True)
-    text = table(bench_minutes(arguments.spec), arguments.wall, arguments.cpu, arguments.name)
+    print(f"bench_cost: reading {', '.join(arguments.spec)}", flush=True)
+    text = table(merged(arguments.spec), arguments.wall, arguments.cpu, arguments.name)
     if arguments.readme is None:
         print(text)
         return 0

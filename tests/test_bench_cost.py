@@ -46,3 +46,15 @@ def test_garbled_cpu_line_fails(tmp_path):
     write_run(tmp_path, "tdc", "tt", "bench cpu minutes lots\n")
     with pytest.raises(SystemExit):
         bench_cost.bench_minutes(tmp_path)
+
+
+def test_two_configurations_add_up(tmp_path):
+    print("the benches of two configurations' spec folders are listed together")
+    write_run(tmp_path / "a", "frontend", "tt", "bench cpu minutes 4.00\n")
+    write_run(tmp_path / "b", "divider", "tt", "bench cpu minutes 9.00\n")
+    found = bench_cost.merged([tmp_path / "a", tmp_path / "b"])
+    assert found == {"frontend": {"tt": 4.0}, "divider": {"tt": 9.0}}
+    print("a bench name in both stops the table")
+    write_run(tmp_path / "b", "frontend", "ss_hot", "bench cpu minutes 1.00\n")
+    with pytest.raises(SystemExit, match="two configurations"):
+        bench_cost.merged([tmp_path / "a", tmp_path / "b"])

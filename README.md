@@ -20,44 +20,45 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run signoff/ormsel.toml`, the clean-clone .ci/run of 2026-12-23, at commit 68bf030.
-The Source column says where each figure comes from. Schematic figures are hand-written transistor SPICE
-with junction areas and estimated wire loads, at the four corners of the locked limits. Model figures come
-from the z-domain model with its parameters measured at the same corner in the same bench. Rows that the
-table shows as unmet or missing are listed with their reasons in `signoff/pending`.
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, the clean-clone .ci/run of 2026-12-23,
+at commit eaf4f4f. The Source column says where each figure comes from. Schematic figures are hand-written
+transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
+every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
+figures come from the z-domain model with its parameters measured at the same corner in the same bench.
+Rows that the table shows as unmet or missing are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band | at most 2.4 | 2.246 | GHz | ff_cold | 1.4857 | 2.246 | met on the schematic | schematic |
-| Highest frequency of the highest band | at least 2.85 | 3.0292 | GHz | ss_hot | 3.0292 | 4.6669 | met on the schematic | schematic |
-| Least overlap of adjacent bands, as a share of a band | at least 20 | 40.249 | % | ss_cold | 40.249 | 45.501 | met on the schematic | schematic |
-| Divider periods at M = 0 not equal to 16 DCO periods, every band at both ends of the fine range | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
-| Largest differential nonlinearity of the fine DAC's current at the tail's operating voltage, every major carry | at most 1 | 0.12235 | LSB | ff_cold | 0.013075 | 0.12235 | met on the schematic | schematic |
-| Largest collector-emitter voltage of any HBT in the oscillator bench | at most 1.6 | 1.4317 | V | ff_cold | 1.2981 | 1.4317 | met on the schematic | schematic |
-| Largest collector-emitter voltage of any HBT in the divider bench | at most 1.6 | 1.536 | V | ss_hot | 1.399 | 1.536 | met on the schematic | schematic |
-| Largest collector-emitter voltage of any HBT in the buffer bench | at most 1.6 | 1.4292 | V | ff_cold | 1.2505 | 1.4292 | met on the schematic | schematic |
-| Output periods not equal to N, every code, inputs 2.2 to 3.1 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
-| Output periods whose count was checked | at least 64 | 72 |  | tt | 72 | 72 | met on the schematic | schematic |
-| Least distance of a phase switch from either edge of its glitch-free window | at least 60 | 65.5 | ps | ss_cold | 65.5 | 148.5 | met on the schematic | schematic |
-| Output duty cycle, untrimmed | at least 47, at most 53 | 49.907 | % | ff_cold | 49.907 | 50.051 | met on the schematic | schematic |
-| Output duty cycle in the mismatch run | at least 47, at most 53 | 50.934 | % | tt sample 3 | 49.415 | 50.934 | met on the schematic | schematic |
+| Lowest frequency of the lowest band | at most 2.4 | 2.2458 | GHz | ff_cold | 1.4857 | 2.2458 | met | schematic, front end extracted |
+| Highest frequency of the highest band | at least 2.85 | 3.0285 | GHz | ss_hot | 3.0285 | 4.6662 | met | schematic, front end extracted |
+| Least overlap of adjacent bands, as a share of a band | at least 20 | 40.242 | % | ss_cold | 40.242 | 45.601 | met | schematic, front end extracted |
+| Divider periods at M = 0 not equal to 16 DCO periods, every band at both ends of the fine range | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted |
+| Largest differential nonlinearity of the fine DAC's current at the tail's operating voltage, every major carry | at most 1 | 0.12235 | LSB | ff_cold | 0.013075 | 0.12235 | met | schematic, front end extracted |
+| Largest collector-emitter voltage of any HBT in the oscillator bench | at most 1.6 | 1.4319 | V | ff_cold | 1.2988 | 1.4319 | met | schematic, front end extracted |
+| Largest collector-emitter voltage of any HBT in the divider bench | at most 1.6 | 1.395 | V | ff_cold | 1.23 | 1.395 | met | schematic, front end extracted |
+| Largest collector-emitter voltage of any HBT in the buffer bench | at most 1.6 | 1.4289 | V | ff_cold | 1.2551 | 1.4289 | met | schematic, front end extracted |
+| Output periods not equal to N, every code, inputs 2.2 to 3.1 GHz | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted |
+| Output periods whose count was checked | at least 64 | 72 |  | tt | 72 | 72 | met | schematic, front end extracted |
+| Least distance of a phase switch from either edge of its glitch-free window | at least 60 | 72.96 | ps | ss_cold | 72.96 | 145.5 | met | schematic, front end extracted |
+| Output duty cycle, untrimmed | at least 47, at most 53 | 50.066 | % | ss_hot | 49.936 | 50.066 | met | schematic, front end extracted |
+| Output duty cycle in the mismatch run | at least 47, at most 53 | 51.082 | % | tt sample 3 | 49.377 | 51.082 | met | schematic, front end extracted |
 | Signed TDC span, most negative to most positive | at least 417 | 463.26 | ps | ff_cold | 463.26 | 880.88 | met on the schematic | schematic |
 | Closed-loop -3 dB bandwidth of the phase transfer after normalisation | at least 4, at most 6 | 5.8477 | MHz | tt | 5.8477 | 5.8477 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin in the high gear, worst over normalisation errors of 0.87 and 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.36 | us | ff_cold | 1.8333 | 2.36 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.36 | us | ff_cold | 0.27333 | 0.36 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.4465 | ps | ss_cold | 4.4563 | 5.4465 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.36 | us | ff_cold | 0.26667 | 0.36 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.3564 | ps | ss_cold | 4.4382 | 5.3564 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Relock from standby with kept codes | at most 300 | 226.67 | ns | tt | 226.67 | 226.67 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
-| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 43.874 | ps | tt | 43.874 | 43.874 | met on the schematic | schematic (loop runs) |
-| Output periods not equal to N in ten reference cycles on transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic (loop runs) |
-| Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.1442 |  | tt | 0.1442 | 0.1442 | met on the schematic | schematic (loop runs) |
-| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 55.596 | ps | ss_hot | 40.848 | 55.596 | met on the schematic | schematic (loop runs) |
-| Output periods not equal to N in ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic (loop runs) |
-| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.19196 |  | ss_hot | 0.056735 | 0.19196 | met on the schematic | schematic (loop runs) |
-| Model against the simulated loop: settling time after a phase step | at most 20 | 1.5634 | % | ss_cold | 0.51132 | 1.5634 | met on the schematic | schematic (loop runs) |
-| Model against the simulated loop: overshoot after a phase step | at most 20 | 9.2706 | % | ss_cold | 4.8468 | 9.2706 | met on the schematic | schematic (loop runs) |
-| Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.945 | mW | tt | 42.945 | 42.945 | met on the schematic | schematic (loop runs) |
+| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 46.588 | ps | tt | 46.588 | 46.588 | met | schematic, front end extracted (loop runs) |
+| Output periods not equal to N in ten reference cycles on transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
+| Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.12564 |  | tt | 0.12564 | 0.12564 | met | schematic, front end extracted (loop runs) |
+| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 55.488 | ps | ss_hot | 40.21 | 55.488 | met | schematic, front end extracted (loop runs) |
+| Output periods not equal to N in ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
+| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.22864 |  | ss_hot | 0.075665 | 0.22864 | met | schematic, front end extracted (loop runs) |
+| Model against the simulated loop: settling time after a phase step | at most 20 | 1.5297 | % | ss_cold | 0.37537 | 1.5297 | met | schematic, front end extracted (loop runs) |
+| Model against the simulated loop: overshoot after a phase step | at most 20 | 10.739 | % | ss_cold | 3.6173 | 10.739 | met | schematic, front end extracted (loop runs) |
+| Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.798 | mW | tt | 42.798 | 42.798 | met | schematic, front end extracted (loop runs) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Cases of the logic bench that ran and passed | at least 6 | 19 |  | tt | 19 | 19 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
@@ -65,6 +66,7 @@ table shows as unmet or missing are listed with their reasons in `signoff/pendin
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
 | Violations left by the detailed router and the antenna check | at most 0 |  |  |  |  |  | not measured | routed logic |
 | Power of the placed and routed logic at 150 MHz | at most 5 |  | mW |  |  |  | not measured (stretch) | routed logic |
+| Least distance of a phase switch from either edge of its glitch-free window, inputs 2.2 to 3.1 GHz, every code | at least 60 | 72.94 | ps | ss_cold | 72.94 | 145.5 | met | extracted layout |
 <!-- results:end -->
 
 ## Getting started
@@ -82,24 +84,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which fits 30 minutes on 8 cores and CI's 120 minutes on 2. The run below ended in SIGNOFF OPEN and misses that aim, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The loop bench's settling run holds the transistor TDC, whose two delay lines switch for most of every reference cycle, so it costs about 65 CPU-seconds a cycle. Benches took more CPU time beside the others than alone: the divider bench took 23.4 CPU-minutes at tt and 25.7 at ss_cold on its own, against 29.9 and 34.8 in this run.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which fits 30 minutes on 8 cores and CI's 120 minutes on 2. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml and SIGNOFF PASS for signoff/frontend.toml and misses that aim, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The loop bench's settling run holds the transistor TDC, whose two delay lines switch for most of every reference cycle, so it costs about 65 CPU-seconds a cycle. The drawn front end added to the cost. The divider bench took 42 to 54 CPU-minutes a corner, against 30 to 35 on the schematic in the run of 68bf030, because it now measures the ring's drive at its corner from DCO runs, drives the front end through the DCO's follower and simulates the extracted netlist. The front-end bench of `signoff/frontend.toml` took 18 to 22 a corner.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in the clean-clone .ci/run of 2026-12-23 at commit 68bf030 on 8 cores.
+CPU minutes of user time, read from each bench's log in the clean-clone .ci/run of 2026-12-23 at commit eaf4f4f on 8 cores.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 80.7 | 68.8 | 91.7 | 80.6 |  | 321.8 |
-| divider | 29.9 | 30.5 | 35.0 | 34.8 |  | 130.2 |
-| buffer | 1.9 | 2.2 | 2.5 | 2.5 | 23.4 (16) | 32.6 |
-| model | 6.0 | 9.0 | 6.6 | 7.1 |  | 28.8 |
-| dco | 6.1 | 7.3 | 7.2 | 7.3 |  | 27.9 |
-| tdc | 2.1 | 2.6 | 2.6 | 2.0 |  | 9.3 |
+| loop | 80.7 | 71.0 | 91.3 | 81.8 |  | 324.8 |
+| divider | 42.0 | 42.9 | 48.6 | 53.6 |  | 187.1 |
+| frontend | 18.1 | 18.0 | 21.0 | 22.5 |  | 79.6 |
+| buffer | 2.4 | 2.7 | 3.1 | 3.1 | 28.5 (16) | 39.8 |
+| model | 7.0 | 10.8 | 7.9 | 8.0 |  | 33.7 |
+| dco | 6.8 | 8.6 | 8.5 | 8.6 |  | 32.6 |
+| tdc | 2.4 | 2.9 | 2.7 | 2.8 |  | 10.7 |
 | logic | 0.9 |  |  |  |  | 0.9 |
-| All benches | | | | | | 551.4 |
+| All benches | | | | | | 709.2 |
 
-The whole `.ci/run` took 79 minutes of wall time and 553 CPU minutes of user time, against 240.
+The whole `.ci/run` took 101 minutes of wall time and 711 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:

@@ -1,6 +1,6 @@
 # Ormsel datasheet
 
-Ormsel is an all-digital PLL for the forwarded clock of a die-to-die transmitter on IHP SG13G2. It takes a 150 MHz reference and gives 2.40, 2.55, 2.70 or 2.85 GHz (N = 16 + ratio) as a differential CML clock. Every figure below comes from the schematic (hand-written transistor SPICE with junction areas and estimated wire loads) and names the bench and corner that made it. Figures of the z-domain model, of the drawn divider front end and of the routed logic do not exist yet, and the rows that need them stand in `signoff/pending`.
+Ormsel is an all-digital PLL for the forwarded clock of a die-to-die transmitter on IHP SG13G2. It takes a 150 MHz reference and gives 2.40, 2.55, 2.70 or 2.85 GHz (N = 16 + ratio) as a differential CML clock. Every figure below names the bench and corner that made it and where it comes from: the schematic (hand-written transistor SPICE with junction areas and estimated wire loads), the extracted layout of the divider front end, which every bench that holds that block simulates, or the z-domain model. The routed logic does not exist yet, and the rows that need it stand in `signoff/pending`.
 
 ## Pins
 
@@ -35,7 +35,7 @@ Supply power of the whole transistor loop at tt is the loop bench's `power_mw` (
 
 The DCO covers its range in sixteen bands, and the fine DAC covers at least 1.25 times the largest band step, so a ratio change moves at most two bands.
 
-| Figure (dco bench) | tt | ss_hot | ff_cold | ss_cold |
+| Figure (dco bench, schematic with the front end's estimated wire loads, before it was drawn) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Lowest frequency, band 0 fine 0 (GHz) | 1.795 | 1.465 | 2.205 | 1.503 |
 | Highest frequency, band 15 fine 1023 (GHz) | 3.715 | 3.002 | 4.575 | 3.147 |
@@ -45,7 +45,7 @@ The DCO covers its range in sixteen bands, and the fine DAC covers at least 1.25
 | Fine gain spread over the middle 80 % of codes (%) | 7.9 | 13.1 | 7.2 | 8.6 |
 | Divider periods at M = 0 not equal to 16 | 0 | 0 | 0 | 0 |
 
-These were made by `signoff sim signoff/ormsel.toml dco --corner CORNER` with the real divider and driver as loads. The thinnest margin is at ss_hot, where 2.85 GHz needs band 15. The fine gain spread exceeds the plan's 8 % at ss_hot and ss_cold and is listed as pending.
+These were made by `signoff sim signoff/ormsel.toml dco --corner CORNER` with the real divider and driver as loads, before the front end was drawn. The README's results table gives the rows of the latest run, which holds the extracted front end. The thinnest margin is at ss_hot, where 2.85 GHz needs band 15. The fine gain spread exceeds the plan's 8 % at ss_hot and ss_cold and is listed as pending.
 
 ## Divider
 
@@ -61,13 +61,19 @@ What changed from the original design, and why:
 | Range | 1.49 to 1.64 GHz, N = 64 to 79 | 2.2 to 3.1 GHz for every code, and 1.5 to 4.6 GHz at M = 0 |
 | Margins | Worst-case post-layout window (Fig. 7) | Every switch at least 60 ps inside both edges of its window, measured from the window's opening to the new gate turning on and from the old gate turning off to the window's closing |
 
-| Figure (divider bench, every code at 2.2, 2.65 and 3.1 GHz) | tt | ss_hot | ff_cold | ss_cold |
+| Figure (divider bench, every code at 2.2, 2.65 and 3.1 GHz, extracted front end, clean-clone .ci/run of 2026-12-23 at eaf4f4f) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Count errors | 0 | 0 | 0 | 0 |
 | Periods checked | 72 | 72 | 72 | 72 |
-| Least switch margin (ps) | 150 | 112 | 110 | 103 |
-| Largest HBT Vce (V) | 1.50 | 1.54 | 1.40 | 1.43 |
-| Least latch tail voltage (V) | 0.57 | 0.53 | 0.64 | 0.39 |
+| Least switch margin (ps) | 145.5 | 100.1 | 109.3 | 73.0 |
+| Least switch margin, front end alone (frontend bench, ps) | 145.5 | 100.2 | 109.3 | 72.9 |
+| Least switch margin on the schematic before drawing (ps) | 148.6 | 78.4 | 111.6 (old drive) | 65.5 |
+| Largest HBT Vce (V) | 1.31 | 1.25 | 1.40 | 1.23 |
+| Least latch tail voltage (V) | 0.59 | 0.61 | 0.63 | 0.39 |
+| Least Vce of a first-stage tail source (V) | 0.49 | 0.51 | 0.53 | 0.30 |
+| Power with bias and counter (mW) | 11.0 | 9.6 | 12.8 | 8.2 |
+
+The divider benches drive the front end through the DCO's own follower from a source fitted to the ring's swing, level and 20-80 % edge, which each bench measures at its corner from the DCO at codes near 2.2, 2.65 and 3.1 GHz (0.28 to 0.36 V peak to peak a side, edges of 68 to 100 ps). The schematic row comes from the divider bench with that drive on the schematic as it stood before drawing, with its estimated wire loads (tt in a run of `signoff sim` at eaf4f4f with the old schematic files, ss_hot and ss_cold in the runs made while the drive was built). The ff_cold schematic figure is from the clean-clone run at 68bf030 with the earlier, larger drive, because no schematic run with the new drive was made there.
 
 ## Drawn front end
 
@@ -87,7 +93,7 @@ These come from `signoff extract signoff/ormsel.toml div_frontend` on the commit
 
 ## TDC
 
-| Figure (tdc bench) | tt | ss_hot | ff_cold | ss_cold |
+| Figure (tdc bench, schematic) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Span (ps) | 660 | 924 | 500 | 870 |
 | Mean step (ps) | 10.5 | 14.7 | 7.9 | 13.8 |
@@ -98,7 +104,7 @@ The count of ones is 32 at zero phase error and rises as the div edge comes late
 
 ## Output clock
 
-| Figure (buffer bench) | tt | ss_hot | ff_cold | ss_cold |
+| Figure (buffer bench, schematic with the front end's estimated wire loads, before it was drawn) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | Duty cycle at 2.40 / 2.85 GHz (%) | 50.0 / 50.0 | 49.9 / 50.0 | 49.9 / 50.0 | 50.0 / 50.1 |
 | Single-ended swing (mV) | 415 | 408 | 415 | 353 |
@@ -165,4 +171,4 @@ The loop bench closes the loop twice at each corner. The settling run keeps the 
 
 ## Known limitations
 
-The drawn front end, the routed logic and the fractional mode are not built yet. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
