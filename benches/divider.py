@@ -551,15 +551,14 @@ def tail_emitter_nodes(cells):
     """Emitter nodes of one unit source on each first-stage tail (t1, t2): the isrc instance's e where the
     netlist keeps the hierarchy, else the emitter of the first npn13G2 from the tail to vb in the flat
     extracted netlist."""
-    body = re.search(r"^\.subckt\s+div_frontend\b(.*?)^\.ends", cells, re.M | re.S | re.I)
-    if not body:
+    library = netlist.subcircuits(cells)
+    if "div_frontend" not in library:
         raise BenchError("the netlist defines no div_frontend")
-    lines = [line.split() for line in body.group(1).lower().split("\n") if line[:1] in ("x", "X")]
+    instances = library["div_frontend"][1]
     nodes = []
     for tail in ("t1", "t2"):
-        units = [words[0] for words in lines if words[1:4] == [tail, "vb", "vss"] and words[-1] == "isrc"]
-        emitters = [words[3] for words in lines if len(words) > 5 and words[1:3] == [tail, "vb"]
-                    and words[5] == "npn13g2"]
+        units = [name for name, pins, block in instances if block == "isrc" and pins == [tail, "vb", "vss"]]
+        emitters = [pins[2] for _, pins, block in instances if block == "npn13g2" and pins[:2] == [tail, "vb"]]
         if units:
             nodes.append(f"xfront.{units[0]}.e")
         elif emitters:
