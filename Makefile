@@ -20,11 +20,19 @@ build: deps $(BUILD_TARGETS)
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Run sign-off on every configuration, then list what is still pending
+# Run sign-off on every configuration side by side, then list what is still pending
+# Each configuration's output goes to its own log and is printed once all have ended.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, output in build/$$name.signoff.log"; \
+	  signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/$$name.signoff.log; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -32,7 +32,6 @@ DNL_CARRIES = tuple(range(2**DNL_LOW_BIT, FINE_TOP + 1, 2**DNL_LOW_BIT))
 # it off the first aid solves in under 10 s at tt, ss_hot and ss_cold
 VB_GUESS = ".nodeset v(vb_dco)=0.9 v(vb_div)=0.9 v(vb_drv)=0.9"
 OP_AIDS = (VB_GUESS, VB_GUESS + "\n.options noopiter", ".options noopiter", "")
-OP_MINUTES = 1.5
 
 # Band plan of each process at 27 C: a frequency at or below band 15 at fine code 0, and one at or above
 # band 15 at the top code. Both fall by 0.031 % a kelvin, as from ss_cold to ss_hot. The first sizes the
@@ -356,7 +355,7 @@ def operating_point(folder, name, probe):
         (folder / f"{name}_op.txt").unlink(missing_ok=True)
         try:
             deck = spicerun.fill(HERE / "dco.sp", probe | {"START": aid})
-            spicerun.run(folder, f"{name}_op", deck, minutes=OP_MINUTES)
+            spicerun.run(folder, f"{name}_op", deck)
         except BenchError as error:
             log(f"operating point attempt {attempt + 1} failed: {str(error)[:120]}")
             continue
@@ -523,7 +522,7 @@ def dac_currents(folder, voltages, corner):
                     f"floor(v(code) / {2**(bit + 1)} + 0.5 / {2**(bit + 1)}))")
     deck = spicerun.fill(HERE / "dco_dnl.sp", held | {"PRELUDE": spicerun.prelude(), "BITS": "\n".join(bits),
                                                        "CODES": "\n".join(control)})
-    spicerun.run(folder, "dco_dnl", deck, minutes=5)
+    spicerun.run(folder, "dco_dnl", deck)
     currents = read_dac_currents(Path(folder) / "dco_dnl.txt", codes)
     log(f"DAC at sink {held['SINK']} V and tail {held['TAIL']} V: {currents[0] * 1e6:.3f} to "
         f"{currents[FINE_TOP] * 1e6:.3f} uA at {corner['name']}")

@@ -23,6 +23,9 @@ ERROR = re.compile(
     re.M)
 
 
+ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)", re.M)
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -117,28 +120,53 @@ def fill(template, values):
     return text
 
 
-def run(folder, name, deck, minutes=30):
+def run(folder, name, deck):
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode there and return its log.
 
-    Any error line, a non-zero exit or a time-out raises BenchError, so no figure is printed from a failed run.
+    Any error line or a non-zero exit raises BenchError, so no figure is printed from a failed run. The run
+    has no time-out of its own, because its length is set by the deck's counts and signoff's minutes key
+    guards the whole bench.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     log(f"ngspice {name} in {folder}")
-    try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60, text=True, errors="replace")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice {name} timed out after {minutes} minutes") from None
-    text = done.stdout
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=ngspice_environment(folder),
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          errors="replace") as process:
+        text = process.stdout.read()
+        returncode, usage = reaped(process)
     (folder / f"{name}.log").write_text(text)
+    log_cost(name, usage, text)
     found = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-    if found or done.returncode != 0:
-        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {'; '.join(found[:3])}; see {folder}/{name}.log")
+    if found or returncode != 0:
+        raise BenchError(f"ngspice {name} failed (exit {returncode}): {'; '.join(found[:3])}; see {folder}/{name}.log")
     return text
+
+
+def ngspice_environment(folder):
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+
+
+def reaped(process):
+    """Wait for a child and return its exit code and its own resource use.
+
+    The child is reaped here with wait4, because Popen.wait keeps no resource use, and a run's CPU time
+    cannot be told from the bench's total while other runs go on beside it.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage
+
+
+def time_points(text):
+    """Rows that ngspice reports for the analyses of one run, summed."""
+    return sum(int(found) for found in ROWS.findall(text))
+
+
+def log_cost(name, usage, text):
+    """One line of a run's CPU seconds and time points, which scripts/bench_cost.py reads."""
+    log(f"ngspice run {name} cpu seconds {usage.ru_utime:.1f} time points {time_points(text)}")
 
 
 def read_table(path):

@@ -6,7 +6,6 @@ import re
 import subprocess
 import sys
 import threading
-import time
 from pathlib import Path
 
 import numpy as np
@@ -274,20 +273,18 @@ def settling(table, names, starts, reads, level):
 class Session:
     """ngspice in pipe mode, given one block of commands at a time."""
 
-    def __init__(self, folder, name, deck, minutes=10):
+    def __init__(self, folder, name, deck):
         self.folder = Path(folder)
         self.name = name
         self.text = []
         self.count = 0
-        self.deadline = time.monotonic() + minutes * 60
         path = self.folder / f"{name}.sp"
         path.write_text(deck if deck.endswith("\n") else deck + "\n")
-        environment = os.environ | {"SPICE_USERINIT_DIR": str(self.folder), "PDK": "ihp-sg13g2",
-                                    "OMP_NUM_THREADS": "1"}
         spicerun.log(f"ngspice {name} in {self.folder}, driven cycle by cycle")
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=self.folder,
-                                        env=environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, errors="replace", bufsize=1)
+                                        env=spicerun.ngspice_environment(self.folder), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        errors="replace", bufsize=1)
         self.lines = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
 
@@ -314,10 +311,7 @@ class Session:
             self.fail("stopped taking commands")
         printed = []
         while True:
-            try:
-                line = self.lines.get(timeout=max(self.deadline - time.monotonic(), 0.1))
-            except queue.Empty:
-                self.fail("timed out")
+            line = self.lines.get()
             if line is None:
                 self.fail("ended before its commands did")
             self.text.append(line)
@@ -333,7 +327,8 @@ class Session:
 
     def close(self, kill=False):
         """End ngspice and keep its log; a non-zero exit raises unless the session is already failing."""
-        if self.process.poll() is None:
+        usage = None
+        if self.process.returncode is None:
             if kill:
                 self.process.kill()
             else:
@@ -342,19 +337,14 @@ class Session:
                     self.process.stdin.flush()
                 except OSError:
                     pass
-            try:
-                self.process.wait(timeout=60)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                self.process.wait()
+            _, usage = spicerun.reaped(self.process)
         while True:
-            try:
-                line = self.lines.get(timeout=1)
-            except queue.Empty:
-                break
+            line = self.lines.get()
             if line is None:
                 break
             self.text.append(line)
+        if usage is not None:
+            spicerun.log_cost(self.name, usage, "".join(self.text))
         (self.folder / f"{self.name}.log").write_text("".join(self.text))
         if not kill and self.process.returncode != 0:
             raise spicerun.BenchError(f"ngspice {self.name} exited with {self.process.returncode}; "

@@ -8,6 +8,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 CPU_LINE = re.compile(r"^bench cpu minutes ([0-9.]+)\s*$", re.M)
+RUN_LINE = re.compile(r"^ngspice run (\S+) cpu seconds ([0-9.]+) time points ([0-9]+)\s*$")
 BEGIN, END = "<!-- cost:begin -->", "<!-- cost:end -->"
 
 
@@ -33,6 +34,54 @@ def bench_minutes(spec):
     if not found:
         raise SystemExit(f"bench_cost: no bench runs under {spec}")
     return found
+
+
+def run_costs(spec):
+    """CPU seconds and time points of every ngspice run of every bench run, as
+    {bench: {bench run: {ngspice run: [cpu seconds, time points]}}}, runs of one name summed.
+
+    A line that begins like a cost line but does not parse stops the table.
+    """
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise SystemExit(f"bench_cost: {spec} is not a folder")
+    found = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            log = run / "command.log"
+            if not log.is_file():
+                raise SystemExit(f"bench_cost: {run} has no command.log")
+            runs = found.setdefault(bench.name, {}).setdefault(run.name, {})
+            for line in log.read_text(errors="replace").split("\n"):
+                if not line.startswith("ngspice run "):
+                    continue
+                match = RUN_LINE.match(line)
+                if not match:
+                    raise SystemExit(f"bench_cost: {log} has a cost line that does not parse: {line!r}")
+                cost = runs.setdefault(match.group(1), [0.0, 0])
+                cost[0] += float(match.group(2))
+                cost[1] += int(match.group(3))
+    return found
+
+
+def runs_table(found, name):
+    """Markdown table of each ngspice run of each bench: CPU seconds and time points at each corner."""
+    lines = [f"CPU seconds of user time and time points of each ngspice run, read from each bench's log in {name}. "
+             "Runs of one name in one bench run are summed, and the mismatch samples are summed in the last column.",
+             "", "| Bench | Run | " + " | ".join(CORNERS) + " | Other runs |",
+             "|---|---|" + "---:|" * (len(CORNERS) + 1)]
+    for bench, runs in sorted(found.items()):
+        names = sorted({run for costs in runs.values() for run in costs})
+        for run in names:
+            cells = []
+            for corner in CORNERS:
+                cost = runs.get(corner, {}).get(run)
+                cells.append(f"{cost[0]:.0f} s, {cost[1]} points" if cost else "")
+            others = [costs[run] for sample, costs in runs.items() if sample not in CORNERS and run in costs]
+            cells.append(f"{sum(c[0] for c in others):.0f} s, {sum(c[1] for c in others)} points ({len(others)})"
+                         if others else "")
+            lines.append(f"| {bench} | {run} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def merged(specs):
@@ -72,9 +121,17 @@ def main():
     parser.add_argument("--cpu", type=float, required=True, help="user CPU minutes of the whole .ci/run")
     parser.add_argument("--name", required=True, help="the run that made the figures")
     parser.add_argument("--readme", type=Path, help="write the table between the cost markers of this file")
+    parser.add_argument("--runs", type=Path, help="write the table of each ngspice run to this file")
     arguments = parser.parse_args()
 
     print(f"bench_cost: reading {', '.join(arguments.spec)}", flush=True)
+    if arguments.runs is not None:
+        found = {}
+        for spec in arguments.spec:
+            found.update(run_costs(spec))
+        arguments.runs.write_text("# Cost of each simulator run\n\n<!-- made by scripts/bench_cost.py -->\n"
+                                  + runs_table(found, arguments.name) + "\n")
+        print(f"bench_cost: wrote the run table to {arguments.runs}", flush=True)
     text = table(merged(arguments.spec), arguments.wall, arguments.cpu, arguments.name)
     if arguments.readme is None:
         print(text)

@@ -58,3 +58,23 @@ def test_two_configurations_add_up(tmp_path):
     write_run(tmp_path / "b", "frontend", "ss_hot", "bench cpu minutes 1.00\n")
     with pytest.raises(SystemExit, match="two configurations"):
         bench_cost.merged([tmp_path / "a", tmp_path / "b"])
+
+
+def test_run_table_lists_each_simulator_run(tmp_path):
+    print("two runs of one name in one bench run are summed, and each corner keeps its own cell")
+    write_run(tmp_path, "loop", "tt", "ngspice run tran cpu seconds 100.0 time points 2000\n"
+              "ngspice run settle cpu seconds 40.5 time points 900\n"
+              "ngspice run tran cpu seconds 20.0 time points 500\nbench cpu minutes 3\n")
+    write_run(tmp_path, "loop", "ss_hot", "ngspice run settle cpu seconds 60.0 time points 1200\n")
+    found = bench_cost.run_costs(tmp_path)
+    assert found["loop"]["tt"] == {"tran": [120.0, 2500], "settle": [40.5, 900]}
+    text = bench_cost.runs_table(found, "a test run")
+    print(text)
+    assert "| loop | settle | 40 s, 900 points | 60 s, 1200 points |  |  |  |" in text
+    assert "| loop | tran | 120 s, 2500 points |  |  |  |  |" in text
+
+
+def test_garbled_run_line_fails(tmp_path):
+    write_run(tmp_path, "dco", "tt", "ngspice run blocks cpu seconds many time points 10\n")
+    with pytest.raises(SystemExit, match="does not parse"):
+        bench_cost.run_costs(tmp_path)

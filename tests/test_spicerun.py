@@ -69,3 +69,28 @@ def test_fill_refuses_unknown_and_leftover_keys(tmp_path):
         spicerun.fill(deck, {"ONE": "a", "TWO": "b", "THREE": "c"})
     with pytest.raises(spicerun.BenchError, match="missing"):
         spicerun.fill(tmp_path / "none.sp", {})
+
+
+# Cost of one run
+
+def test_time_points_sum_every_analysis():
+    text = "No. of Data Rows : 1008\nother line\nNo. of Data Rows : 1\n"
+    assert spicerun.time_points(text) == 1009
+    assert spicerun.time_points("no rows here") == 0
+
+
+def test_run_logs_its_own_cpu_and_points(tmp_path, capsys):
+    deck = "rc for the cost line\nV1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 0.1n 100n\n.endc\n.end\n"
+    spicerun.run(tmp_path, "rc", deck)
+    lines = [line for line in capsys.readouterr().out.split("\n") if line.startswith("ngspice run rc ")]
+    assert len(lines) == 1
+    words = lines[0].split()
+    assert words[3:5] == ["cpu", "seconds"] and float(words[5]) >= 0
+    assert words[6:8] == ["time", "points"] and int(words[8]) > 1000
+
+
+def test_run_raises_on_an_error_and_still_logs_its_cost(tmp_path, capsys):
+    deck = "bad deck\nV1 a 0 1\nR1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end\n"
+    with pytest.raises(spicerun.BenchError):
+        spicerun.run(tmp_path, "bad", deck)
+    assert "ngspice run bad cpu seconds" in capsys.readouterr().out

@@ -373,7 +373,7 @@ R2 b 0 3k
 
 
 def test_session_returns_output_and_can_alter(tmp_path):
-    session = tdc.Session(tmp_path, "divider", DIVIDER, minutes=1)
+    session = tdc.Session(tmp_path, "divider", DIVIDER)
     try:
         assert "7.5" in session.send("op", "print v(b)")
         assert "1.5" in session.send("alter V1 dc = 2", "op", "print v(b)")
@@ -384,7 +384,7 @@ def test_session_returns_output_and_can_alter(tmp_path):
 
 def test_session_raises_on_an_error_line_or_a_missing_vector(tmp_path):
     for command in ("nosuchcommand", "print v(nowhere)"):
-        session = tdc.Session(tmp_path, "divider", DIVIDER, minutes=1)
+        session = tdc.Session(tmp_path, "divider", DIVIDER)
         with pytest.raises(tdc.spicerun.BenchError):
             session.send("op", command)
         assert session.process.poll() is not None
