@@ -53,9 +53,6 @@ PREROLL_GAP = 1.2e-9
 # the second. Both runs are judged from that second edge, which is the first real one of the transistor run.
 FIRST_COMPARISON = 2
 
-# Time-out of one ngspice run
-RUN_MINUTES = 90
-
 
 def words(prefix, count):
     return " ".join(f"{prefix}{k}" for k in range(count))
@@ -403,7 +400,7 @@ def settling_run(folder, corner, parameters):
     deck = spicerun.fill(HERE / "loop_settle.sp", values | {
         "NAME": "restart", "TDC": inputs, "TDC_LOADS": loads, "RESTART": "0",
         "STOP": f"{first + (FIRST_COMPARISON + 0.5) * REF_PERIOD:.9g}"})
-    spicerun.run(folder, "restart", deck, minutes=RUN_MINUTES)
+    spicerun.run(folder, "restart", deck)
     table = spicerun.read_table(folder / "restart.txt")
     natural = float(comparisons(table, first, vdd)[2][0])
     restart = -(SETTLE_ERROR - natural) / REF_PERIOD
@@ -417,7 +414,7 @@ def settling_run(folder, corner, parameters):
         "NAME": "settle", "TDC": f"Xtdc vdd vss tdcref tdcdiv {words('tdcq', 64)} tdcsign tdc",
         "TDC_LOADS": loads, "RESTART": f"{restart:.6f}",
         "STOP": f"{first + (SETTLE_CYCLES + 1.2) * REF_PERIOD:.9g}"})
-    spicerun.run(folder, "settle", deck, minutes=RUN_MINUTES)
+    spicerun.run(folder, "settle", deck)
 
     table = spicerun.read_table(folder / "settle.txt")
     t = table["time"]
@@ -529,7 +526,7 @@ def tran_run(folder, corner, parameters, fit, fine):
         "MAX_STEP": f"{1 / (50 * frequency):.4g}",
         "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
     })
-    spicerun.run(folder, "tran", deck, minutes=RUN_MINUTES)
+    spicerun.run(folder, "tran", deck)
 
     table = spicerun.read_table(Path(folder) / "tran.txt")
     t = table["time"]

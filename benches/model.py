@@ -203,14 +203,14 @@ def device_noise(folder, band, fine, levels, common):
         inner.mkdir(exist_ok=True)
         for name in ("header.spice", "cells.spice", ".spiceinit"):
             (inner / name).write_bytes((folder / name).read_bytes())
-        spicerun.run(inner, "noise_op", noise_deck(inner, band, fine, level, common, None), minutes=5)
+        spicerun.run(inner, "noise_op", noise_deck(inner, band, fine, level, common, None))
         lines = (inner / "noise_op.txt").read_text().split("\n")
         skipped = spicerun.resistor_nodes(inner, noise_deck(inner, band, fine, level, common, ""))
         nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines
                     if line.startswith(".ic v(") and line[5:].split(")")[0].lower() not in skipped]
         if not nodesets:
             raise BenchError("noise_op.txt holds no node voltages")
-        spicerun.run(inner, "noise", noise_deck(inner, band, fine, level, common, "\n".join(nodesets)), minutes=5)
+        spicerun.run(inner, "noise", noise_deck(inner, band, fine, level, common, "\n".join(nodesets)))
         impedance = spicerun.read_table(inner / "impedance.txt")
         table = spicerun.read_table(inner / "noise.txt")
         if frequencies is None:
