@@ -12,25 +12,32 @@ RUN_LINE = re.compile(r"^ngspice run (\S+) cpu seconds ([0-9.]+) time points ([0
 BEGIN, END = "<!-- cost:begin -->", "<!-- cost:end -->"
 
 
+def command_logs(spec):
+    """(bench, run, command log) of every bench run under a signoff spec folder; a run without its log stops
+    the table."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise SystemExit(f"bench_cost: {spec} is not a folder")
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            log = run / "command.log"
+            if not log.is_file():
+                raise SystemExit(f"bench_cost: {run} has no command.log")
+            yield bench.name, run.name, log
+
+
 def bench_minutes(spec):
     """CPU minutes of every bench run under a signoff spec folder, as {bench: {run: minutes}}.
 
     A run folder without a command log, or whose log has no CPU line, stops the table, because a bench
     that printed no cost cannot be left out of the total.
     """
-    spec = Path(spec)
-    if not spec.is_dir():
-        raise SystemExit(f"bench_cost: {spec} is not a folder")
     found = {}
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            log = run / "command.log"
-            if not log.is_file():
-                raise SystemExit(f"bench_cost: {run} has no command.log")
-            lines = CPU_LINE.findall(log.read_text(errors="replace"))
-            if not lines:
-                raise SystemExit(f"bench_cost: {log} has no 'bench cpu minutes' line")
-            found.setdefault(bench.name, {})[run.name] = float(lines[-1])
+    for bench, run, log in command_logs(spec):
+        lines = CPU_LINE.findall(log.read_text(errors="replace"))
+        if not lines:
+            raise SystemExit(f"bench_cost: {log} has no 'bench cpu minutes' line")
+        found.setdefault(bench, {})[run] = float(lines[-1])
     if not found:
         raise SystemExit(f"bench_cost: no bench runs under {spec}")
     return found
@@ -42,25 +49,18 @@ def run_costs(spec):
 
     A line that begins like a cost line but does not parse stops the table.
     """
-    spec = Path(spec)
-    if not spec.is_dir():
-        raise SystemExit(f"bench_cost: {spec} is not a folder")
     found = {}
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            log = run / "command.log"
-            if not log.is_file():
-                raise SystemExit(f"bench_cost: {run} has no command.log")
-            runs = found.setdefault(bench.name, {}).setdefault(run.name, {})
-            for line in log.read_text(errors="replace").split("\n"):
-                if not line.startswith("ngspice run "):
-                    continue
-                match = RUN_LINE.match(line)
-                if not match:
-                    raise SystemExit(f"bench_cost: {log} has a cost line that does not parse: {line!r}")
-                cost = runs.setdefault(match.group(1), [0.0, 0])
-                cost[0] += float(match.group(2))
-                cost[1] += int(match.group(3))
+    for bench, run, log in command_logs(spec):
+        runs = found.setdefault(bench, {}).setdefault(run, {})
+        for line in log.read_text(errors="replace").split("\n"):
+            if not line.startswith("ngspice run "):
+                continue
+            match = RUN_LINE.match(line)
+            if not match:
+                raise SystemExit(f"bench_cost: {log} has a cost line that does not parse: {line!r}")
+            cost = runs.setdefault(match.group(1), [0.0, 0])
+            cost[0] += float(match.group(2))
+            cost[1] += int(match.group(3))
     return found
 
 
