@@ -21,7 +21,7 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 
 <!-- results:begin -->
 Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, the clean-clone .ci/run of 2026-12-23,
-at commit eaf4f4f. The Source column says where each figure comes from. Schematic figures are hand-written
+at commit 04cf091. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -84,25 +84,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which fits 30 minutes on 8 cores and CI's 120 minutes on 2. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml and SIGNOFF PASS for signoff/frontend.toml and misses that aim, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The loop bench's settling run holds the transistor TDC, whose two delay lines switch for most of every reference cycle, so it costs about 65 CPU-seconds a cycle. The drawn front end added to the cost. The divider bench took 42 to 54 CPU-minutes a corner, against 30 to 35 on the schematic in the run of 68bf030, because it now measures the ring's drive at its corner from DCO runs, drives the front end through the DCO's follower and simulates the extracted netlist. The front-end bench of `signoff/frontend.toml` took 18 to 22 a corner.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 52 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the load: the same benches took about twice as many CPU minutes in the run at eaf4f4f (711 in all), whose machine ran more processes at once. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in the clean-clone .ci/run of 2026-12-23 at commit eaf4f4f on 8 cores.
+CPU minutes of user time, read from each bench's log in the clean-clone .ci/run of 2026-12-23 at commit 04cf091 on an otherwise idle 8-core machine.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 80.7 | 71.0 | 91.3 | 81.8 |  | 324.8 |
-| divider | 42.0 | 42.9 | 48.6 | 53.6 |  | 187.1 |
-| frontend | 18.1 | 18.0 | 21.0 | 22.5 |  | 79.6 |
-| buffer | 2.4 | 2.7 | 3.1 | 3.1 | 28.5 (16) | 39.8 |
-| model | 7.0 | 10.8 | 7.9 | 8.0 |  | 33.7 |
-| dco | 6.8 | 8.6 | 8.5 | 8.6 |  | 32.6 |
-| tdc | 2.4 | 2.9 | 2.7 | 2.8 |  | 10.7 |
-| logic | 0.9 |  |  |  |  | 0.9 |
-| All benches | | | | | | 709.2 |
+| loop | 43.1 | 36.6 | 50.8 | 41.9 |  | 172.4 |
+| divider | 21.2 | 21.5 | 23.6 | 26.6 |  | 93.0 |
+| frontend | 10.4 | 10.8 | 12.3 | 13.8 |  | 47.4 |
+| buffer | 1.5 | 1.6 | 1.9 | 1.9 | 13.7 (16) | 20.7 |
+| dco | 3.4 | 4.9 | 4.8 | 4.6 |  | 17.7 |
+| model | 2.9 | 4.4 | 3.2 | 3.4 |  | 13.9 |
+| tdc | 1.1 | 1.4 | 1.3 | 1.4 |  | 5.2 |
+| logic | 0.3 |  |  |  |  | 0.3 |
+| All benches | | | | | | 370.6 |
 
-The whole `.ci/run` took 101 minutes of wall time and 711 CPU minutes of user time, against 240.
+The whole `.ci/run` took 52 minutes of wall time and 372 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
