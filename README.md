@@ -84,7 +84,7 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 52 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the load: the same benches took about twice as many CPU minutes in the run at eaf4f4f (711 in all), whose machine ran more processes at once. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 52 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the machine's state: the same benches took about twice as many CPU minutes in the run at eaf4f4f (711 in all), whose machine load was not recorded, and the divider bench at tt took 14.9 alone. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
