@@ -125,6 +125,9 @@ def main():
     arguments = parser.parse_args()
 
     print(f"bench_cost: reading {', '.join(arguments.spec)}", flush=True)
+    text = table(merged(arguments.spec), arguments.wall, arguments.cpu, arguments.name)
+
+    # Write the run table only once merged has refused a bench name found in two configurations
     if arguments.runs is not None:
         found = {}
         for spec in arguments.spec:
@@ -132,7 +135,6 @@ def main():
         arguments.runs.write_text("# Cost of each simulator run\n\n<!-- made by scripts/bench_cost.py -->\n"
                                   + runs_table(found, arguments.name) + "\n")
         print(f"bench_cost: wrote the run table to {arguments.runs}", flush=True)
-    text = table(merged(arguments.spec), arguments.wall, arguments.cpu, arguments.name)
     if arguments.readme is None:
         print(text)
         return 0
