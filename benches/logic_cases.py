@@ -50,7 +50,8 @@ FIELDS = {
     "band": (1, 0, 4),
     "fine": (2, 0, 10),
     "band_step": (3, 0, 10),
-    "period_steps": (4, 0, 8),
+    "reference_steps": (4, 0, 13),
+    "period_steps": (10, 0, 8),
     "drift": (5, 0, 16),
     "gains": (6, 0, 16),
     "tdc_ones": (7, 0, 7),
@@ -59,7 +60,7 @@ FIELDS = {
     "cycles_to_lock": (9, 0, 16),
     "normalise_failed": (0, 11, 1),
 }
-REGISTERS = 10
+REGISTERS = 11
 STATES = ("START", "TRACK", "STANDBY", "SEARCH", "ACQUIRE", "NORMALISE", "NOBAND", "WAKE")
 
 OUTPUTS = ("band", "fine", "m", "div_sync", "bias_standby", "lock", "loss_of_lock", "reg_data")
@@ -873,6 +874,9 @@ async def registers_case(harness, figures):
     period = plant.period_steps(last.band, last.fine)
     expect("period_steps", abs(field(registers, "period_steps") - period) <= max(2, 0.08 * period),
            f"plant {period:.1f} steps")
+    reference = PERIOD_S / PARAMETERS["tdc_step_s"]
+    expect("reference_steps", abs(field(registers, "reference_steps") / reference - 1) <= 0.08,
+           f"plant {reference:.0f} steps")
     drift = plant.drift_steps(last.band, last.fine) * 65536
     expect("drift", abs(field(registers, "drift") - drift) <= 0.25 * drift, f"plant {drift:.0f}")
     expect("gains", field(registers, "gains") != 0, "nonzero")
@@ -886,7 +890,7 @@ async def registers_case(harness, figures):
            f"lock pin rose {to_lock} cycles after release")
     if problems:
         raise AssertionError("registers inconsistent with the plant: " + "; ".join(problems))
-    return "registers 0 to 9 agree with the plant at ratio 3"
+    return "registers 0 to 10 agree with the plant at ratio 3"
 
 
 @cocotb.test()

@@ -66,17 +66,50 @@ package ormsel_arithmetic;
     return 12'((24'(per_ratio) * 24'd683) >> 11);
   endfunction
 
-  // Window sums of |error| at 75 ps and 200 ps
-  // 16 cycles of 100 ps at f = (16 + ratio) 150 MHz are P (16 + ratio) 0.24 steps. Lock is judged at
-  // 75 ps (11797 / 2^16 = 0.18), because the TDC's offset (up to 16 ps) and its half-step rounding can
-  // make the codes read up to about 25 ps below the true mean error, and the flag must never rise on a
-  // phase that is still above 100 ps.
-  function automatic logic [10:0] lock_bound(input logic [7:0] period_steps, input logic [1:0] ratio);
-    return 11'((27'(period_steps) * 27'(5'd16 + 5'(ratio)) * 27'd11797) >> 16);
+  // Reference period in TDC steps from P measured at a ratio
+  function automatic logic [12:0] reference_period(input logic [7:0] period_steps, input logic [1:0] ratio);
+    return 13'(period_steps) * 13'(5'd16 + 5'(ratio));
   endfunction
 
-  function automatic logic [10:0] loss_bound(input logic [7:0] period_steps, input logic [1:0] ratio);
-    return 11'((27'(period_steps) * 27'(5'd16 + 5'(ratio)) * 27'd31457) >> 16);
+  // Window sums of |error| at 75 ps and 200 ps
+  // 16 cycles of 100 ps are 0.24 of the reference period. Lock is judged at 75 ps (11797 / 2^16 =
+  // 0.18), because the TDC's offset (up to 16 ps) and its half-step rounding can make the codes read
+  // up to about 25 ps below the true mean error, and the flag must never rise on a phase that is still
+  // above 100 ps.
+  function automatic logic [10:0] lock_bound(input logic [12:0] reference_steps);
+    logic [28:0] bound;
+    bound = (29'(reference_steps) * 29'd11797) >> 16;
+    return bound > 29'd2047 ? 11'd2047 : bound[10:0];
+  endfunction
+
+  function automatic logic [10:0] loss_bound(input logic [12:0] reference_steps);
+    logic [28:0] bound;
+    bound = (29'(reference_steps) * 29'd31457) >> 16;
+    return bound > 29'd2047 ? 11'd2047 : bound[10:0];
+  endfunction
+
+  // Fine codes for one band step up from a band, from the bank's relative step
+  // The relative step of the binary bank rises about linearly with the band, from base at band 0 by
+  // slope a band (both Q0.16), and one relative unit of frequency is codes_per_reference codes.
+  function automatic logic [9:0] band_codes(input logic [15:0] codes_per_reference, input logic [3:0] band,
+                                            input logic [15:0] base, input logic [15:0] slope);
+    logic [31:0] codes;
+    codes = (32'(codes_per_reference) * (32'(base) + 32'(slope) * 32'(band))) >> 16;
+    return codes > 32'd1023 ? 10'd1023 : codes < 32'd16 ? 10'd16 : codes[9:0];
+  endfunction
+
+  // Codes for one ratio step at a ratio, a (16 + ratio)th of the codes for a reference period
+  function automatic logic [11:0] ratio_codes(input logic [15:0] codes_per_reference, input logic [1:0] ratio);
+    logic [31:0] codes;
+    logic [15:0] reciprocal;
+    case (ratio)
+      2'd0:    reciprocal = 16'd4096;
+      2'd1:    reciprocal = 16'd3855;
+      2'd2:    reciprocal = 16'd3641;
+      default: reciprocal = 16'd3449;
+    endcase
+    codes = (32'(codes_per_reference) * 32'(reciprocal) + 32'd32768) >> 16;
+    return codes > 32'hFFF ? 12'hFFF : codes[11:0];
   endfunction
 
   // Fine step of the G measurement, the power of two nearest to P / (16 G)

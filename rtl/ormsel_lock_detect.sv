@@ -32,6 +32,7 @@ module ormsel_lock_detect #(
   logic signed [10:0] signed_sum, signed_next;
   logic [4:0]         saturation_sum, saturation_next;
   logic               full_next, below, quiet, lost;
+  logic               lock_rise;
 
   // Slide a 16-cycle window over the codes
   // Each cycle adds the new code and drops the one taken 16 cycles before, so every cycle ends
@@ -47,6 +48,7 @@ module ormsel_lock_detect #(
   assign below            = 11'(magnitude_next) < lock_limit;
   assign quiet            = saturation_next == 5'd0;
   assign lost = 11'(magnitude_next) > loss_limit || saturation_next >= 5'(LOSS_SATURATIONS);
+  assign lock_rise = enable && !restart && !timeout && full_next && !lock && lock_allowed && below && !lost;
 
   // Judge the window
   always_ff @(posedge clk or negedge reset_n)
@@ -83,14 +85,14 @@ module ormsel_lock_detect #(
         window_below <= below;
         if (quiet) high_gear <= 1'b0;
         if (lock && lost) lock <= 1'b0;
-        else if (lock_allowed && below && !lost) lock <= 1'b1;
+        else if (lock_rise) lock <= 1'b1;
       end
     end
 
-  // Flag a lost lock, or a relock past its budget
+  // Flag a lost lock, or a relock past its budget, until the next lock
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) loss_of_lock <= 1'b0;
-    else if (clear_loss) loss_of_lock <= 1'b0;
+    else if (clear_loss || lock_rise) loss_of_lock <= 1'b0;
     else if (timeout) loss_of_lock <= 1'b1;
     else if (enable && !restart && full_next && lock && lost) loss_of_lock <= 1'b1;
 

@@ -5,7 +5,8 @@ module ormsel_logic
 #(
     parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd37,
     parameter logic [15:0] DESIGN_DRIFT        = 16'd4719,
-    parameter logic [9:0]  DESIGN_BAND_STEP    = 10'd512,
+    parameter logic [15:0] DESIGN_BAND_RISE    = 16'd2000,
+    parameter logic [15:0] DESIGN_BAND_RISE_SLOPE = 16'd109,
     parameter logic [15:0] KP_NORMALISED       = 16'd7406,
     parameter logic [15:0] KI_NORMALISED       = 16'd223,
     parameter bit          PRESET_TRACK        = 1'b0,
@@ -66,11 +67,13 @@ module ormsel_logic
   logic               normalise_busy;
   logic               normalise_failed;
   logic [7:0]         period_steps;
+  logic [12:0]        reference_steps;
+  logic [15:0]        codes_per_reference;
+  logic               reference_load;
   logic [15:0]        drift;
   logic [11:0]        kp_code;
   logic [11:0]        ki_code;
   logic [15:0]        codes_per_step;
-  logic [11:0]        codes_per_ratio;
   logic [11:0]        codes_per_count;
   logic [9:0]         integral_code;
   logic               at_top;
@@ -91,6 +94,7 @@ module ormsel_logic
   logic signed [15:0] window_sum;
   logic [10:0]        lock_limit;
   logic [10:0]        loss_limit;
+  logic               take_preset_ratio;
 
   // Synchronise the pins
   ormsel_reset_sync reset_synchroniser (
@@ -158,6 +162,8 @@ module ormsel_logic
       .start          (normalise_start),
       .abort          (standby_sync),
       .ratio_zero     (ratio_zero),
+      .ratio          (ratio_now),
+      .reference_load (reference_load),
       .error          (error),
       .saturated      (saturated),
       .offset_load    (offset_load),
@@ -167,20 +173,36 @@ module ormsel_logic
       .busy           (normalise_busy),
       .failed         (normalise_failed),
       .period_steps   (period_steps),
+      .reference_steps(reference_steps),
+      .codes_per_reference(codes_per_reference),
       .drift          (drift),
       .kp_code        (kp_code),
       .ki_code        (ki_code),
       .codes_per_step (codes_per_step),
-      .codes_per_ratio(codes_per_ratio),
+      .codes_per_ratio(),
       .codes_per_count(codes_per_count)
   );
+
+  // Place P at the ratio taken after a preset start
+  always_ff @(posedge clk or negedge reset_n_sync)
+    if (!reset_n_sync) begin
+      take_preset_ratio <= PRESET_TRACK;
+      reference_load    <= 1'b0;
+    end else begin
+      reference_load <= 1'b0;
+      if (take_preset_ratio && state == 3'd1) begin
+        take_preset_ratio <= 1'b0;
+        reference_load    <= 1'b1;
+      end
+    end
 
   // Sequence the loop
   ormsel_sequencer #(
       .PRESET_TRACK    (PRESET_TRACK),
       .PRESET_BAND     (PRESET_BAND),
       .PRESET_FINE     (PRESET_FINE),
-      .DESIGN_BAND_STEP(DESIGN_BAND_STEP)
+      .DESIGN_BAND_RISE(DESIGN_BAND_RISE),
+      .DESIGN_BAND_RISE_SLOPE(DESIGN_BAND_RISE_SLOPE)
   ) sequencer (
       .clk            (clk),
       .reset_n        (reset_n_sync),
@@ -203,7 +225,7 @@ module ormsel_logic
       .normalise_move (normalise_move),
       .normalise_done (normalise_done),
       .codes_per_step (codes_per_step),
-      .codes_per_ratio(codes_per_ratio),
+      .codes_per_reference(codes_per_reference),
       .codes_per_count(codes_per_count),
       .fine           (fine),
       .integral_code  (integral_code),
@@ -252,14 +274,14 @@ module ormsel_logic
       .at_bottom    (at_bottom)
   );
 
-  // Set the lock bounds for the ratio in use
+  // Set the lock bounds from the reference period
   always_ff @(posedge clk or negedge reset_n_sync)
     if (!reset_n_sync) begin
       lock_limit <= '0;
       loss_limit <= '0;
     end else begin
-      lock_limit <= lock_bound(period_steps, ratio_now);
-      loss_limit <= loss_bound(period_steps, ratio_now);
+      lock_limit <= lock_bound(reference_steps);
+      loss_limit <= loss_bound(reference_steps);
     end
 
   // Detect lock
@@ -302,6 +324,7 @@ module ormsel_logic
       .fine            (fine),
       .band_step       (band_step),
       .period_steps    (period_steps),
+      .reference_steps (reference_steps),
       .drift           (drift),
       .kp_mantissa     (kp_code[7:0]),
       .kp_shift        (kp_code[11:8]),

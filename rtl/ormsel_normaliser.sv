@@ -8,13 +8,16 @@ module ormsel_normaliser
     parameter logic [15:0] KP_NORMALISED       = 16'd7406,
     parameter logic [15:0] KI_NORMALISED       = 16'd223,
     parameter logic [7:0]  RESET_PERIOD_STEPS  = DESIGN_PERIOD_STEPS,
-    parameter logic [15:0] RESET_DRIFT         = DESIGN_DRIFT
+    parameter logic [15:0] RESET_DRIFT         = DESIGN_DRIFT,
+    parameter logic [1:0]  RESET_RATIO         = 2'd1
 ) (
     input  logic               clk,
     input  logic               reset_n,
     input  logic               start,
     input  logic               abort,
     input  logic               ratio_zero,
+    input  logic [1:0]         ratio,
+    input  logic               reference_load,
     input  logic signed [6:0]  error,
     input  logic               saturated,
     output logic               offset_load,
@@ -24,6 +27,8 @@ module ormsel_normaliser
     output logic               busy,
     output logic               failed,
     output logic [7:0]         period_steps,
+    output logic [12:0]        reference_steps,
+    output logic [15:0]        codes_per_reference,
     output logic [15:0]        drift,
     output logic [11:0]        kp_code,
     output logic [11:0]        ki_code,
@@ -42,6 +47,9 @@ module ormsel_normaliser
   localparam logic [15:0] RESET_PER_STEP = limit_step_codes(quotient(32'd1 << 24, RESET_DRIFT));
   localparam logic [11:0] RESET_PER_RATIO =
       limit_ratio_codes(quotient({8'd0, RESET_PERIOD_STEPS, 16'd0}, RESET_DRIFT));
+  localparam logic [12:0] RESET_REFERENCE = reference_period(RESET_PERIOD_STEPS, RESET_RATIO);
+  localparam logic [15:0] RESET_PER_REFERENCE =
+      limit_step_codes(quotient({3'd0, RESET_REFERENCE, 16'd0}, RESET_DRIFT));
 
   // Timeline, in cycles after the start
   // The fine code steps on the edge after the command. The code that the TDC takes on the edge
@@ -90,11 +98,13 @@ module ormsel_normaliser
   logic               take_after;
   logic               result_bad;
   logic [7:0]         new_period;
+  logic [12:0]        new_reference;
+  logic [1:0]         start_ratio;
   logic [15:0]        new_drift;
   logic               dividing;
   logic               divide_start;
-  logic [31:0]        kp_quotient, ki_quotient, step_quotient, ratio_quotient;
-  logic               kp_done, ki_done, step_done, ratio_done;
+  logic [31:0]        kp_quotient, ki_quotient, step_quotient, ratio_quotient, reference_quotient;
+  logic               kp_done, ki_done, step_done, ratio_done, reference_done;
 
   // Slopes of the two drift windows, over 8 cycles
   // The fine code first sits at +d STEP for 9 cycles and then at -d STEP for 9 more, with d chosen
@@ -176,6 +186,8 @@ module ormsel_normaliser
       code_18             <= '0;
       code_before         <= '0;
       new_period          <= RESET_PERIOD_STEPS;
+      new_reference       <= RESET_REFERENCE;
+      start_ratio         <= RESET_RATIO;
       new_drift           <= RESET_DRIFT;
       failed              <= 1'b0;
       divide_start        <= 1'b0;
@@ -183,8 +195,13 @@ module ormsel_normaliser
       divide_start <= 1'b0;
       if (abort) begin
         measuring <= 1'b0;
+      end else if (reference_load && !measuring) begin
+        // Place the kept P at the ratio of a preset start
+        new_reference <= reference_period(new_period, ratio);
+        divide_start  <= 1'b1;
       end else if (start) begin
         measuring        <= 1'b1;
+        start_ratio      <= ratio;
         cycle            <= '0;
         moved            <= 1'b0;
         taken            <= 1'b0;
@@ -225,6 +242,8 @@ module ormsel_normaliser
           taken           <= 1'b1;
           after_saturated <= saturated;
           new_period      <= period_value < 0 ? 8'd0 : period_value > 14'sd255 ? 8'd255 : 8'(period_value);
+          new_reference   <= reference_period(period_value < 0 ? 8'd0 : period_value > 14'sd255 ? 8'd255
+                                              : 8'(period_value), start_ratio);
           new_drift       <= drift_value < 0 ? 16'd0 : drift_value > 22'sd65535 ? 16'hFFFF : 16'(drift_value);
         end else if (waiting) begin
           late_reads <= late_reads + 2'd1;
@@ -300,11 +319,23 @@ module ormsel_normaliser
       .done    (ratio_done)
   );
 
+  ormsel_divider reference_divider (
+      .clk     (clk),
+      .reset_n (reset_n),
+      .start   (divide_start),
+      .dividend({3'd0, new_reference, 16'd0}),
+      .divisor (new_drift),
+      .quotient(reference_quotient),
+      .done    (reference_done)
+  );
+
   // Take the new values together once divided
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       dividing        <= 1'b0;
       period_steps    <= RESET_PERIOD_STEPS;
+      reference_steps <= RESET_REFERENCE;
+      codes_per_reference <= RESET_PER_REFERENCE;
       drift           <= RESET_DRIFT;
       kp_code         <= RESET_KP;
       ki_code         <= RESET_KI;
@@ -313,9 +344,11 @@ module ormsel_normaliser
       codes_per_count <= count_codes(RESET_PER_RATIO);
     end else if (divide_start) begin
       dividing <= 1'b1;
-    end else if (dividing && kp_done && ki_done && step_done && ratio_done) begin
+    end else if (dividing && kp_done && ki_done && step_done && ratio_done && reference_done) begin
       dividing        <= 1'b0;
       period_steps    <= new_period;
+      reference_steps <= new_reference;
+      codes_per_reference <= limit_step_codes(reference_quotient);
       drift           <= new_drift;
       kp_code         <= gain_code(kp_quotient);
       ki_code         <= gain_code(ki_quotient);

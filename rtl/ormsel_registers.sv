@@ -15,10 +15,8 @@
 // 1        3:0     band
 //          15:8    edge count of the last band-search window (both edges of div_half)
 // 2        9:0     fine code
-// 3        9:0     learned band step, fine codes
-// 4        7:0     P, DCO period in TDC steps
-//          11:8    Kp shift
-//          15:12   Ki shift
+// 3        9:0     band step up from the band in use, fine codes
+// 4        12:0    reference period in TDC steps, P times 16 + ratio at the ratio where P was measured
 // 5        15:0    G, TDC steps a reference cycle for one fine code, unsigned Q0.16
 // 6        7:0     Kp mantissa, so Kp = mantissa / 2^shift fine codes a TDC step
 //          15:8    Ki mantissa
@@ -27,9 +25,12 @@
 //          8       saturated, with the held direction
 // 8        15:0    signed sum of the error over the last 16-cycle window, TDC steps
 // 9        15:0    cycles from the start of the last relock to its lock
-// 10 to 15         read as 0
+// 10       7:0     P, DCO period in TDC steps at the ratio where it was measured
+//          11:8    Kp shift
+//          15:12   Ki shift
+// 11 to 15         read as 0
 //
-// The gains in registers 4 and 6 are those of the normal gear. The high gear uses 1.5 Kp and
+// The gains in registers 6 and 10 are those of the normal gear. The high gear uses 1.5 Kp and
 // 2.25 Ki.
 
 module ormsel_registers (
@@ -49,6 +50,7 @@ module ormsel_registers (
     input  logic        [9:0]  fine,
     input  logic        [9:0]  band_step,
     input  logic        [7:0]  period_steps,
+    input  logic        [12:0] reference_steps,
     input  logic        [15:0] drift,
     input  logic        [7:0]  kp_mantissa,
     input  logic        [3:0]  kp_shift,
@@ -69,12 +71,13 @@ module ormsel_registers (
       4'd1:    reg_data = {search_count, 4'd0, band};
       4'd2:    reg_data = {6'd0, fine};
       4'd3:    reg_data = {6'd0, band_step};
-      4'd4:    reg_data = {ki_shift, kp_shift, period_steps};
+      4'd4:    reg_data = {3'd0, reference_steps};
       4'd5:    reg_data = drift;
       4'd6:    reg_data = {ki_mantissa, kp_mantissa};
       4'd7:    reg_data = {7'd0, tdc_saturated, tdc_sign, tdc_ones};
       4'd8:    reg_data = window_sum;
       4'd9:    reg_data = cycles_to_lock;
+      4'd10:   reg_data = {ki_shift, kp_shift, period_steps};
       default: reg_data = '0;
     endcase
 

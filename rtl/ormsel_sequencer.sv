@@ -1,10 +1,13 @@
 // Loop sequencer
 
-module ormsel_sequencer #(
+module ormsel_sequencer
+  import ormsel_arithmetic::*;
+#(
     parameter bit         PRESET_TRACK     = 1'b0,
     parameter logic [3:0] PRESET_BAND      = 4'd8,
     parameter logic [9:0] PRESET_FINE      = 10'd512,
-    parameter logic [9:0] DESIGN_BAND_STEP = 10'd512,
+    parameter logic [15:0] DESIGN_BAND_RISE = 16'd2000,
+    parameter logic [15:0] DESIGN_BAND_RISE_SLOPE = 16'd109,
     parameter int         WAIT_CYCLES      = 15,
     parameter int         SYNC_CYCLES      = 2,
     parameter int         PHASE_TRIES      = 2,
@@ -37,7 +40,7 @@ module ormsel_sequencer #(
     input  logic               normalise_move,
     input  logic               normalise_done,
     input  logic [15:0]        codes_per_step,
-    input  logic [11:0]        codes_per_ratio,
+    input  logic [15:0]        codes_per_reference,
     input  logic [11:0]        codes_per_count,
 
     input  logic [9:0]         fine,
@@ -128,10 +131,11 @@ module ormsel_sequencer #(
   logic signed [25:0] sum;
   logic signed [15:0] target;
   logic signed [3:0]  moved;
-  logic signed [3:0]  learn_moved;
   logic [3:0]         band_code;
-  logic signed [15:0] ratio_fine;
-  logic               learn_pending;
+  logic [9:0]         step_up, step_down, step_here, step_below;
+  logic               relock_ratio;
+  logic               resume_acquire;
+  logic               resume_preset;
   logic [9:0]         normalise_fine;
   logic [1:0]         tries;
   logic [1:0]         drift_tries;
@@ -149,9 +153,6 @@ module ormsel_sequencer #(
   logic [9:0]         relock_budget;
   logic               relock_active;
   logic               lock_last;
-  logic signed [15:0] step_error;
-  logic               learn_usable;
-  logic signed [15:0] learned_step;
   logic               locked_now;
   logic [1:0]         m_next;
   logic signed [10:0] offset_fine;
@@ -219,17 +220,14 @@ module ormsel_sequencer #(
   assign preset_fine = !(offset_load && current == NORMALISE) ? preset_value
                      : offset_fine < 0 ? 10'd0 : offset_fine > 11'sd1023 ? 10'd1023 : offset_fine[9:0];
 
-  // Learn the band step from a relock that moved the band
-  // The ratio preset asked for ratio_fine on the old band, and the loop settled on integral_code
-  // after learn_moved bands, which gives the step of each band moved.
-  assign step_error   = ratio_fine - $signed({6'd0, integral_code});
-  assign learned_step = learn_moved == 4'sd1  ? step_error
-                      : learn_moved == -4'sd1 ? -step_error
-                      : learn_moved == 4'sd2  ? step_error >>> 1
-                      :                        -(step_error >>> 1);
-  assign learn_usable = learn_moved == 4'sd1 || learn_moved == -4'sd1 || learn_moved == 4'sd2
-                        || learn_moved == -4'sd2;
-  assign locked_now   = lock && !lock_last;
+  // Size the band steps from the measured gain
+  assign step_up    = band_codes(codes_per_reference, band_pending, DESIGN_BAND_RISE, DESIGN_BAND_RISE_SLOPE);
+  assign step_down  = band_codes(codes_per_reference, band_pending - 4'd1, DESIGN_BAND_RISE,
+                                 DESIGN_BAND_RISE_SLOPE);
+  assign step_here  = band_codes(codes_per_reference, band, DESIGN_BAND_RISE, DESIGN_BAND_RISE_SLOPE);
+  assign step_below = band_codes(codes_per_reference, band - 4'd1, DESIGN_BAND_RISE, DESIGN_BAND_RISE_SLOPE);
+  assign band_step  = step_here;
+  assign locked_now = lock && !lock_last;
 
   // Walk the band when the integrator rests at either end
   assign walk_up   = top_count == 5'(WALK_CYCLES);
@@ -263,7 +261,6 @@ module ormsel_sequencer #(
       no_band         <= 1'b0;
       band_code       <= PRESET_TRACK ? PRESET_BAND : 4'd8;
       band_pending    <= PRESET_TRACK ? PRESET_BAND : 4'd8;
-      band_step       <= DESIGN_BAND_STEP;
       preset_request  <= 1'b0;
       preset_value    <= PRESET_TRACK ? PRESET_FINE : 10'd512;
       restart_request <= 1'b0;
@@ -274,9 +271,9 @@ module ormsel_sequencer #(
       product         <= '0;
       target          <= '0;
       moved           <= '0;
-      learn_moved     <= '0;
-      ratio_fine      <= '0;
-      learn_pending   <= 1'b0;
+      relock_ratio    <= 1'b0;
+      resume_acquire  <= 1'b0;
+      resume_preset   <= 1'b0;
       normalise_fine  <= '0;
       tries           <= '0;
       drift_tries     <= '0;
@@ -316,14 +313,10 @@ module ormsel_sequencer #(
         end
       end
 
-      // Learn the band step on the lock that ends a relock
+      // End a relock on its lock
       if (locked_now) begin
-        ever_locked   <= 1'b1;
-        learn_pending <= 1'b0;
-        if (learn_pending && learn_usable) begin
-          band_step <= learned_step < 16'sd64 ? 10'd64
-                     : learned_step > 16'sd1023 ? 10'd1023 : 10'(learned_step);
-        end
+        ever_locked  <= 1'b1;
+        relock_ratio <= 1'b0;
       end
 
       // Count updates at either end of the integrator
@@ -343,6 +336,14 @@ module ormsel_sequencer #(
         bias_standby  <= 1'b1;
         relock_active <= 1'b0;
         if (current != WAKE) resume <= ever_locked;
+
+        // Keep an unfinished ratio relock for the wake, noting whether its preset was applied
+        // A preset not yet applied is taken again from the held operand on the old codes.
+        if (current != WAKE) begin
+          resume_acquire <= relock_ratio && relock_active;
+          resume_preset  <= current == ACQUIRE && (phase == MULTIPLY || phase == ADD || phase == MOVE)
+                            && origin == FROM_RATIO;
+        end
       end else begin
         case (current)
           START: begin
@@ -417,8 +418,6 @@ module ormsel_sequencer #(
               end
               ADD: begin
                 target <= sum > 26'sd16383 ? 16'sd16383 : sum < -26'sd16383 ? -16'sd16383 : 16'(sum);
-                if (origin == FROM_RATIO)
-                  ratio_fine <= sum > 26'sd16383 ? 16'sd16383 : sum < -26'sd16383 ? -16'sd16383 : 16'(sum);
                 phase  <= MOVE;
               end
 
@@ -426,11 +425,11 @@ module ormsel_sequencer #(
               MOVE:
                 if (target > 16'sd1023 && band_pending != 4'd15) begin
                   band_pending <= band_pending + 4'd1;
-                  target       <= target - $signed({6'd0, band_step});
+                  target       <= target - $signed({6'd0, step_up});
                   moved        <= moved + 4'sd1;
                 end else if (target < 16'sd0 && band_pending != 4'd0) begin
                   band_pending <= band_pending - 4'd1;
-                  target       <= target + $signed({6'd0, band_step});
+                  target       <= target + $signed({6'd0, step_down});
                   moved        <= moved - 4'sd1;
                 end else if ((origin == FROM_SEARCH || origin == FROM_RATIO)
                              && (target > 16'sd1023 || target < 16'sd0)) begin
@@ -442,13 +441,11 @@ module ormsel_sequencer #(
                   preset_request <= 1'b1;
                   preset_value   <= target < 0 ? 10'd0 : target > 16'sd1023 ? 10'd1023 : 10'(target);
                   if (origin == FROM_BOUND) begin
-                    learn_moved <= learn_moved + moved;
                     phase       <= SYNC;
                     step        <= '0;
                     div_sync    <= 1'b1;
                   end else if (origin == FROM_DRIFT) begin
                     // Restart the divider once more, so the loop closes near zero phase
-                    learn_moved <= learn_moved + moved;
                     drift_taken <= 1'b1;
                     phase       <= SYNC;
                     step        <= '0;
@@ -459,10 +456,6 @@ module ormsel_sequencer #(
                     div_sync <= 1'b1;
                     no_band  <= 1'b0;
                     drift_tries <= '0;
-                    if (origin == FROM_RATIO) begin
-                      learn_moved   <= moved;
-                      learn_pending <= 1'b1;
-                    end
                   end
                 end
 
@@ -556,12 +549,13 @@ module ormsel_sequencer #(
               phase         <= MULTIPLY;
               origin        <= FROM_RATIO;
               operand       <= 8'($signed({1'b0, ratio}) - $signed({1'b0, ratio_now}));
-              multiplier    <= 16'(codes_per_ratio);
+              multiplier    <= 16'(ratio_codes(codes_per_reference, ratio_now));
               product_shift <= '0;
               base          <= integral_code;
               band_pending  <= band;
               moved         <= '0;
               ratio_now     <= ratio;
+              relock_ratio  <= 1'b1;
               closed        <= 1'b0;
               calibrate     <= 1'b0;
               clear_loss    <= 1'b1;
@@ -610,7 +604,8 @@ module ormsel_sequencer #(
                 relock_budget  <= 10'(COLD_BUDGET);
               end else begin
                 current       <= WAKE;
-                relock_budget <= 10'(ratio != ratio_now ? WAIT_CYCLES + RATIO_BUDGET : STANDBY_BUDGET);
+                relock_budget <= 10'(ratio != ratio_now || resume_acquire ? WAIT_CYCLES + RATIO_BUDGET
+                                     : STANDBY_BUDGET);
               end
             end
 
@@ -623,13 +618,24 @@ module ormsel_sequencer #(
                 phase         <= MULTIPLY;
                 origin        <= FROM_RATIO;
                 operand       <= 8'($signed({1'b0, ratio}) - $signed({1'b0, ratio_now}));
-                multiplier    <= 16'(codes_per_ratio);
+                multiplier    <= 16'(ratio_codes(codes_per_reference, ratio_now));
                 product_shift <= '0;
                 base          <= integral_code;
                 band_pending  <= band;
                 moved         <= '0;
                 ratio_now     <= ratio;
+                relock_ratio  <= 1'b1;
                 calibrate     <= 1'b0;
+              end else if (!take_ratio && resume_acquire) begin
+                // Resume the relock that standby interrupted, from its preset or its restart
+                current      <= ACQUIRE;
+                calibrate    <= 1'b0;
+                band_pending <= band;
+                moved        <= '0;
+                step         <= '0;
+                if (resume_preset) phase <= MULTIPLY;
+                else phase <= SYNC;
+                drift_tries  <= '0;
               end else begin
                 current         <= TRACK;
                 div_sync        <= 1'b0;
@@ -654,16 +660,18 @@ module ormsel_sequencer #(
           end else begin
             preset_request  <= 1'b1;
             restart_request <= 1'b1;
-            learn_pending   <= 1'b0;
             band_pending    <= walk_up ? band + 4'd1 : band - 4'd1;
-            preset_value    <= walk_up ? (integral_code > band_step ? integral_code - band_step : 10'd0)
-                             : (11'(integral_code) + 11'(band_step) > 11'd1023 ? 10'd1023
-                                : integral_code + band_step);
+            preset_value    <= walk_up ? (integral_code > step_here ? integral_code - step_here : 10'd0)
+                             : (11'(integral_code) + 11'(step_below) > 11'd1023 ? 10'd1023
+                                : integral_code + step_below);
           end
         end
 
         // Forget the first lock on a cold restart
-        if (current == START && phase == WAIT && step == 9'd0) ever_locked <= 1'b0;
+        if (current == START && phase == WAIT && step == 9'd0) begin
+          ever_locked  <= 1'b0;
+          relock_ratio <= 1'b0;
+        end
       end
     end
 
@@ -675,7 +683,7 @@ module ormsel_sequencer #(
   assign state        = current;
   assign band         = current == SEARCH ? trial_band : band_code;
   assign update       = closed && codes_valid;
-  assign lock_restart = restart_request;
+  assign lock_restart = restart_request || (standby && current != STANDBY);
   // Withhold lock while the integrator sits at an end, because a band walk may follow
   assign lock_allowed = current == TRACK && !at_top && !at_bottom;
 
