@@ -146,20 +146,22 @@ MUTATIONS = {
                                        "$signed({12'd0, late_reads} + 14'd1)", "$signed(14'd1)"),
     "ratio preset sign": ("tb_logic", "ormsel_sequencer.sv",
                           "operand       <= 8'($signed({1'b0, ratio}) - $signed({1'b0, ratio_now}));\n"
-                          "              multiplier    <= 16'(codes_per_ratio);\n"
+                          "              multiplier    <= 16'(ratio_codes(codes_per_reference, ratio_now));\n"
                           "              product_shift <= '0;\n"
                           "              base          <= integral_code;\n"
                           "              band_pending  <= band;\n"
                           "              moved         <= '0;\n"
                           "              ratio_now     <= ratio;\n"
+                          "              relock_ratio  <= 1'b1;\n"
                           "              closed ",
                           "operand       <= 8'($signed({1'b0, ratio_now}) - $signed({1'b0, ratio}));\n"
-                          "              multiplier    <= 16'(codes_per_ratio);\n"
+                          "              multiplier    <= 16'(ratio_codes(codes_per_reference, ratio_now));\n"
                           "              product_shift <= '0;\n"
                           "              base          <= integral_code;\n"
                           "              band_pending  <= band;\n"
                           "              moved         <= '0;\n"
                           "              ratio_now     <= ratio;\n"
+                          "              relock_ratio  <= 1'b1;\n"
                           "              closed "),
     "phase move reversed": ("tb_logic", "ormsel_sequencer.sv",
                             "m_next = error > 0 ? ratio_now - 2'd1 : ratio_now + 2'd1;",

@@ -85,7 +85,7 @@ module tb_lock_detect;
     expect_true("loss of lock at -19", lock === 1'b0 && loss_of_lock === 1'b1,
                 $sformatf("lock %b loss %b", lock, loss_of_lock));
     feed(0, 20);
-    expect_true("relock keeps the flag", lock === 1'b1 && loss_of_lock === 1'b1,
+    expect_true("relock clears the flag", lock === 1'b1 && loss_of_lock === 1'b0,
                 $sformatf("lock %b loss %b", lock, loss_of_lock));
     @(negedge clk) clear_loss = 1'b1;
     @(negedge clk) clear_loss = 1'b0;

@@ -37,7 +37,8 @@ module tb_logic #(
   always #(PERIOD_NS / 2) clk = ~clk;
 
   // Plant: DCO, divider and TDC, one step a reference cycle
-  // The DCO runs at 1.85 GHz 2^(band / 15) scaled by frequency_scale, with a relative gain of
+  // The DCO's period falls by the same time for each band, as a binary capacitor bank gives, from
+  // 1.85 GHz at band 0 to 3.44 GHz at band 15, scaled by frequency_scale and with a relative gain of
   // fine_gain a fine code. The phase error is kept in TDC steps of step_ps.
   real    step_ps = 10.5;
   real    fine_gain = 1.145e-4;
@@ -50,9 +51,13 @@ module tb_logic #(
   int     cycle = 0;
   real    errors_ps[16];
 
+  function automatic real band_ghz(input real value);
+    return frequency_scale / (0.5405 - 0.01668 * value);
+  endfunction
+
   function automatic real frequency_ghz();
     if (silent || bias_standby) return 0.0;
-    return frequency_scale * 1.85 * $pow(2.0, band / 15.0) * (1.0 + fine_gain * (real'(fine) - 512.0));
+    return band_ghz(band) * (1.0 + fine_gain * (real'(fine) - 512.0));
   endfunction
 
   function automatic real true_mean_ps();
@@ -145,7 +150,7 @@ module tb_logic #(
     int  best = 0;
     real distance, least = 1.0e9;
     for (int b = 0; b < 16; b++) begin
-      distance = frequency_scale * 1.85 * $pow(2.0, b / 15.0) - target_ghz;
+      distance = band_ghz(b) - target_ghz;
       distance = distance < 0 ? -distance : distance;
       if (distance < least) begin
         least = distance;
@@ -158,8 +163,8 @@ module tb_logic #(
   // Accept a band whose distance is within one search count (50 MHz) of the least
   function automatic bit near_enough(input int found, input real target_ghz);
     real least, distance;
-    least    = frequency_scale * 1.85 * $pow(2.0, nearest_band(target_ghz) / 15.0) - target_ghz;
-    distance = frequency_scale * 1.85 * $pow(2.0, found / 15.0) - target_ghz;
+    least    = band_ghz(nearest_band(target_ghz)) - target_ghz;
+    distance = band_ghz(found) - target_ghz;
     least    = least < 0 ? -least : least;
     distance = distance < 0 ? -distance : distance;
     return distance <= least + 0.05;
@@ -194,7 +199,7 @@ module tb_logic #(
                           nearest_band(target_ghz(ratio_value)), value[15:8]));
     wait_state(1, 450, found);
     wait (dut.normalise_busy === 1'b0);
-    read_register(4, shifts);
+    read_register(10, shifts);
     read_register(5, value);
     read_register(6, mantissas);
     period = 1000.0 / (target_ghz(ratio_value) * step_ps);
@@ -296,13 +301,14 @@ module tb_logic #(
 
     // Change the ratio by one step each way, then by three
     change_ratio(2, 150, "ratio 1 to 2");
-    read_register(3, value);
-    held_band = value;
     change_ratio(3, 150, "ratio 2 to 3");
     repeat (2) @(negedge clk);
     read_register(3, value);
-    expect_true("band step learned", value < held_band - 40 && value > 300,
-                $sformatf("band step %0d from %0d, plant about 411", value, held_band));
+    expect_true("band step from the measured gain",
+                value > 0.8 * (band_ghz(band + 1) / band_ghz(band) - 1.0) / fine_gain
+                && value < 1.2 * (band_ghz(band + 1) / band_ghz(band) - 1.0) / fine_gain,
+                $sformatf("band step %0d, plant about %.0f", value,
+                          (band_ghz(band + 1) / band_ghz(band) - 1.0) / fine_gain));
     change_ratio(2, 150, "ratio 3 to 2");
     change_ratio(1, 150, "ratio 2 to 1");
     change_ratio(0, 150, "ratio 1 to 0");
@@ -362,13 +368,18 @@ module tb_logic #(
     expect_true("relock after standby with a new ratio", lock === 1'b1 && true_mean_ps() < 110.0,
                 $sformatf("lock %b after %0d more edges", lock, cycles));
 
-    // Lose lock on a phase jump, and keep the flag through the relock
+    // Lose lock on a phase jump, and clear the flag on the relock
     repeat (40) @(negedge clk);
-    kick = 45.0;
-    repeat (40) @(negedge clk);
-    expect_true("loss of lock", loss_of_lock === 1'b1, $sformatf("loss_of_lock %b", loss_of_lock));
+    kick   = 45.0;
+    cycles = 0;
+    while (loss_of_lock !== 1'b1 && cycles < 40) begin
+      @(negedge clk);
+      cycles++;
+    end
+    expect_true("loss of lock", loss_of_lock === 1'b1 && lock === 1'b0,
+                $sformatf("loss_of_lock %b lock %b after %0d edges", loss_of_lock, lock, cycles));
     wait_lock(200, cycles);
-    expect_true("relock keeps the flag", lock === 1'b1 && loss_of_lock === 1'b1,
+    expect_true("relock clears the flag", lock === 1'b1 && loss_of_lock === 1'b0,
                 $sformatf("lock %b loss_of_lock %b", lock, loss_of_lock));
     change_ratio(1, 150, "ratio change clears the flag");
   endtask
@@ -470,7 +481,8 @@ module tb_logic #(
   // Leave reset as from standby with kept codes
   task automatic run_preset_track();
     int cycles;
-    frequency_scale = 2.55 / (1.85 * $pow(2.0, PRESET_BAND / 15.0) * (1.0 + fine_gain * (PRESET_FINE - 512.0)));
+    frequency_scale = 1.0;
+    frequency_scale = 2.55 / (band_ghz(PRESET_BAND) * (1.0 + fine_gain * (PRESET_FINE - 512.0)));
     start(1);
     expect_true("preset codes", band === PRESET_BAND && fine === PRESET_FINE && dut.state === 3'd7,
                 $sformatf("band %0d fine %0d state %0d", band, fine, dut.state));

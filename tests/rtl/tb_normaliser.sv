@@ -9,6 +9,8 @@ module tb_normaliser;
   logic               start = 1'b0;
   logic               abort = 1'b0;
   logic               ratio_zero = 1'b1;
+  logic [1:0]         ratio = 2'd0;
+  logic               reference_load = 1'b0;
   logic signed [6:0]  error = '0;
   logic               saturated = 1'b0;
   logic               offset_load;
@@ -18,6 +20,8 @@ module tb_normaliser;
   logic               busy;
   logic               failed;
   logic [7:0]         period_steps;
+  logic [12:0]        reference_steps;
+  logic [15:0]        codes_per_reference;
   logic [15:0]        drift;
   logic [11:0]        kp_code;
   logic [11:0]        ki_code;
@@ -79,6 +83,7 @@ module tb_normaliser;
     code_taken     = $rtoi(start_phase);
     @(negedge clk);
     ratio_zero = at_ratio_zero;
+    ratio      = at_ratio_zero ? 2'd0 : 2'd2;
     start      = 1'b1;
     @(negedge clk);
     start = 1'b0;
@@ -103,6 +108,11 @@ module tb_normaliser;
     expect_true({name, ": codes a ratio step"}, codes_per_ratio > 0.99 * period_steps / found_g
                 && codes_per_ratio < 1.01 * period_steps / found_g + 1.0,
                 $sformatf("%0d codes for 150 MHz, %0d for 50 MHz", codes_per_ratio, codes_per_count));
+    expect_true({name, ": reference period"}, reference_steps == 13'(period_steps) * 13'(at_ratio_zero ? 16 : 18),
+                $sformatf("%0d steps from P %0d", reference_steps, period_steps));
+    expect_true({name, ": codes a reference period"}, codes_per_reference > 0.99 * reference_steps / found_g
+                && codes_per_reference < 1.01 * reference_steps / found_g + 1.0,
+                $sformatf("%0d codes", codes_per_reference));
     expect_true({name, ": codes a count"}, codes_per_count * 3 >= codes_per_ratio - 3
                 && codes_per_count * 3 <= codes_per_ratio + 3,
                 $sformatf("%0d codes for 50 MHz", codes_per_count));
@@ -133,6 +143,17 @@ module tb_normaliser;
     measure("jump past the span, ratio 0", 62.0, 0.144, 1'b1, 0.0, 0.0);
     measure("slow TDC, low gain, ratio 0", 26.0, 0.043, 1'b1, -5.0, 0.05);
     measure("slow TDC, low gain, ratio 1", 26.0, 0.043, 1'b0, 5.0, 0.0);
+
+    // Place the kept P at the ratio of a preset start
+    ratio = 2'd3;
+    @(negedge clk) reference_load = 1'b1;
+    @(negedge clk) reference_load = 1'b0;
+    @(negedge clk);
+    wait (busy === 1'b0);
+    @(negedge clk);
+    expect_true("reference period at a preset ratio", reference_steps == 13'(period_steps) * 13'd19
+                && codes_per_reference > 0.99 * reference_steps / (drift / 65536.0),
+                $sformatf("%0d steps from P %0d, %0d codes", reference_steps, period_steps, codes_per_reference));
 
     // Keep every value when even the short windows saturate
     kept_period = period_steps;
