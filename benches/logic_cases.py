@@ -896,3 +896,203 @@ async def registers_case(harness, figures):
 @cocotb.test()
 async def registers(dut):
     await judge(dut, "registers", registers_case, 16)
+
+
+# Lock pin against the true phase
+
+def true_mean_s(harness, end):
+    """Mean true |error| of the window ending at end, infinite when a cycle had no div edge near its reference."""
+    if end < LOCK_WINDOW - 1:
+        return math.inf
+    errors = np.array([record.phase_error_s for record in harness.records[end - LOCK_WINDOW + 1:end + 1]])
+    return float(np.mean(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
+
+
+def check_lock_pin(harness, start):
+    """The lock pin never high beside loss_of_lock, nor while the true mean error is over the lock bound.
+
+    The pin may lag the phase by the logic's three cycles of latency, as in settle.
+    """
+    for index in range(start, harness.now):
+        record = harness.records[index]
+        if not record.lock:
+            continue
+        if record.loss_of_lock:
+            raise AssertionError(f"lock and loss_of_lock both high at cycle {index - start}")
+        best = min(true_mean_s(harness, end) for end in range(index - 3, index + 1))
+        if best > LOCK_BOUND_S:
+            raise AssertionError(f"lock pin high at cycle {index - start} on a true mean error of "
+                                 f"{best * 1e12:.0f} ps in state {state_name(record.status)}")
+
+
+def check_count(harness, ratio, what):
+    """The divider's count over the last hold, from the DCO's mean frequency, must be 16 + ratio."""
+    frequencies = [record.frequency_hz for record in harness.records[-HOLD_CYCLES:]]
+    count = np.mean(frequencies) / PARAMETERS["ref_hz"]
+    if abs(count - (16 + ratio)) > 0.05:
+        raise AssertionError(f"{what}: the divider counts {count:.3f} DCO cycles a reference cycle after the "
+                             f"relock, not {16 + ratio}")
+
+
+def ss_hot_parameters():
+    """Approximate ss_hot plant, labelled as such.
+
+    The TDC step (14.7 ps) and offset (-16 ps) are the tdc bench's ss_hot figures in the datasheet's TDC table.
+    The bands are the design plan scaled so that band 15 at fine code 1023 gives 3.002 GHz, the dco bench's
+    ss_hot figure in the datasheet's frequency plan, and the fine bend of -0.22 is the model bench's ss_hot
+    measurement of the DCO's fine gain.
+    """
+    bent = {**PARAMETERS, "fine_bend": -0.22, "tdc_step_s": 14.7e-12, "tdc_offset_s": -16e-12}
+    top = Plant(bent, 0).frequency(BANDS - 1, 1023)
+    return scaled_bands(bent, 3.002e9 / top)
+
+
+async def lock_bound_case(harness, figures):
+    parameters = ss_hot_parameters()
+    release, cycles = await harness.cold_start(0, parameters=parameters)
+    relocked = await relock(harness, 3, what="change 0 to 3 at ss_hot")
+    check_lock_pin(harness, release)
+    check_count(harness, 3, "change 0 to 3 at ss_hot")
+    _, registers = await harness.run(1, harness.read_registers)
+    reference = PERIOD_S / parameters["tdc_step_s"]
+    measured = field(registers, "reference_steps")
+    if abs(measured / reference - 1) > 0.08:
+        raise AssertionError(f"register 4 reads {measured} steps for a reference period of {reference:.0f}")
+    figures["lock_us"] = us(cycles)
+    figures["relock_us"] = us(relocked)
+    return (f"ss_hot plant (approximate), cold start at ratio 0 in {us(cycles):.3f} us, 0 to 3 in "
+            f"{us(relocked):.3f} us, lock pin never on a true mean over 100 ps, register 4 {measured} steps "
+            f"against {reference:.0f}")
+
+
+@cocotb.test()
+async def lock_bound_ss_hot(dut):
+    await judge(dut, "lock_bound_ss_hot", lock_bound_case, 20)
+
+
+# Relocks in sequence
+
+def fast_tdc_parameters():
+    return drift_spread(PARAMETERS, 1.9, 7.0e-12)
+
+
+def slow_tdc_parameters():
+    return drift_spread(PARAMETERS, 0.6, 14.7e-12)
+
+
+async def band_step_case(harness, figures):
+    parameters = fast_tdc_parameters()
+    release, _ = await harness.cold_start(0, parameters=parameters)
+    times = []
+    for ratio in (1, 3):
+        cycles = await relock(harness, ratio, what=f"change to ratio {ratio} on the fast TDC")
+        check_count(harness, ratio, f"change to ratio {ratio}")
+        times.append(cycles)
+    check_lock_pin(harness, release)
+    _, registers = await harness.run(1, harness.read_registers)
+    last = harness.records[-1]
+    step = harness.plant.band_step_codes(last.band, last.fine)
+    measured = field(registers, "band_step")
+    if abs(measured / step - 1) > 0.15:
+        raise AssertionError(f"band step reads {measured} codes against the plant's {step:.0f}")
+    figures["relock_us"] = us(max(times))
+    return (f"fast TDC, 0 to 1 to 3 relocked in {us(times[0]):.3f} and {us(times[1]):.3f} us, band step "
+            f"{measured} codes against the plant's {step:.0f}")
+
+
+@cocotb.test()
+async def band_step_fast_tdc(dut):
+    await judge(dut, "band_step_fast_tdc", band_step_case, 21)
+
+
+async def standby_relock_case(harness, figures):
+    release, _ = await harness.cold_start(0)
+    await harness.change(ratio=1)
+    await harness.run(13)
+    entered = await enter_standby(harness, 40)
+    check_lock_pin(harness, release)
+    released = await harness.change(standby=0)
+    cycles = await harness.settle(released, SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES, 1,
+                                  "standby exit in a relock")
+    harness.check_no_loss(entered)
+    check_lock_pin(harness, release)
+    check_count(harness, 1, "standby exit in a relock")
+    figures["relock_us"] = us(cycles)
+    return f"standby 14 cycles into the relock 0 to 1, relocked {us(cycles):.3f} us after release"
+
+
+@cocotb.test()
+async def standby_in_relock(dut):
+    await judge(dut, "standby_in_relock", standby_relock_case, 22)
+
+
+SEQUENCE_SEED = 20261223
+SEQUENCE_EVENTS = 8
+SEQUENCE_KINDS = ("one step", "multi-step", "standby in relock", "ratio in standby", "reset in relock")
+
+
+async def sequence_event(harness, random, kind):
+    """Run one event and return (what, cycles to the true lock, limit in cycles)."""
+    ratio = harness.ratio
+    if kind == "one step":
+        new = ratio + 1 if ratio == 0 or (ratio < 3 and random.random() < 0.5) else ratio - 1
+    else:
+        new = int(random.choice([value for value in range(4) if value != ratio
+                                 and (kind != "multi-step" or abs(value - ratio) >= 2)]))
+    what = f"{kind} {ratio} to {new}"
+    harness.note(f"random sequence: {what}")
+
+    if kind in ("one step", "multi-step"):
+        return what, await relock(harness, new, what=what), RELOCK_CYCLES
+
+    if kind == "standby in relock":
+        await harness.change(ratio=new)
+        await harness.run(int(random.integers(3, 40)))
+        entered = await enter_standby(harness, int(random.integers(20, 60)))
+        released = await harness.change(standby=0)
+        limit = SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES
+        cycles = await harness.settle(released, limit, new, what)
+        harness.check_no_loss(entered)
+        return what, cycles, limit
+
+    if kind == "ratio in standby":
+        entered = await enter_standby(harness, int(random.integers(20, 60)))
+        await harness.change(ratio=new)
+        await harness.run(int(random.integers(5, 30)))
+        released = await harness.change(standby=0)
+        limit = SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES
+        cycles = await harness.settle(released, limit, new, what)
+        harness.check_no_loss(entered)
+        return what, cycles, limit
+
+    await harness.change(ratio=new)
+    await harness.run(int(random.integers(3, 60)))
+    await harness.reset()
+    released = await harness.release()
+    return what, await harness.settle(released, COLD_START_CYCLES, new, what), COLD_START_CYCLES
+
+
+async def random_sequence_case(harness, figures):
+    random = np.random.default_rng(SEQUENCE_SEED)
+    plants = (("design", None), ("slow TDC", slow_tdc_parameters()), ("fast TDC", fast_tdc_parameters()))
+    worst = 0
+    notes = []
+    for name, parameters in plants:
+        start_ratio = int(random.integers(0, 4))
+        release, _ = await harness.cold_start(start_ratio, parameters=parameters)
+        for _ in range(SEQUENCE_EVENTS):
+            kind = SEQUENCE_KINDS[int(random.integers(0, len(SEQUENCE_KINDS)))]
+            what, cycles, limit = await sequence_event(harness, random, kind)
+            check_count(harness, harness.ratio, what)
+            check_lock_pin(harness, release)
+            if kind in ("one step", "multi-step"):
+                worst = max(worst, cycles)
+            notes.append(f"{name} {what} {us(cycles):.3f}")
+        harness.note(f"random sequence on the {name} plant done")
+    figures["relock_us"] = us(worst)
+    return f"seed {SEQUENCE_SEED}, relock times in us: " + "; ".join(notes)
+
+
+@cocotb.test()
+async def random_sequence(dut):
+    await judge(dut, "random_sequence", random_sequence_case, 23)

@@ -37,6 +37,10 @@ CASES = (
     "reset_every_state",
     "registers",
     "loop_latency",
+    "lock_bound_ss_hot",
+    "band_step_fast_tdc",
+    "standby_in_relock",
+    "random_sequence",
 )
 
 

@@ -15,7 +15,8 @@ module ormsel_sequencer
     parameter int         RETRY_CYCLES     = 300,
     parameter int         COLD_BUDGET      = 450,
     parameter int         RATIO_BUDGET     = 150,
-    parameter int         STANDBY_BUDGET   = 45
+    parameter int         STANDBY_BUDGET   = 45,
+    parameter int         FINE_MARGIN      = 128
 ) (
     input  logic               clk,
     input  logic               reset_n,
@@ -203,13 +204,17 @@ module ormsel_sequencer
                       && (error > 0 ? ratio_now != 2'd0 : ratio_now != 2'd3);
 
   // Drive the divider ratio
+  // A ratio change keeps the old count until its preset reaches the DCO, so the phase does not run
+  // away by up to three DCO periods a cycle in between.
   always_comb begin
     m_next = ratio_now;
     case (current)
       START, SEARCH: m_next = 2'd0;
       WAKE:          if (take_ratio) m_next = ratio;
       NORMALISE:     if (normalise_move) m_next = ratio_now == 2'd0 ? 2'd1 : ratio_now - 2'd1;
-      ACQUIRE:       if (phase_move) m_next = error > 0 ? ratio_now - 2'd1 : ratio_now + 2'd1;
+      ACQUIRE:
+        if (phase_move) m_next = error > 0 ? ratio_now - 2'd1 : ratio_now + 2'd1;
+        else if (origin == FROM_RATIO && (phase == MULTIPLY || phase == ADD || phase == MOVE)) m_next = m;
       default:       m_next = ratio_now;
     endcase
   end
@@ -421,13 +426,18 @@ module ormsel_sequencer
                 phase  <= MOVE;
               end
 
-              // Move the band until the fine code fits
+              // Move the band until the fine code fits with a margin at either end
+              // The band step comes from a gain measured at another code, so a preset near an end may
+              // still lie beyond it. A margin move is taken only in the direction already moved, so it
+              // never reverses the last one.
               MOVE:
-                if (target > 16'sd1023 && band_pending != 4'd15) begin
+                if ((target > 16'sd1023 || (target > 16'sd1023 - 16'(FINE_MARGIN) && moved >= 0))
+                    && band_pending != 4'd15) begin
                   band_pending <= band_pending + 4'd1;
                   target       <= target - $signed({6'd0, step_up});
                   moved        <= moved + 4'sd1;
-                end else if (target < 16'sd0 && band_pending != 4'd0) begin
+                end else if ((target < 16'sd0 || (target < 16'(FINE_MARGIN) && moved <= 0))
+                             && band_pending != 4'd0) begin
                   band_pending <= band_pending - 4'd1;
                   target       <= target + $signed({6'd0, step_down});
                   moved        <= moved - 4'sd1;
@@ -508,11 +518,13 @@ module ormsel_sequencer
                   moved         <= '0;
                 end else if (drift_tries != 2'd2) begin
                   // Step the fine code by the least drift and measure again
+                  // Before the first normalisation G is the design value, and a DCO with up to twice
+                  // that gain would be stepped past its target, so the step is halved there.
                   phase         <= MULTIPLY;
                   origin        <= FROM_BOUND;
                   operand       <= drift_bound;
                   multiplier    <= codes_per_step;
-                  product_shift <= 4'd8;
+                  product_shift <= calibrate ? 4'd9 : 4'd8;
                   base          <= integral_code;
                   band_pending  <= band;
                   moved         <= '0;
