@@ -120,6 +120,7 @@ class Harness:
         self.standby = 0
         self.reset_n = 0
         self.lock_pin_cycles = None
+        self.normalisation = []
 
     def note(self, message):
         self.dut._log.info(message)
@@ -178,6 +179,24 @@ class Harness:
         await Timer(READ_FS, "fs")
         return values
 
+    async def note_normalisation(self):
+        """Read the registers that the model bench takes at a lock, and return the time spent in fs."""
+        values = {}
+        for name in ("ratio", "band", "fine", "drift", "reference_steps"):
+            address, low, width = FIELDS[name]
+            self.dut.reg_addr.value = address
+            await Timer(READ_FS, "fs")
+            value = self.dut.reg_data.value
+            if unknown_bits(value):
+                raise AssertionError(f"register {address} reads {value} at the lock of cycle {self.now}")
+            values[name] = (int(str(value), 2) >> low) & ((1 << width) - 1)
+        self.dut.reg_addr.value = 0
+        await Timer(READ_FS, "fs")
+        self.normalisation.append({"cycle": self.now, "ratio": values["ratio"], "band": values["band"],
+                                   "fine": values["fine"], "drift": values["drift"],
+                                   "period_steps": values["reference_steps"]})
+        return 6 * READ_FS
+
     async def run(self, cycles=1, action=None):
         """Run whole reference cycles. An action runs at the start of the first, before its outputs are read.
 
@@ -202,6 +221,10 @@ class Harness:
                 if unknown_bits(value):
                     raise AssertionError(f"cycle {self.now}: output {name} is unknown ({value})")
                 values[name] = int(str(value), 2)
+
+            # Note the codes and gains in use at each rise of lock
+            if values["lock"] and self.records and not self.records[-1].lock:
+                elapsed += await self.note_normalisation()
 
             # Step the plant and drive the TDC and div_half
             cycle = self.plant.step(values["band"], values["fine"], values["m"], values["div_sync"],
@@ -340,9 +363,10 @@ def save_records(case, records):
             table.write(",".join(f"{value:.4g}" if isinstance(value, float) else str(value) for value in record) + "\n")
 
 
-def report(case, passed, message, figures):
+def report(case, passed, message, figures, normalisation):
     with open(SETUP["results"], "a") as results:
-        results.write(json.dumps({"case": case, "passed": passed, "message": message, "figures": figures}) + "\n")
+        results.write(json.dumps({"case": case, "passed": passed, "message": message, "figures": figures,
+                                  "normalisation": normalisation}) + "\n")
 
 
 async def judge(dut, case, body, number):
@@ -359,7 +383,7 @@ async def judge(dut, case, body, number):
     finally:
         harness.stop()
     save_records(case, harness.records)
-    report(case, passed, message, figures)
+    report(case, passed, message, figures, harness.normalisation)
     dut._log.info(f"{case}: {'pass' if passed else 'FAIL'}: {message}")
     assert passed, message
 

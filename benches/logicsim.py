@@ -51,6 +51,10 @@ LOCK_BOUND_S = 100e-12
 HOLD_BOUND_S = 200e-12
 FREQUENCY_TOLERANCE = 0.01
 
+# One record at each rise of lock: the reference cycle, the ratio, band and fine code at lock, G as register 5
+# holds it (Q0.16 TDC steps a cycle a code) and register 4 (the reference period in TDC steps)
+NORMALISATION_KEYS = ("cycle", "ratio", "band", "fine", "drift", "period_steps")
+
 
 class LogicSimError(RuntimeError):
     pass
@@ -114,8 +118,8 @@ def build(folder, rtl_parameters=None):
 def run(folder, parameters, cases, rtl_parameters=None, seed=1):
     """Build the logic and run the named cases around a plant with these parameters.
 
-    Returns {case: {"passed", "message", "figures", "reported"}}. A case that never reports, because the
-    simulation stopped or crashed, is returned as failed and not reported.
+    Returns {case: {"passed", "message", "figures", "normalisation", "reported"}}. A case that never reports,
+    because the simulation stopped or crashed, is returned as failed and not reported.
     """
     clean = check_parameters(parameters)
     cases = list(cases)
@@ -159,15 +163,34 @@ def run(folder, parameters, cases, rtl_parameters=None, seed=1):
     return results
 
 
+def normalisation_records(records):
+    """Check the list of lock records that a case wrote, raising LogicSimError on a missing or garbled one."""
+    if not isinstance(records, list):
+        raise LogicSimError(f"the normalisation records are not a list: {records!r}")
+    for record in records:
+        if not isinstance(record, dict) or set(record) != set(NORMALISATION_KEYS):
+            raise LogicSimError(f"a normalisation record needs exactly {', '.join(NORMALISATION_KEYS)}: {record!r}")
+        for key in NORMALISATION_KEYS:
+            value = record[key]
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise LogicSimError(f"normalisation record {key} is not a count: {record!r}")
+    return records
+
+
 def collect(results_path, case):
-    """The verdict that a case wrote, or a failure if it wrote none."""
+    """The verdict that a case wrote, or a failure if it wrote none or garbled its lock records."""
     entries = []
     if results_path.exists():
         entries = [json.loads(line) for line in results_path.read_text().splitlines()]
     entries = [entry for entry in entries if entry["case"] == case]
     if len(entries) != 1:
         return {"passed": False, "message": f"the case reported {len(entries)} times; see {case}.log", "figures": {},
-                "reported": False}
+                "normalisation": [], "reported": False}
     entry = entries[0]
+    try:
+        records = normalisation_records(entry.get("normalisation"))
+    except LogicSimError as failure:
+        return {"passed": False, "message": str(failure), "figures": entry["figures"], "normalisation": [],
+                "reported": True}
     return {"passed": bool(entry["passed"]), "message": entry["message"], "figures": entry["figures"],
-            "reported": True}
+            "normalisation": records, "reported": True}

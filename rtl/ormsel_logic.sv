@@ -65,6 +65,7 @@ module ormsel_logic
   logic               normalise_move;
   logic               normalise_done;
   logic               normalise_busy;
+  logic               gains_ready;
   logic               normalise_failed;
   logic [7:0]         period_steps;
   logic [12:0]        reference_steps;
@@ -171,6 +172,7 @@ module ormsel_logic
       .move           (normalise_move),
       .done           (normalise_done),
       .busy           (normalise_busy),
+      .gains_ready    (gains_ready),
       .failed         (normalise_failed),
       .period_steps   (period_steps),
       .reference_steps(reference_steps),
@@ -290,7 +292,7 @@ module ormsel_logic
       .reset_n     (reset_n_sync),
       .enable      (update),
       .restart     (lock_restart),
-      .lock_allowed(lock_allowed),
+      .lock_allowed(lock_allowed && gains_ready),
       .lock_limit  (lock_limit),
       .loss_limit  (loss_limit),
       .error       (error),

@@ -25,6 +25,7 @@ module ormsel_normaliser
     output logic               move,
     output logic               done,
     output logic               busy,
+    output logic               gains_ready,
     output logic               failed,
     output logic [7:0]         period_steps,
     output logic [12:0]        reference_steps,
@@ -102,6 +103,8 @@ module ormsel_normaliser
   logic [1:0]         start_ratio;
   logic [15:0]        new_drift;
   logic               dividing;
+  logic               reference_only;
+  logic [4:0]         settle_count;
   logic               divide_start;
   logic [31:0]        kp_quotient, ki_quotient, step_quotient, ratio_quotient, reference_quotient;
   logic               kp_done, ki_done, step_done, ratio_done, reference_done;
@@ -191,14 +194,16 @@ module ormsel_normaliser
       new_drift           <= RESET_DRIFT;
       failed              <= 1'b0;
       divide_start        <= 1'b0;
+      reference_only      <= 1'b0;
     end else begin
       divide_start <= 1'b0;
       if (abort) begin
         measuring <= 1'b0;
       end else if (reference_load && !measuring) begin
         // Place the kept P at the ratio of a preset start
-        new_reference <= reference_period(new_period, ratio);
-        divide_start  <= 1'b1;
+        new_reference  <= reference_period(new_period, ratio);
+        divide_start   <= 1'b1;
+        reference_only <= 1'b1;
       end else if (start) begin
         measuring        <= 1'b1;
         start_ratio      <= ratio;
@@ -251,6 +256,7 @@ module ormsel_normaliser
 
         // Check the results, then divide
         if (taken) begin
+          reference_only <= 1'b0;
           failed       <= result_bad;
           divide_start <= !result_bad;
           measuring    <= 1'b0;
@@ -358,5 +364,14 @@ module ormsel_normaliser
     end
 
   assign busy = measuring || divide_start || dividing;
+
+  // Hold lock off until one window has run on new gains
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) settle_count <= '0;
+    else if (dividing && kp_done && ki_done && step_done && ratio_done && reference_done && !reference_only)
+      settle_count <= 5'd16;
+    else if (settle_count != 5'd0) settle_count <= settle_count - 5'd1;
+
+  assign gains_ready = !(measuring || ((divide_start || dividing) && !reference_only)) && settle_count == 5'd0;
 
 endmodule

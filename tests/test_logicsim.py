@@ -111,6 +111,41 @@ def test_harness_builds_runs_and_reports_one_case(tmp_path):
     assert np.any(np.isfinite(errors)), "the plant gave no true phase error at all"
     if result["passed"]:
         assert 0 < result["figures"]["lock_us"] <= 3
+        records = result["normalisation"]
+        print("lock records:", records, flush=True)
+        assert records and all(record["ratio"] == 2 for record in records)
+        reference = 1 / (REF * design_parameters()["tdc_step_s"])
+        assert all(abs(record["period_steps"] / reference - 1) < 0.1 for record in records)
+        assert all(0.5 < record["drift"] / 4719 < 2 for record in records)
+        assert [record["cycle"] for record in records] == sorted(record["cycle"] for record in records)
+
+
+LOCK_RECORD = {"cycle": 300, "ratio": 1, "band": 9, "fine": 470, "drift": 4400, "period_steps": 635}
+
+
+def write_result(folder, **entry):
+    path = folder / "results.json"
+    path.write_text(json.dumps({"case": "registers", "passed": True, "message": "ok", "figures": {}, **entry}) + "\n")
+    return path
+
+
+def test_lock_records_are_collected(tmp_path):
+    second = {**LOCK_RECORD, "cycle": 900, "ratio": 3}
+    result = logicsim.collect(write_result(tmp_path, normalisation=[LOCK_RECORD, second]), "registers")
+    assert result["passed"] and result["normalisation"] == [LOCK_RECORD, second]
+    result = logicsim.collect(write_result(tmp_path, normalisation=[]), "registers")
+    assert result["passed"] and result["normalisation"] == []
+
+
+@pytest.mark.parametrize("records", [None, "none", [{**LOCK_RECORD, "drift": 4400.5}],
+                                     [{key: value for key, value in LOCK_RECORD.items() if key != "fine"}],
+                                     [{**LOCK_RECORD, "extra": 1}], [{**LOCK_RECORD, "band": -1}],
+                                     [{**LOCK_RECORD, "ratio": True}]])
+def test_missing_or_garbled_lock_records_fail_the_case(tmp_path, records):
+    entry = {} if records is None else {"normalisation": records}
+    result = logicsim.collect(write_result(tmp_path, **entry), "registers")
+    print(records, "->", result["message"], flush=True)
+    assert not result["passed"] and result["normalisation"] == []
 
 
 def fake_reset_bench(folder, text):

@@ -18,6 +18,7 @@ module tb_normaliser;
   logic               move;
   logic               done;
   logic               busy;
+  logic               gains_ready;
   logic               failed;
   logic [7:0]         period_steps;
   logic [12:0]        reference_steps;
