@@ -11,14 +11,19 @@ module ormsel_divider (
 );
 
   logic [15:0] remainder;
-  logic [16:0] trial;
-  logic [4:0]  count;
+  logic [16:0] trial, second_trial;
+  logic [15:0] first_remainder;
+  logic [31:0] first_quotient;
+  logic [3:0]  count;
   logic        busy;
 
-  // Take one quotient bit a cycle, restoring on a borrow
+  // Take two quotient bits a cycle, restoring on a borrow
   // The dividend shifts out of the top of quotient as the quotient bits shift in below.
   // A zero divisor never borrows, so the quotient saturates to all ones.
-  assign trial = {remainder, quotient[31]} - {1'b0, divisor};
+  assign trial           = {remainder, quotient[31]} - {1'b0, divisor};
+  assign first_remainder = trial[16] ? {remainder[14:0], quotient[31]} : trial[15:0];
+  assign first_quotient  = {quotient[30:0], !trial[16]};
+  assign second_trial    = {first_remainder, first_quotient[31]} - {1'b0, divisor};
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -34,11 +39,11 @@ module ormsel_divider (
       busy      <= 1'b1;
       done      <= 1'b0;
     end else if (busy) begin
-      remainder <= trial[16] ? {remainder[14:0], quotient[31]} : trial[15:0];
-      quotient  <= {quotient[30:0], !trial[16]};
-      count     <= count + 5'd1;
-      busy      <= count != 5'd31;
-      done      <= count == 5'd31;
+      remainder <= second_trial[16] ? {first_remainder[14:0], first_quotient[31]} : second_trial[15:0];
+      quotient  <= {first_quotient[30:0], !second_trial[16]};
+      count     <= count + 4'd1;
+      busy      <= count != 4'd15;
+      done      <= count == 4'd15;
     end else begin
       done <= 1'b0;
     end

@@ -59,6 +59,8 @@ module ormsel_logic
   logic signed [7:0]  residual;
   logic [7:0]         search_count;
   logic               normalise_start;
+  logic               normalise_drift_only;
+  logic               normalise_abort;
   logic               ratio_zero;
   logic               offset_load;
   logic signed [10:0] offset;
@@ -161,7 +163,8 @@ module ormsel_logic
       .clk            (clk),
       .reset_n        (reset_n_sync),
       .start          (normalise_start),
-      .abort          (standby_sync),
+      .drift_only     (normalise_drift_only),
+      .abort          (standby_sync || normalise_abort),
       .ratio_zero     (ratio_zero),
       .ratio          (ratio_now),
       .reference_load (reference_load),
@@ -221,6 +224,8 @@ module ormsel_logic
       .found_band     (found_band),
       .residual       (residual),
       .normalise_start(normalise_start),
+      .normalise_drift_only(normalise_drift_only),
+      .normalise_abort(normalise_abort),
       .ratio_zero     (ratio_zero),
       .offset_load    (offset_load),
       .offset         (offset),

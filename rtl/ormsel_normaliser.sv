@@ -14,6 +14,7 @@ module ormsel_normaliser
     input  logic               clk,
     input  logic               reset_n,
     input  logic               start,
+    input  logic               drift_only,
     input  logic               abort,
     input  logic               ratio_zero,
     input  logic [1:0]         ratio,
@@ -68,6 +69,7 @@ module ormsel_normaliser
   localparam logic [1:0]         LATE_READS        = 2'd3;
 
   logic               measuring;
+  logic               drift_run;
   logic [6:0]         cycle;
   logic [6:0]         move_cycle;
   logic               moved;
@@ -145,7 +147,7 @@ module ormsel_normaliser
   // Move once the phase two edges ahead has passed -s 25 steps, or give up past the last cycle
   assign predicted = 13'sd16 * 13'(error) + 13'sd2 * 13'(approach_sixteenths);
   assign crossed   = sign_positive ? predicted <= -TARGET_SIXTEENTHS : predicted >= TARGET_SIXTEENTHS;
-  assign move_now  = measuring && !moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE);
+  assign move_now  = measuring && !drift_run && !moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE);
 
   // Period from the jump, less the approach slope of the cycles that it spans
   assign late_slope        = 14'(approach_sixteenths) * $signed({12'd0, late_reads} + 14'd1);
@@ -163,6 +165,7 @@ module ormsel_normaliser
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       measuring           <= 1'b0;
+      drift_run           <= 1'b0;
       cycle               <= '0;
       move_cycle          <= '0;
       moved               <= 1'b0;
@@ -206,6 +209,7 @@ module ormsel_normaliser
         reference_only <= 1'b1;
       end else if (start) begin
         measuring        <= 1'b1;
+        drift_run        <= drift_only;
         start_ratio      <= ratio;
         cycle            <= '0;
         moved            <= 1'b0;
@@ -242,6 +246,12 @@ module ormsel_normaliser
           before_saturated <= saturated;
         end
 
+        // Take G alone once both windows are read, keeping P
+        if (drift_run && cycle == SLOPE_READY) begin
+          taken     <= 1'b1;
+          new_drift <= drift_value < 0 ? 16'd0 : drift_value > 22'sd65535 ? 16'hFFFF : 16'(drift_value);
+        end
+
         // Read the jump on the first edge inside the span, then keep the results
         if (take_after) begin
           taken           <= 1'b1;
@@ -276,7 +286,7 @@ module ormsel_normaliser
       offset      = out_up ? -STEP : STEP;
     end else if (measuring && cycle == AT_APPROACH) begin
       offset_load = 1'b1;
-      offset      = (sign_positive ? STEP : -STEP) >>> approach_shift;
+      offset      = drift_run ? 11'sd0 : (sign_positive ? STEP : -STEP) >>> approach_shift;
     end else if (take_after) begin
       offset_load = 1'b1;
     end

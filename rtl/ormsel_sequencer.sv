@@ -35,6 +35,8 @@ module ormsel_sequencer
     input  logic signed [7:0]  residual,
 
     output logic               normalise_start,
+    output logic               normalise_drift_only,
+    output logic               normalise_abort,
     output logic               ratio_zero,
     input  logic               offset_load,
     input  logic signed [10:0] offset,
@@ -115,6 +117,7 @@ module ormsel_sequencer
   logic               ratio_steady;
   logic               ratio_changed;
   logic               calibrate;
+  logic               recalibrate;
   logic               resume;
   logic               take_ratio;
   logic               closed;
@@ -242,10 +245,12 @@ module ormsel_sequencer
   assign search_check    = current == START && phase == WAIT && step == 9'(WAIT_CYCLES - 1);
   assign search_start    = current == START && phase == CHECK && search_done && search_running;
   assign search_target   = 8'd48 + 8'd3 * 8'(ratio_now);
-  assign normalise_start = current == ACQUIRE && phase == CLOSED && calibrate && window_full
+  assign normalise_start = current == ACQUIRE && phase == CLOSED && (calibrate || recalibrate) && window_full
                            && window_quiet && window_below && !walk_up && !walk_down
                            && !standby;
   assign ratio_zero      = ratio_now == 2'd0;
+  assign normalise_drift_only = !calibrate;
+  assign normalise_abort      = current == NORMALISE && ratio_changed && !calibrate;
 
   // Step the sequence
   always_ff @(posedge clk or negedge reset_n)
@@ -257,6 +262,7 @@ module ormsel_sequencer
       ratio_last      <= '0;
       ratio_now       <= '0;
       calibrate       <= 1'b0;
+      recalibrate     <= 1'b0;
       resume          <= PRESET_TRACK;
       take_ratio      <= PRESET_TRACK;
       ever_locked     <= PRESET_TRACK;
@@ -492,7 +498,7 @@ module ormsel_sequencer
                   phase           <= CLOSED;
                   closed          <= 1'b1;
                   restart_request <= 1'b1;
-                  if (!calibrate) current <= TRACK;
+                  if (!calibrate && !recalibrate) current <= TRACK;
                 end else begin
                   codes[0]           <= error;
                   codes_saturated[0] <= saturated;
@@ -534,12 +540,15 @@ module ormsel_sequencer
                   phase           <= CLOSED;
                   closed          <= 1'b1;
                   restart_request <= 1'b1;
-                  if (!calibrate) current <= TRACK;
+                  if (!calibrate && !recalibrate) current <= TRACK;
                 end
 
               // Close in the high gear until a quiet window under the lock bound
+              // A new ratio before G is measured again is taken from TRACK at once.
               default:
-                if (normalise_start) begin
+                if (ratio_changed && recalibrate) begin
+                  current <= TRACK;
+                end else if (normalise_start) begin
                   current        <= NORMALISE;
                   closed         <= 1'b0;
                   normalise_fine <= fine;
@@ -547,11 +556,14 @@ module ormsel_sequencer
             endcase
 
           NORMALISE:
-            if (normalise_done) begin
+            if (normalise_abort) begin
+              current <= TRACK;
+            end else if (normalise_done) begin
               current         <= TRACK;
               closed          <= 1'b1;
               restart_request <= 1'b1;
               calibrate       <= 1'b0;
+              recalibrate     <= 1'b0;
             end
 
           TRACK:
@@ -570,6 +582,7 @@ module ormsel_sequencer
               relock_ratio  <= 1'b1;
               closed        <= 1'b0;
               calibrate     <= 1'b0;
+              recalibrate   <= 1'b1;
               clear_loss    <= 1'b1;
               relock_active <= 1'b1;
               relock_count  <= '0;
@@ -638,6 +651,7 @@ module ormsel_sequencer
                 ratio_now     <= ratio;
                 relock_ratio  <= 1'b1;
                 calibrate     <= 1'b0;
+                recalibrate   <= 1'b1;
               end else if (!take_ratio && resume_acquire) begin
                 // Resume the relock that standby interrupted, from its preset or its restart
                 current      <= ACQUIRE;
@@ -683,6 +697,7 @@ module ormsel_sequencer
         if (current == START && phase == WAIT && step == 9'd0) begin
           ever_locked  <= 1'b0;
           relock_ratio <= 1'b0;
+          recalibrate  <= 1'b0;
         end
       end
     end

@@ -7,6 +7,7 @@ module tb_normaliser;
   logic               clk = 1'b0;
   logic               reset_n = 1'b1;
   logic               start = 1'b0;
+  logic               drift_only = 1'b0;
   logic               abort = 1'b0;
   logic               ratio_zero = 1'b1;
   logic [1:0]         ratio = 2'd0;
