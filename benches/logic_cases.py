@@ -1120,3 +1120,33 @@ async def random_sequence_case(harness, figures):
 @cocotb.test()
 async def random_sequence(dut):
     await judge(dut, "random_sequence", random_sequence_case, 23)
+
+
+# G in use at each lock
+
+async def normalisation_scale_case(harness, figures):
+    parameters = {**PARAMETERS, "fine_bend": -0.22}
+    release, _ = await harness.cold_start(0, parameters=parameters)
+    for ratio in (1, 3, 2, 0, 3):
+        await relock(harness, ratio, what=f"change to ratio {ratio} with a bent fine gain")
+    check_lock_pin(harness, release)
+    if len(harness.normalisation) < 6:
+        raise AssertionError(f"{len(harness.normalisation)} lock records for 6 locks")
+    worst = 0.0
+    notes = []
+    for record in harness.normalisation:
+        true = harness.plant.drift_steps(record["band"], record["fine"])
+        error = record["drift"] / 65536 / true - 1
+        notes.append(f"{record['ratio']}:{error * 100:+.1f}%")
+        if abs(error) > abs(worst):
+            worst = error
+    figures["drift_error_percent"] = 100 * worst
+    if abs(worst) > DRIFT_TOLERANCE:
+        raise AssertionError(f"G in use at a lock is {100 * worst:+.1f} % off the plant's local G (at ratios "
+                             f"{', '.join(notes)})")
+    return f"G in use against the plant's local G at each lock, by ratio: {', '.join(notes)}"
+
+
+@cocotb.test()
+async def normalisation_scale(dut):
+    await judge(dut, "normalisation_scale", normalisation_scale_case, 24)

@@ -41,6 +41,7 @@ CASES = (
     "band_step_fast_tdc",
     "standby_in_relock",
     "random_sequence",
+    "normalisation_scale",
 )
 
 

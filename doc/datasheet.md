@@ -143,13 +143,14 @@ reg_data is combinational from reference-domain registers.
 | 0 | [11], [12] | Last normalisation failed (P, G and gains kept), locked since the last cold start |
 | 1 | [3:0], [15:8] | Band, edge count of the last band-search window |
 | 2 | [9:0] | Fine code |
-| 3 | [9:0] | Learned band step in fine codes |
-| 4 | [7:0], [11:8], [15:12] | P in TDC steps, Kp shift, Ki shift |
-| 5 | [15:0] | G, TDC steps a reference cycle for one fine code, unsigned Q0.16 |
+| 3 | [9:0] | Band step up from the band in use, in fine codes, from the bank's relative step and the measured G |
+| 4 | [12:0] | Reference period in TDC steps (P times 16 + ratio at the ratio where P was measured) |
+| 5 | [15:0] | G in use, TDC steps a reference cycle for one fine code, unsigned Q0.16, measured again after every ratio change |
 | 6 | [7:0], [15:8] | Kp mantissa, Ki mantissa (normal gear) |
 | 7 | [6:0], [7], [8] | Count of ones of the last TDC code, its sign, saturated |
 | 8 | [15:0] | Signed sum of the error over the last 16 codes |
 | 9 | [15:0] | Cycles from the start of the last relock to its lock |
+| 10 | [7:0], [11:8], [15:12] | P in TDC steps at the ratio where it was measured, Kp shift, Ki shift |
 
 ## Loop
 
