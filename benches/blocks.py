@@ -8,8 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from measure import MeasureError, crossings  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import BenchError, log  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
 
 REF_HZ = 150e6
 TARGETS_HZ = (2.40e9, 2.55e9, 2.70e9, 2.85e9)
@@ -18,12 +21,27 @@ MID_CODE = 512
 FINE_TOP = 1023
 TDC_TAPS = 64
 
-# One DCO run: three bands at mid-code for the band plan, and the middle band at two more codes for the fine
-# gain. The bank is binary with switches that close on a low bit, so the period is close to linear in the
-# band code, and a quadratic in the band code through three bands gives the other thirteen.
+# One DCO run: three bands at mid-code for the band plan, and the middle band at five codes for the fine
+# gain and its bend. The bank is binary with switches that close on a low bit, so the period is close to
+# linear in the band code, and a quadratic in the band code through three bands gives the other thirteen.
 PLAN_BANDS = (4, 9, 14)
 GAIN_BAND = 9
-GAIN_CODES = (256, 768)
+GAIN_CODES = (0, 256, 512, 768, 1023)
+FIT_CODES = 4
+
+# Divider restart run. The reference edge that releases div_sync comes once the DCO and the front end run
+# steadily, and the run holds the longest fixed part expected and two f4 periods after it. The first div
+# edge comes on the second f4 edge that the counter takes after the release, so it lies four to eight DCO
+# cycles after div_sync falls at the counter.
+RESTART_REFERENCE = 3e-9
+RESTART_EDGE = 100e-12
+RESTART_RESET = 0.5e-9
+RESTART_BOUND = 1.5e-9
+RESTART_CYCLES = 9
+RESTART_WINDOW = 1.8e-9
+RESTART_COUNTED = (3, 9)
+RESTART_TARGET_HZ = TARGETS_HZ[1]
+RESTART_VECTORS = "v(ref) v(tdcref) v(tdcdiv) v(coresync) v(f4) v(div) v(divp) v(divn) v(xcount.q0)"
 
 # Reference path and the bias's restart, which this bench does not simulate
 REF_JITTER_S = 1e-12
@@ -44,23 +62,54 @@ def dco_states():
     return sorted(states)
 
 
-def band_plan(states, frequencies):
-    """Frequency of every band at mid-code, and the fine gain, from the measured states.
+def fine_fit(codes, frequencies):
+    """Mid-code frequency, fine gain and bend of one band, as the plant's fine_factor holds them.
 
-    Returns (band_hz, fine_gain), fine_gain being the relative change a code at mid-code. The mid-code
-    frequency of the gain band is the mean of its two codes, which straddle mid-code equally.
+    The frequency is f0 (1 + g x + g b x^2 / 2048) with x the code less 512, so g is the relative change a
+    code at mid-code and the local gain changes by b g from code 0 to code 1023. Returns (f0, g, b, residual),
+    the residual being the largest departure of a point from the fit in fine codes at mid-code.
+    """
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.ndim != 1 or codes.shape != frequencies.shape or codes.size < FIT_CODES:
+        raise BenchError(f"a fine fit needs {FIT_CODES} or more codes and as many frequencies, not {codes.shape} "
+                         f"and {frequencies.shape}")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(frequencies))) or np.any(frequencies <= 0):
+        raise BenchError("a fine code or frequency is not finite and positive")
+    order = np.argsort(codes)
+    codes, frequencies = codes[order], frequencies[order]
+    if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] > FINE_TOP:
+        raise BenchError(f"the fine codes {codes.tolist()} repeat or leave 0 to {FINE_TOP}")
+    if not codes[0] < MID_CODE < codes[-1]:
+        raise BenchError(f"the fine codes {codes.tolist()} do not straddle code {MID_CODE}")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the frequency does not rise with the fine code")
+    x = codes - MID_CODE
+    square, linear, centre = np.polyfit(x, frequencies, 2)
+    gain = linear / centre
+    bend = 2048 * square / linear
+    if not (gain > 0 and abs(bend) < 1):
+        raise BenchError(f"the fine fit gives a gain of {gain:.3g} and a bend of {bend:.3g}, which fold over")
+    residual = float(np.max(np.abs(frequencies - np.polyval((square, linear, centre), x))) / linear)
+    return float(centre), float(gain), float(bend), residual
+
+
+def band_plan(states, frequencies):
+    """Frequency of every band at mid-code, the fine gain and its bend, from the measured states.
+
+    Returns (band_hz, fine_gain, fine_bend, residual), as fine_fit gives them for the gain band.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     if len(states) != frequencies.size or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
         raise BenchError(f"{frequencies.size} frequencies for {len(states)} DCO states, or one not positive")
     at = dict(zip(states, frequencies))
-    low, high = (at.get((GAIN_BAND, code)) for code in GAIN_CODES)
-    if low is None or high is None or not high > low:
-        raise BenchError("the gain band's frequency does not rise with the fine code")
-    centre = 0.5 * (low + high)
-    fine_gain = (high - low) / (GAIN_CODES[1] - GAIN_CODES[0]) / centre
-    mid = {band: at[(band, MID_CODE)] for band in PLAN_BANDS if band != GAIN_BAND}
-    mid[GAIN_BAND] = centre
+    gain_codes = sorted(code for band, code in at if band == GAIN_BAND)
+    centre, fine_gain, fine_bend, residual = fine_fit(gain_codes, [at[(GAIN_BAND, code)] for code in gain_codes])
+    mid = {}
+    for band in PLAN_BANDS:
+        if band != GAIN_BAND and (band, MID_CODE) not in at:
+            raise BenchError(f"band {band} was not measured at mid-code")
+        mid[band] = centre if band == GAIN_BAND else at[(band, MID_CODE)]
     bands = np.array(sorted(mid))
     periods = np.array([1 / mid[band] for band in bands])
     if np.any(np.diff(periods) >= 0):
@@ -69,19 +118,40 @@ def band_plan(states, frequencies):
     band_hz = 1 / np.polyval(fit, np.arange(BANDS))
     if np.any(np.diff(band_hz) <= 0) or np.any(band_hz <= 0):
         raise BenchError("the fitted band plan does not rise with the band code")
-    return band_hz, fine_gain
+    return band_hz, fine_gain, fine_bend, residual
 
 
-def frequency(band_hz, fine_gain, band, fine):
-    return band_hz[band] * (1 + fine_gain * (np.asarray(fine, dtype=float) - MID_CODE))
+def frequency(band_hz, fine_gain, band, fine, fine_bend=0.0):
+    offset = np.asarray(fine, dtype=float) - MID_CODE
+    return band_hz[band] * (1 + fine_gain * offset + fine_gain * fine_bend * offset**2 / 2048)
 
 
-def lock_point(band_hz, fine_gain, target):
+def local_gain(band_hz, fine_gain, band, fine, fine_bend=0.0):
+    """Slope of the tuning curve in Hz a code."""
+    return band_hz[band] * fine_gain * (1 + fine_bend * (float(fine) - MID_CODE) / 1024)
+
+
+def reach(band_hz, fine_gain, band, target, fine_bend=0.0):
+    """Fine code, not rounded, at which a band reaches the target, or None beyond its codes."""
+    ratio = target / band_hz[band] - 1
+    if fine_bend == 0:
+        offset = ratio / fine_gain
+    else:
+        square = fine_gain * fine_bend / 2048
+        discriminant = fine_gain**2 + 4 * square * ratio
+        if discriminant < 0:
+            return None
+        offset = 2 * ratio / (fine_gain + np.sqrt(discriminant))
+    code = MID_CODE + offset
+    return code if 0 <= code <= FINE_TOP else None
+
+
+def lock_point(band_hz, fine_gain, target, fine_bend=0.0):
     """Band and fine code that reach the target with the code nearest to mid-scale."""
     best = None
     for band in range(BANDS):
-        code = MID_CODE + (target / band_hz[band] - 1) / fine_gain
-        if 0 <= code <= FINE_TOP and (best is None or abs(code - MID_CODE) < abs(best[1] - MID_CODE)):
+        code = reach(band_hz, fine_gain, band, target, fine_bend)
+        if code is not None and (best is None or abs(code - MID_CODE) < abs(best[1] - MID_CODE)):
             best = (band, code)
     if best is None:
         raise BenchError(f"no band reaches {target / 1e9:.3f} GHz")
@@ -123,13 +193,13 @@ def checked_tdc(points):
     return points
 
 
-def assemble(band_hz, fine_gain, tdc):
+def assemble(band_hz, fine_gain, fine_bend, tdc, restart_delay_s=None):
     """The plant's parameter dict and the lock points at the four targets."""
     found = {
         "ref_hz": REF_HZ,
         "band_hz": [float(value) for value in band_hz],
         "fine_gain": float(fine_gain),
-        "fine_bend": 0.0,
+        "fine_bend": float(fine_bend),
         "tdc_step_s": tdc["step"],
         "tdc_offset_s": tdc["offset"],
         "tdc_taps": TDC_TAPS,
@@ -142,11 +212,13 @@ def assemble(band_hz, fine_gain, tdc):
         "lock_band": [],
         "lock_fine": [],
     }
+    if restart_delay_s is not None:
+        found["restart_delay_s"] = float(restart_delay_s)
     for target in TARGETS_HZ:
-        band, fine = lock_point(band_hz, fine_gain, target)
+        band, fine = lock_point(band_hz, fine_gain, target, fine_bend)
         found["lock_band"].append(band)
         found["lock_fine"].append(fine)
-        found["kdco_hz_per_code"].append(float(band_hz[band] * fine_gain))
+        found["kdco_hz_per_code"].append(float(local_gain(band_hz, fine_gain, band, fine, fine_bend)))
 
     # Take the band step at the centre of the plan, 2.55 GHz, as the logic's design value is
     band = found["lock_band"][1]
@@ -156,14 +228,17 @@ def assemble(band_hz, fine_gain, tdc):
 
 
 def measure_dco(folder):
-    """Band plan and fine gain from one short DCO run in a folder of its own."""
+    """Band plan, fine gain and bend from one short DCO run in a folder of its own."""
     dco = bench_module("dco")
     states = dco_states()
     found = dco.frequencies(spicerun.subfolder(folder, "blocks_dco"), states, name="blocks_dco")
     frequencies = np.array(found, dtype=float) * 1e9
     for (band, fine), value in zip(states, frequencies):
         log(f"band {band} fine {fine}: {value / 1e9:.4f} GHz")
-    return band_plan(states, frequencies)
+    band_hz, fine_gain, fine_bend, residual = band_plan(states, frequencies)
+    log(f"band {GAIN_BAND}: fine gain {fine_gain * 1e6:.2f} ppm a code at mid-code, bend {fine_bend:+.4f}, every "
+        f"point within {residual:.2f} codes of the fit")
+    return band_hz, fine_gain, fine_bend
 
 
 def measure_tdc(folder, corner):
@@ -171,6 +246,136 @@ def measure_tdc(folder, corner):
     log(f"TDC step {tdc['step'] * 1e12:.2f} ps, offset {tdc['offset'] * 1e12:.1f} ps, span "
         f"{tdc['span_negative'] * 1e12:.0f} to {tdc['span_positive'] * 1e12:.0f} ps")
     return tdc
+
+
+def restart_split(reference, release, f4_rises, div_rise, arrival, period):
+    """Delay from the releasing reference edge to the first div edge, split into a fixed part and DCO cycles.
+
+    reference and arrival are the edges at the TDC's two inputs, release the fall of div_sync at the counter,
+    div_rise the counter's own output edge and f4_rises the front end's f4 edges. The edge that launches div
+    is the last f4 edge before it. The cycles are counted from the release to that edge, and the fixed part
+    is the rest, which holds the flip-flop, the sync buffer, the counter's output stage and the div buffer.
+    """
+    values = np.array([reference, release, div_rise, arrival, period], dtype=float)
+    f4_rises = np.asarray(f4_rises, dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(f4_rises))) or f4_rises.ndim != 1 or period <= 0:
+        raise BenchError("a restart edge or the DCO period is missing or not finite")
+    if not reference < release < div_rise <= arrival:
+        raise BenchError(f"the restart edges come out of order: reference {reference * 1e9:.4f} ns, release "
+                         f"{release * 1e9:.4f} ns, div {div_rise * 1e9:.4f} ns, TDC div input {arrival * 1e9:.4f} ns")
+    launched = f4_rises[(f4_rises > release) & (f4_rises < div_rise)]
+    if launched.size == 0 or div_rise - launched[-1] >= 4 * period:
+        raise BenchError("no f4 edge lies within one f4 period before the first div edge")
+    counted = launched[-1] - release
+    cycles = counted / period
+    if not RESTART_COUNTED[0] <= cycles < RESTART_COUNTED[1]:
+        raise BenchError(f"the first div edge was launched {cycles:.2f} DCO cycles after the release, not one to "
+                         f"two f4 periods")
+    delay = arrival - reference
+    return {"delay_s": float(delay), "restart_delay_s": float(delay - counted), "cycles": float(cycles),
+            "launch_s": float(div_rise - launched[-1] + arrival - div_rise), "release_s": float(release - reference),
+            "period_s": float(period)}
+
+
+def restart_codes(band, fine):
+    bits = [(f"band{k}", (band >> k) & 1) for k in range(4)] + [(f"fine{k}", (fine >> k) & 1) for k in range(10)]
+    return "\n".join(f"X{name} {name} {'high' if level else 'low'} vdd 0 sg13g2_buf_2" for name, level in bits)
+
+
+def restart_deck(band, fine, vdd, start, analysis):
+    return spicerun.fill(HERE / "model_restart.sp", {
+        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
+        "CODES": restart_codes(band, fine),
+        "REF_START": f"{RESTART_REFERENCE - RESTART_EDGE / 2:.6g}",
+        "REF_END": f"{RESTART_REFERENCE + RESTART_EDGE / 2:.6g}",
+        "RESET_END": f"{RESTART_RESET:.6g}",
+        "RESET_RISE": f"{RESTART_RESET + RESTART_EDGE:.6g}",
+        "START": start,
+        "ANALYSIS": analysis,
+    })
+
+
+def restart_run(folder, corner, band, fine):
+    """The restart run's waveforms, after an operating point solved with the DCO bench's aids in turn."""
+    dco = bench_module("dco")
+    vdd = corner["vdd"]
+    step = 1 / (dco.POINTS_PER_PERIOD * RESTART_TARGET_HZ)
+    stop = RESTART_REFERENCE + RESTART_BOUND + RESTART_CYCLES / RESTART_TARGET_HZ
+    for attempt, aid in enumerate(dco.OP_AIDS):
+        (folder / "restart_op.txt").unlink(missing_ok=True)
+        deck = restart_deck(band, fine, vdd, aid, "op\nwrnodev restart_op.txt")
+        try:
+            spicerun.run(folder, "restart_op", deck)
+        except BenchError as error:
+            log(f"restart operating point attempt {attempt + 1} failed: {str(error)[:120]}")
+            continue
+        skipped = spicerun.resistor_nodes(folder, deck)
+        lines = (folder / "restart_op.txt").read_text().split("\n")
+        nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines
+                    if line.startswith(".ic v(") and line[5:].split(")")[0].lower() not in skipped]
+        if not nodesets:
+            raise BenchError("restart_op.txt holds no node voltages")
+        (folder / "restart_nodeset.spice").write_text("\n".join(nodesets) + "\n")
+        break
+    else:
+        raise BenchError(f"the restart run found no operating point after {len(dco.OP_AIDS)} attempts")
+    analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}\nwrdata restart.txt {RESTART_VECTORS}"
+    deck = restart_deck(band, fine, vdd, f'{aid}\n.include "restart_nodeset.spice"', analysis)
+    log(f"restart run at band {band}, fine {fine}, to {stop * 1e9:.2f} ns in steps of {step * 1e12:.2f} ps")
+    spicerun.run(folder, "restart", deck)
+    return spicerun.read_table(folder / "restart.txt")
+
+
+def restart_edges(table, vdd):
+    """Edges of the restart run that restart_split takes, and the DCO period before the release."""
+    dco = bench_module("dco")
+    t = table["time"]
+
+    def edges(name, edge, after):
+        found = crossings(t, table[name], vdd / 2, edge)
+        return found[found > after]
+
+    references = edges("v(tdcref)", "rise", 0.0)
+    if references.size != 1:
+        raise BenchError(f"the restart run holds {references.size} reference edges at the TDC, not one")
+    reference = references[0]
+    releases = edges("v(coresync)", "fall", reference)
+    divs = edges("v(div)", "rise", reference)
+    arrivals = edges("v(tdcdiv)", "rise", reference)
+    counted = edges("v(xcount.q0)", "rise", reference)
+    if releases.size == 0 or divs.size == 0 or arrivals.size == 0 or counted.size == 0:
+        raise BenchError("the restart run holds no release of div_sync, no counted f4 edge or no div edge after "
+                         "the reference edge")
+    inside = (t > RESTART_WINDOW) & (t < reference)
+    difference = table["v(divp)"] - table["v(divn)"]
+    period = 1 / dco.crossing_frequency(crossings(t[inside], difference[inside], 0.0, "both"))
+    f4_rises = edges("v(f4)", "rise", 0.0)
+    first = f4_rises[f4_rises < counted[0]]
+    return {"reference": reference, "release": releases[0], "f4_rises": f4_rises, "div_rise": divs[0],
+            "arrival": arrivals[0], "period": period, "pad": edges("v(ref)", "rise", 0.0)[0],
+            "first_counted": first[-1] if first.size else np.nan}
+
+
+def measure_restart(folder, corner, band, fine):
+    """Fixed part of the divider's restart at this corner, from a transistor run at the 2.55 GHz lock code."""
+    folder = spicerun.subfolder(folder, "blocks_restart")
+    try:
+        found = restart_edges(restart_run(folder, corner, band, fine), corner["vdd"])
+    except MeasureError as error:
+        raise BenchError(f"the restart run cannot be read: {error}") from None
+    split = restart_split(found["reference"], found["release"], found["f4_rises"], found["div_rise"],
+                          found["arrival"], found["period"])
+    period = split["period_s"]
+    log(f"restart: DCO at {1e-9 / period:.4f} GHz before the release, band {band}, fine {fine}")
+    log(f"restart: first div edge {split['delay_s'] * 1e12:.1f} ps after the releasing reference edge at the TDC "
+        f"inputs, {(found['arrival'] - found['pad']) * 1e12:.1f} ps after it at the reference pin")
+    log(f"restart: div_sync falls at the counter {split['release_s'] * 1e12:.1f} ps after the reference edge, the "
+        f"first counted f4 edge comes {(found['first_counted'] - found['release']) * 1e12:.1f} ps after that, and "
+        f"the launching f4 edge reaches the TDC's div input in {split['launch_s'] * 1e12:.1f} ps")
+    whole = int(np.floor(split["cycles"]))
+    log(f"restart: {split['restart_delay_s'] * 1e12:.1f} ps fixed and {split['cycles']:.3f} DCO cycles "
+        f"({whole} whole and {split['cycles'] - whole:.3f}) from the free-running divide-by-4")
+    return split
 
 
 def report(result):
@@ -183,7 +388,7 @@ def report(result):
 def measure(folder, corner):
     """Plant parameters of this corner from one short DCO run and the TDC's short sweep."""
     log(f"block points at {corner['name']}")
-    band_hz, fine_gain = measure_dco(Path(folder))
-    result = assemble(band_hz, fine_gain, measure_tdc(Path(folder), corner))
+    band_hz, fine_gain, fine_bend = measure_dco(Path(folder))
+    result = assemble(band_hz, fine_gain, fine_bend, measure_tdc(Path(folder), corner))
     report(result)
     return result
