@@ -12,6 +12,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from model import loop  # noqa: E402
 from model import noise as dconoise  # noqa: E402
+from model import plant as plantmodel  # noqa: E402
 
 sys.path.insert(0, str(HERE))
 import blocks  # noqa: E402
@@ -47,6 +48,9 @@ JITTER_SEED = 11
 COLD_START_CASES = ("cold_start_ratio0", "cold_start_ratio1", "cold_start_ratio2", "cold_start_ratio3")
 RELOCK_CASE = "ratio_steps"
 STANDBY_CASE = "standby_kept_codes"
+PLANT_KEYS = ("ref_hz", "band_hz", "fine_gain", "fine_bend", "tdc_step_s", "tdc_offset_s", "tdc_taps", "dco_jitter_s",
+              "ref_jitter_s", "bias_wake_cycles")
+NORMALISATION_KEYS = ("cycle", "ratio", "band", "fine", "drift", "period_steps")
 
 
 def code_bits(band, fine):
@@ -252,58 +256,127 @@ def dco_noise(folder, band, fine, period, ref_hz):
 
 # loop figures
 
-def linear_figures():
-    rows = loop.loop_figures(KP_NORMALISED, KI_NORMALISED, blocks.REF_HZ)
-    for row in rows:
-        log(f"normalisation error {row['scale']:.2f}: bandwidth {row['bandwidth'] / 1e6:.3f} MHz, crossover "
+def linear_figures(scales):
+    """Bandwidth and both margins, each the worst over the design's normalisation errors and the given scales.
+
+    scales holds (label, scale) pairs, scale being the true G over the G that the logic uses.
+    """
+    labelled = [(f"design error {error:.2f}", error) for error in loop.NORMALISATION_ERRORS] + list(scales)
+    rows = loop.loop_figures(KP_NORMALISED, KI_NORMALISED, blocks.REF_HZ, errors=[scale for _, scale in labelled])
+    for (label, _), row in zip(labelled, rows):
+        log(f"scale {row['scale']:.4f} ({label}): bandwidth {row['bandwidth'] / 1e6:.3f} MHz, crossover "
             f"{row['crossover'] / 1e6:.3f} MHz, margin {row['margin']:.1f} deg, high gear {row['gear_margin']:.1f} deg")
-    return {
-        "bandwidth_mhz": loop.worst_in_window([row["bandwidth"] / 1e6 for row in rows], 4, 6),
+    bandwidths = [row["bandwidth"] / 1e6 for row in rows]
+    figures = {
+        "bandwidth_mhz": loop.worst_in_window(bandwidths, 4, 6),
         "phase_margin_deg": loop.least([row["margin"] for row in rows]),
         "gear_phase_margin_deg": loop.least([row["gear_margin"] for row in rows]),
     }
+    worst = {
+        "bandwidth_mhz": bandwidths.index(figures["bandwidth_mhz"]),
+        "phase_margin_deg": [row["margin"] for row in rows].index(figures["phase_margin_deg"]),
+        "gear_phase_margin_deg": [row["gear_margin"] for row in rows].index(figures["gear_phase_margin_deg"]),
+    }
+    for name, index in worst.items():
+        log(f"{name} is worst at scale {rows[index]['scale']:.4f} ({labelled[index][0]})")
+    return figures
 
 
-def gains():
-    return {"kp_normalised": KP_NORMALISED, "ki_normalised": KI_NORMALISED}
+def gains(scale=1.0):
+    return {"kp_normalised": KP_NORMALISED, "ki_normalised": KI_NORMALISED, "normalisation_error": scale}
 
 
-def jitter(parameters, noise):
-    """Worst integrated jitter over the four ratios, each from its own phase record."""
+def jitter(parameters, noise, scale=1.0):
+    """Worst integrated jitter over the four ratios, each from its own phase record, at one scale."""
     found = []
     for ratio in range(4):
-        errors, codes = loop.simulate(parameters, gains(), 0.0, 0, RECORD_CYCLES, ratio=ratio, noise=noise,
+        errors, codes = loop.simulate(parameters, gains(scale), 0.0, 0, RECORD_CYCLES, ratio=ratio, noise=noise,
                                       seed=JITTER_SEED + ratio)
         value = loop.integrated_jitter(errors[SETTLE_CYCLES:], parameters["ref_hz"])
-        log(f"ratio {ratio}: {value * 1e12:.2f} ps rms from 10 kHz to 75 MHz over "
+        log(f"scale {scale:.4f}, ratio {ratio}: {value * 1e12:.2f} ps rms from 10 kHz to 75 MHz over "
             f"{RECORD_CYCLES - SETTLE_CYCLES} cycles, fine codes {codes[SETTLE_CYCLES:].min()} to "
             f"{codes[SETTLE_CYCLES:].max()}")
         found.append(value)
     return max(found)
 
 
+def worst_jitter(parameters, noise, scales):
+    """Jitter at every distinct scale, the design's errors included, and the worst of them."""
+    labelled = [(f"design error {error:.2f}", error) for error in loop.NORMALISATION_ERRORS] + list(scales)
+    distinct = {}
+    for label, scale in labelled:
+        distinct.setdefault(round(scale, 4), label)
+    found = {scale: jitter(parameters, noise, scale) for scale in sorted(distinct)}
+    scale = max(found, key=found.get)
+    log(f"jitter is worst at scale {scale:.4f} ({distinct[scale]})")
+    return found[scale]
+
+
+# normalisation scale
+
+def normalisation_scales(results, parameters, cases):
+    """(label, scale) at every rise of lock that the cases recorded, on the corner's plant.
+
+    The scale is the plant's true local G at the record's codes over the G that the logic used. A case with
+    no records, or a record with a missing or garbled entry, fails.
+    """
+    try:
+        corner_plant = plantmodel.Plant(parameters, seed=0)
+    except plantmodel.PlantError as error:
+        raise BenchError(f"the corner's plant cannot be built: {error}") from None
+    found = []
+    for case in cases:
+        records = results.get(case, {}).get("normalisation")
+        if not isinstance(records, list) or not records:
+            raise BenchError(f"case {case} gave no normalisation records")
+        for record in records:
+            if not isinstance(record, dict) or any(key not in record for key in NORMALISATION_KEYS):
+                raise BenchError(f"case {case} gave a normalisation record without {', '.join(NORMALISATION_KEYS)}: "
+                                 f"{record!r}")
+            band, fine, drift = record["band"], record["fine"], record["drift"]
+            codes = (band, fine, drift)
+            if any(isinstance(value, bool) or not isinstance(value, (int, np.integer)) for value in codes):
+                raise BenchError(f"case {case} gave a normalisation record with a code that is no integer: {record!r}")
+            if not (0 <= band < plantmodel.BANDS and 0 <= fine < plantmodel.FINE_CODES and 0 < drift < Q16):
+                raise BenchError(f"case {case} gave a normalisation record out of range: {record!r}")
+            scale = corner_plant.drift_steps(band, fine) / (drift / Q16)
+            label = f"{case} cycle {record['cycle']}"
+            log(f"normalisation scale {scale:.4f} in {label}: ratio {record['ratio']}, band {band}, fine {fine}, "
+                f"G {drift / Q16:.5f} used against {corner_plant.drift_steps(band, fine):.5f} on the plant")
+            found.append((label, float(scale)))
+    return found
+
+
+def bridge_restart_delay(parameters):
+    """The restart delay for the logic's plant, once model/plant.py takes it."""
+    if "restart_delay_s" in plantmodel.SCALARS:
+        return {"restart_delay_s": parameters["restart_delay_s"]}
+    log("the plant does not take restart_delay_s yet, so the logic runs without it")
+    return {}
+
+
 def time_figures(folder, parameters):
-    """Cold start, relock and standby relock from the RTL around the plant."""
+    """Cold start, relock and standby relock from the RTL around the plant, and the normalisation scales."""
     try:
         import logicsim
     except ImportError as error:
         raise BenchError(f"benches/logicsim.py cannot be imported: {error}") from None
     rtl = {"KP_NORMALISED": round(KP_NORMALISED * Q16), "KI_NORMALISED": round(KI_NORMALISED * Q16)}
-    cases = list(COLD_START_CASES) + [RELOCK_CASE, STANDBY_CASE]
-    plant = {key: parameters[key] for key in ("ref_hz", "band_hz", "fine_gain", "fine_bend", "tdc_step_s",
-                                             "tdc_offset_s", "tdc_taps", "dco_jitter_s", "ref_jitter_s",
-                                             "bias_wake_cycles")}
+    walks = [case for case in getattr(logicsim, "CASES", ()) if "walk" in case]
+    cases = list(COLD_START_CASES) + [RELOCK_CASE, STANDBY_CASE] + walks
+    plant = {key: parameters[key] for key in PLANT_KEYS}
+    plant |= bridge_restart_delay(parameters)
     try:
         results = logicsim.run(Path(folder) / "logic", plant, cases, rtl_parameters=rtl, seed=1)
     except Exception as error:
         raise BenchError(f"the logic bench did not run: {error}") from None
-    # Report cases that failed a check of their own
-    # The rows judge the time to lock on the plant's true phase, which a case gives even when another of
-    # its checks (the lock pin, loss of lock) fails, so such a case is logged and its time still taken.
-    for case in cases:
-        result = results.get(case, {})
-        if not result.get("passed"):
-            log(f"logic case {case} FAILED at this corner: {result.get('message')}")
+
+    # Fail on any case that failed a check of its own
+    failed = [case for case in cases if not results.get(case, {}).get("passed")]
+    for case in failed:
+        log(f"logic case {case} FAILED at this corner: {results.get(case, {}).get('message')}")
+    if failed:
+        raise BenchError(f"logic cases {', '.join(failed)} failed at this corner")
 
     def taken(case, name):
         value = results.get(case, {}).get("figures", {}).get(name)
@@ -311,11 +384,12 @@ def time_figures(folder, parameters):
             raise BenchError(f"case {case} gave no {name}")
         return float(value)
 
-    return {
+    figures = {
         "cold_start_us": max(taken(case, "lock_us") for case in COLD_START_CASES),
         "relock_us": taken(RELOCK_CASE, "relock_us"),
         "standby_relock_ns": taken(STANDBY_CASE, "standby_relock_ns"),
     }
+    return figures, normalisation_scales(results, plant, cases)
 
 
 # bench
@@ -324,22 +398,26 @@ def bench():
     corner = spicerun.corner()
     folder = spicerun.workdir()
     log(f"model bench at {corner['name']}, normalised gains Kp G {KP_NORMALISED:.5f} and Ki G {KI_NORMALISED:.5f}")
-    band_hz, fine_gain = blocks.measure_dco(folder)
+    band_hz, fine_gain, fine_bend = blocks.measure_dco(folder)
     log(f"the DCO points took {spicerun.cpu_seconds():.0f} s of CPU")
-    band, fine = blocks.lock_point(band_hz, fine_gain, blocks.TARGETS_HZ[1])
-    period = 1 / blocks.frequency(band_hz, fine_gain, band, fine)
-    log(f"noise taken at band {band}, fine {fine}, {1e-9 / period:.4f} GHz")
+    band, fine = blocks.lock_point(band_hz, fine_gain, blocks.TARGETS_HZ[1], fine_bend)
+    period = 1 / blocks.frequency(band_hz, fine_gain, band, fine, fine_bend)
+    log(f"noise and restart taken at band {band}, fine {fine}, {1e-9 / period:.4f} GHz")
 
-    # Run the TDC beside the noise runs, each on one core
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tdc = pool.submit(blocks.measure_tdc, folder, corner)
+    # Run the TDC and the divider restart beside the noise runs, each on one core
+    def side_runs():
+        return blocks.measure_tdc(folder, corner), blocks.measure_restart(folder, corner, band, fine)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(side_runs)
         noise = dco_noise(folder, band, fine, period, blocks.REF_HZ)
-        parameters = blocks.assemble(band_hz, fine_gain, tdc.result())
+        tdc, restart = side.result()
+    parameters = blocks.assemble(band_hz, fine_gain, fine_bend, tdc, restart["restart_delay_s"])
     blocks.report(parameters)
     parameters["dco_jitter_s"] = noise["dco_jitter_s"]
     log(f"DCO white noise {noise['dco_jitter_s'] * 1e15:.1f} fs a reference cycle; reference path taken at "
         f"{parameters['ref_jitter_s'] * 1e12:.1f} ps a cycle")
-    log(f"the blocks and noise runs took {spicerun.cpu_seconds():.0f} s of CPU")
+    log(f"the blocks, restart and noise runs took {spicerun.cpu_seconds():.0f} s of CPU")
 
     # Keep what the phase noise plot needs
     record = {"parameters": {key: value for key, value in parameters.items()},
@@ -349,19 +427,16 @@ def bench():
                         "excess_ratio": noise["dco_excess"][1].tolist()}}
     (folder / "model_noise.json").write_text(json.dumps(record, indent=1))
 
-    figures = linear_figures()
+    # Run the logic on the corner's plant for the time rows and the scales that the loop meets
+    timed, scales = time_figures(folder, parameters)
+    log(f"the logic cases took the bench to {spicerun.cpu_seconds():.0f} s of CPU")
+    figures = linear_figures(scales)
     model_noise = {"dco_jitter_s": noise["dco_jitter_s"], "dco_excess": noise["dco_excess"],
                    "ref_jitter_s": parameters["ref_jitter_s"]}
     log("the jitter is an estimate from the simulated impulse sensitivity, device noise and TDC quantisation")
-    figures["jitter_ps"] = jitter(parameters, model_noise) * 1e12
-    log(f"the model took the bench to {spicerun.cpu_seconds():.0f} s of CPU")
-    for name, value in figures.items():
-        figure(name, value)
-
-    # Print the time-domain figures once every case has given its time
-    timed = time_figures(folder, parameters)
+    figures["jitter_ps"] = worst_jitter(parameters, model_noise, scales) * 1e12
     log(f"the bench took {spicerun.cpu_seconds():.0f} s of CPU")
-    for name, value in timed.items():
+    for name, value in (figures | timed).items():
         figure(name, value)
 
 
