@@ -301,8 +301,9 @@ def jitter(parameters, noise, scale=1.0):
 
 
 def worst_jitter(parameters, noise, scales):
-    """Jitter at every distinct scale, the design's errors included, and the worst of them."""
-    labelled = [(f"design error {error:.2f}", error) for error in loop.NORMALISATION_ERRORS] + list(scales)
+    """Jitter at every distinct scale, the design's own and its errors included, and the worst of them."""
+    labelled = [("design", 1.0)] + [(f"design error {error:.2f}", error) for error in loop.NORMALISATION_ERRORS]
+    labelled += list(scales)
     distinct = {}
     for label, scale in labelled:
         distinct.setdefault(round(scale, 4), label)

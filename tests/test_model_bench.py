@@ -229,8 +229,8 @@ def test_jitter_is_the_worst_distinct_scale_in_either_order(monkeypatch, scales)
 
     def fake(parameters, noise, scale=1.0):
         taken.append(scale)
-        return {0.87: 3e-12, 0.9: 5e-12, 1.13: 4e-12, 1.2: 2e-12}[round(scale, 4)]
+        return {0.87: 3e-12, 0.9: 5e-12, 1.0: 1e-12, 1.13: 4e-12, 1.2: 2e-12}[round(scale, 4)]
 
     monkeypatch.setattr(bench, "jitter", fake)
     assert bench.worst_jitter(PLANT, {}, scales + [("c", 0.90001)]) == 5e-12
-    assert sorted(taken) == [0.87, 0.9, 1.13, 1.2]
+    assert sorted(taken) == [0.87, 0.9, 1.0, 1.13, 1.2]
