@@ -390,6 +390,8 @@ def time_figures(folder, parameters):
         "relock_us": taken(RELOCK_CASE, "relock_us"),
         "standby_relock_ns": taken(STANDBY_CASE, "standby_relock_ns"),
     }
+    log(f"cold start {figures['cold_start_us']:.3f} us, relock {figures['relock_us']:.3f} us, standby relock "
+        f"{figures['standby_relock_ns']:.0f} ns")
     return figures, normalisation_scales(results, plant, cases)
 
 
