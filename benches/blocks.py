@@ -6,13 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
 
 from measure import MeasureError, crossings  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import BenchError, log  # noqa: E402
-
-HERE = Path(__file__).resolve().parent
 
 REF_HZ = 150e6
 TARGETS_HZ = (2.40e9, 2.55e9, 2.70e9, 2.85e9)
