@@ -234,3 +234,24 @@ def test_jitter_is_the_worst_distinct_scale_in_either_order(monkeypatch, scales)
     monkeypatch.setattr(bench, "jitter", fake)
     assert bench.worst_jitter(PLANT, {}, scales + [("c", 0.90001)]) == 5e-12
     assert sorted(taken) == [0.87, 0.9, 1.0, 1.13, 1.2]
+
+
+def test_scales_from_the_logic_cases_reach_the_linear_figures(monkeypatch, tmp_path, capsys):
+    print("a relock that met a scale of 1.206 puts the bench's bandwidth above 6 MHz and names that case")
+    fake = fake_logicsim([1, 1, 1, 1], scales={bench.RELOCK_CASE: [1.0, 1.085 / 0.9], "band_walk": [0.95]})
+    fake.CASES = ("cold_start_ratio0", "band_walk")
+    seen = []
+    run = fake.run
+
+    def recorded(folder, parameters, cases, **options):
+        seen.extend(cases)
+        return run(folder, parameters, cases, **options)
+
+    fake.run = recorded
+    monkeypatch.setitem(sys.modules, "logicsim", fake)
+    _, scales = bench.time_figures(tmp_path, PLANT)
+    assert "band_walk" in seen and len(scales) == 8
+    assert max(scale for _, scale in scales) == pytest.approx(1.085 / 0.9, abs=1e-3)
+    figures = bench.linear_figures(scales)
+    assert 6.2 < figures["bandwidth_mhz"] < 6.6
+    assert f"bandwidth_mhz is worst at scale 1.2056 ({bench.RELOCK_CASE} cycle 400)" in capsys.readouterr().out
