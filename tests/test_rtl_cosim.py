@@ -36,15 +36,16 @@ def smoke(folder):
     return values, log
 
 
-def expected_fine(updates, error=8):
+def expected_fine(updates, error=8, high_updates=16):
     """Fine code after UPDATES updates on a constant error, with the default gains.
 
-    The first 16 updates run in the high gear (1.5 Kp and 2.25 Ki, renormalised to 8-bit mantissas).
+    The first high_updates updates run in the high gear (1.5 Kp and 2.25 Ki, renormalised to 8-bit
+    mantissas).
     """
     integrator = 512.5
     fine = 512
     for update in range(updates):
-        kp, ki = (149 / 2 ** 6, 210 / 2 ** 11) if update < 16 else (199 / 2 ** 7, 187 / 2 ** 12)
+        kp, ki = (149 / 2 ** 6, 210 / 2 ** 11) if update < high_updates else (199 / 2 ** 7, 187 / 2 ** 12)
         fine = int(integrator + (kp + ki) * error)
         integrator += ki * error
     return fine
@@ -66,6 +67,16 @@ def test_fine_code_rises(tmp_path):
     # Updates on the edges from there to 390 ns
     updates = int((390e-9 - 1e-9) * 150e6) - 23 + 1
     assert abs(values["fine_end"] - expected_fine(updates)) <= 2, expected_fine(updates)
+
+
+def test_preset_normal_gear(tmp_path):
+    print("a run preset in the normal gear takes no high-gear update")
+    assert build(tmp_path, "PRESET_TRACK=1", "PRESET_NORMAL_GEAR=1").returncode == 0
+    values, _ = smoke(tmp_path)
+    updates = int((390e-9 - 1e-9) * 150e6) - 23 + 1
+    normal = expected_fine(updates, high_updates=0)
+    assert abs(normal - expected_fine(updates)) > 6
+    assert abs(values["fine_end"] - normal) <= 2, normal
 
 
 def test_parameters_reach_the_logic(tmp_path):
