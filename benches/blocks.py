@@ -31,7 +31,9 @@ FIT_CODES = 4
 # Divider restart run. The reference edge that releases div_sync comes once the DCO and the front end run
 # steadily, and the run holds the longest fixed part expected and two f4 periods after it. The first div
 # edge comes on the second f4 edge that the counter takes after the release, so it lies four to eight DCO
-# cycles after div_sync falls at the counter.
+# cycles after div_sync falls at the counter. An f4 edge that comes less than the counter's reset recovery
+# after the release is not taken, and one run cannot tell that recovery from the f4 phase, so it stays in
+# the cycles and the fixed part is short by it.
 RESTART_REFERENCE = 3e-9
 RESTART_EDGE = 100e-12
 RESTART_RESET = 0.5e-9
@@ -373,7 +375,8 @@ def measure_restart(folder, corner, band, fine):
         f"the launching f4 edge reaches the TDC's div input in {split['launch_s'] * 1e12:.1f} ps")
     whole = int(np.floor(split["cycles"]))
     log(f"restart: {split['restart_delay_s'] * 1e12:.1f} ps fixed and {split['cycles']:.3f} DCO cycles "
-        f"({whole} whole and {split['cycles'] - whole:.3f}) from the free-running divide-by-4")
+        f"({whole} whole and {split['cycles'] - whole:.3f}) from the free-running divide-by-4, the counter's reset "
+        f"recovery not separated")
     return split
 
 
