@@ -68,7 +68,7 @@ def test_logic_cold_start(gain, ratio, tmp_path):
 
 
 @pytest.mark.parametrize("case", ["silent", "dead_dac", "no_band", "band_walk", "early_standby", "late_restart",
-                                  "early_restart"])
+                                  "early_restart", "held_reset"])
 def test_logic_case(case, tmp_path):
     simulate("tb_logic", LOGIC_SOURCES, tmp_path, arguments=[f"+case={case}"])
 

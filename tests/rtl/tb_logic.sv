@@ -478,6 +478,28 @@ module tb_logic #(
                 $sformatf("lock %b after %0d edges", lock, cycles));
   endtask
 
+  // A reset held through a relock, then a cold start at the new ratio
+  task automatic run_held_reset();
+    int cycles, off;
+    cold_start(1, "held reset start");
+    repeat (20) @(negedge clk);
+    ratio = 2'd3;
+    repeat (12) @(negedge clk);
+    reset_n = 1'b0;
+    off     = 0;
+    repeat (60) begin
+      @(negedge clk);
+      if (!(lock === 1'b0 && loss_of_lock === 1'b0 && div_sync === 1'b1 && bias_standby === 1'b0
+            && m === 2'd0 && fine === 10'd512 && band === 4'd8)) off++;
+    end
+    expect_true("outputs held at their reset values", off == 0, $sformatf("%0d edges off", off));
+    @(negedge clk) reset_n = 1'b1;
+    wait_lock(450, cycles);
+    expect_true("cold start after a held reset", lock === 1'b1 && loss_of_lock === 1'b0 && m === 2'd3
+                && true_mean_ps() < 110.0, $sformatf("lock %b loss %b m %0d after %0d edges, true mean %.1f ps",
+                lock, loss_of_lock, m, cycles, true_mean_ps()));
+  endtask
+
   // Leave reset as from standby with kept codes
   task automatic run_preset_track();
     int cycles;
@@ -530,6 +552,7 @@ module tb_logic #(
     else if (test_case == "band_walk") run_band_walk();
     else if (test_case == "early_standby") run_early_standby();
     else if (test_case == "preset_track") run_preset_track();
+    else if (test_case == "held_reset") run_held_reset();
     else if (test_case == "late_restart") run_phase_moves(2, 45.0);
     else if (test_case == "early_restart") run_phase_moves(1, -45.0);
     else expect_true("known case", 1'b0, test_case);
