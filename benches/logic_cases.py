@@ -13,7 +13,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from logicsim import HOLD_BOUND_S, LOCK_BOUND_S, LOCK_WINDOW, window_locked
+from logicsim import HOLD_BOUND_S, LOCK_BOUND_S, LOCK_WINDOW, divider_count, lock_pin_fault, window_locked
 from model.plant import BANDS, Plant
 
 SETUP = json.loads(Path(os.environ["ORMSEL_LOGIC_SETUP"]).read_text())
@@ -288,7 +288,8 @@ class Harness:
 
     async def settle(self, start, limit, ratio, what):
         """Judge one lock from start: the true phase and the lock pin each within limit cycles, the pin rising
-        only on a locked phase, then a hold with loss_of_lock clear throughout. Returns the true lock time.
+        only on a locked phase, then a hold with loss_of_lock clear throughout. Returns the true lock time, the
+        end of the first locked window of the run that the pin rose in.
         """
         end = await self.run_until_lock(start, limit, ratio)
         if end is None:
@@ -297,12 +298,18 @@ class Harness:
         if risen is None:
             raise AssertionError(f"{what}: true phase locked after {end - start} cycles, but the lock pin stayed "
                                  f"low for {limit}{self.describe(start)}")
-        if not any(self.locked(index, ratio) for index in range(risen - 3, risen + 1)):
+        anchors = [index for index in range(risen - 3, risen + 1) if self.locked(index, ratio)]
+        if not anchors:
             raise AssertionError(f"{what}: lock pin rose at cycle {risen - start}, before the true phase locked")
         self.lock_pin_cycles = risen - start
         await self.hold(HOLD_CYCLES, ratio)
         self.check_no_loss(start, SYNC_CYCLES + 4)
-        return end - start
+
+        # Time the lock that lasts, because a normalisation after the first locked window swings the phase again
+        lasting = anchors[-1]
+        while lasting - 1 >= max(end, start + LOCK_WINDOW - 1) and self.locked(lasting - 1, ratio):
+            lasting -= 1
+        return lasting - start
 
     def check_no_loss(self, start, grace=0):
         """loss_of_lock must be clear from start on, after grace cycles for a flag that a pin change clears."""
@@ -924,35 +931,19 @@ async def registers(dut):
 
 # Lock pin against the true phase
 
-def true_mean_s(harness, end):
-    """Mean true |error| of the window ending at end, infinite when a cycle had no div edge near its reference."""
-    if end < LOCK_WINDOW - 1:
-        return math.inf
-    errors = np.array([record.phase_error_s for record in harness.records[end - LOCK_WINDOW + 1:end + 1]])
-    return float(np.mean(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
-
-
 def check_lock_pin(harness, start):
-    """The lock pin never high beside loss_of_lock, nor while the true mean error is over the lock bound.
-
-    The pin may lag the phase by the logic's three cycles of latency, as in settle.
-    """
-    for index in range(start, harness.now):
-        record = harness.records[index]
-        if not record.lock:
-            continue
-        if record.loss_of_lock:
-            raise AssertionError(f"lock and loss_of_lock both high at cycle {index - start}")
-        best = min(true_mean_s(harness, end) for end in range(index - 3, index + 1))
-        if best > LOCK_BOUND_S:
-            raise AssertionError(f"lock pin high at cycle {index - start} on a true mean error of "
-                                 f"{best * 1e12:.0f} ps in state {state_name(record.status)}")
+    """The lock pin never high beside loss_of_lock, nor while the true mean error is over the lock bound."""
+    records = harness.records
+    fault = lock_pin_fault([record.lock for record in records], [record.loss_of_lock for record in records],
+                           [record.phase_error_s for record in records], start)
+    if fault is not None:
+        index, reason = fault
+        raise AssertionError(f"{reason} at cycle {index - start} in state {state_name(records[index].status)}")
 
 
 def check_count(harness, ratio, what):
     """The divider's count over the last hold, from the DCO's mean frequency, must be 16 + ratio."""
-    frequencies = [record.frequency_hz for record in harness.records[-HOLD_CYCLES:]]
-    count = np.mean(frequencies) / PARAMETERS["ref_hz"]
+    count = divider_count([record.frequency_hz for record in harness.records[-HOLD_CYCLES:]], PARAMETERS["ref_hz"])
     if abs(count - (16 + ratio)) > 0.05:
         raise AssertionError(f"{what}: the divider counts {count:.3f} DCO cycles a reference cycle after the "
                              f"relock, not {16 + ratio}")

@@ -49,6 +49,7 @@ CASES = (
 # Once locked, the loop is held to the 200 ps of the logic's own loss-of-lock rule
 LOCK_WINDOW = 16
 LOCK_BOUND_S = 100e-12
+LOCK_PIN_LAG = 3
 HOLD_BOUND_S = 200e-12
 FREQUENCY_TOLERANCE = 0.01
 
@@ -86,6 +87,43 @@ def first_lock(errors, moves, frequencies, start, ratio, ref_hz):
         if window_locked(errors[window], moves[window], frequencies[window], ratio, ref_hz):
             return end
     return None
+
+
+def mean_error(errors):
+    """Mean |error| of one window, infinite when a cycle had no div edge near its reference edge."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size != LOCK_WINDOW:
+        raise LogicSimError(f"a lock window holds {LOCK_WINDOW} cycles, not {errors.size}")
+    return float(np.mean(np.abs(errors))) if np.all(np.isfinite(errors)) else np.inf
+
+
+def lock_pin_fault(locks, losses, errors, start=0, lag=LOCK_PIN_LAG):
+    """First cycle from start at which the lock pin is high beside loss_of_lock or on a true mean error over the bound.
+
+    The pin may lag the phase by lag cycles, so a high pin needs one window under the bound ending at it or up
+    to lag cycles before. Returns (index, reason) or None.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if not len(locks) == len(losses) == errors.size:
+        raise LogicSimError(f"{len(locks)} lock, {len(losses)} loss and {errors.size} error samples")
+    for index, (lock, loss) in enumerate(zip(locks, losses)):
+        if index < start or not lock:
+            continue
+        if loss:
+            return index, "lock and loss_of_lock both high"
+        ends = range(max(index - lag, LOCK_WINDOW - 1), index + 1)
+        best = min((mean_error(errors[end - LOCK_WINDOW + 1:end + 1]) for end in ends), default=np.inf)
+        if best > LOCK_BOUND_S:
+            return index, f"lock high on a true mean error of {best * 1e12:.0f} ps"
+    return None
+
+
+def divider_count(frequencies, ref_hz):
+    """DCO cycles a reference cycle over a run of cycles, from the DCO's mean frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)) or ref_hz <= 0:
+        raise LogicSimError("no cycles or a garbled frequency to count the divider from")
+    return float(np.mean(frequencies) / ref_hz)
 
 
 def log(message):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import logic  # noqa: E402
 import logicsim  # noqa: E402
-from logicsim import LogicSimError, first_lock, window_locked  # noqa: E402
+from logicsim import LogicSimError, divider_count, first_lock, lock_pin_fault, window_locked  # noqa: E402
 from model.plant import PlantError, design_parameters  # noqa: E402
 
 REF = 150e6
@@ -170,3 +170,55 @@ def test_reset_test_without_one_count_fails(tmp_path, monkeypatch, text):
     monkeypatch.setattr(logicsim, "sources", lambda: [])
     with pytest.raises(LogicSimError):
         logic.reset_test(tmp_path / "run")
+
+
+def pin_run(errors, rise):
+    """Lock pin low, then high from cycle rise on, with loss_of_lock low throughout."""
+    count = len(errors)
+    return [int(index >= rise) for index in range(count)], [0] * count, errors
+
+
+def test_lock_pin_on_a_locked_phase_passes():
+    locks, losses, errors = pin_run([150e-12] * 20 + [50e-12] * 30, 36)
+    assert lock_pin_fault(locks, losses, errors) is None
+
+
+@pytest.mark.parametrize("order", ["large first", "small first"])
+def test_lock_pin_ahead_of_the_phase_is_caught(order):
+    large, small = [150e-12] * 20, [50e-12] * 30
+    if order == "large first":
+        # The window ending at cycle 28 holds 7 large errors (94 ps) and the one ending at 26 holds 9 (106 ps)
+        errors = large + small
+        assert lock_pin_fault(*pin_run(errors, 28)) is None
+        fault = lock_pin_fault(*pin_run(errors, 26))
+        assert fault is not None and fault[0] == 26 and "106 ps" in fault[1]
+    else:
+        # The window ending at cycle 38 is the first with 9 large errors, and the pin may lag it by 3 cycles
+        errors = small + large
+        fault = lock_pin_fault(*pin_run(errors, 15))
+        assert fault is not None and fault[0] == 38 + 3 and "106 ps" in fault[1]
+    print(order, fault, flush=True)
+
+
+def test_lock_pin_beside_loss_or_on_a_missing_edge_is_caught():
+    locks, losses, errors = pin_run([20e-12] * 40, 20)
+    losses[25] = 1
+    assert lock_pin_fault(locks, losses, errors) == (25, "lock and loss_of_lock both high")
+    assert lock_pin_fault(locks, losses, errors, start=26) is None
+    errors = list(errors)
+    errors[10] = float("nan")
+    assert lock_pin_fault(*pin_run(errors, 20)) == (20, "lock high on a true mean error of inf ps")
+
+
+def test_garbled_lock_pin_input_fails():
+    with pytest.raises(LogicSimError):
+        lock_pin_fault([1] * 20, [0] * 19, [10e-12] * 20)
+
+
+def test_divider_count_is_the_mean_frequency_over_the_reference():
+    assert divider_count([17 * REF] * 31 + [17.5 * REF], REF) == pytest.approx(17 + 0.5 / 32)
+    assert divider_count([19 * REF], REF) == pytest.approx(19)
+    with pytest.raises(LogicSimError):
+        divider_count([], REF)
+    with pytest.raises(LogicSimError):
+        divider_count([float("nan")], REF)
