@@ -126,9 +126,9 @@ After reset_n is released, the logic starts the DCO and finds its band by itself
 | STANDBY (2) | Bias off, every code, gain and state kept | |
 | WAKE (7) | 15 cycles of bias wait after standby, then div_sync and TRACK in the high gear | 15 |
 
-A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, the band moves by one or two and the fine code by the learned band step, which is updated from each settled relock. ACQUIRE then runs from its drift measurement. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk).
+A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, or lands within 128 codes of either end, the band moves by one or two and the fine code by the band step. The band step is computed before any move from the bank's relative step for the band and the measured G (register 3), so nothing has to be learned from an earlier relock. The divider keeps its old count until the preset reaches the DCO. Once the relock has settled, the normaliser measures G again at the new code and the gains are set from it, so the gains in use always come from the code where the loop locks. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. A standby entered during a relock resumes that relock on wake, with the budget of a ratio change. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk).
 
-Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below 0.24 P (16 + ratio) steps, which is 100 ps of mean error, with fewer than four saturated codes. Loss of lock is flagged in TRACK when that sum exceeds twice the bound or four of 16 codes saturate, and stays set until reset, a ratio change or standby exit. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 45 after standby) also raises loss of lock, so that no failure is silent. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
+Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below a bound of 75 ps of mean error, with fewer than four saturated codes, and once one full window has run on the gains in use. Both lock bounds are taken from the reference period in TDC steps (register 4), so they do not change with the ratio. Loss of lock is flagged in TRACK when that sum exceeds 200 ps of mean error or four of 16 codes saturate, and it clears when lock rises again. Lock and loss of lock are never high together. Lock falls on the edge at which standby is entered. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 45 after standby) also raises loss of lock, so that no failure is silent. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
 
 ## Registers
 
@@ -154,7 +154,7 @@ reg_data is combinational from reference-domain registers.
 
 ## Loop
 
-The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1), plus the half-cycle hold of the fine code. The normaliser computes Kp = 0.1130 / G and Ki = 0.003403 / G (the parameters KP_NORMALISED = 7406 and KI_NORMALISED = 223 in Q0.16) as 8-bit mantissas with shifts, so the loop gains do not depend on the corner's TDC step or fine gain. The design values P = 37 steps, G = 0.072 and a band step of 512 codes are the reset values and come from the built blocks at tt.
+The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1), plus the half-cycle hold of the fine code. The normaliser computes Kp = 0.1130 / G and Ki = 0.003403 / G (the parameters KP_NORMALISED = 7406 and KI_NORMALISED = 223 in Q0.16) as 8-bit mantissas with shifts, so the loop gains do not depend on the corner's TDC step or fine gain. The design values P = 37 steps and G = 0.072 are the reset values and come from the built blocks at tt.
 
 | Figure (model bench at tt in the clean-clone .ci/run of 2026-12-23, model) | Value | Limit |
 |---|---|---|

@@ -33,6 +33,16 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Normalisation failed at ff_cold.** At ff_cold P is 55 steps at ratio 0 and 52 at ratio 1, while the move that measures P was made at a threshold worked out from the design P of 37, so the jump ended at or beyond the end of the TDC span, the result was flagged, and P and G kept their reset values. G was only about 1.17 times its design value there. The approach now has a step of its own, sized from the first drift window, and the move is made 25 steps out whatever P is. A jump that ends past the span is read again on up to three later edges, and a drift window that saturates at its turn uses its four cycles nearest zero.
 - **Logic harness lost a clock edge.** The plant's jittered reference let a div_half edge fall after the logic's next clock edge, so the logic clocked twice in one plant cycle, and one normalisation at ff_cold read G 25 % low. The harness holds each edge before the next clock edge.
 
+- **Band step not learned before use.** On the fast-TDC plant a change from ratio 0 to 1 stayed in its band, so the learned band step kept its design value of 512 codes, and a change from 1 to 3 then subtracted 512 twice against a real step of about 300 codes. Band 9 was preset about 6 % slow, every drift code saturated and the loop did not relock in 214 cycles. The band step is now computed before any move from the bank's relative step for the band (DESIGN_BAND_RISE and DESIGN_BAND_RISE_SLOPE) and the codes for one reference period, which come from the measured G. Nothing is learned from moves.
+- **Preset at the end of the fine range.** On the slow TDC a change from 1 to 0 preset fine code 22 on band 8, where the target lay below code 0, so lock rose while the phase drifted and a band walk followed. A preset within 128 codes of either end now moves to the next band, in the direction already moved.
+- **Slip in a multi-step change.** m took the new ratio about 5 cycles before the preset reached the DCO, so a change from 3 to 0 ran the phase by three DCO periods a cycle and slipped a cycle. m keeps the old count until the preset lands.
+- **Overshoot of a fast DCO's cold start.** Before the first normalisation the drift step used the design G, so a DCO with 1.9 times that gain was stepped past its target twice and then crawled for 70 cycles. The step is halved until G has been measured.
+- **Standby inside a relock.** Standby entered 14 cycles into a relock from 0 to 1 woke into tracking on the unfinished codes with the 45-cycle standby budget. The relock took 80 cycles, loss of lock rose and stayed high beside lock for about 430 cycles. A wake now resumes the unfinished relock with its own budget of 15 + 150 cycles, and loss of lock clears when lock rises.
+- **Lock high after the DCO stopped.** Lock fell one cycle after standby stopped the DCO, because lock detection ran until the loop opened. Entering standby restarts the lock detector on the same edge.
+- **Lock judged on the old gains.** Lock could rise while the gain dividers were still working on a new G. Lock now waits for one 16-cycle window on the new gains, which adds about 34 cycles to a cold start (2.27 us worst on the design plant against 1.83 us before).
+- **Lock bounds from the cold-start ratio.** The lock and loss-of-lock bounds were 0.18 P N and 0.48 P N with P measured at the cold-start ratio, so after a change from 0 to 3 lock was judged at 89 ps instead of 75 ps, and at ss_hot the model's lock flag rose at a true mean error of 89.7 ps. The normaliser keeps the reference period in TDC steps, which does not depend on the ratio, and both bounds come from it (register 4).
+- **G from a distant code.** G was measured once at the cold-start code and used after ratio changes up to 560 codes away, where the fine gain differs by up to 13 %. It is measured again after every ratio relock, from the code where the loop settles, and the case normalisation_scale (bend -0.22) finds the G in use within 2 % of the plant's local G at every lock. G is not yet measured again after a band walk.
+
 ## TDC
 
 - **Every code read 0.** The sense-amplifier flip-flop took the data as arrived only 55 to 120 ps after its clock. The divider input is delayed by two stages and the reference by a trim, which cancel that decision offset.
