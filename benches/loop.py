@@ -39,6 +39,7 @@ SETTLED_WINDOW = 16
 STEP_LIMIT_SCALE = 1.3
 STEP_LIMIT_EXTRA = 24
 MODEL_CYCLES = 400
+EDGE_SKEW = 2e-12
 
 # The TDC bench reads its outputs settled about 3 ns after the later edge. The logic reads them a
 # reference period after the comparison, so any latency below about 6 ns gives the same loop.
@@ -527,13 +528,19 @@ def step_run(folder, corner, parameters):
         f"cycles after the step")
 
     # Build the logic with the bench's divider and TDC
+    # The module sees each DCO edge at the first time point after it, up to a maximum step late, and the
+    # reference edge up to EDGE_SKEW late, so it ends the run on a band narrowed by those two. Every cycle
+    # that it holds is then inside the band in the waveforms too.
     release = release_edge(folder, corner, build_logic(folder, settings), ratio)
+    max_step = 1 / (50 * target)
+    band_size = STEP_BAND * STEP_SIZE
     bench_settings = settings | {
         "START_ERROR_FS": int(round(offset * 1e15)), "TDC_STEP_FS": int(round(step * 1e15)),
         "TDC_OFFSET_FS": int(round(offset * 1e15)), "TDC_LATENCY_FS": int(round(TDC_LATENCY * 1e15)),
         "REF_PERIOD_FS": int(round(REF_PERIOD * 1e15)), "STEP_EDGE": release + STEP_EDGE,
-        "LEVEL_FS": int(round(offset * 1e15)), "BAND_FS": int(round(STEP_BAND * STEP_SIZE * 1e15)),
-        "HOLD_CYCLES": SETTLED_WINDOW + 2, "LEAST_CYCLES": least}
+        "LEVEL_FS": int(round(offset * 1e15)), "BAND_BELOW_FS": int(round((band_size - max_step) * 1e15)),
+        "BAND_ABOVE_FS": int(round((band_size - EDGE_SKEW) * 1e15)), "HOLD_CYCLES": SETTLED_WINDOW + 1,
+        "LEAST_CYCLES": least}
     vvp = build_bench_logic(folder, bench_settings)
 
     # Step the logic's wake-up on fast edges, then move the reference edges from STEP_EDGE on
@@ -547,7 +554,7 @@ def step_run(folder, corner, parameters):
     deck = spicerun.fill(HERE / "loop_step.sp", step_values(bias) | {
         "REF_PWL": pulse_pwl(edges, vdd, high), "LOGIC": step_logic_lines(vvp, vdd, ratio, band, preset),
         "STOP_WHEN": f"stop when v(logicdone) > {vdd / 2:.4g}", "NAME": "step", "STOP": f"{stop:.9g}",
-        "MAX_STEP": f"{1 / (50 * target):.4g}",
+        "MAX_STEP": f"{max_step:.4g}",
         "SAVES": "v(tdcref) v(dcodiff) v(logicsync) v(logicdone) " + " ".join(f"v(fine{k})" for k in range(10))})
     text = spicerun.run(folder, "step", deck)
 

@@ -22,7 +22,8 @@ module loop_step_cosim #(
     parameter int          TDC_LATENCY_FS      = 900000,
     parameter int          STEP_EDGE           = 1000,
     parameter int          LEVEL_FS            = 0,
-    parameter int          BAND_FS             = 20000,
+    parameter int          BAND_BELOW_FS       = 20000,
+    parameter int          BAND_ABOVE_FS       = 20000,
     parameter int          HOLD_CYCLES         = 18,
     parameter int          LEAST_CYCLES        = 0
 ) (
@@ -145,7 +146,7 @@ module loop_step_cosim #(
     // Hold the band after the step, and end the run once both records can be judged
     if (number >= STEP_EDGE) begin
       after = after + 1;
-      if (error * 1e6 - LEVEL_FS > BAND_FS || LEVEL_FS - error * 1e6 > BAND_FS) held = 0;
+      if (error * 1e6 - LEVEL_FS > BAND_ABOVE_FS || LEVEL_FS - error * 1e6 > BAND_BELOW_FS) held = 0;
       else held = held + 1;
       if (held >= HOLD_CYCLES && after >= LEAST_CYCLES) done = 1'b1;
     end

@@ -22,7 +22,8 @@ module tb_loop_step #(
       .TDC_LATENCY_FS    (3000000),
       .STEP_EDGE         (SHIFT_EDGE),
       .LEVEL_FS          (12000),
-      .BAND_FS           (20000),
+      .BAND_BELOW_FS     (20000),
+      .BAND_ABOVE_FS     (20000),
       .HOLD_CYCLES       (4),
       .LEAST_CYCLES      (6)
   ) bench (
