@@ -40,6 +40,7 @@ STEP_LIMIT_SCALE = 1.3
 STEP_LIMIT_EXTRA = 24
 MODEL_CYCLES = 400
 EDGE_SKEW = 2e-12
+PRESTEP_CODES = 4
 
 # The TDC bench reads its outputs settled about 3 ns after the later edge. The logic reads them a
 # reference period after the comparison, so any latency below about 6 ns gives the same loop.
@@ -594,12 +595,18 @@ def step_run(folder, corner, parameters):
     log_record("step", record)
 
     # Judge the step against the model
+    # The loop rests a code or two away from the lock code of the held-code runs, so the model starts
+    # as far from its own lock code as the loop's codes before the step lie from those it settles at.
     after = errors[at_step:]
     found = {}
     simulated_settling = loopmeasure.settling_time(after, STEP_SIZE, offset, STEP_BAND, STEP_HOLD)
-    settled = loopmeasure.settled_error(after, int(np.ceil(simulated_settling)), SETTLED_WINDOW)
-    predicted = model_record(plant, gains, float(after[0]), float(record["fine"][at_step]) - fine, after.size,
-                             ratio, band)
+    settled_from = int(np.ceil(simulated_settling))
+    settled = loopmeasure.settled_error(after, settled_from, SETTLED_WINDOW)
+    resting = float(np.mean(record["fine"][at_step + settled_from:at_step + settled_from + SETTLED_WINDOW]))
+    before = float(np.mean(record["fine"][at_step - PRESTEP_CODES:at_step + 1]))
+    log(f"step run: fine code {before:.2f} before the step and {resting:.2f} once settled, against a lock code "
+        f"of {fine:.2f}")
+    predicted = model_record(plant, gains, float(after[0]), before - resting, after.size, ratio, band)
     for name, values in (("model", predicted), ("step run", after)):
         found[name] = (loopmeasure.settling_time(values, STEP_SIZE, offset, STEP_BAND, STEP_HOLD),
                        loopmeasure.overshoot(values, STEP_SIZE, offset))
