@@ -39,6 +39,8 @@ SETTLED_WINDOW = 16
 STEP_LIMIT_SCALE = 1.3
 STEP_LIMIT_EXTRA = 24
 MODEL_CYCLES = 400
+EDGE_SKEW = 2e-12
+PRESTEP_CODES = 4
 
 # The TDC bench reads its outputs settled about 3 ns after the later edge. The logic reads them a
 # reference period after the comparison, so any latency below about 6 ns gives the same loop.
@@ -527,13 +529,19 @@ def step_run(folder, corner, parameters):
         f"cycles after the step")
 
     # Build the logic with the bench's divider and TDC
+    # The module sees each DCO edge at the first time point after it, up to a maximum step late, and the
+    # reference edge up to EDGE_SKEW late, so it ends the run on a band narrowed by those two. Every cycle
+    # that it holds is then inside the band in the waveforms too.
     release = release_edge(folder, corner, build_logic(folder, settings), ratio)
+    max_step = 1 / (50 * target)
+    band_size = STEP_BAND * STEP_SIZE
     bench_settings = settings | {
         "START_ERROR_FS": int(round(offset * 1e15)), "TDC_STEP_FS": int(round(step * 1e15)),
         "TDC_OFFSET_FS": int(round(offset * 1e15)), "TDC_LATENCY_FS": int(round(TDC_LATENCY * 1e15)),
         "REF_PERIOD_FS": int(round(REF_PERIOD * 1e15)), "STEP_EDGE": release + STEP_EDGE,
-        "LEVEL_FS": int(round(offset * 1e15)), "BAND_FS": int(round(STEP_BAND * STEP_SIZE * 1e15)),
-        "HOLD_CYCLES": SETTLED_WINDOW + 2, "LEAST_CYCLES": least}
+        "LEVEL_FS": int(round(offset * 1e15)), "BAND_BELOW_FS": int(round((band_size - max_step) * 1e15)),
+        "BAND_ABOVE_FS": int(round((band_size - EDGE_SKEW) * 1e15)), "HOLD_CYCLES": SETTLED_WINDOW + 1,
+        "LEAST_CYCLES": least}
     vvp = build_bench_logic(folder, bench_settings)
 
     # Step the logic's wake-up on fast edges, then move the reference edges from STEP_EDGE on
@@ -547,7 +555,7 @@ def step_run(folder, corner, parameters):
     deck = spicerun.fill(HERE / "loop_step.sp", step_values(bias) | {
         "REF_PWL": pulse_pwl(edges, vdd, high), "LOGIC": step_logic_lines(vvp, vdd, ratio, band, preset),
         "STOP_WHEN": f"stop when v(logicdone) > {vdd / 2:.4g}", "NAME": "step", "STOP": f"{stop:.9g}",
-        "MAX_STEP": f"{1 / (50 * target):.4g}",
+        "MAX_STEP": f"{max_step:.4g}",
         "SAVES": "v(tdcref) v(dcodiff) v(logicsync) v(logicdone) " + " ".join(f"v(fine{k})" for k in range(10))})
     text = spicerun.run(folder, "step", deck)
 
@@ -587,12 +595,18 @@ def step_run(folder, corner, parameters):
     log_record("step", record)
 
     # Judge the step against the model
+    # The loop rests a code or two away from the lock code of the held-code runs, so the model starts
+    # as far from its own lock code as the loop's codes before the step lie from those it settles at.
     after = errors[at_step:]
     found = {}
     simulated_settling = loopmeasure.settling_time(after, STEP_SIZE, offset, STEP_BAND, STEP_HOLD)
-    settled = loopmeasure.settled_error(after, int(np.ceil(simulated_settling)), SETTLED_WINDOW)
-    predicted = model_record(plant, gains, float(after[0]), float(record["fine"][at_step]) - fine, after.size,
-                             ratio, band)
+    settled_from = int(np.ceil(simulated_settling))
+    settled = loopmeasure.settled_error(after, settled_from, SETTLED_WINDOW)
+    resting = float(np.mean(record["fine"][at_step + settled_from:at_step + settled_from + SETTLED_WINDOW]))
+    before = float(np.mean(record["fine"][at_step - PRESTEP_CODES:at_step + 1]))
+    log(f"step run: fine code {before:.2f} before the step and {resting:.2f} once settled, against a lock code "
+        f"of {fine:.2f}")
+    predicted = model_record(plant, gains, float(after[0]), before - resting, after.size, ratio, band)
     for name, values in (("model", predicted), ("step run", after)):
         found[name] = (loopmeasure.settling_time(values, STEP_SIZE, offset, STEP_BAND, STEP_HOLD),
                        loopmeasure.overshoot(values, STEP_SIZE, offset))
