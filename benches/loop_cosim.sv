@@ -6,7 +6,8 @@
 module loop_step_cosim #(
     parameter logic [7:0]  DESIGN_PERIOD_STEPS = 8'd37,
     parameter logic [15:0] DESIGN_DRIFT        = 16'd4719,
-    parameter logic [9:0]  DESIGN_BAND_STEP    = 10'd512,
+    parameter logic [15:0] DESIGN_BAND_RISE    = 16'd2000,
+    parameter logic [15:0] DESIGN_BAND_RISE_SLOPE = 16'd109,
     parameter logic [15:0] KP_NORMALISED       = 16'd7406,
     parameter logic [15:0] KI_NORMALISED       = 16'd223,
     parameter bit          PRESET_TRACK        = 1'b0,
@@ -51,7 +52,8 @@ module loop_step_cosim #(
   ormsel_logic #(
       .DESIGN_PERIOD_STEPS(DESIGN_PERIOD_STEPS),
       .DESIGN_DRIFT       (DESIGN_DRIFT),
-      .DESIGN_BAND_STEP   (DESIGN_BAND_STEP),
+      .DESIGN_BAND_RISE   (DESIGN_BAND_RISE),
+      .DESIGN_BAND_RISE_SLOPE(DESIGN_BAND_RISE_SLOPE),
       .KP_NORMALISED      (KP_NORMALISED),
       .KI_NORMALISED      (KI_NORMALISED),
       .PRESET_TRACK       (PRESET_TRACK),

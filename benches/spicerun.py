@@ -24,6 +24,7 @@ ERROR = re.compile(
 
 
 ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)", re.M)
+ACCEPTED = re.compile(r"^Accepted timepoints\s*=\s*(\d+)", re.M)
 
 
 class BenchError(RuntimeError):
@@ -160,8 +161,14 @@ def reaped(process):
 
 
 def time_points(text):
-    """Rows that ngspice reports for the analyses of one run, summed."""
-    return sum(int(found) for found in ROWS.findall(text))
+    """Rows that ngspice reports for the analyses of one run, summed.
+
+    A transient ended by `stop when` reports no data rows, only its accepted time points, so the
+    larger of the two sums is taken.
+    """
+    rows = sum(int(found) for found in ROWS.findall(text))
+    accepted = sum(int(found) for found in ACCEPTED.findall(text))
+    return max(rows, accepted)
 
 
 def log_cost(name, usage, text):

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "ormsel_cosim"
 # Width in bits of each parameter of ormsel_cosim
-PARAMETERS = {"DESIGN_PERIOD_STEPS": 8, "DESIGN_DRIFT": 16, "DESIGN_BAND_STEP": 10, "KP_NORMALISED": 16,
+PARAMETERS = {"DESIGN_PERIOD_STEPS": 8, "DESIGN_DRIFT": 16, "DESIGN_BAND_RISE": 16, "DESIGN_BAND_RISE_SLOPE": 16, "KP_NORMALISED": 16,
               "KI_NORMALISED": 16, "PRESET_TRACK": 1, "PRESET_BAND": 4, "PRESET_FINE": 10,
               "PRESET_PERIOD_STEPS": 8, "PRESET_DRIFT": 16, "PRESET_NORMAL_GEAR": 1}
 

@@ -79,6 +79,14 @@ def test_time_points_sum_every_analysis():
     assert spicerun.time_points("no rows here") == 0
 
 
+def test_time_points_of_a_stopped_transient():
+    print("a transient ended by stop when reports accepted time points and no data rows")
+    stopped = "condition met: stop  when v(done) > 0.6\nTransient timepoints = 89471\nAccepted timepoints = 86369\n"
+    assert spicerun.time_points(stopped) == 86369
+    whole = "No. of Data Rows : 11371\nAccepted timepoints = 11370\n"
+    assert spicerun.time_points(whole) == 11371
+
+
 def test_run_logs_its_own_cpu_and_points(tmp_path, capsys):
     deck = "rc for the cost line\nV1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 0.1n 100n\n.endc\n.end\n"
     spicerun.run(tmp_path, "rc", deck)
