@@ -138,6 +138,15 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Breakpoints of the pulse source.** The divider bench's trapezoid source set a breakpoint at each corner, which added about 20 % time points at 6 ps. The input is now the 35 % trapezoid summed to its ninth harmonic, within 11 mV of it, through the same kit resistor. With the 6 ps step the bench takes 23.4 CPU-minutes at tt and 25.7 at ss_cold instead of 39.0 and 43.6, with every switch distance within 0.13 ps.
 - **Fine DAC weights that drift apart.** The DAC was rebuilt from identical unit sources and an R-2R ladder of one rppd size. A vcc follower as the ladder's reference scaled it by 0.5 % through its 84 ohm output (0.64 LSB of DNL), so the shunts return to vdd.
 
+- **Model comparison that tested only the TDC and the logic.** The settling run closed the transistor TDC and the RTL around a phase integrator fitted to the corner's tuning curve, and the logic took P and G from that same fit, so the comparison tested only the TDC and the RTL. Its settling time was the time to stay within 50 % of the step, which is a rise time: the model crossed it after 4.6 cycles at tt but needed 30 cycles to stay within 30 % and 52 within 20 %. Overshoots were compared in points of the step, so 10.7 points at ss_cold were 32 to 48 % of the overshoot itself, and the settled error was the mean of cycles 19 to 34, inside an undershoot tail that was still moving. The step run replaces it. The DCO with its bias and driver load is transistors, the RTL is preset in tracking in the normal gear with the blocks' P and G, and a bench module counts the DCO's own edges and applies the TDC's measured step and offset. A +200 ps step moves the reference edges once the loop is at rest. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean over the 16 cycles after the band holds.
+- **Lock code from another deck.** A first step run started from a lock code fitted in the dco bench's deck, whose DCO load differs. At tt the fine code settled at 517 to 519 against 514.2, the integrator was still walking before and after the step, and the band was not held 86 cycles after it. The lock code is now fitted in the step deck itself from three runs with held codes.
+- **Lock code measured too early.** The held-code runs measured the DCO from 3 to 9 ns, while its period was still falling by about 0.1 ps (about two fine codes at tt) as the bias settled. They now measure from 20 to 32 ns.
+- **Step run one cycle short.** The bench module sees each DCO edge up to one time step late through the A/D bridge, while the bench judges the interpolated edges of the waveforms, so at tt the run ended one cycle before its 16-cycle window was complete. The module's band is narrowed by the largest time step below the rest level and by 2 ps above it.
+- **Model started from the wrong code.** The closed loop rests 1 to 2 codes away from the held-code lock code (517.9 against 516.6 at tt), so its integrator still moves at the step. A model started from the code at the step less the fitted lock code settled 10 cycles late at ss_hot. The model now starts as far from its lock code as the run's codes before the step lie from the codes it settles at. The cause of the offset has not been found. One candidate is the DAC settling after each code change, which held-code runs never see.
+- **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
+- **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
+- **Divider restart taken as immediate (open).** The plant restarted the divider within half a DCO cycle of the reference edge. On transistors, with the kit flip-flop releasing div_sync, the first div edge comes a fixed 427 ps (ff_cold) to 872 ps (ss_hot) plus 4 to 8 DCO cycles of the free-running divide-by-4 after the releasing edge, 2.4 to 3.0 ns in all, far outside the TDC span. The model bench now measures it at every corner, but the plant does not take it yet, because the logic has no working bring-in. A bring-in was tried that advances the divider blind by five DCO periods after the release, sweeps one period a cycle while the TDC saturates and takes back the moves still in flight. With the offset in the plant it passed 18 of the logic bench's 24 cases. The standby relock took 280 ns on standby_kept_codes, but one wake phase of standby_wake_phases locked a cycle after its 45-cycle budget. At ratio 0 the divider can only retard, so a bring-in must cross half a reference period, and a move made in a reference cycle in which no divider period latches M is lost, so the sweep never ended in random_sequence. Relocks to ratio 3 slipped a cycle on two plants for a cause that was not found. The bring-in was not kept, and the offset stands in signoff/pending (restart_offset). A divide-by-4 reset by div_sync, which would make the restart a fixed delay that the release can be retimed for, is the alternative to weigh against a faster bring-in.
+
 ## Benches and CI
 
 - **Benches past their time-outs.** A CI run took 88 minutes and failed. Rerun alone at ss_cold, the TDC sweep took 27 minutes of CPU with ngspice's default solver, past the tdc bench's 10 minutes and the 20 minutes that the loop bench allows that run, and the divider bench at ss_cold passed its 50 minutes. KLU runs the same sweep in 8 minutes with identical codes, thresholds and span, so the decks that hold the TDC (tdc, loop settling, whole loop) use it, and each bench's time-out now allows about twice its longest run at ss_cold.
