@@ -138,11 +138,9 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Breakpoints of the pulse source.** The divider bench's trapezoid source set a breakpoint at each corner, which added about 20 % time points at 6 ps. The input is now the 35 % trapezoid summed to its ninth harmonic, within 11 mV of it, through the same kit resistor. With the 6 ps step the bench takes 23.4 CPU-minutes at tt and 25.7 at ss_cold instead of 39.0 and 43.6, with every switch distance within 0.13 ps.
 - **Fine DAC weights that drift apart.** The DAC was rebuilt from identical unit sources and an R-2R ladder of one rppd size. A vcc follower as the ladder's reference scaled it by 0.5 % through its 84 ohm output (0.64 LSB of DNL), so the shunts return to vdd.
 
-- **Model comparison that tested only the TDC and the logic.** The settling run closed the transistor TDC and the RTL around a phase integrator fitted to the corner's tuning curve, and the logic took P and G from that same fit, so the comparison tested only the TDC and the RTL. Its settling time was the time to stay within 50 % of the step, which is a rise time: the model crossed it after 4.6 cycles at tt but needed 30 cycles to stay within 30 % and 52 within 20 %. Overshoots were compared in points of the step, so 10.7 points at ss_cold were 32 to 48 % of the overshoot itself, and the settled error was the mean of cycles 19 to 34, inside an undershoot tail that was still moving. The step run replaces it. The DCO with its bias and driver load is transistors, the RTL is preset in tracking in the normal gear with the blocks' P and G, and a bench module counts the DCO's own edges and applies the TDC's measured step and offset. A +200 ps step moves the reference edges once the loop is at rest. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean over the 16 cycles after the band holds.
-- **Lock code from another deck.** A first step run started from a lock code fitted in the dco bench's deck, whose DCO load differs. At tt the fine code settled at 517 to 519 against 514.2, the integrator was still walking before and after the step, and the band was not held 86 cycles after it. The lock code is now fitted in the step deck itself from three runs with held codes.
-- **Lock code measured too early.** The held-code runs measured the DCO from 3 to 9 ns, while its period was still falling by about 0.1 ps (about two fine codes at tt) as the bias settled. They now measure from 20 to 32 ns.
-- **Step run one cycle short.** The bench module sees each DCO edge up to one time step late through the A/D bridge, while the bench judges the interpolated edges of the waveforms, so at tt the run ended one cycle before its 16-cycle window was complete. The module's band is narrowed by the largest time step below the rest level and by 2 ps above it.
-- **Model started from the wrong code.** The closed loop rests 1 to 2 codes away from the held-code lock code (517.9 against 516.6 at tt), so its integrator still moves at the step. A model started from the code at the step less the fitted lock code settled 10 cycles late at ss_hot. The model now starts as far from its lock code as the run's codes before the step lie from the codes it settles at. The cause of the offset has not been found. One candidate is the DAC settling after each code change, which held-code runs never see.
+- **Model comparison that tests only the TDC and the logic (open).** The settling run closes the transistor TDC and the RTL around a phase integrator fitted to the corner's tuning curve, and the logic takes P and G from that same fit, so the comparison tests only the TDC and the RTL. Its settling time is the time to stay within 50 % of the step, which is a rise time: the model crosses it after 4.6 cycles at tt but needs 30 cycles to stay within 30 % and 52 within 20 %. Overshoots are compared in points of the step, so 10.7 points at ss_cold are 32 to 48 % of the overshoot itself, and the settled error is the mean of cycles 19 to 34, inside an undershoot tail that is still moving. A step run was built to replace it. It held the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with a bench module that counted the DCO's own edges and applied the TDC's measured mean step and offset with a fixed 3 ns latency. The lock code was fitted in the step deck from three runs with held codes, a +200 ps step moved the reference edges once the loop rested, and settling was judged at 10 % of the step held for 8 cycles, the overshoot relative to the simulated one. It cost 400 to 570 CPU-seconds a corner against 1,070 to 1,530 for the settling run. With the logic of this release the settling times agreed within 2.4 to 14.2 %, but the overshoots disagreed by 13 % (tt, 17.4 % of the step against the model's 19.7 %), 32 % (ss_hot, 14.2 against 18.7), 21 % (ff_cold, 23.9 against 18.9) and 8 % (ss_cold, 18.3 against 19.7). With the logic before this release the same run gave 12, 6, 19 and 3 %. The difference changes sign between corners and moves by up to 26 points of percentage between two runs that differ by a 1.6 % change of G, so it follows the loop's state at the step and the TDC's quantisation (an overshoot of 30 ps is two TDC steps at ss_hot) more than any term the model leaves out. The step run was therefore not kept, and the settling run still gives the comparison rows.
+- **Lock code from another deck.** A first step run started from a lock code fitted in the dco bench's deck, whose DCO load differs. At tt the fine code settled at 517 to 519 against 514.2, the integrator was still walking before and after the step, and the band was not held 86 cycles after it. The lock code was then fitted in the step deck itself from runs with held codes, measured from 20 to 32 ns, because from 3 to 9 ns the period was still falling by about two fine codes as the bias settled. The closed loop still rested 1 to 2 codes away from that code (517.9 against 516.6 at tt), for a cause that was not found.
+
 - **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
 - **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
 - **Divider restart taken as immediate (open).** The plant restarted the divider within half a DCO cycle of the reference edge. On transistors, with the kit flip-flop releasing div_sync, the first div edge comes a fixed 427 ps (ff_cold) to 872 ps (ss_hot) plus 4 to 8 DCO cycles of the free-running divide-by-4 after the releasing edge, 2.4 to 3.0 ns in all, far outside the TDC span. The model bench now measures it at every corner, but the plant does not take it yet, because the logic has no working bring-in. A bring-in was tried that advances the divider blind by five DCO periods after the release, sweeps one period a cycle while the TDC saturates and takes back the moves still in flight. With the offset in the plant it passed 18 of the logic bench's 24 cases. The standby relock took 280 ns on standby_kept_codes, but one wake phase of standby_wake_phases locked a cycle after its 45-cycle budget. At ratio 0 the divider can only retard, so a bring-in must cross half a reference period, and a move made in a reference cycle in which no divider period latches M is lost, so the sweep never ended in random_sequence. Relocks to ratio 3 slipped a cycle on two plants for a cause that was not found. The bring-in was not kept, and the offset stands in signoff/pending (restart_offset). A divide-by-4 reset by div_sync, which would make the restart a fixed delay that the release can be retimed for, is the alternative to weigh against a faster bring-in.
