@@ -240,3 +240,77 @@ Third review
        ss_cold and 0.51 V at ss_hot.
      - Rows switch_margin, divider_count and vce_divider on the extracted front end, and the frontend
        configuration's switch_margin, at every corner in the clean-clone CI run.
+
+Fourth review
+-------------
+
+The fourth review read the calibrating loop against its rows at every corner, the model against the
+transistor loop, and the relock after every sequence of ratio changes and standby. Figures are from
+``signoff sim`` runs of the model and logic benches at each corner on the release's sources, and from
+the clean-clone CI run that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and result
+   * - 1
+     - Bandwidth and both margins came from the design gains at fixed normalisation errors of 0.87 and
+       1.13, with no figure of the corner. G was measured once at the cold-start code and used up to 560
+       codes away, and every corner's plant had a straight fine gain.
+     - serious
+     - G is measured again after every ratio relock. The model bench fits the fine gain's bend from five
+       codes at each corner, takes the scale of every lock that the logic makes on that plant, and judges
+       the rows at the worst of those scales and of 0.87 and 1.13.
+     - Rows bandwidth, phase_margin, gear_phase_margin and jitter at every corner. Measured bends -0.11 to
+       -0.18, measured scales 0.95 to 1.05, so the design errors stay the worst. Logic case
+       normalisation_scale (bend -0.22, G in use within 2 % of the local G), and the model test of a G
+       read 10 % low used where the gain is 8.5 % higher (scale 1.206, bandwidth above 6 MHz). G after a
+       band walk is not measured again (``signoff/pending``, band_walk_gain).
+   * - 2
+     - The comparison of the model with the loop used a 50 % band, which is a rise time, compared
+       overshoots in points of the step, and ran on the model's own fitted DCO.
+     - serious
+     - A step run on the transistor DCO with a counted divider and the TDC's measured step and offset, a
+       +200 ps step and a 10 % band held for 8 cycles, was built and run at every corner.
+     - Not closed. Settling agreed within 2.4 to 14.2 %, but the overshoots disagreed by 8 to 32 %, with
+       a sign that changes between corners (doc/failures.md). The settling run still gives the rows, and
+       the finding stands in ``signoff/pending`` (model_agreement).
+   * - 3
+     - The lock and loss-of-lock bounds took P from the cold-start ratio, so after a change from 0 to 3
+       lock was judged at 89 ps.
+     - serious
+     - The normaliser keeps the reference period in TDC steps, and both bounds come from it.
+     - Logic case lock_bound_ss_hot (ss_hot's TDC with a -16 ps offset, lock pin judged on the true
+       phase); row logic_failures.
+   * - 4
+     - The plant restarted the divider within half a DCO cycle of the reference edge, while the
+       transistor divider's first edge comes 2.4 to 3.0 ns after the release.
+     - serious
+     - The model bench measures the restart at every corner on transistors: 427 ps (ff_cold), 607 ps (tt),
+       856 ps (ss_cold) and 872 ps (ss_hot) fixed, plus 4 to 8 DCO cycles.
+     - Not closed. A bring-in of the phase after a restart passed 18 of 24 logic cases with the offset in
+       the plant and was not kept (doc/failures.md, ``signoff/pending`` restart_offset).
+   * - 5
+     - A change from 1 to 3 with the unlearned band step of 512 codes never relocked on the fast-TDC plant,
+       a standby inside a relock woke into tracking with the standby budget and left loss of lock high
+       beside lock, and lock stayed high one cycle into standby.
+     - serious
+     - The band step comes from the bank's relative step and the measured G before any move, a wake
+       resumes an unfinished relock with its own budget, lock falls on entering standby and loss of lock
+       clears when lock rises, and m keeps the old count until the preset lands.
+     - Logic cases band_step_fast_tdc, standby_in_relock and random_sequence (seed 20261223, one-step and
+       multi-step changes, standby inside a relock, a ratio change during standby and reset during a
+       relock on three plants); tb_logic case held_reset. The logic bench passed 24 of 24.
+   * - 6
+     - The loop bench's runs cost 57 to 76 CPU-minutes a corner, a wall-clock time-out failed the divider
+       on a busy machine, and one configuration waited for the other.
+     - serious
+     - The configurations run side by side, no bench has a time-out of its own, and each ngspice run logs
+       its CPU seconds and time points.
+     - The README's bench-cost table and doc/bench_runs.md. The aim of 240 CPU-minutes stands in
+       ``signoff/pending`` (ci_cost).
