@@ -267,7 +267,7 @@ the clean-clone CI run that the README's results table names.
        codes at each corner, takes the scale of every lock that the logic makes on that plant, and judges
        the rows at the worst of those scales and of 0.87 and 1.13.
      - Rows bandwidth, phase_margin, gear_phase_margin and jitter at every corner. Measured bends -0.11 to
-       -0.18, measured scales 0.95 to 1.05, so the design errors stay the worst. Logic case
+       -0.18, measured scales 0.92 to 1.07, so the design errors stay the worst. Logic case
        normalisation_scale (bend -0.22, G in use within 2 % of the local G), and the model test of a G
        read 10 % low used where the gain is 8.5 % higher (scale 1.206, bandwidth above 6 MHz). G after a
        band walk is not measured again (``signoff/pending``, band_walk_gain).

@@ -20,8 +20,8 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, the clean-clone .ci/run of 2026-12-23,
-at commit 04cf091. The Source column says where each figure comes from. Schematic figures are hand-written
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-23,
+at commit 7fe0ead. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -46,21 +46,21 @@ Rows that the table shows as unmet or missing are listed with their reasons in `
 | Closed-loop -3 dB bandwidth of the phase transfer after normalisation | at least 4, at most 6 | 5.8477 | MHz | tt | 5.8477 | 5.8477 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin in the high gear, worst over normalisation errors of 0.87 and 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.36 | us | ff_cold | 1.8333 | 2.36 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.36 | us | ff_cold | 0.26667 | 0.36 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.3564 | ps | ss_cold | 4.4382 | 5.3564 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.7867 | us | ff_cold | 2.2733 | 2.7867 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.46667 | us | tt | 0.43333 | 0.46667 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.5011 | ps | ss_cold | 4.1274 | 5.5011 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Relock from standby with kept codes | at most 300 | 226.67 | ns | tt | 226.67 | 226.67 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
-| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 46.588 | ps | tt | 46.588 | 46.588 | met | schematic, front end extracted (loop runs) |
+| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 46.347 | ps | tt | 46.347 | 46.347 | met | schematic, front end extracted (loop runs) |
 | Output periods not equal to N in ten reference cycles on transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
-| Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.12564 |  | tt | 0.12564 | 0.12564 | met | schematic, front end extracted (loop runs) |
-| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 55.488 | ps | ss_hot | 40.21 | 55.488 | met | schematic, front end extracted (loop runs) |
+| Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.20906 |  | tt | 0.20906 | 0.20906 | met | schematic, front end extracted (loop runs) |
+| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 53.345 | ps | ss_hot | 39.166 | 53.345 | met | schematic, front end extracted (loop runs) |
 | Output periods not equal to N in ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
-| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.22864 |  | ss_hot | 0.075665 | 0.22864 | met | schematic, front end extracted (loop runs) |
-| Model against the simulated loop: settling time after a phase step | at most 20 | 1.5297 | % | ss_cold | 0.37537 | 1.5297 | met | schematic, front end extracted (loop runs) |
-| Model against the simulated loop: overshoot after a phase step | at most 20 | 10.739 | % | ss_cold | 3.6173 | 10.739 | met | schematic, front end extracted (loop runs) |
-| Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.798 | mW | tt | 42.798 | 42.798 | met | schematic, front end extracted (loop runs) |
+| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.25118 |  | ss_hot | 0.09349 | 0.25118 | met | schematic, front end extracted (loop runs) |
+| Model against the simulated loop: settling time after a phase step | at most 20 | 0.5174 | % | ss_hot | 0.19293 | 0.5174 | met | schematic, front end extracted (loop runs) |
+| Model against the simulated loop: overshoot after a phase step | at most 20 | 8.9192 | % | ss_cold | 1.461 | 8.9192 | met | schematic, front end extracted (loop runs) |
+| Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.816 | mW | tt | 42.816 | 42.816 | met | schematic, front end extracted (loop runs) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Cases of the logic bench that ran and passed | at least 6 | 19 |  | tt | 19 | 19 | met | RTL in Icarus |
+| Cases of the logic bench that ran and passed | at least 6 | 24 |  | tt | 24 | 24 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
@@ -84,25 +84,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 52 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the machine's state: the same benches took about twice as many CPU minutes in the run at eaf4f4f (711 in all), whose machine load was not recorded, and the divider bench at tt took 14.9 alone. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 60 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the machine's state. The loop bench's settling and whole-loop runs took the same time points as in the run at 04cf091 (372 CPU-minutes in all) but 13 to 21 % more CPU seconds, while the blocks' DCO run grew from about 1,650 to 2,750 time points with the five fine codes that the bend fit needs. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in the clean-clone .ci/run of 2026-12-23 at commit 04cf091 on an otherwise idle 8-core machine.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-23 at commit 7fe0ead on an otherwise idle 8-core machine.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 43.1 | 36.6 | 50.8 | 41.9 |  | 172.4 |
-| divider | 21.2 | 21.5 | 23.6 | 26.6 |  | 93.0 |
-| frontend | 10.4 | 10.8 | 12.3 | 13.8 |  | 47.4 |
-| buffer | 1.5 | 1.6 | 1.9 | 1.9 | 13.7 (16) | 20.7 |
-| dco | 3.4 | 4.9 | 4.8 | 4.6 |  | 17.7 |
-| model | 2.9 | 4.4 | 3.2 | 3.4 |  | 13.9 |
-| tdc | 1.1 | 1.4 | 1.3 | 1.4 |  | 5.2 |
-| logic | 0.3 |  |  |  |  | 0.3 |
-| All benches | | | | | | 370.6 |
+| loop | 49.8 | 43.3 | 59.2 | 49.1 |  | 201.5 |
+| divider | 20.6 | 21.5 | 23.7 | 27.2 |  | 93.0 |
+| frontend | 9.2 | 10.0 | 11.1 | 13.0 |  | 43.4 |
+| buffer | 1.4 | 1.6 | 1.7 | 1.8 | 14.9 (16) | 21.5 |
+| model | 4.3 | 6.1 | 4.7 | 5.0 |  | 20.1 |
+| dco | 3.6 | 4.9 | 4.3 | 4.3 |  | 17.1 |
+| tdc | 1.2 | 1.4 | 1.3 | 1.4 |  | 5.3 |
+| logic | 0.4 |  |  |  |  | 0.4 |
+| All benches | | | | | | 402.1 |
 
-The whole `.ci/run` took 52 minutes of wall time and 372 CPU minutes of user time, against 240.
+The whole `.ci/run` took 60 minutes of wall time and 403 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
@@ -140,4 +140,4 @@ The divider front end (both CML stages with their followers, the four level conv
 
 ## Plots
 
-`make plots` draws `doc/plots/tuning.png` (every DCO band at both fine ends, four corners, from the dco bench) and `doc/plots/lock_transient.png` (phase error and fine code per reference cycle at tt, from the loop bench's settling run and whole-loop run) from the last whole signoff run. Both come from the schematic. `doc/phase_noise.png` (phase noise by source at tt, an estimate from the model bench) is drawn by `scripts/plot_phase_noise.py` from a model bench run.
+`make plots` draws `doc/plots/tuning.png` (every DCO band at both fine ends, four corners, from the dco bench) and `doc/plots/lock_transient.png` (phase error and fine code per reference cycle at tt, from the loop bench's settling run and whole-loop run) from the last whole signoff run (now the clean-clone run at 7fe0ead). Both come from the schematic. `doc/phase_noise.png` (phase noise by source at tt, an estimate from the model bench) is drawn by `scripts/plot_phase_noise.py` from a model bench run.
