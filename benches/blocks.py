@@ -302,24 +302,8 @@ def restart_run(folder, corner, band, fine):
     vdd = corner["vdd"]
     step = 1 / (dco.POINTS_PER_PERIOD * RESTART_TARGET_HZ)
     stop = RESTART_REFERENCE + RESTART_BOUND + RESTART_CYCLES / RESTART_TARGET_HZ
-    for attempt, aid in enumerate(dco.OP_AIDS):
-        (folder / "restart_op.txt").unlink(missing_ok=True)
-        deck = restart_deck(band, fine, vdd, aid, "op\nwrnodev restart_op.txt")
-        try:
-            spicerun.run(folder, "restart_op", deck)
-        except BenchError as error:
-            log(f"restart operating point attempt {attempt + 1} failed: {str(error)[:120]}")
-            continue
-        skipped = spicerun.resistor_nodes(folder, deck)
-        lines = (folder / "restart_op.txt").read_text().split("\n")
-        nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines
-                    if line.startswith(".ic v(") and line[5:].split(")")[0].lower() not in skipped]
-        if not nodesets:
-            raise BenchError("restart_op.txt holds no node voltages")
-        (folder / "restart_nodeset.spice").write_text("\n".join(nodesets) + "\n")
-        break
-    else:
-        raise BenchError(f"the restart run found no operating point after {len(dco.OP_AIDS)} attempts")
+    _, aid = dco.operating_point(folder, "restart",
+                                 lambda aid: restart_deck(band, fine, vdd, aid, "op\nwrnodev restart_op.txt"))
     analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}\nwrdata restart.txt {RESTART_VECTORS}"
     deck = restart_deck(band, fine, vdd, f'{aid}\n.include "restart_nodeset.spice"', analysis)
     log(f"restart run at band {band}, fine {fine}, to {stop * 1e9:.2f} ns in steps of {step * 1e12:.2f} ps")

@@ -347,14 +347,17 @@ def deck_text(folder, name, segments, vdd, step, with_vce):
     return transient, probe, devices
 
 
-def operating_point(folder, name, probe):
+def operating_point(folder, name, probe_deck):
     """Solve the operating point with each aid in turn, write it as node sets for the transient and return
-    the node voltages and the aid that solved it."""
+    the node voltages and the aid that solved it.
+
+    probe_deck gives the deck for one aid, which must write its node voltages to NAME_op.txt.
+    """
     folder = Path(folder)
     for attempt, aid in enumerate(OP_AIDS):
         (folder / f"{name}_op.txt").unlink(missing_ok=True)
         try:
-            deck = spicerun.fill(HERE / "dco.sp", probe | {"START": aid})
+            deck = probe_deck(aid)
             spicerun.run(folder, f"{name}_op", deck)
         except BenchError as error:
             log(f"operating point attempt {attempt + 1} failed: {str(error)[:120]}")
@@ -383,7 +386,7 @@ def simulate(folder, name, states, with_vce=False, long_windows=False):
     step = 1 / (POINTS_PER_PERIOD * fastest)
     segments = schedule(states, slowest, long_windows)
     transient, probe, devices = deck_text(folder, name, segments, corner["vdd"], step, with_vce)
-    voltages, aid = operating_point(folder, name, probe)
+    voltages, aid = operating_point(folder, name, lambda aid: spicerun.fill(HERE / "dco.sp", probe | {"START": aid}))
 
     # Start the transient from the node sets, with the aid that solved them
     start = f'{aid}\n.include "{name}_nodeset.spice"'
