@@ -21,7 +21,7 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 
 <!-- results:begin -->
 Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-23,
-at commit 7fe0ead. The Source column says where each figure comes from. Schematic figures are hand-written
+at commit 8536cee. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -84,25 +84,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 60 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the machine's state. The loop bench's settling and whole-loop runs took the same time points as in the run at 04cf091 (372 CPU-minutes in all) but 13 to 21 % more CPU seconds, while the blocks' DCO run grew from about 1,650 to 2,750 time points with the five fine codes that the bend fit needs. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 53 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the machine's state. The run at 7fe0ead, with the same benches, took 403 CPU-minutes in 60 minutes, and the run at 04cf091 took 372, so the same runs cost differently from one clean-clone run to the next. The blocks' DCO run grew from about 1,650 to 2,750 time points with the five fine codes that the bend fit needs. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-23 at commit 7fe0ead on an otherwise idle 8-core machine.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-23 at commit 8536cee on an otherwise idle 8-core machine.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 49.8 | 43.3 | 59.2 | 49.1 |  | 201.5 |
-| divider | 20.6 | 21.5 | 23.7 | 27.2 |  | 93.0 |
-| frontend | 9.2 | 10.0 | 11.1 | 13.0 |  | 43.4 |
-| buffer | 1.4 | 1.6 | 1.7 | 1.8 | 14.9 (16) | 21.5 |
-| model | 4.3 | 6.1 | 4.7 | 5.0 |  | 20.1 |
-| dco | 3.6 | 4.9 | 4.3 | 4.3 |  | 17.1 |
-| tdc | 1.2 | 1.4 | 1.3 | 1.4 |  | 5.3 |
+| loop | 45.0 | 39.2 | 51.7 | 44.5 |  | 180.5 |
+| divider | 20.2 | 20.8 | 22.8 | 25.8 |  | 89.6 |
+| frontend | 10.1 | 10.6 | 11.6 | 13.4 |  | 45.8 |
+| buffer | 1.3 | 1.6 | 1.7 | 1.7 | 13.1 (16) | 19.4 |
+| dco | 3.8 | 5.1 | 4.7 | 4.6 |  | 18.2 |
+| model | 3.5 | 5.5 | 4.2 | 4.4 |  | 17.5 |
+| tdc | 1.2 | 1.3 | 1.2 | 1.2 |  | 4.9 |
 | logic | 0.4 |  |  |  |  | 0.4 |
-| All benches | | | | | | 402.1 |
+| All benches | | | | | | 376.3 |
 
-The whole `.ci/run` took 60 minutes of wall time and 403 CPU minutes of user time, against 240.
+The whole `.ci/run` took 53 minutes of wall time and 378 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
