@@ -29,14 +29,29 @@ Q16 = 1 << 16
 # Fine codes of the short DCO run around the transistor run's lock code
 LOCK_SPREAD = 64
 
-SETTLE_RATIO = 0
-SETTLE_FINE_OFFSET = 0
-SETTLE_ERROR = 150e-12
-SETTLE_ERROR_TOLERANCE = 15e-12
-SETTLE_CYCLES = 35
-SETTLE_AFTER_GEAR = 16
-GEAR_WINDOW = 16
-SETTLE_MAX_STEP = 1e-9
+# Step run: a phase step applied to the locked loop, judged in a band around the rest level
+STEP_RATIO = 0
+STEP_SIZE = 200e-12
+STEP_EDGE = 10
+STEP_BAND = 0.1
+STEP_HOLD = 8
+SETTLED_WINDOW = 16
+STEP_LIMIT_SCALE = 1.3
+STEP_LIMIT_EXTRA = 24
+MODEL_CYCLES = 400
+EDGE_SKEW = 2e-12
+PRESTEP_CODES = 4
+
+# The TDC bench reads its outputs settled about 3 ns after the later edge. The logic reads them a
+# reference period after the comparison, so any latency below about 6 ns gives the same loop.
+TDC_LATENCY = 3e-9
+
+# Fixed-code runs that fit the lock code in the step deck itself
+# The DCO's period falls by about 0.1 ps over the first 20 ns after the operating point at tt, about two
+# fine codes, as its bias settles, so the frequency is taken after that.
+FIT_SPREAD = 32
+FIT_FROM = 20e-9
+FIT_STOP = 32e-9
 
 TRAN_CYCLES = 10
 TRAN_RATIO = 1
@@ -80,14 +95,6 @@ def measure_blocks(folder, corner):
     return found
 
 
-def plant_fit(parameters, band):
-    """Quadratic of a band's frequency in GHz over the fine code less 512, as the model holds it."""
-    base = parameters["band_hz"][band] / 1e9
-    gain = parameters["fine_gain"]
-    bend = parameters.get("fine_bend", 0.0)
-    return np.array([base * gain * bend / 2046, base * gain, base])
-
-
 def fit_band(codes, frequencies):
     """Quadratic fit of one band's frequency in GHz over the fine code, with the code centred at 512."""
     codes = np.asarray(codes, dtype=float)
@@ -115,25 +122,6 @@ def lock_code(fit, target):
 def fine_gain(fit, code):
     """Slope of a fitted band at a fine code, in Hz per code."""
     return 1e9 * np.polyval(np.polyder(fit), code - 512)
-
-
-def fit_expression(fits, vdd):
-    """B-source expression of the fitted tuning curve in GHz, of the code bits at the logic's buffers.
-
-    Bands between the fitted ones are interpolated linearly, and a band beyond them takes the nearest one.
-    """
-    band = "+".join(f"{1 << k}*v(band{k})" for k in range(4))
-    fine = "+".join(f"{1 << k}*v(fine{k})" for k in range(10))
-    bands = sorted(fits)
-    lowest, highest = bands[0], bands[-1]
-    clamp = f"min(max(({band})/{vdd:.6g},{lowest}),{highest})"
-    x = f"(({fine})/{vdd:.6g}-512)"
-    terms = []
-    for b in bands:
-        a2, a1, a0 = fits[b]
-        weight = f"max(0,1-abs({clamp}-{b}))"
-        terms.append(f"{weight}*({a0:.9g}+{x}*({a1:.9g}+{x}*{a2:.9g}))")
-    return "{" + "+".join(terms) + "}"
 
 
 def local_fit(folder, band, centre):
@@ -172,7 +160,7 @@ def normalised_gains():
 
 
 def logic_parameters(band, fine, period_steps, drift):
-    """RTL parameters that start the logic tracking in the high gear from the given codes."""
+    """RTL parameters that start the logic tracking from the given codes."""
     if "PRESET_TRACK" not in rtl_text():
         raise BenchError("rtl/ormsel_logic.sv has no PRESET_TRACK, so the logic cannot start in lock")
     period = int(round(period_steps))
@@ -193,6 +181,19 @@ def build_logic(folder, parameters):
         raise BenchError(f"scripts/build_cosim.py cannot be imported: {error}") from None
     except SystemExit as error:
         raise BenchError(f"building the logic failed: {error}") from None
+
+
+def build_bench_logic(folder, parameters):
+    """Compile the step run's bench module around the RTL, returning the .vvp file."""
+    sys.path.insert(0, str(HERE.parent / "scripts"))
+    try:
+        import build_cosim
+        return build_cosim.build(folder, sorted(parameters.items()), top="loop_step_cosim",
+                                 wrapper=HERE / "loop_cosim.sv")
+    except ImportError as error:
+        raise BenchError(f"scripts/build_cosim.py cannot be imported: {error}") from None
+    except SystemExit as error:
+        raise BenchError(f"building the step run's logic failed: {error}") from None
 
 
 def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, reset_time=RESET_TIME,
@@ -335,117 +336,286 @@ def write_record(folder, run, record):
         stream.write("\n".join(lines) + "\n")
 
 
-def gear_shift(ones, taps=64):
-    """Cycle after which the high gear has ended: the end of the first 16-cycle window without a saturated
-    code, the windows counted from the first code that the logic takes."""
-    saturated = (np.asarray(ones) <= 0) | (np.asarray(ones) >= taps)
-    for end in range(GEAR_WINDOW, saturated.size + 1, GEAR_WINDOW):
-        if not saturated[end - GEAR_WINDOW:end].any():
-            return end
-    raise BenchError("no 16-cycle window of the settling run is free of saturated TDC codes")
+# step run
+
+def held_codes(band, fine, vdd):
+    """Sources that hold the DCO's codes through the same 1 kohm as the logic's outputs."""
+    levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(4)}
+    levels.update({f"fine{k}": vdd * ((fine >> k) & 1) for k in range(10)})
+    lines = [f"Vhold_{name} {name}_drive 0 {level:.4g}\nRdrive_{name} {name}_drive {name} 1k"
+             for name, level in levels.items()]
+    lines.append("Vholdstandby bias_standby 0 0")
+    return "\n".join(lines)
 
 
-# settling run
+def step_logic_lines(vvp, vdd, ratio, band, fine, reset_time=RESET_TIME):
+    """Bridges and the d_cosim instance of the logic with the bench's divider and TDC.
 
-def settling_run(folder, corner, parameters):
-    """The loop closed on the transistor TDC and the RTL, with the DCO and dividers replaced by a phase
-    integrator fitted to this corner's tuning curve.
+    The vectors are listed from the top bit down. The DCO's edges are taken where its two div outputs
+    cross, and each code output drives its node through 1 kohm from the preset code.
+    """
+    ratio_bits = [(ratio >> k) & 1 for k in range(2)]
+    inputs = ["tdcref", "logicratio1", "logicratio0", "logicstandby", "logicreset", "refclk"]
+    outputs = ["logicdone", "logicdiv", "logiclossoflock", "logiclock", "bias_standby", "logicsync", "logicm1",
+               "logicm0"]
+    outputs += [f"fine{k}_drive" for k in range(9, -1, -1)]
+    outputs += [f"band{k}_drive" for k in range(3, -1, -1)]
+    levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(4)}
+    levels.update({f"fine{k}": vdd * ((fine >> k) & 1) for k in range(10)})
+    lines = [
+        f"Vlogicratio0 logicratio0 0 {ratio_bits[0] * vdd}",
+        f"Vlogicratio1 logicratio1 0 {ratio_bits[1] * vdd}",
+        "Vlogicstandby logicstandby 0 0",
+        f"Vlogicreset logicreset 0 pwl(0 0 {reset_time:.6g} 0 {reset_time + 100e-12:.6g} {vdd})",
+    ]
+    lines += [f"Rdrive_{name} {name}_drive {name} 1k" for name in levels]
+    lines.append("* The logic's outputs read 0 until its first event, so the run starts from the preset code.")
+    lines.append(".ic " + " ".join(f"v({name})={level:.4g}" for name, level in levels.items()))
+    lines += [
+        "Adcoin [dcodiff] [d_dco] dcoin",
+        ".model dcoin adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12",
+        f"Alogicin [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] logicin",
+        f".model logicin adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1e-12 fall_delay=1e-12",
+        f"Alogic [d_dco {' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] "
+        "logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=100e-12',
+        f"Alogicout [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] logicout",
+        f".model logicout dac_bridge out_low=0 out_high={vdd:.4g} t_rise=50p t_fall=50p",
+    ]
+    return "\n".join(lines)
+
+
+def step_values(bias):
+    return {
+        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
+        "BIAS_NODESETS": "\n".join(f".nodeset v({node})={value:.6g}" for node, value in bias.items()),
+        "STEP": "10p",
+    }
+
+
+def step_fit(folder, corner, band, centre, bias):
+    """Fit of the lock band from three short runs of the step deck itself at held codes around centre.
+
+    The DCO's load in this deck is not the divider bench's, so the lock code is taken here.
+    """
+    vdd = corner["vdd"]
+    centre = int(np.clip(round(centre), FIT_SPREAD, 1023 - FIT_SPREAD))
+    codes = (centre - FIT_SPREAD, centre, centre + FIT_SPREAD)
+    frequencies = []
+    for code in codes:
+        name = f"fit{code}"
+        deck = spicerun.fill(HERE / "loop_step.sp", step_values(bias) | {
+            "REF_PWL": "0 0 1e-9 0", "LOGIC": held_codes(band, code, vdd), "STOP_WHEN": "", "NAME": name,
+            "STOP": f"{FIT_STOP:.6g}", "MAX_STEP": f"{1 / (50 * TARGETS_GHZ[-1] * 1e9):.4g}",
+            "SAVES": "v(dcodiff)"})
+        spicerun.run(folder, name, deck)
+        table = spicerun.read_table(folder / f"{name}.txt")
+        rises = measure.crossings(table["time"], table["v(dcodiff)"], 0.0, "rise")
+        rises = rises[rises > FIT_FROM]
+        if rises.size < 5:
+            raise BenchError(f"the DCO gave {rises.size} edges after {FIT_FROM * 1e9:.0f} ns at fine code {code}")
+        frequencies.append((rises.size - 1) / (rises[-1] - rises[0]))
+    log(f"step run: band {band}: " + ", ".join(f"{value / 1e9:.5f}" for value in frequencies)
+        + " GHz at fine codes " + ", ".join(str(code) for code in codes) + " in the step deck")
+    return fit_band(codes, frequencies)
+
+
+def fitted_lock_code(fit, target):
+    """Fine code, not rounded, at which a fitted band reaches the target."""
+    codes = np.linspace(0, 1023, 102301)
+    values = band_frequency(fit, codes)
+    if not values[0] <= target <= values[-1] or np.any(np.diff(values) <= 0):
+        raise BenchError(f"the fitted band does not reach {target / 1e9:.4f} GHz or does not rise over the codes")
+    return float(np.interp(target, values, codes))
+
+
+def step_plant(parameters, band, fit):
+    """The model's plant with the band in use taken from the step deck's fit."""
+    a2, a1, a0 = (float(value) for value in fit)
+    plant = dict(parameters)
+    plant["band_hz"] = list(parameters["band_hz"])
+    plant["band_hz"][band] = a0 * 1e9
+    plant["fine_gain"] = a1 / a0
+    plant["fine_bend"] = a2 * 2048 / a1
+    return plant
+
+
+def model_record(plant, gains, start_error, fine_offset, cycles, ratio, band):
+    """The model's phase errors after a step, with the plant and gains of the step run."""
+    if loopmodel is None:
+        raise BenchError("model/loop.py cannot be imported, so the step run has nothing to compare with")
+    try:
+        errors, _ = loopmodel.simulate(plant, gains, start_error, fine_offset, cycles, ratio=ratio, band=band)
+    except (loopmodel.ModelError, KeyError, ValueError) as error:
+        raise BenchError(f"the model's phase step failed: {error}") from None
+    return np.asarray(errors, dtype=float)
+
+
+def module_log(text):
+    """The bench module's delay, raw div edges and comparisons, from the run's log."""
+    delays = [float(value) * 1e-12 for value in re.findall(r"loop_step: delay (\S+) ps", text)]
+    divisions = [(int(number), float(time) * 1e-9)
+                 for number, time in re.findall(r"loop_step: div (\d+) at (\S+) ns", text)]
+    found = re.findall(r"loop_step: comparison (\d+) on reference edge (\d+) error (\S+) ps ones (\d+)", text)
+    comparisons = {int(edge): (float(error) * 1e-12, int(ones)) for _, edge, error, ones in found}
+    if len(delays) != 1:
+        raise BenchError(f"the run's log gives {len(delays)} divider delays, not one")
+    if not divisions or [number for number, _ in divisions] != list(range(1, len(divisions) + 1)):
+        raise BenchError("the run's log does not give the div edges in order from the first")
+    if not comparisons:
+        raise BenchError("the run's log gives no TDC comparison")
+    return delays[0], np.array([time for _, time in divisions]), comparisons
+
+
+def snap_edges(events, edges, period):
+    """The analog edge nearest each event time, which must lie within a quarter period of it."""
+    events = np.asarray(events, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or events.size == 0:
+        raise BenchError("no edges to take the events to")
+    index = np.clip(np.searchsorted(edges, events), 1, edges.size - 1)
+    nearest = np.where(np.abs(edges[index - 1] - events) <= np.abs(edges[index] - events), index - 1, index)
+    found = edges[nearest]
+    if np.any(np.abs(found - events) > period / 4):
+        raise BenchError("an event of the bench module lies more than a quarter period from any DCO edge")
+    return found
+
+
+def step_run(folder, corner, parameters):
+    """A phase step applied to the locked loop of the transistor DCO and the RTL, with the divider counted
+    and the TDC's transfer computed in d_cosim, and the model run on the same plant, gains and step.
 
     The run has a folder of its own, so that it can go on beside the transistor run.
     """
-    folder = spicerun.subfolder(folder, "settling")
+    folder = spicerun.subfolder(folder, "step")
     vdd = corner["vdd"]
-    ratio = SETTLE_RATIO
+    ratio = STEP_RATIO
     band = int(parameters["lock_band"][ratio])
-    fits = {b: plant_fit(parameters, b) for b in (band - 1, band, band + 1) if 0 <= b < 16}
     target = TARGETS_GHZ[ratio] * 1e9
-    fine = lock_code(fits[band], target)
-    if fine is None:
-        raise BenchError(f"band {band} does not reach {target / 1e9:.2f} GHz in the fitted tuning curve")
-    preset = fine + SETTLE_FINE_OFFSET
     step = parameters["tdc_step_s"]
-    drift = REF_PERIOD * fine_gain(fits[band], fine) / target / step
-    log(f"settling run: band {band}, lock code {fine}, preset code {preset}, P {1 / (target * step):.1f}, "
-        f"G {drift:.4f}")
-    vvp = build_logic(folder, logic_parameters(band, preset, 1 / (target * step), drift))
+    offset = parameters["tdc_offset_s"]
+    if loopmodel is None:
+        raise BenchError("model/loop.py cannot be imported, so the step run has nothing to compare with")
 
-    # Step the logic's wake-up on fast edges and let the real ones begin on the edge that releases div_sync
-    release = release_edge(folder, corner, vvp, ratio)
+    # Take P and G from the blocks and the lock code from the step deck
+    try:
+        centre = loopmodel.lock_code(parameters, band, ratio)
+        drift = loopmodel.drift(parameters, band, centre, ratio)
+    except (loopmodel.ModelError, KeyError) as error:
+        raise BenchError(f"the blocks give no lock point: {error}") from None
+    bias = {name.removeprefix("xcore."): value for name, value in bias_point(folder).items()}
+    fit = step_fit(folder, corner, band, centre, bias)
+    fine = fitted_lock_code(fit, target)
+    preset = int(round(fine))
+    settings = logic_parameters(band, preset, 1 / (target * step), drift) | {"PRESET_NORMAL_GEAR": 1}
+    plant = step_plant(parameters, band, fit)
+    kp, ki = normalised_gains()
+    given = settings["PRESET_DRIFT"] / Q16
+    gains = {"kp_normalised": kp, "ki_normalised": ki, "high_gear_cycles": 0,
+             "normalisation_error": loopmodel.drift(plant, band, fine, ratio) / given}
+    log(f"step run: band {band}, lock code {fine:.2f} in the step deck against {centre:.2f} from the blocks, "
+        f"preset {preset}, P {1 / (target * step):.1f}, G {given:.4f}, true G over G "
+        f"{gains['normalisation_error']:.3f}")
+
+    # Bound the run from the model's own settling
+    predicted = model_record(plant, gains, offset + STEP_SIZE, preset - fine, MODEL_CYCLES, ratio, band)
+    try:
+        model_settling = loopmeasure.settling_time(predicted, STEP_SIZE, offset, STEP_BAND, STEP_HOLD)
+    except measure.MeasureError as error:
+        raise BenchError(f"the model does not settle in {MODEL_CYCLES} cycles: {error}") from None
+    least = int(np.ceil(model_settling)) + STEP_HOLD + 2
+    limit = int(np.ceil(STEP_LIMIT_SCALE * model_settling + STEP_LIMIT_EXTRA))
+    log(f"step run: the model settles in {model_settling:.2f} cycles, so the run holds {least} to {limit} "
+        f"cycles after the step")
+
+    # Build the logic with the bench's divider and TDC
+    # The module sees each DCO edge at the first time point after it, up to a maximum step late, and the
+    # reference edge up to EDGE_SKEW late, so it ends the run on a band narrowed by those two. Every cycle
+    # that it holds is then inside the band in the waveforms too.
+    release = release_edge(folder, corner, build_logic(folder, settings), ratio)
+    max_step = 1 / (50 * target)
+    band_size = STEP_BAND * STEP_SIZE
+    bench_settings = settings | {
+        "START_ERROR_FS": int(round(offset * 1e15)), "TDC_STEP_FS": int(round(step * 1e15)),
+        "TDC_OFFSET_FS": int(round(offset * 1e15)), "TDC_LATENCY_FS": int(round(TDC_LATENCY * 1e15)),
+        "REF_PERIOD_FS": int(round(REF_PERIOD * 1e15)), "STEP_EDGE": release + STEP_EDGE,
+        "LEVEL_FS": int(round(offset * 1e15)), "BAND_BELOW_FS": int(round((band_size - max_step) * 1e15)),
+        "BAND_ABOVE_FS": int(round((band_size - EDGE_SKEW) * 1e15)), "HOLD_CYCLES": SETTLED_WINDOW + 1,
+        "LEAST_CYCLES": least}
+    vvp = build_bench_logic(folder, bench_settings)
+
+    # Step the logic's wake-up on fast edges, then move the reference edges from STEP_EDGE on
     fast = PREROLL_START + PREROLL_PERIOD * np.arange(release)
     first = fast[-1] + PREROLL_GAP
-    edges = np.concatenate([fast, first + REF_PERIOD * np.arange(SETTLE_CYCLES + 2)])
-    high = np.concatenate([np.full(fast.size, 0.3e-9), np.full(SETTLE_CYCLES + 2, REF_PERIOD / 2)])
+    real = first + REF_PERIOD * np.arange(STEP_EDGE + limit + 3)
+    real[STEP_EDGE:] -= STEP_SIZE
+    edges = np.concatenate([fast, real])
+    high = np.concatenate([np.full(fast.size, 0.3e-9), np.full(real.size, REF_PERIOD / 2)])
+    stop = real[-1] + 0.5 * REF_PERIOD
+    deck = spicerun.fill(HERE / "loop_step.sp", step_values(bias) | {
+        "REF_PWL": pulse_pwl(edges, vdd, high), "LOGIC": step_logic_lines(vvp, vdd, ratio, band, preset),
+        "STOP_WHEN": f"stop when v(logicdone) > {vdd / 2:.4g}", "NAME": "step", "STOP": f"{stop:.9g}",
+        "MAX_STEP": f"{max_step:.4g}",
+        "SAVES": "v(tdcref) v(dcodiff) v(logicsync) v(logicdone) " + " ".join(f"v(fine{k})" for k in range(10))})
+    text = spicerun.run(folder, "step", deck)
 
-    codes = {name: name for name in ["bias_standby", "sync", "m0", "m1"]}
-    codes.update({f"band{k}": f"band{k}" for k in range(4)})
-    codes.update({f"fine{k}": f"fine{k}" for k in range(10)})
-    values = {
-        "PRELUDE": spicerun.prelude(stdcells=True).strip(),
-        "REF_PWL": pulse_pwl(edges, vdd, high),
-        "TDC_REF_PWL": pulse_pwl(edges[fast.size:], vdd, REF_PERIOD / 2),
-        "FIT": fit_expression(fits, vdd),
-        "REF_FREQ": f"{REF_FREQ:.9g}",
-        "ONES": sum_expression([f"q{k}" for k in range(64)], [1] * 64, vdd),
-        "LOGIC": logic_lines(vvp, vdd, ratio, "q", "sign", "divhalf", "refclk", codes),
-        "STEP": "10p",
-        "MAX_STEP": f"{SETTLE_MAX_STEP:.6g}",
-        "CODE_VECTORS": " ".join(f"v(fine{k})" for k in range(10)),
-    }
-
-    # Find the step that the restart gives by itself, with the TDC's inputs as its only load
-    # The TDC's outputs are held low, which the logic sees only after the cycles that this run holds.
-    loads = "\n".join(f"Vqlow{k} q{k} 0 0" for k in range(64)) + "\nVsignlow sign 0 0"
-    inputs = ("Xtdcref tdcref tdcrefmid tdcrefout vdd vss tdc_input\n"
-              "Xtdcdiv tdcdiv tdcdivmid tdcdivout vdd vss tdc_stage")
-    deck = spicerun.fill(HERE / "loop_settle.sp", values | {
-        "NAME": "restart", "TDC": inputs, "TDC_LOADS": loads, "RESTART": "0",
-        "STOP": f"{first + (FIRST_COMPARISON + 0.5) * REF_PERIOD:.9g}"})
-    spicerun.run(folder, "restart", deck)
-    table = spicerun.read_table(folder / "restart.txt")
-    natural = float(comparisons(table, first, vdd)[2][0])
-    restart = -(SETTLE_ERROR - natural) / REF_PERIOD
-    log(f"settling run: the restart alone gives {natural * 1e12:.1f} ps, so the divider restarts at "
-        f"{restart:+.4f} of a cycle for a {SETTLE_ERROR * 1e12:.0f} ps step")
-
-    # Close the loop on the transistor TDC
-    loads = "\n".join(f"Xqbuf{k} q{k} tdcq{k} vdd vss sg13g2_buf_1" for k in range(64))
-    loads += "\nXqbufsign sign tdcsign vdd vss sg13g2_buf_1"
-    deck = spicerun.fill(HERE / "loop_settle.sp", values | {
-        "NAME": "settle", "TDC": f"Xtdc vdd vss tdcref tdcdiv {words('tdcq', 64)} tdcsign tdc",
-        "TDC_LOADS": loads, "RESTART": f"{restart:.6f}",
-        "STOP": f"{first + (SETTLE_CYCLES + 1.2) * REF_PERIOD:.9g}"})
-    spicerun.run(folder, "settle", deck)
-
-    table = spicerun.read_table(folder / "settle.txt")
+    # Read the reference and div edges from the waveforms
+    table = spicerun.read_table(folder / "step.txt")
     t = table["time"]
-    clock_edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
-    check_release(t, table["v(sync)"], clock_edges, release, vdd)
-    ref_edges, div_edges, errors = comparisons(table, first, vdd)
-    record = cycle_record(t, table, ref_edges, div_edges, errors, vdd)
-    log_record("settling", record)
-    if abs(errors[0] - SETTLE_ERROR) > SETTLE_ERROR_TOLERANCE:
-        raise BenchError(f"the settling run starts from {errors[0] * 1e12:.1f} ps, not "
-                         f"{SETTLE_ERROR * 1e12:.0f} ps")
-    shift = gear_shift(record["ones"])
-    log(f"settling run: the high gear ends after cycle {shift - 1}, and the run holds {errors.size} cycles")
-    if errors.size < shift + SETTLE_AFTER_GEAR:
-        raise BenchError(f"the settling run holds {errors.size} cycles, fewer than {SETTLE_AFTER_GEAR} past the "
-                         f"gear shift after cycle {shift - 1}")
-    return {"record": record, "settled": loopmeasure.settled_error(errors), "band": band, "lock": fine,
-            "preset": preset, "gear_cycles": shift}
+    if table["v(logicdone)"][-1] > vdd / 2:
+        log(f"step run: both records held the band, so the run ended at {t[-1] * 1e9:.1f} ns")
+    else:
+        log(f"step run: the run reached its bound of {limit} cycles after the step")
+    references = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")
+    check_release(t, table["v(logicsync)"], references, release, vdd)
+    delay, raw, comparisons = module_log(text)
+    divisions = snap_edges(raw, measure.crossings(t, table["v(dcodiff)"], 0.0, "rise"), 1 / target) + delay
+    real_edges = references[release:]
+    start = int(np.argmin(np.abs(real_edges - divisions[0])))
+    errors = loopmeasure.phase_errors(real_edges[start:], divisions, REF_PERIOD)
+    at_step = STEP_EDGE - start
+    log(f"step run: divider delay {delay * 1e12:.1f} ps, first comparison on reference edge {start} after the "
+        f"release, {errors.size - at_step} comparisons after the step")
+    if not 0 < at_step < errors.size:
+        raise BenchError(f"the run holds {errors.size} comparisons, none after the step")
 
+    # Compare the bench module's own readings with the waveforms'
+    numbers = release + start + np.arange(errors.size)
+    taken = [comparisons.get(int(number)) for number in numbers]
+    if any(item is None for item in taken[:-1]):
+        raise BenchError("the bench module made no comparison on a reference edge that the waveforms pair")
+    taken = [item if item is not None else (np.nan, -1) for item in taken]
+    module_errors = np.array([item[0] for item in taken])
+    log(f"step run: the module's edge times differ from the waveforms' by up to "
+        f"{np.nanmax(np.abs(module_errors - errors)) * 1e12:.1f} ps")
+    record = {"ref": real_edges[start:start + errors.size], "div": divisions[:errors.size], "errors": errors,
+              "ones": np.array([item[1] for item in taken]),
+              "signs": (module_errors > offset).astype(int),
+              "fine": sample_code(t, table, "fine", 10, real_edges[start:start + errors.size], vdd)}
+    log_record("step", record)
 
-def comparisons(table, first, vdd):
-    """Reference and div edges at the TDC's inputs and the phase errors between them, from the first
-    comparison that the logic takes."""
-    t = table["time"]
-    ref_edges = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")[FIRST_COMPARISON:]
-    div_edges = measure.crossings(t, table["v(tdcdiv)"], vdd / 2, "rise")
-    div_edges = div_edges[div_edges > first]
-    if ref_edges.size == 0 or div_edges.size == 0:
-        raise BenchError("the run holds no comparison at the TDC")
-    return ref_edges, div_edges, loopmeasure.phase_errors(ref_edges, div_edges, REF_PERIOD)
-
+    # Judge the step against the model
+    # The loop rests a code or two away from the lock code of the held-code runs, so the model starts
+    # as far from its own lock code as the loop's codes before the step lie from those it settles at.
+    after = errors[at_step:]
+    found = {}
+    simulated_settling = loopmeasure.settling_time(after, STEP_SIZE, offset, STEP_BAND, STEP_HOLD)
+    settled_from = int(np.ceil(simulated_settling))
+    settled = loopmeasure.settled_error(after, settled_from, SETTLED_WINDOW)
+    resting = float(np.mean(record["fine"][at_step + settled_from:at_step + settled_from + SETTLED_WINDOW]))
+    before = float(np.mean(record["fine"][at_step - PRESTEP_CODES:at_step + 1]))
+    log(f"step run: fine code {before:.2f} before the step and {resting:.2f} once settled, against a lock code "
+        f"of {fine:.2f}")
+    predicted = model_record(plant, gains, float(after[0]), before - resting, after.size, ratio, band)
+    for name, values in (("model", predicted), ("step run", after)):
+        found[name] = (loopmeasure.settling_time(values, STEP_SIZE, offset, STEP_BAND, STEP_HOLD),
+                       loopmeasure.overshoot(values, STEP_SIZE, offset))
+        log(f"{name}: settles in {found[name][0]:.2f} cycles, overshoot {found[name][1] * 100:.1f} % of the step")
+    log(f"step run: settled error {settled * 1e12:.1f} ps over the {SETTLED_WINDOW} cycles from cycle "
+        f"{int(np.ceil(simulated_settling))} after the step")
+    return {"record": record, "settled": settled,
+            "settling_pct": loopmeasure.settling_disagreement(found["model"][0], found["step run"][0]),
+            "overshoot_pct": loopmeasure.overshoot_disagreement(found["model"][1], found["step run"][1])}
 
 # whole loop on transistors
 
@@ -568,29 +738,6 @@ def transistor_part(folder, corner, parameters):
     return tran_run(folder, corner, parameters, fit, fine)
 
 
-# comparison with the model
-
-def model_comparison(parameters, settled):
-    """Settling time and overshoot of the model after the settling run's own step, against the run's."""
-    if loopmodel is None:
-        raise BenchError("model/loop.py cannot be imported, so the settling run has nothing to compare with")
-    kp, ki = normalised_gains()
-    errors = settled["record"]["errors"]
-    gains = {"kp_normalised": kp, "ki_normalised": ki, "high_gear_cycles": settled["gear_cycles"]}
-    try:
-        offset = settled["preset"] - loopmodel.lock_code(parameters, settled["band"], SETTLE_RATIO)
-        predicted = np.asarray(loopmodel.phase_step(parameters, gains, float(errors[0]), offset, errors.size,
-                                                    ratio=SETTLE_RATIO), dtype=float)
-    except (loopmodel.ModelError, KeyError, ValueError) as error:
-        raise BenchError(f"the model's phase step failed: {error}") from None
-    found = {}
-    for name, values in (("model", predicted), ("settling run", errors)):
-        found[name] = (loopmeasure.settling_time(values), loopmeasure.overshoot(values))
-        log(f"{name}: settles in {found[name][0]:.2f} cycles, overshoot {found[name][1] * 100:.1f} % of the step")
-    return (loopmeasure.settling_disagreement(found["model"][0], found["settling run"][0]),
-            loopmeasure.overshoot_disagreement(found["model"][1], found["settling run"][1]))
-
-
 # bench
 
 def bench():
@@ -604,23 +751,22 @@ def bench():
 
     figure("tdc_offset_ps", parameters["tdc_offset_s"] * 1e12)
 
-    # Run the settling run beside the transistor part
+    # Run the step run beside the transistor part
     # Each takes one core, and together they are the longest part of any bench.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, folder, corner, parameters)
+        stepped = pool.submit(step_run, folder, corner, parameters)
         tran = transistor_part(folder, corner, parameters)
         log(f"the transistor part ended with {spicerun.cpu_seconds():.0f} s of CPU taken")
         write_record(folder, "transistor", tran["record"])
         figure("tran_count_errors", tran["count_errors"])
         figure("tran_error_ratio", tran["ratio"])
         figure("power_mw", tran["power"] * 1e3)
-        settled = settling.result()
+        result = stepped.result()
     log(f"the bench took {spicerun.cpu_seconds():.0f} s of CPU")
-    write_record(folder, "settling", settled["record"])
-    figure("settled_error_ps", settled["settled"] * 1e12)
-    settling_pct, overshoot_pct = model_comparison(parameters, settled)
-    figure("settling_error_pct", settling_pct)
-    figure("overshoot_error_pct", overshoot_pct)
+    write_record(folder, "step", result["record"])
+    figure("settled_error_ps", result["settled"] * 1e12)
+    figure("settling_error_pct", result["settling_pct"])
+    figure("overshoot_error_pct", result["overshoot_pct"])
 
 
 def checked_bench():

@@ -31,17 +31,17 @@ def phase_errors(ref_edges, div_edges, period):
     return np.array(errors)
 
 
-def settled_error(errors, window=16):
-    """Mean magnitude of the phase error over the last window reference cycles.
+def settled_error(errors, start, window=16):
+    """Mean magnitude of the phase error over window reference cycles from cycle start.
 
     The magnitude is averaged, so a loop that swings either side of zero is not read as settled.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < window:
-        raise MeasureError(f"{errors.size} phase errors are fewer than the window of {window}")
+    if not 0 <= start or errors.size < start + window:
+        raise MeasureError(f"{errors.size} phase errors do not hold {window} cycles from cycle {start}")
     if not np.all(np.isfinite(errors)):
         raise MeasureError("a phase error is not finite")
-    return float(np.mean(np.abs(errors[-window:])))
+    return float(np.mean(np.abs(errors[start:start + window])))
 
 
 def error_ratio(errors, cycles):
@@ -87,55 +87,55 @@ def supply_power(time, rails):
     return total
 
 
-def settling_time(errors, band=0.5):
-    """Reference cycles from the first error until the error stays within band of its starting size, with
-    the last crossing placed between two cycles by linear interpolation of the error's size.
-
-    The band is a share of the starting error, so a run and a model that start from the same step are held
-    to the same bound. It lies well above the loop's undershoot of about 30 % of the step, which the
-    integral path takes some 90 cycles to remove, so the time is that of the main transient and does not
-    jump by tens of cycles when the undershoot touches the band. A record that has not settled by its last
-    cycle raises.
-    """
+def deviations(errors, step, level):
+    """Error less the rest level, checked, with the step that started the record."""
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 or not np.all(np.isfinite(errors)):
-        raise MeasureError(f"a settling time needs two or more finite errors, not {errors.size}")
-    if not 0 < band < 1:
-        raise MeasureError(f"the settling band must lie between 0 and 1, not {band}")
-    size = np.abs(errors)
-    bound = band * size[0]
-    if size[0] < 1e-12:
-        raise MeasureError("the starting phase error is below 1 ps, so there is no step to settle")
-    outside = np.nonzero(size > bound)[0]
-    last = int(outside[-1])
-    if last == errors.size - 1:
-        raise MeasureError(f"the error has not settled within {band:.0%} of its start by the last cycle")
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"a step response needs two or more finite errors, not {errors.size}")
+    if not (np.isfinite(step) and np.isfinite(level)) or abs(step) < 1e-12:
+        raise MeasureError(f"a step of {step} s from a level of {level} s is no step")
+    return errors - level
 
-    # Place the crossing of the bound between the last cycle outside and the next
+
+def settling_time(errors, step, level, band=0.1, hold=8):
+    """Reference cycles from the step until the error stays within band of the step around the rest level.
+
+    errors[0] is the first error after the step. The time is the last cycle outside the band, with the crossing
+    placed toward the next cycle by linear interpolation, and the record must hold hold cycles inside the band
+    after it, or the record has not settled and the measurement raises.
+    """
+    if not 0 < band < 1 or hold < 1:
+        raise MeasureError(f"a band of {band} of the step held {hold} cycles is no settling rule")
+    size = np.abs(deviations(errors, step, level))
+    bound = band * abs(step)
+    outside = np.nonzero(size > bound)[0]
+    if outside.size == 0:
+        raise MeasureError("the record starts inside the band, so it holds no step")
+    last = int(outside[-1])
+    if size.size - 1 - last < hold:
+        raise MeasureError(f"the error has not held within {band:.0%} of the step for {hold} cycles by the end "
+                           f"of the record (last outside at cycle {last} of {size.size})")
     return last + float((size[last] - bound) / (size[last] - size[last + 1]))
 
 
-def overshoot(errors):
-    """Largest error past zero on the side opposite the starting error, as a share of the starting error."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 or not np.all(np.isfinite(errors)):
-        raise MeasureError(f"an overshoot needs two or more finite errors, not {errors.size}")
-    start = errors[0]
-    if abs(start) < 1e-12:
-        raise MeasureError("the starting phase error is below 1 ps, so there is no step to overshoot")
-    return float(max(0.0, np.max(-np.sign(start) * errors[1:])) / abs(start))
+def overshoot(errors, step, level):
+    """Largest error past the rest level on the side opposite the step, as a share of the step."""
+    deviation = deviations(errors, step, level)
+    return float(max(0.0, np.max(-np.sign(step) * deviation[1:])) / abs(step))
 
 
 def settling_disagreement(model, simulated):
     """Difference of the model's settling time from the simulated one, in percent of the simulated one."""
-    if not simulated > 0:
-        raise MeasureError(f"a simulated settling time of {simulated} cycles leaves nothing to compare")
+    if not (np.isfinite(model) and np.isfinite(simulated)) or not simulated > 0:
+        raise MeasureError(f"settling times of {model} and {simulated} cycles leave nothing to compare")
     return 100.0 * abs(model - simulated) / simulated
 
 
 def overshoot_disagreement(model, simulated):
-    """Difference of two overshoots, each a share of the same step, in percent of that step."""
+    """Difference of the model's overshoot from the simulated one, in percent of the simulated one."""
     values = np.array([model, simulated], dtype=float)
     if not np.all(np.isfinite(values)) or np.any(values < 0):
         raise MeasureError(f"overshoots of {model} and {simulated} are not shares of a step")
-    return 100.0 * abs(model - simulated)
+    if not simulated > 0:
+        raise MeasureError("the simulated loop does not overshoot, so there is no overshoot to compare")
+    return 100.0 * abs(model - simulated) / simulated

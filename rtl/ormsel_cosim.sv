@@ -24,7 +24,8 @@ module ormsel_cosim #(
     parameter logic [3:0]  PRESET_BAND         = 4'd8,
     parameter logic [9:0]  PRESET_FINE         = 10'd512,
     parameter logic [7:0]  PRESET_PERIOD_STEPS = DESIGN_PERIOD_STEPS,
-    parameter logic [15:0] PRESET_DRIFT        = DESIGN_DRIFT
+    parameter logic [15:0] PRESET_DRIFT        = DESIGN_DRIFT,
+    parameter bit          PRESET_NORMAL_GEAR  = 1'b0
 ) (
     input  logic [10:0] in_high,
     input  logic [29:0] in_middle,
@@ -47,7 +48,8 @@ module ormsel_cosim #(
       .PRESET_BAND        (PRESET_BAND),
       .PRESET_FINE        (PRESET_FINE),
       .PRESET_PERIOD_STEPS(PRESET_PERIOD_STEPS),
-      .PRESET_DRIFT       (PRESET_DRIFT)
+      .PRESET_DRIFT       (PRESET_DRIFT),
+      .PRESET_NORMAL_GEAR (PRESET_NORMAL_GEAR)
   ) logic_core (
       .clk         (in[0]),
       .reset_n     (in[1]),

@@ -1,7 +1,8 @@
 // Lock and loss-of-lock detector
 
 module ormsel_lock_detect #(
-    parameter int LOSS_SATURATIONS = 4
+    parameter int LOSS_SATURATIONS = 4,
+    parameter bit PRESET_NORMAL_GEAR = 1'b0
 ) (
     input  logic               clk,
     input  logic               reset_n,
@@ -33,6 +34,7 @@ module ormsel_lock_detect #(
   logic [4:0]         saturation_sum, saturation_next;
   logic               full_next, below, quiet, lost;
   logic               lock_rise;
+  logic               preset_gear;
 
   // Slide a 16-cycle window over the codes
   // Each cycle adds the new code and drops the one taken 16 cycles before, so every cycle ends
@@ -63,7 +65,8 @@ module ormsel_lock_detect #(
       window_quiet   <= 1'b0;
       window_below   <= 1'b0;
       lock           <= 1'b0;
-      high_gear      <= 1'b1;
+      high_gear      <= !PRESET_NORMAL_GEAR;
+      preset_gear    <= PRESET_NORMAL_GEAR;
     end else if (restart || !enable) begin
       filled         <= '0;
       magnitude_sum  <= '0;
@@ -71,7 +74,11 @@ module ormsel_lock_detect #(
       saturation_sum <= '0;
       window_full    <= 1'b0;
       lock           <= 1'b0;
-      if (restart) high_gear <= 1'b1;
+      // Keep the normal gear over the first restart of a run preset in it
+      if (restart) begin
+        high_gear   <= !preset_gear;
+        preset_gear <= 1'b0;
+      end
     end else begin
       history        <= {history[14:0], {saturated, error}};
       filled         <= filled == 5'd16 ? filled : filled + 5'd1;

@@ -13,7 +13,8 @@ module ormsel_logic
     parameter logic [3:0]  PRESET_BAND         = 4'd8,
     parameter logic [9:0]  PRESET_FINE         = 10'd512,
     parameter logic [7:0]  PRESET_PERIOD_STEPS = DESIGN_PERIOD_STEPS,
-    parameter logic [15:0] PRESET_DRIFT        = DESIGN_DRIFT
+    parameter logic [15:0] PRESET_DRIFT        = DESIGN_DRIFT,
+    parameter bit          PRESET_NORMAL_GEAR  = 1'b0
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -292,7 +293,9 @@ module ormsel_logic
     end
 
   // Detect lock
-  ormsel_lock_detect lock_detect (
+  ormsel_lock_detect #(
+      .PRESET_NORMAL_GEAR(PRESET_NORMAL_GEAR)
+  ) lock_detect (
       .clk         (clk),
       .reset_n     (reset_n_sync),
       .enable      (update),

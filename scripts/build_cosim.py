@@ -10,17 +10,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "ormsel_cosim"
 # Width in bits of each parameter of ormsel_cosim
-PARAMETERS = {"DESIGN_PERIOD_STEPS": 8, "DESIGN_DRIFT": 16, "DESIGN_BAND_RISE": 16, "DESIGN_BAND_RISE_SLOPE": 16,
-              "KP_NORMALISED": 16, "KI_NORMALISED": 16, "PRESET_TRACK": 1, "PRESET_BAND": 4, "PRESET_FINE": 10,
-              "PRESET_PERIOD_STEPS": 8, "PRESET_DRIFT": 16}
+PARAMETERS = {"DESIGN_PERIOD_STEPS": 8, "DESIGN_DRIFT": 16, "DESIGN_BAND_RISE": 16, "DESIGN_BAND_RISE_SLOPE": 16, "KP_NORMALISED": 16,
+              "KI_NORMALISED": 16, "PRESET_TRACK": 1, "PRESET_BAND": 4, "PRESET_FINE": 10,
+              "PRESET_PERIOD_STEPS": 8, "PRESET_DRIFT": 16, "PRESET_NORMAL_GEAR": 1}
 
 
-def sources():
-    """The wrapper first, so the other modules take its timescale."""
-    wrapper = ROOT / "rtl" / f"{TOP}.sv"
-    others = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != wrapper)
+def sources(wrapper=None):
+    """The wrapper first, so the other modules take its timescale.
+
+    A bench's own wrapper takes the place of ormsel_cosim, whose timescale would otherwise reach the
+    modules after it.
+    """
+    own = ROOT / "rtl" / f"{TOP}.sv"
+    wrapper = Path(wrapper) if wrapper is not None else own
+    others = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != own)
     if not wrapper.is_file() or not others:
-        raise SystemExit(f"build_cosim: the sources under {ROOT / 'rtl'} are missing")
+        raise SystemExit(f"build_cosim: {wrapper} or the sources under {ROOT / 'rtl'} are missing")
     return [wrapper] + others
 
 
@@ -35,15 +40,15 @@ def parameter(text):
     return name, value
 
 
-def build(folder, settings=()):
-    """Compile the wrapper into FOLDER/ormsel_cosim.vvp and return its path."""
+def build(folder, settings=(), top=TOP, wrapper=None):
+    """Compile a wrapper, ormsel_cosim unless another is given, into FOLDER/TOP.vvp and return its path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{TOP}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", TOP, "-o", str(target)]
-    command += [f"-P{TOP}.{name}={value}" for name, value in settings]
-    command += [str(path) for path in sources()]
-    print(f"build_cosim: compiling {TOP} into {target}", flush=True)
+    target = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(target)]
+    command += [f"-P{top}.{name}={value}" for name, value in settings]
+    command += [str(path) for path in sources(wrapper)]
+    print(f"build_cosim: compiling {top} into {target}", flush=True)
     for name, value in settings:
         print(f"build_cosim: {name} set to {value}", flush=True)
     done = subprocess.run(command, capture_output=True, text=True)

@@ -42,7 +42,7 @@ def main():
 
     # Draw phase error, TDC reading and fine code per reference cycle
     figure, (error_axis, tdc_axis, code_axis) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
-    labels = {"settling": "settling run (TDC and logic, fitted DCO)", "transistor": "whole loop on transistors"}
+    labels = {"step": "step run (transistor DCO and logic)", "transistor": "whole loop on transistors"}
     for name, (cycles, errors, codes, readings) in runs.items():
         error_axis.plot(cycles, errors, marker=".", label=labels.get(name, name))
         tdc_axis.plot(cycles, readings, marker=".", label=labels.get(name, name))

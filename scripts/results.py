@@ -21,6 +21,11 @@ SOURCES = {"model": "model (z-domain loop; time rows with the RTL under cocotb)"
            "dco": WITH_FRONTEND, "buffer": WITH_FRONTEND, "frontend": "extracted layout"}
 SCHEMATIC = "schematic"
 
+# The loop bench's step run holds the DCO as transistors with a counted divider and the TDC's measured transfer
+STEP_RUN = "schematic DCO, counted divider, measured TDC transfer (loop step run)"
+FIGURE_SOURCES = {"loop.settled_error_ps": STEP_RUN, "loop.settling_error_pct": STEP_RUN,
+                  "loop.overshoot_error_pct": STEP_RUN}
+
 
 def table(path):
     """The rows of a signoff spec table, checked for its header."""
@@ -40,7 +45,8 @@ def sources(*limits):
             rows = tomllib.loads(Path(path).read_text())["spec"]
         except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
             sys.exit(f"results: {path} cannot be read: {error}")
-        found.update({row["about"]: SOURCES.get(row["figure"].split(".")[0], SCHEMATIC) for row in rows})
+        found.update({row["about"]: FIGURE_SOURCES.get(row["figure"], SOURCES.get(row["figure"].split(".")[0], SCHEMATIC))
+                      for row in rows})
     return found
 
 

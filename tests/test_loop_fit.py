@@ -27,12 +27,6 @@ def evaluate(expression, values):
     return eval(text, {"min": min, "max": max, "abs": abs})
 
 
-def code_levels(band_code, fine_code, vdd):
-    values = {f"band{k}": vdd * ((band_code >> k) & 1) for k in range(4)}
-    values |= {f"fine{k}": vdd * ((fine_code >> k) & 1) for k in range(10)}
-    return values
-
-
 def test_fit_recovers_a_quadratic_band():
     print("fitting a band with a known gain and curvature")
     fit = loop.fit_band(CODES, band(2.5e9, 0.2e6, 50.0))
@@ -57,25 +51,26 @@ def test_lock_code_and_a_target_beyond_the_band():
     assert loop.lock_code(fit, 2.7e9) is None
 
 
-def test_plant_fit_follows_the_model():
-    print("the integrator's fit from the model's band frequency, gain and bend")
-    parameters = {"band_hz": [2.4e9 + 0.15e9 * k for k in range(16)], "fine_gain": 1e-4, "fine_bend": -0.1}
-    fit = loop.plant_fit(parameters, 3)
-    base = parameters["band_hz"][3]
-    for code in (0, 300, 512, 900, 1023):
-        offset = code - 512
-        expected = base * (1 + 1e-4 * (offset - 0.1 * offset**2 / 2046))
-        assert loop.band_frequency(fit, code) == pytest.approx(expected, rel=1e-12)
-    assert loop.fine_gain(fit, 512) == pytest.approx(base * 1e-4)
+def test_step_plant_follows_the_fit():
+    print("the model's plant takes the step deck's band, gain and bend")
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import loop as loopmodel
+    parameters = {"band_hz": [2.2e9 + 0.1e9 * k for k in range(16)], "fine_gain": 1e-4, "fine_bend": 0.0}
+    fit = loop.fit_band(CODES, band(2.45e9, 0.23e6, -15.0))
+    plant = loop.step_plant(parameters, 3, fit)
+    for code in (200, 450, 512, 700):
+        assert loopmodel.dco_frequency(plant, 3, code) == pytest.approx(loop.band_frequency(fit, code), rel=1e-12)
+    assert plant["band_hz"][4] == parameters["band_hz"][4]
+    assert parameters["band_hz"][3] == pytest.approx(2.5e9)
 
 
-def test_fit_expression_follows_the_code_bits():
-    print("evaluating the integrator's tuning curve at several codes")
-    fits = {7: loop.fit_band(CODES, band(2.50e9, 0.20e6, 20.0)), 8: loop.fit_band(CODES, band(2.65e9, 0.22e6))}
-    expression = loop.fit_expression(fits, 1.2)
-    for band_code, fine_code in [(7, 512), (7, 100), (8, 900), (8, 3), (12, 512), (2, 700)]:
-        expected = loop.band_frequency(fits[min(max(band_code, 7), 8)], fine_code) / 1e9
-        assert evaluate(expression, code_levels(band_code, fine_code, 1.2)) == pytest.approx(expected, rel=1e-9)
+def test_fitted_lock_code_is_not_rounded():
+    print("the lock code of a fitted band, to a hundredth of a code")
+    fit = loop.fit_band(CODES, band(2.45e9, 0.2e6))
+    assert loop.fitted_lock_code(fit, 2.40e9) == pytest.approx(262.0, abs=0.01)
+    assert loop.fitted_lock_code(fit, 2.40e9 + 0.05e6) == pytest.approx(262.25, abs=0.01)
+    with pytest.raises(BenchError):
+        loop.fitted_lock_code(fit, 2.7e9)
 
 
 def test_sum_expression_counts_ones():
@@ -107,18 +102,45 @@ def test_normalised_gains_come_from_the_rtl():
     assert kp > 10 * ki
 
 
-def test_gear_shift_after_the_first_clean_window():
-    print("the high gear ends with the first 16-cycle window free of saturated codes")
-    clean = np.full(48, 35)
-    assert loop.gear_shift(clean) == 16
-    early = clean.copy()
-    early[3] = 64
-    assert loop.gear_shift(early) == 32
-    late = clean.copy()
-    late[20] = 0
-    assert loop.gear_shift(late) == 16
+LOG = """ngspice run
+loop_step: delay -312.5000 ps
+loop_step: div 1 at 26.900000 ns
+loop_step: comparison 0 on reference edge 18 error -6.3000 ps ones 32
+loop_step: div 2 at 33.560000 ns
+loop_step: comparison 1 on reference edge 19 error 3.9000 ps ones 33
+"""
+
+
+def test_module_log_reads_the_delay_edges_and_comparisons():
+    print("reading the bench module's lines from a run's log")
+    delay, raw, comparisons = loop.module_log(LOG)
+    assert delay == pytest.approx(-312.5e-12)
+    assert raw == pytest.approx([26.9e-9, 33.56e-9])
+    assert comparisons == {18: (pytest.approx(-6.3e-12), 32), 19: (pytest.approx(3.9e-12), 33)}
+
+
+@pytest.mark.parametrize("text", [
+    LOG.replace("loop_step: delay -312.5000 ps\n", ""),
+    LOG + "loop_step: delay 10.0 ps\n",
+    LOG.replace("div 2 at", "div 3 at"),
+    "\n".join(line for line in LOG.splitlines() if "comparison" not in line),
+    "",
+])
+def test_module_log_refuses_a_missing_or_garbled_log(text):
+    print("refusing a log without one delay, edges in order and comparisons")
     with pytest.raises(BenchError):
-        loop.gear_shift(np.tile([64, 30], 24))
+        loop.module_log(text)
+
+
+def test_snap_edges_takes_the_nearest_edge():
+    print("event times late by up to a time step go to the analog edge before them")
+    edges = 1e-9 + 0.4e-9 * np.arange(20)
+    events = edges[[3, 7, 12]] + np.array([5e-12, 8e-12, -3e-12])
+    assert loop.snap_edges(events, edges, 0.4e-9) == pytest.approx(edges[[3, 7, 12]])
+    with pytest.raises(BenchError):
+        loop.snap_edges(edges[[3]] + 0.15e-9, edges, 0.4e-9)
+    with pytest.raises(BenchError):
+        loop.snap_edges(events, [], 0.4e-9)
 
 
 def test_cycle_record_reads_the_tdc_before_the_next_edge():
@@ -142,35 +164,3 @@ def test_cycle_record_reads_the_tdc_before_the_next_edge():
     assert record["div"] == pytest.approx(ref[:4] + errors[:4])
     with pytest.raises(BenchError):
         loop.cycle_record(t, table, ref[:1], ref[:1] + errors[:1], errors[:1], 1.2)
-
-
-def pulses(edges, high, t):
-    """A 0-to-1 V pulse train with 10 ps ramps, rising at each edge and falling high seconds later."""
-    level = np.zeros_like(t)
-    for edge in edges:
-        level += np.clip((t - edge) / 10e-12 + 0.5, 0, 1) - np.clip((t - edge - high) / 10e-12 + 0.5, 0, 1)
-    return level
-
-
-@pytest.mark.parametrize("start", [150e-12, -90e-12])
-def test_comparisons_start_at_the_first_comparison(start):
-    print(f"a div train {start * 1e12:.0f} ps from the reference reads that error at the logic's first comparison")
-    period = loop.REF_PERIOD
-    first = 5e-9
-    t = np.arange(0, first + 4 * period, 2e-12)
-    ref = first + period * np.arange(4)
-    div = first + period * np.arange(1, 4) + start + np.array([0, 40e-12, 80e-12])
-    table = {"time": t, "v(tdcref)": pulses(ref, period / 2, t), "v(tdcdiv)": pulses(div, period / 2, t)}
-    ref_edges, div_edges, errors = loop.comparisons(table, first, 1.0)
-    assert ref_edges[0] == pytest.approx(first + 2 * period, abs=1e-12)
-    assert errors[0] == pytest.approx(start + 40e-12, abs=1e-12)
-    assert errors[1] == pytest.approx(start + 80e-12, abs=1e-12)
-
-
-def test_comparisons_refuse_a_run_without_div_edges():
-    print("a restart run whose divider never restarted gives no step")
-    t = np.arange(0, 30e-9, 5e-12)
-    table = {"time": t, "v(tdcref)": pulses(5e-9 + loop.REF_PERIOD * np.arange(4), 3e-9, t),
-             "v(tdcdiv)": np.zeros_like(t)}
-    with pytest.raises(BenchError):
-        loop.comparisons(table, 5e-9, 1.0)

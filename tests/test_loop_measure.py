@@ -50,26 +50,28 @@ def test_phase_errors_refuse_bad_input(ref, div, period):
         phase_errors(ref, div, period)
 
 
-def test_settled_error_uses_the_last_window():
-    print("mean of the last 16 cycles only")
-    errors = np.concatenate([np.full(30, 400e-12), np.full(8, 10e-12), np.full(8, 30e-12)])
-    assert settled_error(errors) == pytest.approx(20e-12)
-    assert settled_error(errors, window=8) == pytest.approx(30e-12)
+def test_settled_error_uses_its_window():
+    print("mean of the 16 cycles from the given cycle only")
+    errors = np.concatenate([np.full(30, 400e-12), np.full(8, 10e-12), np.full(8, 30e-12), np.full(8, 50e-12)])
+    assert settled_error(errors, 30) == pytest.approx(20e-12)
+    assert settled_error(errors, 38) == pytest.approx(40e-12)
+    assert settled_error(errors, 30, window=8) == pytest.approx(10e-12)
 
 
 def test_settled_error_takes_magnitudes():
     print("a swing either side of zero is not settled")
     swing = np.tile([150e-12, -150e-12], 8)
-    assert settled_error(swing) == pytest.approx(150e-12)
-    assert settled_error(-swing) == pytest.approx(150e-12)
-    assert settled_error(np.full(16, -40e-12)) == pytest.approx(40e-12)
+    assert settled_error(swing, 0) == pytest.approx(150e-12)
+    assert settled_error(-swing, 0) == pytest.approx(150e-12)
+    assert settled_error(np.full(16, -40e-12), 0) == pytest.approx(40e-12)
 
 
-@pytest.mark.parametrize("errors", [np.ones(15) * 1e-12, np.array([np.nan] * 16)])
-def test_settled_error_refuses_short_or_garbled_records(errors):
-    print(f"refusing a record of {errors.size} errors")
+@pytest.mark.parametrize("errors, start", [(np.ones(15) * 1e-12, 0), (np.ones(20) * 1e-12, 5),
+                                           (np.array([np.nan] * 16), 0), (np.ones(20) * 1e-12, -1)])
+def test_settled_error_refuses_short_or_garbled_records(errors, start):
+    print(f"refusing a window from cycle {start} of a record of {errors.size} errors")
     with pytest.raises(MeasureError):
-        settled_error(errors)
+        settled_error(errors, start)
 
 
 def test_error_ratio_compares_sizes():
@@ -141,54 +143,81 @@ def test_divider_counts_refuse_bad_edges(div):
         divider_counts(rise, rise + 0.2e-9, div, 17)
 
 
+STEP = 200e-12
+LEVEL = 30e-12
+
+
 def test_settling_time_of_a_known_decay():
-    print("a step that halves each cycle crosses 20 % of itself 2.4 cycles after the start")
-    errors = 200e-12 * 0.5 ** np.arange(12)
-    assert settling_time(errors, band=0.2) == pytest.approx(2.4)
-    assert settling_time(-errors, band=0.2) == pytest.approx(2.4)
-    assert settling_time(errors) == pytest.approx(1.0)
-    assert settling_time(errors, band=0.3) == pytest.approx(1.8)
-    print("ringing is timed at its last exit from the band, not its first")
-    ringing = np.array([200, -150, 100, -60, 30, -45, 20, 10, -10, 5, 0, 0]) * 1e-12
-    assert settling_time(ringing, band=0.2) == pytest.approx(5 + 5 / 25)
-    assert settling_time(ringing) == pytest.approx(2 + 0 / 40)
-    assert settling_time(ringing, band=0.25) == pytest.approx(3 + 10 / 30)
-    print("an undershoot just inside the band gives a time close to one just outside it")
-    inside = np.array([150, 100, 40, -10, -44, -43, -40, -35, -30, -25]) * 1e-12
-    outside = np.array([150, 100, 40, -10, -46, -45, -40, -35, -30, -25]) * 1e-12
-    assert settling_time(inside) == pytest.approx(settling_time(outside))
-    assert settling_time(inside) == pytest.approx(1 + 25 / 60)
-
-
-@pytest.mark.parametrize("errors", [np.array([200e-12]), np.array([0.0, 10e-12, 0.0]),
-                                    np.array([200e-12, np.nan, 0.0]), np.linspace(200e-12, 120e-12, 10)])
-def test_settling_time_refuses_bad_or_unsettled_records(errors):
-    print(f"refusing a settling time from {errors.size} errors")
+    print("a step that halves each cycle leaves 10 % of itself 3.4 cycles after the step")
+    decay = STEP * 0.5 ** np.arange(14)
+    assert settling_time(LEVEL + decay, STEP, LEVEL) == pytest.approx(3.4)
+    assert settling_time(LEVEL - decay, -STEP, LEVEL) == pytest.approx(3.4)
+    assert settling_time(-LEVEL + decay, STEP, -LEVEL) == pytest.approx(3.4)
+    print("twice the band crosses a cycle earlier")
+    assert settling_time(LEVEL + decay, STEP, LEVEL, band=0.2) == pytest.approx(2.4)
+    print("the band is taken around the rest level, not around zero")
     with pytest.raises(MeasureError):
-        settling_time(errors)
+        settling_time(LEVEL + decay, STEP, 0.0)
+    assert settling_time(LEVEL / 3 + decay, STEP, 0.0) == pytest.approx(4 + 2.5 / 6.25)
+
+
+def test_settling_time_takes_the_last_exit():
+    print("ringing is timed at its last exit from the band, not its first")
+    ringing = np.array([200, -150, 100, -60, 30, -45, 15, 10, -10, 5, 0, 0, 0, 0, 0, 0]) * 1e-12
+    assert settling_time(LEVEL + ringing, STEP, LEVEL) == pytest.approx(5 + 25 / 30)
+    assert settling_time(LEVEL - ringing, -STEP, LEVEL) == pytest.approx(5 + 25 / 30)
+
+
+def test_settling_time_needs_the_band_held():
+    print("eight cycles inside the band after the last exit are needed")
+    decay = STEP * 0.5 ** np.arange(12)
+    assert settling_time(decay, STEP, 0.0) == pytest.approx(3.4)
+    with pytest.raises(MeasureError):
+        settling_time(decay[:11], STEP, 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(decay, STEP, 0.0, hold=9)
+
+
+@pytest.mark.parametrize("errors, step, level", [
+    (np.array([200e-12]), STEP, 0.0),
+    (np.linspace(200e-12, 120e-12, 40), STEP, 0.0),
+    (np.full(20, 5e-12), STEP, 0.0),
+    (np.array([200e-12, np.nan] + [0.0] * 10), STEP, 0.0),
+    (STEP * 0.5 ** np.arange(14), 0.0, 0.0),
+    (STEP * 0.5 ** np.arange(14), STEP, float("nan")),
+])
+def test_settling_time_refuses_bad_or_unsettled_records(errors, step, level):
+    print(f"refusing a settling time from {errors.size} errors, step {step}, level {level}")
+    with pytest.raises(MeasureError):
+        settling_time(errors, step, level)
 
 
 def test_overshoot_of_known_records():
-    print("overshoot past zero as a share of the step, either sign of step")
-    errors = np.array([200, 50, -30, -60, -20, 5, 0]) * 1e-12
-    assert overshoot(errors) == pytest.approx(0.3)
-    assert overshoot(-errors) == pytest.approx(0.3)
-    assert overshoot(np.array([200, 100, 50, 20]) * 1e-12) == 0.0
+    print("overshoot past the rest level as a share of the step, either sign of step")
+    response = np.array([200, 50, -30, -60, -20, 5, 0]) * 1e-12
+    assert overshoot(LEVEL + response, STEP, LEVEL) == pytest.approx(0.3)
+    assert overshoot(LEVEL - response, -STEP, LEVEL) == pytest.approx(0.3)
+    assert overshoot(LEVEL + response, STEP, 0.0) == pytest.approx(0.15)
+    assert overshoot(np.array([200, 100, 50, 20]) * 1e-12, STEP, 0.0) == 0.0
     with pytest.raises(MeasureError):
-        overshoot(np.array([0.0, -30e-12]))
+        overshoot(np.array([0.0, -30e-12]), 0.0, 0.0)
     with pytest.raises(MeasureError):
-        overshoot(np.array([200e-12, np.nan]))
+        overshoot(np.array([200e-12, np.nan]), STEP, 0.0)
 
 
 def test_disagreements_in_both_orders():
-    print("model against run, each larger in turn")
+    print("model against run, each larger in turn, relative to the run")
     assert settling_disagreement(12, 10) == pytest.approx(20.0)
     assert settling_disagreement(10, 12) == pytest.approx(100 * 2 / 12)
-    assert overshoot_disagreement(0.30, 0.18) == pytest.approx(12.0)
-    assert overshoot_disagreement(0.18, 0.30) == pytest.approx(12.0)
+    assert overshoot_disagreement(0.20, 0.16) == pytest.approx(25.0)
+    assert overshoot_disagreement(0.16, 0.20) == pytest.approx(20.0)
     with pytest.raises(MeasureError):
         settling_disagreement(5, 0)
+    with pytest.raises(MeasureError):
+        settling_disagreement(float("nan"), 10)
     with pytest.raises(MeasureError):
         overshoot_disagreement(-0.1, 0.2)
     with pytest.raises(MeasureError):
         overshoot_disagreement(float("nan"), 0.2)
+    with pytest.raises(MeasureError):
+        overshoot_disagreement(0.1, 0.0)

@@ -19,6 +19,13 @@ def test_sources_follow_the_bench_of_each_figure():
     assert found["Outputs unknown after reset in Icarus"] == "RTL in Icarus"
 
 
+def test_step_run_rows_name_the_step_run():
+    found = results.sources()
+    assert found["Model against the simulated loop: settling time after a phase step"] == results.STEP_RUN
+    assert found["Mean phase error over the last 16 reference cycles of the settling run"] == results.STEP_RUN
+    assert found["Output periods not equal to N in ten reference cycles on transistors"].endswith("(loop runs)")
+
+
 def test_model_row_loses_the_schematic_words():
     rows = HEAD + ["| Phase margin after normalisation | at least 45 | 58 | met on the schematic |",
                    "| Signed TDC span, most negative to most positive | at least 417 | 463 | met on the schematic |"]

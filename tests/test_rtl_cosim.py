@@ -36,15 +36,16 @@ def smoke(folder):
     return values, log
 
 
-def expected_fine(updates, error=8):
+def expected_fine(updates, error=8, high_updates=16):
     """Fine code after UPDATES updates on a constant error, with the default gains.
 
-    The first 16 updates run in the high gear (1.5 Kp and 2.25 Ki, renormalised to 8-bit mantissas).
+    The first high_updates updates run in the high gear (1.5 Kp and 2.25 Ki, renormalised to 8-bit
+    mantissas).
     """
     integrator = 512.5
     fine = 512
     for update in range(updates):
-        kp, ki = (149 / 2 ** 6, 210 / 2 ** 11) if update < 16 else (199 / 2 ** 7, 187 / 2 ** 12)
+        kp, ki = (149 / 2 ** 6, 210 / 2 ** 11) if update < high_updates else (199 / 2 ** 7, 187 / 2 ** 12)
         fine = int(integrator + (kp + ki) * error)
         integrator += ki * error
     return fine
@@ -68,6 +69,16 @@ def test_fine_code_rises(tmp_path):
     assert abs(values["fine_end"] - expected_fine(updates)) <= 2, expected_fine(updates)
 
 
+def test_preset_normal_gear(tmp_path):
+    print("a run preset in the normal gear takes no high-gear update")
+    assert build(tmp_path, "PRESET_TRACK=1", "PRESET_NORMAL_GEAR=1").returncode == 0
+    values, _ = smoke(tmp_path)
+    updates = int((390e-9 - 1e-9) * 150e6) - 23 + 1
+    normal = expected_fine(updates, high_updates=0)
+    assert abs(normal - expected_fine(updates)) > 6
+    assert abs(values["fine_end"] - normal) <= 2, normal
+
+
 def test_parameters_reach_the_logic(tmp_path):
     assert build(tmp_path, "PRESET_TRACK=1", "PRESET_FINE=300", "PRESET_BAND=3").returncode == 0
     values, _ = smoke(tmp_path)
@@ -79,3 +90,43 @@ def test_parameters_reach_the_logic(tmp_path):
 def test_bad_parameter_is_refused(tmp_path, setting):
     done = build(tmp_path, setting)
     assert done.returncode != 0 and not (tmp_path / "ormsel_cosim.vvp").exists()
+
+
+def step_bench(folder, *settings):
+    """Run the step run's bench module on ideal edges and return its comparisons and the time done rose."""
+    sources = [ROOT / "tests" / "cases" / "tb_loop_step.sv", ROOT / "benches" / "loop_cosim.sv"]
+    sources += sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "ormsel_cosim.sv")
+    target = folder / "tb_loop_step.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_loop_step", "-o", str(target)]
+    command += [f"-Ptb_loop_step.{setting}" for setting in settings] + [str(path) for path in sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+    print(f"running the step bench module with {' '.join(settings) or 'its defaults'}", flush=True)
+    run = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = re.findall(r"comparison \d+ on reference edge (\d+) error (\S+) ps ones (\d+)", run.stdout)
+    comparisons = {int(edge): (float(error), int(ones)) for edge, error, ones in found}
+    rose = re.findall(r"done rose at (\S+) ns", run.stdout)
+    return comparisons, (float(rose[0]) if rose else None)
+
+
+def test_step_module_reads_a_moved_reference(tmp_path):
+    print("the counted divider starts at the set error, and a reference 50 ps late reads 50 ps less")
+    comparisons, rose = step_bench(tmp_path)
+    assert min(comparisons) == 17
+    before = [comparisons[edge] for edge in range(17, 30)]
+    after = [comparisons[edge] for edge in range(30, 59)]
+    assert all(abs(error - 12.0) < 0.2 and ones == 34 for error, ones in before)
+    assert all(abs(error + 38.0) < 0.5 and ones == 29 for error, ones in after)
+    assert rose is None
+
+
+def test_step_module_saturates_and_ends_the_run(tmp_path):
+    print("a reference 600 ps early saturates the code, and one 15 ps late ends the run once held")
+    comparisons, rose = step_bench(tmp_path, "SHIFT=-0.6")
+    assert comparisons[30][1] == 64 and comparisons[29][1] == 34
+    comparisons, rose = step_bench(tmp_path, "SHIFT=0.015")
+    assert abs(comparisons[31][0] + 3.0) < 0.5 and comparisons[31][1] == 32
+    # Done rises with the sixth comparison after the step, on reference edge 35
+    edge = 1.0 + 3.333334 + 35 * 6.666667 + 0.015
+    assert rose is not None and edge < rose < edge + 0.1
