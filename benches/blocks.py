@@ -170,7 +170,12 @@ def tdc_points(folder, corner):
         missing = {"step", "offset", "span_negative", "span_positive"} - set(found)
         if missing:
             raise BenchError(f"tdc.quick gave no {', '.join(sorted(missing))}")
-        return {key: float(found[key]) for key in ("step", "offset", "span_negative", "span_positive")}
+        points = {key: float(found[key]) for key in ("step", "offset", "span_negative", "span_positive")}
+        if "thresholds" in found:
+            points["thresholds"] = [float(value) for value in found["thresholds"]]
+        if "settle" in found:
+            points["settle"] = float(found["settle"])
+        return points
 
     # Fall back on the TDC bench's whole sweep while the short one does not exist
     log("tdc.quick does not exist, so the TDC bench's whole sweep is run")
@@ -191,6 +196,15 @@ def checked_tdc(points):
         raise BenchError(f"a TDC step of {points['step'] * 1e12:.3g} ps is not plausible")
     if not points["span_negative"] < points["offset"] < points["span_positive"]:
         raise BenchError("the TDC's mid-scale does not lie inside its span")
+    if "thresholds" in points:
+        thresholds = np.asarray(points["thresholds"], dtype=float)
+        if thresholds.shape != (TDC_TAPS,) or not np.all(np.isfinite(thresholds)):
+            raise BenchError(f"the TDC gave {thresholds.size} thresholds, not {TDC_TAPS} finite ones")
+        if np.any(np.diff(thresholds) < 0):
+            raise BenchError("the TDC's thresholds are not in order")
+    if "settle" in points and not 0 < points["settle"] < 1 / REF_HZ:
+        raise BenchError(f"TDC outputs that settle {points['settle'] * 1e12:.0f} ps after the later edge are not "
+                         "read within a reference period")
     return points
 
 
@@ -215,6 +229,10 @@ def assemble(band_hz, fine_gain, fine_bend, tdc, restart_delay_s=None):
     }
     if restart_delay_s is not None:
         found["restart_delay_s"] = float(restart_delay_s)
+    if "thresholds" in tdc:
+        found["tdc_thresholds_s"] = list(tdc["thresholds"])
+    if "settle" in tdc:
+        found["tdc_settle_s"] = tdc["settle"]
     for target in TARGETS_HZ:
         band, fine = lock_point(band_hz, fine_gain, target, fine_bend)
         found["lock_band"].append(band)

@@ -40,11 +40,14 @@ STEP_LIMIT_SCALE = 1.3
 STEP_LIMIT_EXTRA = 24
 MODEL_CYCLES = 400
 EDGE_SKEW = 2e-12
-PRESTEP_CODES = 4
 
-# The TDC bench reads its outputs settled about 3 ns after the later edge. The logic reads them a
-# reference period after the comparison, so any latency below about 6 ns gives the same loop.
-TDC_LATENCY = 3e-9
+# Cycles before the step over which the model's band is matched to the run's own drift
+ANCHOR_FROM = 2
+# The DCO's frequency settles within about 0.2 fine codes 40 ns after the operating point at tt, so the step
+# run's first real reference edge comes no earlier
+STEP_SETTLE = 40e-9
+# Largest difference, in fine codes, between the logic's codes and the model's filter on the same TDC codes
+REPLAY_TOLERANCE = 1
 
 # Fixed-code runs that fit the lock code in the step deck itself
 # The DCO's period falls by about 0.1 ps over the first 20 ns after the operating point at tt, about two
@@ -393,21 +396,50 @@ def step_values(bias):
     }
 
 
-def step_fit(folder, corner, band, centre, bias):
-    """Fit of the lock band from three short runs of the step deck itself at held codes around centre.
+def carry_code(centre):
+    """The multiple of 128 nearest a code, where the fine DAC's groups take over from its ladder."""
+    step = loopmodel.CARRY_CODES
+    return int(np.clip(step * round(centre / step), step, 1024 - step))
+
+
+def carry_fit(codes, frequencies, bend):
+    """Frequency at code 512, gain in Hz a code at 512 and the step in codes at each multiple of 128, from held
+    codes on both sides of a carry, with the bend of the block measurement.
+
+    Returns (base_hz, gain_hz, carry, worst), worst being the largest misfit in codes.
+    """
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size < 4 or codes.size != frequencies.size or not np.all(np.isfinite(frequencies)):
+        raise BenchError(f"a fit across a carry needs four or more finite points, not {frequencies.size}")
+    groups = np.floor(codes / loopmodel.CARRY_CODES) - 512 // loopmodel.CARRY_CODES
+    if np.unique(groups).size < 2:
+        raise BenchError("the held codes do not lie on both sides of a carry")
+    offset = codes - 512
+    columns = np.column_stack([np.ones(codes.size), offset + bend * offset**2 / 2048, groups])
+    (base, gain, step), *_ = np.linalg.lstsq(columns, frequencies, rcond=None)
+    if not gain > 0:
+        raise BenchError("the held codes give a frequency that does not rise with the code")
+    worst = float(np.max(np.abs(columns @ np.array([base, gain, step]) - frequencies)) / gain)
+    return float(base), float(gain), float(step / gain), worst
+
+
+def step_fit(folder, corner, band, centre, bias, parameters, target):
+    """The lock band in the step deck: short runs at held codes on both sides of centre and across the nearest
+    carry, at the step run's own time step.
 
     The DCO's load in this deck is not the divider bench's, so the lock code is taken here.
     """
     vdd = corner["vdd"]
     centre = int(np.clip(round(centre), FIT_SPREAD, 1023 - FIT_SPREAD))
-    codes = (centre - FIT_SPREAD, centre, centre + FIT_SPREAD)
+    carry = carry_code(centre)
+    codes = (centre - FIT_SPREAD, centre + FIT_SPREAD, carry - 1, carry)
     frequencies = []
     for code in codes:
         name = f"fit{code}"
         deck = spicerun.fill(HERE / "loop_step.sp", step_values(bias) | {
             "REF_PWL": "0 0 1e-9 0", "LOGIC": held_codes(band, code, vdd), "STOP_WHEN": "", "NAME": name,
-            "STOP": f"{FIT_STOP:.6g}", "MAX_STEP": f"{1 / (50 * TARGETS_GHZ[-1] * 1e9):.4g}",
-            "SAVES": "v(dcodiff)"})
+            "STOP": f"{FIT_STOP:.6g}", "MAX_STEP": f"{1 / (50 * target):.4g}", "SAVES": "v(dcodiff)"})
         spicerun.run(folder, name, deck)
         table = spicerun.read_table(folder / f"{name}.txt")
         rises = measure.crossings(table["time"], table["v(dcodiff)"], 0.0, "rise")
@@ -415,40 +447,77 @@ def step_fit(folder, corner, band, centre, bias):
         if rises.size < 5:
             raise BenchError(f"the DCO gave {rises.size} edges after {FIT_FROM * 1e9:.0f} ns at fine code {code}")
         frequencies.append((rises.size - 1) / (rises[-1] - rises[0]))
-    log(f"step run: band {band}: " + ", ".join(f"{value / 1e9:.5f}" for value in frequencies)
+    log(f"step run: band {band}: " + ", ".join(f"{value / 1e9:.6f}" for value in frequencies)
         + " GHz at fine codes " + ", ".join(str(code) for code in codes) + " in the step deck")
-    return fit_band(codes, frequencies)
-
-
-def fitted_lock_code(fit, target):
-    """Fine code, not rounded, at which a fitted band reaches the target."""
-    codes = np.linspace(0, 1023, 102301)
-    values = band_frequency(fit, codes)
-    if not values[0] <= target <= values[-1] or np.any(np.diff(values) <= 0):
-        raise BenchError(f"the fitted band does not reach {target / 1e9:.4f} GHz or does not rise over the codes")
-    return float(np.interp(target, values, codes))
+    base, gain, step, worst = carry_fit(codes, frequencies, parameters.get("fine_bend", 0.0))
+    log(f"step run: gain {gain / 1e3:.2f} kHz a code at code 512, a step of {step:+.2f} codes at each carry, "
+        f"every point within {worst:.2f} codes of the fit")
+    return {"base_hz": base, "gain_hz": gain, "bend": parameters.get("fine_bend", 0.0), "carry": step}
 
 
 def step_plant(parameters, band, fit):
     """The model's plant with the band in use taken from the step deck's fit."""
-    a2, a1, a0 = (float(value) for value in fit)
     plant = dict(parameters)
     plant["band_hz"] = list(parameters["band_hz"])
-    plant["band_hz"][band] = a0 * 1e9
-    plant["fine_gain"] = a1 / a0
-    plant["fine_bend"] = a2 * 2048 / a1
+    plant["band_hz"][band] = fit["base_hz"]
+    plant["fine_gain"] = fit["gain_hz"] / fit["base_hz"]
+    plant["fine_bend"] = fit["bend"]
+    plant["fine_carry"] = fit["carry"]
     return plant
 
 
-def model_record(plant, gains, start_error, fine_offset, cycles, ratio, band):
-    """The model's phase errors after a step, with the plant and gains of the step run."""
+def model_record(plant, gains, start_error, fine_offset, cycles, ratio, band, lead_codes=()):
+    """The model's phase errors and applied codes after a step, with the plant and gains of the step run."""
     if loopmodel is None:
         raise BenchError("model/loop.py cannot be imported, so the step run has nothing to compare with")
     try:
-        errors, _ = loopmodel.simulate(plant, gains, start_error, fine_offset, cycles, ratio=ratio, band=band)
+        errors, applied = loopmodel.simulate(plant, gains, start_error, fine_offset, cycles, ratio=ratio, band=band,
+                                             lead_codes=lead_codes)
     except (loopmodel.ModelError, KeyError, ValueError) as error:
         raise BenchError(f"the model's phase step failed: {error}") from None
-    return np.asarray(errors, dtype=float)
+    return np.asarray(errors, dtype=float), np.asarray(applied, dtype=int)
+
+
+def anchored_plant(plant, band, errors, applied, ratio, first=ANCHOR_FROM):
+    """The plant with the band scaled so that the codes applied give the run's own mean phase drift.
+
+    errors[k] is the error at reference edge k and applied[k] the code that held from edge k to edge k + 1,
+    both before the step, so each difference of errors from cycle first on is one period of the run.
+    """
+    errors = np.asarray(errors, dtype=float)
+    applied = np.asarray(applied, dtype=int)
+    if errors.size != applied.size or errors.size - first < 3:
+        raise BenchError(f"{errors.size} cycles before the step leave too few to match the model's band to")
+    codes = applied[first:-1]
+    periods = (16 + ratio) / loopmodel.dco_frequency(plant, band, codes)
+    drift = np.diff(errors[first:])
+    scale = float(np.mean(periods) / (REF_PERIOD + np.mean(drift)))
+    anchored = dict(plant)
+    anchored["band_hz"] = list(plant["band_hz"])
+    anchored["band_hz"][band] = plant["band_hz"][band] * scale
+    return anchored, scale
+
+
+def replay(plant, gains, preset, codes, ratio, band):
+    """Codes that the model's filter gives, from preset, on TDC codes that another loop took."""
+    centre = loopmodel.lock_code(plant, band, ratio)
+    kp, ki = loopmodel.filter_gains(plant, gains, band, centre, ratio)
+    loop_filter = loopmodel.Filter(kp, ki, preset, gains.get("high_gear_cycles", loopmodel.HIGH_GEAR_CYCLES))
+    return np.array([loop_filter.step(int(code)) for code in codes], dtype=int)
+
+
+def replay_error(plant, gains, preset, ones, applied, ratio, band, taken, at_step):
+    """Largest difference of the model's filter, fed the TDC codes that the logic took from cycle taken up to
+    the step, from the codes that the run applied.
+
+    The code taken at edge k holds from edge k + 2, and the preset holds until the first of them does.
+    """
+    if not 0 <= taken < at_step - loopmodel.LATENCY - 3:
+        raise BenchError(f"the logic's first code at cycle {taken} leaves too few before the step at {at_step}")
+    replayed = replay(plant, gains, preset, np.asarray(ones[taken:at_step]) - 32, ratio, band)
+    held = np.asarray(applied[taken + loopmodel.LATENCY:at_step])
+    before = np.asarray(applied[:taken + loopmodel.LATENCY])
+    return int(max(np.max(np.abs(replayed[:held.size] - held)), np.max(np.abs(before - preset))))
 
 
 def module_log(text):
@@ -496,6 +565,15 @@ def step_run(folder, corner, parameters):
     offset = parameters["tdc_offset_s"]
     if loopmodel is None:
         raise BenchError("model/loop.py cannot be imported, so the step run has nothing to compare with")
+    if "tdc_thresholds_s" not in parameters or "tdc_settle_s" not in parameters:
+        raise BenchError("the blocks gave no TDC thresholds or settling time for the step run's TDC transfer")
+    thresholds = np.sort(np.asarray(parameters["tdc_thresholds_s"], dtype=float))
+    latency = float(parameters["tdc_settle_s"])
+
+    # Write the TDC's transfer for the bench module
+    (folder / "tdc_thresholds.txt").write_text("".join(f"{round(value * 1e15)}\n" for value in thresholds))
+    log(f"step run: TDC thresholds from {thresholds[0] * 1e12:.1f} to {thresholds[-1] * 1e12:.1f} ps, outputs "
+        f"settled {latency * 1e12:.0f} ps after the later edge")
 
     # Take P and G from the blocks and the lock code from the step deck
     try:
@@ -504,11 +582,14 @@ def step_run(folder, corner, parameters):
     except (loopmodel.ModelError, KeyError) as error:
         raise BenchError(f"the blocks give no lock point: {error}") from None
     bias = {name.removeprefix("xcore."): value for name, value in bias_point(folder).items()}
-    fit = step_fit(folder, corner, band, centre, bias)
-    fine = fitted_lock_code(fit, target)
+    fit = step_fit(folder, corner, band, centre, bias, parameters, target)
+    plant = step_plant(parameters, band, fit)
+    try:
+        fine = loopmodel.lock_code(plant, band, ratio)
+    except loopmodel.ModelError as error:
+        raise BenchError(f"the step deck's fit gives no lock point: {error}") from None
     preset = int(round(fine))
     settings = logic_parameters(band, preset, 1 / (target * step), drift) | {"PRESET_NORMAL_GEAR": 1}
-    plant = step_plant(parameters, band, fit)
     kp, ki = normalised_gains()
     given = settings["PRESET_DRIFT"] / Q16
     gains = {"kp_normalised": kp, "ki_normalised": ki, "high_gear_cycles": 0,
@@ -518,7 +599,7 @@ def step_run(folder, corner, parameters):
         f"{gains['normalisation_error']:.3f}")
 
     # Bound the run from the model's own settling
-    predicted = model_record(plant, gains, offset + STEP_SIZE, preset - fine, MODEL_CYCLES, ratio, band)
+    predicted, _ = model_record(plant, gains, offset + STEP_SIZE, preset - fine, MODEL_CYCLES, ratio, band)
     try:
         model_settling = loopmeasure.settling_time(predicted, STEP_SIZE, offset, STEP_BAND, STEP_HOLD)
     except measure.MeasureError as error:
@@ -536,8 +617,8 @@ def step_run(folder, corner, parameters):
     max_step = 1 / (50 * target)
     band_size = STEP_BAND * STEP_SIZE
     bench_settings = settings | {
-        "START_ERROR_FS": int(round(offset * 1e15)), "TDC_STEP_FS": int(round(step * 1e15)),
-        "TDC_OFFSET_FS": int(round(offset * 1e15)), "TDC_LATENCY_FS": int(round(TDC_LATENCY * 1e15)),
+        "START_ERROR_FS": int(round(offset * 1e15)),
+        "TDC_OFFSET_FS": int(round(offset * 1e15)), "TDC_LATENCY_FS": int(round(latency * 1e15)),
         "REF_PERIOD_FS": int(round(REF_PERIOD * 1e15)), "STEP_EDGE": release + STEP_EDGE,
         "LEVEL_FS": int(round(offset * 1e15)), "BAND_BELOW_FS": int(round((band_size - max_step) * 1e15)),
         "BAND_ABOVE_FS": int(round((band_size - EDGE_SKEW) * 1e15)), "HOLD_CYCLES": SETTLED_WINDOW + 1,
@@ -546,7 +627,7 @@ def step_run(folder, corner, parameters):
 
     # Step the logic's wake-up on fast edges, then move the reference edges from STEP_EDGE on
     fast = PREROLL_START + PREROLL_PERIOD * np.arange(release)
-    first = fast[-1] + PREROLL_GAP
+    first = max(fast[-1] + PREROLL_GAP, STEP_SETTLE)
     real = first + REF_PERIOD * np.arange(STEP_EDGE + limit + 3)
     real[STEP_EDGE:] -= STEP_SIZE
     edges = np.concatenate([fast, real])
@@ -593,26 +674,40 @@ def step_run(folder, corner, parameters):
               "signs": (module_errors > offset).astype(int),
               "fine": sample_code(t, table, "fine", 10, real_edges[start:start + errors.size], vdd)}
     log_record("step", record)
+    applied = sample_code(t, table, "fine", 10, real_edges[start:start + errors.size] + REF_PERIOD / 2, vdd)
+
+    # Put the model in the run's state at the step
+    # The model's band is scaled so that the codes the run applied before the step give the run's own drift,
+    # its filter takes the TDC codes that the logic took before the step, and it closes on its own plant
+    # from the error of the first comparison after it.
+    anchored, scale = anchored_plant(plant, band, errors[:at_step], applied[:at_step], ratio)
+    centre = loopmodel.lock_code(anchored, band, ratio)
+    gains = gains | {"normalisation_error": loopmodel.drift(anchored, band, centre, ratio) / given}
+    taken = FIRST_COMPARISON - start
+    worst = replay_error(anchored, gains, preset, record["ones"], applied, ratio, band, taken, at_step)
+    if worst > REPLAY_TOLERANCE:
+        raise BenchError(f"the model's filter on the logic's own TDC codes differs by {worst} codes from the codes "
+                         "the run applied before the step")
+    log(f"step run: the model's band scaled by {scale:.7f} ({(scale - 1) / plant['fine_gain']:+.2f} codes) to the "
+        f"run's drift before the step, lock code {centre:.2f}; its filter replays the logic's codes before the "
+        f"step within {worst} code from the comparison of cycle {taken}")
+    after = errors[at_step:]
+    predicted, codes = model_record(anchored, gains, float(after[0]), preset - centre, after.size, ratio, band,
+                                    lead_codes=np.asarray(record["ones"][taken:at_step]) - 32)
 
     # Judge the step against the model
-    # The loop rests a code or two away from the lock code of the held-code runs, so the model starts
-    # as far from its own lock code as the loop's codes before the step lie from those it settles at.
-    after = errors[at_step:]
     found = {}
-    simulated_settling = loopmeasure.settling_time(after, STEP_SIZE, offset, STEP_BAND, STEP_HOLD)
-    settled_from = int(np.ceil(simulated_settling))
-    settled = loopmeasure.settled_error(after, settled_from, SETTLED_WINDOW)
-    resting = float(np.mean(record["fine"][at_step + settled_from:at_step + settled_from + SETTLED_WINDOW]))
-    before = float(np.mean(record["fine"][at_step - PRESTEP_CODES:at_step + 1]))
-    log(f"step run: fine code {before:.2f} before the step and {resting:.2f} once settled, against a lock code "
-        f"of {fine:.2f}")
-    predicted = model_record(plant, gains, float(after[0]), before - resting, after.size, ratio, band)
     for name, values in (("model", predicted), ("step run", after)):
         found[name] = (loopmeasure.settling_time(values, STEP_SIZE, offset, STEP_BAND, STEP_HOLD),
                        loopmeasure.overshoot(values, STEP_SIZE, offset))
         log(f"{name}: settles in {found[name][0]:.2f} cycles, overshoot {found[name][1] * 100:.1f} % of the step")
+    for cycle in range(after.size):
+        log(f"step run cycle {at_step + cycle}: model error {predicted[cycle] * 1e12:.1f} ps against "
+            f"{after[cycle] * 1e12:.1f} ps, code {codes[cycle]} against {applied[at_step + cycle]}")
+    settled_from = int(np.ceil(found["step run"][0]))
+    settled = loopmeasure.settled_error(after, settled_from, SETTLED_WINDOW)
     log(f"step run: settled error {settled * 1e12:.1f} ps over the {SETTLED_WINDOW} cycles from cycle "
-        f"{int(np.ceil(simulated_settling))} after the step")
+        f"{settled_from} after the step")
     return {"record": record, "settled": settled,
             "settling_pct": loopmeasure.settling_disagreement(found["model"][0], found["step run"][0]),
             "overshoot_pct": loopmeasure.overshoot_disagreement(found["model"][1], found["step run"][1])}

@@ -18,7 +18,6 @@ module loop_step_cosim #(
     parameter bit          PRESET_NORMAL_GEAR  = 1'b0,
     parameter int          REF_PERIOD_FS       = 6666667,
     parameter int          START_ERROR_FS      = 0,
-    parameter int          TDC_STEP_FS         = 7000,
     parameter int          TDC_OFFSET_FS       = 0,
     parameter int          TDC_LATENCY_FS      = 900000,
     parameter int          STEP_EDGE           = 1000,
@@ -33,7 +32,6 @@ module loop_step_cosim #(
 );
 
   localparam real PERIOD = REF_PERIOD_FS * 1e-6;
-  localparam real STEP = TDC_STEP_FS * 1e-6;
   localparam real OFFSET = TDC_OFFSET_FS * 1e-6;
   localparam real LATENCY = TDC_LATENCY_FS * 1e-6;
 
@@ -125,6 +123,19 @@ module loop_step_cosim #(
     done     = 1'b0;
   end
 
+  // Read each tap's threshold in fs, in order from the most negative
+  real thresholds[64];
+  initial begin
+    integer file, value;
+    file = $fopen("tdc_thresholds.txt", "r");
+    if (file == 0) $fatal(1, "loop_step: tdc_thresholds.txt is missing");
+    for (int i = 0; i < 64; i++) begin
+      if ($fscanf(file, "%d", value) != 1) $fatal(1, "loop_step: tdc_thresholds.txt holds fewer than 64 thresholds");
+      thresholds[i] = value * 1e-6;
+    end
+    $fclose(file);
+  end
+
   function automatic logic [63:0] thermometer(input integer ones);
     logic [63:0] word;
     for (int i = 0; i < 64; i++) word[i] = i < ones;
@@ -134,9 +145,8 @@ module loop_step_cosim #(
   task automatic decide(input real error, input real later, input integer number);
     integer ones;
     real    wait_time;
-    ones = 32 + $rtoi($floor((error - OFFSET) / STEP + 0.5));
-    if (ones < 0) ones = 0;
-    if (ones > 64) ones = 64;
+    ones = 0;
+    for (int i = 0; i < 64; i++) if (thresholds[i] < error) ones = ones + 1;
     wait_time = later + LATENCY - $realtime;
     if (wait_time < 0.0) wait_time = 0.0;
     tdc_q    <= #(wait_time) thermometer(ones);

@@ -633,7 +633,8 @@ def report(found):
 
 
 def quick(folder, corner):
-    """Step near mid-scale, the error that reads mid-scale and the proven ends of the span, in seconds.
+    """Step near mid-scale, the error that reads mid-scale, the proven ends of the span, every tap's
+    threshold and the time the outputs take to settle after the later edge, in seconds.
 
     A failed measurement raises BenchError, as a bench's own run would.
     """
@@ -644,7 +645,8 @@ def quick(folder, corner):
     except (TdcError, measure.MeasureError) as error:
         raise spicerun.BenchError(f"the TDC measurement failed: {error}") from None
     return {"step": result["step"], "offset": result["offset"],
-            "span_negative": found["negative"], "span_positive": found["positive"]}
+            "span_negative": found["negative"], "span_positive": found["positive"],
+            "thresholds": np.sort(found["thresholds"]), "settle": float(found["settle"])}
 
 
 def sweep(folder, corner):

@@ -8,6 +8,8 @@ HIGH_GEAR_KP = 1.5
 HIGH_GEAR_KI = 2.25
 HIGH_GEAR_CYCLES = 32
 NORMALISATION_ERRORS = (0.87, 1.13)
+# Codes of the fine DAC's ladder below its lowest binary group
+CARRY_CODES = 128
 
 # Code taken at edge k moves the fine code just after edge k + 2
 LATENCY = 2
@@ -23,13 +25,17 @@ def dco_frequency(parameters, band, fine):
     """DCO frequency in Hz at a band and fine code.
 
     The fine gain is fine_gain at mid-code and changes linearly by fine_bend of itself over the 1024 codes, as
-    in the logic bench's plant.
+    in the logic bench's plant. fine_carry, when given, is the step in codes that the DAC adds at each
+    multiple of 128, where its binary groups take over from its ladder.
     """
     base = parameters["band_hz"][band]
     gain = parameters["fine_gain"]
     bend = parameters.get("fine_bend", 0.0)
-    offset = np.asarray(fine, dtype=float) - MID_CODE
-    return base * (1 + gain * (offset + bend * offset**2 / (2 * (FINE_TOP + 1))))
+    carry = parameters.get("fine_carry", 0.0)
+    fine = np.asarray(fine, dtype=float)
+    offset = fine - MID_CODE
+    groups = np.floor(fine / CARRY_CODES) - MID_CODE // CARRY_CODES
+    return base * (1 + gain * (offset + bend * offset**2 / (2 * (FINE_TOP + 1)) + carry * groups))
 
 
 def fine_gain_hz(parameters, band, fine):
@@ -50,14 +56,26 @@ def lock_code(parameters, band, ratio):
     target = (16 + ratio) * parameters["ref_hz"]
     codes = np.arange(FINE_TOP + 1)
     values = dco_frequency(parameters, band, codes)
+    if np.any(np.diff(values) <= 0):
+        raise ModelError(f"band {band} does not rise with every fine code")
     if not values[0] <= target <= values[-1]:
         raise ModelError(f"band {band} does not reach {target / 1e9:.4f} GHz")
     return float(np.interp(target, values, codes))
 
 
 def tdc_code(parameters, error):
-    """Count of ones for a phase error in seconds, mid-scale at the TDC's offset, less mid-scale."""
+    """Count of ones for a phase error in seconds, less mid-scale.
+
+    With tdc_thresholds_s, the phase error above which each tap reads one, the count is that of the
+    thresholds below the error. Without them the taps are evenly spaced by tdc_step_s about tdc_offset_s.
+    """
     taps = parameters.get("tdc_taps", 64)
+    thresholds = parameters.get("tdc_thresholds_s")
+    if thresholds is not None:
+        thresholds = np.asarray(thresholds, dtype=float)
+        if thresholds.shape != (taps,) or not np.all(np.isfinite(thresholds)):
+            raise ModelError(f"tdc_thresholds_s must hold {taps} finite thresholds")
+        return int(np.count_nonzero(thresholds < error)) - taps // 2
     steps = np.floor((error - parameters["tdc_offset_s"]) / parameters["tdc_step_s"] + 0.5)
     return int(np.clip(taps // 2 + steps, 0, taps)) - taps // 2
 
@@ -186,8 +204,12 @@ def filter_gains(parameters, gains, band, fine, ratio):
 
 
 def simulate(parameters, gains, start_error_s, start_fine_offset, cycles, ratio=0, band=None, noise=None,
-             seed=1):
+             seed=1, lead_codes=()):
     """Per-cycle loop from a phase and code error, with the DCO phase noise of noise when given.
+
+    lead_codes are TDC codes (ones less mid-scale) that the filter takes before the loop closes, with
+    no phase of the model's own, so that the filter and the codes in flight start where another loop left
+    them after the same codes. The first error is then start_error_s.
 
     Returns the true phase error at each reference edge in seconds (div edge less the ideal reference edge)
     and the fine code applied in each cycle.
@@ -214,6 +236,8 @@ def simulate(parameters, gains, start_error_s, start_fine_offset, cycles, ratio=
     errors = np.zeros(cycles)
     applied = np.full(cycles, preset)
     pending = [preset] * LATENCY
+    for code in lead_codes:
+        pending = pending[1:] + [loop_filter.step(int(code))]
     error = start_error_s
     for k in range(cycles):
         errors[k] = error

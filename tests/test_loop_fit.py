@@ -51,26 +51,44 @@ def test_lock_code_and_a_target_beyond_the_band():
     assert loop.lock_code(fit, 2.7e9) is None
 
 
+@pytest.mark.parametrize("carry", [1.5, -0.8])
+def test_carry_fit_recovers_gain_and_step(carry):
+    print(f"held codes across a carry of {carry:+.1f} codes give it back with the gain")
+    codes = np.array([468, 532, 511, 512])
+    offset = codes - 512
+    groups = np.floor(codes / 128) - 4
+    frequencies = 2.4e9 + 240e3 * (offset - 0.15 * offset**2 / 2048 + carry * groups)
+    base, gain, step, worst = loop.carry_fit(codes, frequencies, -0.15)
+    assert base == pytest.approx(2.4e9, rel=1e-12) and gain == pytest.approx(240e3, rel=1e-9)
+    assert step == pytest.approx(carry, abs=1e-6) and worst < 1e-6
+
+
+def test_carry_fit_refuses_codes_on_one_side_or_too_few():
+    print("held codes all in one group, or three of them, fail")
+    with pytest.raises(BenchError):
+        loop.carry_fit([400, 420, 440, 460], [2.40e9, 2.41e9, 2.42e9, 2.43e9], 0.0)
+    with pytest.raises(BenchError):
+        loop.carry_fit([468, 511, 512], [2.40e9, 2.41e9, 2.42e9], 0.0)
+
+
+def test_carry_code_is_the_nearest_multiple_of_128():
+    print("the carry nearest a code, kept inside the range")
+    assert loop.carry_code(575) == 512 and loop.carry_code(603) == 640 and loop.carry_code(30) == 128
+    assert loop.carry_code(1000) == 896
+
+
 def test_step_plant_follows_the_fit():
-    print("the model's plant takes the step deck's band, gain and bend")
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    print("the model's plant takes the step deck's band, gain, bend and carry")
     from model import loop as loopmodel
     parameters = {"band_hz": [2.2e9 + 0.1e9 * k for k in range(16)], "fine_gain": 1e-4, "fine_bend": 0.0}
-    fit = loop.fit_band(CODES, band(2.45e9, 0.23e6, -15.0))
+    fit = {"base_hz": 2.45e9, "gain_hz": 0.23e6, "bend": -0.12, "carry": 1.4}
     plant = loop.step_plant(parameters, 3, fit)
-    for code in (200, 450, 512, 700):
-        assert loopmodel.dco_frequency(plant, 3, code) == pytest.approx(loop.band_frequency(fit, code), rel=1e-12)
+    for code in (200, 450, 511, 512, 700):
+        offset = code - 512
+        expected = 2.45e9 + 0.23e6 * (offset - 0.12 * offset**2 / 2048 + 1.4 * (code // 128 - 4))
+        assert loopmodel.dco_frequency(plant, 3, code) == pytest.approx(expected, rel=1e-12)
     assert plant["band_hz"][4] == parameters["band_hz"][4]
-    assert parameters["band_hz"][3] == pytest.approx(2.5e9)
-
-
-def test_fitted_lock_code_is_not_rounded():
-    print("the lock code of a fitted band, to a hundredth of a code")
-    fit = loop.fit_band(CODES, band(2.45e9, 0.2e6))
-    assert loop.fitted_lock_code(fit, 2.40e9) == pytest.approx(262.0, abs=0.01)
-    assert loop.fitted_lock_code(fit, 2.40e9 + 0.05e6) == pytest.approx(262.25, abs=0.01)
-    with pytest.raises(BenchError):
-        loop.fitted_lock_code(fit, 2.7e9)
+    assert parameters["band_hz"][3] == pytest.approx(2.5e9) and "fine_carry" not in parameters
 
 
 def test_sum_expression_counts_ones():
@@ -164,3 +182,50 @@ def test_cycle_record_reads_the_tdc_before_the_next_edge():
     assert record["div"] == pytest.approx(ref[:4] + errors[:4])
     with pytest.raises(BenchError):
         loop.cycle_record(t, table, ref[:1], ref[:1] + errors[:1], errors[:1], 1.2)
+
+
+def model_plant():
+    """A plant of the model whose band 8 reaches 2.4 GHz near fine code 512."""
+    return {"ref_hz": 150e6, "band_hz": [2.4e9 * (1 + 0.05 * (k - 8)) for k in range(16)], "fine_gain": 1e-4,
+            "fine_bend": -0.15, "tdc_step_s": 12e-12, "tdc_offset_s": -4e-12, "tdc_taps": 64}
+
+
+@pytest.mark.parametrize("scale", [1 + 3e-4, 1 - 2e-4])
+def test_anchored_plant_takes_the_run_s_own_drift(scale):
+    print(f"a run whose DCO is {scale:.4f} times the model's gives that scale back")
+    from model import loop as loopmodel
+    plant = model_plant()
+    applied = np.array([512, 512, 515, 509, 511, 514, 510, 512, 513, 512])
+    periods = 16 / (scale * loopmodel.dco_frequency(plant, 8, applied))
+    errors = np.concatenate(([30e-12], 30e-12 + np.cumsum(periods - 1 / 150e6)))[:applied.size]
+    anchored, found = loop.anchored_plant(plant, 8, errors, applied, 0, first=2)
+    assert found == pytest.approx(scale, abs=1e-9)
+    assert anchored["band_hz"][8] == pytest.approx(plant["band_hz"][8] * scale)
+    assert anchored["band_hz"][7] == plant["band_hz"][7] and plant["band_hz"][8] == 2.4e9
+
+
+def test_anchored_plant_refuses_a_short_record():
+    print("four cycles before the step leave too few to match the band to")
+    with pytest.raises(BenchError):
+        loop.anchored_plant(model_plant(), 8, np.zeros(4), np.full(4, 512), 0, first=2)
+
+
+def test_replay_error_finds_the_logic_s_codes_and_a_wrong_one():
+    print("the model's filter on the codes taken replays the applied codes, and a code moved by 3 is found")
+    from model import loop as loopmodel
+    plant = model_plant()
+    gains = {"kp_normalised": 0.113, "ki_normalised": 0.0034, "high_gear_cycles": 0}
+    ones = np.array([32, 35, 40, 38, 30, 33, 29, 32, 35, 31, 32, 32])
+    taken, at_step, preset = 2, 12, 509
+    replayed = loop.replay(plant, gains, preset, ones[taken:at_step] - 32, 0, 8)
+    applied = np.full(at_step, preset)
+    applied[taken + loopmodel.LATENCY:] = replayed[:at_step - taken - loopmodel.LATENCY]
+    assert loop.replay_error(plant, gains, preset, ones, applied, 0, 8, taken, at_step) == 0
+    assert len(set(applied)) > 3
+    moved = applied.copy()
+    moved[7] += 3
+    assert loop.replay_error(plant, gains, preset, ones, moved, 0, 8, taken, at_step) == 3
+    # Taking the codes a cycle early no longer replays them
+    assert loop.replay_error(plant, gains, preset, ones, applied, 0, 8, taken - 1, at_step) > 1
+    with pytest.raises(BenchError):
+        loop.replay_error(plant, gains, preset, ones, applied, 0, 8, 8, at_step)

@@ -220,3 +220,56 @@ def test_normalisation_error_speeds_the_step():
         errors = loop.phase_step(plant(), gains, 100e-12, 0, 60)
         return int(np.argmax(np.abs(errors) < 50e-12))
     assert halving(1.13) < halving(0.87)
+
+
+# TDC transfer and lead codes
+
+def test_tdc_counts_uneven_thresholds():
+    print("with thresholds the code counts those below the error, less mid-scale")
+    thresholds = [-400e-12 + 2e-12 * tap for tap in range(32)] + [20e-12 + 30e-12 * tap for tap in range(32)]
+    parameters = plant() | {"tdc_thresholds_s": thresholds}
+    assert loop.tdc_code(parameters, 12e-12) == 0
+    assert loop.tdc_code(parameters, 112e-12) == 4
+    assert loop.tdc_code(parameters, -339e-12) == -1
+    assert loop.tdc_code(parameters, -1e-9) == -32 and loop.tdc_code(parameters, 1e-9) == 32
+    # Evenly spaced thresholds read as the mean step does
+    even = plant() | {"tdc_thresholds_s": [(tap - 31.5) * 10e-12 for tap in range(64)]}
+    for error in (-123e-12, -7e-12, 3e-12, 48e-12):
+        assert loop.tdc_code(even, error) == loop.tdc_code(plant(), error)
+
+
+@pytest.mark.parametrize("thresholds", [[0.0] * 40, [float("nan")] * 64])
+def test_tdc_refuses_short_or_garbled_thresholds(thresholds):
+    print("a threshold list of the wrong length or with a NaN fails")
+    with pytest.raises(ModelError):
+        loop.tdc_code(plant() | {"tdc_thresholds_s": thresholds}, 0.0)
+
+
+def test_lead_codes_set_the_filter_and_the_codes_in_flight():
+    print("lead codes move the first applied codes by Kp and Ki, and none leave the run as it was")
+    parameters = plant()
+    gains = GAINS | {"high_gear_cycles": 0}
+    plain_errors, plain_codes = loop.simulate(parameters, gains, 0.0, 0, 4)
+    errors, codes = loop.simulate(parameters, gains, 0.0, 0, 4, lead_codes=())
+    assert np.array_equal(errors, plain_errors) and np.array_equal(codes, plain_codes)
+    kp, ki = loop.filter_gains(parameters, gains, 8, 512.0, 0)
+    errors, codes = loop.simulate(parameters, gains, 0.0, 0, 3, lead_codes=[10, 0])
+    assert codes[0] == math.floor(512.5 + (kp + ki) * 10)
+    assert codes[1] == math.floor(512.5 + ki * 10)
+    # A higher code runs the DCO faster, so the div edge comes earlier
+    assert errors[0] == 0.0 and errors[1] < 0.0
+    # A negative lead code moves the codes the other way
+    _, codes = loop.simulate(parameters, gains, 0.0, 0, 3, lead_codes=[-10, 0])
+    assert codes[0] == math.floor(512.5 - (kp + ki) * 10)
+
+
+def test_carry_adds_a_step_at_each_multiple_of_128():
+    print("a carry of 1.5 codes makes code 512 sit 2.5 codes above 511, and a fold fails the lock code")
+    parameters = plant() | {"fine_carry": 1.5}
+    step = loop.dco_frequency(parameters, 8, 512) - loop.dco_frequency(parameters, 8, 511)
+    plain = loop.dco_frequency(plant(), 8, 512) - loop.dco_frequency(plant(), 8, 511)
+    assert step == pytest.approx(2.5 * plain, rel=1e-6)
+    inside = loop.dco_frequency(parameters, 8, 520) - loop.dco_frequency(parameters, 8, 519)
+    assert inside == pytest.approx(plain, rel=1e-6)
+    with pytest.raises(ModelError):
+        loop.lock_code(plant() | {"fine_carry": -3.0}, 8, 0)

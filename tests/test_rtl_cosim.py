@@ -92,8 +92,15 @@ def test_bad_parameter_is_refused(tmp_path, setting):
     assert done.returncode != 0 and not (tmp_path / "ormsel_cosim.vvp").exists()
 
 
-def step_bench(folder, *settings):
-    """Run the step run's bench module on ideal edges and return its comparisons and the time done rose."""
+def write_thresholds(folder, values=None):
+    """Tap thresholds in fs as the step run writes them, evenly spaced 10 ps about -5 ps unless given."""
+    if values is None:
+        values = [round(-5000 + (tap - 31.5) * 10000) for tap in range(64)]
+    (folder / "tdc_thresholds.txt").write_text("\n".join(str(value) for value in values) + "\n")
+
+
+def run_step_bench(folder, *settings):
+    """Build and run the step run's bench module on ideal edges in folder, returning the finished process."""
     sources = [ROOT / "tests" / "cases" / "tb_loop_step.sv", ROOT / "benches" / "loop_cosim.sv"]
     sources += sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "ormsel_cosim.sv")
     target = folder / "tb_loop_step.vvp"
@@ -102,7 +109,14 @@ def step_bench(folder, *settings):
     done = subprocess.run(command, capture_output=True, text=True)
     assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
     print(f"running the step bench module with {' '.join(settings) or 'its defaults'}", flush=True)
-    run = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=300)
+    return subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=300, cwd=folder)
+
+
+def step_bench(folder, *settings):
+    """Comparisons of the step run's bench module and the time done rose, with even thresholds unless written."""
+    if not (folder / "tdc_thresholds.txt").exists():
+        write_thresholds(folder)
+    run = run_step_bench(folder, *settings)
     assert run.returncode == 0, run.stdout + run.stderr
     found = re.findall(r"comparison \d+ on reference edge (\d+) error (\S+) ps ones (\d+)", run.stdout)
     comparisons = {int(edge): (float(error), int(ones)) for edge, error, ones in found}
@@ -130,3 +144,20 @@ def test_step_module_saturates_and_ends_the_run(tmp_path):
     # Done rises with the sixth comparison after the step, on reference edge 35
     edge = 1.0 + 3.333334 + 35 * 6.666667 + 0.015
     assert rose is not None and edge < rose < edge + 0.1
+
+
+def test_step_module_fails_without_its_thresholds(tmp_path):
+    print("the bench module stops when the tap thresholds are missing or short")
+    run = run_step_bench(tmp_path)
+    assert run.returncode != 0 and "tdc_thresholds.txt is missing" in run.stdout + run.stderr
+    write_thresholds(tmp_path, [1000 * tap for tap in range(40)])
+    run = run_step_bench(tmp_path)
+    assert run.returncode != 0 and "fewer than 64" in run.stdout + run.stderr
+
+
+def test_step_module_reads_uneven_thresholds(tmp_path):
+    print("a code counts the thresholds below the error, however unevenly they are spaced")
+    write_thresholds(tmp_path, [-400000 + 2000 * tap for tap in range(32)] + [20000 + 30000 * tap for tap in range(32)])
+    comparisons, _ = step_bench(tmp_path, "SHIFT=-0.1")
+    assert abs(comparisons[29][0] - 12.0) < 0.2 and comparisons[29][1] == 32
+    assert abs(comparisons[30][0] - 112.0) < 0.5 and comparisons[30][1] == 36

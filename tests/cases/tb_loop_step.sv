@@ -17,7 +17,7 @@ module tb_loop_step #(
       .PRESET_TRACK      (1'b1),
       .PRESET_NORMAL_GEAR(1'b1),
       .START_ERROR_FS    (12000),
-      .TDC_STEP_FS       (10000),
+
       .TDC_OFFSET_FS     (-5000),
       .TDC_LATENCY_FS    (3000000),
       .STEP_EDGE         (SHIFT_EDGE),
