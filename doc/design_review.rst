@@ -275,11 +275,15 @@ the clean-clone CI run that the README's results table names.
      - The comparison of the model with the loop used a 50 % band, which is a rise time, compared
        overshoots in points of the step, and ran on the model's own fitted DCO.
      - serious
-     - A step run on the transistor DCO with a counted divider and the TDC's measured step and offset, a
-       +200 ps step and a 10 % band held for 8 cycles, was built and run at every corner.
-     - Not closed. Settling agreed within 2.4 to 14.2 %, but the overshoots disagreed by 8 to 32 %, with
-       a sign that changes between corners (doc/failures.md). The settling run still gives the rows, and
-       the finding stands in ``signoff/pending`` (model_agreement).
+     - A step run on the transistor DCO with a counted divider, the TDC's tap thresholds and settling time
+       as the same bench measures them, a +200 ps step and a 10 % band held for 8 cycles. The model starts
+       from the run's state at the step: its filter takes the logic's own TDC codes (it gives back the
+       run's codes exactly), its band is scaled to the run's drift before the step, and it takes the fine
+       DAC's step at each carry from held codes in the same deck.
+     - Rows model_settling and model_overshoot at every corner. Before CI, ``loop.step_run`` alone at the
+       four corners gave settling disagreements of 1.7, 16.7, 6.2 and 1.8 % and overshoot disagreements of
+       5.5, 14.6, 2.9 and 0.1 % (tt, ss_hot, ff_cold, ss_cold). It found a step of 1.43 codes at each
+       carry of the fine DAC at ss_hot (``signoff/pending``, fine_dac_carry).
    * - 3
      - The lock and loss-of-lock bounds took P from the cold-start ratio, so after a change from 0 to 3
        lock was judged at 89 ps.

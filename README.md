@@ -77,7 +77,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: builds the logic, closes the loop at the typical corner (settling run and ten reference cycles on transistors) and plots the lock transient to `doc/plots/lock_transient.png` |
+| `make loop` | The main job: builds the logic, closes the loop at the typical corner (a 200 ps phase step on the transistor DCO and ten reference cycles with every block on transistors) and plots the lock transient to `doc/plots/lock_transient.png` |
 | `make check` | The tests: unit tests of every measurement and of the logic, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 
 `make check` is what CI runs (`.ci/run`). Both build the drawn front end's GDS into `build/layout/` first. The Python packages that the project imports (matplotlib, pytest and cocotb, from PyPI) are installed by `make deps`, which both commands run first. A whole `signoff run` simulates every bench at four corners and sixteen mismatch samples, and runs the logic bench (cocotb around the RTL in Icarus) once.
@@ -140,4 +140,4 @@ The divider front end (both CML stages with their followers, the four level conv
 
 ## Plots
 
-`make plots` draws `doc/plots/tuning.png` (every DCO band at both fine ends, four corners, from the dco bench) and `doc/plots/lock_transient.png` (phase error and fine code per reference cycle at tt, from the loop bench's settling run and whole-loop run) from the last whole signoff run (now the clean-clone run at 7fe0ead). Both come from the schematic. `doc/phase_noise.png` (phase noise by source at tt, an estimate from the model bench) is drawn by `scripts/plot_phase_noise.py` from a model bench run.
+`make plots` draws `doc/plots/tuning.png` (every DCO band at both fine ends, four corners, from the dco bench) and `doc/plots/lock_transient.png` (phase error and fine code per reference cycle at tt, from the loop bench's step run and whole-loop run) from the last whole signoff run (now the clean-clone run at 7fe0ead). Both come from the schematic. `doc/phase_noise.png` (phase noise by source at tt, an estimate from the model bench) is drawn by `scripts/plot_phase_noise.py` from a model bench run.

@@ -168,12 +168,10 @@ The logic reads the TDC code taken at one reference edge on the next, and the fi
 
 The jitter is an estimate from the DCO's simulated impulse sensitivity (charge kicks in one transient against an unkicked run) and device noise from .noise at the cycle's bias points, the TDC quantised in time over a 100 us phase record, the fine DAC's steps and a reference path taken at 1 ps a cycle (not simulated). ngspice devices are silent in transient, so no figure here is the jitter of a noiseless run. `doc/phase_noise.png` shows the phase noise by source. The time rows run the RTL under cocotb and Icarus around the Python plant with the corner's measured parameters. The results table of the README gives every corner.
 
-The loop bench closes the loop twice at each corner. The settling run keeps the transistor TDC and the RTL and replaces the DCO and dividers by a phase integrator fitted to the corner's measured tuning curve, whose divider obeys div_sync. It starts in lock from a 150 ps phase step, inside the TDC span at every corner, and runs at least 16 cycles past the gear shift. The bench sets the step with the restart phase of the behavioural divider, after a short run with the TDC's input stages as the only load has found the step that the restart gives by itself (about 240 ps at ff_cold and 345 ps at the slow corners). The model is run on the same step for the comparison rows, which compare the overshoot and the settling time, the time until the error stays within half the step, placed between cycles by interpolation. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
-
-The comparison rows are known to read met because of how they are computed (signoff/pending, model_agreement).
+The loop bench closes the loop twice at each corner. The step run holds the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with the P and G that the corner's blocks give. A bench module counts the DCO's own edges as the divider and turns each pair of edges into the code of the corner's transistor TDC, from every tap's threshold and the settling time that the TDC's short sweep measures in the same bench, because the transistor divider and TDC would cost too much over the run's hundred cycles. The band in use is fitted in the same deck from four runs with held codes, two of them across the fine DAC's nearest carry, and once the loop rests a +200 ps step moves the reference edges. The run ends once both records have held the band for 16 cycles. The model is then put in the run's state at the step: its band is scaled so that the codes applied before the step give the run's own phase drift, its filter takes the TDC codes that the logic took (it gives back the codes that the run applied), and from the step on it closes on its own plant. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean over the 16 cycles after the band holds. The rows that name the settling run come from this run. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
 
 The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant. At every lock the logic records the G in use, and the bench takes the scale of the plant's local G over it. Bandwidth, both margins and jitter are judged at the worst of the scales met and of normalisation errors of 0.87 and 1.13. The bench also measures the divider's restart on transistors, which the plant does not take yet (see Known limitations).
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. After div_sync is released, the transistor divider's first edge comes 2.4 to 3.0 ns after the releasing reference edge, far outside the TDC span, and the logic cannot yet bring the phase in after a restart, so the model's time rows leave that offset out. G is not measured again after a band walk. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. After div_sync is released, the transistor divider's first edge comes 2.4 to 3.0 ns after the releasing reference edge, far outside the TDC span, and the logic cannot yet bring the phase in after a restart, so the model's time rows leave that offset out. G is not measured again after a band walk. At ss_hot the fine DAC's binary groups are worth about 1.4 codes more than the ladder's 128 codes below them, so the frequency steps by about 2.4 codes at each multiple of 128 (the step run's fit, within 0.15 code at the other corners), and at every corner a code change across such a carry moves the phase by 2 to 5 ps while the ladder settles. The model takes the step for the comparison rows, and the DAC is not changed yet. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.

@@ -138,8 +138,11 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Breakpoints of the pulse source.** The divider bench's trapezoid source set a breakpoint at each corner, which added about 20 % time points at 6 ps. The input is now the 35 % trapezoid summed to its ninth harmonic, within 11 mV of it, through the same kit resistor. With the 6 ps step the bench takes 23.4 CPU-minutes at tt and 25.7 at ss_cold instead of 39.0 and 43.6, with every switch distance within 0.13 ps.
 - **Fine DAC weights that drift apart.** The DAC was rebuilt from identical unit sources and an R-2R ladder of one rppd size. A vcc follower as the ladder's reference scaled it by 0.5 % through its 84 ohm output (0.64 LSB of DNL), so the shunts return to vdd.
 
-- **Model comparison that tests only the TDC and the logic (open).** The settling run closes the transistor TDC and the RTL around a phase integrator fitted to the corner's tuning curve, and the logic takes P and G from that same fit, so the comparison tests only the TDC and the RTL. Its settling time is the time to stay within 50 % of the step, which is a rise time: the model crosses it after 4.6 cycles at tt but needs 30 cycles to stay within 30 % and 52 within 20 %. Overshoots are compared in points of the step, so 10.7 points at ss_cold are 32 to 48 % of the overshoot itself, and the settled error is the mean of cycles 19 to 34, inside an undershoot tail that is still moving. A step run was built to replace it. It held the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with a bench module that counted the DCO's own edges and applied the TDC's measured mean step and offset with a fixed 3 ns latency. The lock code was fitted in the step deck from three runs with held codes, a +200 ps step moved the reference edges once the loop rested, and settling was judged at 10 % of the step held for 8 cycles, the overshoot relative to the simulated one. It cost 400 to 570 CPU-seconds a corner against 1,070 to 1,530 for the settling run. With the logic of this release the settling times agreed within 2.4 to 14.2 %, but the overshoots disagreed by 13 % (tt, 17.4 % of the step against the model's 19.7 %), 32 % (ss_hot, 14.2 against 18.7), 21 % (ff_cold, 23.9 against 18.9) and 8 % (ss_cold, 18.3 against 19.7). With the logic before this release the same run gave 12, 6, 19 and 3 %. The difference changes sign between corners and moves by up to 26 points of percentage between two runs that differ by a 1.6 % change of G. The model alone (phase_step of model/loop.py on each corner's parameters from the model bench of the clean-clone run at 7fe0ead) gives overshoots of 12 to 21 % of a 200 ps step at every corner as its starting code moves by up to 2 codes either way and its gain by 3 %, because the overshoot of about 30 ps is only two to four TDC steps. A relative bound of 20 % on such an overshoot therefore needs the run's state at the step to be matched to a fraction of a code, or a larger step than the TDC span allows at ff_cold. The step run was therefore not kept, and the settling run still gives the comparison rows.
+- **Model comparison that tests only the TDC and the logic.** The settling run closes the transistor TDC and the RTL around a phase integrator fitted to the corner's tuning curve, and the logic takes P and G from that same fit, so the comparison tests only the TDC and the RTL. Its settling time is the time to stay within 50 % of the step, which is a rise time: the model crosses it after 4.6 cycles at tt but needs 30 cycles to stay within 30 % and 52 within 20 %. Overshoots are compared in points of the step, so 10.7 points at ss_cold are 32 to 48 % of the overshoot itself, and the settled error is the mean of cycles 19 to 34, inside an undershoot tail that is still moving. A step run was built to replace it. It held the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with a bench module that counted the DCO's own edges and applied the TDC's measured mean step and offset with a fixed 3 ns latency. The lock code was fitted in the step deck from three runs with held codes, a +200 ps step moved the reference edges once the loop rested, and settling was judged at 10 % of the step held for 8 cycles, the overshoot relative to the simulated one. It cost 400 to 570 CPU-seconds a corner against 1,070 to 1,530 for the settling run. With the logic of this release the settling times agreed within 2.4 to 14.2 %, but the overshoots disagreed by 13 % (tt, 17.4 % of the step against the model's 19.7 %), 32 % (ss_hot, 14.2 against 18.7), 21 % (ff_cold, 23.9 against 18.9) and 8 % (ss_cold, 18.3 against 19.7). With the logic before this release the same run gave 12, 6, 19 and 3 %. The difference changes sign between corners and moves by up to 26 points of percentage between two runs that differ by a 1.6 % change of G. The model alone (phase_step of model/loop.py on each corner's parameters from the model bench of the clean-clone run at 7fe0ead) gives overshoots of 12 to 21 % of a 200 ps step at every corner as its starting code moves by up to 2 codes either way and its gain by 3 %, because the overshoot of about 30 ps is only two to four TDC steps. A relative bound of 20 % on such an overshoot therefore needs the run's state at the step to be matched to a fraction of a code, or a larger step than the TDC span allows at ff_cold. The step run was therefore not kept, and the settling run still gives the comparison rows. The step run now gives the rows, with the model started from the run's own state (below).
 - **Lock code from another deck.** A first step run started from a lock code fitted in the dco bench's deck, whose DCO load differs. At tt the fine code settled at 517 to 519 against 514.2, the integrator was still walking before and after the step, and the band was not held 86 cycles after it. The lock code was then fitted in the step deck itself from runs with held codes, measured from 20 to 32 ns, because from 3 to 9 ns the period was still falling by about two fine codes as the bias settled. The closed loop still rested 1 to 2 codes away from that code (517.9 against 516.6 at tt), for a cause that was not found.
+- **Model started from another state than the run's.** With the step run's TDC, fit and logic unchanged, the model's overshoot still moved with its start, because it began half a code above a rounded preset while the logic's integrator had walked for ten cycles. The model's filter now takes the TDC codes that the logic took before the step, which gives back every code that the run applied (0 codes apart at every corner), its band is scaled so that those codes give the run's own phase drift before the step, and the bench module and the model both read the TDC through each tap's measured threshold, with the measured settling time as the module's latency. At tt, ss_hot, ff_cold and ss_cold the overshoots then disagreed by 10, 27, 4.9 and 6.8 % and the settling times by 15.8, 6.4, 4.7 and 4.5 %.
+- **Held-code runs at another time step.** The band was fitted from runs at a 7.0 ps maximum step while the step run took 8.3 ps, and the two gave lock codes 1 to 3.4 codes apart, the longer step giving the slower DCO at three corners (the integration error of an oscillator's period grows with the step). The fit runs take the step run's own time step, and the band's scale to the run's drift fell to within 1 code.
+- **Fine DAC step at each carry (open).** At ss_hot the run's phase drifted 0.5 ps a cycle from the model's while both applied the same codes, and it jumped by about 5 ps whenever the code crossed 511 and 512. Held-code runs across a carry gave a step of 1.43 codes at each multiple of 128 at ss_hot, against 0.05, -0.15 and -0.05 at tt, ff_cold and ss_cold, so the binary groups outweigh the ladder's 128 codes at 125 C; the current DNL that the dco bench measures at the tail's DC voltage is 0.12 LSB. A code change across a carry also moves the phase by 2 to 5 ps at every corner while the ladder's nodes settle. The step run now fits the band from four held codes, two of them across the nearest carry, and the model takes the step, which brought ss_hot's overshoot disagreement from 27 to 14.6 %. The DAC itself is not changed yet.
 
 - **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
 - **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
