@@ -10,7 +10,11 @@ FINE_MID = 512
 BASE_DIVIDE = 16
 
 # Keys of the parameter dict, and whether each is a scalar, a list or a count
-SCALARS = ("ref_hz", "fine_gain", "fine_bend", "tdc_step_s", "tdc_offset_s", "dco_jitter_s", "ref_jitter_s")
+SCALARS = ("ref_hz", "fine_gain", "fine_bend", "tdc_step_s", "tdc_offset_s", "dco_jitter_s", "ref_jitter_s",
+           "restart_delay_s")
+# The first div edge after div_sync is released comes restart_delay_s plus 4 to 7 whole DCO cycles and a fraction
+# after the releasing reference edge, because the front end's divide-by-4 is never reset
+RESTART_CYCLES = (4, 8)
 COUNTS = ("tdc_taps", "bias_wake_cycles")
 
 Cycle = namedtuple("Cycle", "tdc_word tdc_sign tdc_code div_half_edges div_edges phase_error_s frequency_hz")
@@ -44,6 +48,7 @@ def design_parameters():
         "dco_jitter_s": 1.0e-12,
         "ref_jitter_s": 0.3e-12,
         "bias_wake_cycles": 9,
+        "restart_delay_s": 605e-12,
     }
 
 
@@ -90,6 +95,8 @@ def check_parameters(parameters):
         raise PlantError(f"tdc_taps must be even and from 2 to 64, not {clean['tdc_taps']}")
     if abs(clean["tdc_offset_s"]) >= 0.5 / clean["ref_hz"]:
         raise PlantError("tdc_offset_s must lie within half a reference period")
+    if not 0 <= clean["restart_delay_s"] < 0.5 / clean["ref_hz"]:
+        raise PlantError("restart_delay_s must lie from zero to half a reference period")
     return clean
 
 
@@ -108,8 +115,8 @@ class Plant:
 
     Codes are applied for the whole reference period that begins at the edge after which they were read.
     The divider counts N = 16 + m DCO cycles a div period and takes m when it passes the middle of the
-    period. div_sync holds it at zero, and on release it restarts within half a DCO cycle of the
-    reference edge, so that its first div edge lands near the next one. The DCO is silent while
+    period. div_sync holds it at zero, and its first div edge after the release lands restart_delay_s plus
+    4 to 7 whole DCO cycles and a random fraction of one after the releasing reference edge. The DCO is silent while
     bias_standby is asserted, for bias_wake_cycles after its release (and from power-up), and while
     silent is set. Each restart begins at a random DCO phase.
 
@@ -130,6 +137,7 @@ class Plant:
         self.divide = None
         self.div_half = 0
         self.held = False
+        self.restart_pending = False
         self.running = False
         self.bias_cycles = 0
 
@@ -213,13 +221,19 @@ class Plant:
         if self.running and not was_running:
             self.divider_count += float(self.random.uniform(0, 1))
 
-        # Hold or restart the divider
+        # Hold or restart the divider, placing its first div edge after the releasing reference edge
         released = self.held and not div_sync
         self.held = bool(div_sync)
         if self.held:
             self.divider_count, self.divide = 0.0, None
+            self.restart_pending = False
         elif released:
-            self.divider_count = float(self.random.uniform(-0.5, 0.5))
+            self.restart_pending = True
+        if self.restart_pending and frequency > 0:
+            cycles = self.random.integers(*RESTART_CYCLES) + self.random.uniform(0, 1)
+            self.divider_count = BASE_DIVIDE + m - p["restart_delay_s"] * frequency - cycles
+            self.divide = None
+            self.restart_pending = False
 
         # Count DCO cycles into div edges
         edges = []

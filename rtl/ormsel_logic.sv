@@ -49,6 +49,8 @@ module ormsel_logic
   logic               tdc_sample_sign;
   logic signed [6:0]  error;
   logic               saturated;
+  logic signed [6:0]  error_now;
+  logic               saturated_now;
   logic               search_check;
   logic               search_start;
   logic [7:0]         search_target;
@@ -130,7 +132,9 @@ module ormsel_logic
       .ones     (tdc_ones),
       .sign     (tdc_sample_sign),
       .error    (error),
-      .saturated(saturated)
+      .saturated(saturated),
+      .saturated_now(saturated_now),
+      .error_now(error_now)
   );
 
   // Find the band
@@ -215,6 +219,9 @@ module ormsel_logic
       .ratio          (ratio_sync),
       .error          (error),
       .saturated      (saturated),
+      .error_now      (error_now),
+      .saturated_now  (saturated_now),
+      .period_steps   (period_steps),
       .search_check   (search_check),
       .search_start   (search_start),
       .search_target  (search_target),

@@ -24,6 +24,9 @@ module ormsel_sequencer
     input  logic [1:0]         ratio,
     input  logic signed [6:0]  error,
     input  logic               saturated,
+    input  logic signed [6:0]  error_now,
+    input  logic               saturated_now,
+    input  logic [7:0]         period_steps,
 
     output logic               search_check,
     output logic               search_start,
@@ -95,7 +98,7 @@ module ormsel_sequencer
     ADD,
     MOVE,
     SYNC,
-    SETTLE,
+    BRING,
     PHASE,
     PHASE_WAIT,
     DRIFT,
@@ -142,10 +145,19 @@ module ormsel_sequencer
   logic               resume_preset;
   logic [9:0]         normalise_fine;
   logic [1:0]         tries;
+  logic               bring_start;
+  logic               bring_blind;
+  logic               bring_advance;
+  logic               bring_abort;
+  logic               bring_active;
+  logic [1:0]         bring_m;
+  logic               bring_done;
+  logic               phase_late;
+  logic               phase_reachable;
+  logic               wake_release;
   logic [1:0]         drift_tries;
   logic               drift_taken;
   logic signed [7:0]  drift_bound;
-  logic               phase_move;
   logic [4:0][6:0]    codes;
   logic [4:0]         codes_saturated;
   logic               pair_found;
@@ -201,10 +213,40 @@ module ormsel_sequencer
 
   assign drift_bound = least_drift(codes[0], codes[1], codes_saturated[0]);
 
-  // Decide a move that brings the phase into the TDC span
-  // A late div edge leaves one move out and an early one adds one, so M stays within 0 to 3.
-  assign phase_move = current == ACQUIRE && phase == PHASE && saturated && tries != 2'(PHASE_TRIES)
-                      && (error > 0 ? ratio_now != 2'd0 : ratio_now != 2'd3);
+  // Bring the divider's phase into the TDC span
+  // After a restart the bring-in moves blind and then sweeps. A saturated code without a restart
+  // is swept from where it lies, towards the nearer reference edge when M can move that way, and
+  // otherwise the divider is restarted.
+  assign phase_late      = error > 0;
+  assign phase_reachable = phase_late ? ratio_now != 2'd0 : ratio_now != 2'd3;
+  assign wake_release    = current == WAKE && step == 9'(WAIT_CYCLES - 1) && !take_ratio
+                           && ratio == ratio_now && !resume_acquire;
+  assign bring_blind     = !(current == ACQUIRE && phase == PHASE);
+  assign bring_advance   = phase_late;
+  assign bring_start     = !standby
+                           && ((current == ACQUIRE && phase == SYNC && step == 9'(SYNC_CYCLES - 1))
+                               || (current == ACQUIRE && phase == PHASE && saturated
+                                   && tries != 2'(PHASE_TRIES) && phase_reachable)
+                               || wake_release);
+  assign bring_abort     = standby && current != STANDBY;
+
+  ormsel_bring_in bring_in (
+      .clk          (clk),
+      .reset_n      (reset_n),
+      .start        (bring_start),
+      .blind        (bring_blind),
+      .advance      (bring_advance),
+      .abort        (bring_abort),
+      .ratio        (ratio_now),
+      .saturated_now(saturated_now),
+      .error_now    (error_now),
+      .period_steps (period_steps),
+      .active       (bring_active),
+      .m_next       (bring_m),
+      .done         (bring_done),
+      .failed       (),
+      .cycles       ()
+  );
 
   // Drive the divider ratio
   // A ratio change keeps the old count until its preset reaches the DCO, so the phase does not run
@@ -216,10 +258,10 @@ module ormsel_sequencer
       WAKE:          if (take_ratio) m_next = ratio;
       NORMALISE:     if (normalise_move) m_next = ratio_now == 2'd0 ? 2'd1 : ratio_now - 2'd1;
       ACQUIRE:
-        if (phase_move) m_next = error > 0 ? ratio_now - 2'd1 : ratio_now + 2'd1;
-        else if (origin == FROM_RATIO && (phase == MULTIPLY || phase == ADD || phase == MOVE)) m_next = m;
+        if (origin == FROM_RATIO && (phase == MULTIPLY || phase == ADD || phase == MOVE)) m_next = m;
       default:       m_next = ratio_now;
     endcase
+    if (bring_active) m_next = bring_m;
   end
 
   // Preset the fine code
@@ -456,43 +498,43 @@ module ormsel_sequencer
                 end else begin
                   preset_request <= 1'b1;
                   preset_value   <= target < 0 ? 10'd0 : target > 16'sd1023 ? 10'd1023 : 10'(target);
-                  if (origin == FROM_BOUND) begin
-                    phase       <= SYNC;
-                    step        <= '0;
-                    div_sync    <= 1'b1;
-                  end else if (origin == FROM_DRIFT) begin
-                    // Restart the divider once more, so the loop closes near zero phase
-                    drift_taken <= 1'b1;
-                    phase       <= SYNC;
-                    step        <= '0;
-                    div_sync    <= 1'b1;
-                  end else begin
+                  // Restart the divider after the search, or when standby still holds it, and keep
+                  // it running through a ratio change or a drift step
+                  step  <= '0;
+                  tries <= '0;
+                  if (origin == FROM_SEARCH || div_sync) begin
                     phase    <= SYNC;
-                    step     <= '0;
                     div_sync <= 1'b1;
-                    no_band  <= 1'b0;
+                  end else begin
+                    phase <= PHASE_WAIT;
+                  end
+                  if (origin == FROM_DRIFT) drift_taken <= 1'b1;
+                  if (origin == FROM_SEARCH || origin == FROM_RATIO) begin
+                    no_band     <= 1'b0;
                     drift_tries <= '0;
                   end
                 end
 
-              // Restart the divider and wait for its first codes
+              // Restart the divider and bring its phase in
               SYNC:
                 if (step == 9'(SYNC_CYCLES - 1)) begin
                   div_sync <= 1'b0;
-                  phase    <= SETTLE;
+                  phase    <= BRING;
                 end
-              SETTLE:
-                if (sync_age == 2'd2) begin
-                  phase <= PHASE;
-                  tries <= '0;
-                end
+              BRING:
+                if (bring_done) phase <= PHASE;
 
-              // Bring the phase into the span
+              // Bring a saturated phase in, or measure the drift, or close
               PHASE:
-                if (phase_move) begin
-                  phase <= PHASE_WAIT;
+                if (saturated && tries != 2'(PHASE_TRIES)) begin
                   tries <= tries + 2'd1;
                   step  <= '0;
+                  if (phase_reachable) begin
+                    phase <= BRING;
+                  end else begin
+                    phase    <= SYNC;
+                    div_sync <= 1'b1;
+                  end
                 end else if (drift_taken) begin
                   drift_taken     <= 1'b0;
                   phase           <= CLOSED;
@@ -662,12 +704,21 @@ module ormsel_sequencer
                 if (resume_preset) phase <= MULTIPLY;
                 else phase <= SYNC;
                 drift_tries  <= '0;
-              end else begin
+              end else if (take_ratio) begin
+                // Track from the preset codes, the bench having placed the reference on the div edge
                 current         <= TRACK;
                 div_sync        <= 1'b0;
                 closed          <= 1'b1;
                 restart_request <= 1'b1;
-                if (take_ratio) ratio_now <= ratio;
+                ratio_now       <= ratio;
+              end else begin
+                // Release the divider, bring its phase in and close on the kept codes
+                current     <= ACQUIRE;
+                phase       <= BRING;
+                div_sync    <= 1'b0;
+                drift_taken <= 1'b1;
+                calibrate   <= 1'b0;
+                tries       <= '0;
               end
             end
 

@@ -9,7 +9,9 @@ module ormsel_tdc_encoder (
     output logic [6:0]        ones,
     output logic              sign,
     output logic signed [6:0] error,
-    output logic              saturated
+    output logic              saturated,
+    output logic              saturated_now,
+    output logic signed [6:0] error_now
 );
 
   localparam logic [6:0] MID_SCALE = 7'd32;
@@ -53,6 +55,10 @@ module ormsel_tdc_encoder (
   // direction holds, so a cycle slip never reverses the correction. A preset clears the held
   // direction, because the codes after it belong to a new phase.
   assign direction = saturated && !clear ? late : tdc_sign;
+
+  // Pass the code of this edge on before it is registered, for the phase bring-in
+  assign saturated_now = full || empty;
+  assign error_now     = $signed(count - MID_SCALE);
 
   // Read the code on the reference edge
   always_ff @(posedge clk or negedge reset_n)

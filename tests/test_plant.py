@@ -25,12 +25,33 @@ def quiet_parameters(**changes):
 
 
 def settle(plant, cycles=8, m=0, fine=512):
-    """Run a plant through its wake and a divider restart, then return the last cycle."""
+    """Run a plant through its wake and a divider restart, bring the phase in, then return the last cycle."""
     for _ in range(4):
         plant.step(5, fine, m, 1, 0)
+    cycle = plant.step(5, fine, m, 0, 0)
+    cycle = bring_in(plant, cycle, m=m, fine=fine)
     for _ in range(cycles):
         cycle = plant.step(5, fine, m, 0, 0)
     return cycle
+
+
+def bring_in(plant, cycle, m=0, fine=512, tries=20):
+    """Retard the divider by whole DCO periods until its edge is the one nearest the reference edge.
+
+    Each move is read back two cycles later, because a move made while the edge crosses half a
+    reference period is not always taken.
+    """
+    period = 1 / plant.frequency(5, fine)
+    divide = 16 + m
+    for _ in range(tries):
+        late = cycle.phase_error_s if np.isfinite(cycle.phase_error_s) else cycle.div_edges[-1]
+        needed = (divide - int(round(late / period))) % divide
+        if not needed:
+            return cycle
+        plant.step(5, fine, m + min(3 - m, needed), 0, 0)
+        plant.step(5, fine, m, 0, 0)
+        cycle = plant.step(5, fine, m, 0, 0)
+    raise AssertionError(f"phase not brought in after {tries} moves")
 
 
 def test_design_parameters_pass_their_own_check():
@@ -47,7 +68,7 @@ def test_dco_at_sixteen_times_the_reference_holds_its_phase():
     first = settle(plant, cycles=4)
     errors = [plant.step(5, 512, 0, 0, 0).phase_error_s for _ in range(40)]
     print("held phase error", first.phase_error_s, "spread", np.ptp(errors), flush=True)
-    assert abs(first.phase_error_s) < 0.5 / 2.4e9
+    assert abs(first.phase_error_s) < 0.5 / 2.4e9 + 1e-15
     assert np.ptp(errors) < 1e-15 and errors[0] == pytest.approx(first.phase_error_s, abs=1e-15)
     assert plant.slips == 0
 
@@ -113,14 +134,50 @@ def test_late_div_edge_moves_the_tdc_word_up():
     assert codes[-1].tdc_code > codes[0].tdc_code and codes[-1].phase_error_s > codes[0].phase_error_s
 
 
-def test_divider_restart_lands_near_the_next_reference_edge():
-    plant = Plant(quiet_parameters(), seed=7)
-    for _ in range(5):
-        plant.step(5, 512, 0, 1, 0)
-    released = plant.step(5, 512, 0, 0, 0)
-    following = plant.step(5, 512, 0, 0, 0)
-    assert released.div_edges == ()
-    assert abs(following.phase_error_s) <= 0.5 / 2.4e9 + 1e-15
+def test_first_div_edge_after_release_lands_the_restart_delay_and_four_to_seven_cycles_late():
+    """The first div edge after release is read late at the next reference edge, whatever m is."""
+    period = 1 / 2.4e9
+    edges = {}
+    for delay in (605e-12, 805e-12):
+        for m in (0, 2):
+            plant = Plant(quiet_parameters(restart_delay_s=delay), seed=7)
+            for _ in range(5):
+                plant.step(5, 512, m, 1, 0)
+            released = plant.step(5, 512, m, 0, 0)
+            following = plant.step(5, 512, m, 0, 0)
+            assert len(released.div_edges) == 1
+            edges[delay, m] = released.div_edges[0]
+            print(f"delay {delay * 1e12:.0f} ps, m {m}: first div edge {edges[delay, m] * 1e12:.1f} ps", flush=True)
+            assert delay + 4 * period <= edges[delay, m] < delay + 8 * period
+            assert following.tdc_code == 64 and following.tdc_sign == 1
+            if m == 0:
+                assert following.phase_error_s == pytest.approx(edges[delay, m], abs=1e-15)
+    assert edges[605e-12, 2] == pytest.approx(edges[605e-12, 0], abs=1e-15)
+    assert edges[805e-12, 0] - edges[605e-12, 0] == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_restart_cycles_span_four_to_seven_over_seeds():
+    period = 1 / 2.4e9
+    whole = set()
+    for seed in range(60):
+        plant = Plant(quiet_parameters(), seed=seed)
+        for _ in range(5):
+            plant.step(5, 512, 0, 1, 0)
+        edge = plant.step(5, 512, 0, 0, 0).div_edges[0]
+        whole.add(int(np.floor((edge - 605e-12) / period)))
+    print("whole DCO cycles after the restart delay", sorted(whole), flush=True)
+    assert whole == {4, 5, 6, 7}
+
+
+def test_restart_in_standby_waits_for_the_dco():
+    """A release while the DCO is silent places the first edge once the DCO runs, from that reference edge."""
+    plant = Plant(quiet_parameters(bias_wake_cycles=3), seed=21)
+    settle(plant)
+    plant.step(5, 512, 0, 1, 1)
+    plant.step(5, 512, 0, 0, 1)
+    waking = [plant.step(5, 512, 0, 0, 0) for _ in range(4)]
+    assert [cycle.div_edges for cycle in waking[:3]] == [(), (), ()]
+    assert 605e-12 + 4 / 2.4e9 <= waking[3].div_edges[0] < 605e-12 + 8 / 2.4e9
 
 
 def test_faster_dco_drifts_early_by_its_frequency_error_each_cycle():
@@ -187,6 +244,9 @@ def test_seeded_jitter_repeats_and_moves_the_phase():
     {"bias_wake_cycles": 2.5},
     {"fine_bend": 1.5},
     {"ref_hz": None},
+    {"restart_delay_s": -1e-12},
+    {"restart_delay_s": 4e-9},
+    {"restart_delay_s": None},
 ])
 def test_garbled_parameters_fail(change):
     parameters = design_parameters()

@@ -13,6 +13,8 @@ module tb_tdc_encoder;
   logic              sign;
   logic signed [6:0] error;
   logic              saturated;
+  logic              saturated_now;
+  logic signed [6:0] error_now;
   int                failures = 0;
 
   ormsel_tdc_encoder dut (.*);
@@ -39,6 +41,12 @@ module tb_tdc_encoder;
     if (error !== previous) begin
       failures++;
       $display("FAIL %s: error moves to %0d before the clock edge", name, error);
+    end
+    // The unregistered code carries the count and the span's ends before the edge
+    if (saturated_now !== expected_saturated
+        || (!expected_saturated && error_now !== 7'(expected_error))) begin
+      failures++;
+      $display("FAIL %s: unregistered code %0d saturated %b before the edge", name, error_now, saturated_now);
     end
     @(negedge clk);
     clear = 1'b0;
