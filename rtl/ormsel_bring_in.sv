@@ -29,6 +29,7 @@ module ormsel_bring_in #(
 
   phase_t            phase;
   logic [2:0]        index;
+  logic [2:0]        blind_index;
   logic              ahead;
   logic              in_flight;
   logic [1:0]        finish_wait;
@@ -48,12 +49,14 @@ module ormsel_bring_in #(
   // the divider advances by 5 periods (retards by 6 at ratio 0, towards the next reference edge)
   // without passing the nearest edge. Each m is held over the cycles that may hold the middle of
   // the divider period that takes it, so every move lands exactly once.
+  assign blind_index = phase == IDLE ? 3'd0 : index;
+
   always_comb begin
     case (ratio)
       2'd0:    begin blind_length = 3'd3; blind_m = 2'd3; end
       2'd1:    begin blind_length = 3'd5; blind_m = 2'd0; end
-      2'd2:    begin blind_length = 3'd3; blind_m = index < 3'd2 ? 2'd0 : 2'd1; end
-      default: begin blind_length = 3'd2; blind_m = index < 3'd1 ? 2'd0 : 2'd1; end
+      2'd2:    begin blind_length = 3'd3; blind_m = blind_index < 3'd2 ? 2'd0 : 2'd1; end
+      default: begin blind_length = 3'd2; blind_m = blind_index < 3'd1 ? 2'd0 : 2'd1; end
     endcase
   end
 
