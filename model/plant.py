@@ -115,15 +115,16 @@ class Plant:
 
     Codes are applied for the whole reference period that begins at the edge after which they were read.
     The divider counts N = 16 + m DCO cycles a div period and takes m when it passes the middle of the
-    period. div_sync holds it at zero, and its first div edge after the release lands restart_delay_s plus
-    4 to 7 whole DCO cycles and a random fraction of one after the releasing reference edge. The DCO is silent while
-    bias_standby is asserted, for bias_wake_cycles after its release (and from power-up), and while
-    silent is set. Each restart begins at a random DCO phase.
+    period. div_sync holds it at zero. Its first div edge after the release lands restart_delay_s plus 4 to 7
+    whole DCO cycles and a random fraction of one after the releasing reference edge, or after the first
+    reference edge at which the DCO runs, whatever m is. The DCO is silent while bias_standby is asserted, for
+    bias_wake_cycles after its release (and from power-up), and while silent is set.
 
     The TDC reads the div edge nearest each reference edge: half of tdc_taps ones at tdc_offset_s, one
     more for each tdc_step_s later, clamped at 0 and tdc_taps, and full scale late with no div edge.
     phase_errors keeps the true error of every cycle, and slips counts the cycles at which it jumped by
-    more than half a reference period.
+    more than half a reference period. restarts holds (cycle, whole DCO cycles, first div edge in seconds after
+    the reference edge) for every restart of the divider.
     """
 
     def __init__(self, parameters, seed):
@@ -149,6 +150,7 @@ class Plant:
         self.frequencies = []
         self.tdc_codes = []
         self.slips = 0
+        self.restarts = []
 
     def frequency(self, band, fine):
         """DCO frequency in Hz at a band and fine code."""
@@ -230,8 +232,10 @@ class Plant:
         elif released:
             self.restart_pending = True
         if self.restart_pending and frequency > 0:
-            cycles = self.random.integers(*RESTART_CYCLES) + self.random.uniform(0, 1)
+            whole = int(self.random.integers(*RESTART_CYCLES))
+            cycles = whole + self.random.uniform(0, 1)
             self.divider_count = BASE_DIVIDE + m - p["restart_delay_s"] * frequency - cycles
+            self.restarts.append((self.cycle, whole, p["restart_delay_s"] + cycles / frequency))
             self.divide = None
             self.restart_pending = False
 

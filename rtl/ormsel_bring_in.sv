@@ -119,7 +119,7 @@ module ormsel_bring_in #(
               in_flight <= 1'b1;
             end else begin
               phase       <= FINISH;
-              finish_wait <= '0;
+              finish_wait <= m_next != ratio ? 2'd1 : 2'd0;
             end
           end
         BLIND:
@@ -133,16 +133,16 @@ module ormsel_bring_in #(
           if (cycles == 6'(LIMIT_CYCLES)) begin
             // Give up and let the loop close on the saturated code
             phase       <= FINISH;
-            finish_wait <= 2'd2;
+            finish_wait <= 2'd1;
             failed      <= 1'b1;
           end else if (one_way && in_flight) begin
             in_flight <= 1'b0;
           end else if (saturated_now) begin
             in_flight <= 1'b1;
           end else begin
-            // Wait for the code that holds the last move
+            // Wait until the registered code holds the last move
             phase       <= FINISH;
-            finish_wait <= m_next != ratio ? 2'd2 : 2'd1;
+            finish_wait <= m_next != ratio ? 2'd1 : 2'd0;
           end
         default:
           if (finish_wait != 2'd0) finish_wait <= finish_wait - 2'd1;

@@ -152,6 +152,7 @@ module ormsel_sequencer
   logic               bring_active;
   logic [1:0]         bring_m;
   logic               bring_done;
+  logic               bring_failed;
   logic               phase_late;
   logic               phase_reachable;
   logic               wake_release;
@@ -244,7 +245,7 @@ module ormsel_sequencer
       .active       (bring_active),
       .m_next       (bring_m),
       .done         (bring_done),
-      .failed       (),
+      .failed       (bring_failed),
       .cycles       ()
   );
 
@@ -522,7 +523,15 @@ module ormsel_sequencer
                   phase    <= BRING;
                 end
               BRING:
-                if (bring_done) phase <= PHASE;
+                if (bring_done && drift_taken && !bring_failed) begin
+                  drift_taken     <= 1'b0;
+                  phase           <= CLOSED;
+                  closed          <= 1'b1;
+                  restart_request <= 1'b1;
+                  if (!calibrate && !recalibrate) current <= TRACK;
+                end else if (bring_done) begin
+                  phase <= PHASE;
+                end
 
               // Bring a saturated phase in, or measure the drift, or close
               PHASE:

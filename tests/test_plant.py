@@ -169,6 +169,46 @@ def test_restart_cycles_span_four_to_seven_over_seeds():
     assert whole == {4, 5, 6, 7}
 
 
+def test_restart_record_gives_the_first_div_edge():
+    """Known answer: the recorded whole cycles and the recorded edge are those the plant placed."""
+    period = 1 / 2.4e9
+    plant = Plant(quiet_parameters(restart_delay_s=500e-12), seed=3)
+    for _ in range(5):
+        plant.step(5, 512, 1, 1, 0)
+    released = plant.step(5, 512, 1, 0, 0)
+    cycle, whole, edge = plant.restarts[-1]
+    print(f"restart at cycle {cycle}: {whole} whole DCO cycles, first div edge {edge * 1e12:.1f} ps", flush=True)
+    assert cycle == 5 and len(plant.restarts) == 1
+    assert released.div_edges[0] == pytest.approx(edge, abs=1e-15)
+    assert int(np.floor((edge - 500e-12) / period)) == whole
+    assert 4 <= whole <= 7
+
+
+def test_first_div_edge_read_late_or_early_by_where_it_lands():
+    """A first div edge within half a period is read late on the releasing edge; beyond it, early on the next."""
+    reference = 1 / 150e6
+    found = {}
+    for delay in (200e-12, 3.2e-9):
+        plant = Plant(quiet_parameters(restart_delay_s=delay), seed=5)
+        for _ in range(5):
+            plant.step(5, 512, 0, 1, 0)
+        released = plant.step(5, 512, 0, 0, 0)
+        following = plant.step(5, 512, 0, 0, 0)
+        edge = plant.restarts[-1][2]
+        found[delay] = (released, following, edge)
+        print(f"delay {delay * 1e12:.0f} ps: first div edge {edge * 1e12:.0f} ps, codes {released.tdc_code} then "
+              f"{following.tdc_code}, sign {following.tdc_sign}", flush=True)
+    released, following, edge = found[200e-12]
+    assert edge < reference / 2
+    assert released.phase_error_s == pytest.approx(edge, abs=1e-15)
+    assert following.tdc_code == 64 and following.tdc_sign == 1
+    released, following, edge = found[3.2e-9]
+    assert edge > reference / 2
+    assert np.isnan(released.phase_error_s) and released.tdc_code == 64
+    assert following.phase_error_s == pytest.approx(edge - reference, abs=1e-15)
+    assert following.tdc_code == 0 and following.tdc_sign == 0
+
+
 def test_restart_in_standby_waits_for_the_dco():
     """A release while the DCO is silent places the first edge once the DCO runs, from that reference edge."""
     plant = Plant(quiet_parameters(bias_wake_cycles=3), seed=21)
