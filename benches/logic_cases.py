@@ -749,6 +749,60 @@ async def standby_wake_phases(dut):
     await judge(dut, "standby_wake_phases", standby_wake_case, 14)
 
 
+# Restart offsets of every corner
+
+# Fixed part of the first div edge after a restart, from the fastest to the slowest corner
+RESTART_DELAYS_S = (427e-12, 650e-12, 872e-12)
+RESTART_WAKES = 6
+
+
+def slips_from(records, start, ref_hz):
+    """Jumps of the true phase by more than half a reference period between cycles from start on."""
+    errors = np.array([record.phase_error_s for record in records[start:]], dtype=float)
+    jumps = np.abs(np.diff(errors))
+    return int(np.sum(jumps[np.isfinite(jumps)] > 0.5 / ref_hz))
+
+
+async def restart_offsets_case(harness, figures):
+    worst_wake = 0
+    notes = []
+    for ratio in (0, 3):
+        whole = set()
+        for delay in RESTART_DELAYS_S:
+            parameters = {**harness.parameters, "restart_delay_s": delay}
+            what = f"ratio {ratio}, restart delay {delay * 1e12:.0f} ps"
+            release, cycles = await harness.cold_start(ratio, parameters=parameters)
+            slips = slips_from(harness.records, release + cycles, PARAMETERS["ref_hz"])
+            if slips:
+                raise AssertionError(f"{what}: {slips} cycle slips after the cold start locked")
+            times = [f"cold {us(cycles):.3f} us"]
+            for wake in range(RESTART_WAKES):
+                entered = await enter_standby(harness, 30 + 7 * wake)
+                released = await harness.change(standby=0)
+                cycles = await harness.settle(released, SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES, ratio,
+                                              f"{what}, wake {wake}")
+                harness.check_no_loss(entered)
+                worst_wake = max(worst_wake, cycles)
+                times.append(f"{cycles * PERIOD_S * 1e9:.0f}")
+                slips = slips_from(harness.records, released + cycles, PARAMETERS["ref_hz"])
+                if slips:
+                    raise AssertionError(f"{what}, wake {wake}: {slips} cycle slips after the lock")
+            check_lock_pin(harness, release)
+            restarts = [entry for entry in harness.plant.restarts if entry[0] >= release]
+            whole.update(entry[1] for entry in restarts)
+            notes.append(f"{ratio}/{delay * 1e12:.0f} ps {len(restarts)} restarts: {', '.join(times)} ns")
+            harness.note(f"{what}: {', '.join(times)}")
+        if whole != {4, 5, 6, 7}:
+            raise AssertionError(f"ratio {ratio}: the restarts met {sorted(whole)} whole DCO cycles, not 4 to 7")
+    figures["standby_relock_ns"] = worst_wake * PERIOD_S * 1e9
+    return "cold starts and wakes at ratios 0 and 3 over the restart offsets: " + "; ".join(notes)
+
+
+@cocotb.test()
+async def restart_offsets(dut):
+    await judge(dut, "restart_offsets", restart_offsets_case, 25)
+
+
 # Reset in every state
 
 async def reset_case(harness, figures):

@@ -42,6 +42,7 @@ CASES = (
     "standby_in_relock",
     "random_sequence",
     "normalisation_scale",
+    "restart_offsets",
 )
 
 

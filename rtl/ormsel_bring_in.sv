@@ -70,7 +70,7 @@ module ormsel_bring_in #(
   assign flight_now = phase == SWEEP && in_flight;
   assign one_way    = ahead_now ? ratio == 2'd3 : ratio == 2'd0;
   assign approach   = ahead_now ? 9'(error_now) : -9'(error_now);
-  assign past_half  = approach > $signed({2'b00, period_steps[7:1]});
+  assign past_half  = $signed({approach, 1'b0}) > $signed({2'b00, period_steps});
   assign deciding   = (phase == IDLE && start && !blind) || (phase == SWEEP && !(one_way && in_flight));
   assign take_blind = (phase == IDLE && start && blind) || phase == BLIND;
 

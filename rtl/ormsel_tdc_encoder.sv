@@ -74,7 +74,7 @@ module ormsel_tdc_encoder (
       saturated <= full || empty;
       late      <= (full || empty) && direction;
       if (full || empty) error <= direction ? 7'sd32 : -7'sd32;
-      else error <= $signed(count - MID_SCALE);
+      else error <= error_now;
     end
 
 endmodule

@@ -163,9 +163,9 @@ MUTATIONS = {
                           "              ratio_now     <= ratio;\n"
                           "              relock_ratio  <= 1'b1;\n"
                           "              closed "),
-    "phase move reversed": ("tb_logic", "ormsel_sequencer.sv",
-                            "m_next = error > 0 ? ratio_now - 2'd1 : ratio_now + 2'd1;",
-                            "m_next = error > 0 ? ratio_now + 2'd1 : ratio_now - 2'd1;"),
+    "phase move reversed": ("tb_logic", "ormsel_bring_in.sv",
+                            "assign forward_m = ahead_now ? ratio - 2'd1 : ratio + 2'd1;",
+                            "assign forward_m = ahead_now ? ratio + 2'd1 : ratio - 2'd1;"),
     "time-out budget doubled": ("tb_logic", "ormsel_sequencer.sv",
                                 "parameter int         COLD_BUDGET      = 450,",
                                 "parameter int         COLD_BUDGET      = 900,"),

@@ -43,7 +43,9 @@ module tb_logic #(
   real    step_ps = 10.5;
   real    fine_gain = 1.145e-4;
   real    frequency_scale = 1.0;
-  real    sync_offset = 3.0;
+  real    sync_offset = 0.0;
+  real    restart_ps = 605.0;
+  bit     aligned = 1'b0;
   real    phase = 0.0;
   real    kick = 0.0;
   bit     silent = 1'b0;
@@ -82,9 +84,12 @@ module tb_logic #(
       restart = 2;
       show_code(64.0);
     end else if (restart != 0) begin
+      // Place the first div edge 4 to 8 DCO periods past the kit flip-flop's delay, as the
+      // free-running prescaler does
+      if (restart == 2 && aligned) phase = sync_offset;
+      else if (restart == 2) phase = sync_offset + (restart_ps + (4.0 + (cycle % 4) + 0.37) * 1000.0 / f) / step_ps;
       restart--;
       show_code(64.0);
-      if (restart == 0) phase = sync_offset;
     end else begin
       phase += kick;
       kick = 0.0;
@@ -93,7 +98,7 @@ module tb_logic #(
     errors_ps[cycle % 16] = restart == 0 ? phase * step_ps : 1.0e4;
 
     // Move to the next edge, wrapping at half a reference period
-    if (restart == 0 && f > 0.0) begin
+    if (restart <= 1 && f > 0.0) begin
       phase += (16.0 + m - f * PERIOD_NS) * 1000.0 / (f * step_ps);
       span = PERIOD_NS * 1000.0 / step_ps;
       if (phase > span / 2) phase -= span;
@@ -505,6 +510,10 @@ module tb_logic #(
     int cycles;
     frequency_scale = 1.0;
     frequency_scale = 2.55 / (band_ghz(PRESET_BAND) * (1.0 + fine_gain * (PRESET_FINE - 512.0)));
+
+    // Align the reference to the first div edge, as the loop bench does
+    aligned     = 1'b1;
+    sync_offset = 3.0;
     start(1);
     expect_true("preset codes", band === PRESET_BAND && fine === PRESET_FINE && dut.state === 3'd7,
                 $sformatf("band %0d fine %0d state %0d", band, fine, dut.state));
@@ -521,17 +530,33 @@ module tb_logic #(
                 $sformatf("lock %b after %0d edges", lock, cycles));
   endtask
 
-  // A divider restart that leaves the phase beyond the TDC span
+  // Divider restarts whose first edge lies far beyond the TDC span
   int moves_seen = 0;
+  int bring_ins = 0;
+  int bring_failures = 0;
+  int bring_outside = 0;
 
-  always @(negedge clk) if (dut.sequencer.phase_move === 1'b1) moves_seen++;
+  bit bring_ended = 1'b0;
+
+  // Judge the code registered on the edge after each bring-in ends, which holds its last move
+  always @(negedge clk) begin
+    if (dut.sequencer.bring_active === 1'b1 && dut.sequencer.bring_m !== dut.sequencer.ratio_now) moves_seen++;
+    if (bring_ended && dut.saturated === 1'b1) bring_outside++;
+    bring_ended = dut.sequencer.bring_done === 1'b1;
+    if (bring_ended) begin
+      bring_ins++;
+      if (dut.sequencer.bring_failed === 1'b1) bring_failures++;
+    end
+  end
 
   task automatic run_phase_moves(input int ratio_value, input real offset);
     int cycles;
     sync_offset = offset;
     cold_start(ratio_value, $sformatf("restart %.0f steps off", offset));
-    expect_true("one move after each restart", moves_seen == 2,
-                $sformatf("%0d single moves in ACQUIRE", moves_seen));
+    expect_true("phase brought in after each restart", bring_ins >= 1 && bring_failures == 0 && bring_outside == 0,
+                $sformatf("%0d bring-ins, %0d gave up, %0d ended outside the span, %0d cycles of moves",
+                          bring_ins, bring_failures, bring_outside, moves_seen));
+    expect_true("blind moves", moves_seen >= 3, $sformatf("%0d cycles of moves", moves_seen));
   endtask
 
   string test_case;
@@ -553,8 +578,8 @@ module tb_logic #(
     else if (test_case == "early_standby") run_early_standby();
     else if (test_case == "preset_track") run_preset_track();
     else if (test_case == "held_reset") run_held_reset();
-    else if (test_case == "late_restart") run_phase_moves(2, 45.0);
-    else if (test_case == "early_restart") run_phase_moves(1, -45.0);
+    else if (test_case == "late_restart") run_phase_moves(2, 25.0);
+    else if (test_case == "early_restart") run_phase_moves(1, -18.0);
     else expect_true("known case", 1'b0, test_case);
     if (failures != 0) $fatal(1, "tb_logic: %0d failures", failures);
     $display("tb_logic: all checks passed");
