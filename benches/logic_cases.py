@@ -14,7 +14,7 @@ from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from logicsim import HOLD_BOUND_S, LOCK_BOUND_S, LOCK_WINDOW, divider_count, lock_pin_fault, window_locked
-from model.plant import BANDS, Plant
+from model.plant import BANDS, FINE_CODES, Plant, fine_factor
 
 SETUP = json.loads(Path(os.environ["ORMSEL_LOGIC_SETUP"]).read_text())
 PARAMETERS = SETUP["parameters"]
@@ -788,7 +788,7 @@ async def restart_offsets_case(harness, figures):
                 if slips:
                     raise AssertionError(f"{what}, wake {wake}: {slips} cycle slips after the lock")
             check_lock_pin(harness, release)
-            restarts = [entry for entry in harness.plant.restarts if entry[0] >= release]
+            restarts = harness.plant.restarts
             whole.update(entry[1] for entry in restarts)
             notes.append(f"{ratio}/{delay * 1e12:.0f} ps {len(restarts)} restarts: {', '.join(times)} ns")
             harness.note(f"{what}: {', '.join(times)}")
@@ -1195,3 +1195,65 @@ async def normalisation_scale_case(harness, figures):
 @cocotb.test()
 async def normalisation_scale(dut):
     await judge(dut, "normalisation_scale", normalisation_scale_case, 24)
+
+
+# G in use after a band walk
+
+BAND_RAMP_CYCLES = 4000
+BAND_WALK_LIMIT = 5000
+
+
+async def band_move_scale_case(harness, figures):
+    parameters = centred_bands({**PARAMETERS, "fine_bend": -0.22}, 1, band_fraction=0.75)
+    release, _ = await harness.cold_start(1, parameters=parameters)
+    check_lock_pin(harness, release)
+    plant = harness.plant
+    first = harness.records[-1]
+    gain, bend = plant.parameters["fine_gain"], plant.parameters["fine_bend"]
+
+    # Lower every band slowly, as a drift would, until the lock needs 100 codes past the top of the fine range.
+    # The lock pin is not judged on the drift, which the loop cannot follow once the fine code sits at the top
+    needed = fine_factor(FINE_CODES + 99, gain, bend) / fine_factor(first.fine, gain, bend)
+    step = needed ** (-1.0 / BAND_RAMP_CYCLES)
+    harness.note(f"locked at band {first.band} fine {first.fine}, lowering the bands by {100 * (1 - 1 / needed):.2f} %")
+    walked = None
+    ramp = harness.now
+    while walked is None and harness.now < ramp + BAND_WALK_LIMIT:
+        if harness.now < ramp + BAND_RAMP_CYCLES:
+            plant.parameters["band_hz"] = plant.parameters["band_hz"] * step
+        await harness.run()
+        if harness.records[-1].band != first.band:
+            walked = harness.now - 1
+    if walked is None:
+        raise AssertionError(f"no band walk within {BAND_WALK_LIMIT} cycles{harness.describe(ramp)}")
+    band = harness.records[walked].band
+    if band != first.band + 1:
+        raise AssertionError(f"the band walked from {first.band} to {band}, not up by one")
+
+    # Judge the lock after the walk and the G in use there
+    cycles = await harness.settle(walked, RELOCK_CYCLES, 1, "band walk")
+    check_lock_pin(harness, walked)
+    states = {state_name(record.status) for record in harness.records[walked:]}
+    if "NORMALISE" not in states:
+        raise AssertionError(f"G was not measured again after the walk (states {sorted(states)})")
+    after = [record for record in harness.normalisation if record["cycle"] > walked]
+    if not after:
+        raise AssertionError("no lock record after the band walk")
+    record = after[0]
+    true = plant.drift_steps(record["band"], record["fine"])
+    error = record["drift"] / 65536 / true - 1
+    kept = harness.normalisation[0]["drift"] / 65536 / true - 1
+    figures["drift_error_percent"] = 100 * error
+    figures["kept_drift_error_percent"] = 100 * kept
+    figures["lock_us"] = us(cycles)
+    if abs(error) > DRIFT_TOLERANCE:
+        raise AssertionError(f"G in use after the walk to band {record['band']} is {100 * error:+.1f} % off the "
+                             f"plant's local G at fine {record['fine']}")
+    return (f"walked from band {first.band} fine {first.fine} to {band} at fine {record['fine']} on a bend of "
+            f"-0.22, locked {us(cycles):.3f} us after the walk, G in use {100 * error:+.1f} % off the plant's local "
+            f"G, where the G of the first lock would be {100 * kept:+.1f} % off")
+
+
+@cocotb.test()
+async def band_move_scale(dut):
+    await judge(dut, "band_move_scale", band_move_scale_case, 26)

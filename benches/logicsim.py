@@ -43,6 +43,7 @@ CASES = (
     "random_sequence",
     "normalisation_scale",
     "restart_offsets",
+    "band_move_scale",
 )
 
 

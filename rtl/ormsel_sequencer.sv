@@ -16,6 +16,7 @@ module ormsel_sequencer
     parameter int         COLD_BUDGET      = 450,
     parameter int         RATIO_BUDGET     = 150,
     parameter int         STANDBY_BUDGET   = 45,
+    parameter int         BRING_BUDGET     = 15,
     parameter int         FINE_MARGIN      = 128
 ) (
     input  logic               clk,
@@ -679,9 +680,10 @@ module ormsel_sequencer
                 band_pending   <= 4'd8;
                 relock_budget  <= 10'(COLD_BUDGET);
               end else begin
+                // Allow a wake the bring-in that follows the restart of the divider
                 current       <= WAKE;
                 relock_budget <= 10'(ratio != ratio_now || resume_acquire ? WAIT_CYCLES + RATIO_BUDGET
-                                     : STANDBY_BUDGET);
+                                     : STANDBY_BUDGET + BRING_BUDGET);
               end
             end
 
@@ -744,6 +746,10 @@ module ormsel_sequencer
             relock_active <= 1'b0;
             step    <= '0;
           end else begin
+            // Measure G again at the new band once the loop is quiet, as after a ratio change
+            current         <= ACQUIRE;
+            phase           <= CLOSED;
+            recalibrate     <= 1'b1;
             preset_request  <= 1'b1;
             restart_request <= 1'b1;
             band_pending    <= walk_up ? band + 4'd1 : band - 4'd1;
