@@ -119,16 +119,31 @@ After reset_n is released, the logic starts the DCO and finds its band by itself
 |---|---|---|
 | START (0) | Bias on, fine code at mid-scale, div_sync. Leaves once a count of div_half shows the DCO running, else goes to NOBAND | 15 |
 | SEARCH (3) | M = 0. Binary search over the 16 bands with 48-cycle windows on both edges of div_half, then the nearest band and a fine preset from the residual count | 192 |
-| ACQUIRE (4) | Restarts the divider, brings the phase into the TDC span with extra or omitted moves, measures the drift over 4 open-loop cycles from unsaturated codes, presets the fine code and closes the loop in the high gear | 40 |
+| ACQUIRE (4) | Restarts the divider after the search and brings its phase into the TDC span (see Divider restart), measures the drift over 4 open-loop cycles from unsaturated codes, presets the fine code and closes the loop in the high gear | 40 |
 | NORMALISE (5) | Measures P, the DCO period in TDC steps (one move added at ratio 0, one left out at ratios 1 to 3), and G, the drift for one fine code, then sets the gains | 32 to 45 |
 | TRACK (1) | Normalised gains. The high gear (1.5 Kp, 2.25 Ki) ends after the first 16 codes without a saturated one | 60 |
 | NOBAND (6) | The target lies beyond the end bands plus the fine range. no_band is set and lock stays low. Retried every 2 us and on a ratio change | |
 | STANDBY (2) | Bias off, every code, gain and state kept | |
-| WAKE (7) | 15 cycles of bias wait after standby, then div_sync and TRACK in the high gear | 15 |
+| WAKE (7) | 15 cycles of bias wait after standby, then div_sync falls and the phase is brought in (in ACQUIRE) before TRACK in the high gear | 15 |
 
-A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, or lands within 128 codes of either end, the band moves by one or two and the fine code by the band step. The band step is computed before any move from the bank's relative step for the band and the measured G (register 3), so nothing has to be learned from an earlier relock. The divider keeps its old count until the preset reaches the DCO. Once the relock has settled, the normaliser measures G again at the new code and the gains are set from it, so the gains in use always come from the code where the loop locks. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. A standby entered during a relock resumes that relock on wake, with the budget of a ratio change. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk).
+A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, or lands within 128 codes of either end, the band moves by one or two and the fine code by the band step. The band step is computed before any move from the bank's relative step for the band and the measured G (register 3), so nothing has to be learned from an earlier relock. The divider keeps its old count until the preset reaches the DCO and then takes the new ratio without a restart, so the phase stays near zero. Once the relock has settled, the normaliser measures G again at the new code and the gains are set from it, so the gains in use always come from the code where the loop locks. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. A standby entered during a relock resumes that relock on wake, with the budget of a ratio change. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk), and G is measured again at the new code once the loop is quiet, as after a ratio change.
 
-Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below a bound of 75 ps of mean error, with fewer than four saturated codes, and once one full window has run on the gains in use. Both lock bounds are taken from the reference period in TDC steps (register 4), so they do not change with the ratio. Loss of lock is flagged in TRACK when that sum exceeds 200 ps of mean error or four of 16 codes saturate, and it clears when lock rises again. Lock and loss of lock are never high together. Lock falls on the edge at which standby is entered. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 45 after standby) also raises loss of lock, so that no failure is silent. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
+Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below a bound of 75 ps of mean error, with fewer than four saturated codes, and once one full window has run on the gains in use. Both lock bounds are taken from the reference period in TDC steps (register 4), so they do not change with the ratio. Loss of lock is flagged in TRACK when that sum exceeds 200 ps of mean error or four of 16 codes saturate, and it clears when lock rises again. Lock and loss of lock are never high together. Lock falls on the edge at which standby is entered. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 60 after standby, of which 15 cover the bring-in) also raises loss of lock, so that no failure is silent. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
+
+### Divider restart
+
+The logic restarts the divider with div_sync after the band search and on a wake from standby. The divider's first edge after the release comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing reference edge, because the front end's divide-by-4 runs free, so the phase starts 1.9 to 4.2 ns late. Before the loop closes, the logic brings it into the TDC span with single moves of M (one DCO period each, taken by the divider once per its own period). It moves blind by the part of the offset that every corner shares, then sweeps one period a cycle while the TDC reads saturated, judging each code before it is registered. The sweep stops on the first code inside the span, and the last move is kept or taken back, whichever leaves the phase nearer zero by the P in use. At ratio 0 the divider can only retard and at ratio 3 only advance, so there the phase goes to the next reference edge or the sweep waits one cycle after each move.
+
+| Ratio | Direction | Blind moves (M in each cycle from the release) | Phase left after them | Sweep | Last move after the release, worst in the logic bench (cycles) |
+|---|---|---|---|---|---|
+| 0 | Retard | 6 (3, 3, 3) | 2.1 ns early to 0.04 ns late | One move every second cycle | 15 |
+| 1 | Advance | 5 (0, 0, 0, 0, 0) | 0.02 to 2.1 ns late | One move a cycle | 17 |
+| 2 | Advance | 5 (0, 0, 1) | 0.04 to 2.0 ns late | One move a cycle | 10 |
+| 3 | Advance | 5 (0, 1) | 0.06 to 1.9 ns late | One move every second cycle | 16 |
+
+The worst cases at ratios 1 and 3 come from cold starts in which the search left a large drift, so the phase left the span again before the drift was measured and was swept once more.
+
+Each blind M is held over every cycle that can hold the middle of the divider period that takes it, so each move lands exactly once. A saturated code at the end of a relock or a drift step is swept in the same way from where it lies, without a restart, unless M cannot move that way, in which case the divider is restarted. A relock to a new ratio, a drift step and a band walk keep the divider running. With PRESET_TRACK = 1 the start from reset releases the divider straight into TRACK, because the benches that use it place the reference on the first div edge.
 
 ## Registers
 
@@ -145,7 +160,7 @@ reg_data is combinational from reference-domain registers.
 | 2 | [9:0] | Fine code |
 | 3 | [9:0] | Band step up from the band in use, in fine codes, from the bank's relative step and the measured G |
 | 4 | [12:0] | Reference period in TDC steps (P times 16 + ratio at the ratio where P was measured) |
-| 5 | [15:0] | G in use, TDC steps a reference cycle for one fine code, unsigned Q0.16, measured again after every ratio change |
+| 5 | [15:0] | G in use, TDC steps a reference cycle for one fine code, unsigned Q0.16, measured again after every ratio change and band walk |
 | 6 | [7:0], [15:8] | Kp mantissa, Ki mantissa (normal gear) |
 | 7 | [6:0], [7], [8] | Count of ones of the last TDC code, its sign, saturated |
 | 8 | [15:0] | Signed sum of the error over the last 16 codes |
