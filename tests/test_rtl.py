@@ -18,6 +18,7 @@ UNIT_SOURCES = {
     "tb_band_search": ["ormsel_sync.sv", "ormsel_band_search.sv"],
     "tb_lock_detect": ["ormsel_lock_detect.sv"],
     "tb_normaliser": ["ormsel_arithmetic.sv", "ormsel_divider.sv", "ormsel_normaliser.sv"],
+    "tb_bring_in": ["ormsel_bring_in.sv"],
 }
 
 
@@ -166,6 +167,12 @@ MUTATIONS = {
     "phase move reversed": ("tb_logic", "ormsel_bring_in.sv",
                             "assign forward_m = ahead_now ? ratio - 2'd1 : ratio + 2'd1;",
                             "assign forward_m = ahead_now ? ratio + 2'd1 : ratio - 2'd1;"),
+    "take-back by the far side": ("tb_bring_in", "ormsel_bring_in.sv",
+                                  "else if (!past_half && flight_now) m_next = back_m;",
+                                  "else if (past_half && flight_now) m_next = back_m;"),
+    "blind schedule of ratio 2 short": ("tb_bring_in", "ormsel_bring_in.sv",
+                                        "blind_m = blind_index < 3'd2 ? 2'd0 : 2'd1;",
+                                        "blind_m = blind_index < 3'd1 ? 2'd0 : 2'd1;"),
     "time-out budget doubled": ("tb_logic", "ormsel_sequencer.sv",
                                 "parameter int         COLD_BUDGET      = 450,",
                                 "parameter int         COLD_BUDGET      = 900,"),
