@@ -16,8 +16,7 @@ module ormsel_bring_in #(
     output logic              active,
     output logic [1:0]        m_next,
     output logic              done,
-    output logic              failed,
-    output logic [5:0]        cycles
+    output logic              failed
 );
 
   typedef enum logic [1:0] {
@@ -43,11 +42,12 @@ module ormsel_bring_in #(
   logic signed [8:0] approach;
   logic              past_half;
   logic              take_blind;
+  logic [5:0]        cycles;
 
   // Lay out the blind moves after a restart
   // The first div edge comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing edge, so
   // the divider advances by 5 periods (retards by 6 at ratio 0, towards the next reference edge)
-  // without passing the nearest edge. Each m is held over the cycles that may hold the middle of
+  // without passing the nearest edge. Each M is held over the cycles that may hold the middle of
   // the divider period that takes it, so every move lands exactly once.
   assign blind_index = phase == IDLE ? 3'd0 : index;
 

@@ -246,8 +246,7 @@ module ormsel_sequencer
       .active       (bring_active),
       .m_next       (bring_m),
       .done         (bring_done),
-      .failed       (bring_failed),
-      .cycles       ()
+      .failed       (bring_failed)
   );
 
   // Drive the divider ratio

@@ -18,7 +18,6 @@ module tb_bring_in;
   logic [1:0]        m_next;
   logic              done;
   logic              failed;
-  logic [5:0]        cycles;
   int                failures = 0;
 
   ormsel_bring_in dut (.*);
