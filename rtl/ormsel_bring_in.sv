@@ -1,7 +1,7 @@
 // Divider phase bring-in
 
 module ormsel_bring_in #(
-    parameter int LIMIT_CYCLES = 48
+    parameter int LIMIT_CYCLES = 32
 ) (
     input  logic              clk,
     input  logic              reset_n,
@@ -43,6 +43,9 @@ module ormsel_bring_in #(
   logic              past_half;
   logic              take_blind;
   logic [5:0]        cycles;
+  logic              near_seen;
+  logic              near_side;
+  logic              jumped;
 
   // Lay out the blind moves after a restart
   // The first div edge comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing edge, so
@@ -74,12 +77,20 @@ module ormsel_bring_in #(
   assign deciding   = (phase == IDLE && start && !blind) || (phase == SWEEP && !(one_way && in_flight));
   assign take_blind = (phase == IDLE && start && blind) || phase == BLIND;
 
+  // Stop when a drift carries the phase over the span between two codes
+  // A saturated code on the far side after one on the near side means the span was passed, unlike
+  // the turn at half a reference period, which a retard from a late phase meets first.
+  assign near_side = saturated_now && ((error_now > 0) == ahead_now);
+  assign jumped    = phase == SWEEP && near_seen && saturated_now && !near_side;
+
   // Drive M while the bring-in runs
   always_comb begin
     m_next = ratio;
     if (take_blind) begin
       if (phase == IDLE || index < blind_length) m_next = blind_m;
       else if (!one_way) m_next = forward_m;
+    end else if (jumped) begin
+      if (flight_now && !one_way) m_next = back_m;
     end else if (deciding) begin
       if (saturated_now) m_next = forward_m;
       else if (past_half && !flight_now) m_next = forward_m;
@@ -97,6 +108,7 @@ module ormsel_bring_in #(
       index       <= '0;
       ahead       <= 1'b0;
       in_flight   <= 1'b0;
+      near_seen   <= 1'b0;
       finish_wait <= '0;
       failed      <= 1'b0;
       cycles      <= '0;
@@ -112,6 +124,7 @@ module ormsel_bring_in #(
             failed    <= 1'b0;
             index     <= 3'd1;
             in_flight <= 1'b0;
+            near_seen <= !blind && near_side;
             if (blind) begin
               phase <= BLIND;
             end else if (saturated_now) begin
@@ -129,11 +142,12 @@ module ormsel_bring_in #(
             phase     <= SWEEP;
             in_flight <= !one_way;
           end
-        SWEEP:
-          if (cycles == 6'(LIMIT_CYCLES)) begin
-            // Give up and let the loop close on the saturated code
+        SWEEP: begin
+          if (near_side) near_seen <= 1'b1;
+          if (cycles == 6'(LIMIT_CYCLES) || jumped) begin
+            // Give up and leave the phase to the drift measurement or the loop
             phase       <= FINISH;
-            finish_wait <= 2'd1;
+            finish_wait <= m_next != ratio ? 2'd1 : 2'd0;
             failed      <= 1'b1;
           end else if (one_way && in_flight) begin
             in_flight <= 1'b0;
@@ -144,6 +158,7 @@ module ormsel_bring_in #(
             phase       <= FINISH;
             finish_wait <= m_next != ratio ? 2'd1 : 2'd0;
           end
+        end
         default:
           if (finish_wait != 2'd0) finish_wait <= finish_wait - 2'd1;
           else phase <= IDLE;

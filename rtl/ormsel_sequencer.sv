@@ -530,7 +530,9 @@ module ormsel_sequencer
                   restart_request <= 1'b1;
                   if (!calibrate && !recalibrate) current <= TRACK;
                 end else if (bring_done) begin
+                  // After a bring-in that gave up, measure the drift or close without another
                   phase <= PHASE;
+                  if (bring_failed) tries <= 2'(PHASE_TRIES);
                 end
 
               // Bring a saturated phase in, or measure the drift, or close
