@@ -42,6 +42,8 @@ CASES = (
     "standby_in_relock",
     "random_sequence",
     "normalisation_scale",
+    "restart_offsets",
+    "band_move_scale",
 )
 
 
