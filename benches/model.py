@@ -49,7 +49,7 @@ COLD_START_CASES = ("cold_start_ratio0", "cold_start_ratio1", "cold_start_ratio2
 RELOCK_CASE = "ratio_steps"
 STANDBY_CASE = "standby_kept_codes"
 PLANT_KEYS = ("ref_hz", "band_hz", "fine_gain", "fine_bend", "tdc_step_s", "tdc_offset_s", "tdc_taps", "dco_jitter_s",
-              "ref_jitter_s", "bias_wake_cycles")
+              "ref_jitter_s", "bias_wake_cycles", "restart_delay_s")
 NORMALISATION_KEYS = ("cycle", "ratio", "band", "fine", "drift", "period_steps")
 
 
@@ -348,14 +348,6 @@ def normalisation_scales(results, parameters, cases):
     return found
 
 
-def bridge_restart_delay(parameters):
-    """The restart delay for the logic's plant, once model/plant.py takes it."""
-    if "restart_delay_s" in plantmodel.SCALARS:
-        return {"restart_delay_s": parameters["restart_delay_s"]}
-    log("the plant does not take restart_delay_s yet, so the logic runs without it")
-    return {}
-
-
 def time_figures(folder, parameters):
     """Cold start, relock and standby relock from the RTL around the plant, and the normalisation scales."""
     try:
@@ -366,7 +358,6 @@ def time_figures(folder, parameters):
     walks = [case for case in getattr(logicsim, "CASES", ()) if "walk" in case]
     cases = list(COLD_START_CASES) + [RELOCK_CASE, STANDBY_CASE] + walks
     plant = {key: parameters[key] for key in PLANT_KEYS}
-    plant |= bridge_restart_delay(parameters)
     try:
         results = logicsim.run(Path(folder) / "logic", plant, cases, rtl_parameters=rtl, seed=1)
     except Exception as error:

@@ -22,7 +22,7 @@ Q16 = 1 << 16
 
 PLANT = {"ref_hz": 150e6, "band_hz": [2.4e9 * 1.02**band for band in range(16)], "fine_gain": 1e-4, "fine_bend": 0.0,
          "tdc_step_s": 1e-11, "tdc_offset_s": 0.0, "tdc_taps": 64, "dco_jitter_s": 1e-12, "ref_jitter_s": 1e-12,
-         "bias_wake_cycles": 9}
+         "bias_wake_cycles": 9, "restart_delay_s": 605e-12}
 
 
 def plant_drift(band=3, fine=512):
@@ -180,15 +180,6 @@ def test_garbled_normalisation_records_fail(change):
         records = []
     with pytest.raises(BenchError):
         bench.normalisation_scales({"case": {"normalisation": records}}, PLANT, ["case"])
-
-
-def test_restart_delay_goes_to_the_plant_only_when_it_takes_it(monkeypatch, capsys):
-    parameters = dict(PLANT, restart_delay_s=605e-12)
-    monkeypatch.setattr(model.plant, "SCALARS", model.plant.SCALARS + ("restart_delay_s",))
-    assert bench.bridge_restart_delay(parameters) == {"restart_delay_s": 605e-12}
-    monkeypatch.setattr(model.plant, "SCALARS", tuple(key for key in model.plant.SCALARS if key != "restart_delay_s"))
-    assert bench.bridge_restart_delay(parameters) == {}
-    assert "does not take restart_delay_s" in capsys.readouterr().out
 
 
 def test_gains_match_the_logic_in_q16():
