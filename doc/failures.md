@@ -42,6 +42,12 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Lock judged on the old gains.** Lock could rise while the gain dividers were still working on a new G. Lock now waits for one 16-cycle window on the new gains, which adds about 34 cycles to a cold start (2.27 us worst on the design plant against 1.83 us before).
 - **Lock bounds from the cold-start ratio.** The lock and loss-of-lock bounds were 0.18 P N and 0.48 P N with P measured at the cold-start ratio, so after a change from 0 to 3 lock was judged at 89 ps instead of 75 ps, and at ss_hot the model's lock flag rose at a true mean error of 89.7 ps. The normaliser keeps the reference period in TDC steps, which does not depend on the ratio, and both bounds come from it (register 4).
 - **G from a distant code.** G was measured once at the cold-start code and used after ratio changes up to 560 codes away, where the fine gain differs by up to 13 %. It is measured again after every ratio relock, from the code where the loop settles, and the case normalisation_scale (bend -0.22) finds the G in use within 2 % of the plant's local G at every lock. G is not yet measured again after a band walk.
+- **Restart offset.** Every restart assumed that the divider's first edge came within half a DCO cycle of the reference edge, while on transistors it comes 2.4 to 3.0 ns late. The divider now keeps running through ratio changes, drift steps and band walks, and after the restarts that remain (after the band search, on a wake, and at ratio 0 or 3 where a drift step cannot be swept from where it lies) a bring-in block moves M blind by the part of the offset that every corner shares and then sweeps one DCO cycle at a time while the TDC reads saturated.
+- **Lost moves.** A move held for one reference cycle in which no divider period took M was lost, so the sweep never ended. Each blind M is held over every cycle that can hold the middle of the divider period that takes it, and sweep moves are made only near the span, where each cycle holds exactly one.
+- **Stale blind index.** The first blind M came from the previous bring-in's index, so ratio 3 advanced 4 periods instead of 5 and random_sequence missed its lock pin. The index is 0 while the block is idle.
+- **Wake time-out.** The 45-cycle standby time-out raised loss of lock at cycle 49 on wakes at ratio 0. Wakes get 15 more cycles for the bring-in.
+- **Sweep carried over the span.** With a large drift a sweep skipped the span and went round the period, and random_sequence failed on an ss_hot plant. A saturated code on the far side after one on the near side ends the sweep.
+- **G after a band walk.** G was not measured again after a walk, where with a bend of -0.22 the G from before it was 7.7 % off. A walk now starts the same drift-only normalisation as a ratio change, and the case band_move_scale finds the G in use 1.3 % from the plant's local G.
 
 ## TDC
 
@@ -146,7 +152,7 @@ Each failure met while the design was built, with its cause and the fix that was
 
 - **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
 - **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
-- **Divider restart taken as immediate (open).** The plant restarted the divider within half a DCO cycle of the reference edge. On transistors, with the kit flip-flop releasing div_sync, the first div edge comes a fixed 427 ps (ff_cold) to 872 ps (ss_hot) plus 4 to 8 DCO cycles of the free-running divide-by-4 after the releasing edge, 2.4 to 3.0 ns in all, far outside the TDC span. The model bench now measures it at every corner, but the plant does not take it yet, because the logic has no working bring-in. A bring-in was tried that advances the divider blind by five DCO periods after the release, sweeps one period a cycle while the TDC saturates and takes back the moves still in flight. With the offset in the plant it passed 18 of the logic bench's 24 cases. The standby relock took 280 ns on standby_kept_codes, but one wake phase of standby_wake_phases locked a cycle after its 45-cycle budget. At ratio 0 the divider can only retard, so a bring-in must cross half a reference period, and a move made in a reference cycle in which no divider period latches M is lost, so the sweep never ended in random_sequence. Relocks to ratio 3 slipped a cycle on two plants for a cause that was not found. The bring-in was not kept, and the offset stands in signoff/pending (restart_offset). A divide-by-4 reset by div_sync, which would make the restart a fixed delay that the release can be retimed for, is the alternative to weigh against a faster bring-in.
+- **Divider restart taken as immediate.** The plant restarted the divider within half a DCO cycle of the reference edge. On transistors, with the kit flip-flop releasing div_sync, the first div edge comes a fixed 427 ps (ff_cold) to 872 ps (ss_hot) plus 4 to 8 DCO cycles of the free-running divide-by-4 after the releasing edge, 2.4 to 3.0 ns in all, far outside the TDC span. The model bench now measures it at every corner, but the plant does not take it yet, because the logic has no working bring-in. A bring-in was tried that advances the divider blind by five DCO periods after the release, sweeps one period a cycle while the TDC saturates and takes back the moves still in flight. With the offset in the plant it passed 18 of the logic bench's 24 cases. The standby relock took 280 ns on standby_kept_codes, but one wake phase of standby_wake_phases locked a cycle after its 45-cycle budget. At ratio 0 the divider can only retard, so a bring-in must cross half a reference period, and a move made in a reference cycle in which no divider period latches M is lost, so the sweep never ended in random_sequence. Relocks to ratio 3 slipped a cycle on two plants for a cause that was not found. The bring-in was not kept, and the offset stands in signoff/pending (restart_offset). A divide-by-4 reset by div_sync, which would make the restart a fixed delay that the release can be retimed for, is the alternative to weigh against a faster bring-in. The bring-in that replaced it is described under Logic.
 
 ## Benches and CI
 
