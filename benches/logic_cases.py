@@ -690,6 +690,32 @@ async def standby_kept_codes(dut):
     await judge(dut, "standby_kept_codes", standby_kept_case, 11)
 
 
+async def standby_every_ratio_case(harness, figures):
+    await harness.cold_start(0)
+    times = []
+    for ratio in range(4):
+        if ratio != harness.ratio:
+            await relock(harness, ratio, what=f"change to ratio {ratio}")
+        entered = await enter_standby(harness, 100)
+        held = [record for record in harness.records[entered:] if record.bias_standby]
+        kept = (held[0].band, held[0].fine)
+        if any((record.band, record.fine) != kept for record in held):
+            raise AssertionError(f"ratio {ratio}: band or fine code changed while bias_standby was asserted")
+        released = await harness.change(standby=0)
+        if (harness.records[released].band, harness.records[released].fine) != kept:
+            raise AssertionError(f"ratio {ratio}: codes not kept at standby exit")
+        cycles = await harness.settle(released, STANDBY_RELOCK_CYCLES, ratio, f"standby exit at ratio {ratio}")
+        harness.check_no_loss(entered)
+        times.append(cycles * PERIOD_S * 1e9)
+    figures["standby_relock_ns"] = max(times)
+    return "relocked after standby release at ratios 0 to 3 in " + ", ".join(f"{time:.0f}" for time in times) + " ns"
+
+
+@cocotb.test()
+async def standby_every_ratio(dut):
+    await judge(dut, "standby_every_ratio", standby_every_ratio_case, 28)
+
+
 async def standby_ratio_case(harness, figures):
     await harness.cold_start(1)
     entered = await enter_standby(harness, 30)
@@ -1203,9 +1229,9 @@ BAND_RAMP_CYCLES = 4000
 BAND_WALK_LIMIT = 5000
 
 
-async def band_move_scale_case(harness, figures):
-    parameters = centred_bands({**PARAMETERS, "fine_bend": -0.22}, 1, band_fraction=0.75)
-    release, _ = await harness.cold_start(1, parameters=parameters)
+async def walk_band(harness, figures, parameters, ratio, what):
+    """Lock, lower every band slowly until the fine code runs off the top, and judge the walk and the lock after it."""
+    release, _ = await harness.cold_start(ratio, parameters=parameters)
     check_lock_pin(harness, release)
     plant = harness.plant
     first = harness.records[-1]
@@ -1231,7 +1257,7 @@ async def band_move_scale_case(harness, figures):
         raise AssertionError(f"the band walked from {first.band} to {band}, not up by one")
 
     # Judge the lock after the walk and the G in use there
-    cycles = await harness.settle(walked, RELOCK_CYCLES, 1, "band walk")
+    cycles = await harness.settle(walked, RELOCK_CYCLES, ratio, "band walk")
     check_lock_pin(harness, walked)
     states = {state_name(record.status) for record in harness.records[walked:]}
     if "NORMALISE" not in states:
@@ -1249,11 +1275,124 @@ async def band_move_scale_case(harness, figures):
     if abs(error) > DRIFT_TOLERANCE:
         raise AssertionError(f"G in use after the walk to band {record['band']} is {100 * error:+.1f} % off the "
                              f"plant's local G at fine {record['fine']}")
-    return (f"walked from band {first.band} fine {first.fine} to {band} at fine {record['fine']} on a bend of "
-            f"-0.22, locked {us(cycles):.3f} us after the walk, G in use {100 * error:+.1f} % off the plant's local "
-            f"G, where the G of the first lock would be {100 * kept:+.1f} % off")
+    return (f"walked from band {first.band} fine {first.fine} to {band} at fine {record['fine']} {what}, locked "
+            f"{us(cycles):.3f} us after the walk, G in use {100 * error:+.1f} % off the plant's local G, where the "
+            f"G of the first lock would be {100 * kept:+.1f} % off")
+
+
+async def band_move_scale_case(harness, figures):
+    parameters = centred_bands({**PARAMETERS, "fine_bend": -0.22}, 1, band_fraction=0.75)
+    return await walk_band(harness, figures, parameters, 1, "on a bend of -0.22")
 
 
 @cocotb.test()
 async def band_move_scale(dut):
     await judge(dut, "band_move_scale", band_move_scale_case, 26)
+
+
+async def band_walk_case(harness, figures):
+    bend = harness.parameters["fine_bend"]
+    return await walk_band(harness, figures, harness.parameters, 1, f"on the plant's own bend of {bend:+.3f}")
+
+
+@cocotb.test()
+async def band_walk(dut):
+    await judge(dut, "band_walk", band_walk_case, 27)
+
+
+# Fast TDC and high G on plants like the corners
+
+# Plants like the corners', from the model bench's figures at each corner rounded (approximate): the bands in GHz,
+# the fine gain, fine bend, TDC step and offset, restart delay, bias wake in cycles and DCO jitter
+CORNER_FIGURES = {
+    "ff_cold": {
+        "band_ghz": (2.3749, 2.4581, 2.5463, 2.6402, 2.7400, 2.8466, 2.9604, 3.0824, 3.2132, 3.3540, 3.5059, 3.6702,
+                     3.8484, 4.0424, 4.2543, 4.4867),
+        "fine_gain": 9.78e-5, "fine_bend": -0.156, "tdc_step_s": 7.58e-12, "tdc_offset_s": -1.1e-12,
+        "restart_delay_s": 427e-12, "bias_wake_cycles": 12, "dco_jitter_s": 1.29e-12,
+    },
+    "ss_hot": {
+        "band_ghz": (1.5703, 1.6242, 1.6814, 1.7421, 1.8066, 1.8754, 1.9487, 2.0270, 2.1110, 2.2012, 2.2982, 2.4029,
+                     2.5162, 2.6393, 2.7732, 2.9196),
+        "fine_gain": 9.81e-5, "fine_bend": -0.180, "tdc_step_s": 14.5e-12, "tdc_offset_s": -15.9e-12,
+        "restart_delay_s": 872e-12, "bias_wake_cycles": 12, "dco_jitter_s": 1.42e-12,
+    },
+}
+
+
+def corner_parameters(corner):
+    """A plant like the corner's (approximate), with a reference jitter of 1 ps."""
+    figures = dict(CORNER_FIGURES[corner])
+    bands = [value * 1e9 for value in figures.pop("band_ghz")]
+    return {**PARAMETERS, **figures, "band_hz": bands, "ref_jitter_s": 1e-12}
+
+
+async def fast_cold_starts(harness, parameters, ratio):
+    worst = 0
+    for phase in range(4):
+        _, cycles = await harness.cold_start(ratio, parameters=parameters, divider_count=4 * phase + 0.5)
+        await check_normalised(harness, ratio)
+        worst = max(worst, cycles)
+    return worst
+
+
+async def fast_band_steps(harness, parameters):
+    release, worst = await harness.cold_start(0, parameters=parameters)
+    for ratio in (1, 3):
+        worst = max(worst, await relock(harness, ratio, what=f"change to ratio {ratio}"))
+        check_count(harness, ratio, f"change to ratio {ratio}")
+    check_lock_pin(harness, release)
+    return worst
+
+
+async def fast_ratio_in_standby(harness, parameters):
+    release, _ = await harness.cold_start(1, parameters=parameters)
+    worst = 0
+    for wake, ratio in enumerate((3, 1, 3)):
+        what = f"ratio {harness.ratio} to {ratio} in standby"
+        entered = await enter_standby(harness, 20 + 20 * wake)
+        await harness.change(ratio=ratio)
+        await harness.run(5 + 12 * wake)
+        released = await harness.change(standby=0)
+        cycles = await harness.settle(released, SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES, ratio, what)
+        harness.check_no_loss(entered)
+        check_lock_pin(harness, release)
+        check_count(harness, ratio, what)
+        worst = max(worst, cycles)
+    return worst
+
+
+async def fast_tdc_corners_case(harness, figures):
+    ff_fast = drift_spread(corner_parameters("ff_cold"), 1.9, 7.0e-12)
+    ss_fast = drift_spread(corner_parameters("ss_hot"), 1.9, 7.0e-12)
+    runs = (
+        ("ff_cold, G 1.9, cold starts at ratio 0", partial(fast_cold_starts, parameters=ff_fast, ratio=0)),
+        ("ff_cold, G 1.9, cold starts at ratio 1", partial(fast_cold_starts, parameters=ff_fast, ratio=1)),
+        ("ff_cold, G 1.9, ratio 0 to 1 to 3", partial(fast_band_steps, parameters=ff_fast)),
+        ("ff_cold, G 1.9, ratio 1 to 3 to 1 to 3 in standby",
+         partial(fast_ratio_in_standby, parameters=ff_fast)),
+        ("ss_hot, G 1.9, cold starts at ratio 0", partial(fast_cold_starts, parameters=ss_fast, ratio=0)),
+        ("ss_hot, G 1.9, cold starts at ratio 1", partial(fast_cold_starts, parameters=ss_fast, ratio=1)),
+    )
+    notes = []
+    misses = []
+    worst = 0
+    for what, run in runs:
+        harness.note(f"fast TDC on a corner plant: {what}")
+        try:
+            cycles = await run(harness)
+        except AssertionError as failure:
+            misses.append(f"{what}: {failure}")
+            continue
+        worst = max(worst, cycles)
+        notes.append(f"{what} {us(cycles):.3f} us")
+    figures["lock_us"] = us(worst)
+    figures["misses"] = len(misses)
+    if misses:
+        raise AssertionError(f"{len(misses)} of {len(runs)} runs missed: " + "; ".join(misses))
+    return "7 ps TDC steps on plants like the corners (approximate): " + "; ".join(notes)
+
+
+@cocotb.test()
+async def fast_tdc_corners(dut):
+    await judge(dut, "fast_tdc_corners", fast_tdc_corners_case, 29)

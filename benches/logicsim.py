@@ -44,6 +44,9 @@ CASES = (
     "normalisation_scale",
     "restart_offsets",
     "band_move_scale",
+    "band_walk",
+    "standby_every_ratio",
+    "fast_tdc_corners",
 )
 
 

@@ -158,6 +158,8 @@ module ormsel_sequencer
   logic               phase_reachable;
   logic               wake_release;
   logic [1:0]         drift_tries;
+  logic signed [7:0]  bound_last;
+  logic               bound_reversed;
   logic               drift_taken;
   logic signed [7:0]  drift_bound;
   logic [4:0][6:0]    codes;
@@ -214,6 +216,11 @@ module ormsel_sequencer
   endfunction
 
   assign drift_bound = least_drift(codes[0], codes[1], codes_saturated[0]);
+
+  // Step back by half the last bound when it carried the drift past zero
+  // A saturated first code is taken as 24 steps, which can be twice the true drift on a fine TDC
+  // step, and a second full step would only return to the code before it.
+  assign bound_reversed = bound_last != 8'sd0 && (bound_last < 0) != (drift_bound < 0);
 
   // Bring the divider's phase into the TDC span
   // After a restart the bring-in moves blind and then sweeps. A saturated code without a restart
@@ -331,6 +338,7 @@ module ormsel_sequencer
       normalise_fine  <= '0;
       tries           <= '0;
       drift_tries     <= '0;
+      bound_last      <= '0;
       drift_taken     <= 1'b0;
       codes           <= '0;
       codes_saturated <= '1;
@@ -513,6 +521,7 @@ module ormsel_sequencer
                   if (origin == FROM_SEARCH || origin == FROM_RATIO) begin
                     no_band     <= 1'b0;
                     drift_tries <= '0;
+                    bound_last  <= '0;
                   end
                 end
 
@@ -570,6 +579,7 @@ module ormsel_sequencer
                   phase         <= MULTIPLY;
                   origin        <= FROM_DRIFT;
                   operand       <= pair_difference;
+                  bound_last    <= '0;
                   multiplier    <= codes_per_step;
                   product_shift <= 4'd8 + 4'(pair_log2);
                   base          <= integral_code;
@@ -581,7 +591,8 @@ module ormsel_sequencer
                   // that gain would be stepped past its target, so the step is halved there.
                   phase         <= MULTIPLY;
                   origin        <= FROM_BOUND;
-                  operand       <= drift_bound;
+                  operand       <= bound_reversed ? -(bound_last >>> 1) : drift_bound;
+                  bound_last    <= bound_reversed ? -(bound_last >>> 1) : drift_bound;
                   multiplier    <= codes_per_step;
                   product_shift <= calibrate ? 4'd9 : 4'd8;
                   base          <= integral_code;
@@ -716,6 +727,7 @@ module ormsel_sequencer
                 if (resume_preset) phase <= MULTIPLY;
                 else phase <= SYNC;
                 drift_tries  <= '0;
+                bound_last   <= '0;
               end else if (take_ratio) begin
                 // Track from the preset codes, the bench having placed the reference on the div edge
                 current         <= TRACK;
@@ -781,8 +793,9 @@ module ormsel_sequencer
   // Withhold lock while the integrator sits at an end, because a band walk may follow
   assign lock_allowed = current == TRACK && !at_top && !at_bottom;
 
-  // Forget the held saturation direction on a preset and over a divider restart, where the TDC
-  // reads full scale without meaning
-  assign clear_saturation = preset || !codes_valid;
+  // Forget the held saturation direction on a preset, over a divider restart, where the TDC reads
+  // full scale without meaning, and while the bring-in moves the divider, because one move of a DCO
+  // period can carry the phase across the whole span on a fine TDC step
+  assign clear_saturation = preset || !codes_valid || bring_active;
 
 endmodule
