@@ -1329,9 +1329,10 @@ def corner_parameters(corner):
 
 async def fast_cold_starts(harness, parameters, ratio):
     worst = 0
-    for phase in range(4):
-        _, cycles = await harness.cold_start(ratio, parameters=parameters, divider_count=4 * phase + 0.5)
+    for phase in range(8):
+        _, cycles = await harness.cold_start(ratio, parameters=parameters, divider_count=2 * phase + 0.5)
         await check_normalised(harness, ratio)
+        harness.note(f"start phase {phase}: locked in {us(cycles):.3f} us")
         worst = max(worst, cycles)
     return worst
 
@@ -1348,11 +1349,11 @@ async def fast_band_steps(harness, parameters):
 async def fast_ratio_in_standby(harness, parameters):
     release, _ = await harness.cold_start(1, parameters=parameters)
     worst = 0
-    for wake, ratio in enumerate((3, 1, 3)):
+    for wake, ratio in enumerate((3, 1, 3, 1, 3, 1, 3)):
         what = f"ratio {harness.ratio} to {ratio} in standby"
-        entered = await enter_standby(harness, 20 + 20 * wake)
+        entered = await enter_standby(harness, 20 + 7 * wake)
         await harness.change(ratio=ratio)
-        await harness.run(5 + 12 * wake)
+        await harness.run(5 + 4 * wake)
         released = await harness.change(standby=0)
         cycles = await harness.settle(released, SYNC_CYCLES + BIAS_WAIT_CYCLES + RELOCK_CYCLES, ratio, what)
         harness.check_no_loss(entered)
