@@ -222,3 +222,17 @@ def test_divider_count_is_the_mean_frequency_over_the_reference():
         divider_count([], REF)
     with pytest.raises(LogicSimError):
         divider_count([float("nan")], REF)
+
+
+def test_every_listed_case_has_one_test():
+    source = (ROOT / "benches" / "logic_cases.py").read_text()
+    for case in logicsim.CASES:
+        print(f"case {case}")
+        assert source.count(f"@cocotb.test()\nasync def {case}(dut):") == 1, case
+        assert f'judge(dut, "{case}",' in source, case
+    assert len(set(logicsim.CASES)) == len(logicsim.CASES)
+
+
+def test_model_bench_cases_are_listed():
+    assert "standby_every_ratio" in logicsim.CASES
+    assert [case for case in logicsim.CASES if "walk" in case] == ["band_walk"]
