@@ -145,6 +145,8 @@ The worst cases at ratios 1 and 3 come from cold starts in which the search left
 
 Each blind M is held over every cycle that can hold the middle of the divider period that takes it, so each move lands exactly once. A saturated code at the end of a relock or a drift step is swept in the same way from where it lies, without a restart, unless M cannot move that way, in which case the divider is restarted. A relock to a new ratio, a drift step and a band walk keep the divider running. With PRESET_TRACK = 1 the start from reset releases the divider straight into TRACK, because the benches that use it place the reference on the first div edge.
 
+When the phase leaves the TDC span within a cycle of the drift measurement, the drift is bounded from the last code inside the span, or taken as 24 steps if none was read, and the fine code is stepped by that bound. If the next measurement finds the drift reversed, the step went past the target, and the fine code is stepped back by half the last step. While the bring-in runs, a saturated code takes its direction from the TDC's sign bit on every edge. Outside the bring-in the direction of the first saturated code is held, so that a cycle slip never reverses a correction. With a fine TDC step, one move of a DCO period can carry the phase across the whole span, and a held direction would then point the drift step the wrong way.
+
 ## Registers
 
 reg_data is combinational from reference-domain registers.
