@@ -47,7 +47,7 @@ JITTER_SEED = 11
 
 COLD_START_CASES = ("cold_start_ratio0", "cold_start_ratio1", "cold_start_ratio2", "cold_start_ratio3")
 RELOCK_CASE = "ratio_steps"
-STANDBY_CASE = "standby_kept_codes"
+STANDBY_CASE = "standby_every_ratio"
 PLANT_KEYS = ("ref_hz", "band_hz", "fine_gain", "fine_bend", "tdc_step_s", "tdc_offset_s", "tdc_taps", "dco_jitter_s",
               "ref_jitter_s", "bias_wake_cycles", "restart_delay_s")
 NORMALISATION_KEYS = ("cycle", "ratio", "band", "fine", "drift", "period_steps")

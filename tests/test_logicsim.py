@@ -236,3 +236,30 @@ def test_every_listed_case_has_one_test():
 def test_model_bench_cases_are_listed():
     assert "standby_every_ratio" in logicsim.CASES
     assert [case for case in logicsim.CASES if "walk" in case] == ["band_walk"]
+
+
+def fake_results(failing):
+    """A verdict for every case, passed unless named in failing."""
+    results = {case: {"passed": case not in failing, "message": "", "figures": {}, "normalisation": [],
+                      "reported": True} for case in logicsim.CASES}
+    results["reset_every_state"]["figures"]["unknown_outputs"] = 0
+    return results
+
+
+@pytest.mark.parametrize("failing, expected", [((), 0), (("fast_tdc_corners",), 0), (("registers",), 1),
+                                               (("registers", "fast_tdc_corners"), 1)])
+def test_listed_misses_are_not_counted_as_failures(tmp_path, monkeypatch, capsys, failing, expected):
+    print(f"failed cases {failing or 'none'} give {expected} failures")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
+    monkeypatch.setattr(logicsim, "run", lambda *args, **kwargs: fake_results(failing))
+    assert logic.main() == 0
+    out = capsys.readouterr().out
+    assert f"failures = {expected}" in out
+    assert f"cases_passed = {len(logicsim.CASES) - len(failing)}" in out
+    assert "listed miss fast_tdc_corners " + ("missed" if "fast_tdc_corners" in failing else "passed") in out
+
+
+def test_every_listed_miss_is_a_case_with_a_reason():
+    for case, reason in logicsim.LISTED_MISSES.items():
+        assert case in logicsim.CASES and len(reason) > 40, case
