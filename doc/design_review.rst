@@ -269,8 +269,9 @@ the clean-clone CI run that the README's results table names.
      - Rows bandwidth, phase_margin, gear_phase_margin and jitter at every corner. Measured bends -0.11 to
        -0.18, measured scales 0.92 to 1.07, so the design errors stay the worst. Logic case
        normalisation_scale (bend -0.22, G in use within 2 % of the local G), and the model test of a G
-       read 10 % low used where the gain is 8.5 % higher (scale 1.206, bandwidth above 6 MHz). G after a
-       band walk is not measured again (``signoff/pending``, band_walk_gain).
+       read 10 % low used where the gain is 8.5 % higher (scale 1.206, bandwidth above 6 MHz). G is also
+       measured again after a band walk: logic cases band_move_scale (bend -0.22, G 1.3 % from the local
+       G) and band_walk, which the model bench runs on each corner's plant and whose lock adds its scale.
    * - 2
      - The comparison of the model with the loop used a 50 % band, which is a rise time, compared
        overshoots in points of the step, and ran on the model's own fitted DCO.
@@ -296,9 +297,15 @@ the clean-clone CI run that the README's results table names.
        transistor divider's first edge comes 2.4 to 3.0 ns after the release.
      - serious
      - The model bench measures the restart at every corner on transistors: 427 ps (ff_cold), 607 ps (tt),
-       856 ps (ss_cold) and 872 ps (ss_hot) fixed, plus 4 to 8 DCO cycles.
-     - Not closed. A bring-in of the phase after a restart passed 18 of 24 logic cases with the offset in
-       the plant and was not kept (doc/failures.md, ``signoff/pending`` restart_offset).
+       856 ps (ss_cold) and 872 ps (ss_hot) fixed, plus 4 to 8 DCO cycles, and the plant places every
+       restart so. The divider keeps running through ratio changes, drift steps and band walks, and after
+       the restarts that remain a bring-in block moves M blind by the part of the offset that every corner
+       shares, then sweeps one DCO cycle at a time while the TDC reads saturated.
+     - Logic cases restart_offsets (cold starts and wakes at ratios 0 and 3 over fixed parts of 427 to
+       872 ps and 4 to 7 cycles) and standby_every_ratio, tb_bring_in, and the model bench's time rows at
+       every corner with the measured delay. The case fast_tdc_corners, which puts a 7 ps TDC step and G
+       at 1.9 times the design value on corner-like plants, misses twice and is a listed miss
+       (``signoff/pending``, logic_listed_miss).
    * - 5
      - A change from 1 to 3 with the unlearned band step of 512 codes never relocked on the fast-TDC plant,
        a standby inside a relock woke into tracking with the standby budget and left loss of lock high

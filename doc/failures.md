@@ -48,6 +48,9 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Wake time-out.** The 45-cycle standby time-out raised loss of lock at cycle 49 on wakes at ratio 0. Wakes get 15 more cycles for the bring-in.
 - **Sweep carried over the span.** With a large drift a sweep skipped the span and went round the period, and random_sequence failed on an ss_hot plant. A saturated code on the far side after one on the near side ends the sweep.
 - **G after a band walk.** G was not measured again after a walk, where with a bend of -0.22 the G from before it was 7.7 % off. A walk now starts the same drift-only normalisation as a ratio change, and the case band_move_scale finds the G in use 1.3 % from the plant's local G.
+- **Held saturation direction across a bring-in move.** The TDC encoder keeps the direction of the first saturated code, so that a cycle slip never reverses a correction. With a 7 ps step, one bring-in move of a DCO period plus the drift carried the phase across the whole span, from early to late, and the held direction sent the drift step the wrong way (fine code 341 to 174), so ACQUIRE never locked. The held direction is cleared while the bring-in runs.
+- **Drift-bound steps looping.** With a saturated first code the drift bound of 24 steps was about twice the true drift on a 7 ps step, and after it overshot the next bound step returned to the starting code (617, 418, 616). When the next bound has the opposite sign, the fine code steps back by half the last bound step.
+- **Lock pin late under a large drift (open).** With G at 1.9 times the design value and a 7 ps TDC step on plants like ff_cold, the true phase locks in ACQUIRE, but the pin then waits for a quiet window, the normaliser, the gain dividers and one window on the new gains, about 80 cycles in all. One cold start of fast_tdc_corners passes the 450-cycle limit and one wake after a ratio change in standby passes its 167 cycles. The case stays in the logic bench as a listed miss. Dividers that take four bits a cycle would save 8 cycles and need a timing check at 150 MHz.
 
 ## TDC
 
