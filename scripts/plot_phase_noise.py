@@ -28,7 +28,9 @@ def spectra(record):
     excess = (np.array(noise["excess_frequencies"]), np.array(noise["excess_ratio"]))
     dco = {"dco_jitter_s": noise["dco_jitter_s"], "dco_excess": excess}
     reference = {"ref_jitter_s": noise["ref_jitter_s"]}
-    linear = dict(parameters, tdc_step_s=FINE_STEP_S, tdc_taps=FINE_TAPS)
+    # Drop the measured tap thresholds, which would stand in for the fine TDC's even steps
+    linear = {key: value for key, value in parameters.items() if key != "tdc_thresholds_s"}
+    linear |= {"tdc_step_s": FINE_STEP_S, "tdc_taps": FINE_TAPS}
     runs = {
         "all sources": (parameters, dco | reference),
         "DCO and fine DAC, fine TDC": (linear, dco),

@@ -20,8 +20,8 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-23,
-at commit 8536cee. The Source column says where each figure comes from. Schematic figures are hand-written
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-24,
+at commit 4bc05d7. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -46,21 +46,21 @@ Rows that the table shows as unmet or missing are listed with their reasons in `
 | Closed-loop -3 dB bandwidth of the phase transfer after normalisation | at least 4, at most 6 | 5.8477 | MHz | tt | 5.8477 | 5.8477 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin in the high gear, worst over normalisation errors of 0.87 and 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.7867 | us | ff_cold | 2.2733 | 2.7867 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.46667 | us | tt | 0.43333 | 0.46667 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.5011 | ps | ss_cold | 4.1274 | 5.5011 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock from standby with kept codes | at most 300 | 226.67 | ns | tt | 226.67 | 226.67 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
-| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 46.347 | ps | tt | 46.347 | 46.347 | met | schematic, front end extracted (loop runs) |
+| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.7067 | us | ss_hot | 2.2867 | 2.7067 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.43333 | us | ss_hot | 0.41333 | 0.43333 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.0798 | ps | ss_hot | 3.7853 | 5.0798 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock from standby with kept codes | at most 300 | 293.33 | ns | tt | 280 | 293.33 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
+| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 20.384 | ps | tt | 20.384 | 20.384 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
 | Output periods not equal to N in ten reference cycles on transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
 | Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.20906 |  | tt | 0.20906 | 0.20906 | met | schematic, front end extracted (loop runs) |
-| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 53.345 | ps | ss_hot | 39.166 | 53.345 | met | schematic, front end extracted (loop runs) |
+| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 30.688 | ps | ss_hot | 11.692 | 30.688 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
 | Output periods not equal to N in ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
 | Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.25118 |  | ss_hot | 0.09349 | 0.25118 | met | schematic, front end extracted (loop runs) |
-| Model against the simulated loop: settling time after a phase step | at most 20 | 0.5174 | % | ss_hot | 0.19293 | 0.5174 | met | schematic, front end extracted (loop runs) |
-| Model against the simulated loop: overshoot after a phase step | at most 20 | 8.9192 | % | ss_cold | 1.461 | 8.9192 | met | schematic, front end extracted (loop runs) |
+| Model against the simulated loop: settling time after a phase step | at most 20 | 16.659 | % | ss_hot | 1.7147 | 16.659 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
+| Model against the simulated loop: overshoot after a phase step | at most 20 | 14.591 | % | ss_hot | 0.14875 | 14.591 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
 | Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.816 | mW | tt | 42.816 | 42.816 | met | schematic, front end extracted (loop runs) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Cases of the logic bench that ran and passed | at least 6 | 24 |  | tt | 24 | 24 | met | RTL in Icarus |
+| Cases of the logic bench that ran and passed | at least 6 | 28 |  | tt | 28 | 28 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
@@ -88,21 +88,21 @@ CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fi
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-23 at commit 8536cee on an otherwise idle 8-core machine.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-24 at commit 4bc05d7 on an otherwise idle 8-core machine.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 45.0 | 39.2 | 51.7 | 44.5 |  | 180.5 |
-| divider | 20.2 | 20.8 | 22.8 | 25.8 |  | 89.6 |
-| frontend | 10.1 | 10.6 | 11.6 | 13.4 |  | 45.8 |
-| buffer | 1.3 | 1.6 | 1.7 | 1.7 | 13.1 (16) | 19.4 |
-| dco | 3.8 | 5.1 | 4.7 | 4.6 |  | 18.2 |
-| model | 3.5 | 5.5 | 4.2 | 4.4 |  | 17.5 |
-| tdc | 1.2 | 1.3 | 1.2 | 1.2 |  | 4.9 |
-| logic | 0.4 |  |  |  |  | 0.4 |
-| All benches | | | | | | 376.3 |
+| loop | 28.5 | 29.2 | 38.8 | 35.2 |  | 131.7 |
+| divider | 20.9 | 21.8 | 24.2 | 27.7 |  | 94.7 |
+| frontend | 9.9 | 10.4 | 11.5 | 13.4 |  | 45.2 |
+| model | 4.6 | 7.2 | 5.5 | 5.8 |  | 23.1 |
+| buffer | 1.4 | 1.6 | 1.7 | 1.8 | 14.4 (16) | 20.8 |
+| dco | 3.7 | 5.1 | 4.7 | 4.6 |  | 18.1 |
+| tdc | 1.2 | 1.4 | 1.3 | 1.4 |  | 5.3 |
+| logic | 1.0 |  |  |  |  | 1.0 |
+| All benches | | | | | | 339.9 |
 
-The whole `.ci/run` took 53 minutes of wall time and 378 CPU minutes of user time, against 240.
+The whole `.ci/run` took 53 minutes of wall time and 341 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:

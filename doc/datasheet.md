@@ -173,15 +173,15 @@ reg_data is combinational from reference-domain registers.
 
 The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1), plus the half-cycle hold of the fine code. The normaliser computes Kp = 0.1130 / G and Ki = 0.003403 / G (the parameters KP_NORMALISED = 7406 and KI_NORMALISED = 223 in Q0.16) as 8-bit mantissas with shifts, so the loop gains do not depend on the corner's TDC step or fine gain. The design values P = 37 steps and G = 0.072 are the reset values and come from the built blocks at tt.
 
-| Figure (model bench at tt in the clean-clone .ci/run of 2026-12-23 at 7fe0ead, model) | Value | Limit |
+| Figure (model bench at tt in the clean-clone .ci/run of 2026-12-24 at 4bc05d7, model) | Value | Limit |
 |---|---|---|
-| Closed-loop -3 dB bandwidth, worst of normalisation errors 0.87 and 1.13 and the scales met (0.97 to 1.04) | 5.85 MHz | 4 to 6 MHz |
+| Closed-loop -3 dB bandwidth, worst of normalisation errors 0.87 and 1.13 and the scales met (0.96 to 1.06) | 5.85 MHz | 4 to 6 MHz |
 | Phase margin, same scales | 58.4 deg | at least 45 |
 | High-gear phase margin, same scales | 48.9 deg | at least 45 |
-| Integrated jitter, 10 kHz to 75 MHz (estimate) | 4.84 ps | at most 15 |
-| Cold start, worst of four ratios and four start phases | 2.27 us | at most 3 |
-| Relock after a one-step ratio change, worst | 0.47 us | at most 1 |
-| Relock from standby | 227 ns | 300 (stretch) |
+| Integrated jitter, 10 kHz to 75 MHz (estimate) | 4.55 ps | at most 15 |
+| Cold start, worst of four ratios and four start phases | 2.29 us | at most 3 |
+| Relock after a one-step ratio change, worst | 0.41 us | at most 1 |
+| Relock from standby, worst of the four ratios | 293 ns | 300 (stretch) |
 
 The jitter is an estimate from the DCO's simulated impulse sensitivity (charge kicks in one transient against an unkicked run) and device noise from .noise at the cycle's bias points, the TDC quantised in time over a 100 us phase record, the fine DAC's steps and a reference path taken at 1 ps a cycle (not simulated). ngspice devices are silent in transient, so no figure here is the jitter of a noiseless run. `doc/phase_noise.png` shows the phase noise by source. The time rows run the RTL under cocotb and Icarus around the Python plant with the corner's measured parameters. The results table of the README gives every corner.
 
