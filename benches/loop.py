@@ -199,6 +199,13 @@ def build_bench_logic(folder, parameters):
         raise BenchError(f"building the step run's logic failed: {error}") from None
 
 
+def code_levels(band, fine, vdd):
+    """Voltage of each band and fine code bit, named as the logic's outputs."""
+    levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(4)}
+    levels.update({f"fine{k}": vdd * ((fine >> k) & 1) for k in range(10)})
+    return levels
+
+
 def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, reset_time=RESET_TIME,
                 preset=None):
     """adc bridges, the d_cosim instance and dac bridges of the logic.
@@ -226,8 +233,7 @@ def logic_lines(vvp, vdd, ratio, tdc_code, tdc_sign, div_half, refclk, codes, re
     ]
     if preset is not None:
         band, fine = preset
-        levels = {codes[f"band{k}"]: vdd * ((band >> k) & 1) for k in range(4)}
-        levels.update({codes[f"fine{k}"]: vdd * ((fine >> k) & 1) for k in range(10)})
+        levels = {codes[name]: level for name, level in code_levels(band, fine, vdd).items()}
         levels.update({codes[name]: 0.0 for name in ("m0", "m1", "bias_standby")})
         driven = [f"{name}_drive" if name in levels else name for name in outputs]
         lines += [f"Rdrive_{name} {name}_drive {name} 1k" for name in levels]
@@ -343,8 +349,7 @@ def write_record(folder, run, record):
 
 def held_codes(band, fine, vdd):
     """Sources that hold the DCO's codes through the same 1 kohm as the logic's outputs."""
-    levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(4)}
-    levels.update({f"fine{k}": vdd * ((fine >> k) & 1) for k in range(10)})
+    levels = code_levels(band, fine, vdd)
     lines = [f"Vhold_{name} {name}_drive 0 {level:.4g}\nRdrive_{name} {name}_drive {name} 1k"
              for name, level in levels.items()]
     lines.append("Vholdstandby bias_standby 0 0")
@@ -363,8 +368,7 @@ def step_logic_lines(vvp, vdd, ratio, band, fine, reset_time=RESET_TIME):
                "logicm0"]
     outputs += [f"fine{k}_drive" for k in range(9, -1, -1)]
     outputs += [f"band{k}_drive" for k in range(3, -1, -1)]
-    levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(4)}
-    levels.update({f"fine{k}": vdd * ((fine >> k) & 1) for k in range(10)})
+    levels = code_levels(band, fine, vdd)
     lines = [
         f"Vlogicratio0 logicratio0 0 {ratio_bits[0] * vdd}",
         f"Vlogicratio1 logicratio1 0 {ratio_bits[1] * vdd}",
@@ -500,10 +504,8 @@ def anchored_plant(plant, band, errors, applied, ratio, first=ANCHOR_FROM):
 
 def replay(plant, gains, preset, codes, ratio, band):
     """Codes that the model's filter gives, from preset, on TDC codes that another loop took."""
-    centre = loopmodel.lock_code(plant, band, ratio)
-    kp, ki = loopmodel.filter_gains(plant, gains, band, centre, ratio)
-    loop_filter = loopmodel.Filter(kp, ki, preset, gains.get("high_gear_cycles", loopmodel.HIGH_GEAR_CYCLES))
-    return np.array([loop_filter.step(int(code)) for code in codes], dtype=int)
+    filter_state = loopmodel.loop_filter(plant, gains, band, ratio, preset)
+    return np.array([filter_state.step(int(code)) for code in codes], dtype=int)
 
 
 def replay_error(plant, gains, preset, ones, applied, ratio, band, taken, at_step):

@@ -203,6 +203,13 @@ def filter_gains(parameters, gains, band, fine, ratio):
     return gains["kp_normalised"] / measured, gains["ki_normalised"] / measured
 
 
+def loop_filter(parameters, gains, band, ratio, preset):
+    """The filter with the gains that normalisation gives at the band's lock code, preset to a code."""
+    centre = lock_code(parameters, band, ratio)
+    kp, ki = filter_gains(parameters, gains, band, centre, ratio)
+    return Filter(kp, ki, preset, gains.get("high_gear_cycles", HIGH_GEAR_CYCLES))
+
+
 def simulate(parameters, gains, start_error_s, start_fine_offset, cycles, ratio=0, band=None, noise=None,
              seed=1, lead_codes=()):
     """Per-cycle loop from a phase and code error, with the DCO phase noise of noise when given.
@@ -220,10 +227,8 @@ def simulate(parameters, gains, start_error_s, start_fine_offset, cycles, ratio=
     divide = 16 + ratio
     if band is None:
         band = lock_band(parameters, ratio)
-    centre = lock_code(parameters, band, ratio)
-    kp, ki = filter_gains(parameters, gains, band, centre, ratio)
-    preset = int(round(centre + start_fine_offset))
-    loop_filter = Filter(kp, ki, preset, gains.get("high_gear_cycles", HIGH_GEAR_CYCLES))
+    preset = int(round(lock_code(parameters, band, ratio) + start_fine_offset))
+    filter_state = loop_filter(parameters, gains, band, ratio, preset)
 
     # Draw the noise of every cycle up front from the seeded generator
     increments, reference = np.zeros(cycles), np.zeros(cycles)
@@ -237,13 +242,13 @@ def simulate(parameters, gains, start_error_s, start_fine_offset, cycles, ratio=
     applied = np.full(cycles, preset)
     pending = [preset] * LATENCY
     for code in lead_codes:
-        pending = pending[1:] + [loop_filter.step(int(code))]
+        pending = pending[1:] + [filter_state.step(int(code))]
     error = start_error_s
     for k in range(cycles):
         errors[k] = error
         applied[k] = pending[0]
         code = tdc_code(parameters, error - reference[k])
-        pending = pending[1:] + [loop_filter.step(code)]
+        pending = pending[1:] + [filter_state.step(code)]
         period = divide / dco_frequency(parameters, band, applied[k])
         error += period - 1 / ref_hz + increments[k]
     return errors, applied
