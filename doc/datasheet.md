@@ -191,4 +191,4 @@ The model bench fits the DCO's fine gain and its bend from five codes of band 9 
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC's binary groups are worth about 1.4 codes more than the ladder's 128 codes below them, so the frequency steps by about 2.4 codes at each multiple of 128 (the step run's fit, within 0.15 code at the other corners), and at every corner a code change across such a carry moves the phase by 2 to 5 ps while the ladder settles. The model takes the step for the comparison rows, and the DAC is not changed yet. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come about 80 cycles after the true lock, past the cold-start limit at one start phase (logic case fast_tdc_corners, a listed miss). In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC's binary groups are worth about 1.4 codes more than the ladder's 128 codes below them, so the frequency steps by about 2.4 codes at each multiple of 128 (schematic DCO, the loop bench's held-code fit in the step deck in the clean-clone run at 4bc05d7, within 0.15 code at the other corners), and at every corner a code change across such a carry moved the phase by 2 to 5 ps while the ladder settled (schematic DCO, runs of the step deck with one code change, made once outside the benches and not kept). The model takes the step for the comparison rows, and the DAC is not changed yet. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come about 80 cycles after the true lock, past the cold-start limit at one start phase (logic case fast_tdc_corners, a listed miss). In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.

@@ -151,7 +151,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Lock code from another deck.** A first step run started from a lock code fitted in the dco bench's deck, whose DCO load differs. At tt the fine code settled at 517 to 519 against 514.2, the integrator was still walking before and after the step, and the band was not held 86 cycles after it. The lock code was then fitted in the step deck itself from runs with held codes, measured from 20 to 32 ns, because from 3 to 9 ns the period was still falling by about two fine codes as the bias settled. The closed loop still rested 1 to 2 codes away from that code (517.9 against 516.6 at tt), for a cause that was not found.
 - **Model started from another state than the run's.** With the step run's TDC, fit and logic unchanged, the model's overshoot still moved with its start, because it began half a code above a rounded preset while the logic's integrator had walked for ten cycles. The model's filter now takes the TDC codes that the logic took before the step, which gives back every code that the run applied (0 codes apart at every corner), its band is scaled so that those codes give the run's own phase drift before the step, and the bench module and the model both read the TDC through each tap's measured threshold, with the measured settling time as the module's latency. At tt, ss_hot, ff_cold and ss_cold the overshoots then disagreed by 10, 27, 4.9 and 6.8 % and the settling times by 15.8, 6.4, 4.7 and 4.5 %.
 - **Held-code runs at another time step.** The band was fitted from runs at a 7.0 ps maximum step while the step run took 8.3 ps, and the two gave lock codes 1 to 3.4 codes apart, the longer step giving the slower DCO at three corners (the integration error of an oscillator's period grows with the step). The fit runs take the step run's own time step, and the band's scale to the run's drift fell to within 1 code.
-- **Fine DAC step at each carry (open).** At ss_hot the run's phase drifted 0.5 ps a cycle from the model's while both applied the same codes, and it jumped by about 5 ps whenever the code crossed 511 and 512. Held-code runs across a carry gave a step of 1.43 codes at each multiple of 128 at ss_hot, against 0.05, -0.15 and -0.05 at tt, ff_cold and ss_cold, so the binary groups outweigh the ladder's 128 codes at 125 C; the current DNL that the dco bench measures at the tail's DC voltage is 0.12 LSB. A code change across a carry also moves the phase by 2 to 5 ps at every corner while the ladder's nodes settle. The step run now fits the band from four held codes, two of them across the nearest carry, and the model takes the step, which brought ss_hot's overshoot disagreement from 27 to 14.6 %. The DAC itself is not changed yet.
+- **Fine DAC step at each carry (open).** At ss_hot the run's phase drifted 0.5 ps a cycle from the model's while both applied the same codes, and it jumped by about 5 ps whenever the code crossed 511 and 512. Held-code runs across a carry gave a step of 1.43 codes at each multiple of 128 at ss_hot, against 0.05, -0.15 and -0.05 at tt, ff_cold and ss_cold, so the binary groups outweigh the ladder's 128 codes at 125 C; the current DNL that the dco bench measures at the tail's DC voltage is 0.12 LSB. A code change across a carry also moved the phase by 2 to 5 ps at every corner while the ladder's nodes settled, in runs of the step deck with one code change made once outside the benches. The step run now fits the band from four held codes, two of them across the nearest carry, and the model takes the step, which brought ss_hot's overshoot disagreement from 27 to 14.6 %. The DAC itself is not changed yet.
 
 - **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
 - **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
