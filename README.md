@@ -21,7 +21,7 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 
 <!-- results:begin -->
 Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-24,
-at commit 4bc05d7. The Source column says where each figure comes from. Schematic figures are hand-written
+at commit 1b0da13. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -88,21 +88,21 @@ CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fi
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-24 at commit 4bc05d7 on an otherwise idle 8-core machine.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-24 at commit 1b0da13 on an otherwise idle 8-core machine.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 28.5 | 29.2 | 38.8 | 35.2 |  | 131.7 |
-| divider | 20.9 | 21.8 | 24.2 | 27.7 |  | 94.7 |
-| frontend | 9.9 | 10.4 | 11.5 | 13.4 |  | 45.2 |
-| model | 4.6 | 7.2 | 5.5 | 5.8 |  | 23.1 |
-| buffer | 1.4 | 1.6 | 1.7 | 1.8 | 14.4 (16) | 20.8 |
-| dco | 3.7 | 5.1 | 4.7 | 4.6 |  | 18.1 |
-| tdc | 1.2 | 1.4 | 1.3 | 1.4 |  | 5.3 |
-| logic | 1.0 |  |  |  |  | 1.0 |
-| All benches | | | | | | 339.9 |
+| loop | 29.1 | 29.5 | 39.8 | 35.6 |  | 134.0 |
+| divider | 21.3 | 22.4 | 24.8 | 28.1 |  | 96.5 |
+| frontend | 10.0 | 10.8 | 11.9 | 13.7 |  | 46.5 |
+| model | 4.5 | 7.0 | 5.2 | 5.5 |  | 22.2 |
+| buffer | 1.4 | 1.7 | 1.7 | 1.9 | 14.6 (16) | 21.3 |
+| dco | 3.8 | 5.3 | 4.8 | 4.6 |  | 18.5 |
+| tdc | 1.2 | 1.4 | 1.4 | 1.4 |  | 5.4 |
+| logic | 0.9 |  |  |  |  | 0.9 |
+| All benches | | | | | | 345.3 |
 
-The whole `.ci/run` took 53 minutes of wall time and 341 CPU minutes of user time, against 240.
+The whole `.ci/run` took 54 minutes of wall time and 347 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:

@@ -165,7 +165,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Loop bench as the longest run.** At ss_cold the loop bench measured the DCO, swept the TDC, ran the whole loop and then the settling run one after another, and passed 45 minutes. The TDC sweep now runs beside the DCO measurement and the settling run beside the whole loop, each in a folder of its own, and the whole-loop run stops just after the tenth reference edge, where its ratio is taken, instead of the thirteenth.
 - **Divider runs at 200 steps a period.** The divider bench took about 45 minutes at ss_cold. At 100 steps a period one run gave the same switch margins within 0.1 ps in 57 % of the time, and the whole bench at ff_cold and ss_hot gave the margins of the last CI run (109.6 and 112.2 ps), so the bench uses 100 steps and runs two runs at once.
 - **Settling run past 30 minutes.** After the changes above, the settling run timed out at tt and at ss_cold on the 30 minutes that a single ngspice run was allowed. The settling run steps about every 14 ps however long its maximum step, and its first 30 ns took 4 minutes alone at tt. The whole run thus takes about 40 minutes alone and more with every core busy, and each loop run now has 80 minutes and the loop bench 100. The run is also cut from 48 to 36 reference cycles, because at tt the 48-cycle run was within about 10 ps of its final error by cycle 24.
-- **CI over 240 CPU-minutes (open).** Three attempts are recorded. First, the dco, tdc, model and buffer benches were cut to the few points that their figures need (585 to 573 CPU-minutes in the clean-clone run of 2026-12-22), while the loop bench rose to 314 with half-period reference pulses. Second, the divider bench was moved from 4.5 to 6 ps steps with a source free of breakpoints (about 24 CPU-minutes a corner instead of 41). Third, the TDC's own cost was studied on a one-cycle run at tt: every cycle takes about 1,300 Newton iterations of about 24 ms each over its 2,500 or so MOS devices, and of a reltol of 3e-3, an abstol of 1e-10 with a vntol of 1e-5, a trtol of 14, gear integration and a 20 ps maximum step only the abstol saved any (3 %), while the others took 7 to 38 % more. Each of the TDC's lines ripples for about 2.8 ns on every edge of its inputs, both edges each cycle, so the TDC is switching for most of every reference period and a settling run steps about every 15 ps throughout. The settling run then costs about 65 CPU-seconds a cycle, and with the 35 cycles that the high gear and the 16 cycles after it need, and the ten whole-transistor cycles at 50 steps a DCO period, the loop bench alone needs 70 to 90 CPU-minutes a corner. The clean-clone run of 2026-12-23 took 553 CPU-minutes, the best so far, with the loop bench at 322. A TDC whose lines are quiet for part of the cycle, or a shorter line, is the way to the budget. The clean-clone run of 2026-12-23 at eaf4f4f, the first with the drawn front end, took 711 CPU-minutes: the divider bench rose from 130 to 187 with the drive measured from DCO runs and the extracted netlist, and the frontend bench added 80. The clean-clone run at 04cf091, with the two configurations side by side on an otherwise idle machine, took 372 CPU-minutes in 52 minutes of wall time. The benches are unchanged from eaf4f4f, so the fall is not in the design. The same bench costs differently with the machine's state: the divider bench at tt took 14.9 CPU-minutes alone, 21.2 in this run and 42.0 in the run at eaf4f4f, whose machine load was not recorded. The clean-clone run of 2026-12-24 at 4bc05d7 took 341 CPU-minutes in 53 minutes, the best so far, with the loop bench at 132 CPU-minutes (28 to 39 a corner) after the step run, at 510 to 830 CPU-seconds a corner with its fits, replaced the settling run.
+- **CI over 240 CPU-minutes (open).** Three attempts are recorded. First, the dco, tdc, model and buffer benches were cut to the few points that their figures need (585 to 573 CPU-minutes in the clean-clone run of 2026-12-22), while the loop bench rose to 314 with half-period reference pulses. Second, the divider bench was moved from 4.5 to 6 ps steps with a source free of breakpoints (about 24 CPU-minutes a corner instead of 41). Third, the TDC's own cost was studied on a one-cycle run at tt: every cycle takes about 1,300 Newton iterations of about 24 ms each over its 2,500 or so MOS devices, and of a reltol of 3e-3, an abstol of 1e-10 with a vntol of 1e-5, a trtol of 14, gear integration and a 20 ps maximum step only the abstol saved any (3 %), while the others took 7 to 38 % more. Each of the TDC's lines ripples for about 2.8 ns on every edge of its inputs, both edges each cycle, so the TDC is switching for most of every reference period and a settling run steps about every 15 ps throughout. The settling run then costs about 65 CPU-seconds a cycle, and with the 35 cycles that the high gear and the 16 cycles after it need, and the ten whole-transistor cycles at 50 steps a DCO period, the loop bench alone needs 70 to 90 CPU-minutes a corner. The clean-clone run of 2026-12-23 took 553 CPU-minutes, the best so far, with the loop bench at 322. A TDC whose lines are quiet for part of the cycle, or a shorter line, is the way to the budget. The clean-clone run of 2026-12-23 at eaf4f4f, the first with the drawn front end, took 711 CPU-minutes: the divider bench rose from 130 to 187 with the drive measured from DCO runs and the extracted netlist, and the frontend bench added 80. The clean-clone run at 04cf091, with the two configurations side by side on an otherwise idle machine, took 372 CPU-minutes in 52 minutes of wall time. The benches are unchanged from eaf4f4f, so the fall is not in the design. The same bench costs differently with the machine's state: the divider bench at tt took 14.9 CPU-minutes alone, 21.2 in this run and 42.0 in the run at eaf4f4f, whose machine load was not recorded. The clean-clone run of 2026-12-24 at 4bc05d7 took 341 CPU-minutes in 53 minutes, the best so far, with the loop bench at 132 CPU-minutes (28 to 39 a corner) after the step run, at 510 to 830 CPU-seconds a corner with its fits, replaced the settling run. A second clean-clone run at 1b0da13, with the same benches, took 347 CPU-minutes in 54 minutes.
 - **A wall-clock time-out failed CI on a busy machine.** spicerun.run stopped any ngspice run after 30 minutes of wall time, the TDC's session after 10 and the DCO's operating point after 1.5. In a clean-clone run at fe1fd3e on a machine that also ran other simulations, the divider's 2.2 GHz run at ss_cold, about 25 minutes alone, passed its 30 minutes and failed the run. No run has a time-out of its own now. Each is bounded by its counts (cycles, time points and ngspice's iteration limits), and signoff's minutes key guards each bench.
 - **One configuration waited for the other.** `make check` ran signoff/frontend.toml first, on 4 of the 8 cores for 28 minutes, before signoff/ormsel.toml began. The two configurations now run side by side, each with its own log.
 - **CPU time depends on the load.** The divider bench at tt took 14.9 CPU-minutes alone on this machine (5 ngspice runs, 91,000 time points) and 42.0 in the clean-clone CI run at eaf4f4f, with every core busy. A bench's CPU minutes are therefore compared only between runs under the same load, and each ngspice run now logs its own CPU seconds and time points, so that the bench-cost table can tell a costlier run from a busier machine. The clean-clone run at 7fe0ead took 403 CPU-minutes in 60 minutes of wall time. Its loop runs took the same time points as at 04cf091 and 13 to 21 % more CPU seconds, and the blocks' DCO run took about 2,750 time points instead of 1,650 for the five codes of the bend fit.
