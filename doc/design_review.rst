@@ -326,3 +326,59 @@ the clean-clone CI run that the README's results table names.
        its CPU seconds and time points.
      - The README's bench-cost table and doc/bench_runs.md. The clean-clone run at 4bc05d7 took 53 minutes
        and 341 CPU-minutes. The aim of 240 CPU-minutes stands in ``signoff/pending`` (ci_cost).
+
+Fifth review
+------------
+
+The fifth review read the measured loop rows: the step run, the model bench, the bring-in block and the
+fine DAC. Finding 18 is closed in this release. Findings 17, 19 and 20 are open, with the attempts made so
+far in ``doc/failures.md`` and their rows in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and result
+   * - 17
+     - The step run's model scaled its band to the run's own drift, started from the run's state and took
+       its fine gain and carry step from held-code runs of the same deck. The carry fit alone moved
+       ss_hot's overshoot disagreement from 27 to 14.6 %.
+     - serious
+     - Open. A step run with every model parameter from the block routines, both loops in lock for 64
+       cycles before the same 200 ps step, and the rest offset and fine drift printed, was built and run
+       at tt and ss_hot. It rests 4.49 and 3.45 codes from the model's lock code and misses the settling
+       agreement at ss_hot (34 %), and its step side costs about 3,300 CPU-seconds a corner.
+     - Pending row model_from_blocks. Unit tests of the new comparison are on the branch carry-step-run
+       with the run.
+   * - 18
+     - Bandwidth, phase margin and high-gear margin printed 5.8477 MHz, 58.4 deg and 48.9 deg at every
+       corner, because the design's errors of 0.87 and 1.13 outranked the measured scales, and the
+       TDC's local gain near zero never entered.
+     - serious
+     - Each row at the corner's own loop scales: the G scale of every lock on the corner's plant times
+       the TDC's mean step over the mean width of codes -1, 0 and +1. The high-gear margin also takes
+       the envelope's ends, and the envelope's bandwidths and margin are figures of their own. The TDC's
+       short sweep now aims cycles at the four taps next to mid-scale, which it had placed up to 6 ps off.
+     - Rows bandwidth, phase_margin, gear_phase_margin and jitter at every corner (RESULTS_18).
+       tests/test_model_bench.py: a TDC whose local step is 20 % below its mean lifts the bandwidth by
+       1.37 times; tests/test_tdc.py: the aimed cycles find skews that rise by 3 ps near zero.
+   * - 19
+     - The step run ended once the error had held a 20 ps band for 17 cycles, and the settled error was
+       the mean of the 16 cycles after settling, so it could not exceed about 36 ps.
+     - serious
+     - Open. A fixed record of 80 comparisons after the step, the same at every corner, with the mean and
+       the largest error over its last 16, was built with the step run of finding 17.
+     - Pending row settled_error_window. The test of a record that settles and drifts to 180 ps is on
+       the branch carry-step-run.
+   * - 20
+     - At ss_hot the fine DAC's binary groups outweighed the ladder's 128 codes by about 1.4 codes while the
+       ring oscillated, which the DC row fine_dnl cannot see.
+     - serious
+     - Open. The main cause found is the bias line: each unit switched on loads vb_dco with its base
+       current, and every source in the ring follows. Steering the units' currents held vb flat but left
+       a larger step that shows only while the ring oscillates. Two mends were tried and not kept.
+     - Pending rows fine_carry, fine_dac_carry and fault_circuit_model.

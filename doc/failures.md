@@ -67,6 +67,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Moved divider edge without breakpoints.** A pulse altered in a paused run got no breakpoints, so its 50 ps ramp was stepped over and the error read 13 ps off. Each cycle is a run of its own, altered before it starts.
 - **No operating point at the slow corners.** Source stepping fails on the slow models, so the ss corners use gmin stepping, and the others fall back on it.
 - **Decision time at ss_hot.** An output still moved 0.3 ns after both edges reached its tap. Taps count as decided 0.9 ns after.
+- **Taps next to mid-scale placed from far cycles.** Once the model bench took the TDC's gain near zero (the mean width of codes -1, 0 and +1 against the mean step), the bandwidth read 6.38 MHz at ff_cold, because codes -1 to +1 came out 6.61 ps wide against a 7.58 ps mean step. Single cycles bisected onto bits 30 to 33 found those codes 8.03 ps wide at ff_cold and 10.80 ps at tt (mean steps 7.58 and 10.23 ps), so the circuit was right and the sweep was wrong: the short sweep placed those four thresholds from skews interpolated between cycles near +100 ps and the span ends, up to 6 ps off. The sweep now aims two rounds of early-read cycles at the modelled thresholds of bits 30 to 33 and refits after each, which gives a gain near zero of 0.881, 0.983 and 1.021 at tt, ss_hot and ff_cold in the tdc bench against 0.947 and 0.943 bisected at tt and ff_cold. The first taps' skews scatter by 1 to 2 ps from cycle to cycle, so more rounds do not converge, and the placement stays within about 1 to 2 ps of the bisection. The added cycles cost 2 to 3.5 CPU-minutes a sweep.
 
 ## Bias and output driver
 
@@ -97,6 +98,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Divider never ran.** With sync low from time zero the one-hot select started all zero. The bench pulses sync at start-up.
 - **Boundary miscounts.** Counting on one DCO edge falsely flagged periods of 17, 15 and 17 when a div edge landed within a few ps of a DCO edge. A period is counted on both edges and is wrong only if both counts miss.
 - **Vce table of 215 MB.** Saving every HBT node over the whole run was too large. Vce comes from a short run at the four corner codes.
+- **Fine DAC step at each carry in the oscillating ring (open).** The fine_dnl row measures the DAC's current with vb held by an ideal source, and reads 0.013 LSB at ss_hot. In the oscillating DCO the frequency steps by 1.3 to 3.4 LSB more than one code at every carry of 128 codes at ss_hot, largest at 128 (bands 11 and 15, dco deck with the carry states added, 30 periods of settling and a 20-period window a state, about 30 CPU-minutes a band, not kept). Three causes were weighed, in runs made outside the benches. Holding the sink quiet removed only about 15 % of the step. DC operating points with the real bias cell show vb_dco rising 0.48 mV at each carry, because six fewer units a DAC are on and each loads the bias line's 1 kohm with its base current (beta 266 at 20 uA at ss_hot, 779 at tt), and every source in the ring, the fixed tails included, follows vb. A held-code transient of the bias and DCO gives 1.84 LSB at carry 128 from that alone. The first mend steered each unit's collector current between the DAC's output and vdd through cascoded NMOS pairs, so every unit conducts at every code: vb_dco then held within 0.002 mV and the DC carry step fell from 6.3, 19.5, 1.6 and 6.0 LSB of tail current to -0.37, -0.38, -0.37 and -0.27 at tt, ss_hot, ff_cold and ss_cold, but the oscillating step became -4.8 to -6.5 LSB at tt and ss_hot, a dynamic step that DC does not show. The second mend also fed the groups into the tail, which gave 0.06 LSB at DC at every corner and 1.25 LSB oscillating at ss_hot, and sped the ring up by 5 to 9 %, past the dco bench's band plan (range_low failed at tt and ff_cold). Neither mend is kept. The measurement itself is not yet fit for a row: a code reached from below read 0.15 to 0.25 LSB low after 50 periods and was still creeping, so every state depends on its history, and the cost is about ten times what a corner can pay. Row fine_carry stays pending.
 
 ## Divider
 
@@ -156,6 +158,9 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
 - **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
 - **Divider restart taken as immediate.** The plant restarted the divider within half a DCO cycle of the reference edge. On transistors, with the kit flip-flop releasing div_sync, the first div edge comes a fixed 427 ps (ff_cold) to 872 ps (ss_hot) plus 4 to 8 DCO cycles of the free-running divide-by-4 after the releasing edge, 2.4 to 3.0 ns in all, far outside the TDC span. The model bench now measures it at every corner, but the plant does not take it yet, because the logic has no working bring-in. A bring-in was tried that advances the divider blind by five DCO periods after the release, sweeps one period a cycle while the TDC saturates and takes back the moves still in flight. With the offset in the plant it passed 18 of the logic bench's 24 cases. The standby relock took 280 ns on standby_kept_codes, but one wake phase of standby_wake_phases locked a cycle after its 45-cycle budget. At ratio 0 the divider can only retard, so a bring-in must cross half a reference period, and a move made in a reference cycle in which no divider period latches M is lost, so the sweep never ended in random_sequence. Relocks to ratio 3 slipped a cycle on two plants for a cause that was not found. The bring-in was not kept, and the offset stands in signoff/pending (restart_offset). A divide-by-4 reset by div_sync, which would make the restart a fixed delay that the release can be retimed for, is the alternative to weigh against a faster bring-in. The bring-in that replaced it is described under Logic.
+- **Loop figures at the design's fixed errors.** The bandwidth, margins and jitter read 5.8477 MHz, 58.4 deg, 48.9 deg at every corner, because the design's normalisation errors of 0.87 and 1.13 always outranked the scales measured on the corner's plant (0.94 to 1.11), and the TDC's local gain never entered. Each row is now taken at the corner's own loop scales (the G scale of every lock the logic makes on the corner's plant, times the TDC's mean step over its local step near zero), the high-gear margin over those and the envelope's ends, and the envelope's bandwidths and margin are figures of their own. The jitter runs take the G scale alone, because their TDC already quantises at the measured thresholds.
+- **Model fitted on the run it judged (open).** The step run's model scaled its band to the run's drift, started from the run's state and took its fine gain and carry step from held-code runs of the same deck. A step run that takes every model parameter from the block routines was built and run at tt and ss_hot, with 64 comparisons in lock before a 200 ps step in both loops and 80 after it. Its model and run then rest 4.49 and 3.45 codes apart (tt, ss_hot), over the bound of 1 code, and ss_hot's settling disagreement is 34 % (settled errors 11.5 and 31.0 ps, overshoot disagreements 11.1 and 14.1 %). Part of the offset was found. The DCO's simulated frequency moves by about 0.8 code for each ps of maximum time step, so the step deck must take the block run's step. At the same code and step the step deck's DCO runs 1.55 codes slower than the dco deck's, 0.35 of it from the 25 fF stand-in for the front end, and the closed loop rests about 2.6 codes above the held-code lock of its own deck, for a cause not found. The step side then cost about 3,300 CPU-seconds a corner, past the whole-transistor run, mostly in the carry run that gave the band's fit. The work is kept on the branch carry-step-run and not landed, and the comparison rows still come from the step run with its fitted model (pending row model_from_blocks).
+- **Settled error bounded by its run (open).** The step run ends once both records have held a band of about 20 ps for 17 cycles, and the settled error is the mean of the 16 cycles after the settling point, so it cannot exceed about 36 ps. A fixed record of 80 comparisons after the step, with the mean and the largest error over the last 16, was built with the step run above and is not landed with it (pending row settled_error_window).
 
 ## Benches and CI
 
