@@ -254,103 +254,32 @@ def dco_noise(folder, band, fine, period, ref_hz):
     return found
 
 
-# TDC gain near zero
-
-# The locked error is about 4 ps rms against a TDC step of 8 to 15 ps, and at tt the model's locked loop reads
-# codes -1, 0 and +1 in over 99.8 % of its cycles. The local step is therefore the mean width of those three
-# codes. One code alone would rest the scale on a single tap's mismatch, and a wider window takes in codes that
-# the locked loop does not read.
-NEAR_ZERO_CODES = 1
-
-
-def tdc_local_step(thresholds, codes=NEAR_ZERO_CODES):
-    """Mean width in seconds of the TDC codes from -codes to +codes about mid-scale.
-
-    thresholds holds every tap's threshold in rising order, so code c reads between thresholds 31 + c and
-    32 + c. A missing, short, unordered or non-finite list fails.
-    """
-    try:
-        thresholds = np.asarray(thresholds, dtype=float)
-    except (TypeError, ValueError):
-        raise BenchError(f"the TDC's thresholds are not numbers: {thresholds!r}") from None
-    if thresholds.shape != (blocks.TDC_TAPS,) or not np.all(np.isfinite(thresholds)):
-        raise BenchError(f"the TDC needs {blocks.TDC_TAPS} finite thresholds, not {thresholds.shape}")
-    if np.any(np.diff(thresholds) < 0):
-        raise BenchError("the TDC's thresholds are not in rising order")
-    if not 1 <= codes < blocks.TDC_TAPS // 2:
-        raise BenchError(f"{codes} codes either side of mid-scale do not fit the TDC")
-    middle = blocks.TDC_TAPS // 2
-    width = (thresholds[middle + codes] - thresholds[middle - 1 - codes]) / (2 * codes + 1)
-    if not width > 0:
-        raise BenchError(f"the TDC's codes about mid-scale have no width: {width * 1e12:.3g} ps")
-    return float(width)
-
-
-def tdc_gain(parameters):
-    """The TDC's gain near zero over the gain that P and G are measured in: the mean step over the local one."""
-    if "tdc_thresholds_s" not in parameters:
-        raise BenchError("the TDC gave no tap thresholds, so its gain near zero is unknown")
-    mean = parameters.get("tdc_step_s")
-    if isinstance(mean, bool) or not isinstance(mean, (int, float, np.floating)) or not np.isfinite(mean) or mean <= 0:
-        raise BenchError(f"the TDC's mean step is not a positive number: {mean!r}")
-    local = tdc_local_step(parameters["tdc_thresholds_s"])
-    log(f"TDC local step {local * 1e12:.2f} ps over codes -{NEAR_ZERO_CODES} to +{NEAR_ZERO_CODES} against a mean "
-        f"step of {mean * 1e12:.2f} ps: gain near zero {mean / local:.4f} of the mean")
-    return float(mean / local)
-
-
-def loop_scales(scales, gain):
-    """(label, loop scale) of every normalisation: its G scale times the TDC's gain near zero."""
-    if not scales:
-        raise BenchError("no normalisation scale was recorded")
-    found = []
-    for label, scale in scales:
-        found.append((label, scale * gain))
-        log(f"loop scale {scale * gain:.4f} in {label}: G {scale:.4f} and TDC {gain:.4f}")
-    return found
-
-
 # loop figures
 
 def linear_figures(scales):
-    """Bandwidth and both margins at the corner's own loop scales, and the design envelope's figures.
+    """Bandwidth and both margins, each the worst over the design's normalisation errors and the given scales.
 
-    scales holds (label, scale) pairs, scale being the true local loop gain over the one that the logic uses.
-    The bandwidth is given at its least and its greatest over the scales, because its row has a floor and a
-    ceiling. The high gear's margin is the worst over the scales and the envelope's ends.
+    scales holds (label, scale) pairs, scale being the true G over the G that the logic uses.
     """
-    if not scales:
-        raise BenchError("no loop scale to judge the loop at")
-    envelope = [(f"envelope end {error:.2f}", error) for error in loop.NORMALISATION_ERRORS]
-    labelled = list(scales) + envelope
+    labelled = [(f"design error {error:.2f}", error) for error in loop.NORMALISATION_ERRORS] + list(scales)
     rows = loop.loop_figures(KP_NORMALISED, KI_NORMALISED, blocks.REF_HZ, errors=[scale for _, scale in labelled])
     for (label, _), row in zip(labelled, rows):
         log(f"scale {row['scale']:.4f} ({label}): bandwidth {row['bandwidth'] / 1e6:.3f} MHz, crossover "
             f"{row['crossover'] / 1e6:.3f} MHz, margin {row['margin']:.1f} deg, high gear {row['gear_margin']:.1f} deg")
-    own = rows[:len(scales)]
-    ends = rows[len(scales):]
-    bandwidths = [row["bandwidth"] / 1e6 for row in own]
-    margins = [row["margin"] for row in own]
-    gear_margins = [row["gear_margin"] for row in rows]
-
-    # Name the scale behind each figure
-    picks = {
-        "bandwidth_mhz at its least": (bandwidths, int(np.argmin(bandwidths))),
-        "bandwidth_mhz at its greatest": (bandwidths, int(np.argmax(bandwidths))),
-        "phase_margin_deg": (margins, int(np.argmin(margins))),
-        "gear_phase_margin_deg": (gear_margins, int(np.argmin(gear_margins))),
+    bandwidths = [row["bandwidth"] / 1e6 for row in rows]
+    figures = {
+        "bandwidth_mhz": loop.worst_in_window(bandwidths, 4, 6),
+        "phase_margin_deg": loop.least([row["margin"] for row in rows]),
+        "gear_phase_margin_deg": loop.least([row["gear_margin"] for row in rows]),
     }
-    for name, (values, index) in picks.items():
-        label, scale = labelled[index]
-        log(f"{name} {values[index]:.4f} is set by scale {scale:.4f} ({label})")
-    return {
-        "bandwidth_mhz": (loop.least(bandwidths), float(np.max(bandwidths))),
-        "phase_margin_deg": loop.least(margins),
-        "gear_phase_margin_deg": loop.least(gear_margins),
-        "envelope_bandwidth_low_mhz": ends[0]["bandwidth"] / 1e6,
-        "envelope_bandwidth_high_mhz": ends[1]["bandwidth"] / 1e6,
-        "envelope_phase_margin_deg": loop.least([row["margin"] for row in ends]),
+    worst = {
+        "bandwidth_mhz": bandwidths.index(figures["bandwidth_mhz"]),
+        "phase_margin_deg": [row["margin"] for row in rows].index(figures["phase_margin_deg"]),
+        "gear_phase_margin_deg": [row["gear_margin"] for row in rows].index(figures["gear_phase_margin_deg"]),
     }
+    for name, index in worst.items():
+        log(f"{name} is worst at scale {rows[index]['scale']:.4f} ({labelled[index][0]})")
+    return figures
 
 
 def gains(scale=1.0):
@@ -358,13 +287,13 @@ def gains(scale=1.0):
 
 
 def jitter(parameters, noise, scale=1.0):
-    """Worst integrated jitter over the four ratios, each from its own phase record, at one G scale."""
+    """Worst integrated jitter over the four ratios, each from its own phase record, at one scale."""
     found = []
     for ratio in range(4):
         errors, codes = loop.simulate(parameters, gains(scale), 0.0, 0, RECORD_CYCLES, ratio=ratio, noise=noise,
                                       seed=JITTER_SEED + ratio)
         value = loop.integrated_jitter(errors[SETTLE_CYCLES:], parameters["ref_hz"])
-        log(f"G scale {scale:.4f}, ratio {ratio}: {value * 1e12:.2f} ps rms from 10 kHz to 75 MHz over "
+        log(f"scale {scale:.4f}, ratio {ratio}: {value * 1e12:.2f} ps rms from 10 kHz to 75 MHz over "
             f"{RECORD_CYCLES - SETTLE_CYCLES} cycles, fine codes {codes[SETTLE_CYCLES:].min()} to "
             f"{codes[SETTLE_CYCLES:].max()}")
         found.append(value)
@@ -372,31 +301,25 @@ def jitter(parameters, noise, scale=1.0):
 
 
 def worst_jitter(parameters, noise, scales):
-    """Jitter at every distinct G scale of the corner's own, and the worst of them.
-
-    The phase records quantise the error with the TDC's own thresholds, which carry its gain near zero, so
-    each run takes the G scale alone. Taking the loop scale would count the TDC's gain twice.
-    """
-    if "tdc_thresholds_s" not in parameters:
-        raise BenchError("the jitter runs need the TDC's thresholds, which carry its gain near zero")
+    """Jitter at every distinct scale, the design's own and its errors included, and the worst of them."""
+    labelled = [("design", 1.0)] + [(f"design error {error:.2f}", error) for error in loop.NORMALISATION_ERRORS]
+    labelled += list(scales)
     distinct = {}
-    for label, scale in scales:
+    for label, scale in labelled:
         distinct.setdefault(round(scale, 4), label)
-    if not distinct:
-        raise BenchError("no normalisation scale to take the jitter at")
     found = {scale: jitter(parameters, noise, scale) for scale in sorted(distinct)}
     scale = max(found, key=found.get)
-    log(f"jitter_ps {found[scale] * 1e12:.4f} is set by G scale {scale:.4f} ({distinct[scale]})")
+    log(f"jitter is worst at scale {scale:.4f} ({distinct[scale]})")
     return found[scale]
 
 
 # normalisation scale
 
 def normalisation_scales(results, parameters, cases):
-    """(label, G scale) at every rise of lock that the cases recorded, on the corner's plant.
+    """(label, scale) at every rise of lock that the cases recorded, on the corner's plant.
 
-    The G scale is the plant's true local G at the record's codes over the G that the logic used, both in mean
-    TDC steps. A case with no records, or a record with a missing or garbled entry, fails.
+    The scale is the plant's true local G at the record's codes over the G that the logic used. A case with
+    no records, or a record with a missing or garbled entry, fails.
     """
     try:
         corner_plant = plantmodel.Plant(parameters, seed=0)
@@ -419,14 +342,14 @@ def normalisation_scales(results, parameters, cases):
                 raise BenchError(f"case {case} gave a normalisation record out of range: {record!r}")
             scale = corner_plant.drift_steps(band, fine) / (drift / Q16)
             label = f"{case} cycle {record['cycle']}"
-            log(f"G scale {scale:.4f} in {label}: ratio {record['ratio']}, band {band}, fine {fine}, "
+            log(f"normalisation scale {scale:.4f} in {label}: ratio {record['ratio']}, band {band}, fine {fine}, "
                 f"G {drift / Q16:.5f} used against {corner_plant.drift_steps(band, fine):.5f} on the plant")
             found.append((label, float(scale)))
     return found
 
 
 def time_figures(folder, parameters):
-    """Cold start, relock and standby relock from the RTL around the plant, and the G scales of its locks."""
+    """Cold start, relock and standby relock from the RTL around the plant, and the normalisation scales."""
     try:
         import logicsim
     except ImportError as error:
@@ -485,7 +408,6 @@ def bench():
         tdc, restart = side.result()
     parameters = blocks.assemble(band_hz, fine_gain, fine_bend, tdc, restart["restart_delay_s"])
     blocks.report(parameters)
-    tdc_near_zero = tdc_gain(parameters)
     parameters["dco_jitter_s"] = noise["dco_jitter_s"]
     log(f"DCO white noise {noise['dco_jitter_s'] * 1e15:.1f} fs a reference cycle; reference path taken at "
         f"{parameters['ref_jitter_s'] * 1e12:.1f} ps a cycle")
@@ -502,20 +424,14 @@ def bench():
     # Run the logic on the corner's plant for the time rows and the scales that the loop meets
     timed, scales = time_figures(folder, parameters)
     log(f"the logic cases took the bench to {spicerun.cpu_seconds():.0f} s of CPU")
-    figures = linear_figures(loop_scales(scales, tdc_near_zero))
+    figures = linear_figures(scales)
     model_noise = {"dco_jitter_s": noise["dco_jitter_s"], "dco_excess": noise["dco_excess"],
                    "ref_jitter_s": parameters["ref_jitter_s"]}
     log("the jitter is an estimate from the simulated impulse sensitivity, device noise and TDC quantisation")
     figures["jitter_ps"] = worst_jitter(parameters, model_noise, scales) * 1e12
     log(f"the bench took {spicerun.cpu_seconds():.0f} s of CPU")
-    print_figures(figures | timed)
-
-
-def print_figures(figures):
-    """Print every figure, and each of a pair under the same name, so that every value is judged."""
-    for name, value in figures.items():
-        for each in value if isinstance(value, tuple) else (value,):
-            figure(name, each)
+    for name, value in (figures | timed).items():
+        figure(name, value)
 
 
 def checked_bench():

@@ -36,14 +36,6 @@ DECIDE = 0.9e-9
 STABLE = 0.3e-9
 HELD = 100e-9
 
-# Inside cycles aimed at the taps next to mid-scale
-# The skews of cycles far from zero placed these thresholds up to 6 ps off, and the local step about zero
-# 18 % narrow at ff_cold. Each cycle is read once the first NEAR_TAPS taps of every chain have decided.
-NEAR_BITS = (30, 31, 32, 33)
-NEAR_ROUNDS = 2
-NEAR_TAPS = 3
-REPEAT = 0.1e-12
-
 # Allowances for an end cycle aimed from modelled thresholds
 AIM_STEPS = 0.25
 SKEW_NOISE = 1e-12
@@ -452,33 +444,6 @@ def chain_delay(item):
     return slowest
 
 
-def first_taps_delay(item, taps):
-    """Latest arrival at the first taps of every chain, after the input edge that drives the chain."""
-    latest = 0.0
-    for line in item["delays"].values():
-        for delays in line.values():
-            delays = np.asarray(delays, dtype=float)[:taps]
-            if delays.size < taps or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-                raise TdcError(f"an input edge had not reached the first {taps} taps of a chain")
-            latest = max(latest, float(delays.max()))
-    return latest
-
-
-def near_targets(readings, bits=NEAR_BITS):
-    """Phase errors for the next cycles, at the modelled thresholds of the given bits in rising order.
-
-    A target within REPEAT of a cycle already run is left out, because that cycle would only be repeated.
-    """
-    thresholds = np.sort(fit(readings)[0])
-    run = np.array([item["error"] for item in readings])
-    targets = []
-    for bit in bits:
-        target = float(thresholds[bit])
-        if np.min(np.abs(np.concatenate([run, targets]) - target)) >= REPEAT:
-            targets.append(target)
-    return targets
-
-
 def fit(readings):
     """Modelled tap thresholds from the cycles so far, with the fit of each line.
 
@@ -558,21 +523,6 @@ def snapshot(session, vectors, stop):
     return table
 
 
-def judge(item, kind):
-    """Raise unless every tap that a cycle of this kind is read for had decided: all of them at the ends and
-    those of NEAR_BITS in a near cycle."""
-    decided = np.asarray(item["decided"], dtype=bool)
-    if decided.shape != (BITS,):
-        raise TdcError(f"a cycle holds {decided.size} decided flags, not {BITS}")
-    undecided = BITS - np.count_nonzero(decided)
-    if kind in ("whole", "end") and undecided:
-        raise TdcError(f"{undecided} taps of the cycle at {item['error'] * 1e12:.1f} ps had not decided when it "
-                       "was read")
-    if kind == "near" and not np.all(decided[list(NEAR_BITS)]):
-        raise TdcError(f"a tap next to mid-scale had not decided when the cycle at {item['error'] * 1e12:.1f} ps "
-                       "was read")
-
-
 def cycle(session, vdd, error, kind, delay=0.0):
     """Run one cycle from the operating point and read it.
 
@@ -580,12 +530,11 @@ def cycle(session, vdd, error, kind, delay=0.0):
     the TDC's mean supply current over the period. In the others both inputs stay high. An inside cycle is
     read INSIDE_READ after the later edge, when only the first taps have decided, and an end cycle once the
     given chain delay and DECIDE have passed, with READ_MARGIN to spare; every tap must have decided then.
-    A near cycle is read in the same way after the delay to the first taps, whose bits must have decided.
     """
     start = LEAD + max(-error, 0.0)
     later = start + max(error, 0.0)
     stop = {"whole": start + PERIOD + READ_AFTER, "inside": later + INSIDE_READ,
-            "end": later + delay + DECIDE + READ_MARGIN, "near": later + delay + DECIDE + READ_MARGIN}[kind]
+            "end": later + delay + DECIDE + READ_MARGIN}[kind]
     whole = kind == "whole"
     session.send(f"alter @vref[pulse] = {pulse(vdd, start, whole)}",
                  f"alter @vdiv[pulse] = {pulse(vdd, start + error, whole)}")
@@ -604,7 +553,9 @@ def cycle(session, vdd, error, kind, delay=0.0):
         item["current"] = average(t, table["i(vddt)"], edges[0] - EDGE, edges[1] - EDGE)
     else:
         item = reading(table, t[-1], vdd, STABLE)
-    judge(item, kind)
+    if kind != "inside" and not item["complete"]:
+        raise TdcError(f"{BITS - np.count_nonzero(item['decided'])} taps of the cycle at {error * 1e12:.1f} ps "
+                       f"had not decided when it was read")
     spicerun.log(f"cycle at {item['error'] * 1e12:7.1f} ps reads {item['count']:2d} ones, sign {item['sign']}, "
                  f"{np.count_nonzero(item['decided'])} taps decided {(t[-1] - later) * 1e12:.0f} ps "
                  f"after the later edge")
@@ -612,12 +563,11 @@ def cycle(session, vdd, error, kind, delay=0.0):
 
 
 def probe(folder, corner, whole=False):
-    """Cycles from the operating point: one inside the span, one aimed at each end of it, then NEAR_ROUNDS
-    rounds aimed at the thresholds of NEAR_BITS.
+    """Cycles from the operating point: one inside the span, then one aimed at each end of it.
 
     The divider edge of each cycle is set from all the cycles before it. A cycle that reads saturated is
-    followed by another further in, up to MOST_CYCLES before the near rounds. With whole, the first cycle at
-    the positive end is a whole reference cycle, for the power and the hold time.
+    followed by another further in, up to MOST_CYCLES in all. With whole, the first cycle at the positive
+    end is a whole reference cycle, for the power and the hold time.
     """
     vdd = corner["vdd"]
     session = Session(folder, "tdc", deck())
@@ -639,15 +589,6 @@ def probe(folder, corner, whole=False):
                 raise TdcError(f"no cycle read inside the span at its {end} end in {MOST_CYCLES} cycles")
             kind = "whole" if whole and side > 0 and not any("current" in item for item in readings) else "end"
             readings.append(cycle(session, vdd, aim(readings, side), kind, delay))
-
-        # Aim inside cycles at the taps next to mid-scale, then again at their refitted thresholds
-        near = first_taps_delay(readings[0], NEAR_TAPS)
-        for round_number in range(1, NEAR_ROUNDS + 1):
-            for target in near_targets(readings):
-                readings.append(cycle(session, vdd, target, "near", near))
-            thresholds = np.sort(fit(readings)[0])
-            spicerun.log(f"round {round_number} puts the thresholds of bits {NEAR_BITS[0]} to {NEAR_BITS[-1]} at "
-                         + " ".join(f"{thresholds[bit] * 1e12:.2f}" for bit in NEAR_BITS) + " ps")
         session.send("rusage totiter traniter tranpoints")
     except BaseException:
         session.close(kill=True)

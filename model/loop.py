@@ -142,6 +142,17 @@ def crossover(frequencies, open_loop_values):
     return found, float(180 + np.degrees(at))
 
 
+def worst_in_window(values, low, high):
+    """The value with the least room to either side of a window; one outside it has negative room."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)):
+        raise ModelError(f"no finite values to judge: {values!r}")
+    if not low < high:
+        raise ModelError(f"window {low} to {high} is empty")
+    room = np.minimum(values - low, high - values)
+    return float(values[np.argmin(room)])
+
+
 def least(values):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)):

@@ -89,6 +89,13 @@ def test_garbled_responses_fail(frequencies, values):
         loop.crossover(frequencies, values)
 
 
+@pytest.mark.parametrize("values, expected", [([4.1, 5.8], 4.1), ([5.8, 4.1], 4.1), ([5.95, 4.3], 5.95),
+                                              ([4.3, 5.95], 5.95), ([3.5, 5.0], 3.5), ([5.0, 6.4], 6.4)])
+def test_worst_in_window_both_orders(values, expected):
+    print(f"worst of {values} in 4 to 6")
+    assert loop.worst_in_window(values, 4, 6) == expected
+
+
 @pytest.mark.parametrize("values", [[47.0, 52.0], [52.0, 47.0]])
 def test_least_both_orders(values):
     print(f"least of {values}")
@@ -99,6 +106,8 @@ def test_least_both_orders(values):
 def test_worst_of_garbled_fails(values):
     with pytest.raises(ModelError):
         loop.least(values)
+    with pytest.raises(ModelError):
+        loop.worst_in_window(values, 4, 6)
 
 
 # time domain

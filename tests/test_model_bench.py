@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,145 +128,37 @@ def test_scale_of_a_low_reading_used_on_a_steeper_code():
     assert found[0][1] == pytest.approx(1.085 / 0.9, abs=2e-3)
 
 
-def loop_row(scale):
-    return model.loop.loop_figures(bench.KP_NORMALISED, bench.KI_NORMALISED, 150e6, errors=[scale])[0]
-
-
 def test_bandwidth_at_the_scale_of_a_low_reading_leaves_the_window():
     print("at a scale of 1.206 the bandwidth is about 6.4 MHz, outside 4 to 6 MHz, and the bench reports it")
-    row = loop_row(1.085 / 0.9)
+    row = model.loop.loop_figures(bench.KP_NORMALISED, bench.KI_NORMALISED, 150e6, errors=[1.085 / 0.9])[0]
     assert row["bandwidth"] / 1e6 == pytest.approx(6.4, abs=0.15)
     figures = bench.linear_figures([("ratio_steps cycle 300", 1.085 / 0.9)])
-    assert figures["bandwidth_mhz"] == pytest.approx((row["bandwidth"] / 1e6,) * 2)
-    assert figures["bandwidth_mhz"][1] > 6
+    assert figures["bandwidth_mhz"] == pytest.approx(row["bandwidth"] / 1e6)
+    assert figures["bandwidth_mhz"] > 6
 
 
-@pytest.mark.parametrize("scales", [[("a", 0.85), ("c", 1.0), ("b", 1.20)], [("b", 1.20), ("c", 1.0), ("a", 0.85)]])
-def test_own_scales_set_the_rows_in_either_order(scales, capsys):
-    print(f"scales {scales} give the bandwidth at 0.85 and 1.20 and the margins at 1.20, whichever comes first")
+@pytest.mark.parametrize("scales", [[("a", 0.85), ("b", 1.20)], [("b", 1.20), ("a", 0.85)]])
+def test_worst_scale_in_either_order(scales):
+    print(f"scales {scales} are judged at their worst whichever comes first")
     figures = bench.linear_figures(scales)
-    low, high = loop_row(0.85), loop_row(1.20)
-    assert low["bandwidth"] / 1e6 < 4.2 and high["bandwidth"] / 1e6 > 6.2
-    assert figures["bandwidth_mhz"] == pytest.approx((low["bandwidth"] / 1e6, high["bandwidth"] / 1e6))
-    assert figures["phase_margin_deg"] == pytest.approx(high["margin"])
-    assert figures["gear_phase_margin_deg"] == pytest.approx(high["gear_margin"])
-    log = capsys.readouterr().out
-    assert "bandwidth_mhz at its least" in log and "is set by scale 0.8500 (a)" in log
-    assert f"gear_phase_margin_deg {high['gear_margin']:.4f} is set by scale 1.2000 (b)" in log
+    rows = model.loop.loop_figures(bench.KP_NORMALISED, bench.KI_NORMALISED, 150e6, errors=[0.85, 1.20])
+    low, high = (row["bandwidth"] / 1e6 for row in rows)
+    assert low < 4.2 and high > 6.2
+    assert figures["bandwidth_mhz"] == pytest.approx(high if high - 6 > 4 - low else low)
+    assert figures["phase_margin_deg"] == pytest.approx(min(row["margin"] for row in rows))
+    assert figures["gear_phase_margin_deg"] == pytest.approx(min(row["gear_margin"] for row in rows))
 
 
-def test_envelope_is_a_figure_of_its_own():
-    print("scales of 1.0 and 1.05 keep the bandwidth and margin there; the envelope's ends are printed apart")
+def test_linear_figures_take_the_worst_design_error_when_no_scale_is_worse():
+    print("scales of 1.0 and 1.05 leave the bench at the worst of 0.87 and 1.13")
     figures = bench.linear_figures([("a", 1.0), ("b", 1.05)])
-    low, high = loop_row(0.87), loop_row(1.13)
-    assert figures["bandwidth_mhz"] == pytest.approx((loop_row(1.0)["bandwidth"] / 1e6,
-                                                      loop_row(1.05)["bandwidth"] / 1e6))
-    assert figures["phase_margin_deg"] == pytest.approx(loop_row(1.05)["margin"])
-    assert figures["envelope_bandwidth_low_mhz"] == pytest.approx(low["bandwidth"] / 1e6)
-    assert figures["envelope_bandwidth_high_mhz"] == pytest.approx(high["bandwidth"] / 1e6)
-    assert figures["envelope_phase_margin_deg"] == pytest.approx(min(low["margin"], high["margin"]))
-    # The high gear is held at the envelope's end where it is worse than every scale of the corner
-    assert figures["gear_phase_margin_deg"] == pytest.approx(high["gear_margin"])
-    assert high["gear_margin"] < loop_row(1.05)["gear_margin"]
-    assert 4 < figures["envelope_bandwidth_low_mhz"] < figures["envelope_bandwidth_high_mhz"] < 6
-
-
-def test_gear_margin_beyond_the_envelope_is_the_corner_own():
-    print("a corner scale of 1.2 leaves the high gear less margin than the envelope's end at 1.13")
-    figures = bench.linear_figures([("a", 1.2)])
-    assert figures["gear_phase_margin_deg"] == pytest.approx(loop_row(1.2)["gear_margin"])
-    assert figures["gear_phase_margin_deg"] < loop_row(1.13)["gear_margin"]
-
-
-def test_linear_figures_without_scales_fail():
-    with pytest.raises(BenchError):
-        bench.linear_figures([])
-
-
-def test_every_value_of_a_pair_is_printed(capsys):
-    print("both bandwidths print under one name, so the row judges each")
-    bench.print_figures({"bandwidth_mhz": (4.5, 6.25), "phase_margin_deg": 58.0})
-    lines = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
-    assert lines == ["bandwidth_mhz = 4.5", "bandwidth_mhz = 6.25", "phase_margin_deg = 58"]
-    with pytest.raises(BenchError):
-        bench.print_figures({"bandwidth_mhz": (4.5, float("nan"))})
-
-
-# TDC gain near zero
-
-def thresholds(widths_near_zero=(10e-12, 10e-12, 10e-12), step=10e-12):
-    """64 thresholds 10 ps apart, with codes -1, 0 and +1 given their own widths and code 0 centred on zero."""
-    below, middle, above = widths_near_zero
-    found = np.zeros(64)
-    found[31], found[32] = -middle / 2, middle / 2
-    found[30], found[33] = found[31] - below, found[32] + above
-    found[:30] = found[30] - step * np.arange(30, 0, -1)
-    found[34:] = found[33] + step * np.arange(1, 31)
-    return found.tolist()
-
-
-def test_local_step_of_known_codes():
-    print("even 10 ps taps give 10 ps; codes -1, 0, +1 of 6, 9 and 12 ps give 9 ps, whatever lies further out")
-    assert bench.tdc_local_step(thresholds()) == pytest.approx(10e-12, rel=1e-9)
-    assert bench.tdc_local_step(thresholds((6e-12, 9e-12, 12e-12))) == pytest.approx(9e-12, rel=1e-9)
-    assert bench.tdc_local_step(thresholds((12e-12, 9e-12, 6e-12), step=30e-12)) == pytest.approx(9e-12, rel=1e-9)
-    assert bench.tdc_gain(dict(PLANT, tdc_thresholds_s=thresholds((6e-12, 9e-12, 12e-12)))) == pytest.approx(10 / 9)
-
-
-def test_local_step_20_percent_below_the_mean_raises_the_bandwidth():
-    print("a TDC whose codes about zero are 8 ps against a 10 ps mean step lifts the loop gain by 1.25")
-    even = dict(PLANT, tdc_thresholds_s=thresholds())
-    fast = dict(PLANT, tdc_thresholds_s=thresholds((8e-12, 8e-12, 8e-12)))
-    records = [("ratio_steps cycle 300", 1.0)]
-    assert bench.tdc_gain(even) == pytest.approx(1.0)
-    assert bench.tdc_gain(fast) == pytest.approx(1.25)
-    before = bench.linear_figures(bench.loop_scales(records, bench.tdc_gain(even)))
-    after = bench.linear_figures(bench.loop_scales(records, bench.tdc_gain(fast)))
-
-    # The crossover follows the gain, and the -3 dB frequency rises a little faster
-    assert loop_row(1.25)["crossover"] / loop_row(1.0)["crossover"] == pytest.approx(1.25, abs=0.03)
-    rise = after["bandwidth_mhz"][1] / before["bandwidth_mhz"][1]
-    print(f"  {before['bandwidth_mhz'][1]:.3f} MHz to {after['bandwidth_mhz'][1]:.3f} MHz, {rise:.3f} times")
-    assert rise == pytest.approx(1.37, abs=0.03)
-    assert before["bandwidth_mhz"][1] == pytest.approx(4.95, abs=0.05)
-    assert after["bandwidth_mhz"][1] > 6
-    assert after["phase_margin_deg"] < before["phase_margin_deg"]
-
-
-@pytest.mark.parametrize("gain", [0.8, 1.25])
-def test_loop_scale_is_the_product_of_both_parts(gain):
-    print(f"G scales 0.9 and 1.1 with a TDC gain of {gain}")
-    found = bench.loop_scales([("a", 0.9), ("b", 1.1)], gain)
-    assert found == [("a", pytest.approx(0.9 * gain)), ("b", pytest.approx(1.1 * gain))]
-
-
-def test_no_scales_fail():
-    with pytest.raises(BenchError):
-        bench.loop_scales([], 1.0)
-
-
-@pytest.mark.parametrize("change", ["missing", "short", "nan", "unordered", "text", "flat", "no_step", "zero_step"])
-def test_garbled_thresholds_fail(change):
-    print(f"TDC thresholds that are {change} must fail")
-    parameters = dict(PLANT, tdc_thresholds_s=thresholds())
-    if change == "missing":
-        del parameters["tdc_thresholds_s"]
-    elif change == "short":
-        parameters["tdc_thresholds_s"] = thresholds()[:40]
-    elif change == "nan":
-        parameters["tdc_thresholds_s"][32] = float("nan")
-    elif change == "unordered":
-        parameters["tdc_thresholds_s"] = thresholds()[::-1]
-    elif change == "text":
-        parameters["tdc_thresholds_s"] = ["ten"] * 64
-    elif change == "flat":
-        parameters["tdc_thresholds_s"] = [0.0] * 64
-    elif change == "no_step":
-        del parameters["tdc_step_s"]
-    else:
-        parameters["tdc_step_s"] = 0.0
-    with pytest.raises(BenchError):
-        bench.tdc_gain(parameters)
+    rows = model.loop.loop_figures(bench.KP_NORMALISED, bench.KI_NORMALISED, 150e6)
+    bandwidths = [row["bandwidth"] / 1e6 for row in rows]
+    assert figures["bandwidth_mhz"] in bandwidths
+    assert figures["phase_margin_deg"] == min(row["margin"] for row in rows)
+    assert figures["gear_phase_margin_deg"] == min(row["gear_margin"] for row in rows)
+    assert 4 < figures["bandwidth_mhz"] < 6 and figures["phase_margin_deg"] > 45
+    assert figures["gear_phase_margin_deg"] > 45
 
 
 @pytest.mark.parametrize("change", ["missing_key", "float_drift", "zero_drift", "band", "not_a_list", "empty"])
@@ -324,37 +215,16 @@ def test_open_dco_of_an_unknown_ring_fails(cells):
 
 @pytest.mark.parametrize("scales", [[("a", 0.9), ("b", 1.2)], [("b", 1.2), ("a", 0.9)]])
 def test_jitter_is_the_worst_distinct_scale_in_either_order(monkeypatch, scales):
-    print("the jitter is taken at every distinct G scale of the corner, and the largest is kept")
+    print("the jitter is taken at every distinct scale and the largest is kept")
     taken = []
 
     def fake(parameters, noise, scale=1.0):
         taken.append(scale)
-        return {0.9: 5e-12, 1.2: 2e-12}[round(scale, 4)]
+        return {0.87: 3e-12, 0.9: 5e-12, 1.0: 1e-12, 1.13: 4e-12, 1.2: 2e-12}[round(scale, 4)]
 
     monkeypatch.setattr(bench, "jitter", fake)
-    parameters = dict(PLANT, tdc_thresholds_s=thresholds())
-    assert bench.worst_jitter(parameters, {}, scales + [("c", 0.90001)]) == 5e-12
-    assert sorted(taken) == [0.9, 1.2]
-
-
-def test_jitter_takes_no_envelope_and_needs_thresholds(monkeypatch):
-    print("the jitter runs take the G scales alone, with the TDC's thresholds, and no design envelope")
-    taken = []
-    monkeypatch.setattr(bench, "jitter", lambda parameters, noise, scale=1.0: taken.append(scale) or 1e-12)
-    bench.worst_jitter(dict(PLANT, tdc_thresholds_s=thresholds()), {}, [("a", 1.02)])
-    assert taken == [1.02]
-    with pytest.raises(BenchError):
-        bench.worst_jitter(PLANT, {}, [("a", 1.02)])
-    with pytest.raises(BenchError):
-        bench.worst_jitter(dict(PLANT, tdc_thresholds_s=thresholds()), {}, [])
-
-
-def test_jitter_of_a_scale_on_the_measured_thresholds():
-    print("taps 50 ps apart and 1 ps of DCO noise a cycle give about 14 ps at the worst ratio")
-    parameters = dict(PLANT, tdc_thresholds_s=thresholds((50e-12,) * 3, 50e-12), tdc_step_s=50e-12, ref_jitter_s=0.0)
-    value = bench.jitter(parameters, {"dco_jitter_s": 1e-12}, 1.0)
-    print(f"  {value * 1e12:.2f} ps")
-    assert value == pytest.approx(14e-12, rel=0.15)
+    assert bench.worst_jitter(PLANT, {}, scales + [("c", 0.90001)]) == 5e-12
+    assert sorted(taken) == [0.87, 0.9, 1.0, 1.13, 1.2]
 
 
 def test_scales_from_the_logic_cases_reach_the_linear_figures(monkeypatch, tmp_path, capsys):
@@ -374,5 +244,5 @@ def test_scales_from_the_logic_cases_reach_the_linear_figures(monkeypatch, tmp_p
     assert "band_walk" in seen and len(scales) == 8
     assert max(scale for _, scale in scales) == pytest.approx(1.085 / 0.9, abs=1e-3)
     figures = bench.linear_figures(scales)
-    assert 6.2 < figures["bandwidth_mhz"][1] < 6.6
-    assert f"is set by scale 1.2056 ({bench.RELOCK_CASE} cycle 400)" in capsys.readouterr().out
+    assert 6.2 < figures["bandwidth_mhz"] < 6.6
+    assert f"bandwidth_mhz is worst at scale 1.2056 ({bench.RELOCK_CASE} cycle 400)" in capsys.readouterr().out

@@ -404,12 +404,7 @@ class Quiet:
 
 
 def ideal_cycle(session, vdd, error, kind, delay=0.0, drift=4e-12):
-    if kind == "inside":
-        item = truncated(error, drift=drift)
-    elif kind == "near":
-        item = truncated(error, taps=tdc.NEAR_TAPS, drift=drift)
-    else:
-        item = synthetic(error, drift=drift)
+    item = truncated(error, drift=drift) if kind == "inside" else synthetic(error, drift=drift)
     delays = 0.3e-9 + 95e-12 * np.arange(tdc.TAPS)
     item["delays"] = {line: {"r": delays, "d": delays} for line in tdc.LINES}
     item.update(settle=3e-9, hold=0.5e-9)
@@ -429,15 +424,9 @@ def test_quick_and_sweep_on_an_ideal_tdc(monkeypatch, tmp_path):
     assert -311e-12 < found["span_negative"] < -311e-12 + 2.5 * STEP
     assert 319e-12 - 2.5 * STEP < found["span_positive"] < 319e-12
 
-    swept, result, power = tdc.sweep(tmp_path, {"vdd": 1.2})
+    _, result, power = tdc.sweep(tmp_path, {"vdd": 1.2})
     assert result["span"] == pytest.approx(found["span_positive"] - found["span_negative"])
     assert power == pytest.approx(1.2e-3)
-
-    # The near cycles add no count, so the span comes from the end cycles alone
-    near = [item for item in swept["readings"] if not item["complete"]][1:]
-    assert len(near) == len(tdc.NEAR_BITS) * tdc.NEAR_ROUNDS
-    assert len(swept["counts"]) == 2
-    assert all(-20e-12 < item["error"] < 20e-12 for item in near)
 
 
 def test_quick_fails_when_the_ends_always_read_saturated(monkeypatch, tmp_path):
@@ -453,119 +442,3 @@ def test_quick_fails_when_the_ends_always_read_saturated(monkeypatch, tmp_path):
     monkeypatch.setattr(tdc, "cycle", saturating_cycle)
     with pytest.raises(tdc.spicerun.BenchError):
         tdc.quick(tmp_path, {"vdd": 1.2})
-
-
-# Cycles next to mid-scale
-
-def bumped(error, kind, bump=3e-12, width=40e-12, offset=110e-12):
-    """A reading of a Vernier TDC whose skews all rise by up to bump for errors near zero."""
-    item = synthetic(error, offset=offset, drift=bump * np.exp(-(error / width) ** 2))
-    if kind in ("inside", "near"):
-        taps = 14 if kind == "inside" else tdc.NEAR_TAPS
-        for line in tdc.LINES:
-            item["skews"][line][taps:] = np.nan
-        item["complete"] = False
-    item["decided"] = np.zeros(tdc.BITS, dtype=bool)
-    for line, bit_of_tap in tdc.LINES.items():
-        item["decided"][bit_of_tap] = ~np.isnan(item["skews"][line])
-    return item
-
-
-def bumped_thresholds(bump=3e-12, width=40e-12):
-    """True thresholds of bits 30 to 33 of the bumped TDC, by fixed-point iteration."""
-    found = []
-    for base in (-15e-12, -5e-12, 5e-12, 15e-12):
-        threshold = base
-        for _ in range(50):
-            threshold = base + bump * np.exp(-(threshold / width) ** 2)
-        found.append(threshold)
-    return np.array(found)
-
-
-def bumped_cycle(session, vdd, error, kind, delay=0.0):
-    item = bumped(error, kind)
-    delays = 0.3e-9 + 95e-12 * np.arange(tdc.TAPS)
-    item["delays"] = {line: {"r": delays, "d": delays} for line in tdc.LINES}
-    item.update(settle=3e-9, hold=0.5e-9)
-    tdc.judge(item, kind)
-    return item
-
-
-def test_near_rounds_find_thresholds_that_the_ends_miss(monkeypatch, tmp_path):
-    truth = bumped_thresholds()
-    assert np.all(np.abs(truth - np.array([-15e-12, -5e-12, 5e-12, 15e-12])) > 2e-12)
-
-    # The end cycles alone place every threshold by the skews far from zero
-    ends = [bumped(100e-12, "inside"), bumped(300e-12, "end"), bumped(-300e-12, "end")]
-    far = np.sort(tdc.fit(ends)[0])[list(tdc.NEAR_BITS)]
-    assert np.max(np.abs(far - truth)) > 2e-12
-
-    monkeypatch.setattr(tdc, "Session", Quiet)
-    monkeypatch.setattr(tdc, "deck", lambda: "")
-    monkeypatch.setattr(tdc, "cycle", bumped_cycle)
-    found = tdc.quick(tmp_path, {"vdd": 1.2})
-    near = found["thresholds"][list(tdc.NEAR_BITS)]
-    assert near == pytest.approx(truth, abs=0.5e-12)
-
-    # Without the near rounds the thresholds stay off, and the span is the same
-    monkeypatch.setattr(tdc, "NEAR_ROUNDS", 0)
-    without = tdc.quick(tmp_path, {"vdd": 1.2})
-    assert np.max(np.abs(without["thresholds"][list(tdc.NEAR_BITS)] - truth)) > 2e-12
-    assert (found["span_negative"], found["span_positive"]) == (without["span_negative"], without["span_positive"])
-
-
-def test_near_targets_in_rising_order_without_repeats(monkeypatch):
-    ends = [synthetic(100e-12), synthetic(300e-12), synthetic(-300e-12)]
-    targets = tdc.near_targets(ends)
-    assert np.diff(targets).min() > 0
-    assert targets == pytest.approx([-15e-12, -5e-12, 5e-12, 15e-12], abs=0.5 * STEP)
-
-    # A target that a cycle already read is not run again
-    thresholds = STEP * np.arange(tdc.BITS) - 315e-12
-    monkeypatch.setattr(tdc, "fit", lambda readings: (thresholds[::-1], {}))
-    assert tdc.near_targets([{"error": 0.0}]) == pytest.approx([-15e-12, -5e-12, 5e-12, 15e-12])
-    assert tdc.near_targets([{"error": -5.05e-12}]) == pytest.approx([-15e-12, 5e-12, 15e-12])
-    assert tdc.near_targets([{"error": -4.8e-12}]) == pytest.approx([-15e-12, -5e-12, 5e-12, 15e-12])
-    assert tdc.near_targets([{"error": 15.05e-12}], bits=(33, 30)) == pytest.approx([-15e-12])
-
-
-def test_near_targets_fail_before_any_line_has_turned():
-    with pytest.raises(tdc.TdcError):
-        tdc.near_targets([synthetic(400e-12)])
-
-
-def test_first_taps_delay_is_the_latest_of_every_chain():
-    delays = 0.3e-9 + 95e-12 * np.arange(tdc.TAPS)
-    item = {"delays": {"xlate": {"r": delays, "d": delays + 20e-12}, "xearly": {"r": delays - 10e-12, "d": delays}}}
-    assert tdc.first_taps_delay(item, 3) == pytest.approx(delays[2] + 20e-12)
-    item = {"delays": {"xlate": {"r": delays + 20e-12, "d": delays}, "xearly": {"r": delays, "d": delays - 10e-12}}}
-    assert tdc.first_taps_delay(item, 3) == pytest.approx(delays[2] + 20e-12)
-
-
-def test_first_taps_delay_rejects_a_chain_that_the_edge_did_not_reach():
-    delays = 0.3e-9 + 95e-12 * np.arange(tdc.TAPS)
-    short = np.where(np.arange(tdc.TAPS) < 2, delays, np.inf)
-    item = {"delays": {"xlate": {"r": delays, "d": short}, "xearly": {"r": delays, "d": delays}}}
-    with pytest.raises(tdc.TdcError):
-        tdc.first_taps_delay(item, 3)
-    item["delays"]["xlate"]["d"] = delays[:2]
-    with pytest.raises(tdc.TdcError):
-        tdc.first_taps_delay(item, 3)
-    item["delays"]["xlate"]["d"] = np.full(tdc.TAPS, np.nan)
-    with pytest.raises(tdc.TdcError):
-        tdc.first_taps_delay(item, 3)
-
-
-def test_judge_requires_the_taps_each_kind_is_read_for():
-    near = bumped(0.0, "near")
-    tdc.judge(near, "near")
-    with pytest.raises(tdc.TdcError):
-        tdc.judge(near, "end")
-    near["decided"][tdc.NEAR_BITS[-1]] = False
-    with pytest.raises(tdc.TdcError):
-        tdc.judge(near, "near")
-    tdc.judge(bumped(300e-12, "end"), "whole")
-    garbled = bumped(0.0, "near")
-    garbled["decided"] = garbled["decided"][:10]
-    with pytest.raises(tdc.TdcError):
-        tdc.judge(garbled, "near")
