@@ -331,8 +331,8 @@ Fifth review
 ------------
 
 The fifth review read the measured loop rows: the step run, the model bench, the bring-in block and the
-fine DAC. Finding 18 is closed in this release. Findings 17, 19 and 20 are open, with the attempts made so
-far in ``doc/failures.md`` and their rows in ``signoff/pending``.
+fine DAC. All four findings are open, with the attempts made so far in ``doc/failures.md`` and their rows
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -359,13 +359,14 @@ far in ``doc/failures.md`` and their rows in ``signoff/pending``.
        corner, because the design's errors of 0.87 and 1.13 outranked the measured scales, and the
        TDC's local gain near zero never entered.
      - serious
-     - Each row at the corner's own loop scales: the G scale of every lock on the corner's plant times
-       the TDC's mean step over the mean width of codes -1, 0 and +1. The high-gear margin also takes
-       the envelope's ends, and the envelope's bandwidths and margin are figures of their own. The TDC's
-       short sweep now aims cycles at the four taps next to mid-scale, which it had placed up to 6 ps off.
-     - Rows bandwidth, phase_margin, gear_phase_margin and jitter at every corner (RESULTS_18).
-       tests/test_model_bench.py: a TDC whose local step is 20 % below its mean lifts the bandwidth by
-       1.37 times; tests/test_tdc.py: the aimed cycles find skews that rise by 3 ps near zero.
+     - Open. Each row at the corner's own loop scales (the G scale of every lock on the corner's plant
+       times the TDC's mean step over the mean width of codes -1, 0 and +1), the high-gear margin also at
+       the envelope's ends, was built with a TDC sweep that aims cycles at the four taps next to mid-scale,
+       which it had placed up to 6 ps off. Every model row then held at tt, ff_cold and ss_cold, but in the
+       clean-clone run at 6fe9ca5 the new thresholds took the step run's settling disagreement at tt to
+       22.4 %, so both were taken back.
+     - Pending row corner_loop_gain. The work and its tests (a TDC whose local step is 20 % below its mean
+       lifts the bandwidth by 1.37 times) are on the branch carry-step-run.
    * - 19
      - The step run ended once the error had held a 20 ps band for 17 cycles, and the settled error was
        the mean of the 16 cycles after settling, so it could not exceed about 36 ps.

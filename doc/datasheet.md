@@ -187,8 +187,8 @@ The jitter is an estimate from the DCO's simulated impulse sensitivity (charge k
 
 The loop bench closes the loop twice at each corner. The step run holds the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with the P and G that the corner's blocks give. A bench module counts the DCO's own edges as the divider and turns each pair of edges into the code of the corner's transistor TDC, from every tap's threshold and the settling time that the TDC's short sweep measures in the same bench, because the transistor divider and TDC would cost too much over the run's hundred cycles. The band in use is fitted in the same deck from four runs with held codes, two of them across the fine DAC's nearest carry, and once the loop rests a +200 ps step moves the reference edges. The run ends once both records have held the band for 16 cycles. The model is then put in the run's state at the step: its band is scaled so that the codes applied before the step give the run's own phase drift, its filter takes the TDC codes that the logic took (it gives back the codes that the run applied), and from the step on it closes on its own plant. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean over the 16 cycles after the band holds. The rows that name the settling run come from this run. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
 
-The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant through a cold start at every ratio, the ratio steps, the standby wakes and a band walk. At every lock the logic records the G in use. The bandwidth, the phase margins and the jitter are judged at the corner's own loop scales, each the true local loop gain over the gain that the logic uses. A lock's scale is the product of two factors. The first is the plant's local G at the recorded band and fine code over the recorded G, both in mean TDC steps. The second is the TDC's mean step, in which P and G are measured, over its local step near zero, the mean width of codes -1, 0 and +1 from the tap thresholds of the TDC's short sweep at the same corner, because the locked loop reads those three codes in over 99.8 % of its cycles. The sweep aims two rounds of cycles at the four thresholds next to mid-scale, which it places within about 1 to 2 ps of single-cycle bisections. model.bandwidth_mhz is printed at the least and at the greatest scale of the corner, and the row holds both within 4 to 6 MHz, which the loop keeps for scales from 0.84 to 1.15. model.phase_margin_deg is the least normal-gear margin over the corner's scales. model.gear_phase_margin_deg is the least high-gear margin over the corner's scales and the design envelope's ends, 0.87 and 1.13. model.jitter_ps is the worst over the corner's G scales and the four ratios, each from a phase record of 20,000 cycles, whose TDC quantises at the measured thresholds, so the TDC's gain enters through them. No row holds the envelope's figures: model.envelope_bandwidth_low_mhz and model.envelope_bandwidth_high_mhz are the bandwidths at 0.87 and 1.13, and model.envelope_phase_margin_deg is the lesser normal-gear margin of the two. The bench's log names the lock that sets each figure. The bench also measures the divider's restart on transistors at each corner, with the kit flip-flop on div_sync, the extracted front end, the counter and the TDC's input stages, and the plant places its first div edge after every release by that delay plus 4 to 7 whole DCO cycles and a fraction of one, so the time rows include the bring-in.
+The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant. At every lock the logic records the G in use, and the bench takes the scale of the plant's local G over it. Bandwidth, both margins and jitter are judged at the worst of the scales met and of normalisation errors of 0.87 and 1.13. The loop keeps its bandwidth inside 4 to 6 MHz for scales from 0.85 to 1.15 (model/loop.py at the normalised gains), and the logic bench holds every measured G within 10 % of the plant's local G, which leaves 5 % for the gain to change between the code where G is measured and the codes the loop then works at. The bench also measures the divider's restart on transistors at each corner, with the kit flip-flop on div_sync, the extracted front end, the counter and the TDC's input stages, and the plant places its first div edge after every release by that delay plus 4 to 7 whole DCO cycles and a fraction of one, so the time rows include the bring-in. The logic cases that the bench runs on the corner's plant include a band walk, whose lock adds its scale to the others.
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by 1.3 to 3.4 LSB more than one code at every carry of 128 codes while the ring oscillates (schematic DCO with the extracted front end, dco deck runs with held carry codes, made outside the benches and not kept), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it. The step run's model is still fitted on the run it judges, and its settled error is taken just after the settling point. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come about 80 cycles after the true lock, past the cold-start limit at one start phase (logic case fast_tdc_corners, a listed miss). In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by 1.3 to 3.4 LSB more than one code at every carry of 128 codes while the ring oscillates (schematic DCO with the extracted front end, dco deck runs with held carry codes, made outside the benches and not kept), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it. The step run's model is still fitted on the run it judges, and its settled error is taken just after the settling point. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come about 80 cycles after the true lock, past the cold-start limit at one start phase (logic case fast_tdc_corners, a listed miss). In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
