@@ -36,10 +36,11 @@ STEP_EDGE = 10
 STEP_BAND = 0.1
 STEP_HOLD = 8
 SETTLED_WINDOW = 16
-STEP_LIMIT_SCALE = 1.3
-STEP_LIMIT_EXTRA = 24
 MODEL_CYCLES = 400
-EDGE_SKEW = 2e-12
+
+# The run lasts this many comparisons after the step at every corner, 1.5 times the slowest model settling
+# of the design (52.8 cycles at ss_hot), and the settled error is taken over its last SETTLED_WINDOW.
+AFTER_CYCLES = 80
 
 # Cycles before the step over which the model's band is matched to the run's own drift
 ANCHOR_FROM = 2
@@ -364,7 +365,7 @@ def step_logic_lines(vvp, vdd, ratio, band, fine, reset_time=RESET_TIME):
     """
     ratio_bits = [(ratio >> k) & 1 for k in range(2)]
     inputs = ["tdcref", "logicratio1", "logicratio0", "logicstandby", "logicreset", "refclk"]
-    outputs = ["logicdone", "logicdiv", "logiclossoflock", "logiclock", "bias_standby", "logicsync", "logicm1",
+    outputs = ["logicdiv", "logiclossoflock", "logiclock", "bias_standby", "logicsync", "logicm1",
                "logicm0"]
     outputs += [f"fine{k}_drive" for k in range(9, -1, -1)]
     outputs += [f"band{k}_drive" for k in range(3, -1, -1)]
@@ -442,7 +443,7 @@ def step_fit(folder, corner, band, centre, bias, parameters, target):
     for code in codes:
         name = f"fit{code}"
         deck = spicerun.fill(HERE / "loop_step.sp", step_values(bias) | {
-            "REF_PWL": "0 0 1e-9 0", "LOGIC": held_codes(band, code, vdd), "STOP_WHEN": "", "NAME": name,
+            "REF_PWL": "0 0 1e-9 0", "LOGIC": held_codes(band, code, vdd), "NAME": name,
             "STOP": f"{FIT_STOP:.6g}", "MAX_STEP": f"{1 / (50 * target):.4g}", "SAVES": "v(dcodiff)"})
         spicerun.run(folder, name, deck)
         table = spicerun.read_table(folder / f"{name}.txt")
@@ -600,55 +601,44 @@ def step_run(folder, corner, parameters):
         f"preset {preset}, P {1 / (target * step):.1f}, G {given:.4f}, true G over G "
         f"{gains['normalisation_error']:.3f}")
 
-    # Bound the run from the model's own settling
+    # Check that the fixed record holds the model's settling and a whole window after it
     predicted, _ = model_record(plant, gains, offset + STEP_SIZE, preset - fine, MODEL_CYCLES, ratio, band)
     try:
         model_settling = loopmeasure.settling_time(predicted, STEP_SIZE, offset, STEP_BAND, STEP_HOLD)
     except measure.MeasureError as error:
         raise BenchError(f"the model does not settle in {MODEL_CYCLES} cycles: {error}") from None
-    least = int(np.ceil(model_settling)) + STEP_HOLD + 2
-    limit = int(np.ceil(STEP_LIMIT_SCALE * model_settling + STEP_LIMIT_EXTRA))
-    log(f"step run: the model settles in {model_settling:.2f} cycles, so the run holds {least} to {limit} "
-        f"cycles after the step")
+    if model_settling + STEP_HOLD > AFTER_CYCLES - SETTLED_WINDOW:
+        raise BenchError(f"the model settles in {model_settling:.2f} cycles, too late for a record of "
+                         f"{AFTER_CYCLES} cycles after the step")
+    log(f"step run: the model settles in {model_settling:.2f} cycles, and the run holds {AFTER_CYCLES} cycles "
+        "after the step")
 
     # Build the logic with the bench's divider and TDC
-    # The module sees each DCO edge at the first time point after it, up to a maximum step late, and the
-    # reference edge up to EDGE_SKEW late, so it ends the run on a band narrowed by those two. Every cycle
-    # that it holds is then inside the band in the waveforms too.
     release = release_edge(folder, corner, build_logic(folder, settings), ratio)
     max_step = 1 / (50 * target)
-    band_size = STEP_BAND * STEP_SIZE
     bench_settings = settings | {
         "START_ERROR_FS": int(round(offset * 1e15)),
         "TDC_OFFSET_FS": int(round(offset * 1e15)), "TDC_LATENCY_FS": int(round(latency * 1e15)),
-        "REF_PERIOD_FS": int(round(REF_PERIOD * 1e15)), "STEP_EDGE": release + STEP_EDGE,
-        "LEVEL_FS": int(round(offset * 1e15)), "BAND_BELOW_FS": int(round((band_size - max_step) * 1e15)),
-        "BAND_ABOVE_FS": int(round((band_size - EDGE_SKEW) * 1e15)), "HOLD_CYCLES": SETTLED_WINDOW + 1,
-        "LEAST_CYCLES": least}
+        "REF_PERIOD_FS": int(round(REF_PERIOD * 1e15))}
     vvp = build_bench_logic(folder, bench_settings)
 
     # Step the logic's wake-up on fast edges, then move the reference edges from STEP_EDGE on
     fast = PREROLL_START + PREROLL_PERIOD * np.arange(release)
     first = max(fast[-1] + PREROLL_GAP, STEP_SETTLE)
-    real = first + REF_PERIOD * np.arange(STEP_EDGE + limit + 3)
+    real = first + REF_PERIOD * np.arange(STEP_EDGE + AFTER_CYCLES + 3)
     real[STEP_EDGE:] -= STEP_SIZE
     edges = np.concatenate([fast, real])
     high = np.concatenate([np.full(fast.size, 0.3e-9), np.full(real.size, REF_PERIOD / 2)])
     stop = real[-1] + 0.5 * REF_PERIOD
     deck = spicerun.fill(HERE / "loop_step.sp", step_values(bias) | {
         "REF_PWL": pulse_pwl(edges, vdd, high), "LOGIC": step_logic_lines(vvp, vdd, ratio, band, preset),
-        "STOP_WHEN": f"stop when v(logicdone) > {vdd / 2:.4g}", "NAME": "step", "STOP": f"{stop:.9g}",
-        "MAX_STEP": f"{max_step:.4g}",
-        "SAVES": "v(tdcref) v(dcodiff) v(logicsync) v(logicdone) " + " ".join(f"v(fine{k})" for k in range(10))})
+        "NAME": "step", "STOP": f"{stop:.9g}", "MAX_STEP": f"{max_step:.4g}",
+        "SAVES": "v(tdcref) v(dcodiff) v(logicsync) " + " ".join(f"v(fine{k})" for k in range(10))})
     text = spicerun.run(folder, "step", deck)
 
     # Read the reference and div edges from the waveforms
     table = spicerun.read_table(folder / "step.txt")
     t = table["time"]
-    if table["v(logicdone)"][-1] > vdd / 2:
-        log(f"step run: both records held the band, so the run ended at {t[-1] * 1e9:.1f} ns")
-    else:
-        log(f"step run: the run reached its bound of {limit} cycles after the step")
     references = measure.crossings(t, table["v(tdcref)"], vdd / 2, "rise")
     check_release(t, table["v(logicsync)"], references, release, vdd)
     delay, raw, comparisons = module_log(text)
@@ -659,8 +649,10 @@ def step_run(folder, corner, parameters):
     at_step = STEP_EDGE - start
     log(f"step run: divider delay {delay * 1e12:.1f} ps, first comparison on reference edge {start} after the "
         f"release, {errors.size - at_step} comparisons after the step")
-    if not 0 < at_step < errors.size:
-        raise BenchError(f"the run holds {errors.size} comparisons, none after the step")
+    if not 0 < at_step or errors.size - at_step < AFTER_CYCLES:
+        raise BenchError(f"the run holds {errors.size - at_step} comparisons after the step, fewer than "
+                         f"{AFTER_CYCLES}")
+    errors = errors[:at_step + AFTER_CYCLES]
 
     # Compare the bench module's own readings with the waveforms'
     numbers = release + start + np.arange(errors.size)
@@ -706,11 +698,10 @@ def step_run(folder, corner, parameters):
     for cycle in range(after.size):
         log(f"step run cycle {at_step + cycle}: model error {predicted[cycle] * 1e12:.1f} ps against "
             f"{after[cycle] * 1e12:.1f} ps, code {codes[cycle]} against {applied[at_step + cycle]}")
-    settled_from = int(np.ceil(found["step run"][0]))
-    settled = loopmeasure.settled_error(after, settled_from, SETTLED_WINDOW)
-    log(f"step run: settled error {settled * 1e12:.1f} ps over the {SETTLED_WINDOW} cycles from cycle "
-        f"{settled_from} after the step")
-    return {"record": record, "settled": settled,
+    settled, largest = loopmeasure.settled_errors(after, SETTLED_WINDOW)
+    log(f"step run: mean error {settled * 1e12:.1f} ps and largest {largest * 1e12:.1f} ps over the last "
+        f"{SETTLED_WINDOW} of the {after.size} cycles after the step")
+    return {"record": record, "settled": settled, "settled_max": largest,
             "settling_pct": loopmeasure.settling_disagreement(found["model"][0], found["step run"][0]),
             "overshoot_pct": loopmeasure.overshoot_disagreement(found["model"][1], found["step run"][1])}
 
@@ -862,6 +853,7 @@ def bench():
     log(f"the bench took {spicerun.cpu_seconds():.0f} s of CPU")
     write_record(folder, "step", result["record"])
     figure("settled_error_ps", result["settled"] * 1e12)
+    figure("settled_error_max_ps", result["settled_max"] * 1e12)
     figure("settling_error_pct", result["settling_pct"])
     figure("overshoot_error_pct", result["overshoot_pct"])
 

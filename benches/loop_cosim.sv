@@ -19,16 +19,10 @@ module loop_step_cosim #(
     parameter int          REF_PERIOD_FS       = 6666667,
     parameter int          START_ERROR_FS      = 0,
     parameter int          TDC_OFFSET_FS       = 0,
-    parameter int          TDC_LATENCY_FS      = 900000,
-    parameter int          STEP_EDGE           = 1000,
-    parameter int          LEVEL_FS            = 0,
-    parameter int          BAND_BELOW_FS       = 20000,
-    parameter int          BAND_ABOVE_FS       = 20000,
-    parameter int          HOLD_CYCLES         = 18,
-    parameter int          LEAST_CYCLES        = 0
+    parameter int          TDC_LATENCY_FS      = 900000
 ) (
     input  logic [6:0]  in,
-    output logic [21:0] out
+    output logic [20:0] out
 );
 
   localparam real PERIOD = REF_PERIOD_FS * 1e-6;
@@ -37,7 +31,7 @@ module loop_step_cosim #(
 
   logic        clk, reset_n, standby, tdcref, dco;
   logic [1:0]  ratio, m;
-  logic        div_sync, div, div_half, done;
+  logic        div_sync, div, div_half;
   logic [63:0] tdc_q;
   logic        tdc_sign;
   logic [9:0]  fine;
@@ -45,7 +39,7 @@ module loop_step_cosim #(
   logic        bias_standby, lock, loss_of_lock;
 
   assign {dco, tdcref, ratio, standby, reset_n, clk} = in;
-  assign out = {done, div, loss_of_lock, lock, bias_standby, div_sync, m, fine, band};
+  assign out = {div, loss_of_lock, lock, bias_standby, div_sync, m, fine, band};
 
   ormsel_logic #(
       .DESIGN_PERIOD_STEPS(DESIGN_PERIOD_STEPS),
@@ -114,13 +108,11 @@ module loop_step_cosim #(
   real    ref_time = 0.0, div_time = 0.0;
   bit     ref_open = 1'b0, div_open = 1'b0;
   integer references = 0, ref_number = 0;
-  integer comparisons = 0, after = 0;
-  integer held = 0;
+  integer comparisons = 0;
 
   initial begin
     tdc_q    = '0;
     tdc_sign = 1'b0;
-    done     = 1'b0;
   end
 
   // Read each tap's threshold in fs, in order from the most negative
@@ -154,14 +146,6 @@ module loop_step_cosim #(
     $display("loop_step: comparison %0d on reference edge %0d error %.4f ps ones %0d", comparisons, number,
              error * 1e3, ones);
     comparisons = comparisons + 1;
-
-    // Hold the band after the step, and end the run once both records can be judged
-    if (number >= STEP_EDGE) begin
-      after = after + 1;
-      if (error * 1e6 - LEVEL_FS > BAND_ABOVE_FS || LEVEL_FS - error * 1e6 > BAND_BELOW_FS) held = 0;
-      else held = held + 1;
-      if (held >= HOLD_CYCLES && after >= LEAST_CYCLES) done = 1'b1;
-    end
   endtask
 
   task automatic divide_edge(input real now);

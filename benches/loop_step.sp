@@ -97,7 +97,6 @@ Bdco dcodiff 0 V=v(dcodivp)-v(dcodivn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-@STOP_WHEN@
 tran @STEP@ @STOP@ 0 @MAX_STEP@
 wrdata @NAME@.txt @SAVES@
 rusage all

@@ -31,17 +31,18 @@ def phase_errors(ref_edges, div_edges, period):
     return np.array(errors)
 
 
-def settled_error(errors, start, window=16):
-    """Mean magnitude of the phase error over window reference cycles from cycle start.
+def settled_errors(errors, window=16):
+    """Mean and largest magnitude of the phase error over the last window reference cycles of a record.
 
-    The magnitude is averaged, so a loop that swings either side of zero is not read as settled.
+    Magnitudes are taken, so a loop that swings either side of zero is not read as settled.
     """
     errors = np.asarray(errors, dtype=float)
-    if not 0 <= start or errors.size < start + window:
-        raise MeasureError(f"{errors.size} phase errors do not hold {window} cycles from cycle {start}")
-    if not np.all(np.isfinite(errors)):
+    if errors.ndim != 1 or window < 1 or errors.size < window:
+        raise MeasureError(f"{errors.size} phase errors do not hold a window of {window} cycles")
+    last = np.abs(errors[-window:])
+    if not np.all(np.isfinite(last)):
         raise MeasureError("a phase error is not finite")
-    return float(np.mean(np.abs(errors[start:start + window])))
+    return float(np.mean(last)), float(np.max(last))
 
 
 def error_ratio(errors, cycles):

@@ -331,8 +331,8 @@ Fifth review
 ------------
 
 The fifth review read the measured loop rows: the step run, the model bench, the bring-in block and the
-fine DAC. All four findings are open, with the attempts made so far in ``doc/failures.md`` and their rows
-in ``signoff/pending``.
+fine DAC. Finding 19 is fixed. The other three are open, with the attempts made so far in
+``doc/failures.md`` and their rows in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -371,10 +371,11 @@ in ``signoff/pending``.
      - The step run ended once the error had held a 20 ps band for 17 cycles, and the settled error was
        the mean of the 16 cycles after settling, so it could not exceed about 36 ps.
      - serious
-     - Open. A fixed record of 80 comparisons after the step, the same at every corner, with the mean and
-       the largest error over its last 16, was built with the step run of finding 17.
-     - Pending row settled_error_window. The test of a record that settles and drifts to 180 ps is on
-       the branch carry-step-run.
+     - Fixed. The run lasts 80 comparisons after the step at every corner, 1.5 times the slowest model
+       settling on the design plant, and lock_corners takes the mean magnitude over its last 16, with the
+       largest magnitude there printed beside it (loop.settled_error_max_ps).
+     - Unit test ``test_settled_errors_see_a_late_drift``: a record that settles and then drifts to 200 ps
+       reads 110 ps, past the row's 100 ps. At tt the run read 12.3 ps mean and 15.5 ps largest.
    * - 20
      - At ss_hot the fine DAC's binary groups outweighed the ladder's 128 codes by about 1.4 codes while the
        ring oscillated, which the DC row fine_dnl cannot see.

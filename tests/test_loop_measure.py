@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from loopmeasure import (divider_counts, error_ratio, overshoot, overshoot_disagreement, phase_errors,  # noqa: E402
-                         settled_error, settling_disagreement, settling_time, supply_power)
+                         settled_errors, settling_disagreement, settling_time, supply_power)
 from measure import MeasureError  # noqa: E402
 
 PERIOD = 1 / 150e6
@@ -50,28 +50,36 @@ def test_phase_errors_refuse_bad_input(ref, div, period):
         phase_errors(ref, div, period)
 
 
-def test_settled_error_uses_its_window():
-    print("mean of the 16 cycles from the given cycle only")
-    errors = np.concatenate([np.full(30, 400e-12), np.full(8, 10e-12), np.full(8, 30e-12), np.full(8, 50e-12)])
-    assert settled_error(errors, 30) == pytest.approx(20e-12)
-    assert settled_error(errors, 38) == pytest.approx(40e-12)
-    assert settled_error(errors, 30, window=8) == pytest.approx(10e-12)
+def test_settled_errors_take_the_last_window():
+    print("mean and largest magnitude over the last 16 cycles only")
+    errors = np.concatenate([np.full(30, 400e-12), np.full(8, -10e-12), np.full(8, 30e-12)])
+    assert settled_errors(errors) == (pytest.approx(20e-12), pytest.approx(30e-12))
+    assert settled_errors(errors[::-1][:16]) == (pytest.approx(20e-12), pytest.approx(30e-12))
+    assert settled_errors(errors, window=8) == (pytest.approx(30e-12), pytest.approx(30e-12))
 
 
-def test_settled_error_takes_magnitudes():
+def test_settled_errors_take_magnitudes():
     print("a swing either side of zero is not settled")
     swing = np.tile([150e-12, -150e-12], 8)
-    assert settled_error(swing, 0) == pytest.approx(150e-12)
-    assert settled_error(-swing, 0) == pytest.approx(150e-12)
-    assert settled_error(np.full(16, -40e-12), 0) == pytest.approx(40e-12)
+    assert settled_errors(swing) == (pytest.approx(150e-12), pytest.approx(150e-12))
+    assert settled_errors(-swing) == (pytest.approx(150e-12), pytest.approx(150e-12))
+    assert settled_errors(np.full(16, -40e-12)) == (pytest.approx(40e-12), pytest.approx(40e-12))
 
 
-@pytest.mark.parametrize("errors, start", [(np.ones(15) * 1e-12, 0), (np.ones(20) * 1e-12, 5),
-                                           (np.array([np.nan] * 16), 0), (np.ones(20) * 1e-12, -1)])
-def test_settled_error_refuses_short_or_garbled_records(errors, start):
-    print(f"refusing a window from cycle {start} of a record of {errors.size} errors")
+def test_settled_errors_see_a_late_drift():
+    print("a record that settles and then drifts away reads the drift, past the 100 ps of lock_corners")
+    late = np.concatenate([np.full(40, 5e-12), np.linspace(20e-12, 200e-12, 16)])
+    mean, largest = settled_errors(late)
+    assert mean == pytest.approx(110e-12) and largest == pytest.approx(200e-12)
+    assert mean > 100e-12
+
+
+@pytest.mark.parametrize("errors, window", [(np.ones(15) * 1e-12, 16), (np.array([np.nan] * 16), 16),
+                                            (np.ones((4, 4)) * 1e-12, 16), (np.ones(20) * 1e-12, 0)])
+def test_settled_errors_refuse_short_or_garbled_records(errors, window):
+    print(f"refusing a window of {window} in a record of shape {np.shape(errors)}")
     with pytest.raises(MeasureError):
-        settled_error(errors, start)
+        settled_errors(errors, window)
 
 
 def test_error_ratio_compares_sizes():

@@ -113,37 +113,31 @@ def run_step_bench(folder, *settings):
 
 
 def step_bench(folder, *settings):
-    """Comparisons of the step run's bench module and the time done rose, with even thresholds unless written."""
+    """Comparisons of the step run's bench module, with even thresholds unless written."""
     if not (folder / "tdc_thresholds.txt").exists():
         write_thresholds(folder)
     run = run_step_bench(folder, *settings)
     assert run.returncode == 0, run.stdout + run.stderr
     found = re.findall(r"comparison \d+ on reference edge (\d+) error (\S+) ps ones (\d+)", run.stdout)
-    comparisons = {int(edge): (float(error), int(ones)) for edge, error, ones in found}
-    rose = re.findall(r"done rose at (\S+) ns", run.stdout)
-    return comparisons, (float(rose[0]) if rose else None)
+    return {int(edge): (float(error), int(ones)) for edge, error, ones in found}
 
 
 def test_step_module_reads_a_moved_reference(tmp_path):
     print("the counted divider starts at the set error, and a reference 50 ps late reads 50 ps less")
-    comparisons, rose = step_bench(tmp_path)
+    comparisons = step_bench(tmp_path)
     assert min(comparisons) == 17
     before = [comparisons[edge] for edge in range(17, 30)]
     after = [comparisons[edge] for edge in range(30, 59)]
     assert all(abs(error - 12.0) < 0.2 and ones == 34 for error, ones in before)
     assert all(abs(error + 38.0) < 0.5 and ones == 29 for error, ones in after)
-    assert rose is None
 
 
-def test_step_module_saturates_and_ends_the_run(tmp_path):
-    print("a reference 600 ps early saturates the code, and one 15 ps late ends the run once held")
-    comparisons, rose = step_bench(tmp_path, "SHIFT=-0.6")
+def test_step_module_saturates(tmp_path):
+    print("a reference 600 ps early saturates the code, and one 15 ps late reads 3 ps early")
+    comparisons = step_bench(tmp_path, "SHIFT=-0.6")
     assert comparisons[30][1] == 64 and comparisons[29][1] == 34
-    comparisons, rose = step_bench(tmp_path, "SHIFT=0.015")
+    comparisons = step_bench(tmp_path, "SHIFT=0.015")
     assert abs(comparisons[31][0] + 3.0) < 0.5 and comparisons[31][1] == 32
-    # Done rises with the sixth comparison after the step, on reference edge 35
-    edge = 1.0 + 3.333334 + 35 * 6.666667 + 0.015
-    assert rose is not None and edge < rose < edge + 0.1
 
 
 def test_step_module_fails_without_its_thresholds(tmp_path):
@@ -158,6 +152,6 @@ def test_step_module_fails_without_its_thresholds(tmp_path):
 def test_step_module_reads_uneven_thresholds(tmp_path):
     print("a code counts the thresholds below the error, however unevenly they are spaced")
     write_thresholds(tmp_path, [-400000 + 2000 * tap for tap in range(32)] + [20000 + 30000 * tap for tap in range(32)])
-    comparisons, _ = step_bench(tmp_path, "SHIFT=-0.1")
+    comparisons = step_bench(tmp_path, "SHIFT=-0.1")
     assert abs(comparisons[29][0] - 12.0) < 0.2 and comparisons[29][1] == 32
     assert abs(comparisons[30][0] - 112.0) < 0.5 and comparisons[30][1] == 36

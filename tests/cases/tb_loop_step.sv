@@ -10,7 +10,7 @@ module tb_loop_step #(
 );
 
   logic [6:0]  in;
-  logic [21:0] out;
+  logic [20:0] out;
   logic        clk = 1'b0, reset_n = 1'b1, dco = 1'b0;
 
   loop_step_cosim #(
@@ -19,13 +19,7 @@ module tb_loop_step #(
       .START_ERROR_FS    (12000),
 
       .TDC_OFFSET_FS     (-5000),
-      .TDC_LATENCY_FS    (3000000),
-      .STEP_EDGE         (SHIFT_EDGE),
-      .LEVEL_FS          (12000),
-      .BAND_BELOW_FS     (20000),
-      .BAND_ABOVE_FS     (20000),
-      .HOLD_CYCLES       (4),
-      .LEAST_CYCLES      (6)
+      .TDC_LATENCY_FS    (3000000)
   ) bench (
       .in (in),
       .out(out)
@@ -47,10 +41,7 @@ module tb_loop_step #(
       #((edge_number == SHIFT_EDGE ? 6.666667 + SHIFT : 6.666667) - 3.333333) clk = 1'b1;
       #3.333333 clk = 1'b0;
     end
-    $display("tb_loop_step: done %0d", out[21]);
     $finish;
   end
-
-  always @(posedge out[21]) $display("tb_loop_step: done rose at %.3f ns", $realtime);
 
 endmodule

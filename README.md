@@ -122,7 +122,7 @@ The divider front end (both CML stages with their followers, the four level conv
 
 ## Sign-off status
 
-`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The OpenROAD flow and three of the four planted faults come next and are pending. The four findings of the fifth review are open: the step run's model is still fitted on the run that it judges, its settled error is still taken just after its settling point, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The attempts on each are in `doc/failures.md`, and the work not landed is kept on the branch carry-step-run. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
+`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The OpenROAD flow and three of the four planted faults come next and are pending. Of the four findings of the fifth review, the settled error is fixed: the step run lasts a fixed 80 comparisons after the step, and its settled error is the mean over the last 16. Three are open: the step run's model is still fitted on the run that it judges, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The attempts on each are in `doc/failures.md`, and the work not landed is kept on the branch carry-step-run. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 
