@@ -364,7 +364,8 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
        the envelope's ends, was built with a TDC sweep that aims cycles at the four taps next to mid-scale,
        which it had placed up to 6 ps off. Every model row then held at tt, ff_cold and ss_cold, but in the
        clean-clone run at 6fe9ca5 the new thresholds took the step run's settling disagreement at tt to
-       22.4 %, so both were taken back.
+       22.4 %, so both were taken back. On the fixed record of finding 19 it stayed 22.4 % at tt, where
+       both loops crawl along a TDC threshold that lies 0.08 ps inside the settling band's edge.
      - Pending row corner_loop_gain. The work and its tests (a TDC whose local step is 20 % below its mean
        lifts the bandwidth by 1.37 times) are on the branch carry-step-run.
    * - 19

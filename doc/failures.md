@@ -158,7 +158,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
 - **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
 - **Divider restart taken as immediate.** The plant restarted the divider within half a DCO cycle of the reference edge. On transistors, with the kit flip-flop releasing div_sync, the first div edge comes a fixed 427 ps (ff_cold) to 872 ps (ss_hot) plus 4 to 8 DCO cycles of the free-running divide-by-4 after the releasing edge, 2.4 to 3.0 ns in all, far outside the TDC span. The model bench now measures it at every corner, but the plant does not take it yet, because the logic has no working bring-in. A bring-in was tried that advances the divider blind by five DCO periods after the release, sweeps one period a cycle while the TDC saturates and takes back the moves still in flight. With the offset in the plant it passed 18 of the logic bench's 24 cases. The standby relock took 280 ns on standby_kept_codes, but one wake phase of standby_wake_phases locked a cycle after its 45-cycle budget. At ratio 0 the divider can only retard, so a bring-in must cross half a reference period, and a move made in a reference cycle in which no divider period latches M is lost, so the sweep never ended in random_sequence. Relocks to ratio 3 slipped a cycle on two plants for a cause that was not found. The bring-in was not kept, and the offset stands in signoff/pending (restart_offset). A divide-by-4 reset by div_sync, which would make the restart a fixed delay that the release can be retimed for, is the alternative to weigh against a faster bring-in. The bring-in that replaced it is described under Logic.
-- **Loop figures at the design's fixed errors (open).** The bandwidth, margins and jitter read 5.8477 MHz, 58.4 deg, 48.9 deg at every corner, because the design's normalisation errors of 0.87 and 1.13 always outranked the scales measured on the corner's plant (0.94 to 1.11), and the TDC's local gain never entered. The rows were rebuilt at the corner's own loop scales (the G scale of every lock the logic makes on the corner's plant, times the TDC's mean step over its local step near zero), the high-gear margin over those and the envelope's ends, with the envelope's bandwidths and margin as figures of their own and the jitter at the G scale alone, because its TDC already quantises at the measured thresholds. With the old thresholds the bandwidth missed at ff_cold (6.38 MHz), and with the aimed cycles above every model row held at tt, ff_cold and ss_cold (bandwidth 4.20 to 4.92, 4.87 to 5.36 and 4.32 to 5.12 MHz, signoff sim model runs), but the loop bench's settling row then failed at tt. Both are taken back and kept on the branch carry-step-run (pending row corner_loop_gain).
+- **Loop figures at the design's fixed errors (open).** The bandwidth, margins and jitter read 5.8477 MHz, 58.4 deg, 48.9 deg at every corner, because the design's normalisation errors of 0.87 and 1.13 always outranked the scales measured on the corner's plant (0.94 to 1.11), and the TDC's local gain never entered. The rows were rebuilt at the corner's own loop scales (the G scale of every lock the logic makes on the corner's plant, times the TDC's mean step over its local step near zero), the high-gear margin over those and the envelope's ends, with the envelope's bandwidths and margin as figures of their own and the jitter at the G scale alone, because its TDC already quantises at the measured thresholds. With the old thresholds the bandwidth missed at ff_cold (6.38 MHz), and with the aimed cycles above every model row held at tt, ff_cold and ss_cold (bandwidth 4.20 to 4.92, 4.87 to 5.36 and 4.32 to 5.12 MHz, signoff sim model runs), but the loop bench's settling row then failed at tt. Both are taken back and kept on the branch carry-step-run (pending row corner_loop_gain). With the fixed record of 80 comparisons after the step, the aimed thresholds gave the same disagreement at tt, 22.4 % (run 66.43 cycles, model 51.57, settled error 26.9 ps mean and 30.4 ps largest), and 14.0 % at ss_hot (the blocks and the step run alone on the extracted front end, outside the benches). At tt the threshold between codes -2 and -1 came out at -26.26 ps, 0.08 ps inside the lower edge of the band of 10 % of the step about the offset (-26.34 ps). After the undershoot both loops crawl up along that threshold on the integral path alone, the run about 7 ps behind the model, so the run's settling time is set by which side of a single threshold its crawl lies.
 - **Model fitted on the run it judged (open).** The step run's model scaled its band to the run's drift, started from the run's state and took its fine gain and carry step from held-code runs of the same deck. A step run that takes every model parameter from the block routines was built and run at tt and ss_hot, with 64 comparisons in lock before a 200 ps step in both loops and 80 after it. Its model and run then rest 4.49 and 3.45 codes apart (tt, ss_hot), over the bound of 1 code, and ss_hot's settling disagreement is 34 % (settled errors 11.5 and 31.0 ps, overshoot disagreements 11.1 and 14.1 %). Part of the offset was found. The DCO's simulated frequency moves by about 0.8 code for each ps of maximum time step, so the step deck must take the block run's step. At the same code and step the step deck's DCO runs 1.55 codes slower than the dco deck's, 0.35 of it from the 25 fF stand-in for the front end, and the closed loop rests about 2.6 codes above the held-code lock of its own deck, for a cause not found. The step side then cost about 3,300 CPU-seconds a corner, past the whole-transistor run, mostly in the carry run that gave the band's fit. The work is kept on the branch carry-step-run and not landed, and the comparison rows still come from the step run with its fitted model (pending row model_from_blocks).
 - **Settled error bounded by its run.** The step run ended once both records had held a band of about 20 ps for 17 cycles, and the settled error was the mean of the 16 cycles after the settling point, so it could not exceed about 36 ps. The run now lasts 80 comparisons after the step at every corner, 1.5 times the slowest model settling on the design plant (52.8 cycles at ss_hot), and the settled error is the mean magnitude over its last 16, with the largest magnitude there printed beside it. At tt the run then read 12.3 ps mean and 15.5 ps largest, settling 47.2 cycles against the model's 46.4 and overshoot 17.7 % of the step against 16.7 % (signoff sim loop at tt, 82,405 time points in the step run against 72,838 before).
 
