@@ -34,6 +34,14 @@ Xdco vcc vdd 0 vb_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine
 Xdiv vcc vdd 0 vb_div divp divn sel0 sel1 sel2 sel3 ph0 ph1 ph2 ph3 f4 div_frontend
 Xdriver vccd 0 vb_drv drvp drvn outp outn cml_driver
 
+* Wire loads that the core carries on the DCO's outputs and the driver's
+XWd1 divp 0 cparasitic c=5f
+XWd2 divn 0 cparasitic c=5f
+XWd3 drvp 0 cparasitic c=5f
+XWd4 drvn 0 cparasitic c=5f
+XWo1 outp 0 cparasitic c=5f
+XWo2 outn 0 cparasitic c=5f
+
 * Counter inputs stand in as kit inverters
 Xloadph0 ph0_load ph0 vdd 0 sg13g2_inv_1
 Xloadph1 ph1_load ph1 vdd 0 sg13g2_inv_1

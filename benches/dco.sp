@@ -33,6 +33,14 @@ Xfront vcc vdd 0 vb_div divp divn sel0 sel1 sel2 sel3 ph0 ph1 ph2 ph3 f4 div_fro
 Xcount vdd_count 0 ph0 ph1 ph2 ph3 f4 m0 m1 sync sel0 sel1 sel2 sel3 div div_half div_counter
 Xdrv vcc 0 vb_drv drvp drvn clkp clkn cml_driver
 
+* Wire loads that the core carries on the DCO's outputs and the driver's
+XWd1 divp 0 cparasitic c=5f
+XWd2 divn 0 cparasitic c=5f
+XWd3 drvp 0 cparasitic c=5f
+XWd4 drvn 0 cparasitic c=5f
+XWo1 clkp 0 cparasitic c=5f
+XWo2 clkn 0 cparasitic c=5f
+
 * Link clock driver, an npn13G2 pair with 100 fF of wire a side
 * Its 2 mA tail is a 680 ohm resistor, because an ideal current source here stops the operating point
 XWp clkp 0 cparasitic c=100f

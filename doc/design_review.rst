@@ -351,7 +351,10 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
      - Open. A step run with every model parameter from the block routines, both loops in lock for 64
        cycles before the same 200 ps step, and the rest offset and fine drift printed, was built and run
        at tt and ss_hot. It rests 4.49 and 3.45 codes from the model's lock code and misses the settling
-       agreement at ss_hot (34 %), and its step side costs about 3,300 CPU-seconds a corner.
+       agreement at ss_hot (34 %), and its step side costs about 3,300 CPU-seconds a corner. At tt
+       the offset was then taken apart into the blocks' early windows, the step run's longer time step,
+       wire loads that the dco deck lacked (now added), the front end's stand-in and the bridge that
+       feeds the DCO's edges to the bench module.
      - Pending row model_from_blocks. Unit tests of the new comparison are on the branch carry-step-run
        with the run.
    * - 18
@@ -382,6 +385,8 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
        ring oscillated, which the DC row fine_dnl cannot see.
      - serious
      - Open. The main cause found is the bias line: each unit switched on loads vb_dco with its base
-       current, and every source in the ring follows. Steering the units' currents held vb flat but left
-       a larger step that shows only while the ring oscillates. Two mends were tried and not kept.
+       current, and every source in the ring follows (about +1.9 LSB at ss_hot). Steering the units'
+       currents held vb flat but left a larger step that shows only while the ring oscillates. A twin for
+       every unit, switched the other way onto vdd, took the carry to -0.27 LSB at ss_hot but broke the DC
+       row fine_dnl there at one code. Three mends were tried and not kept.
      - Pending rows fine_carry, fine_dac_carry and fault_circuit_model.
