@@ -20,8 +20,8 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-24,
-at commit 1b0da13. The Source column says where each figure comes from. Schematic figures are hand-written
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-24 at 0365c8c,
+at commit 0365c8c. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -29,36 +29,38 @@ Rows that the table shows as unmet or missing are listed with their reasons in `
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band | at most 2.4 | 2.2458 | GHz | ff_cold | 1.4857 | 2.2458 | met | schematic, front end extracted |
-| Highest frequency of the highest band | at least 2.85 | 3.0285 | GHz | ss_hot | 3.0285 | 4.6662 | met | schematic, front end extracted |
-| Least overlap of adjacent bands, as a share of a band | at least 20 | 40.242 | % | ss_cold | 40.242 | 45.601 | met | schematic, front end extracted |
-| Divider periods at M = 0 not equal to 16 DCO periods, every band at both ends of the fine range | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted |
-| Largest differential nonlinearity of the fine DAC's current at the tail's operating voltage, every major carry | at most 1 | 0.12235 | LSB | ff_cold | 0.013075 | 0.12235 | met | schematic, front end extracted |
-| Largest collector-emitter voltage of any HBT in the oscillator bench | at most 1.6 | 1.4319 | V | ff_cold | 1.2988 | 1.4319 | met | schematic, front end extracted |
-| Largest collector-emitter voltage of any HBT in the divider bench | at most 1.6 | 1.395 | V | ff_cold | 1.23 | 1.395 | met | schematic, front end extracted |
-| Largest collector-emitter voltage of any HBT in the buffer bench | at most 1.6 | 1.4289 | V | ff_cold | 1.2551 | 1.4289 | met | schematic, front end extracted |
+| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 12.305 | ps | tt | 12.305 | 12.305 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
+| Output periods not equal to N in ten reference cycles on transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
+| Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.25103 |  | tt | 0.25103 | 0.25103 | met | schematic, front end extracted (loop runs) |
+| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 23.858 | ps | ss_hot | 7.7453 | 23.858 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
+| Output periods not equal to N in ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
+| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.34549 |  | ss_hot | 0.12932 | 0.34549 | met | schematic, front end extracted (loop runs) |
+| Model against the simulated loop: settling time after a phase step | at most 20 | 16.054 | % | ss_hot | 1.4925 | 16.054 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
+| Model against the simulated loop: overshoot after a phase step | at most 20 | 15.267 | % | ss_hot | 0.40038 | 15.267 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
+| Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.761 | mW | tt | 42.761 | 42.761 | met | schematic, front end extracted (loop runs) |
 | Output periods not equal to N, every code, inputs 2.2 to 3.1 GHz | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted |
 | Output periods whose count was checked | at least 64 | 72 |  | tt | 72 | 72 | met | schematic, front end extracted |
 | Least distance of a phase switch from either edge of its glitch-free window | at least 60 | 72.96 | ps | ss_cold | 72.96 | 145.5 | met | schematic, front end extracted |
-| Output duty cycle, untrimmed | at least 47, at most 53 | 50.066 | % | ss_hot | 49.936 | 50.066 | met | schematic, front end extracted |
-| Output duty cycle in the mismatch run | at least 47, at most 53 | 51.082 | % | tt sample 3 | 49.377 | 51.082 | met | schematic, front end extracted |
+| Lowest frequency of the lowest band | at most 2.4 | 2.2457 | GHz | ff_cold | 1.4855 | 2.2457 | met | schematic, front end extracted |
+| Highest frequency of the highest band | at least 2.85 | 3.0273 | GHz | ss_hot | 3.0273 | 4.664 | met | schematic, front end extracted |
+| Least overlap of adjacent bands, as a share of a band | at least 20 | 40.837 | % | ss_cold | 40.837 | 45.36 | met | schematic, front end extracted |
+| Divider periods at M = 0 not equal to 16 DCO periods, every band at both ends of the fine range | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted |
+| Largest differential nonlinearity of the fine DAC's current at the tail's operating voltage, every major carry | at most 1 | 0.12235 | LSB | ff_cold | 0.013075 | 0.12235 | met | schematic, front end extracted |
+| Largest magnitude of the differential nonlinearity of the oscillating DCO's frequency across every carry of 128 fine codes, in steps of the local mean step | at most 0.5 |  | LSB |  |  |  | not measured | schematic, front end extracted |
+| Largest collector-emitter voltage of any HBT in the oscillator bench | at most 1.6 | 1.4325 | V | ff_cold | 1.2995 | 1.4325 | met | schematic, front end extracted |
+| Largest collector-emitter voltage of any HBT in the divider bench | at most 1.6 | 1.395 | V | ff_cold | 1.23 | 1.395 | met | schematic, front end extracted |
+| Largest collector-emitter voltage of any HBT in the buffer bench | at most 1.6 | 1.4291 | V | ff_cold | 1.255 | 1.4291 | met | schematic, front end extracted |
+| Largest collector-emitter voltage of any HBT in the core with the bias in standby | at most 1.6 |  | V |  |  |  | not measured | schematic |
+| Output duty cycle, untrimmed | at least 47, at most 53 | 49.925 | % | tt | 49.925 | 50.063 | met | schematic, front end extracted |
+| Output duty cycle in the mismatch run | at least 47, at most 53 | 51.094 | % | tt sample 3 | 49.367 | 51.094 | met | schematic, front end extracted |
 | Signed TDC span, most negative to most positive | at least 417 | 463.26 | ps | ff_cold | 463.26 | 880.88 | met on the schematic | schematic |
 | Closed-loop -3 dB bandwidth of the phase transfer after normalisation | at least 4, at most 6 | 5.8477 | MHz | tt | 5.8477 | 5.8477 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Phase margin in the high gear, worst over normalisation errors of 0.87 and 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.7067 | us | ss_hot | 2.2867 | 2.7067 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.43333 | us | ss_hot | 0.41333 | 0.43333 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.0798 | ps | ss_hot | 3.7853 | 5.0798 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock from standby with kept codes | at most 300 | 293.33 | ns | tt | 280 | 293.33 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
-| Mean phase error over the last 16 reference cycles of the settling run, typical corner | at most 100 | 20.384 | ps | tt | 20.384 | 20.384 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
-| Output periods not equal to N in ten reference cycles on transistors, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
-| Phase error after ten reference cycles on transistors over the error at the start, typical corner | at most 0.9 | 0.20906 |  | tt | 0.20906 | 0.20906 | met | schematic, front end extracted (loop runs) |
-| Mean phase error over the last 16 reference cycles of the settling run | at most 100 | 30.688 | ps | ss_hot | 11.692 | 30.688 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
-| Output periods not equal to N in ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (loop runs) |
-| Phase error after ten reference cycles on transistors over the error at the start | at most 0.9 | 0.25118 |  | ss_hot | 0.09349 | 0.25118 | met | schematic, front end extracted (loop runs) |
-| Model against the simulated loop: settling time after a phase step | at most 20 | 16.659 | % | ss_hot | 1.7147 | 16.659 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
-| Model against the simulated loop: overshoot after a phase step | at most 20 | 14.591 | % | ss_hot | 0.14875 | 14.591 | met | schematic DCO, counted divider, measured TDC transfer (loop step run) |
-| Power of the transistor blocks in the whole-loop run, both rails | at most 80 | 42.816 | mW | tt | 42.816 | 42.816 | met | schematic, front end extracted (loop runs) |
+| Phase margin in the high gear, worst over the corner's own normalisation error and the design's envelope of 0.87 to 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.66 | us | ss_hot | 2.2867 | 2.66 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.46 | us | ff_cold | 0.4 | 0.46 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.0202 | ps | ss_hot | 4.1212 | 5.0202 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock from standby with kept codes | at most 300 | 300 | ns | ss_hot | 286.67 | 300 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Cases of the logic bench that ran and passed | at least 6 | 28 |  | tt | 28 | 28 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
@@ -84,25 +86,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 53 minutes of wall time on an otherwise idle 8-core machine, inside the bound of 75. It still misses the 240 CPU-minutes, mostly in the loop bench, and the miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. A bench's CPU minutes depend on the machine's state. The run at 7fe0ead, with the same benches, took 403 CPU-minutes in 60 minutes, and the run at 04cf091 took 372, so the same runs cost differently from one clean-clone run to the next. The blocks' DCO run grew from about 1,650 to 2,750 time points with the five fine codes that the bend fit needs. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 96 minutes of wall time and 735 CPU-minutes on an otherwise idle 8-core machine, past both bounds. That machine runs the same ngspice runs at about twice the CPU seconds of the machine of the earlier runs: the whole-transistor loop run took 2,086 CPU-seconds for 11,362 time points at tt, against 1,064 for 11,385 at 1b0da13, and the tdc bench alone took 108 CPU-seconds at tt against 72. At 1b0da13 the same benches, less the fixed step record, took 347 CPU-minutes in 54 minutes. The fixed record of 80 comparisons after the step changed the step run's time points from 72,838 to 82,405 at tt and from 90,605 to 84,640 at ff_cold. Both misses stand in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-24 at commit 1b0da13 on an otherwise idle 8-core machine.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-24 at commit 0365c8c on an otherwise idle 8-core machine.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 29.1 | 29.5 | 39.8 | 35.6 |  | 134.0 |
-| divider | 21.3 | 22.4 | 24.8 | 28.1 |  | 96.5 |
-| frontend | 10.0 | 10.8 | 11.9 | 13.7 |  | 46.5 |
-| model | 4.5 | 7.0 | 5.2 | 5.5 |  | 22.2 |
-| buffer | 1.4 | 1.7 | 1.7 | 1.9 | 14.6 (16) | 21.3 |
-| dco | 3.8 | 5.3 | 4.8 | 4.6 |  | 18.5 |
-| tdc | 1.2 | 1.4 | 1.4 | 1.4 |  | 5.4 |
-| logic | 0.9 |  |  |  |  | 0.9 |
-| All benches | | | | | | 345.3 |
+| loop | 68.3 | 69.7 | 90.7 | 82.3 |  | 311.0 |
+| divider | 42.5 | 43.4 | 48.9 | 55.3 |  | 190.1 |
+| frontend | 20.1 | 20.9 | 23.3 | 26.2 |  | 90.5 |
+| model | 10.6 | 15.8 | 12.8 | 12.5 |  | 51.6 |
+| buffer | 2.7 | 2.9 | 3.3 | 3.4 | 30.1 (16) | 42.4 |
+| dco | 6.8 | 9.3 | 8.6 | 8.7 |  | 33.3 |
+| tdc | 2.4 | 2.7 | 2.5 | 2.7 |  | 10.3 |
+| logic | 2.9 |  |  |  |  | 2.9 |
+| All benches | | | | | | 732.0 |
 
-The whole `.ci/run` took 54 minutes of wall time and 347 CPU minutes of user time, against 240.
+The whole `.ci/run` took 96 minutes of wall time and 735 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
