@@ -388,5 +388,7 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
        current, and every source in the ring follows (about +1.9 LSB at ss_hot). Steering the units'
        currents held vb flat but left a larger step that shows only while the ring oscillates. A twin for
        every unit, switched the other way onto vdd, took the carry to -0.27 LSB at ss_hot but broke the DC
-       row fine_dnl there at one code. Three mends were tried and not kept.
+       row fine_dnl there at one code. With keepers on the switched-off legs the row held and carry 128
+       read -0.37 LSB at ss_hot; that version waits on the branch twin-dac for the other benches.
+       Three mends were tried and not kept.
      - Pending rows fine_carry, fine_dac_carry and fault_circuit_model.

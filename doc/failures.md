@@ -99,7 +99,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Boundary miscounts.** Counting on one DCO edge falsely flagged periods of 17, 15 and 17 when a div edge landed within a few ps of a DCO edge. A period is counted on both edges and is wrong only if both counts miss.
 - **Vce table of 215 MB.** Saving every HBT node over the whole run was too large. Vce comes from a short run at the four corner codes.
 - **Fine DAC step at each carry in the oscillating ring (open).** The fine_dnl row measures the DAC's current with vb held by an ideal source, and reads 0.013 LSB at ss_hot. In the oscillating DCO the frequency steps by 1.3 to 3.4 LSB more than one code at every carry of 128 codes at ss_hot, largest at 128 (bands 11 and 15, dco deck with the carry states added, 30 periods of settling and a 20-period window a state, about 30 CPU-minutes a band, not kept). Three causes were weighed, in runs made outside the benches. Holding the sink quiet removed only about 15 % of the step. DC operating points with the real bias cell show vb_dco rising 0.48 mV at each carry, because six fewer units a DAC are on and each loads the bias line's 1 kohm with its base current (beta 266 at 20 uA at ss_hot, 779 at tt), and every source in the ring, the fixed tails included, follows vb. A held-code transient of the bias and DCO gives 1.84 LSB at carry 128 from that alone. The first mend steered each unit's collector current between the DAC's output and vdd through cascoded NMOS pairs, so every unit conducts at every code: vb_dco then held within 0.002 mV and the DC carry step fell from 6.3, 19.5, 1.6 and 6.0 LSB of tail current to -0.37, -0.38, -0.37 and -0.27 at tt, ss_hot, ff_cold and ss_cold, but the oscillating step became -4.8 to -6.5 LSB at tt and ss_hot, a dynamic step that DC does not show. The second mend also fed the groups into the tail, which gave 0.06 LSB at DC at every corner and 1.25 LSB oscillating at ss_hot, and sped the ring up by 5 to 9 %, past the dco bench's band plan (range_low failed at tt and ff_cold). Neither mend is kept. The measurement itself is not yet fit for a row: a code reached from below read 0.15 to 0.25 LSB low after 50 periods and was still creeping, so every state depends on its history, and the cost is about ten times what a corner can pay. Row fine_carry stays pending.
-- **Carry step measured again, and a third mend (open).** A staircase of held codes in the dco bench's own ss_hot deck, with the bias cell, the extracted front end, the counter and the driver's link load, gave 30 ns to the first code and 25 ns to each later one before a 15 ns window, after which the frequency moves by about 0.03 LSB. A repeated code read the same within 0.001 to 0.014 LSB (once 0.11 LSB), at 206 to 241 CPU-seconds a code on a loaded machine. The carry DNL at ss_hot was +1.70, +1.72 and +1.77 LSB at carry 128 of bands 11, 13 and 15 and +1.69 LSB at carry 512 of band 13. vb_dco rises 0.50 mV at carry 128, worth about +1.9 LSB, and the groups' current through the 300 ohm between tail and sink lowers the sink by 6.5 to 7.9 mV, which the fixed Nx=8 source's output conductance of 7.7 uA/V turns into about -0.3 LSB. What is left is small. The third mend gave every unit a twin of the same HBT, resistor and switch with its collector on vdd, switched by the inverted bit, so that the base current into vb never changes. The carry DNL fell to -0.27 LSB at ss_hot (carry 128 of band 13, carry 512 of band 15) and to -0.15 and -0.12 LSB at tt (carries 128 and 512 of band 8), with vb within 0.016 mV across the codes and the band plan unchanged within 0.05 %. The dco bench met every row at tt and ff_cold, but fine_dnl read 20.47 LSB at ss_hot, from one code (543) whose DC point came out 3.2 uA low after gmin stepping, most likely a false operating point of the floating emitters of the switched-off units and twins. The twins were not kept. Keeping every emitter node defined while its switch is off is the next step, and the measurement above is the candidate for fine_carry once its cost fits.
+- **Carry step measured again, and a third mend (open).** A staircase of held codes in the dco bench's own ss_hot deck, with the bias cell, the extracted front end, the counter and the driver's link load, gave 30 ns to the first code and 25 ns to each later one before a 15 ns window, after which the frequency moves by about 0.03 LSB. A repeated code read the same within 0.001 to 0.014 LSB (once 0.11 LSB), at 206 to 241 CPU-seconds a code on a loaded machine. The carry DNL at ss_hot was +1.70, +1.72 and +1.77 LSB at carry 128 of bands 11, 13 and 15 and +1.69 LSB at carry 512 of band 13. vb_dco rises 0.50 mV at carry 128, worth about +1.9 LSB, and the groups' current through the 300 ohm between tail and sink lowers the sink by 6.5 to 7.9 mV, which the fixed Nx=8 source's output conductance of 7.7 uA/V turns into about -0.3 LSB. What is left is small. The third mend gave every unit a twin of the same HBT, resistor and switch with its collector on vdd, switched by the inverted bit, so that the base current into vb never changes. The carry DNL fell to -0.27 LSB at ss_hot (carry 128 of band 13, carry 512 of band 15) and to -0.15 and -0.12 LSB at tt (carries 128 and 512 of band 8), with vb within 0.016 mV across the codes and the band plan unchanged within 0.05 %. The dco bench met every row at tt and ff_cold, but fine_dnl read 20.47 LSB at ss_hot, from one code (543) whose DC point came out 3.2 uA low after gmin stepping, most likely a false operating point of the floating emitters of the switched-off units and twins. The twins were not kept. Keeping every emitter node defined while its switch is off is the next step, and the measurement above is the candidate for fine_carry once its cost fits. A fourth version, kept on the branch twin-dac and not landed, gives both legs of every unit a keeper (an always-on 0.15/8 um NMOS from the switched emitter leg to vss). The DC DNL deck then solves at every code, and the dco bench met every printed row at tt, ss_hot and ss_cold (fine_dnl 0.064, 0.014 and 0.032 LSB, fine gain spread 6.8, 6.1 and 6.8 %, least fine range 8.99, 9.22 and 8.65 %, signoff sim dco runs). In the staircase at ss_hot, carry 128 of band 13 read -0.37 LSB, with single steps of 1.00 and 1.01 LSB beside it and the carry code repeated within 0.002 LSB (1,681 CPU-seconds for the run). It was not run at the other carries and corners, nor through the loop, model, buffer and divider benches, so it is not landed.
 
 ## Divider
 
