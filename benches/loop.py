@@ -39,7 +39,8 @@ SETTLED_WINDOW = 16
 MODEL_CYCLES = 400
 
 # The run lasts this many comparisons after the step at every corner, 1.5 times the slowest model settling
-# of the design (52.8 cycles at ss_hot), and the settled error is taken over its last SETTLED_WINDOW.
+# of the design (52.8 cycles at ss_hot in an unfinished clean-clone run at fc22a2c), and the settled error is taken
+# over its last SETTLED_WINDOW.
 AFTER_CYCLES = 80
 
 # Cycles before the step over which the model's band is matched to the run's own drift

@@ -185,7 +185,7 @@ The logic reads the TDC code taken at one reference edge on the next, and the fi
 
 The jitter is an estimate from the DCO's simulated impulse sensitivity (charge kicks in one transient against an unkicked run) and device noise from .noise at the cycle's bias points, the TDC quantised in time over a 100 us phase record, the fine DAC's steps and a reference path taken at 1 ps a cycle (not simulated). ngspice devices are silent in transient, so no figure here is the jitter of a noiseless run. `doc/phase_noise.png` shows the phase noise by source. The time rows run the RTL under cocotb and Icarus around the Python plant with the corner's measured parameters. The results table of the README gives every corner.
 
-The loop bench closes the loop twice at each corner. The step run holds the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with the P and G that the corner's blocks give. A bench module counts the DCO's own edges as the divider and turns each pair of edges into the code of the corner's transistor TDC, from every tap's threshold and the settling time that the TDC's short sweep measures in the same bench, because the transistor divider and TDC would cost too much over the run's hundred cycles. The band in use is fitted in the same deck from four runs with held codes, two of them across the fine DAC's nearest carry, and once the loop rests a +200 ps step moves the reference edges. The run lasts 80 comparisons after the step at every corner, 1.5 times the slowest settling of the model on the design plant (52.8 cycles at ss_hot). The model is then put in the run's state at the step: its band is scaled so that the codes applied before the step give the run's own phase drift, its filter takes the TDC codes that the logic took (it gives back the codes that the run applied), and from the step on it closes on its own plant. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean magnitude of the error over the last 16 comparisons, with the largest magnitude there printed beside it (loop.settled_error_max_ps). The rows that name the settling run come from this run. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
+The loop bench closes the loop twice at each corner. The step run holds the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with the P and G that the corner's blocks give. A bench module counts the DCO's own edges as the divider and turns each pair of edges into the code of the corner's transistor TDC, from every tap's threshold and the settling time that the TDC's short sweep measures in the same bench, because the transistor divider and TDC would cost too much over the run's hundred cycles. The band in use is fitted in the same deck from four runs with held codes, two of them across the fine DAC's nearest carry, and once the loop rests a +200 ps step moves the reference edges. The run lasts 80 comparisons after the step at every corner, 1.5 times the slowest settling of the model on the design plant (52.8 cycles at ss_hot in the loop bench of an unfinished clean-clone run at fc22a2c, 51.7 in the run at 0365c8c). The model is then put in the run's state at the step: its band is scaled so that the codes applied before the step give the run's own phase drift, its filter takes the TDC codes that the logic took (it gives back the codes that the run applied), and from the step on it closes on its own plant. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean magnitude of the error over the last 16 comparisons, with the largest magnitude there printed beside it (loop.settled_error_max_ps). The rows that name the settling run come from this run. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
 
 The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant. At every lock the logic records the G in use, and the bench takes the scale of the plant's local G over it. Bandwidth, both margins and jitter are judged at the worst of the scales met and of normalisation errors of 0.87 and 1.13. The loop keeps its bandwidth inside 4 to 6 MHz for scales from 0.85 to 1.15 (model/loop.py at the normalised gains), and the logic bench holds every measured G within 10 % of the plant's local G, which leaves 5 % for the gain to change between the code where G is measured and the codes the loop then works at. The bench also measures the divider's restart on transistors at each corner, with the kit flip-flop on div_sync, the extracted front end, the counter and the TDC's input stages, and the plant places its first div edge after every release by that delay plus 4 to 7 whole DCO cycles and a fraction of one, so the time rows include the bring-in. The logic cases that the bench runs on the corner's plant include a band walk, whose lock adds its scale to the others.
 

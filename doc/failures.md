@@ -162,7 +162,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Loop figures at the design's fixed errors (open).** The bandwidth, margins and jitter read 5.8477 MHz, 58.4 deg, 48.9 deg at every corner, because the design's normalisation errors of 0.87 and 1.13 always outranked the scales measured on the corner's plant (0.94 to 1.11), and the TDC's local gain never entered. The rows were rebuilt at the corner's own loop scales (the G scale of every lock the logic makes on the corner's plant, times the TDC's mean step over its local step near zero), the high-gear margin over those and the envelope's ends, with the envelope's bandwidths and margin as figures of their own and the jitter at the G scale alone, because its TDC already quantises at the measured thresholds. With the old thresholds the bandwidth missed at ff_cold (6.38 MHz), and with the aimed cycles above every model row held at tt, ff_cold and ss_cold (bandwidth 4.20 to 4.92, 4.87 to 5.36 and 4.32 to 5.12 MHz, signoff sim model runs), but the loop bench's settling row then failed at tt. Both are taken back and kept on the branch carry-step-run (pending row corner_loop_gain). With the fixed record of 80 comparisons after the step, the aimed thresholds gave the same disagreement at tt, 22.4 % (run 66.43 cycles, model 51.57, settled error 26.9 ps mean and 30.4 ps largest), and 14.0 % at ss_hot (the blocks and the step run alone on the extracted front end, outside the benches). At tt the threshold between codes -2 and -1 came out at -26.26 ps, 0.08 ps inside the lower edge of the band of 10 % of the step about the offset (-26.34 ps). After the undershoot both loops crawl up along that threshold on the integral path alone, the run about 7 ps behind the model, so the run's settling time is set by which side of a single threshold its crawl lies.
 - **Model fitted on the run it judged (open).** The step run's model scaled its band to the run's drift, started from the run's state and took its fine gain and carry step from held-code runs of the same deck. A step run that takes every model parameter from the block routines was built and run at tt and ss_hot, with 64 comparisons in lock before a 200 ps step in both loops and 80 after it. Its model and run then rest 4.49 and 3.45 codes apart (tt, ss_hot), over the bound of 1 code, and ss_hot's settling disagreement is 34 % (settled errors 11.5 and 31.0 ps, overshoot disagreements 11.1 and 14.1 %). Part of the offset was found. The DCO's simulated frequency moves by about 0.8 code for each ps of maximum time step, so the step deck must take the block run's step. At the same code and step the step deck's DCO runs 1.55 codes slower than the dco deck's, 0.35 of it from the 25 fF stand-in for the front end, and the closed loop rests about 2.6 codes above the held-code lock of its own deck, for a cause not found. The step side then cost about 3,300 CPU-seconds a corner, past the whole-transistor run, mostly in the carry run that gave the band's fit. The work is kept on the branch carry-step-run and not landed, and the comparison rows still come from the step run with its fitted model (pending row model_from_blocks).
 - **Rest code of the step run taken apart (open).** At tt the blocks put the lock code of band 6 at 514.85 and the step run on main rests at 518.80. Runs at tt outside the benches (held codes in the step deck and the dco deck, one cause swapped at a time) account for every part of the 3.95 codes. The blocks read their codes in 4 to 17 ns windows, while the DCO settles by about 50 ns, and interpolate band 6 from bands 4, 9 and 14, which together give -0.80 codes. The step run's maximum step of 8.33 ps against the blocks' 6.18 ps gives +1.77. The core's six 5 fF wire loads on the DCO and driver outputs, which the dco deck lacked, give +1.19. The 25 fF stand-in for the front end gives +0.36 against the drawn front end and counter. The adc_bridge that feeds the DCO's edges to the bench module gives +1.31, because at an 8.33 ps step ngspice rejects 640 to 1,160 time points at its edges and the simulated ring runs slow, while at 6.18 ps it gives 0.01. The loop itself adds about 0.1. A code alternating 516 and 518 each reference period gives the same mean frequency as a held 517 within 0.07 codes, so the code's dither moves nothing. The dco and buffer decks now carry the core's wire loads. The step run at the blocks' own maximum step, a stand-in matched to the drawn front end and a lock band measured after 40 ns at two codes about the expected lock code are the mends that remain, with the fine DAC's carry step that the model must take from the dco bench.
-- **Settled error bounded by its run.** The step run ended once both records had held a band of about 20 ps for 17 cycles, and the settled error was the mean of the 16 cycles after the settling point, so it could not exceed about 36 ps. The run now lasts 80 comparisons after the step at every corner, 1.5 times the slowest model settling on the design plant (52.8 cycles at ss_hot), and the settled error is the mean magnitude over its last 16, with the largest magnitude there printed beside it. At tt the run then read 12.3 ps mean and 15.5 ps largest, settling 47.2 cycles against the model's 46.4 and overshoot 17.7 % of the step against 16.7 % (signoff sim loop at tt, 82,405 time points in the step run against 72,838 before).
+- **Settled error bounded by its run.** The step run ended once both records had held a band of about 20 ps for 17 cycles, and the settled error was the mean of the 16 cycles after the settling point, so it could not exceed about 36 ps. The run now lasts 80 comparisons after the step at every corner, 1.5 times the slowest model settling on the design plant (52.8 cycles at ss_hot in an unfinished clean-clone run at fc22a2c), and the settled error is the mean magnitude over its last 16, with the largest magnitude there printed beside it. At tt the run then read 12.3 ps mean and 15.5 ps largest, settling 47.2 cycles against the model's 46.4 and overshoot 17.7 % of the step against 16.7 % (signoff sim loop at tt, 82,405 time points in the step run against 72,838 before).
 
 ## Benches and CI
 
