@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps build test signoff check loop clean divider-sweep plots model
+.PHONY: all deps build test signoff check loop clean divider-sweep fine-carry plots model
 
 all: build
 
@@ -51,6 +51,11 @@ CORNER ?= tt
 divider-sweep: build
 	signoff sim signoff/ormsel.toml divider --corner $(CORNER)
 	$(PYTHON) benches/divider_sweep.py $(CORNER) --table doc/sweeps/divider_$(CORNER).csv
+
+# Take the fine DAC's step at every carry of the two end bands at one corner (long; not part of CI)
+fine-carry: build
+	signoff sim signoff/ormsel.toml dco --corner $(CORNER)
+	$(PYTHON) benches/dco_carry.py $(CORNER) --table doc/sweeps/fine_carry_$(CORNER).csv
 
 # Run the model bench at one corner and plot its phase noise by source
 model: build

@@ -27,6 +27,8 @@ PLAN_BANDS = (4, 9, 14)
 GAIN_BAND = 9
 GAIN_CODES = (0, 256, 512, 768, 1023)
 FIT_CODES = 4
+# The fine DAC's binary groups take over from its ladder every 128 codes
+CARRY_CODES = 128
 
 # Divider restart run. The reference edge that releases div_sync comes once the DCO and the front end run
 # steadily, and the run holds the longest fixed part expected and two f4 periods after it. The first div
@@ -95,9 +97,10 @@ def fine_fit(codes, frequencies):
     return float(centre), float(gain), float(bend), residual
 
 
-def band_plan(states, frequencies):
+def band_plan(states, frequencies, carries=()):
     """Frequency of every band at mid-code, the fine gain and its bend, from the measured states.
 
+    carries holds the DAC's (code, step) pairs, and the gain band is fitted on the codes that the DAC gives.
     Returns (band_hz, fine_gain, fine_bend, residual), as fine_fit gives them for the gain band.
     """
     frequencies = np.asarray(frequencies, dtype=float)
@@ -105,7 +108,11 @@ def band_plan(states, frequencies):
         raise BenchError(f"{frequencies.size} frequencies for {len(states)} DCO states, or one not positive")
     at = dict(zip(states, frequencies))
     gain_codes = sorted(code for band, code in at if band == GAIN_BAND)
-    centre, fine_gain, fine_bend, residual = fine_fit(gain_codes, [at[(GAIN_BAND, code)] for code in gain_codes])
+    # Take the DAC's codes as the plant's dac_code gives them
+    total = sum(step for _, step in carries)
+    dac_codes = [code * (1 - total / FINE_TOP) + sum(step for carry, step in carries if code >= carry)
+                 for code in gain_codes]
+    centre, fine_gain, fine_bend, residual = fine_fit(dac_codes, [at[(GAIN_BAND, code)] for code in gain_codes])
     mid = {}
     for band in PLAN_BANDS:
         if band != GAIN_BAND and (band, MID_CODE) not in at:
@@ -246,17 +253,31 @@ def assemble(band_hz, fine_gain, fine_bend, tdc, restart_delay_s=None):
     return found
 
 
-def measure_dco(folder):
-    """Band plan, fine gain and bend from one short DCO run in a folder of its own."""
+def measure_dco(folder, with_carries=False):
+    """Band plan, fine gain and bend from one short DCO run in a folder of its own.
+
+    With with_carries, the fine DAC's step at each carry is taken as well, from its currents at the run's
+    operating point, and comes back last as (code, step) pairs.
+    """
     dco = bench_module("dco")
     states = dco_states()
-    found = dco.frequencies(spicerun.subfolder(folder, "blocks_dco"), states, name="blocks_dco")
+    subfolder = spicerun.subfolder(folder, "blocks_dco")
+    found, voltages = dco.frequencies(subfolder, states, name="blocks_dco", with_point=True)
     frequencies = np.array(found, dtype=float) * 1e9
     for (band, fine), value in zip(states, frequencies):
         log(f"band {band} fine {fine}: {value / 1e9:.4f} GHz")
-    band_hz, fine_gain, fine_bend, residual = band_plan(states, frequencies)
+    carries = ()
+    if with_carries:
+        steps = dco.carry_steps(dco.dac_currents(subfolder, voltages, spicerun.corner()))
+        carries = tuple(sorted(steps.items()))
+        worst = max(carries, key=lambda pair: abs(pair[1]))
+        log(f"fine DAC carries: {worst[1]:+.3f} codes at carry {worst[0]}, the largest of {len(carries)}; at the "
+            f"binary groups " + ", ".join(f"{code} {step:+.3f}" for code, step in carries if code % CARRY_CODES == 0))
+    band_hz, fine_gain, fine_bend, residual = band_plan(states, frequencies, carries)
     log(f"band {GAIN_BAND}: fine gain {fine_gain * 1e6:.2f} ppm a code at mid-code, bend {fine_bend:+.4f}, every "
         f"point within {residual:.2f} codes of the fit")
+    if with_carries:
+        return band_hz, fine_gain, fine_bend, carries
     return band_hz, fine_gain, fine_bend
 
 

@@ -201,12 +201,11 @@ def worst_vce(values):
     return float(values[device]), device
 
 
-def fine_dnl(currents, carries=DNL_CARRIES):
-    """Largest differential nonlinearity of the DAC over the given carries, in LSB of its mean step.
+def carry_steps(currents, carries=DNL_CARRIES):
+    """Differential nonlinearity of the DAC at each of the given carries, in LSB of its mean step.
 
     currents maps each code to the DAC's current. The mean step runs from code 0 to the top code, and the
-    DNL at carry c is the step from c - 1 to c in mean steps, less one. Returns the largest magnitude and
-    the carry that has it.
+    DNL at carry c is the step from c - 1 to c in mean steps, less one. Returns {carry: DNL}.
     """
     needed = {0, FINE_TOP} | set(carries) | {carry - 1 for carry in carries}
     missing = sorted(code for code in needed if code not in currents)
@@ -218,9 +217,14 @@ def fine_dnl(currents, carries=DNL_CARRIES):
     step = (currents[FINE_TOP] - currents[0]) / FINE_TOP
     if step <= 0:
         raise BenchError("the DAC current does not rise from code 0 to the top code")
-    errors = {carry: (currents[carry] - currents[carry - 1]) / step - 1 for carry in carries}
+    return {carry: float((currents[carry] - currents[carry - 1]) / step - 1) for carry in carries}
+
+
+def fine_dnl(currents, carries=DNL_CARRIES):
+    """Largest DNL magnitude of the DAC over the given carries, in LSB, and the carry that has it."""
+    errors = carry_steps(currents, carries)
     carry = max(errors, key=lambda code: abs(errors[code]))
-    return float(abs(errors[carry])), carry
+    return abs(errors[carry]), carry
 
 
 # deck
@@ -434,16 +438,18 @@ def segment_frequencies(table, segments):
     return np.array(found)
 
 
-def frequencies(folder, codes, name="dco_tuning"):
+def frequencies(folder, codes, name="dco_tuning", with_point=False):
     """Frequency in GHz at each (band, fine) code, measured at the corner whose run folder is given.
 
     Every code is measured over the gain band's longer window, because callers fit gains to a few codes.
+    With with_point, the run's operating point comes back as well, as {node: voltage}.
     """
     codes = [(int(band), int(fine)) for band, fine in codes]
     if not codes:
         raise BenchError("no codes to measure")
-    table, segments, _, _ = simulate(folder, name, codes, long_windows=True)
-    return list(segment_frequencies(table, segments) / 1e9)
+    table, segments, _, voltages = simulate(folder, name, codes, long_windows=True)
+    found = list(segment_frequencies(table, segments) / 1e9)
+    return (found, voltages) if with_point else found
 
 
 def tuning_curve(folder, bands=range(BANDS), fine=(0, MID_CODE, FINE_TOP)):

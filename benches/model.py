@@ -49,7 +49,7 @@ COLD_START_CASES = ("cold_start_ratio0", "cold_start_ratio1", "cold_start_ratio2
 RELOCK_CASE = "ratio_steps"
 STANDBY_CASE = "standby_every_ratio"
 PLANT_KEYS = ("ref_hz", "band_hz", "fine_gain", "fine_bend", "tdc_step_s", "tdc_offset_s", "tdc_taps", "dco_jitter_s",
-              "ref_jitter_s", "bias_wake_cycles", "restart_delay_s")
+              "ref_jitter_s", "bias_wake_cycles", "restart_delay_s", "fine_carries")
 NORMALISATION_KEYS = ("cycle", "ratio", "band", "fine", "drift", "period_steps")
 
 
@@ -198,16 +198,27 @@ def device_noise(folder, band, fine, levels, common):
 
     Each level has a run of its own, because the noise analysis's cost grows with the square of the circuit.
     The operating point is solved first and passed on as node sets, because the noise analysis's own
-    operating point does not converge from scratch with the latch pairs.
+    operating point does not converge from scratch with the latch pairs. Where a level's point does not
+    solve from the bias guess alone, it starts again from the node sets of the level before.
     """
     folder = Path(folder)
-    frequencies, spectra = None, []
+    frequencies, spectra, nodesets = None, [], []
     for k, level in enumerate(levels):
         inner = folder / f"level{k}"
         inner.mkdir(exist_ok=True)
         for name in ("header.spice", "cells.spice", ".spiceinit"):
             (inner / name).write_bytes((folder / name).read_bytes())
-        spicerun.run(inner, "noise_op", noise_deck(inner, band, fine, level, common, None))
+        try:
+            spicerun.run(inner, "noise_op", noise_deck(inner, band, fine, level, common, None))
+        except BenchError as error:
+            if not nodesets:
+                raise
+            log(f"noise level {k}: the operating point failed from the bias guess ({str(error)[:80]}), so it "
+                f"starts from the node sets of level {k - 1}")
+            (inner / "noise_op.txt").unlink(missing_ok=True)
+            deck = noise_deck(inner, band, fine, level, common, None).replace(
+                ".nodeset v(vb)=0.9", "\n".join(nodesets))
+            spicerun.run(inner, "noise_op", deck)
         lines = (inner / "noise_op.txt").read_text().split("\n")
         skipped = spicerun.resistor_nodes(inner, noise_deck(inner, band, fine, level, common, ""))
         nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines
@@ -357,7 +368,7 @@ def time_figures(folder, parameters):
     rtl = {"KP_NORMALISED": round(KP_NORMALISED * Q16), "KI_NORMALISED": round(KI_NORMALISED * Q16)}
     walks = [case for case in getattr(logicsim, "CASES", ()) if "walk" in case]
     cases = list(COLD_START_CASES) + [RELOCK_CASE, STANDBY_CASE] + walks
-    plant = {key: parameters[key] for key in PLANT_KEYS}
+    plant = {key: parameters[key] for key in PLANT_KEYS if key in parameters}
     try:
         results = logicsim.run(Path(folder) / "logic", plant, cases, rtl_parameters=rtl, seed=1)
     except Exception as error:
@@ -392,7 +403,7 @@ def bench():
     corner = spicerun.corner()
     folder = spicerun.workdir()
     log(f"model bench at {corner['name']}, normalised gains Kp G {KP_NORMALISED:.5f} and Ki G {KI_NORMALISED:.5f}")
-    band_hz, fine_gain, fine_bend = blocks.measure_dco(folder)
+    band_hz, fine_gain, fine_bend, carries = blocks.measure_dco(folder, with_carries=True)
     log(f"the DCO points took {spicerun.cpu_seconds():.0f} s of CPU")
     band, fine = blocks.lock_point(band_hz, fine_gain, blocks.TARGETS_HZ[1], fine_bend)
     period = 1 / blocks.frequency(band_hz, fine_gain, band, fine, fine_bend)
@@ -409,6 +420,7 @@ def bench():
     parameters = blocks.assemble(band_hz, fine_gain, fine_bend, tdc, restart["restart_delay_s"])
     blocks.report(parameters)
     parameters["dco_jitter_s"] = noise["dco_jitter_s"]
+    parameters["fine_carries"] = [[code, step] for code, step in carries]
     log(f"DCO white noise {noise['dco_jitter_s'] * 1e15:.1f} fs a reference cycle; reference path taken at "
         f"{parameters['ref_jitter_s'] * 1e12:.1f} ps a cycle")
     log(f"the blocks, restart and noise runs took {spicerun.cpu_seconds():.0f} s of CPU")

@@ -388,7 +388,11 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
        current, and every source in the ring follows (about +1.9 LSB at ss_hot). Steering the units'
        currents held vb flat but left a larger step that shows only while the ring oscillates. A twin for
        every unit, switched the other way onto vdd, took the carry to -0.27 LSB at ss_hot but broke the DC
-       row fine_dnl there at one code. With keepers on the switched-off legs the row held and carry 128
-       read -0.37 LSB at ss_hot; that version waits on the branch twin-dac for the other benches.
-       Three mends were tried and not kept.
-     - Pending rows fine_carry, fine_dac_carry and fault_circuit_model.
+       row fine_dnl there at one code. With keepers on the switched-off legs (branch twin-land) every dco
+       row held at four corners and the loop and model rows at tt, but the carry sweep of
+       ``make fine-carry`` read -0.558 LSB at carry 512 at ss_hot, and the model bench at ss_hot failed
+       in the logic's normaliser on that plant. Four mends were tried and none is kept. The model bench
+       now takes the DAC's carry steps from the DAC's currents at its own operating point, and the planted
+       fault fine_dac_extra_unit (a fifth unit in the top group) guards the DAC.
+     - Fault fine_dac_extra_unit, caught by fine_dnl (113.7 LSB at ss_hot, signoff sim dco on a patched
+       copy). Pending rows fine_carry, fine_dac_carry, fault_circuit_model and normaliser_reset_gains.

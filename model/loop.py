@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .plant import dac_code
+
 MID_CODE = 512
 FINE_TOP = 1023
 HIGH_GEAR_KP = 1.5
@@ -26,15 +28,18 @@ def dco_frequency(parameters, band, fine):
 
     The fine gain is fine_gain at mid-code and changes linearly by fine_bend of itself over the 1024 codes, as
     in the logic bench's plant. fine_carry, when given, is the step in codes that the DAC adds at each
-    multiple of 128, where its binary groups take over from its ladder.
+    multiple of 128, where its binary groups take over from its ladder. fine_carries, when given, holds
+    (code, step) pairs, each the step in codes that the DAC adds from that code up, as the DAC's own carries
+    were measured; the code is then taken as the DAC gives it, as in the plant.
     """
     base = parameters["band_hz"][band]
     gain = parameters["fine_gain"]
     bend = parameters.get("fine_bend", 0.0)
     carry = parameters.get("fine_carry", 0.0)
     fine = np.asarray(fine, dtype=float)
-    offset = fine - MID_CODE
     groups = np.floor(fine / CARRY_CODES) - MID_CODE // CARRY_CODES
+    fine = dac_code(fine, parameters.get("fine_carries", ()))
+    offset = fine - MID_CODE
     return base * (1 + gain * (offset + bend * offset**2 / (2 * (FINE_TOP + 1)) + carry * groups))
 
 

@@ -16,6 +16,8 @@ SCALARS = ("ref_hz", "fine_gain", "fine_bend", "tdc_step_s", "tdc_offset_s", "dc
 # after the releasing reference edge, because the front end's divide-by-4 is never reset
 RESTART_CYCLES = (4, 8)
 COUNTS = ("tdc_taps", "bias_wake_cycles")
+# Optional: the fine DAC's extra step at each carry, as (first code above the carry, step in codes) pairs
+CARRIES = "fine_carries"
 
 Cycle = namedtuple("Cycle", "tdc_word tdc_sign tdc_code div_half_edges div_edges phase_error_s frequency_hz")
 Cycle.__doc__ = """One reference cycle of the plant.
@@ -83,6 +85,7 @@ def check_parameters(parameters):
     if np.any(np.diff(bands) <= 0):
         raise PlantError("band_hz must rise with the band code")
     clean["band_hz"] = bands
+    clean[CARRIES] = check_carries(parameters.get(CARRIES, ()))
 
     # Check ranges
     if clean["ref_hz"] <= 0 or clean["tdc_step_s"] <= 0 or clean["fine_gain"] <= 0:
@@ -98,6 +101,37 @@ def check_parameters(parameters):
     if not 0 <= clean["restart_delay_s"] < 0.5 / clean["ref_hz"]:
         raise PlantError("restart_delay_s must lie from zero to half a reference period")
     return clean
+
+
+def check_carries(carries):
+    """The fine DAC's carry steps as a tuple of (code, step) pairs in rising code, or raise PlantError."""
+    try:
+        pairs = [(code, step) for code, step in carries]
+    except (TypeError, ValueError):
+        raise PlantError(f"{CARRIES} must hold (code, step) pairs, not {carries!r}") from None
+    clean = []
+    for code, step in pairs:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 < code < FINE_CODES:
+            raise PlantError(f"a carry code must be a fine code from 1 to {FINE_CODES - 1}, not {code!r}")
+        number = isinstance(step, (int, float, np.integer, np.floating)) and not isinstance(step, bool)
+        if not number or not np.isfinite(step):
+            raise PlantError(f"the step at carry {code} is not a finite number: {step!r}")
+        clean.append((int(code), float(step)))
+    codes = [code for code, _ in clean]
+    if codes != sorted(set(codes)):
+        raise PlantError(f"the carry codes must rise without repeats, not {codes}")
+    return tuple(clean)
+
+
+def dac_code(fine, carries):
+    """The code that the fine DAC really gives, in its mean steps from code 0 to the top code.
+
+    Each carry adds its step to every code at or above it. The steps are measured against the mean step, so
+    the other steps make up their sum between them, evenly, and codes 0 and 1023 stay where they are.
+    """
+    fine = np.asarray(fine, dtype=float)
+    total = sum(step for _, step in carries)
+    return fine * (1 - total / (FINE_CODES - 1)) + sum(step * (fine >= code) for code, step in carries)
 
 
 def fine_factor(fine, gain, bend):
@@ -157,7 +191,8 @@ class Plant:
         if not 0 <= band < BANDS or not 0 <= fine < FINE_CODES:
             raise PlantError(f"band {band} or fine code {fine} is outside the DCO's codes")
         p = self.parameters
-        return float(p["band_hz"][band] * fine_factor(fine, p["fine_gain"], p["fine_bend"]))
+        code = dac_code(fine, p[CARRIES])
+        return float(p["band_hz"][band] * fine_factor(code, p["fine_gain"], p["fine_bend"]))
 
     def target_hz(self, ratio):
         return (BASE_DIVIDE + ratio) * self.parameters["ref_hz"]

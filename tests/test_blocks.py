@@ -250,3 +250,16 @@ def test_tdc_points_from_the_short_sweep(monkeypatch):
     monkeypatch.setattr(blocks, "bench_module", lambda name: SimpleNamespace(quick=lambda folder, corner: short))
     with pytest.raises(BenchError):
         blocks.tdc_points("folder", {"name": "tt"})
+
+
+def test_band_plan_fits_the_gain_band_on_the_dac_codes():
+    print("a +3 code carry at 512 bends a fit on the bare codes, and the fit on the DAC's codes recovers the gain")
+    carries = ((512, 3.0),)
+    states = blocks.dco_states()
+    values = [true_band(band) * plant.fine_factor(plant.dac_code(fine, carries), 1.05e-4, -0.1)
+              for band, fine in states]
+    _, fine_gain, fine_bend, residual = blocks.band_plan(states, values, carries)
+    assert fine_gain == pytest.approx(1.05e-4, rel=1e-6) and fine_bend == pytest.approx(-0.1, rel=1e-5)
+    assert residual < 1e-6
+    _, _, _, bare = blocks.band_plan(states, values)
+    assert bare > 0.5

@@ -253,6 +253,19 @@ def test_ideal_dac_has_no_dnl():
     assert dnl == pytest.approx(0.0, abs=1e-12)
 
 
+def test_carry_steps_give_each_carry_with_its_sign():
+    print("bit 7 half an LSB light and bit 9 one LSB heavy read about -0.5 and +1.5 LSB at carries 128 and 512")
+    weights = [2.0**bit for bit in range(10)]
+    weights[7] -= 0.5
+    weights[9] += 1.0
+    steps = dco.carry_steps(dac(weights))
+    mean = (1023 + 0.5) / 1023
+    assert steps[128] == pytest.approx(0.5 / mean - 1, rel=1e-12)
+    assert steps[512] == pytest.approx(2.5 / mean - 1, rel=1e-12)
+    assert steps[64] == pytest.approx(1 / mean - 1, rel=1e-12)
+    assert sorted(steps) == list(dco.DNL_CARRIES)
+
+
 def test_dnl_of_a_heavy_top_bit():
     # Bit 9 is 1 LSB heavy: the step at 512 is 2 LSB of the ideal DAC, and the mean step 1 + 1/1023
     weights = [2.0**bit for bit in range(10)]

@@ -273,3 +273,13 @@ def test_carry_adds_a_step_at_each_multiple_of_128():
     assert inside == pytest.approx(plain, rel=1e-6)
     with pytest.raises(ModelError):
         loop.lock_code(plant() | {"fine_carry": -3.0}, 8, 0)
+
+
+def test_measured_carries_move_the_model_frequency_as_in_the_plant():
+    print("a +1.5 code step at carry 384 moves every code from 384 up by 1.5 codes, less the even share")
+    parameters = {"band_hz": [2.4e9] * 16, "fine_gain": 1e-4, "fine_bend": -0.1, "ref_hz": 150e6}
+    carried = dict(parameters, fine_carries=[[384, 1.5]])
+    scale = 1 - 1.5 / 1023
+    assert loop.dco_frequency(carried, 3, 383) == pytest.approx(loop.dco_frequency(parameters, 3, 383 * scale))
+    assert loop.dco_frequency(carried, 3, 400) == pytest.approx(loop.dco_frequency(parameters, 3, 400 * scale + 1.5))
+    assert loop.dco_frequency(carried, 3, 1023) == pytest.approx(loop.dco_frequency(parameters, 3, 1023))

@@ -300,3 +300,33 @@ def test_missing_parameter_fails():
     del parameters["tdc_offset_s"]
     with pytest.raises(PlantError):
         Plant(parameters, seed=1)
+
+
+# fine DAC carries
+
+def test_carry_step_moves_the_codes_above_it_only():
+    print("a +2.5 code step at carry 512 makes the step from 511 to 512 worth 3.5 codes and leaves code 511 alone")
+    plain = Plant(quiet_parameters(), seed=0)
+    carried = Plant(quiet_parameters(fine_carries=[(512, 2.5)]), seed=0)
+    one = plain.frequency(5, 512) - plain.frequency(5, 511)
+    assert one / plain.frequency(5, 512) / plain.parameters["fine_gain"] == pytest.approx(1.0, rel=2e-3)
+    step = carried.frequency(5, 512) - carried.frequency(5, 511)
+    assert step == pytest.approx(3.5 * one, rel=5e-3)
+    assert carried.frequency(5, 511) < plain.frequency(5, 511)
+    assert carried.frequency(5, 900) > plain.frequency(5, 900)
+    assert carried.frequency(5, 0) == plain.frequency(5, 0)
+    assert carried.frequency(5, 1023) == pytest.approx(plain.frequency(5, 1023), rel=1e-12)
+
+
+def test_carry_steps_add_up_and_a_negative_one_lowers():
+    carried = Plant(quiet_parameters(fine_carries=[(128, -0.5), (256, 1.5)]), seed=0)
+    plain = Plant(quiet_parameters(), seed=0)
+    assert carried.frequency(5, 200) < plain.frequency(5, 200)
+    assert carried.frequency(5, 300) == pytest.approx(plain.frequency(5, 301 - 300 / 1023), rel=1e-12)
+
+
+@pytest.mark.parametrize("carries", [[(512,)], [(0, 1.0)], [(1024, 1.0)], [(512.0, 1.0)], [(512, float("nan"))],
+                                     [(512, "1")], [(512, 1.0), (256, 1.0)], [(512, 1.0), (512, 0.5)], 7])
+def test_garbled_carries_fail(carries):
+    with pytest.raises(PlantError):
+        check_parameters(quiet_parameters(fine_carries=carries))

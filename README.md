@@ -113,6 +113,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 |---|---|
 | `make model CORNER=ss_hot` | The model bench at one corner, and `doc/phase_noise.png` from it |
 | `make divider-sweep CORNER=ss_hot` | The divider from 2.2 to 3.1 GHz in 20 MHz steps at one corner, written to `doc/sweeps/` |
+| `make fine-carry CORNER=ss_hot` | The fine DAC's frequency step at every carry of 128 codes in the oscillating DCO, in the lock bands of 2.40 and 2.85 GHz at one corner, written to `doc/sweeps/` |
 | `make tables` | The gm/ID, fT and delay tables of `doc/tables/`, regenerated with ngspice |
 | `make layout-plot` | The drawn front end's GDS and its plot, `doc/frontend_layout.png` |
 
@@ -124,7 +125,7 @@ The divider front end (both CML stages with their followers, the four level conv
 
 ## Sign-off status
 
-`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The OpenROAD flow and three of the four planted faults come next and are pending. Of the four findings of the fifth review, the settled error is fixed: the step run lasts a fixed 80 comparisons after the step, and its settled error is the mean over the last 16. Three are open: the step run's model is still fitted on the run that it judges, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The attempts on each are in `doc/failures.md`, and the work not landed is kept on the branch carry-step-run. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
+`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. Two of the four planted faults are in: a missing via in the drawn front end, caught by LVS, and a fifth unit in the fine DAC's top group, caught by fine_dnl. The OpenROAD flow and the logic and TDC faults come next and are pending. Of the four findings of the fifth review, the settled error is fixed: the step run lasts a fixed 80 comparisons after the step, and its settled error is the mean over the last 16. Three are open: the step run's model is still fitted on the run that it judges, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The model bench now takes the DAC's carry steps from its currents, and `make fine-carry` measures them in the oscillating ring. The attempts on each are in `doc/failures.md`, and the work not landed is kept on the branches carry-step-run and twin-land. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 

@@ -191,4 +191,4 @@ The model bench fits the DCO's fine gain and its bend from five codes of band 9 
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by 1.3 to 3.4 LSB more than one code at every carry of 128 codes while the ring oscillates (schematic DCO with the extracted front end, dco deck runs with held carry codes, made outside the benches and not kept), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come about 80 cycles after the true lock, past the cold-start limit at one start phase (logic case fast_tdc_corners, a listed miss). In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come about 80 cycles after the true lock, past the cold-start limit at one start phase (logic case fast_tdc_corners, a listed miss). In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
