@@ -20,8 +20,8 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-24 at 0365c8c,
-at commit 0365c8c. The Source column says where each figure comes from. Schematic figures are hand-written
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-25 at 81534ec,
+at commit 81534ec. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -58,8 +58,8 @@ Rows that the table shows as unmet or missing are listed with their reasons in `
 | Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin in the high gear, worst over the corner's own normalisation error and the design's envelope of 0.87 to 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.66 | us | ss_hot | 2.2867 | 2.66 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.46 | us | ff_cold | 0.4 | 0.46 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 5.0202 | ps | ss_hot | 4.1212 | 5.0202 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.43333 | us | tt | 0.40667 | 0.43333 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 4.9789 | ps | ss_hot | 4.0733 | 4.9789 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Relock from standby with kept codes | at most 300 | 300 | ns | ss_hot | 286.67 | 300 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Cases of the logic bench that ran and passed | at least 6 | 28 |  | tt | 28 | 28 | met | RTL in Icarus |
@@ -86,25 +86,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 96 minutes of wall time and 735 CPU-minutes on an otherwise idle 8-core machine, past both bounds. That machine runs the same ngspice runs at about twice the CPU seconds of the machine of the earlier runs: the whole-transistor loop run took 2,086 CPU-seconds for 11,362 time points at tt, against 1,064 for 11,385 at 1b0da13, and the tdc bench alone took 108 CPU-seconds at tt against 72. At 1b0da13 the same benches, less the fixed step record, took 347 CPU-minutes in 54 minutes. The fixed record of 80 comparisons after the step changed the step run's time points from 72,838 to 82,405 at tt and from 90,605 to 84,640 at ff_cold. Both misses stand in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 68 minutes of wall time and 486 CPU-minutes on an otherwise idle 8-core machine, inside the 75-minute bound and past the 240 CPU-minutes. The whole-transistor loop run took 1,357 CPU-seconds for 11,362 time points at tt, against 2,086 in the run at 0365c8c (96 minutes, 735 CPU-minutes) and 1,064 for 11,385 at 1b0da13 (54 minutes, 347 CPU-minutes), so the same runs cost about 1.3 to 2 times as much from one machine to the next. The CPU-minute miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-24 at commit 0365c8c on an otherwise idle 8-core machine.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-25 at 81534ec.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 68.3 | 69.7 | 90.7 | 82.3 |  | 311.0 |
-| divider | 42.5 | 43.4 | 48.9 | 55.3 |  | 190.1 |
-| frontend | 20.1 | 20.9 | 23.3 | 26.2 |  | 90.5 |
-| model | 10.6 | 15.8 | 12.8 | 12.5 |  | 51.6 |
-| buffer | 2.7 | 2.9 | 3.3 | 3.4 | 30.1 (16) | 42.4 |
-| dco | 6.8 | 9.3 | 8.6 | 8.7 |  | 33.3 |
-| tdc | 2.4 | 2.7 | 2.5 | 2.7 |  | 10.3 |
-| logic | 2.9 |  |  |  |  | 2.9 |
-| All benches | | | | | | 732.0 |
+| loop | 42.5 | 42.6 | 55.4 | 50.4 |  | 190.9 |
+| divider | 27.7 | 28.9 | 31.8 | 35.7 |  | 124.1 |
+| frontend | 13.2 | 13.8 | 15.3 | 17.1 |  | 59.4 |
+| model | 10.1 | 13.1 | 10.6 | 10.9 |  | 44.7 |
+| buffer | 1.4 | 1.6 | 1.7 | 1.8 | 14.9 (16) | 21.4 |
+| dco | 3.9 | 5.2 | 4.7 | 4.8 |  | 18.6 |
+| tdc | 1.5 | 1.8 | 1.6 | 1.7 |  | 6.6 |
+| logic | 1.4 |  |  |  |  | 1.4 |
+| All benches | | | | | | 467.2 |
 
-The whole `.ci/run` took 96 minutes of wall time and 735 CPU minutes of user time, against 240.
+The whole `.ci/run` took 68 minutes of wall time and 486 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:

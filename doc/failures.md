@@ -100,7 +100,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Vce table of 215 MB.** Saving every HBT node over the whole run was too large. Vce comes from a short run at the four corner codes.
 - **Fine DAC step at each carry in the oscillating ring (open).** The fine_dnl row measures the DAC's current with vb held by an ideal source, and reads 0.013 LSB at ss_hot. In the oscillating DCO the frequency steps by 1.3 to 3.4 LSB more than one code at every carry of 128 codes at ss_hot, largest at 128 (bands 11 and 15, dco deck with the carry states added, 30 periods of settling and a 20-period window a state, about 30 CPU-minutes a band, not kept). Three causes were weighed, in runs made outside the benches. Holding the sink quiet removed only about 15 % of the step. DC operating points with the real bias cell show vb_dco rising 0.48 mV at each carry, because six fewer units a DAC are on and each loads the bias line's 1 kohm with its base current (beta 266 at 20 uA at ss_hot, 779 at tt), and every source in the ring, the fixed tails included, follows vb. A held-code transient of the bias and DCO gives 1.84 LSB at carry 128 from that alone. The first mend steered each unit's collector current between the DAC's output and vdd through cascoded NMOS pairs, so every unit conducts at every code: vb_dco then held within 0.002 mV and the DC carry step fell from 6.3, 19.5, 1.6 and 6.0 LSB of tail current to -0.37, -0.38, -0.37 and -0.27 at tt, ss_hot, ff_cold and ss_cold, but the oscillating step became -4.8 to -6.5 LSB at tt and ss_hot, a dynamic step that DC does not show. The second mend also fed the groups into the tail, which gave 0.06 LSB at DC at every corner and 1.25 LSB oscillating at ss_hot, and sped the ring up by 5 to 9 %, past the dco bench's band plan (range_low failed at tt and ff_cold). Neither mend is kept. The measurement itself is not yet fit for a row: a code reached from below read 0.15 to 0.25 LSB low after 50 periods and was still creeping, so every state depends on its history, and the cost is about ten times what a corner can pay. Row fine_carry stays pending.
 - **Carry step measured again, and a third mend (open).** A staircase of held codes in the dco bench's own ss_hot deck, with the bias cell, the extracted front end, the counter and the driver's link load, gave 30 ns to the first code and 25 ns to each later one before a 15 ns window, after which the frequency moves by about 0.03 LSB. A repeated code read the same within 0.001 to 0.014 LSB (once 0.11 LSB), at 206 to 241 CPU-seconds a code on a loaded machine. The carry DNL at ss_hot was +1.70, +1.72 and +1.77 LSB at carry 128 of bands 11, 13 and 15 and +1.69 LSB at carry 512 of band 13. vb_dco rises 0.50 mV at carry 128, worth about +1.9 LSB, and the groups' current through the 300 ohm between tail and sink lowers the sink by 6.5 to 7.9 mV, which the fixed Nx=8 source's output conductance of 7.7 uA/V turns into about -0.3 LSB. What is left is small. The third mend gave every unit a twin of the same HBT, resistor and switch with its collector on vdd, switched by the inverted bit, so that the base current into vb never changes. The carry DNL fell to -0.27 LSB at ss_hot (carry 128 of band 13, carry 512 of band 15) and to -0.15 and -0.12 LSB at tt (carries 128 and 512 of band 8), with vb within 0.016 mV across the codes and the band plan unchanged within 0.05 %. The dco bench met every row at tt and ff_cold, but fine_dnl read 20.47 LSB at ss_hot, from one code (543) whose DC point came out 3.2 uA low after gmin stepping, most likely a false operating point of the floating emitters of the switched-off units and twins. The twins were not kept. Keeping every emitter node defined while its switch is off is the next step, and the measurement above is the candidate for fine_carry once its cost fits. A fourth version, kept on the branch twin-dac and not landed, gives both legs of every unit a keeper (an always-on 0.15/8 um NMOS from the switched emitter leg to vss). The DC DNL deck then solves at every code, and the dco bench met every printed row at tt, ss_hot and ss_cold (fine_dnl 0.064, 0.014 and 0.032 LSB, fine gain spread 6.8, 6.1 and 6.8 %, least fine range 8.99, 9.22 and 8.65 %, signoff sim dco runs). In the staircase at ss_hot, carry 128 of band 13 read -0.37 LSB, with single steps of 1.00 and 1.01 LSB beside it and the carry code repeated within 0.002 LSB (1,681 CPU-seconds for the run). It was not run at the other carries and corners, nor through the loop, model, buffer and divider benches, so it is not landed.
-- **Twin DAC through the other benches (open).** The fourth version (branch twin-land) was run further. The dco bench met every row at all four corners (fine_dnl 0.064, 0.014, 0.126 and 0.032 LSB at tt, ss_hot, ff_cold and ss_cold), the loop bench met every row at tt (settled error 11.8 ps, settling and overshoot 4.9 and 5.8 % from the model, power 43.8 mW) and the model bench every row at tt (signoff sim runs). The carry sweep of `make fine-carry` (below) read all but one of the 56 carries negative, from +0.03 to -0.56 LSB, largest at carry 512 in each band: -0.558 LSB in band 15 at ss_hot, -0.386 in band 10 at tt, -0.300 in band 5 at ff_cold and -0.394 in band 14 at ss_cold, so the groups now fall short of the ladder while the ring oscillates and row fine_carry is still missed at ss_hot. The step grows with the number of units that change at the carry, which points at the units' switched emitter legs rather than the bias line. The model bench at ss_hot then failed twice. Its noise operating point at the second input level no longer solved from the bias guess alone (timestep too small in the bias cell), and now starts again from the node sets of the level before, which solved it. The logic case cold_start_ratio0 then failed on the corner's plant: at the first start phase the normaliser left P and G at their reset values (P reads 37 against the plant's 28.7 steps), although the loop locked. The same case failed the same way without the model's carry steps, so the plant of the twin DAC at ss_hot, not the carries, trips it. The twin DAC is not landed, and the normaliser's failure is listed (pending row normaliser_reset_gains).
+- **Twin DAC through the other benches (open).** The fourth version (branch twin-land) was run further. The dco bench met every row at all four corners (fine_dnl 0.064, 0.014, 0.126 and 0.032 LSB at tt, ss_hot, ff_cold and ss_cold), the loop bench met every row at tt (settled error 11.8 ps, settling and overshoot 4.9 and 5.8 % from the model, power 43.8 mW) and the model bench every row at tt (signoff sim runs). The carry sweep of `make fine-carry` (below) read all but one of the 56 carries negative, from +0.03 to -0.56 LSB, largest at carry 512 in each band: -0.558 LSB in band 15 at ss_hot, -0.386 in band 10 at tt, -0.300 in band 5 at ff_cold and -0.394 in band 14 at ss_cold, so the groups now fall short of the ladder while the ring oscillates and row fine_carry is still missed at ss_hot. The step grows with the number of units that change at the carry, which points at the units' switched emitter legs rather than the bias line. The model bench at ss_hot then failed twice. Its noise operating point at the second input level no longer solved from the bias guess alone (timestep too small in the bias cell), and now starts again from the node sets of the level before, which solved it. The logic case cold_start_ratio0 then failed on the corner's plant: at the first start phase the normaliser left P and G at their reset values (P reads 37 against the plant's 28.7 steps), although the loop locked. The same case failed the same way without the model's carry steps, so the plant of the twin DAC at ss_hot, not the carries, trips it. The case's record shows why: its G is 0.60 of the design value, so the approach that carries the phase to the move target did not reach it, the move came at the normaliser's last cycle without crossing and the result was refused (normalise_failed set), and the sequencer, which takes no input from normalise_failed, went on to track and lock with the reset P and G. The twin DAC is not landed, and both logic faults are listed (pending row normaliser_reset_gains).
 - **Carry sweep as a make target.** `make fine-carry CORNER=c` runs the dco bench at one corner and then `benches/dco_carry.py`, which takes the lock bands of 2.40 and 2.85 GHz from its tuning curve and runs one staircase transient a band in the dco bench's deck (code 0, both codes of every carry, the top code; 20 ns to the first code, 12 ns to each later one, a 32-period window). It costs 2,400 to 3,500 CPU-seconds a band on a loaded machine, about 260 to 380 CPU-minutes for all four corners, so it is not a CI bench and row fine_carry takes no figure from it. The twin DAC's tables are on the branch twin-land in `doc/sweeps/`.
 
 ## Divider
@@ -179,4 +179,4 @@ Each failure met while the design was built, with its cause and the fix that was
 - **A wall-clock time-out failed CI on a busy machine.** spicerun.run stopped any ngspice run after 30 minutes of wall time, the TDC's session after 10 and the DCO's operating point after 1.5. In a clean-clone run at fe1fd3e on a machine that also ran other simulations, the divider's 2.2 GHz run at ss_cold, about 25 minutes alone, passed its 30 minutes and failed the run. No run has a time-out of its own now. Each is bounded by its counts (cycles, time points and ngspice's iteration limits), and signoff's minutes key guards each bench.
 - **One configuration waited for the other.** `make check` ran signoff/frontend.toml first, on 4 of the 8 cores for 28 minutes, before signoff/ormsel.toml began. The two configurations now run side by side, each with its own log.
 - **CPU time depends on the load.** The divider bench at tt took 14.9 CPU-minutes alone on this machine (5 ngspice runs, 91,000 time points) and 42.0 in the clean-clone CI run at eaf4f4f, with every core busy. A bench's CPU minutes are therefore compared only between runs under the same load, and each ngspice run now logs its own CPU seconds and time points, so that the bench-cost table can tell a costlier run from a busier machine. The clean-clone run at 7fe0ead took 403 CPU-minutes in 60 minutes of wall time. Its loop runs took the same time points as at 04cf091 and 13 to 21 % more CPU seconds, and the blocks' DCO run took about 2,750 time points instead of 1,650 for the five codes of the bend fit.
-- **CI past 75 minutes on a slower machine (open).** The clean-clone run at 0365c8c took 96 minutes and 735 CPU-minutes on an otherwise idle 8-core machine, and CI's own run of the previous submission, with the benches of 1b0da13, took 83 minutes, where 1b0da13 had taken 54 minutes and 347 CPU-minutes. The time points of each run are those of 1b0da13 within the fixed step record, and the CPU seconds about twice as many. On the machine of the run at 0365c8c the tdc bench at tt took 108 CPU-seconds alone, 124 with eight copies at once and 130 with sixteen, against 72 on the earlier machine, so the machine is about 1.5 times slower and sharing the cores adds 15 to 21 %. The 75 minutes can therefore only be held on such a machine by the 240 CPU-minutes of ci_cost.
+- **CI past 75 minutes on a slower machine (open).** The clean-clone run at 0365c8c took 96 minutes and 735 CPU-minutes on an otherwise idle 8-core machine, and CI's own run of the previous submission, with the benches of 1b0da13, took 83 minutes, where 1b0da13 had taken 54 minutes and 347 CPU-minutes. The time points of each run are those of 1b0da13 within the fixed step record, and the CPU seconds about twice as many. On the machine of the run at 0365c8c the tdc bench at tt took 108 CPU-seconds alone, 124 with eight copies at once and 130 with sixteen, against 72 on the earlier machine, so the machine is about 1.5 times slower and sharing the cores adds 15 to 21 %. The 75 minutes can therefore only be held on such a machine by the 240 CPU-minutes of ci_cost. The clean-clone run at 81534ec, with the fine DAC's fault added, took 68 minutes and 486 CPU-minutes on this session's machine, where the whole-transistor loop run at tt took 1,357 CPU-seconds for the same 11,362 time points.
