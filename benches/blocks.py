@@ -1,6 +1,7 @@
 """Block points for the loop model"""
 
 import importlib
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -50,6 +51,12 @@ RESTART_VECTORS = "v(ref) v(tdcref) v(tdcdiv) v(coresync) v(f4) v(div) v(divp) v
 REF_JITTER_S = 1e-12
 BIAS_WAKE_CYCLES = 12
 DCO_JITTER_S = 1e-12
+
+
+# Load the plant by path, because benches/model.py can stand first on the path as "model"
+_specification = importlib.util.spec_from_file_location("ormsel_plant", HERE.parent / "model" / "plant.py")
+plantmodel = importlib.util.module_from_spec(_specification)
+_specification.loader.exec_module(plantmodel)
 
 
 def bench_module(name):
@@ -108,10 +115,7 @@ def band_plan(states, frequencies, carries=()):
         raise BenchError(f"{frequencies.size} frequencies for {len(states)} DCO states, or one not positive")
     at = dict(zip(states, frequencies))
     gain_codes = sorted(code for band, code in at if band == GAIN_BAND)
-    # Take the DAC's codes as the plant's dac_code gives them
-    total = sum(step for _, step in carries)
-    dac_codes = [code * (1 - total / FINE_TOP) + sum(step for carry, step in carries if code >= carry)
-                 for code in gain_codes]
+    dac_codes = plantmodel.dac_code(gain_codes, carries)
     centre, fine_gain, fine_bend, residual = fine_fit(dac_codes, [at[(GAIN_BAND, code)] for code in gain_codes])
     mid = {}
     for band in PLAN_BANDS:

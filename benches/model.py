@@ -165,7 +165,7 @@ def open_dco(cells):
                      + [".ends dco_open"])
 
 
-def noise_deck(folder, band, fine, level, common, start):
+def noise_deck(folder, band, fine, level, common, start, guess=".nodeset v(vb)=0.9"):
     codes = [f"X{bit} {bit} {'high' if value else 'low'} vdd 0 sg13g2_buf_2" for bit, value in code_bits(band, fine)]
     bands = " ".join(f"band{k}" for k in range(4))
     fines = " ".join(f"fine{k}" for k in range(10))
@@ -188,7 +188,7 @@ def noise_deck(folder, band, fine, level, common, start):
         "PRELUDE": spicerun.prelude(stdcells=True).strip(),
         "CODES": "\n".join(codes),
         "CELLS": "\n".join(cells),
-        "START": start or ".nodeset v(vb)=0.9",
+        "START": start or guess,
         "ANALYSES": "\n".join(analyses),
     })
 
@@ -216,9 +216,7 @@ def device_noise(folder, band, fine, levels, common):
             log(f"noise level {k}: the operating point failed from the bias guess ({str(error)[:80]}), so it "
                 f"starts from the node sets of level {k - 1}")
             (inner / "noise_op.txt").unlink(missing_ok=True)
-            deck = noise_deck(inner, band, fine, level, common, None).replace(
-                ".nodeset v(vb)=0.9", "\n".join(nodesets))
-            spicerun.run(inner, "noise_op", deck)
+            spicerun.run(inner, "noise_op", noise_deck(inner, band, fine, level, common, None, "\n".join(nodesets)))
         lines = (inner / "noise_op.txt").read_text().split("\n")
         skipped = spicerun.resistor_nodes(inner, noise_deck(inner, band, fine, level, common, ""))
         nodesets = [line.replace(".ic", ".nodeset", 1) for line in lines
