@@ -10,7 +10,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from measure import MeasureError, crossings  # noqa: E402
+from measure import MeasureError, crossings, cycle_counts  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import BenchError, log  # noqa: E402
 
@@ -45,7 +45,17 @@ RESTART_CYCLES = 9
 RESTART_WINDOW = 1.8e-9
 RESTART_COUNTED = (3, 9)
 RESTART_TARGET_HZ = TARGETS_HZ[1]
-RESTART_VECTORS = "v(ref) v(tdcref) v(tdcdiv) v(coresync) v(f4) v(div) v(divp) v(divn) v(xcount.q0)"
+RESTART_VECTORS = ("v(ref) v(tdcref) v(tdcdiv) v(coresync) v(f4) v(div) v(divp) v(divn) v(xcount.q0) "
+                   "v(corem1)")
+
+# Ratio change in the restart run. m0 is high throughout and m1 rises just after div rise 1, so the ratio
+# goes from 1 to 3. The run is longer by the four whole div periods after the first edge, 71 DCO cycles on
+# the present counter, and the first edge's bound above leaves the margin after the last of them.
+BASE_DIVIDE = 16
+RATIO_BEFORE = 1
+RATIO_AFTER = 3
+RESTART_PERIODS = 4
+RESTART_COUNTS = (16, 17, 19, 19)
 
 # Reference path and the bias's restart, which this bench does not simulate
 REF_JITTER_S = 1e-12
@@ -344,7 +354,7 @@ def restart_run(folder, corner, band, fine):
     dco = bench_module("dco")
     vdd = corner["vdd"]
     step = 1 / (dco.POINTS_PER_PERIOD * RESTART_TARGET_HZ)
-    stop = RESTART_REFERENCE + RESTART_BOUND + RESTART_CYCLES / RESTART_TARGET_HZ
+    stop = RESTART_REFERENCE + RESTART_BOUND + (RESTART_CYCLES + sum(RESTART_COUNTS)) / RESTART_TARGET_HZ
     _, aid = dco.operating_point(folder, "restart",
                                  lambda aid: restart_deck(band, fine, vdd, aid, "op\nwrnodev restart_op.txt"))
     analysis = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}\nwrdata restart.txt {RESTART_VECTORS}"
@@ -384,11 +394,106 @@ def restart_edges(table, vdd):
             "first_counted": first[-1] if first.size else np.nan}
 
 
+def restart_periods(table, vdd, release):
+    """Div rises 0 to 4 after the release, the DCO cycles counted between them and m1's rise at the counter."""
+    t = table["time"]
+    rises = crossings(t, table["v(div)"], vdd / 2, "rise")
+    rises = rises[rises > release]
+    if rises.size < RESTART_PERIODS + 1:
+        raise BenchError(f"the restart run holds {rises.size} div rises after the release, not the "
+                         f"{RESTART_PERIODS + 1} that bound {RESTART_PERIODS} whole periods")
+    rises = rises[:RESTART_PERIODS + 1]
+    cycles = crossings(t, table["v(divp)"] - table["v(divn)"], 0.0, "rise")
+    counts = cycle_counts(cycles, rises)
+
+    # Take m1's change at the counter's input, which must be a single rise
+    m1 = table["v(corem1)"]
+    changes = crossings(t, m1, vdd / 2, "both")
+    changes = changes[changes > release]
+    if changes.size != 1 or not m1[-1] > vdd / 2:
+        raise BenchError(f"m1 crosses vdd/2 {changes.size} times after the release at the counter, not rising once")
+    return {"rises": rises, "counts": counts, "change": float(changes[0])}
+
+
+def change_period(rises, change):
+    """Index of the div period that holds m1's change, the one that begins at the last rise before it."""
+    changed = int(np.searchsorted(rises, change, side="right")) - 1
+    if not (np.isfinite(change) and 0 <= changed < len(rises) - 1):
+        raise BenchError(f"m1 changes at {change * 1e9:.4f} ns, outside the counted periods")
+    return changed
+
+
+def ratio_first_period(rises, counts, change):
+    """Period in which the new ratio first counts, the one that holds m1's change being period 0.
+
+    Periods before the change must count 16 or 16 + RATIO_BEFORE and those from it on 16 + RATIO_BEFORE or
+    16 + RATIO_AFTER, never going back to the old ratio, and one of them must count 16 + RATIO_AFTER.
+    """
+    rises = np.asarray(rises, dtype=float)
+    counts = np.asarray(counts)
+    if rises.ndim != 1 or counts.shape != (rises.size - 1,) or counts.size == 0:
+        raise BenchError(f"{counts.size} counts for {rises.size} div rises")
+    changed = change_period(rises, change)
+    before, after = counts[:changed], counts[changed:]
+    old, new = BASE_DIVIDE + RATIO_BEFORE, BASE_DIVIDE + RATIO_AFTER
+    if np.any((before != BASE_DIVIDE) & (before != old)):
+        raise BenchError(f"periods before the ratio change count {before.tolist()}, not {BASE_DIVIDE} or {old}")
+    if np.any((after != old) & (after != new)):
+        raise BenchError(f"periods from the ratio change on count {after.tolist()}, not {old} or {new}")
+    if not np.any(after == new):
+        raise BenchError(f"no period after the ratio change counts {new}: {counts.tolist()}")
+    first = int(np.argmax(after == new))
+    if np.any(after[first:] != new):
+        raise BenchError(f"the count goes back to {old} after the new ratio took: {counts.tolist()}")
+    return first
+
+
+def model_counts(counter, release, rises, change, frequency):
+    """DCO cycles in each period that a model counter gives over the run's times.
+
+    counter has the plant Counter's restart and run. It is let go at the release with its first edge at the
+    transistors' first div rise, and counts ratio RATIO_BEFORE until m1's change and RATIO_AFTER after it.
+    """
+    rises = np.asarray(rises, dtype=float)
+    periods = rises.size - 1
+    if not (np.isfinite(frequency) and frequency > 0 and periods > 0):
+        raise BenchError("the model's divider needs a positive frequency and a div period")
+    if not release < rises[0] < change:
+        raise BenchError("the release, the first div rise and m1's change come out of order")
+    counter.restart((rises[0] - release) * frequency)
+    end = rises[0] + (periods * (BASE_DIVIDE + RATIO_AFTER) + 1) / frequency
+    edges = list(counter.run(release, change, frequency, RATIO_BEFORE))
+    edges += list(counter.run(change, max(end, change), frequency, RATIO_AFTER))
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < periods + 1:
+        raise BenchError(f"the model's divider gives {edges.size} div edges after the release, not {periods + 1}")
+    if abs(edges[0] - rises[0]) * frequency > 1e-3:
+        raise BenchError(f"the model's first div edge lies {(edges[0] - rises[0]) * 1e12:.1f} ps from the "
+                         "transistors' first div rise")
+    cycles = np.diff(edges[:periods + 1]) * frequency
+    whole = np.round(cycles)
+    if np.any(np.abs(cycles - whole) > 1e-3):
+        raise BenchError(f"the model's divider counts {cycles.round(4).tolist()} cycles, not whole ones")
+    return whole.astype(int)
+
+
+def divider_timing_errors(counter, release, rises, change, frequency, counts):
+    """Periods that a model counter counts differently from the transistors, and the model's counts."""
+    found = model_counts(counter, release, rises, change, frequency)
+    counts = np.asarray(counts)
+    if counts.shape != found.shape:
+        raise BenchError(f"{counts.size} transistor counts against {found.size} from the model")
+    return int(np.count_nonzero(found != counts)), found
+
+
 def measure_restart(folder, corner, band, fine):
-    """Fixed part of the divider's restart at this corner, from a transistor run at the 2.55 GHz lock code."""
+    """Fixed part of the divider's restart at this corner, and the counts of the four div periods after it
+    with a ratio change, from a transistor run at the 2.55 GHz lock code."""
     folder = spicerun.subfolder(folder, "blocks_restart")
     try:
-        found = restart_edges(restart_run(folder, corner, band, fine), corner["vdd"])
+        table = restart_run(folder, corner, band, fine)
+        found = restart_edges(table, corner["vdd"])
+        periods = restart_periods(table, corner["vdd"], found["release"])
     except MeasureError as error:
         raise BenchError(f"the restart run cannot be read: {error}") from None
     split = restart_split(found["reference"], found["release"], found["f4_rises"], found["div_rise"],
@@ -404,7 +509,23 @@ def measure_restart(folder, corner, band, fine):
     log(f"restart: {split['restart_delay_s'] * 1e12:.1f} ps fixed and {split['cycles']:.3f} DCO cycles "
         f"({whole} whole and {split['cycles'] - whole:.3f}) from the free-running divide-by-4, the counter's reset "
         f"recovery not separated")
-    return split
+    return split | ratio_figures(periods, found["release"], 1 / period)
+
+
+def ratio_figures(periods, release, frequency):
+    """First count after the restart, the period in which the new ratio first counts, and the periods that
+    the plant's Counter counts differently."""
+    rises, counts, change = periods["rises"], periods["counts"], periods["change"]
+    changed = change_period(rises, change)
+    log(f"restart: div periods 0 to {counts.size - 1} count {', '.join(str(count) for count in counts)} DCO "
+        f"cycles, and m1 rises at the counter at {change * 1e9:.4f} ns, "
+        f"{(change - rises[changed]) * 1e12:.1f} ps after div rise {changed}")
+    first = ratio_first_period(rises, counts, change)
+    errors, model = divider_timing_errors(plantmodel.Counter(), release, rises, change, frequency, counts)
+    log(f"restart: the plant's Counter counts {', '.join(str(count) for count in model)}, "
+        f"{errors} periods off the transistors")
+    return {"counts": [int(count) for count in counts], "ratio_change_s": change,
+            "restart_first_count": int(counts[0]), "ratio_first_period": first, "divider_timing_errors": errors}
 
 
 def report(result):

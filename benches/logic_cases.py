@@ -401,25 +401,13 @@ async def cold_starts(harness, figures, ratio):
     worst = 0
     for phase in range(4):
         _, cycles = await harness.cold_start(ratio, divider_count=4 * phase + 0.5)
-        await check_period(harness, ratio)
+        period_ratio, drift_ratio = await check_normalised(harness, ratio)
         harness.note(f"ratio {ratio}, start phase {phase}: locked in {us(cycles):.3f} us, lock pin after "
-                     f"{us(harness.lock_pin_cycles):.3f} us")
+                     f"{us(harness.lock_pin_cycles):.3f} us, P {period_ratio:.3f} and G {drift_ratio:.3f} of the "
+                     f"plant's")
         worst = max(worst, cycles)
     figures["lock_us"] = us(worst)
     return f"worst lock {us(worst):.3f} us over 4 start phases"
-
-
-async def check_period(harness, ratio):
-    _, registers = await harness.run(1, harness.read_registers)
-    last = harness.records[-1]
-    expected = harness.plant.period_steps(last.band, last.fine)
-    measured = field(registers, "period_steps")
-    drift = harness.plant.drift_steps(last.band, last.fine)
-    harness.note(f"ratio {ratio}: P reads {measured} against the plant's {expected:.1f} steps, G reads "
-                 f"{field(registers, 'drift') / 65536:.4f} against {drift:.4f}")
-    if abs(measured - expected) > max(2.0, 0.08 * expected):
-        raise AssertionError(f"ratio {ratio}: P reads {measured}, the plant's DCO period is {expected:.1f} steps "
-                             f"(register 0 reads {registers[0]:#06x})")
 
 
 async def gain_start(harness, figures, parameters):

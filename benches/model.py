@@ -415,6 +415,10 @@ def bench():
         side = pool.submit(side_runs)
         noise = dco_noise(folder, band, fine, period, blocks.REF_HZ)
         tdc, restart = side.result()
+
+    # Print the restart figures ahead of the logic cases
+    for name in ("restart_first_count", "ratio_first_period", "divider_timing_errors"):
+        figure(name, restart[name])
     parameters = blocks.assemble(band_hz, fine_gain, fine_bend, tdc, restart["restart_delay_s"])
     blocks.report(parameters)
     parameters["dco_jitter_s"] = noise["dco_jitter_s"]

@@ -16,11 +16,11 @@ Rhigh high_source high 50
 Vlow low_source 0 0
 Rlow low_source low 50
 
-* Codes at the lock point and ratio 1, from kit buffers
+* Codes at the lock point and the ratio, from kit buffers
 @CODES@
 Xstandby standby low vdd 0 sg13g2_buf_2
 Xm0 corem0 high vdd 0 sg13g2_buf_1
-Xm1 corem1 low vdd 0 sg13g2_buf_1
+Xm1 corem1 ratioq vdd 0 sg13g2_buf_1
 XWm0 corem0 0 cparasitic c=10f
 XWm1 corem1 0 cparasitic c=10f
 
@@ -46,6 +46,18 @@ Xsyncff syncq sync refclk high reset_b vdd 0 sg13g2_dfrbp_1
 XWs1 sync 0 cparasitic c=5f
 Xbufsync coresync sync vdd 0 sg13g2_buf_1
 XWs2 coresync 0 cparasitic c=10f
+
+* Ratio 3 from just after div rise 1, as the logic writes it just after a reference edge
+* Two kit flip-flops on div shift a high level in from the first div rise after the release, so m1 rises
+* once, on the second rise. Their clock is taken behind the TDC's first div stage, which the next stage
+* loads on the chip, and their reset is the div_sync flip-flop's own Q, the inverse of div_sync. A tap on
+* div or coresync would load it and move the restart delay by about 6 ps each.
+Xdivclk divclk tdcdivout vdd 0 sg13g2_buf_1
+Xratio0 ratio0 divclk high syncq vdd 0 sg13g2_dfrbpq_1
+Xratio1 ratioq divclk ratio0 syncq vdd 0 sg13g2_dfrbpq_1
+XWm2 divclk 0 cparasitic c=5f
+XWm3 ratio0 0 cparasitic c=2f
+XWm4 ratioq 0 cparasitic c=5f
 
 * Blocks
 Xbias vcc vdd 0 standby vb_dco vb_div vb_drv bias

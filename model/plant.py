@@ -144,14 +144,63 @@ def fine_factor(fine, gain, bend):
     return 1.0 + gain * offset + gain * bend * offset**2 / 2048.0
 
 
+class Counter:
+    """The divider's counter, turning DCO cycles into div edges.
+
+    A div period counts 16 plus the ratio that the register held as it began. The register takes m as div
+    falls, 8 + min(M, 2) cycles into a period that makes M moves, so a ratio first counts in the period after
+    the fall that took it. div_sync clears the register, and no fall comes before the first div edge after the
+    release, so the first whole period after a restart counts 16 whatever m is.
+    """
+
+    def __init__(self, count=0.0):
+        self.count = float(count)
+        self.register = 0
+        self.moves = 0
+        self.fallen = self.count >= self.fall_count()
+
+    def fall_count(self):
+        return BASE_DIVIDE / 2 + min(self.moves, 2)
+
+    def clear(self):
+        """Hold at zero with the register cleared, as div_sync does."""
+        self.count, self.register, self.moves, self.fallen = 0.0, 0, 0, True
+
+    def restart(self, cycles):
+        """Let go with the first div edge cycles DCO cycles away and no fall before it."""
+        self.count, self.register, self.moves, self.fallen = BASE_DIVIDE - float(cycles), 0, 0, True
+
+    def run(self, start, stop, frequency, m):
+        """Count from start to stop at frequency with m on the ratio inputs; return the div edge times."""
+        edges = []
+        now = start
+        while True:
+            if not self.fallen:
+                fall = self.fall_count()
+                if self.count < fall:
+                    reach = now + (fall - self.count) / frequency
+                    if reach >= stop:
+                        break
+                    self.count, now = fall, reach
+                self.register, self.fallen = m, True
+            reach = now + (BASE_DIVIDE + self.moves - self.count) / frequency
+            if reach >= stop:
+                break
+            edges.append(reach)
+            self.count, now = 0.0, reach
+            self.moves, self.fallen = self.register, False
+        self.count += (stop - now) * frequency
+        return edges
+
+
 class Plant:
     """DCO, divider and TDC stepped once a reference cycle.
 
     Codes are applied for the whole reference period that begins at the edge after which they were read.
-    The divider counts N = 16 + m DCO cycles a div period and takes m when it passes the middle of the
-    period. div_sync holds it at zero. Its first div edge after the release lands restart_delay_s plus 4 to 7
-    whole DCO cycles and a random fraction of one after the releasing reference edge, or after the first
-    reference edge at which the DCO runs, whatever m is. The DCO is silent while bias_standby is asserted, for
+    The divider is a Counter, so a ratio that the logic writes just after reference edge k first moves div
+    edge k + 2 in lock. div_sync holds it at zero. Its first div edge after the release lands restart_delay_s
+    plus 4 to 7 whole DCO cycles and a random fraction of one after the releasing reference edge, or after the
+    first reference edge at which the DCO runs, whatever m is, and the first whole period counts 16. The DCO is silent while bias_standby is asserted, for
     bias_wake_cycles after its release (and from power-up), and while silent is set.
 
     The TDC reads the div edge nearest each reference edge: half of tdc_taps ones at tdc_offset_s, one
@@ -168,8 +217,7 @@ class Plant:
         self.silent = False
 
         # Divider and DCO state
-        self.divider_count = float(self.random.uniform(0, BASE_DIVIDE))
-        self.divide = None
+        self.counter = Counter(self.random.uniform(0, BASE_DIVIDE))
         self.div_half = 0
         self.held = False
         self.restart_pending = False
@@ -185,6 +233,16 @@ class Plant:
         self.tdc_codes = []
         self.slips = 0
         self.restarts = []
+
+    @property
+    def divider_count(self):
+        """DCO cycles counted since the last div edge."""
+        return self.counter.count
+
+    @divider_count.setter
+    def divider_count(self, count):
+        self.counter.count = float(count)
+        self.counter.fallen = self.counter.count >= self.counter.fall_count()
 
     def frequency(self, band, fine):
         """DCO frequency in Hz at a band and fine code."""
@@ -218,27 +276,6 @@ class Plant:
         jitter = self.parameters["ref_jitter_s"] * self.random.standard_normal()
         return cycle * self.period_s + jitter
 
-    def _run_divider(self, start, stop, frequency, m):
-        """Advance the divider from start to stop, returning the absolute times of its div edges."""
-        edges = []
-        now = start
-        while True:
-            if self.divide is None:
-                half = BASE_DIVIDE / 2
-                if self.divider_count < half:
-                    reach = now + (half - self.divider_count) / frequency
-                    if reach >= stop:
-                        break
-                    self.divider_count, now = half, reach
-                self.divide = BASE_DIVIDE + m
-            reach = now + (self.divide - self.divider_count) / frequency
-            if reach >= stop:
-                break
-            edges.append(reach)
-            self.divider_count, now, self.divide = 0.0, reach, None
-        self.divider_count += (stop - now) * frequency
-        return edges
-
     def step(self, band, fine, m, div_sync, bias_standby):
         """Run one reference period with the codes the logic drives and return its Cycle."""
         p = self.parameters
@@ -256,29 +293,28 @@ class Plant:
         self.running = not self.silent and self.bias_cycles > p["bias_wake_cycles"]
         frequency = self.frequency(band, fine) if self.running else 0.0
         if self.running and not was_running:
-            self.divider_count += float(self.random.uniform(0, 1))
+            self.counter.count += float(self.random.uniform(0, 1))
 
         # Hold or restart the divider, placing its first div edge after the releasing reference edge
         released = self.held and not div_sync
         self.held = bool(div_sync)
         if self.held:
-            self.divider_count, self.divide = 0.0, None
+            self.counter.clear()
             self.restart_pending = False
         elif released:
             self.restart_pending = True
         if self.restart_pending and frequency > 0:
             whole = int(self.random.integers(*RESTART_CYCLES))
             cycles = whole + self.random.uniform(0, 1)
-            self.divider_count = BASE_DIVIDE + m - p["restart_delay_s"] * frequency - cycles
+            self.counter.restart(p["restart_delay_s"] * frequency + cycles)
             self.restarts.append((self.cycle, whole, p["restart_delay_s"] + cycles / frequency))
-            self.divide = None
             self.restart_pending = False
 
         # Count DCO cycles into div edges
         edges = []
         if frequency > 0 and not self.held:
-            self.divider_count += frequency * p["dco_jitter_s"] * self.random.standard_normal()
-            edges = self._run_divider(start, stop, frequency, m)
+            self.counter.count += frequency * p["dco_jitter_s"] * self.random.standard_normal()
+            edges = self.counter.run(start, stop, frequency, m)
         half_edges = []
         for edge in edges:
             self.div_half ^= 1

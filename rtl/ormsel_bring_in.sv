@@ -28,38 +28,45 @@ module ormsel_bring_in #(
 
   phase_t            phase;
   logic [2:0]        index;
-  logic [2:0]        blind_index;
   logic              ahead;
-  logic              in_flight;
-  logic [1:0]        finish_wait;
+  logic signed [2:0] flight_last, flight_before;
+  logic signed [2:0] flight;
+  logic signed [2:0] pending;
+  logic signed [2:0] needed;
+  logic signed [2:0] correction;
+  logic signed [2:0] step_now;
   logic              one_way;
-  logic              deciding;
-  logic              flight_now;
   logic              ahead_now;
   logic [2:0]        blind_length;
   logic [1:0]        blind_m;
   logic [1:0]        forward_m, back_m;
   logic signed [8:0] approach;
   logic              past_half;
-  logic              take_blind;
+  logic              past_back;
+  logic              pre_move;
+  logic              give_up;
+  logic              judging;
+  logic              settled;
+  logic              resume;
+  logic              careful;
   logic [5:0]        cycles;
   logic              near_seen;
   logic              near_side;
   logic              jumped;
 
   // Lay out the blind moves after a restart
-  // The first div edge comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing edge, so
-  // the divider advances by 5 periods (retards by 6 at ratio 0, towards the next reference edge)
-  // without passing the nearest edge. Each M is held over the cycles that may hold the middle of
-  // the divider period that takes it, so every move lands exactly once.
-  assign blind_index = phase == IDLE ? 3'd0 : index;
-
+  // The first div edge comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing edge, and
+  // the first whole period counts 16 whatever M is. With that period's own advance of M, the
+  // divider advances by 5 periods (retards by 6 at ratio 0, towards the next reference edge)
+  // without passing the nearest edge. Each M is held over the cycles that may hold the fall of
+  // the divider period that loads it, so every move lands exactly once, and the code holds every
+  // blind move from the second cycle after the last.
   always_comb begin
     case (ratio)
       2'd0:    begin blind_length = 3'd3; blind_m = 2'd3; end
-      2'd1:    begin blind_length = 3'd5; blind_m = 2'd0; end
-      2'd2:    begin blind_length = 3'd3; blind_m = blind_index < 3'd2 ? 2'd0 : 2'd1; end
-      default: begin blind_length = 3'd2; blind_m = blind_index < 3'd1 ? 2'd0 : 2'd1; end
+      2'd1:    begin blind_length = 3'd4; blind_m = 2'd0; end
+      2'd2:    begin blind_length = 3'd3; blind_m = 2'd1; end
+      default: begin blind_length = 3'd1; blind_m = 2'd1; end
     endcase
   end
 
@@ -67,54 +74,82 @@ module ormsel_bring_in #(
   assign forward_m = ahead_now ? ratio - 2'd1 : ratio + 2'd1;
   assign back_m    = ahead_now ? ratio + 2'd1 : ratio - 2'd1;
 
-  // Judge the code of this edge, which holds every move but the one made on it
-  // One more move is kept or made when the code still lies over half a period on the near side.
-  assign ahead_now  = phase == IDLE ? (blind ? ratio != 2'd0 : advance) : ahead;
-  assign flight_now = phase == SWEEP && in_flight;
-  assign one_way    = ahead_now ? ratio == 2'd3 : ratio == 2'd0;
-  assign approach   = ahead_now ? 9'(error_now) : -9'(error_now);
-  assign past_half  = $signed({approach, 1'b0}) > $signed({2'b00, period_steps});
-  assign deciding   = (phase == IDLE && start && !blind) || (phase == SWEEP && !(one_way && in_flight));
-  assign take_blind = (phase == IDLE && start && blind) || phase == BLIND;
+  // Count the moves not yet in the code of this edge
+  // A move reaches the code three edges after the cycle that makes it, so the moves of the last two
+  // cycles are still in flight.
+  assign ahead_now = phase == IDLE ? (blind ? ratio != 2'd0 : advance) : ahead;
+  assign one_way   = ahead_now ? ratio == 2'd3 : ratio == 2'd0;
+  assign flight    = flight_last + flight_before;
+  assign settled   = flight_last == 3'sd0 && flight_before == 3'sd0;
 
-  // Stop when a drift carries the phase over the span between two codes
+  // Judge the code of this edge
+  // A code inside the span asks for the move that leaves the phase within half a period of zero by
+  // the P in use, less the moves in flight.
+  assign approach   = ahead_now ? 9'(error_now) : -9'(error_now);
+  assign near_side  = saturated_now && ((error_now > 0) == ahead_now);
+  assign past_half  = $signed({approach, 1'b0}) > $signed({2'b00, period_steps});
+  assign past_back  = $signed({approach, 1'b0}) < -$signed({2'b00, period_steps});
+  assign needed     = past_half ? 3'sd1 : past_back ? -3'sd1 : 3'sd0;
+  assign correction = one_way && needed < flight ? 3'sd0 : needed - flight;
+
+  // Stop when a drift carries the phase over the span between two codes where M cannot move back
   // A saturated code on the far side after one on the near side means the span was passed, unlike
   // the turn at half a reference period, which a retard from a late phase meets first.
-  assign near_side = saturated_now && ((error_now > 0) == ahead_now);
-  assign jumped    = phase == SWEEP && near_seen && saturated_now && !near_side;
+  assign jumped  = phase == SWEEP && near_seen && saturated_now && !near_side;
+  assign give_up = phase == SWEEP && (cycles == 6'(LIMIT_CYCLES) || (one_way && jumped));
 
-  // Drive M while the bring-in runs
+  // Sweep while the code is saturated, towards the span from either side
+  // The sweep moves every cycle whatever is in flight, and the first code inside the span takes
+  // back what would overshoot. Where M can move one way only, a move is made only once the code
+  // holds every move, because an overshoot could not be taken back, and a code beyond the span on
+  // the far side is left by going on to the next reference edge.
+  assign pre_move = phase == BLIND && index >= blind_length && !one_way;
+  assign judging  = (phase == IDLE && start && !blind)
+                    || (phase == SWEEP && !give_up && !((one_way || careful) && !settled));
+
+  // Sweep again from a code that has left the span once every move has reached it
+  // The phase drifts while moves are in flight, so the sweep taken again judges each code only once
+  // it holds every move, and a steady drift cannot keep it cycling over the span.
+  assign resume = phase == FINISH && pending == 3'sd0 && settled && saturated_now && !failed
+                  && cycles != 6'(LIMIT_CYCLES) && !(one_way && !near_side);
+
   always_comb begin
-    m_next = ratio;
-    if (take_blind) begin
-      if (phase == IDLE || index < blind_length) m_next = blind_m;
-      else if (!one_way) m_next = forward_m;
-    end else if (jumped) begin
-      if (flight_now && !one_way) m_next = back_m;
-    end else if (deciding) begin
-      if (saturated_now) m_next = forward_m;
-      else if (past_half && !flight_now) m_next = forward_m;
-      else if (!past_half && flight_now) m_next = back_m;
+    step_now = '0;
+    if (phase == FINISH) step_now = pending > 0 ? 3'sd1 : pending < 0 ? -3'sd1 : 3'sd0;
+    else if (pre_move) step_now = 3'sd1;
+    else if (judging) begin
+      if (saturated_now) step_now = near_side || one_way ? 3'sd1 : -3'sd1;
+      else step_now = correction > 0 ? 3'sd1 : correction < 0 ? -3'sd1 : 3'sd0;
     end
+
+    m_next = step_now > 0 ? forward_m : step_now < 0 ? back_m : ratio;
+    if ((phase == IDLE && start && blind) || (phase == BLIND && index < blind_length)) m_next = blind_m;
   end
 
   assign active = (phase == IDLE && start) || phase != IDLE;
-  assign done   = phase == FINISH && finish_wait == 2'd0;
+  assign done   = phase == FINISH && pending == 3'sd0 && settled && !resume;
 
   // Step the bring-in
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      phase       <= IDLE;
-      index       <= '0;
-      ahead       <= 1'b0;
-      in_flight   <= 1'b0;
-      near_seen   <= 1'b0;
-      finish_wait <= '0;
-      failed      <= 1'b0;
-      cycles      <= '0;
+      phase         <= IDLE;
+      index         <= '0;
+      ahead         <= 1'b0;
+      flight_last   <= '0;
+      flight_before <= '0;
+      pending       <= '0;
+      near_seen     <= 1'b0;
+      careful       <= 1'b0;
+      failed        <= 1'b0;
+      cycles        <= '0;
     end else if (abort) begin
-      phase <= IDLE;
+      phase         <= IDLE;
+      flight_last   <= '0;
+      flight_before <= '0;
+      pending       <= '0;
     end else begin
+      flight_last   <= step_now;
+      flight_before <= flight_last;
       if (phase != IDLE && cycles != 6'(LIMIT_CYCLES)) cycles <= cycles + 6'd1;
       case (phase)
         IDLE:
@@ -123,45 +158,35 @@ module ormsel_bring_in #(
             cycles    <= '0;
             failed    <= 1'b0;
             index     <= 3'd1;
-            in_flight <= 1'b0;
+            pending   <= '0;
+            careful   <= 1'b0;
             near_seen <= !blind && near_side;
-            if (blind) begin
-              phase <= BLIND;
-            end else if (saturated_now) begin
-              phase     <= SWEEP;
-              in_flight <= 1'b1;
-            end else begin
-              phase       <= FINISH;
-              finish_wait <= m_next != ratio ? 2'd1 : 2'd0;
-            end
+            if (blind) phase <= BLIND;
+            else if (saturated_now) phase <= SWEEP;
+            else phase <= FINISH;
           end
         BLIND:
-          if (index < blind_length) begin
-            index <= index + 3'd1;
-          end else begin
-            phase     <= SWEEP;
-            in_flight <= !one_way;
-          end
+          if (index < blind_length + 3'd1) index <= index + 3'd1;
+          else phase <= SWEEP;
         SWEEP: begin
           if (near_side) near_seen <= 1'b1;
-          if (cycles == 6'(LIMIT_CYCLES) || jumped) begin
-            // Give up and leave the phase to the drift measurement or the loop
-            phase       <= FINISH;
-            finish_wait <= m_next != ratio ? 2'd1 : 2'd0;
-            failed      <= 1'b1;
-          end else if (one_way && in_flight) begin
-            in_flight <= 1'b0;
-          end else if (saturated_now) begin
-            in_flight <= 1'b1;
-          end else begin
-            // Wait until the registered code holds the last move
-            phase       <= FINISH;
-            finish_wait <= m_next != ratio ? 2'd1 : 2'd0;
+          if (give_up) begin
+            // Give up, taking back what is in flight, and leave the phase to the drift measurement or the loop
+            phase   <= FINISH;
+            pending <= one_way ? 3'sd0 : -flight;
+            failed  <= 1'b1;
+          end else if (judging && !saturated_now) begin
+            phase   <= FINISH;
+            pending <= correction - step_now;
           end
         end
         default:
-          if (finish_wait != 2'd0) finish_wait <= finish_wait - 2'd1;
-          else phase <= IDLE;
+          if (pending != 3'sd0) pending <= pending - step_now;
+          else if (resume) begin
+            phase   <= SWEEP;
+            careful <= 1'b1;
+          end
+          else if (done) phase <= IDLE;
       endcase
     end
 

@@ -64,7 +64,7 @@ module ormsel_normaliser
   // The move is made near the far end of the span, so that a jump of up to 1.6 times the design
   // period still ends inside it. A jump that ends beyond the span is read again on up to three
   // later edges, while the approach step carries the phase back in.
-  localparam logic signed [12:0] TARGET_SIXTEENTHS = 13'sd400;
+  localparam logic signed [13:0] TARGET_SIXTEENTHS = 14'sd400;
   localparam logic [8:0]         FAST_SLOPE        = 9'd24;
   localparam logic [1:0]         LATE_READS        = 2'd3;
 
@@ -90,7 +90,7 @@ module ormsel_normaliser
   logic signed [10:0] slope_sum, slope_difference, approach_term;
   logic signed [11:0] approach_next;
   logic signed [11:0] approach_sixteenths;
-  logic signed [12:0] predicted;
+  logic signed [13:0] predicted;
   logic               crossed;
   logic signed [13:0] late_slope;
   logic signed [13:0] period_sixteenths;
@@ -144,8 +144,10 @@ module ormsel_normaliser
     return shift;
   endfunction
 
-  // Move once the phase two edges ahead has passed -s 25 steps, or give up past the last cycle
-  assign predicted = 13'sd16 * 13'(error) + 13'sd2 * 13'(approach_sixteenths);
+  // Move once the phase three edges ahead has passed -s 25 steps, or give up past the last cycle
+  // A new M is counted from the divider period after the one that loads it, so the last code before
+  // the jump is read three edges after the code in hand.
+  assign predicted = 14'sd16 * 14'(error) + 14'sd3 * 14'(approach_sixteenths);
   assign crossed   = sign_positive ? predicted <= -TARGET_SIXTEENTHS : predicted >= TARGET_SIXTEENTHS;
   assign move_now  = measuring && !drift_run && !moved && cycle > SLOPE_READY && (crossed || cycle == LAST_MOVE);
 
@@ -153,7 +155,7 @@ module ormsel_normaliser
   assign late_slope        = 14'(approach_sixteenths) * $signed({12'd0, late_reads} + 14'd1);
   assign period_sixteenths = 14'sd16 * (14'(error) - 14'(code_before)) - late_slope;
   assign period_value      = ((sign_positive ? period_sixteenths : -period_sixteenths) + 14'sd8) >>> 4;
-  assign waiting           = measuring && moved && !taken && cycle >= move_cycle + 7'd3;
+  assign waiting           = measuring && moved && !taken && cycle >= move_cycle + 7'd4;
   assign take_after        = waiting && (!saturated || late_reads == LATE_READS);
 
   // Refuse a result read from a saturated code or a move that never crossed
@@ -241,7 +243,7 @@ module ormsel_normaliser
           move_cycle <= cycle;
           if (!crossed) missed <= 1'b1;
         end
-        if (moved && cycle == move_cycle + 7'd2) begin
+        if (moved && cycle == move_cycle + 7'd3) begin
           code_before      <= error;
           before_saturated <= saturated;
         end

@@ -176,6 +176,7 @@ module ormsel_sequencer
   logic               locked_now;
   logic [1:0]         m_next;
   logic signed [10:0] offset_fine;
+  logic               move_up, move_down, move_noband, move_preset;
 
   // Accept a ratio only once both bits agree on two edges
   assign ratio_steady  = ratio == ratio_last;
@@ -256,9 +257,17 @@ module ormsel_sequencer
       .failed       (bring_failed)
   );
 
+  // Decide the band moves of the preset
+  assign move_up     = (target > 16'sd1023 || (target > 16'sd1023 - 16'(FINE_MARGIN) && moved >= 0))
+                       && band_pending != 4'd15;
+  assign move_down   = (target < 16'sd0 || (target < 16'(FINE_MARGIN) && moved <= 0)) && band_pending != 4'd0;
+  assign move_noband = (origin == FROM_SEARCH || origin == FROM_RATIO) && (target > 16'sd1023 || target < 16'sd0);
+  assign move_preset = phase == MOVE && !move_up && !move_down && !move_noband;
+
   // Drive the divider ratio
   // A ratio change keeps the old count until its preset reaches the DCO, so the phase does not run
-  // away by up to three DCO periods a cycle in between.
+  // away by up to three DCO periods a cycle in between. The divider counts a new M from the period
+  // after the one that loads it, so the new ratio leaves one edge ahead of the preset fine code.
   always_comb begin
     m_next = ratio_now;
     case (current)
@@ -266,7 +275,8 @@ module ormsel_sequencer
       WAKE:          if (take_ratio) m_next = ratio;
       NORMALISE:     if (normalise_move) m_next = ratio_now == 2'd0 ? 2'd1 : ratio_now - 2'd1;
       ACQUIRE:
-        if (origin == FROM_RATIO && (phase == MULTIPLY || phase == ADD || phase == MOVE)) m_next = m;
+        if (origin == FROM_RATIO && (phase == MULTIPLY || phase == ADD || (phase == MOVE && !move_preset)))
+          m_next = m;
       default:       m_next = ratio_now;
     endcase
     if (bring_active) m_next = bring_m;
@@ -488,18 +498,15 @@ module ormsel_sequencer
               // still lie beyond it. A margin move is taken only in the direction already moved, so it
               // never reverses the last one.
               MOVE:
-                if ((target > 16'sd1023 || (target > 16'sd1023 - 16'(FINE_MARGIN) && moved >= 0))
-                    && band_pending != 4'd15) begin
+                if (move_up) begin
                   band_pending <= band_pending + 4'd1;
                   target       <= target - $signed({6'd0, step_up});
                   moved        <= moved + 4'sd1;
-                end else if ((target < 16'sd0 || (target < 16'(FINE_MARGIN) && moved <= 0))
-                             && band_pending != 4'd0) begin
+                end else if (move_down) begin
                   band_pending <= band_pending - 4'd1;
                   target       <= target + $signed({6'd0, step_down});
                   moved        <= moved - 4'sd1;
-                end else if ((origin == FROM_SEARCH || origin == FROM_RATIO)
-                             && (target > 16'sd1023 || target < 16'sd0)) begin
+                end else if (move_noband) begin
                   current <= NOBAND;
                   no_band <= 1'b1;
                   relock_active <= 1'b0;

@@ -263,3 +263,149 @@ def test_band_plan_fits_the_gain_band_on_the_dac_codes():
     assert residual < 1e-6
     _, _, _, bare = blocks.band_plan(states, values)
     assert bare > 0.5
+
+
+# ratio change after the restart
+
+VDD = 1.2
+DCO_HZ = 2.55e9
+RELEASE = 3.3e-9
+LAUNCH = 0.7 / DCO_HZ
+M1_DELAY = 150e-12
+
+
+def logic_level(t, toggles, edge=20e-12):
+    """A level that starts low and toggles at each of the times, crossing vdd/2 exactly there."""
+    times, values, level = [t[0]], [0.0], 0.0
+    for toggle in sorted(toggles):
+        if toggle + edge / 2 >= t[-1]:
+            break
+        times += [toggle - edge / 2, toggle + edge / 2]
+        values += [level, VDD - level]
+        level = VDD - level
+    return np.interp(t, times + [t[-1]], values + [level])
+
+
+def ratio_run(counts=(16, 17, 19, 19), m1_rises=(1,), first_cycle=14, tail=1e-9):
+    """Restart run table with div periods of the given DCO counts after the release and m1 rising
+    M1_DELAY after each listed div rise; a rise index of None puts m1's rise before the first div rise."""
+    period = 1 / DCO_HZ
+    starts = first_cycle + np.concatenate(([0], np.cumsum(counts)))
+    rises = starts * period + LAUNCH
+    falls = [(start + 8 + min(count - 16, 2)) * period + LAUNCH for start, count in zip(starts, counts)]
+    t = np.arange(0, rises[-1] + tail, period / 42)
+    phase = 2 * np.pi * DCO_HZ * t
+    before = (1.0e-9, 1.6e-9)
+    changes = [(rises[index] if index is not None else rises[0] - 2 * M1_DELAY) + M1_DELAY for index in m1_rises]
+    table = {"time": t, "v(divp)": 0.9 + 0.25 * np.sin(phase), "v(divn)": 0.9 - 0.25 * np.sin(phase),
+             "v(div)": logic_level(t, [*before, *np.sort(np.concatenate([rises, falls]))]),
+             "v(corem1)": logic_level(t, changes)}
+    return table, rises
+
+
+def test_synthetic_ratio_change_gives_its_counts_and_periods():
+    print("counts 16, 17, 19, 19 with m1 rising 150 ps after div rise 1 give 16 first and the new ratio a period on")
+    table, rises = ratio_run()
+    found = blocks.restart_periods(table, VDD, RELEASE)
+    assert found["counts"].tolist() == [16, 17, 19, 19]
+    assert found["rises"] == pytest.approx(rises, abs=1e-13)
+    assert found["change"] == pytest.approx(rises[1] + M1_DELAY, abs=1e-13)
+    figures = blocks.ratio_figures(found, RELEASE, DCO_HZ)
+    print(f"figures {figures}")
+    assert figures["restart_first_count"] == 16
+    assert figures["ratio_first_period"] == 1
+    assert figures["divider_timing_errors"] == 0
+    assert figures["counts"] == [16, 17, 19, 19]
+
+
+def test_new_ratio_a_period_later_gives_two():
+    print("counts 16, 17, 17, 19 put the new ratio's first count two periods after the change")
+    table, _ = ratio_run(counts=(16, 17, 17, 19))
+    figures = blocks.ratio_figures(blocks.restart_periods(table, VDD, RELEASE), RELEASE, DCO_HZ)
+    assert figures["ratio_first_period"] == 2
+    assert figures["restart_first_count"] == 16 and figures["divider_timing_errors"] == 1
+
+
+def test_change_in_period_two_moves_the_first_period_with_it():
+    print("m1 rising after div rise 2, with the new ratio in period 3, still gives 1")
+    table, _ = ratio_run(counts=(16, 17, 17, 19), m1_rises=(2,))
+    found = blocks.restart_periods(table, VDD, RELEASE)
+    assert blocks.ratio_first_period(found["rises"], found["counts"], found["change"]) == 1
+
+
+class MiddleCounter:
+    """The earlier divider: a period counts 16 + the m it sees at its middle, the first after a restart too."""
+
+    def restart(self, cycles):
+        self.count, self.divide = 16 - float(cycles), 16
+
+    def run(self, start, stop, frequency, m):
+        edges, now = [], start
+        while True:
+            if self.divide is None:
+                if self.count < 8:
+                    reach = now + (8 - self.count) / frequency
+                    if reach >= stop:
+                        break
+                    self.count, now = 8.0, reach
+                self.divide = 16 + m
+            reach = now + (self.divide - self.count) / frequency
+            if reach >= stop:
+                break
+            edges.append(reach)
+            self.count, now, self.divide = 0.0, reach, None
+        self.count += (stop - now) * frequency
+        return edges
+
+
+def test_counter_that_takes_the_ratio_in_the_same_period_is_two_periods_off():
+    print("a counter that counts the m at its middle gives 17, 19, 19, 19 against 16, 17, 19, 19")
+    table, _ = ratio_run()
+    found = blocks.restart_periods(table, VDD, RELEASE)
+    errors, model = blocks.divider_timing_errors(MiddleCounter(), RELEASE, found["rises"], found["change"], DCO_HZ,
+                                                 found["counts"])
+    print(f"model counts {model.tolist()}, {errors} errors")
+    assert model.tolist() == [17, 19, 19, 19]
+    assert errors == 2
+    errors, model = blocks.divider_timing_errors(plant.Counter(), RELEASE, found["rises"], found["change"], DCO_HZ,
+                                                 found["counts"])
+    assert model.tolist() == [16, 17, 19, 19] and errors == 0
+
+
+def test_model_counter_that_stops_short_fails():
+    print("a model counter that gives too few div edges fails rather than counting as no error")
+    table, _ = ratio_run()
+    found = blocks.restart_periods(table, VDD, RELEASE)
+    short = SimpleNamespace(restart=lambda cycles: None, run=lambda start, stop, frequency, m: [])
+    with pytest.raises(BenchError):
+        blocks.divider_timing_errors(short, RELEASE, found["rises"], found["change"], DCO_HZ, found["counts"])
+
+
+@pytest.mark.parametrize("change", ["no_m1", "m1_twice", "m1_early", "short", "count_18", "first_18", "no_19",
+                                    "back_to_17", "first_19"])
+def test_garbled_ratio_change_fails(change):
+    print(f"a restart run with {change} must fail")
+    runs = {"no_m1": ({"m1_rises": ()}, "m1 crosses"), "m1_twice": ({"m1_rises": (1, 2)}, "m1 crosses"),
+            "m1_early": ({"m1_rises": (None,)}, "outside the counted periods"),
+            "short": ({"tail": -2e-9}, "4 div rises"),
+            "count_18": ({"counts": (16, 17, 18, 19)}, "from the ratio change on"),
+            "first_18": ({"counts": (18, 17, 19, 19)}, "before the ratio change"),
+            "no_19": ({"counts": (16, 17, 17, 17)}, "no period"),
+            "back_to_17": ({"counts": (16, 17, 19, 17)}, "goes back"),
+            "first_19": ({"counts": (16, 16, 19, 19)}, "from the ratio change on")}
+    options, reason = runs[change]
+    table, _ = ratio_run(**options)
+    with pytest.raises(BenchError, match=reason):
+        blocks.ratio_figures(blocks.restart_periods(table, VDD, RELEASE), RELEASE, DCO_HZ)
+
+
+def test_restart_deck_drives_m1_from_flip_flops_on_div():
+    print("m1 comes from two kit flip-flops clocked from div behind the TDC stage and reset with div_sync")
+    deck = blocks.restart_deck(8, 309, 1.2, "", "op")
+    assert "Xm1 corem1 ratioq vdd 0 sg13g2_buf_1" in deck and "Xm1 corem1 low" not in deck
+    assert "Xm0 corem0 high vdd 0 sg13g2_buf_1" in deck
+    assert "Xdivclk divclk tdcdivout vdd 0 sg13g2_buf_1" in deck
+    assert "Xtdcdiv tdcdiv tdcdivmid tdcdivout vdd 0 tdc_stage" in deck
+    assert "Xsyncff syncq sync refclk high reset_b vdd 0 sg13g2_dfrbp_1" in deck
+    assert "Xratio0 ratio0 divclk high syncq vdd 0 sg13g2_dfrbpq_1" in deck
+    assert "Xratio1 ratioq divclk ratio0 syncq vdd 0 sg13g2_dfrbpq_1" in deck

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.plant import Plant, PlantError, check_parameters, design_parameters  # noqa: E402
+from model.plant import Counter, Plant, PlantError, check_parameters, design_parameters  # noqa: E402
 
 REF = 150e6
 STEP = 10e-12
@@ -79,9 +79,11 @@ def test_one_extra_move_shifts_the_phase_by_one_dco_period():
     plant.step(5, 512, 1, 0, 0)
     after = [plant.step(5, 512, 0, 0, 0).phase_error_s for _ in range(3)]
     shift = after[-1] - before
-    print("shift after one move", shift * 1e12, "ps", flush=True)
+    print("shift after one move", shift * 1e12, "ps, first edge after it", (after[0] - before) * 1e12, "ps",
+          flush=True)
     assert shift == pytest.approx(1 / 2.4e9, rel=1e-9)
-    assert after[0] == pytest.approx(after[-1], abs=1e-15)
+    assert after[0] == pytest.approx(before, abs=1e-15)
+    assert after[1] == pytest.approx(after[-1], abs=1e-15)
 
 
 def test_one_move_left_out_shifts_the_phase_by_one_dco_period_early():
@@ -93,6 +95,42 @@ def test_one_move_left_out_shifts_the_phase_by_one_dco_period_early():
     plant.step(5, 512, 0, 0, 0)
     after = [plant.step(5, 512, 1, 0, 0).phase_error_s for _ in range(3)]
     assert after[-1] - before == pytest.approx(-1 / 2.55e9, rel=1e-9)
+
+
+def counted(edges, frequency):
+    return [int(round(count)) for count in np.diff(edges) * frequency]
+
+
+def test_counter_takes_a_ratio_at_the_fall_and_counts_it_in_the_next_period():
+    counter = Counter()
+    counter.restart(3.0)
+    frequency = 2.4e9
+    edges = counter.run(0.0, 3.5 / frequency, frequency, 0)
+    edges += counter.run(3.5 / frequency, 30 / frequency, frequency, 3)
+    edges += counter.run(30 / frequency, 120 / frequency, frequency, 1)
+    print("counts after the restart", counted(edges, frequency), flush=True)
+    assert edges[0] == pytest.approx(3 / frequency)
+    assert counted(edges, frequency)[:5] == [16, 19, 19, 17, 17]
+
+
+def test_first_period_after_a_restart_counts_sixteen_whatever_the_ratio():
+    for m in (1, 3):
+        counter = Counter()
+        counter.restart(6.5)
+        frequency = 2.7e9
+        edges = counter.run(0.0, 80 / frequency, frequency, m)
+        print(f"m {m}: counts after the restart", counted(edges, frequency), flush=True)
+        assert counted(edges, frequency)[:3] == [16, 16 + m, 16 + m]
+
+
+def test_held_counter_forgets_its_ratio():
+    counter = Counter()
+    frequency = 2.4e9
+    counter.run(0.0, 60 / frequency, frequency, 2)
+    counter.clear()
+    counter.restart(4.0)
+    edges = counter.run(0.0, 60 / frequency, frequency, 0)
+    assert counted(edges, frequency)[:2] == [16, 16]
 
 
 def test_fine_code_moves_the_frequency_with_its_gain_and_bend():

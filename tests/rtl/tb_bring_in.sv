@@ -51,31 +51,61 @@ module tb_bring_in;
     abort = 1'b0;
   endtask
 
-  // Sweep from a saturated code without a restart and read the last move on the first code inside
-  task automatic check_end(input string name, input int ratio_value, input bit ahead, input int code,
-                           input int sweep, input int last, input bit one_way);
+  // Plant: the phase in TDC steps, which each M off the ratio moves by a period three edges later
+  int  true_phase = 0;
+  int  drift = 0;
+  bit  plant_on = 1'b0;
+  int  taken = 0;
+  int  landing[2:0] = '{0, 0, 0};
+  int  back_moves = 0;
+
+  always @(negedge clk) #1 taken = int'(m_next) - int'(ratio);
+
+  always @(posedge clk) if (plant_on) begin
+    #0.1;
+    landing[2] = landing[1];
+    landing[1] = landing[0];
+    landing[0] = taken;
+    if (taken != 0 && (taken > 0) == advance) back_moves++;
+    true_phase += landing[2] * int'(period_steps) + drift;
+    saturated_now = true_phase >= 32 || true_phase <= -32;
+    error_now     = true_phase >= 32 ? 7'sd32 : true_phase <= -32 ? -7'sd32 : 7'(true_phase);
+  end
+
+  // Sweep from a phase without a restart until the bring-in ends, and judge where it leaves the phase
+  task automatic check_sweep(input string name, input int ratio_value, input bit ahead, input int phase_steps,
+                             input int drift_steps, input int limit, input bit one_way);
+    int cycles;
     @(negedge clk);
     ratio         = 2'(ratio_value);
     advance       = ahead;
     blind         = 1'b0;
-    saturated_now = 1'b1;
-    error_now     = ahead ? 7'sd32 : -7'sd32;
+    true_phase    = phase_steps;
+    drift         = drift_steps;
+    landing       = '{0, 0, 0};
+    back_moves    = 0;
+    saturated_now = true_phase >= 32 || true_phase <= -32;
+    error_now     = true_phase >= 32 ? 7'sd32 : true_phase <= -32 ? -7'sd32 : 7'(true_phase);
+    plant_on      = 1'b1;
     start         = 1'b1;
-    #0.1 expect_m({name, ": first sweep move"}, sweep);
     @(negedge clk);
-    start = 1'b0;
-    if (one_way) begin
-      #0.1 expect_m({name, ": wait for the code of the move"}, ratio_value);
+    start  = 1'b0;
+    cycles = 1;
+    while (!done && cycles < limit) begin
       @(negedge clk);
+      cycles++;
     end
-    saturated_now = 1'b0;
-    error_now     = 7'(code);
-    #0.1 expect_m({name, ": last move"}, last);
-    repeat (3) @(negedge clk);
-    if (!done && active) begin
+    plant_on = 1'b0;
+    if (!done) begin
       failures++;
-      $display("FAIL %s: the bring-in did not end", name);
-    end
+      $display("FAIL %s: the bring-in did not end within %0d cycles", name, limit);
+    end else if (2 * true_phase > int'(period_steps) || 2 * true_phase < -int'(period_steps)) begin
+      failures++;
+      $display("FAIL %s: ended after %0d cycles at %0d steps, past half a period", name, cycles, true_phase);
+    end else if (one_way && back_moves != 0) begin
+      failures++;
+      $display("FAIL %s: %0d moves back where M moves one way only", name, back_moves);
+    end else $display("pass %s: ended after %0d cycles at %0d steps", name, cycles, true_phase);
     repeat (2) @(negedge clk);
   endtask
 
@@ -85,22 +115,25 @@ module tb_bring_in;
     repeat (2) @(negedge clk);
 
     // M from the release on: blind moves, then a sweep move or a wait for the code
-    check_blind(0, "3330");
-    check_blind(1, "000000");
-    check_blind(2, "0011");
-    check_blind(3, "013");
+    check_blind(0, "333001");
+    check_blind(1, "0000000");
+    check_blind(2, "111111");
+    check_blind(3, "1332");
 
-    // Keep or take back the move in flight, by which side of half a period the code lies
-    check_end("ratio 2, far code", 2, 1'b1, 25, 1, 2, 1'b0);
-    check_end("ratio 2, near code", 2, 1'b1, 5, 1, 3, 1'b0);
-    check_end("ratio 1, early and far", 1, 1'b0, -25, 2, 1, 1'b0);
-    check_end("ratio 1, early and near", 1, 1'b0, -5, 2, 0, 1'b0);
+    // Sweep in, keeping or taking back the moves in flight by where the code lies
+    check_sweep("ratio 2, late by 60 steps", 2, 1'b1, 60, 0, 12, 1'b0);
+    check_sweep("ratio 2, late by 45 steps", 2, 1'b1, 45, 0, 12, 1'b0);
+    check_sweep("ratio 1, early by 100 steps", 1, 1'b0, -100, 0, 14, 1'b0);
+    check_sweep("ratio 1, early by 40 steps", 1, 1'b0, -40, 0, 12, 1'b0);
+    check_sweep("ratio 2, late by 90 steps with a drift of 8 steps a cycle towards zero", 2, 1'b1, 90, -8, 16, 1'b0);
+    check_sweep("ratio 1, late by 120 steps with a drift of 6 steps a cycle", 1, 1'b1, 120, 6, 24, 1'b0);
+    check_sweep("ratio 2, late by 60 steps with a drift of 8 steps a cycle away", 2, 1'b1, 60, 8, 24, 1'b0);
 
-    // Move once more, or stop, where M moves one way only
-    check_end("ratio 0, far code", 0, 1'b0, -25, 1, 1, 1'b1);
-    check_end("ratio 0, near code", 0, 1'b0, -5, 1, 0, 1'b1);
-    check_end("ratio 3, far code", 3, 1'b1, 25, 2, 2, 1'b1);
-    check_end("ratio 3, near code", 3, 1'b1, 5, 2, 3, 1'b1);
+    // Move only once each move is in the code where M moves one way only
+    check_sweep("ratio 0, early by 100 steps", 0, 1'b0, -100, 0, 14, 1'b1);
+    check_sweep("ratio 0, early by 50 steps", 0, 1'b0, -50, 0, 10, 1'b1);
+    check_sweep("ratio 3, late by 100 steps", 3, 1'b1, 100, 0, 14, 1'b1);
+    check_sweep("ratio 3, late by 20 steps", 3, 1'b1, 20, 0, 6, 1'b1);
 
     if (failures != 0) $fatal(1, "tb_bring_in: %0d failures", failures);
     $display("tb_bring_in: all checks passed");

@@ -50,6 +50,7 @@ module tb_logic #(
   real    kick = 0.0;
   bit     silent = 1'b0;
   int     restart = 2;
+  int     m_loaded = 0;
   int     cycle = 0;
   real    errors_ps[16];
 
@@ -81,7 +82,8 @@ module tb_logic #(
     cycle++;
     f = frequency_ghz();
     if (div_sync === 1'b1 || f == 0.0) begin
-      restart = 2;
+      restart  = 2;
+      m_loaded = 0;
       show_code(64.0);
     end else if (restart != 0) begin
       // Place the first div edge 4 to 8 DCO periods past the kit flip-flop's delay, as the
@@ -98,8 +100,10 @@ module tb_logic #(
     errors_ps[cycle % 16] = restart == 0 ? phase * step_ps : 1.0e4;
 
     // Move to the next edge, wrapping at half a reference period
+    // The divider counts the M that it loaded in the period before, and none in the first after a restart.
     if (restart <= 1 && f > 0.0) begin
-      phase += (16.0 + m - f * PERIOD_NS) * 1000.0 / (f * step_ps);
+      phase += (16.0 + m_loaded - f * PERIOD_NS) * 1000.0 / (f * step_ps);
+      m_loaded = m;
       span = PERIOD_NS * 1000.0 / step_ps;
       if (phase > span / 2) phase -= span;
       if (phase < -span / 2) phase += span;

@@ -43,7 +43,7 @@ module tb_normaliser;
   real phase = 0.0;
   real fine_offset = 0.0;
   int  code_taken = 0;
-  bit  load_seen, move_seen;
+  bit  load_seen, move_seen, move_loaded;
   int  offset_seen;
 
   always @(negedge clk) begin
@@ -53,13 +53,15 @@ module tb_normaliser;
   end
 
   // Step the plant after each edge, as the encoder and the filter would
+  // The divider counts a move in the period after the one that loads it.
   always @(posedge clk) begin
     #0.1;
     error       = 7'(code_taken > 32 ? 32 : code_taken < -32 ? -32 : code_taken);
     saturated   = code_taken >= 32 || code_taken <= -32;
     if (load_seen) fine_offset = offset_seen;
     code_taken  = $rtoi(phase + (phase < 0 ? -0.5 : 0.5));
-    phase      += residual_drift - gain * fine_offset + (move_seen ? (ratio_zero ? period : -period) : 0.0);
+    phase      += residual_drift - gain * fine_offset + (move_loaded ? (ratio_zero ? period : -period) : 0.0);
+    move_loaded = move_seen;
   end
 
   task automatic expect_true(input string name, input bit condition, input string detail);

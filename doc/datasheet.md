@@ -73,6 +73,8 @@ What changed from the original design, and why:
 | Least Vce of a first-stage tail source (V) | 0.49 | 0.51 | 0.53 | 0.30 |
 | Power with bias and counter (mW) | 11.0 | 9.6 | 12.8 | 8.2 |
 
+The counter loads m0 and m1 into its ratio register as div falls, and that register sets the moves of the following div period. A ratio written just after a div rise, as the logic writes it just after a reference edge in lock, therefore first counts in the next div period, and moves the div edge two reference edges after the write. div_sync clears the register, and no div fall comes before the first div edge after the release, so the first whole period after a restart counts 16 whatever the ratio pins hold. The model bench measures both on transistors at every corner (rows ratio_first_period and restart_first_count of signoff/ormsel.toml) and holds the model's divider to them (row divider_timing).
+
 The divider benches drive the front end through the DCO's own follower from a source fitted to the ring's swing, level and 20-80 % edge, which each bench measures at its corner from the DCO at codes near 2.2, 2.65 and 3.1 GHz (0.28 to 0.36 V peak to peak a side, edges of 68 to 100 ps). The schematic row comes from the divider bench with that drive on the schematic as it stood before drawing, with its estimated wire loads (tt in a run of `signoff sim` at eaf4f4f with the old schematic files, ss_hot and ss_cold in the runs made while the drive was built). The ff_cold schematic figure is from the clean-clone run at 68bf030 with the earlier, larger drive, because no schematic run with the new drive was made there.
 
 ## Drawn front end
@@ -126,24 +128,24 @@ After reset_n is released, the logic starts the DCO and finds its band by itself
 | STANDBY (2) | Bias off, every code, gain and state kept | |
 | WAKE (7) | 15 cycles of bias wait after standby, then div_sync falls and the phase is brought in (in ACQUIRE) before TRACK in the high gear | 15 |
 
-A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, or lands within 128 codes of either end, the band moves by one or two and the fine code by the band step. The band step is computed before any move from the bank's relative step for the band and the measured G (register 3), so nothing has to be learned from an earlier relock. The divider keeps its old count until the preset reaches the DCO and then takes the new ratio without a restart, so the phase stays near zero. Once the relock has settled, the normaliser measures G again at the new code and the gains are set from it, so the gains in use always come from the code where the loop locks. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. A standby entered during a relock resumes that relock on wake, with the budget of a ratio change. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk), and G is measured again at the new code once the loop is quiet, as after a ratio change.
+A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, or lands within 128 codes of either end, the band moves by one or two and the fine code by the band step. The band step is computed before any move from the bank's relative step for the band and the measured G (register 3), so nothing has to be learned from an earlier relock. The divider keeps its old count until the preset reaches the DCO and then takes the new ratio without a restart, so the phase stays near zero. Because the divider counts a new ratio one period after it loads it, the logic writes the new ratio one reference cycle before the preset fine code. Once the relock has settled, the normaliser measures G again at the new code and the gains are set from it, so the gains in use always come from the code where the loop locks. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. A standby entered during a relock resumes that relock on wake, with the budget of a ratio change. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk), and G is measured again at the new code once the loop is quiet, as after a ratio change.
 
 Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below a bound of 75 ps of mean error, with fewer than four saturated codes, and once one full window has run on the gains in use. Both lock bounds are taken from the reference period in TDC steps (register 4), so they do not change with the ratio. Loss of lock is flagged in TRACK when that sum exceeds 200 ps of mean error or four of 16 codes saturate, and it clears when lock rises again. Lock and loss of lock are never high together. Lock falls on the edge at which standby is entered. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 60 after standby, of which 15 cover the bring-in) also raises loss of lock, so that no failure is silent. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
 
 ### Divider restart
 
-The logic restarts the divider with div_sync after the band search and on a wake from standby. The divider's first edge after the release comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing reference edge, because the front end's divide-by-4 runs free, so the phase starts 1.9 to 4.2 ns late. Before the loop closes, the logic brings it into the TDC span with single moves of M (one DCO period each, taken by the divider once per its own period). It moves blind by the part of the offset that every corner shares, then sweeps one period a cycle while the TDC reads saturated, judging each code before it is registered. The sweep stops on the first code inside the span, and the last move is kept or taken back, whichever leaves the phase nearer zero by the P in use. At ratio 0 the divider can only retard and at ratio 3 only advance, so there the phase goes to the next reference edge or the sweep waits one cycle after each move.
+The logic restarts the divider with div_sync after the band search and on a wake from standby. The divider's first edge after the release comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing reference edge, because the front end's divide-by-4 runs free, so the phase starts 1.9 to 4.2 ns late. The first whole period counts 16, which advances the phase by M periods against the ratio's own count. Before the loop closes, the logic brings the phase into the TDC span with single moves of M (one DCO period each). It moves blind by the part of the offset that every corner shares, then sweeps while the TDC reads saturated, judging each code before it is registered. A move reaches the code three reference edges after the cycle that makes it, so the moves of the last two cycles are counted as in flight. On the first code inside the span the sweep makes or takes back moves, so that with those in flight the phase ends within half a period of zero by the P in use. If the code has left the span again once every move has reached it, because the phase drifted while the moves were in flight, the sweep is taken again and judges each code only once it holds every move, so that a steady drift cannot keep it cycling over the span. At ratio 0 the divider can only retard and at ratio 3 only advance, so there each move is judged only once it has reached the code.
 
-| Ratio | Direction | Blind moves (M in each cycle from the release) | Phase left after them | Sweep | Last move after the release, worst in the logic bench (cycles) |
+| Ratio | Direction | M in each cycle from the release | Moves with the first period | Phase left after them (model) | Sweep |
 |---|---|---|---|---|---|
-| 0 | Retard | 6 (3, 3, 3) | 2.1 ns early to 0.04 ns late | One move every second cycle | 15 |
-| 1 | Advance | 5 (0, 0, 0, 0, 0) | 0.02 to 2.1 ns late | One move a cycle | 17 |
-| 2 | Advance | 5 (0, 0, 1) | 0.04 to 2.0 ns late | One move a cycle | 10 |
-| 3 | Advance | 5 (0, 1) | 0.06 to 1.9 ns late | One move every second cycle | 16 |
+| 0 | Retard | 3, 3, 3, then 0, 0 | 6 | 2.2 ns early to 0.16 ns late | One move every third cycle |
+| 1 | Advance | 0, 0, 0, 0, then 0, 0 (two sweep moves) | 5 | 0.09 ns early to 2.2 ns late | One move a cycle |
+| 2 | Advance | 1, 1, 1, then 1, 1 (two sweep moves) | 5 | 0.07 ns early to 2.1 ns late | One move a cycle |
+| 3 | Advance | 1, then 3, 3 | 5 | 0.05 ns early to 2.0 ns late | One move every third cycle |
 
-The worst cases at ratios 1 and 3 come from cold starts in which the search left a large drift, so the phase left the span again before the drift was measured and was swept once more.
+The phase left after the blind moves is taken from the model's divider (model/plant.py, Counter) over restart delays of 0.3 to 1.0 ns plus 4 to 8 DCO cycles at the ratio's own frequency. The sweep's first judgment comes two cycles after the last blind M, once the code holds every blind move.
 
-Each blind M is held over every cycle that can hold the middle of the divider period that takes it, so each move lands exactly once. A saturated code at the end of a relock or a drift step is swept in the same way from where it lies, without a restart, unless M cannot move that way, in which case the divider is restarted. A relock to a new ratio, a drift step and a band walk keep the divider running. With PRESET_TRACK = 1 the start from reset releases the divider straight into TRACK, because the benches that use it place the reference on the first div edge.
+Each blind M is held over every cycle that can hold the fall of the divider period that loads it, so each move lands exactly once. A saturated code at the end of a relock or a drift step is swept in the same way from where it lies, without a restart, unless M cannot move that way, in which case the divider is restarted. A relock to a new ratio, a drift step and a band walk keep the divider running. With PRESET_TRACK = 1 the start from reset releases the divider straight into TRACK, because the benches that use it place the reference on the first div edge.
 
 When the phase leaves the TDC span within a cycle of the drift measurement, the drift is bounded from the last code inside the span, or taken as 24 steps if none was read, and the fine code is stepped by that bound. If the next measurement finds the drift reversed, the step went past the target, and the fine code is stepped back by half the last step. While the bring-in runs, a saturated code takes its direction from the TDC's sign bit on every edge. Outside the bring-in the direction of the first saturated code is held, so that a cycle slip never reverses a correction. With a fine TDC step, one move of a DCO period can carry the phase across the whole span, and a held direction would then point the drift step the wrong way.
 
@@ -187,8 +189,8 @@ The jitter is an estimate from the DCO's simulated impulse sensitivity (charge k
 
 The loop bench closes the loop twice at each corner. The step run holds the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with the P and G that the corner's blocks give. A bench module counts the DCO's own edges as the divider and turns each pair of edges into the code of the corner's transistor TDC, from every tap's threshold and the settling time that the TDC's short sweep measures in the same bench, because the transistor divider and TDC would cost too much over the run's hundred cycles. The band in use is fitted in the same deck from four runs with held codes, two of them across the fine DAC's nearest carry, and once the loop rests a +200 ps step moves the reference edges. The run lasts 80 comparisons after the step at every corner, 1.5 times the slowest settling of the model on the design plant (52.8 cycles at ss_hot in the loop bench of an unfinished clean-clone run at fc22a2c, 51.7 in the run at 0365c8c). The model is then put in the run's state at the step: its band is scaled so that the codes applied before the step give the run's own phase drift, its filter takes the TDC codes that the logic took (it gives back the codes that the run applied), and from the step on it closes on its own plant. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean magnitude of the error over the last 16 comparisons, with the largest magnitude there printed beside it (loop.settled_error_max_ps). The rows that name the settling run come from this run. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
 
-The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant. At every lock the logic records the G in use, and the bench takes the scale of the plant's local G over it. Bandwidth, both margins and jitter are judged at the worst of the scales met and of normalisation errors of 0.87 and 1.13. The loop keeps its bandwidth inside 4 to 6 MHz for scales from 0.85 to 1.15 (model/loop.py at the normalised gains), and the logic bench holds every measured G within 10 % of the plant's local G, which leaves 5 % for the gain to change between the code where G is measured and the codes the loop then works at. The bench also measures the divider's restart on transistors at each corner, with the kit flip-flop on div_sync, the extracted front end, the counter and the TDC's input stages, and the plant places its first div edge after every release by that delay plus 4 to 7 whole DCO cycles and a fraction of one, so the time rows include the bring-in. The logic cases that the bench runs on the corner's plant include a band walk, whose lock adds its scale to the others.
+The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant. At every lock the logic records the G in use, and the bench takes the scale of the plant's local G over it. Bandwidth, both margins and jitter are judged at the worst of the scales met and of normalisation errors of 0.87 and 1.13. The loop keeps its bandwidth inside 4 to 6 MHz for scales from 0.85 to 1.15 (model/loop.py at the normalised gains), and the logic bench holds every measured G within 10 % of the plant's local G, which leaves 5 % for the gain to change between the code where G is measured and the codes the loop then works at. The bench also measures the divider's restart on transistors at each corner, with the kit flip-flop on div_sync, the extracted front end, the counter and the TDC's input stages, and the plant places its first div edge after every release by that delay plus 4 to 7 whole DCO cycles and a fraction of one, so the time rows include the bring-in. The same run goes on for four div periods with ratio 1 on the pins, and two kit flip-flops clocked from div write ratio 3 just after the second div edge. It counts 16, 17, 19 and 19 DCO cycles in those periods at every corner where it has been run, and the model's divider, run over the same times, must count the same. The logic cases that the bench runs on the corner's plant include a band walk, whose lock adds its scale to the others.
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come about 80 cycles after the true lock, past the cold-start limit at one start phase (logic case fast_tdc_corners, a listed miss). In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come late, past the cold-start limit in cold starts at ratio 0 (logic cases fast_tdc_corners, normalise_high_drift and random_sequence, listed misses). At ratio 0 the bring-in can only retard and judges a move only once it has reached the code, one move every third cycle, so a drift of a third of a DCO period a cycle holds the phase off. One cold start of the unit testbench tb_logic (gain 0.7 at ratio 0) misses the 450-cycle budget in the same way. Relock from standby takes up to 327 ns on the corner plants (stretch row, 300 ns), two to three cycles more than before the bring-in counted moves in flight. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold. Each of these is a row of `signoff/pending`.
