@@ -397,9 +397,8 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
      - Fault fine_dac_extra_unit, caught by fine_dnl (113.7 LSB at ss_hot, signoff sim dco on a patched
        copy). Pending rows fine_carry, fine_dac_carry, fault_circuit_model and normaliser_reset_gains.
    * - 21
-     - The counter counts a new ratio one period after loading it, and clears it on a restart; the logic
-       assumed one period sooner, so normalisation was refused.
+     - The counter counts a new ratio one period after loading it; the logic assumed the same period, so
+       normalisation was refused.
      - serious
-     - Logic and plant moved to the counter's timing.
-     - Rows ratio_first_period, restart_first_count and divider_timing; cold-start cases read P, G and
-       normalise_failed.
+     - Logic and plant follow the counter.
+     - Rows ratio_first_period, restart_first_count, divider_timing; cold starts check normalise_failed.
