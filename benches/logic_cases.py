@@ -10,6 +10,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
+from cocotb.handle import Force, Release
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -1385,3 +1386,56 @@ async def fast_tdc_corners_case(harness, figures):
 @cocotb.test()
 async def fast_tdc_corners(dut):
     await judge(dut, "fast_tdc_corners", fast_tdc_corners_case, 29)
+
+
+# Lock on the last cycle of a relock budget
+
+async def lock_at_budget_end_case(harness, figures):
+    """Hold lock back through a relock until the cycle before its budget runs out, then let it rise on that edge.
+
+    The logic's own lock_allowed net is forced low from the ratio change and released in the cycle whose
+    closing edge is the budget's last, so the lock rises on the edge at which the budget ends.
+    """
+    dut = harness.dut
+    await harness.cold_start(1)
+    changed = await harness.change(ratio=2)
+    dut.lock_allowed.value = Force(0)
+    budget = RELOCK_CYCLES
+
+    async def release_on_the_last_cycle():
+        if int(dut.sequencer.relock_active.value) and int(dut.sequencer.relock_count.value) == budget - 1:
+            dut.lock_allowed.value = Release()
+            return True
+        return False
+
+    released = None
+    while released is None and harness.now <= changed + budget + 8:
+        first, last = await harness.run(1, release_on_the_last_cycle)
+        if last:
+            released = first
+    if released is None:
+        dut.lock_allowed.value = Release()
+        raise AssertionError(f"the relock budget of {budget} cycles never reached its last cycle")
+    if not harness.locked(released - 1, 2):
+        raise AssertionError(f"the true phase was not locked {released - changed} cycles into the relock, so the "
+                             "lock could not rise on the budget's last edge")
+
+    # Judge the flags over a hold and the relock time in register 9
+    await harness.run(HOLD_CYCLES)
+    rise = next((index for index in range(released, harness.now) if harness.records[index].lock), None)
+    if rise is None or rise != released + 1:
+        raise AssertionError(f"lock rose at cycle {None if rise is None else rise - released} after the release, "
+                             "not on the budget's last edge")
+    check_lock_pin(harness, released)
+    harness.check_no_loss(released)
+    _, registers = await harness.run(1, harness.read_registers)
+    recorded = field(registers, "cycles_to_lock")
+    figures["cycles_to_lock"] = recorded
+    if not budget - 1 <= recorded <= budget:
+        raise AssertionError(f"register 9 reads {recorded} after a lock on the last cycle of a {budget}-cycle budget")
+    return f"lock rose on the last edge of the {budget}-cycle budget, loss_of_lock stayed low, register 9 reads {recorded}"
+
+
+@cocotb.test()
+async def lock_at_budget_end(dut):
+    await judge(dut, "lock_at_budget_end", lock_at_budget_end_case, 30)

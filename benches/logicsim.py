@@ -47,6 +47,7 @@ CASES = (
     "band_walk",
     "standby_every_ratio",
     "fast_tdc_corners",
+    "lock_at_budget_end",
 )
 
 
