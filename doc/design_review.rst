@@ -402,3 +402,8 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
      - serious
      - Logic and plant follow the counter.
      - Rows ratio_first_period, restart_first_count, divider_timing; cold starts check normalise_failed.
+   * - 22
+     - A lock rising on a relock budget's last edge left lock and loss of lock both high.
+     - minor
+     - No time-out on the edge where lock rises.
+     - Logic case lock_at_budget_end.

@@ -16,6 +16,7 @@ module ormsel_lock_detect #(
     input  logic               timeout,
     input  logic               clear_loss,
     output logic               lock,
+    output logic               lock_rising,
     output logic               loss_of_lock,
     output logic               high_gear,
     output logic               window_full,
@@ -51,6 +52,7 @@ module ormsel_lock_detect #(
   assign quiet            = saturation_next == 5'd0;
   assign lost = 11'(magnitude_next) > loss_limit || saturation_next >= 5'(LOSS_SATURATIONS);
   assign lock_rise = enable && !restart && !timeout && full_next && !lock && lock_allowed && below && !lost;
+  assign lock_rising = lock_rise;
 
   // Judge the window
   always_ff @(posedge clk or negedge reset_n)

@@ -91,6 +91,7 @@ module ormsel_logic
   logic               lock_restart;
   logic               lock_allowed;
   logic               timeout;
+  logic               lock_rising;
   logic               clear_loss;
   logic               no_band;
   logic [9:0]         band_step;
@@ -251,6 +252,7 @@ module ormsel_logic
       .update         (update),
       .clear_saturation(clear_saturation),
       .lock           (lock),
+      .lock_rising    (lock_rising),
       .window_full    (window_full),
       .window_quiet   (window_quiet),
       .window_below   (window_below),
@@ -315,6 +317,7 @@ module ormsel_logic
       .timeout     (timeout),
       .clear_loss  (clear_loss),
       .lock        (lock),
+      .lock_rising (lock_rising),
       .loss_of_lock(loss_of_lock),
       .high_gear   (high_gear),
       .window_full (window_full),

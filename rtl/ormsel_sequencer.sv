@@ -60,6 +60,7 @@ module ormsel_sequencer
     output logic               clear_saturation,
 
     input  logic               lock,
+    input  logic               lock_rising,
     input  logic               window_full,
     input  logic               window_quiet,
     input  logic               window_below,
@@ -374,12 +375,14 @@ module ormsel_sequencer
       if (preset_request) band_code <= band_pending;
 
       // Time each relock, flagging one that overruns its budget
+      // A lock that rises on the budget's last edge ends the relock on the next, as any other lock does,
+      // so that no time-out is raised beside it.
       if (relock_active) begin
         relock_count <= relock_count + 10'd1;
         if (locked_now) begin
           relock_active  <= 1'b0;
           cycles_to_lock <= 16'(relock_count);
-        end else if (relock_count == relock_budget - 10'd1) begin
+        end else if (relock_count == relock_budget - 10'd1 && !lock_rising) begin
           relock_active <= 1'b0;
           timeout       <= 1'b1;
         end

@@ -17,6 +17,7 @@ module tb_lock_detect;
   logic               clear_loss = 1'b0;
   logic               lock;
   logic               loss_of_lock;
+  logic               lock_rising;
   logic               high_gear;
   logic               window_full;
   logic               window_quiet;

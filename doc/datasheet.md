@@ -130,7 +130,7 @@ After reset_n is released, the logic starts the DCO and finds its band by itself
 
 A ratio change presets the fine code by dN P / G, which moves the DCO by dN x 150 MHz. When that leaves the fine range, or lands within 128 codes of either end, the band moves by one or two and the fine code by the band step. The band step is computed before any move from the bank's relative step for the band and the measured G (register 3), so nothing has to be learned from an earlier relock. The divider keeps its old count until the preset reaches the DCO and then takes the new ratio without a restart, so the phase stays near zero. Because the divider counts a new ratio one period after it loads it, the logic writes the new ratio one reference cycle before the preset fine code. Once the relock has settled, the normaliser measures G again at the new code and the gains are set from it, so the gains in use always come from the code where the loop locks. A ratio changed during standby takes the same preset on exit, and a standby begun before the first lock restarts from START. A standby entered during a relock resumes that relock on wake, with the budget of a ratio change. If the fine integrator stays at either end for 16 cycles, the band moves by one (band walk), and G is measured again at the new code once the loop is quiet, as after a ratio change.
 
-Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below a bound of 75 ps of mean error, with fewer than four saturated codes, and once one full window has run on the gains in use. Both lock bounds are taken from the reference period in TDC steps (register 4), so they do not change with the ratio. Loss of lock is flagged in TRACK when that sum exceeds 200 ps of mean error or four of 16 codes saturate, and it clears when lock rises again. Lock and loss of lock are never high together. Lock falls on the edge at which standby is entered. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 60 after standby, of which 15 cover the bring-in) also raises loss of lock, so that no failure is silent. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
+Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes falls below a bound of 75 ps of mean error, with fewer than four saturated codes, and once one full window has run on the gains in use. Both lock bounds are taken from the reference period in TDC steps (register 4), so they do not change with the ratio. Loss of lock is flagged in TRACK when that sum exceeds 200 ps of mean error or four of 16 codes saturate, and it clears when lock rises again. Lock and loss of lock are never high together. Lock falls on the edge at which standby is entered. A relock that does not lock within its budget (450 cycles from a cold start, 150 after a ratio change, 60 after standby, of which 15 cover the bring-in) also raises loss of lock, so that no failure is silent. A lock that rises on the last cycle of a budget is within it, and register 9 then reads the budget. A silent DCO is reported by no_band instead, and each retry from NOBAND starts a fresh budget.
 
 ### Divider restart
 

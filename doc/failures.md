@@ -28,6 +28,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Filter path too long.** The gains are aligned and summed three registers ahead of their use, each sum is one carry-save tree and a prefix adder, and the serial gain division and the band-search total have registered stages. A Yosys and OpenSTA estimate on the slow library without wires gives -1.84 ns against -3.54 ns for the old filter by the same method; the routed flow has not been run.
 - **Loss of lock after a late DCO.** A DCO silent for 10 us ran the 450-cycle cold-start budget out in NOBAND, and the loss-of-lock flag stayed set after the DCO started and the loop locked. The no-band flag already reports that case, so NOBAND stops the relock timer and each retry starts a fresh budget.
 - **Ratio counted a period late.** The counter loads the ratio as div falls and counts it in the next period, and div_sync clears it, so the first period after a restart counts 16. The plant took the ratio in the same period, and the logic was timed to the plant: on the counter's timing the normaliser read the jump one cycle early and refused the result in every cold start of the logic bench (P 37 and G 0.0720 kept, 22 of 29 cases failed at 81534ec with the plant corrected, the listed miss included). The plant's divider now follows the counter, the model bench holds it to a transistor run, and the logic reads the jump one cycle later, writes a new ratio one cycle before its preset, lays out the blind moves for a first period of 16 and counts two moves in flight in the sweep. Tries that did not stay: judging one-way sweeps every second cycle with one move in flight left 5 cases failing (overshoot past the span), and a check after the last move that moved again on any code past half a period cycled over the span on a drift of a quarter period a cycle (ss_cold, cold start at ratio 2 past 450 cycles). The kept design judges one-way sweeps every third cycle and sweeps again, judging only settled codes, when the phase has left the span. Cold starts at ratio 0 on a plant with G at 1.9 times the design value and a 7 ps TDC step, and one unit-testbench cold start, still miss the 450-cycle budget and are listed misses.
+- **Time-out beside a lock.** A lock that rose on the edge at which a relock's budget ran out left lock and loss of lock both high, because the time-out was set on that edge and raised loss of lock on the next, and register 9 kept 0. The lock detector now passes its rising lock to the sequencer, which raises no time-out on that edge and times the relock on the next (logic case lock_at_budget_end, register 9 reads 150).
 - **Gains of the model and the logic apart.** The logic's defaults (Kp G 7340, Ki G 216 in Q0.16) differed from the model's (7406, 223). Both use 7406 and 223.
 - **Lock pin ahead of the true phase.** At ss_hot and ss_cold the lock pin rose while the true mean error was still above 100 ps, because the TDC's offset (up to 16 ps) and half-step rounding made the codes read low. Lock is judged at 75 ps of code error.
 - **Lock while the integrator was pinned.** After a ratio change the fine code sat at 1023 when lock rose, and the band walk that followed threw the phase out by 450 ps. Lock is withheld while the integrator sits at either end.
