@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 LIMITS = ROOT / "signoff/ormsel.limits.toml"
 FRONTEND_LIMITS = ROOT / "signoff/frontend.limits.toml"
+PROJECT = ROOT / "signoff/ormsel.toml"
 
 # Where each bench's figures come from. Every bench that holds the divider front end simulates its extracted
 # layout, and the rest of the blocks as schematics.
@@ -23,8 +24,12 @@ SCHEMATIC = "schematic"
 
 # The loop bench's step run holds the DCO as transistors with a counted divider and the TDC's measured transfer
 STEP_RUN = "schematic DCO, counted divider, measured TDC transfer (loop step run)"
+# The model bench's divider restart run holds the DCO, front end and counter as transistors
+RESTART_RUN = WITH_FRONTEND + " (model bench's restart run)"
 FIGURE_SOURCES = {"loop.settled_error_ps": STEP_RUN, "loop.settling_error_pct": STEP_RUN,
-                  "loop.overshoot_error_pct": STEP_RUN}
+                  "loop.overshoot_error_pct": STEP_RUN, "model.restart_first_count": RESTART_RUN,
+                  "model.ratio_first_period": RESTART_RUN,
+                  "model.divider_timing_errors": RESTART_RUN + " against the model's divider"}
 
 
 def table(path):
@@ -40,7 +45,7 @@ def table(path):
 def sources(*limits):
     """Source of each row's figure, keyed by the row's words as the table prints them."""
     found = {}
-    for path in limits or (LIMITS, FRONTEND_LIMITS):
+    for path in limits or (LIMITS, FRONTEND_LIMITS, PROJECT):
         try:
             rows = tomllib.loads(Path(path).read_text())["spec"]
         except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
@@ -56,7 +61,7 @@ def with_sources(rows, found):
     for row in rows[2:]:
         words = row.split("|")[1].strip()
         if words not in found:
-            sys.exit(f"results: the row {words!r} is not in {LIMITS.name}")
+            sys.exit(f"results: the row {words!r} is not in {LIMITS.name} or {PROJECT.name}")
         # Keep signoff's status words from naming the schematic for a figure of another source
         if found[words] != SCHEMATIC:
             row = row.replace(" on the schematic", "")

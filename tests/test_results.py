@@ -57,3 +57,11 @@ def test_front_end_rows_name_the_extracted_layout():
     assert out[2].endswith("| extracted layout |")
     rows = HEAD + ["| Output periods not equal to N, every code, inputs 2.2 to 3.1 GHz | at most 0 | 0 | met on the schematic |"]
     assert results.with_sources(rows, found)[2].endswith("| met | schematic, front end extracted |")
+
+
+def test_restart_rows_of_the_project_name_the_restart_run():
+    print("the divider timing rows of signoff/ormsel.toml come from the model bench's transistor restart run")
+    found = results.sources()
+    words = [row["about"] for row in results.tomllib.loads(results.PROJECT.read_text())["spec"]]
+    assert len(words) == 3 and all(found[row].startswith(results.RESTART_RUN) for row in words)
+    assert found[words[2]].endswith("against the model's divider")
