@@ -20,8 +20,8 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-25 at 81534ec,
-at commit 81534ec. The Source column says where each figure comes from. Schematic figures are hand-written
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-25 at 88ff585,
+at commit 88ff585. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -57,17 +57,20 @@ Rows that the table shows as unmet or missing are listed with their reasons in `
 | Closed-loop -3 dB bandwidth of the phase transfer after normalisation | at least 4, at most 6 | 5.8477 | MHz | tt | 5.8477 | 5.8477 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin in the high gear, worst over the corner's own normalisation error and the design's envelope of 0.87 to 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.66 | us | ss_hot | 2.2867 | 2.66 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.43333 | us | tt | 0.40667 | 0.43333 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.78 | us | ss_hot | 2.36 | 2.78 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.48667 | us | ff_cold | 0.42667 | 0.48667 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 4.9789 | ps | ss_hot | 4.0733 | 4.9789 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock from standby with kept codes | at most 300 | 300 | ns | ss_hot | 286.67 | 300 | met (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock from standby with kept codes | at most 300 | 326.67 | ns | ss_hot | 300 | 326.67 | missed (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Cases of the logic bench that ran and passed | at least 6 | 28 |  | tt | 28 | 28 | met | RTL in Icarus |
+| Cases of the logic bench that ran and passed | at least 6 | 27 |  | tt | 27 | 27 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
 | Violations left by the detailed router and the antenna check | at most 0 |  |  |  |  |  | not measured | routed logic |
 | Power of the placed and routed logic at 150 MHz | at most 5 |  | mW |  |  |  | not measured (stretch) | routed logic |
+| DCO cycles in the first whole div period after div_sync is released, with ratio 1 on the pins (transistors) | at least 16, at most 16 | 16 |  | tt | 16 | 16 | met | schematic, front end extracted (model bench's restart run) |
+| Div period, counting the one in which it is written as 0, in which a ratio written just after a div rise first counts (transistors) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met | schematic, front end extracted (model bench's restart run) |
+| Div periods after a restart and a ratio change that the model's divider counts differently from the transistors | at most 0 | 0 |  | tt | 0 | 0 | met | schematic, front end extracted (model bench's restart run) against the model's divider |
 | Least distance of a phase switch from either edge of its glitch-free window, inputs 2.2 to 3.1 GHz, every code | at least 60 | 72.94 | ps | ss_cold | 72.94 | 145.5 | met | extracted layout |
 <!-- results:end -->
 
@@ -86,25 +89,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 68 minutes of wall time and 486 CPU-minutes on an otherwise idle 8-core machine, inside the 75-minute bound and past the 240 CPU-minutes. The whole-transistor loop run took 1,357 CPU-seconds for 11,362 time points at tt, against 2,086 in the run at 0365c8c (96 minutes, 735 CPU-minutes) and 1,064 for 11,385 at 1b0da13 (54 minutes, 347 CPU-minutes), so the same runs cost about 1.3 to 2 times as much from one machine to the next. The CPU-minute miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 55 minutes of wall time and 389 CPU-minutes on an otherwise idle 8-core machine, inside the 75-minute bound and past the 240 CPU-minutes. The whole-transistor loop run took 1,136 CPU-seconds for 11,362 time points at tt, against 1,357 for the same points in the run at 81534ec (68 minutes, 486 CPU-minutes) and 2,086 for 11,362 at 0365c8c (96 minutes, 735 CPU-minutes), so the same runs cost about 1.2 to 1.8 times as much from one machine to the next. The model bench's divider restart run now goes on for four div periods after the first div edge and took 111 CPU-seconds at tt, against 31 in the run at 81534ec. The CPU-minute miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-25 at 81534ec.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-25 at 88ff585.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 42.5 | 42.6 | 55.4 | 50.4 |  | 190.9 |
-| divider | 27.7 | 28.9 | 31.8 | 35.7 |  | 124.1 |
-| frontend | 13.2 | 13.8 | 15.3 | 17.1 |  | 59.4 |
-| model | 10.1 | 13.1 | 10.6 | 10.9 |  | 44.7 |
-| buffer | 1.4 | 1.6 | 1.7 | 1.8 | 14.9 (16) | 21.4 |
-| dco | 3.9 | 5.2 | 4.7 | 4.8 |  | 18.6 |
-| tdc | 1.5 | 1.8 | 1.6 | 1.7 |  | 6.6 |
-| logic | 1.4 |  |  |  |  | 1.4 |
-| All benches | | | | | | 467.2 |
+| loop | 33.1 | 33.6 | 44.9 | 40.1 |  | 151.8 |
+| divider | 20.3 | 20.9 | 23.6 | 26.8 |  | 91.6 |
+| model | 10.0 | 12.6 | 11.1 | 10.8 |  | 44.4 |
+| frontend | 9.4 | 9.7 | 10.9 | 12.3 |  | 42.4 |
+| buffer | 1.2 | 1.2 | 1.5 | 1.5 | 11.9 (16) | 17.4 |
+| dco | 3.1 | 4.1 | 3.8 | 4.4 |  | 15.4 |
+| tdc | 1.3 | 1.6 | 1.5 | 1.5 |  | 6.0 |
+| logic | 1.1 |  |  |  |  | 1.1 |
+| All benches | | | | | | 370.1 |
 
-The whole `.ci/run` took 68 minutes of wall time and 486 CPU minutes of user time, against 240.
+The whole `.ci/run` took 55 minutes of wall time and 389 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
@@ -125,7 +128,7 @@ The divider front end (both CML stages with their followers, the four level conv
 
 ## Sign-off status
 
-`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. Two of the four planted faults are in: a missing via in the drawn front end, caught by LVS, and a fifth unit in the fine DAC's top group, caught by fine_dnl. The OpenROAD flow and the logic and TDC faults come next and are pending. Of the four findings of the fifth review, the settled error is fixed: the step run lasts a fixed 80 comparisons after the step, and its settled error is the mean over the last 16. Three are open: the step run's model is still fitted on the run that it judges, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The model bench now takes the DAC's carry steps from its currents, and `make fine-carry` measures them in the oscillating ring. The attempts on each are in `doc/failures.md`, and the work not landed is kept on the branches carry-step-run and twin-land. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
+`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The plant's divider counts a new ratio from the period after the one that loads it, as the counter does, and the model bench holds it to the counter's transistor run at every corner (rows restart_first_count, ratio_first_period and divider_timing of `signoff/ormsel.toml`). Two of the four planted faults are in: a missing via in the drawn front end, caught by LVS, and a fifth unit in the fine DAC's top group, caught by fine_dnl. The OpenROAD flow and the logic and TDC faults come next and are pending. Of the four findings of the fifth review, the settled error is fixed: the step run lasts a fixed 80 comparisons after the step, and its settled error is the mean over the last 16. Three are open: the step run's model is still fitted on the run that it judges, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The model bench now takes the DAC's carry steps from its currents, and `make fine-carry` measures them in the oscillating ring. The attempts on each are in `doc/failures.md`, and the work not landed is kept on the branches carry-step-run and twin-land. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 
