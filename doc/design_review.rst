@@ -355,7 +355,7 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
        the offset was then taken apart into the blocks' early windows, the step run's longer time step,
        wire loads that the dco deck lacked (now added), the front end's stand-in and the bridge that
        feeds the DCO's edges to the bench module.
-     - Pending row model_from_blocks. Unit tests of the new comparison are on the branch carry-step-run
+     - Pending row model_from_blocks. Unit tests of the new comparison were not landed
        with the run.
    * - 18
      - Bandwidth, phase margin and high-gear margin printed 5.8477 MHz, 58.4 deg and 48.9 deg at every
@@ -370,7 +370,7 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
        22.4 %, so both were taken back. On the fixed record of finding 19 it stayed 22.4 % at tt, where
        both loops crawl along a TDC threshold that lies 0.08 ps inside the settling band's edge.
      - Pending row corner_loop_gain. The work and its tests (a TDC whose local step is 20 % below its mean
-       lifts the bandwidth by 1.37 times) are on the branch carry-step-run.
+       lifts the bandwidth by 1.37 times) were not landed.
    * - 19
      - The step run ended once the error had held a 20 ps band for 17 cycles, and the settled error was
        the mean of the 16 cycles after settling, so it could not exceed about 36 ps.
@@ -388,7 +388,7 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
        current, and every source in the ring follows (about +1.9 LSB at ss_hot). Steering the units'
        currents held vb flat but left a larger step that shows only while the ring oscillates. A twin for
        every unit, switched the other way onto vdd, took the carry to -0.27 LSB at ss_hot but broke the DC
-       row fine_dnl there at one code. With keepers on the switched-off legs (branch twin-land) every dco
+       row fine_dnl there at one code. With keepers on the switched-off legs (not landed) every dco
        row held at four corners and the loop and model rows at tt, but the carry sweep of
        ``make fine-carry`` read -0.558 LSB at carry 512 at ss_hot, and the model bench at ss_hot failed
        in the logic's normaliser on that plant. Four mends were tried and none is kept. The model bench

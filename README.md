@@ -128,7 +128,7 @@ The divider front end (both CML stages with their followers, the four level conv
 
 ## Sign-off status
 
-`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The plant's divider counts a new ratio from the period after the one that loads it, as the counter does, and the model bench holds it to the counter's transistor run at every corner (rows restart_first_count, ratio_first_period and divider_timing of `signoff/ormsel.toml`). Two of the four planted faults are in: a missing via in the drawn front end, caught by LVS, and a fifth unit in the fine DAC's top group, caught by fine_dnl. The OpenROAD flow and the logic and TDC faults come next and are pending. Of the four findings of the fifth review, the settled error is fixed: the step run lasts a fixed 80 comparisons after the step, and its settled error is the mean over the last 16. Three are open: the step run's model is still fitted on the run that it judges, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The model bench now takes the DAC's carry steps from its currents, and `make fine-carry` measures them in the oscillating ring. The attempts on each are in `doc/failures.md`, and the work not landed is kept on the branches carry-step-run and twin-land. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
+`signoff/pending` lists every row that is not met yet with its figure and reason, and every part of the specification that is not built yet. The logic is RTL; every other block in the loop runs is transistors. The model's rows come from the z-domain model in `model/`, whose parameters the model bench measures at the same corner, and its time rows run the RTL under cocotb around the Python plant. The plant's divider counts a new ratio from the period after the one that loads it, as the counter does, and the model bench holds it to the counter's transistor run at every corner (rows restart_first_count, ratio_first_period and divider_timing of `signoff/ormsel.toml`). Two of the four planted faults are in: a missing via in the drawn front end, caught by LVS, and a fifth unit in the fine DAC's top group, caught by fine_dnl. The OpenROAD flow and the logic and TDC faults come next and are pending. Of the four findings of the fifth review, the settled error is fixed: the step run lasts a fixed 80 comparisons after the step, and its settled error is the mean over the last 16. Three are open: the step run's model is still fitted on the run that it judges, the loop's bandwidth, margins and jitter are still judged at the design's fixed normalisation errors, and the fine DAC steps at its carries while the ring oscillates at ss_hot. The model bench now takes the DAC's carry steps from its currents, and `make fine-carry` measures them in the oscillating ring. The attempts on each are in `doc/failures.md`, with the work that was not landed. The design review and what each finding changed are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 

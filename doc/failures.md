@@ -69,7 +69,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Moved divider edge without breakpoints.** A pulse altered in a paused run got no breakpoints, so its 50 ps ramp was stepped over and the error read 13 ps off. Each cycle is a run of its own, altered before it starts.
 - **No operating point at the slow corners.** Source stepping fails on the slow models, so the ss corners use gmin stepping, and the others fall back on it.
 - **Decision time at ss_hot.** An output still moved 0.3 ns after both edges reached its tap. Taps count as decided 0.9 ns after.
-- **Taps next to mid-scale placed from far cycles (open).** Once the model bench took the TDC's gain near zero (the mean width of codes -1, 0 and +1 against the mean step), the bandwidth read 6.38 MHz at ff_cold, because codes -1 to +1 came out 6.61 ps wide against a 7.58 ps mean step. Single cycles bisected onto bits 30 to 33 found those codes 8.03 ps wide at ff_cold and 10.80 ps at tt (mean steps 7.58 and 10.23 ps), so the circuit was right and the sweep was wrong: the short sweep placed those four thresholds from skews interpolated between cycles near +100 ps and the span ends, up to 6 ps off. A sweep that aims two rounds of early-read cycles at the modelled thresholds of bits 30 to 33 and refits after each, gave a gain near zero of 0.881, 0.983 and 1.021 at tt, ss_hot and ff_cold in the tdc bench against 0.947 and 0.943 bisected at tt and ff_cold. The first taps' skews scatter by 1 to 2 ps from cycle to cycle, so more rounds do not converge, and the placement stayed within about 1 to 2 ps of the bisection. The added cycles cost about 3 CPU-minutes a sweep (254 CPU-seconds for the tdc bench at tt on an idle machine, against 72 before). In the clean-clone run at 6fe9ca5 the new thresholds moved the loop bench's step run at tt to a settling disagreement of 22.4 % (run 66.4 cycles, model 51.6, settled error 25.1 ps against a 20 ps band), so the aimed cycles were taken back with the loop scales below and are kept on the branch carry-step-run.
+- **Taps next to mid-scale placed from far cycles (open).** Once the model bench took the TDC's gain near zero (the mean width of codes -1, 0 and +1 against the mean step), the bandwidth read 6.38 MHz at ff_cold, because codes -1 to +1 came out 6.61 ps wide against a 7.58 ps mean step. Single cycles bisected onto bits 30 to 33 found those codes 8.03 ps wide at ff_cold and 10.80 ps at tt (mean steps 7.58 and 10.23 ps), so the circuit was right and the sweep was wrong: the short sweep placed those four thresholds from skews interpolated between cycles near +100 ps and the span ends, up to 6 ps off. A sweep that aims two rounds of early-read cycles at the modelled thresholds of bits 30 to 33 and refits after each, gave a gain near zero of 0.881, 0.983 and 1.021 at tt, ss_hot and ff_cold in the tdc bench against 0.947 and 0.943 bisected at tt and ff_cold. The first taps' skews scatter by 1 to 2 ps from cycle to cycle, so more rounds do not converge, and the placement stayed within about 1 to 2 ps of the bisection. The added cycles cost about 3 CPU-minutes a sweep (254 CPU-seconds for the tdc bench at tt on an idle machine, against 72 before). In the clean-clone run at 6fe9ca5 the new thresholds moved the loop bench's step run at tt to a settling disagreement of 22.4 % (run 66.4 cycles, model 51.6, settled error 25.1 ps against a 20 ps band), so the aimed cycles were taken back with the loop scales below and were not landed.
 
 ## Bias and output driver
 
@@ -101,9 +101,9 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Boundary miscounts.** Counting on one DCO edge falsely flagged periods of 17, 15 and 17 when a div edge landed within a few ps of a DCO edge. A period is counted on both edges and is wrong only if both counts miss.
 - **Vce table of 215 MB.** Saving every HBT node over the whole run was too large. Vce comes from a short run at the four corner codes.
 - **Fine DAC step at each carry in the oscillating ring (open).** The fine_dnl row measures the DAC's current with vb held by an ideal source, and reads 0.013 LSB at ss_hot. In the oscillating DCO the frequency steps by 1.3 to 3.4 LSB more than one code at every carry of 128 codes at ss_hot, largest at 128 (bands 11 and 15, dco deck with the carry states added, 30 periods of settling and a 20-period window a state, about 30 CPU-minutes a band, not kept). Three causes were weighed, in runs made outside the benches. Holding the sink quiet removed only about 15 % of the step. DC operating points with the real bias cell show vb_dco rising 0.48 mV at each carry, because six fewer units a DAC are on and each loads the bias line's 1 kohm with its base current (beta 266 at 20 uA at ss_hot, 779 at tt), and every source in the ring, the fixed tails included, follows vb. A held-code transient of the bias and DCO gives 1.84 LSB at carry 128 from that alone. The first mend steered each unit's collector current between the DAC's output and vdd through cascoded NMOS pairs, so every unit conducts at every code: vb_dco then held within 0.002 mV and the DC carry step fell from 6.3, 19.5, 1.6 and 6.0 LSB of tail current to -0.37, -0.38, -0.37 and -0.27 at tt, ss_hot, ff_cold and ss_cold, but the oscillating step became -4.8 to -6.5 LSB at tt and ss_hot, a dynamic step that DC does not show. The second mend also fed the groups into the tail, which gave 0.06 LSB at DC at every corner and 1.25 LSB oscillating at ss_hot, and sped the ring up by 5 to 9 %, past the dco bench's band plan (range_low failed at tt and ff_cold). Neither mend is kept. The measurement itself is not yet fit for a row: a code reached from below read 0.15 to 0.25 LSB low after 50 periods and was still creeping, so every state depends on its history, and the cost is about ten times what a corner can pay. Row fine_carry stays pending.
-- **Carry step measured again, and a third mend (open).** A staircase of held codes in the dco bench's own ss_hot deck, with the bias cell, the extracted front end, the counter and the driver's link load, gave 30 ns to the first code and 25 ns to each later one before a 15 ns window, after which the frequency moves by about 0.03 LSB. A repeated code read the same within 0.001 to 0.014 LSB (once 0.11 LSB), at 206 to 241 CPU-seconds a code on a loaded machine. The carry DNL at ss_hot was +1.70, +1.72 and +1.77 LSB at carry 128 of bands 11, 13 and 15 and +1.69 LSB at carry 512 of band 13. vb_dco rises 0.50 mV at carry 128, worth about +1.9 LSB, and the groups' current through the 300 ohm between tail and sink lowers the sink by 6.5 to 7.9 mV, which the fixed Nx=8 source's output conductance of 7.7 uA/V turns into about -0.3 LSB. What is left is small. The third mend gave every unit a twin of the same HBT, resistor and switch with its collector on vdd, switched by the inverted bit, so that the base current into vb never changes. The carry DNL fell to -0.27 LSB at ss_hot (carry 128 of band 13, carry 512 of band 15) and to -0.15 and -0.12 LSB at tt (carries 128 and 512 of band 8), with vb within 0.016 mV across the codes and the band plan unchanged within 0.05 %. The dco bench met every row at tt and ff_cold, but fine_dnl read 20.47 LSB at ss_hot, from one code (543) whose DC point came out 3.2 uA low after gmin stepping, most likely a false operating point of the floating emitters of the switched-off units and twins. The twins were not kept. Keeping every emitter node defined while its switch is off is the next step, and the measurement above is the candidate for fine_carry once its cost fits. A fourth version, kept on the branch twin-dac and not landed, gives both legs of every unit a keeper (an always-on 0.15/8 um NMOS from the switched emitter leg to vss). The DC DNL deck then solves at every code, and the dco bench met every printed row at tt, ss_hot and ss_cold (fine_dnl 0.064, 0.014 and 0.032 LSB, fine gain spread 6.8, 6.1 and 6.8 %, least fine range 8.99, 9.22 and 8.65 %, signoff sim dco runs). In the staircase at ss_hot, carry 128 of band 13 read -0.37 LSB, with single steps of 1.00 and 1.01 LSB beside it and the carry code repeated within 0.002 LSB (1,681 CPU-seconds for the run). It was not run at the other carries and corners, nor through the loop, model, buffer and divider benches, so it is not landed.
-- **Twin DAC through the other benches (open).** The fourth version (branch twin-land) was run further. The dco bench met every row at all four corners (fine_dnl 0.064, 0.014, 0.126 and 0.032 LSB at tt, ss_hot, ff_cold and ss_cold), the loop bench met every row at tt (settled error 11.8 ps, settling and overshoot 4.9 and 5.8 % from the model, power 43.8 mW) and the model bench every row at tt (signoff sim runs). The carry sweep of `make fine-carry` (below) read all but one of the 56 carries negative, from +0.03 to -0.56 LSB, largest at carry 512 in each band: -0.558 LSB in band 15 at ss_hot, -0.386 in band 10 at tt, -0.300 in band 5 at ff_cold and -0.394 in band 14 at ss_cold, so the groups now fall short of the ladder while the ring oscillates and row fine_carry is still missed at ss_hot. The step grows with the number of units that change at the carry, which points at the units' switched emitter legs rather than the bias line. The model bench at ss_hot then failed twice. Its noise operating point at the second input level no longer solved from the bias guess alone (timestep too small in the bias cell), and now starts again from the node sets of the level before, which solved it. The logic case cold_start_ratio0 then failed on the corner's plant: at the first start phase the normaliser left P and G at their reset values (P reads 37 against the plant's 28.7 steps), although the loop locked. The same case failed the same way without the model's carry steps, so the plant of the twin DAC at ss_hot, not the carries, trips it. The case's record shows why: its G is 0.60 of the design value, so the approach that carries the phase to the move target did not reach it, the move came at the normaliser's last cycle without crossing and the result was refused (normalise_failed set), and the sequencer, which takes no input from normalise_failed, went on to track and lock with the reset P and G. The twin DAC is not landed, and both logic faults are listed (pending row normaliser_reset_gains).
-- **Carry sweep as a make target.** `make fine-carry CORNER=c` runs the dco bench at one corner and then `benches/dco_carry.py`, which takes the lock bands of 2.40 and 2.85 GHz from its tuning curve and runs one staircase transient a band in the dco bench's deck (code 0, both codes of every carry, the top code; 20 ns to the first code, 12 ns to each later one, a 32-period window). It costs 2,400 to 3,500 CPU-seconds a band on a loaded machine, about 260 to 380 CPU-minutes for all four corners, so it is not a CI bench and row fine_carry takes no figure from it. The twin DAC's tables are on the branch twin-land in `doc/sweeps/`.
+- **Carry step measured again, and a third mend (open).** A staircase of held codes in the dco bench's own ss_hot deck, with the bias cell, the extracted front end, the counter and the driver's link load, gave 30 ns to the first code and 25 ns to each later one before a 15 ns window, after which the frequency moves by about 0.03 LSB. A repeated code read the same within 0.001 to 0.014 LSB (once 0.11 LSB), at 206 to 241 CPU-seconds a code on a loaded machine. The carry DNL at ss_hot was +1.70, +1.72 and +1.77 LSB at carry 128 of bands 11, 13 and 15 and +1.69 LSB at carry 512 of band 13. vb_dco rises 0.50 mV at carry 128, worth about +1.9 LSB, and the groups' current through the 300 ohm between tail and sink lowers the sink by 6.5 to 7.9 mV, which the fixed Nx=8 source's output conductance of 7.7 uA/V turns into about -0.3 LSB. What is left is small. The third mend gave every unit a twin of the same HBT, resistor and switch with its collector on vdd, switched by the inverted bit, so that the base current into vb never changes. The carry DNL fell to -0.27 LSB at ss_hot (carry 128 of band 13, carry 512 of band 15) and to -0.15 and -0.12 LSB at tt (carries 128 and 512 of band 8), with vb within 0.016 mV across the codes and the band plan unchanged within 0.05 %. The dco bench met every row at tt and ff_cold, but fine_dnl read 20.47 LSB at ss_hot, from one code (543) whose DC point came out 3.2 uA low after gmin stepping, most likely a false operating point of the floating emitters of the switched-off units and twins. The twins were not kept. Keeping every emitter node defined while its switch is off is the next step, and the measurement above is the candidate for fine_carry once its cost fits. A fourth version, not landed, gives both legs of every unit a keeper (an always-on 0.15/8 um NMOS from the switched emitter leg to vss). The DC DNL deck then solves at every code, and the dco bench met every printed row at tt, ss_hot and ss_cold (fine_dnl 0.064, 0.014 and 0.032 LSB, fine gain spread 6.8, 6.1 and 6.8 %, least fine range 8.99, 9.22 and 8.65 %, signoff sim dco runs). In the staircase at ss_hot, carry 128 of band 13 read -0.37 LSB, with single steps of 1.00 and 1.01 LSB beside it and the carry code repeated within 0.002 LSB (1,681 CPU-seconds for the run). It was not run at the other carries and corners, nor through the loop, model, buffer and divider benches, so it is not landed.
+- **Twin DAC through the other benches (open).** The fourth version (not landed) was run further. The dco bench met every row at all four corners (fine_dnl 0.064, 0.014, 0.126 and 0.032 LSB at tt, ss_hot, ff_cold and ss_cold), the loop bench met every row at tt (settled error 11.8 ps, settling and overshoot 4.9 and 5.8 % from the model, power 43.8 mW) and the model bench every row at tt (signoff sim runs). The carry sweep of `make fine-carry` (below) read all but one of the 56 carries negative, from +0.03 to -0.56 LSB, largest at carry 512 in each band: -0.558 LSB in band 15 at ss_hot, -0.386 in band 10 at tt, -0.300 in band 5 at ff_cold and -0.394 in band 14 at ss_cold, so the groups now fall short of the ladder while the ring oscillates and row fine_carry is still missed at ss_hot. The step grows with the number of units that change at the carry, which points at the units' switched emitter legs rather than the bias line. The model bench at ss_hot then failed twice. Its noise operating point at the second input level no longer solved from the bias guess alone (timestep too small in the bias cell), and now starts again from the node sets of the level before, which solved it. The logic case cold_start_ratio0 then failed on the corner's plant: at the first start phase the normaliser left P and G at their reset values (P reads 37 against the plant's 28.7 steps), although the loop locked. The same case failed the same way without the model's carry steps, so the plant of the twin DAC at ss_hot, not the carries, trips it. The case's record shows why: its G is 0.60 of the design value, so the approach that carries the phase to the move target did not reach it, the move came at the normaliser's last cycle without crossing and the result was refused (normalise_failed set), and the sequencer, which takes no input from normalise_failed, went on to track and lock with the reset P and G. The twin DAC is not landed, and both logic faults are listed (pending row normaliser_reset_gains).
+- **Carry sweep as a make target.** `make fine-carry CORNER=c` runs the dco bench at one corner and then `benches/dco_carry.py`, which takes the lock bands of 2.40 and 2.85 GHz from its tuning curve and runs one staircase transient a band in the dco bench's deck (code 0, both codes of every carry, the top code; 20 ns to the first code, 12 ns to each later one, a 32-period window). It costs 2,400 to 3,500 CPU-seconds a band on a loaded machine, about 260 to 380 CPU-minutes for all four corners, so it is not a CI bench and row fine_carry takes no figure from it. The twin DAC's tables were not landed.
 
 ## Divider
 
@@ -163,8 +163,8 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Fine gain modelled as straight.** Every corner's plant was built with fine_bend = 0 while the DCO bends by -0.11 to -0.18 of its mid-code gain across the range. The model bench fits gain and bend from five codes of band 9 and passes the bend to the plant.
 - **Loop figures at fixed normalisation errors.** The bandwidth read 5.8477 MHz at every corner because it was computed at errors of 0.87 and 1.13 only. The model bench now also takes the scale of every lock the logic makes on the corner's plant (the plant's local G over the G in use) and judges bandwidth, margins and jitter at the worst. It fails when the logic gives no records or a case fails.
 - **Divider restart taken as immediate.** The plant restarted the divider within half a DCO cycle of the reference edge. On transistors, with the kit flip-flop releasing div_sync, the first div edge comes a fixed 427 ps (ff_cold) to 872 ps (ss_hot) plus 4 to 8 DCO cycles of the free-running divide-by-4 after the releasing edge, 2.4 to 3.0 ns in all, far outside the TDC span. The model bench now measures it at every corner, but the plant does not take it yet, because the logic has no working bring-in. A bring-in was tried that advances the divider blind by five DCO periods after the release, sweeps one period a cycle while the TDC saturates and takes back the moves still in flight. With the offset in the plant it passed 18 of the logic bench's 24 cases. The standby relock took 280 ns on standby_kept_codes, but one wake phase of standby_wake_phases locked a cycle after its 45-cycle budget. At ratio 0 the divider can only retard, so a bring-in must cross half a reference period, and a move made in a reference cycle in which no divider period latches M is lost, so the sweep never ended in random_sequence. Relocks to ratio 3 slipped a cycle on two plants for a cause that was not found. The bring-in was not kept, and the offset stands in signoff/pending (restart_offset). A divide-by-4 reset by div_sync, which would make the restart a fixed delay that the release can be retimed for, is the alternative to weigh against a faster bring-in. The bring-in that replaced it is described under Logic.
-- **Loop figures at the design's fixed errors (open).** The bandwidth, margins and jitter read 5.8477 MHz, 58.4 deg, 48.9 deg at every corner, because the design's normalisation errors of 0.87 and 1.13 always outranked the scales measured on the corner's plant (0.94 to 1.11), and the TDC's local gain never entered. The rows were rebuilt at the corner's own loop scales (the G scale of every lock the logic makes on the corner's plant, times the TDC's mean step over its local step near zero), the high-gear margin over those and the envelope's ends, with the envelope's bandwidths and margin as figures of their own and the jitter at the G scale alone, because its TDC already quantises at the measured thresholds. With the old thresholds the bandwidth missed at ff_cold (6.38 MHz), and with the aimed cycles above every model row held at tt, ff_cold and ss_cold (bandwidth 4.20 to 4.92, 4.87 to 5.36 and 4.32 to 5.12 MHz, signoff sim model runs), but the loop bench's settling row then failed at tt. Both are taken back and kept on the branch carry-step-run (pending row corner_loop_gain). With the fixed record of 80 comparisons after the step, the aimed thresholds gave the same disagreement at tt, 22.4 % (run 66.43 cycles, model 51.57, settled error 26.9 ps mean and 30.4 ps largest), and 14.0 % at ss_hot (the blocks and the step run alone on the extracted front end, outside the benches). At tt the threshold between codes -2 and -1 came out at -26.26 ps, 0.08 ps inside the lower edge of the band of 10 % of the step about the offset (-26.34 ps). After the undershoot both loops crawl up along that threshold on the integral path alone, the run about 7 ps behind the model, so the run's settling time is set by which side of a single threshold its crawl lies.
-- **Model fitted on the run it judged (open).** The step run's model scaled its band to the run's drift, started from the run's state and took its fine gain and carry step from held-code runs of the same deck. A step run that takes every model parameter from the block routines was built and run at tt and ss_hot, with 64 comparisons in lock before a 200 ps step in both loops and 80 after it. Its model and run then rest 4.49 and 3.45 codes apart (tt, ss_hot), over the bound of 1 code, and ss_hot's settling disagreement is 34 % (settled errors 11.5 and 31.0 ps, overshoot disagreements 11.1 and 14.1 %). Part of the offset was found. The DCO's simulated frequency moves by about 0.8 code for each ps of maximum time step, so the step deck must take the block run's step. At the same code and step the step deck's DCO runs 1.55 codes slower than the dco deck's, 0.35 of it from the 25 fF stand-in for the front end, and the closed loop rests about 2.6 codes above the held-code lock of its own deck, for a cause not found. The step side then cost about 3,300 CPU-seconds a corner, past the whole-transistor run, mostly in the carry run that gave the band's fit. The work is kept on the branch carry-step-run and not landed, and the comparison rows still come from the step run with its fitted model (pending row model_from_blocks).
+- **Loop figures at the design's fixed errors (open).** The bandwidth, margins and jitter read 5.8477 MHz, 58.4 deg, 48.9 deg at every corner, because the design's normalisation errors of 0.87 and 1.13 always outranked the scales measured on the corner's plant (0.94 to 1.11), and the TDC's local gain never entered. The rows were rebuilt at the corner's own loop scales (the G scale of every lock the logic makes on the corner's plant, times the TDC's mean step over its local step near zero), the high-gear margin over those and the envelope's ends, with the envelope's bandwidths and margin as figures of their own and the jitter at the G scale alone, because its TDC already quantises at the measured thresholds. With the old thresholds the bandwidth missed at ff_cold (6.38 MHz), and with the aimed cycles above every model row held at tt, ff_cold and ss_cold (bandwidth 4.20 to 4.92, 4.87 to 5.36 and 4.32 to 5.12 MHz, signoff sim model runs), but the loop bench's settling row then failed at tt. Both are taken back and not landed (pending row corner_loop_gain). With the fixed record of 80 comparisons after the step, the aimed thresholds gave the same disagreement at tt, 22.4 % (run 66.43 cycles, model 51.57, settled error 26.9 ps mean and 30.4 ps largest), and 14.0 % at ss_hot (the blocks and the step run alone on the extracted front end, outside the benches). At tt the threshold between codes -2 and -1 came out at -26.26 ps, 0.08 ps inside the lower edge of the band of 10 % of the step about the offset (-26.34 ps). After the undershoot both loops crawl up along that threshold on the integral path alone, the run about 7 ps behind the model, so the run's settling time is set by which side of a single threshold its crawl lies.
+- **Model fitted on the run it judged (open).** The step run's model scaled its band to the run's drift, started from the run's state and took its fine gain and carry step from held-code runs of the same deck. A step run that takes every model parameter from the block routines was built and run at tt and ss_hot, with 64 comparisons in lock before a 200 ps step in both loops and 80 after it. Its model and run then rest 4.49 and 3.45 codes apart (tt, ss_hot), over the bound of 1 code, and ss_hot's settling disagreement is 34 % (settled errors 11.5 and 31.0 ps, overshoot disagreements 11.1 and 14.1 %). Part of the offset was found. The DCO's simulated frequency moves by about 0.8 code for each ps of maximum time step, so the step deck must take the block run's step. At the same code and step the step deck's DCO runs 1.55 codes slower than the dco deck's, 0.35 of it from the 25 fF stand-in for the front end, and the closed loop rests about 2.6 codes above the held-code lock of its own deck, for a cause not found. The step side then cost about 3,300 CPU-seconds a corner, past the whole-transistor run, mostly in the carry run that gave the band's fit. The work was not landed, and the comparison rows still come from the step run with its fitted model (pending row model_from_blocks).
 - **Rest code of the step run taken apart (open).** At tt the blocks put the lock code of band 6 at 514.85 and the step run on main rests at 518.80. Runs at tt outside the benches (held codes in the step deck and the dco deck, one cause swapped at a time) account for every part of the 3.95 codes. The blocks read their codes in 4 to 17 ns windows, while the DCO settles by about 50 ns, and interpolate band 6 from bands 4, 9 and 14, which together give -0.80 codes. The step run's maximum step of 8.33 ps against the blocks' 6.18 ps gives +1.77. The core's six 5 fF wire loads on the DCO and driver outputs, which the dco deck lacked, give +1.19. The 25 fF stand-in for the front end gives +0.36 against the drawn front end and counter. The adc_bridge that feeds the DCO's edges to the bench module gives +1.31, because at an 8.33 ps step ngspice rejects 640 to 1,160 time points at its edges and the simulated ring runs slow, while at 6.18 ps it gives 0.01. The loop itself adds about 0.1. A code alternating 516 and 518 each reference period gives the same mean frequency as a held 517 within 0.07 codes, so the code's dither moves nothing. The dco and buffer decks now carry the core's wire loads. The step run at the blocks' own maximum step, a stand-in matched to the drawn front end and a lock band measured after 40 ns at two codes about the expected lock code are the mends that remain, with the fine DAC's carry step that the model must take from the dco bench.
 - **Settled error bounded by its run.** The step run ended once both records had held a band of about 20 ps for 17 cycles, and the settled error was the mean of the 16 cycles after the settling point, so it could not exceed about 36 ps. The run now lasts 80 comparisons after the step at every corner, 1.5 times the slowest model settling on the design plant (52.8 cycles at ss_hot in an unfinished clean-clone run at fc22a2c), and the settled error is the mean magnitude over its last 16, with the largest magnitude there printed beside it. At tt the run then read 12.3 ps mean and 15.5 ps largest, settling 47.2 cycles against the model's 46.4 and overshoot 17.7 % of the step against 16.7 % (signoff sim loop at tt, 82,405 time points in the step run against 72,838 before).
 - **Model without the DAC's carries.** The model's plant held the fine DAC as a straight line with a bend, so a DAC slip reached none of its rows. The model bench now takes the step at each of the DAC's 31 carries into bits 5 to 9 from the DAC's currents at its own DCO run's operating point (the dco bench's DNL routine), fits the gain band on the codes that the DAC gives and passes the steps to the plant and the z-domain model. With this release's DAC the steps are within 0.02 LSB at DC, while the oscillating ring steps by up to +1.77 LSB at ss_hot (above), so the model's carries are not yet the oscillating measurement that row fine_carry names. With a fifth unit in the top group (the planted fault fine_dac_extra_unit, on the twin DAC at tt) the model bench read +113.7 codes at carry 512, and the logic case cold_start_ratio3 then failed on the corner's plant (P reads 37 against 34.0 steps), which stops the bench before it prints a row, so the fault is aimed at fine_dnl.
