@@ -89,7 +89,7 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 55 minutes of wall time and 389 CPU-minutes on an otherwise idle 8-core machine, inside the 75-minute bound and past the 240 CPU-minutes. The whole-transistor loop run took 1,136 CPU-seconds for 11,362 time points at tt, against 1,357 for the same points in the run at 81534ec (68 minutes, 486 CPU-minutes) and 2,086 for 11,362 at 0365c8c (96 minutes, 735 CPU-minutes), so the same runs cost about 1.2 to 1.8 times as much from one machine to the next. The model bench's divider restart run now goes on for four div periods after the first div edge and took 111 CPU-seconds at tt, against 31 in the run at 81534ec. The CPU-minute miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 55 minutes of wall time and 389 CPU-minutes on an otherwise idle 8-core machine, inside the 75-minute bound and past the 240 CPU-minutes. The whole-transistor loop run took 1,136 CPU-seconds for 11,362 time points at tt, against 1,357 for the same points in the run at 81534ec (68 minutes, 486 CPU-minutes) and 2,086 for 11,362 at 0365c8c (96 minutes, 735 CPU-minutes), so the same runs cost about 1.2 to 1.8 times as much from one machine to the next. The model bench's divider restart run now goes on for four div periods after the first div edge and took 111 CPU-seconds at tt, against 31 in the run at 81534ec. A second clean-clone run at 6867041, whose code is that of 88ff585 (only documents changed), took 78 minutes and 565 CPU-minutes on the same machine later the same day, past the 75-minute bound, with the whole-transistor loop run at 1,615 CPU-seconds for the same 11,362 points, so the machine ran about 1.4 times slower then. The CPU-minute miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
