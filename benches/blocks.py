@@ -51,7 +51,6 @@ RESTART_VECTORS = ("v(ref) v(tdcref) v(tdcdiv) v(coresync) v(f4) v(div) v(divp) 
 # Ratio change in the restart run. m0 is high throughout and m1 rises just after div rise 1, so the ratio
 # goes from 1 to 3. The run is longer by the four whole div periods after the first edge, 71 DCO cycles on
 # the present counter, and the first edge's bound above leaves the margin after the last of them.
-BASE_DIVIDE = 16
 RATIO_BEFORE = 1
 RATIO_AFTER = 3
 RESTART_PERIODS = 4
@@ -435,9 +434,10 @@ def ratio_first_period(rises, counts, change):
         raise BenchError(f"{counts.size} counts for {rises.size} div rises")
     changed = change_period(rises, change)
     before, after = counts[:changed], counts[changed:]
-    old, new = BASE_DIVIDE + RATIO_BEFORE, BASE_DIVIDE + RATIO_AFTER
-    if np.any((before != BASE_DIVIDE) & (before != old)):
-        raise BenchError(f"periods before the ratio change count {before.tolist()}, not {BASE_DIVIDE} or {old}")
+    base = plantmodel.BASE_DIVIDE
+    old, new = base + RATIO_BEFORE, base + RATIO_AFTER
+    if np.any((before != base) & (before != old)):
+        raise BenchError(f"periods before the ratio change count {before.tolist()}, not {base} or {old}")
     if np.any((after != old) & (after != new)):
         raise BenchError(f"periods from the ratio change on count {after.tolist()}, not {old} or {new}")
     if not np.any(after == new):
@@ -461,7 +461,7 @@ def model_counts(counter, release, rises, change, frequency):
     if not release < rises[0] < change:
         raise BenchError("the release, the first div rise and m1's change come out of order")
     counter.restart((rises[0] - release) * frequency)
-    end = rises[0] + (periods * (BASE_DIVIDE + RATIO_AFTER) + 1) / frequency
+    end = rises[0] + (periods * (plantmodel.BASE_DIVIDE + RATIO_AFTER) + 1) / frequency
     edges = list(counter.run(release, change, frequency, RATIO_BEFORE))
     edges += list(counter.run(change, max(end, change), frequency, RATIO_AFTER))
     edges = np.asarray(edges, dtype=float)

@@ -154,13 +154,17 @@ class Counter:
     """
 
     def __init__(self, count=0.0):
-        self.count = float(count)
         self.register = 0
         self.moves = 0
-        self.fallen = self.count >= self.fall_count()
+        self.place(count)
 
     def fall_count(self):
         return BASE_DIVIDE / 2 + min(self.moves, 2)
+
+    def place(self, count):
+        """Set the DCO cycles counted in the present period, with its fall taken once count has passed it."""
+        self.count = float(count)
+        self.fallen = self.count >= self.fall_count()
 
     def clear(self):
         """Hold at zero with the register cleared, as div_sync does."""
@@ -200,8 +204,9 @@ class Plant:
     The divider is a Counter, so a ratio that the logic writes just after reference edge k first moves div
     edge k + 2 in lock. div_sync holds it at zero. Its first div edge after the release lands restart_delay_s
     plus 4 to 7 whole DCO cycles and a random fraction of one after the releasing reference edge, or after the
-    first reference edge at which the DCO runs, whatever m is, and the first whole period counts 16. The DCO is silent while bias_standby is asserted, for
-    bias_wake_cycles after its release (and from power-up), and while silent is set.
+    first reference edge at which the DCO runs, whatever m is, and the first whole period counts 16. The DCO
+    is silent while bias_standby is asserted, for bias_wake_cycles after its release (and from power-up), and
+    while silent is set.
 
     The TDC reads the div edge nearest each reference edge: half of tdc_taps ones at tdc_offset_s, one
     more for each tdc_step_s later, clamped at 0 and tdc_taps, and full scale late with no div edge.
@@ -241,8 +246,7 @@ class Plant:
 
     @divider_count.setter
     def divider_count(self, count):
-        self.counter.count = float(count)
-        self.counter.fallen = self.counter.count >= self.counter.fall_count()
+        self.counter.place(count)
 
     def frequency(self, band, fine):
         """DCO frequency in Hz at a band and fine code."""
