@@ -15,7 +15,7 @@ from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from logicsim import HOLD_BOUND_S, LOCK_BOUND_S, LOCK_WINDOW, divider_count, lock_pin_fault, window_locked
-from model.plant import BANDS, FINE_CODES, Plant, fine_factor
+from model.plant import BANDS, FINE_CODES, RESTART_CYCLES, Plant, fine_factor
 
 SETUP = json.loads(Path(os.environ["ORMSEL_LOGIC_SETUP"]).read_text())
 PARAMETERS = SETUP["parameters"]
@@ -126,12 +126,18 @@ class Harness:
     def note(self, message):
         self.dut._log.info(message)
 
-    def new_plant(self, parameters=None, divider_count=None, repeat=False):
-        """Power the plant up afresh, as at a cold start, with the last plant's seed if repeat is set."""
+    def new_plant(self, parameters=None, divider_count=None, repeat=False, restart=None):
+        """Power the plant up afresh, as at a cold start, with the last plant's seed if repeat is set.
+
+        restart, as (whole DCO cycles, fraction), places the first div edge after the restart that follows the band
+        search, the divider's second after power-up.
+        """
         self.plants += 0 if repeat else 1
         self.plant = Plant(parameters or self.parameters, self.seed + self.plants)
         if divider_count is not None:
             self.plant.divider_count = float(divider_count)
+        if restart is not None:
+            self.plant.restart_plan = [None] + [restart] * 8
 
     async def start(self, ratio=0):
         dut = self.dut
@@ -327,10 +333,11 @@ class Harness:
     async def release(self):
         return await self.change(reset_n=1)
 
-    async def cold_start(self, ratio, limit=COLD_START_CYCLES, parameters=None, divider_count=None, repeat=False):
+    async def cold_start(self, ratio, limit=COLD_START_CYCLES, parameters=None, divider_count=None, repeat=False,
+                         restart=None):
         """Power up, reset and lock at a ratio; return the release cycle and the lock time in cycles."""
         self.set_pins(ratio=ratio, standby=0)
-        self.new_plant(parameters, divider_count, repeat)
+        self.new_plant(parameters, divider_count, repeat, restart)
         await self.reset()
         release = await self.release()
         cycles = await self.settle(release, limit, ratio, "cold start")
@@ -1439,3 +1446,60 @@ async def lock_at_budget_end_case(harness, figures):
 @cocotb.test()
 async def lock_at_budget_end(dut):
     await judge(dut, "lock_at_budget_end", lock_at_budget_end_case, 30)
+
+
+# Cold starts over the divider's restart delay
+
+async def restart_delay_sweep(harness, figures, band_scale):
+    """Cold starts at ratio 0 on the ff_cold plant with the first div edge stepped over the restart delay.
+
+    Every restart after the band search puts the first div edge the plant's fixed part plus 4 to 8 DCO cycles after
+    the releasing edge, each count of whole cycles taken with the fraction at eight points, so the first code inside
+    the span steps by about an eighth of a period. The plant's bands are scaled by band_scale.
+    """
+    parameters = corner_parameters("ff_cold")
+    parameters = {**parameters, "band_hz": [value * band_scale for value in parameters["band_hz"]]}
+    misses = []
+    starts = 0
+    worst = worst_pin = 0
+    for whole in range(*RESTART_CYCLES):
+        for fraction in (0.03, 0.155, 0.28, 0.405, 0.53, 0.655, 0.78, 0.905):
+            what = f"{whole} + {fraction} cycles"
+            starts += 1
+            try:
+                _, cycles = await harness.cold_start(0, parameters=parameters, restart=(whole, fraction))
+                await check_normalised(harness, 0)
+            except AssertionError as failure:
+                misses.append(f"{what}: {failure}")
+                harness.note(f"restart after {what}: {failure}")
+                continue
+            harness.note(f"restart after {what}: locked in {us(cycles):.3f} us, lock pin after "
+                         f"{us(harness.lock_pin_cycles):.3f} us")
+            worst, worst_pin = max(worst, cycles), max(worst_pin, harness.lock_pin_cycles)
+    figures["lock_us"] = us(worst)
+    figures["lock_pin_us"] = us(worst_pin)
+    figures["misses"] = len(misses)
+    if misses:
+        raise AssertionError(f"{len(misses)} of {starts} cold starts missed: " + "; ".join(misses))
+    return f"{starts} cold starts: worst lock {us(worst):.3f} us, lock pin after {us(worst_pin):.3f} us"
+
+
+async def restart_delay_starts_case(harness, figures):
+    return "ff_cold plant over the restart delay at ratio 0: " + await restart_delay_sweep(harness, figures, 1.0)
+
+
+@cocotb.test()
+async def restart_delay_starts(dut):
+    await judge(dut, "restart_delay_starts", restart_delay_starts_case, 31)
+
+
+async def restart_delay_low_bands_case(harness, figures):
+    """The bands 0.3 % lower, so the search leaves band 0 at fine code 512 about 1.3 % slow, and the bring-in sweeps
+    at ratio 0 again after the first drift step."""
+    return ("ff_cold plant with its bands 0.3 % low over the restart delay at ratio 0: "
+            + await restart_delay_sweep(harness, figures, 0.997))
+
+
+@cocotb.test()
+async def restart_delay_low_bands(dut):
+    await judge(dut, "restart_delay_low_bands", restart_delay_low_bands_case, 31)

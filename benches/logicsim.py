@@ -48,22 +48,29 @@ CASES = (
     "standby_every_ratio",
     "fast_tdc_corners",
     "lock_at_budget_end",
+    "restart_delay_starts",
+    "restart_delay_low_bands",
 )
 
 
 # Cases that fail on the present design, each with its reason. They run and are reported like every other
 # case, but are not counted as failures of the bench.
 LISTED_MISSES = {
-    "fast_tdc_corners": "with G at 1.9 times the design value and a 7 ps TDC step on plants like ff_cold, the true "
-                        "phase locks but the lock pin comes after the 450-cycle cold-start limit in the cold starts "
-                        "at ratio 0 and in the cold start of the run from ratio 0 to 1 to 3 (2 of 6 runs)",
+    "fast_tdc_corners": "with G at 1.9 times the design value and a 7 ps TDC step, the true phase locks but the lock pin "
+                        "comes after the 450-cycle cold-start limit in the cold starts at ratio 0 on plants like ff_cold "
+                        "and ss_hot and in the cold start of the run from ratio 0 to 1 to 3 (3 of 6 runs): before G is "
+                        "measured, the preset after the search and the drift steps use the design G and overshoot, and "
+                        "at ratio 0 the bring-in can only retard, one move every third cycle, which the reversed drift "
+                        "outruns",
     "normalise_high_drift": "on the same plant the cold start at ratio 0 from the second start phase locks its true "
                             "phase after 433 cycles and is still normalising at the 450-cycle limit, because at "
                             "ratio 0 the bring-in can only retard and waits for each move to reach the code, one "
                             "move every third cycle, which a drift of a third of a DCO period a cycle outruns",
-    "random_sequence": "its last plant (G 1.9 times the design value, 7 ps TDC step) misses its reset in a relock "
-                       "from ratio 3 to 0: the true phase locks after 348 cycles and the lock pin comes after 450, "
-                       "for the reason of normalise_high_drift, while the design and slow-TDC plants pass every event",
+    "restart_delay_low_bands": "on the ff_cold plant with its bands 0.3 % low, 2 of 32 cold starts at ratio 0 lock "
+                               "their true phase after 349 cycles but raise the lock pin after the 450-cycle limit: the "
+                               "band search ends after 295 cycles, and the normalisation that follows takes 50 cycles "
+                               "and leaves the phase 200 ps late after its move at ratio 0, so the lock window fills "
+                               "too late",
 }
 
 # Lock is a 16-cycle window of true phase error under 100 ps mean magnitude at the ratio's frequency.

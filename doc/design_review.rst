@@ -407,3 +407,9 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
      - minor
      - No time-out on the edge where lock rises.
      - Logic case lock_at_budget_end.
+   * - 23
+     - Before P was measured, a ratio-0 sweep overshot the span; the drift step took the still, saturated
+       code as drift.
+     - serious
+     - One-way sweeps judge by the largest P; an overshoot gives no drift bound.
+     - Logic cases restart_delay_starts and restart_delay_low_bands.

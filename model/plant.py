@@ -212,7 +212,8 @@ class Plant:
     more for each tdc_step_s later, clamped at 0 and tdc_taps, and full scale late with no div edge.
     phase_errors keeps the true error of every cycle, and slips counts the cycles at which it jumped by
     more than half a reference period. restarts holds (cycle, whole DCO cycles, first div edge in seconds after
-    the reference edge) for every restart of the divider.
+    the reference edge) for every restart of the divider. restart_plan may hold (whole DCO cycles, fraction) pairs
+    that the next restarts take in turn in place of drawn ones, or None for a drawn one.
     """
 
     def __init__(self, parameters, seed):
@@ -228,6 +229,7 @@ class Plant:
         self.restart_pending = False
         self.running = False
         self.bias_cycles = 0
+        self.restart_plan = []
 
         # Records
         self.cycle = 0
@@ -308,8 +310,15 @@ class Plant:
         elif released:
             self.restart_pending = True
         if self.restart_pending and frequency > 0:
-            whole = int(self.random.integers(*RESTART_CYCLES))
-            cycles = whole + self.random.uniform(0, 1)
+            planned = self.restart_plan.pop(0) if self.restart_plan else None
+            if planned is None:
+                whole, fraction = int(self.random.integers(*RESTART_CYCLES)), self.random.uniform(0, 1)
+            else:
+                whole, fraction = planned
+                if not (isinstance(whole, (int, np.integer)) and whole >= 0 and 0 <= fraction < 1):
+                    raise PlantError(f"a planned restart needs a count of whole cycles and a fraction from 0 to 1, "
+                                     f"not {whole!r} and {fraction!r}")
+            cycles = whole + fraction
             self.counter.restart(p["restart_delay_s"] * frequency + cycles)
             self.restarts.append((self.cycle, whole, p["restart_delay_s"] + cycles / frequency))
             self.restart_pending = False

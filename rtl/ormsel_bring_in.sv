@@ -1,7 +1,8 @@
 // Divider phase bring-in
 
 module ormsel_bring_in #(
-    parameter int LIMIT_CYCLES = 32
+    parameter int         LIMIT_CYCLES = 32,
+    parameter logic [7:0] PERIOD_BOUND = 8'd59
 ) (
     input  logic              clk,
     input  logic              reset_n,
@@ -13,10 +14,12 @@ module ormsel_bring_in #(
     input  logic              saturated_now,
     input  logic signed [6:0] error_now,
     input  logic [7:0]        period_steps,
+    input  logic              period_measured,
     output logic              active,
     output logic [1:0]        m_next,
     output logic              done,
-    output logic              failed
+    output logic              failed,
+    output logic              overshot
 );
 
   typedef enum logic [1:0] {
@@ -41,6 +44,7 @@ module ormsel_bring_in #(
   logic [1:0]        blind_m;
   logic [1:0]        forward_m, back_m;
   logic signed [8:0] approach;
+  logic [7:0]        judged_period;
   logic              past_half;
   logic              past_back;
   logic              pre_move;
@@ -53,6 +57,7 @@ module ormsel_bring_in #(
   logic              near_seen;
   logic              near_side;
   logic              jumped;
+  logic              moved_inside;
 
   // Lay out the blind moves after a restart
   // The first div edge comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing edge, and
@@ -84,11 +89,14 @@ module ormsel_bring_in #(
 
   // Judge the code of this edge
   // A code inside the span asks for the move that leaves the phase within half a period of zero by
-  // the P in use, less the moves in flight.
-  assign approach   = ahead_now ? 9'(error_now) : -9'(error_now);
-  assign near_side  = saturated_now && ((error_now > 0) == ahead_now);
-  assign past_half  = $signed({approach, 1'b0}) > $signed({2'b00, period_steps});
-  assign past_back  = $signed({approach, 1'b0}) < -$signed({2'b00, period_steps});
+  // the P in use, less the moves in flight. Until P is measured, a sweep that can move one way only
+  // judges by the largest P the TDC may have, because a move past the far end of the span could not
+  // be taken back, and no move it makes can then leave the span.
+  assign judged_period = one_way && !period_measured ? PERIOD_BOUND : period_steps;
+  assign approach      = ahead_now ? 9'(error_now) : -9'(error_now);
+  assign near_side     = saturated_now && ((error_now > 0) == ahead_now);
+  assign past_half     = $signed({approach, 1'b0}) > $signed({2'b00, judged_period});
+  assign past_back     = $signed({approach, 1'b0}) < -$signed({2'b00, judged_period});
   assign needed     = past_half ? 3'sd1 : past_back ? -3'sd1 : 3'sd0;
   assign correction = one_way && needed < flight ? 3'sd0 : needed - flight;
 
@@ -129,6 +137,10 @@ module ormsel_bring_in #(
   assign active = (phase == IDLE && start) || phase != IDLE;
   assign done   = phase == FINISH && pending == 3'sd0 && settled && !resume;
 
+  // Flag an end beyond the far end of the span that the last move made from a code inside it explains
+  // That code and a period put the phase there, so its saturation shows no drift.
+  assign overshot = done && one_way && moved_inside && saturated_now && !near_side;
+
   // Step the bring-in
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -139,6 +151,7 @@ module ormsel_bring_in #(
       flight_before <= '0;
       pending       <= '0;
       near_seen     <= 1'b0;
+      moved_inside  <= 1'b0;
       careful       <= 1'b0;
       failed        <= 1'b0;
       cycles        <= '0;
@@ -154,13 +167,14 @@ module ormsel_bring_in #(
       case (phase)
         IDLE:
           if (start) begin
-            ahead     <= ahead_now;
-            cycles    <= '0;
-            failed    <= 1'b0;
-            index     <= 3'd1;
-            pending   <= '0;
-            careful   <= 1'b0;
-            near_seen <= !blind && near_side;
+            ahead        <= ahead_now;
+            cycles       <= '0;
+            failed       <= 1'b0;
+            index        <= 3'd1;
+            pending      <= '0;
+            careful      <= 1'b0;
+            near_seen    <= !blind && near_side;
+            moved_inside <= judging && !saturated_now && step_now != 3'sd0;
             if (blind) phase <= BLIND;
             else if (saturated_now) phase <= SWEEP;
             else phase <= FINISH;
@@ -176,8 +190,9 @@ module ormsel_bring_in #(
             pending <= one_way ? 3'sd0 : -flight;
             failed  <= 1'b1;
           end else if (judging && !saturated_now) begin
-            phase   <= FINISH;
-            pending <= correction - step_now;
+            phase        <= FINISH;
+            pending      <= correction - step_now;
+            moved_inside <= step_now != 3'sd0 || correction != step_now;
           end
         end
         default:

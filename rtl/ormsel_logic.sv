@@ -37,6 +37,8 @@ module ormsel_logic
   localparam logic [7:0]  RESET_PERIOD_STEPS = PRESET_TRACK ? PRESET_PERIOD_STEPS : DESIGN_PERIOD_STEPS;
   localparam logic [15:0] RESET_DRIFT        = PRESET_TRACK ? PRESET_DRIFT : DESIGN_DRIFT;
   localparam logic [9:0]  RESET_FINE         = PRESET_TRACK ? PRESET_FINE : 10'd512;
+  // The largest P the TDC may have, which the normaliser's move target allows for
+  localparam logic [7:0]  PERIOD_BOUND       = 8'(16'(DESIGN_PERIOD_STEPS) * 16'd8 / 16'd5);
 
   logic               reset_n_sync;
   logic               standby_sync;
@@ -73,6 +75,7 @@ module ormsel_logic
   logic               gains_ready;
   logic               normalise_failed;
   logic [7:0]         period_steps;
+  logic               period_measured;
   logic [12:0]        reference_steps;
   logic [15:0]        codes_per_reference;
   logic               reference_load;
@@ -164,7 +167,8 @@ module ormsel_logic
       .KP_NORMALISED      (KP_NORMALISED),
       .KI_NORMALISED      (KI_NORMALISED),
       .RESET_PERIOD_STEPS (RESET_PERIOD_STEPS),
-      .RESET_DRIFT        (RESET_DRIFT)
+      .RESET_DRIFT        (RESET_DRIFT),
+      .RESET_MEASURED     (PRESET_TRACK)
   ) normaliser (
       .clk            (clk),
       .reset_n        (reset_n_sync),
@@ -184,6 +188,7 @@ module ormsel_logic
       .gains_ready    (gains_ready),
       .failed         (normalise_failed),
       .period_steps   (period_steps),
+      .period_measured(period_measured),
       .reference_steps(reference_steps),
       .codes_per_reference(codes_per_reference),
       .drift          (drift),
@@ -213,7 +218,8 @@ module ormsel_logic
       .PRESET_BAND     (PRESET_BAND),
       .PRESET_FINE     (PRESET_FINE),
       .DESIGN_BAND_RISE(DESIGN_BAND_RISE),
-      .DESIGN_BAND_RISE_SLOPE(DESIGN_BAND_RISE_SLOPE)
+      .DESIGN_BAND_RISE_SLOPE(DESIGN_BAND_RISE_SLOPE),
+      .PERIOD_BOUND    (PERIOD_BOUND)
   ) sequencer (
       .clk            (clk),
       .reset_n        (reset_n_sync),
@@ -224,6 +230,7 @@ module ormsel_logic
       .error_now      (error_now),
       .saturated_now  (saturated_now),
       .period_steps   (period_steps),
+      .period_measured(period_measured),
       .search_check   (search_check),
       .search_start   (search_start),
       .search_target  (search_target),

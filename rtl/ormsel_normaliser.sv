@@ -9,7 +9,8 @@ module ormsel_normaliser
     parameter logic [15:0] KI_NORMALISED       = 16'd223,
     parameter logic [7:0]  RESET_PERIOD_STEPS  = DESIGN_PERIOD_STEPS,
     parameter logic [15:0] RESET_DRIFT         = DESIGN_DRIFT,
-    parameter logic [1:0]  RESET_RATIO         = 2'd1
+    parameter logic [1:0]  RESET_RATIO         = 2'd1,
+    parameter bit          RESET_MEASURED      = 1'b0
 ) (
     input  logic               clk,
     input  logic               reset_n,
@@ -29,6 +30,7 @@ module ormsel_normaliser
     output logic               gains_ready,
     output logic               failed,
     output logic [7:0]         period_steps,
+    output logic               period_measured,
     output logic [12:0]        reference_steps,
     output logic [15:0]        codes_per_reference,
     output logic [15:0]        drift,
@@ -348,10 +350,12 @@ module ormsel_normaliser
   );
 
   // Take the new values together once divided
+  // P counts as measured from the first values taken, or from reset on preset codes.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       dividing        <= 1'b0;
       period_steps    <= RESET_PERIOD_STEPS;
+      period_measured <= RESET_MEASURED;
       reference_steps <= RESET_REFERENCE;
       codes_per_reference <= RESET_PER_REFERENCE;
       drift           <= RESET_DRIFT;
@@ -365,6 +369,7 @@ module ormsel_normaliser
     end else if (dividing && kp_done && ki_done && step_done && ratio_done && reference_done) begin
       dividing        <= 1'b0;
       period_steps    <= new_period;
+      period_measured <= 1'b1;
       reference_steps <= new_reference;
       codes_per_reference <= limit_step_codes(reference_quotient);
       drift           <= new_drift;

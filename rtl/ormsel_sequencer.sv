@@ -17,6 +17,7 @@ module ormsel_sequencer
     parameter int         RATIO_BUDGET     = 150,
     parameter int         STANDBY_BUDGET   = 45,
     parameter int         BRING_BUDGET     = 15,
+    parameter logic [7:0] PERIOD_BOUND     = 8'd59,
     parameter int         FINE_MARGIN      = 128
 ) (
     input  logic               clk,
@@ -28,6 +29,7 @@ module ormsel_sequencer
     input  logic signed [6:0]  error_now,
     input  logic               saturated_now,
     input  logic [7:0]         period_steps,
+    input  logic               period_measured,
 
     output logic               search_check,
     output logic               search_start,
@@ -155,6 +157,15 @@ module ormsel_sequencer
   logic [1:0]         bring_m;
   logic               bring_done;
   logic               bring_failed;
+  logic               bring_overshot;
+  logic               overshot_last;
+  logic               brought_in;
+  logic signed [6:0]  error_before;
+  logic               saturated_before;
+  logic               left_by_drift;
+  logic               drift_near;
+  logic               close_beyond;
+  logic               pair_slow;
   logic               phase_late;
   logic               phase_reachable;
   logic               wake_release;
@@ -207,9 +218,14 @@ module ormsel_sequencer
 
   assign {pair_found, pair_log2, pair_difference} = drift_pair(codes, codes_saturated);
 
+  // A measured drift under 4 steps a cycle, which cannot carry the phase far beyond the span while the
+  // step is taken
+  assign pair_slow = (pair_difference < 0 ? -pair_difference : pair_difference) < (8'sd4 <<< pair_log2);
+
   // Bound the drift from below when the phase leaves the span within a cycle
   // The first saturated code gives the sign, and the room left by the code before it the least
-  // drift, with 8 steps more. A first code already saturated is taken as 24 steps.
+  // drift, with 8 steps more. A first code already saturated is taken as 24 steps; the sequence takes
+  // no bound from it where the bring-in's own last move put the phase beyond the span.
   function automatic logic signed [7:0] least_drift(input logic signed [6:0] first,
                                                      input logic signed [6:0] second,
                                                      input logic first_saturated);
@@ -241,7 +257,18 @@ module ormsel_sequencer
                                || wake_release);
   assign bring_abort     = standby && current != STANDBY;
 
-  ormsel_bring_in bring_in (
+  // A phase that M cannot reach, read inside the span at the end of a bring-in and saturated on the
+  // next edge with no move between, has shown its drift
+  assign left_by_drift = current == ACQUIRE && phase == PHASE && brought_in && saturated && !saturated_before
+                         && !phase_reachable;
+
+  // Close on the sticky saturation after a measured drift step where M cannot reach the phase, if the
+  // phase left the span slowly at the end of the measurement and so lies just beyond it
+  assign close_beyond = drift_taken && drift_near && !phase_reachable;
+
+  ormsel_bring_in #(
+      .PERIOD_BOUND(PERIOD_BOUND)
+  ) bring_in (
       .clk          (clk),
       .reset_n      (reset_n),
       .start        (bring_start),
@@ -252,10 +279,12 @@ module ormsel_sequencer
       .saturated_now(saturated_now),
       .error_now    (error_now),
       .period_steps (period_steps),
+      .period_measured(period_measured),
       .active       (bring_active),
       .m_next       (bring_m),
       .done         (bring_done),
-      .failed       (bring_failed)
+      .failed       (bring_failed),
+      .overshot     (bring_overshot)
   );
 
   // Decide the band moves of the preset
@@ -351,6 +380,11 @@ module ormsel_sequencer
       drift_tries     <= '0;
       bound_last      <= '0;
       drift_taken     <= 1'b0;
+      overshot_last   <= 1'b0;
+      brought_in      <= 1'b0;
+      drift_near      <= 1'b0;
+      error_before    <= '0;
+      saturated_before <= 1'b1;
       codes           <= '0;
       codes_saturated <= '1;
       top_count       <= '0;
@@ -366,6 +400,8 @@ module ormsel_sequencer
     end else begin
       ratio_last      <= ratio;
       lock_last       <= lock;
+      error_before    <= error;
+      saturated_before <= saturated;
       m               <= m_next;
       preset_request  <= 1'b0;
       restart_request <= 1'b0;
@@ -386,6 +422,12 @@ module ormsel_sequencer
           relock_active <= 1'b0;
           timeout       <= 1'b1;
         end
+      end
+
+      // Keep how the last bring-in ended
+      if (bring_done) begin
+        overshot_last <= bring_overshot;
+        brought_in    <= !bring_failed && !bring_overshot;
       end
 
       // End a relock on its lock
@@ -555,8 +597,18 @@ module ormsel_sequencer
                 end
 
               // Bring a saturated phase in, or measure the drift, or close
-              PHASE:
-                if (saturated && tries != 2'(PHASE_TRIES)) begin
+              PHASE: begin
+                brought_in <= 1'b0;
+                if (left_by_drift) begin
+                  // Measure the drift from the last code inside the span, which the phase left by
+                  // drift alone on the edge after it, rather than restart the divider
+                  codes[0]           <= error_before;
+                  codes_saturated[0] <= 1'b0;
+                  codes[1]           <= error;
+                  codes_saturated[1] <= 1'b1;
+                  phase              <= DRIFT;
+                  step               <= 9'd2;
+                end else if (saturated && tries != 2'(PHASE_TRIES) && !close_beyond) begin
                   tries <= tries + 2'd1;
                   step  <= '0;
                   if (phase_reachable) begin
@@ -577,6 +629,7 @@ module ormsel_sequencer
                   phase              <= DRIFT;
                   step               <= 9'd1;
                 end
+              end
               PHASE_WAIT:
                 if (step == 9'd1) phase <= PHASE;
 
@@ -588,6 +641,7 @@ module ormsel_sequencer
                 end else if (pair_found) begin
                   phase         <= MULTIPLY;
                   origin        <= FROM_DRIFT;
+                  drift_near    <= !codes_saturated[4] && pair_slow;
                   operand       <= pair_difference;
                   bound_last    <= '0;
                   multiplier    <= codes_per_step;
@@ -595,7 +649,7 @@ module ormsel_sequencer
                   base          <= integral_code;
                   band_pending  <= band;
                   moved         <= '0;
-                end else if (drift_tries != 2'd2) begin
+                end else if (drift_tries != 2'd2 && !(codes_saturated[0] && overshot_last)) begin
                   // Step the fine code by the least drift and measure again
                   // Before the first normalisation G is the design value, and a DCO with up to twice
                   // that gain would be stepped past its target, so the step is halved there.
@@ -610,7 +664,9 @@ module ormsel_sequencer
                   moved         <= '0;
                   drift_tries   <= drift_tries + 2'd1;
                 end else begin
-                  // Close with the sticky saturation alone when no drift was readable
+                  // Close with the sticky saturation alone when no drift was readable, or when every code
+                  // lay beyond the far end after a bring-in whose own last move put the phase there, which
+                  // shows no drift
                   phase           <= CLOSED;
                   closed          <= 1'b1;
                   restart_request <= 1'b1;
@@ -751,6 +807,7 @@ module ormsel_sequencer
                 phase       <= BRING;
                 div_sync    <= 1'b0;
                 drift_taken <= 1'b1;
+                drift_near  <= 1'b0;
                 calibrate   <= 1'b0;
                 tries       <= '0;
               end

@@ -222,6 +222,33 @@ def test_restart_record_gives_the_first_div_edge():
     assert 4 <= whole <= 7
 
 
+def test_planned_restarts_place_the_first_div_edge_in_turn():
+    """Known answer: a planned restart puts the first div edge at the delay plus its cycles; None draws one."""
+    period = 1 / 2.4e9
+    plant = Plant(quiet_parameters(restart_delay_s=500e-12), seed=3)
+    plant.restart_plan = [(6, 0.25), None, (4, 0.75)]
+    edges = []
+    for _ in range(3):
+        for _ in range(5):
+            plant.step(5, 512, 0, 1, 0)
+        edges.append(plant.step(5, 512, 0, 0, 0).div_edges[0])
+    print("first div edges after three restarts (ps)", [round(edge * 1e12, 1) for edge in edges], flush=True)
+    assert edges[0] == pytest.approx(500e-12 + 6.25 * period, abs=1e-15)
+    assert edges[2] == pytest.approx(500e-12 + 4.75 * period, abs=1e-15)
+    assert [whole for _, whole, _ in plant.restarts] == [6, plant.restarts[1][1], 4]
+    assert 4 <= plant.restarts[1][1] <= 7 and plant.restart_plan == []
+
+
+@pytest.mark.parametrize("planned", [(6.0, 0.5), (-1, 0.5), (5, 1.0), (5, -0.1)])
+def test_garbled_planned_restart_fails(planned):
+    plant = Plant(quiet_parameters(), seed=3)
+    plant.restart_plan = [planned]
+    for _ in range(5):
+        plant.step(5, 512, 0, 1, 0)
+    with pytest.raises(PlantError):
+        plant.step(5, 512, 0, 0, 0)
+
+
 def test_first_div_edge_read_late_or_early_by_where_it_lands():
     """A first div edge within half a period is read late on the releasing edge; beyond it, early on the next."""
     reference = 1 / 150e6

@@ -60,16 +60,9 @@ def test_logic(tmp_path):
     assert log.count("pass ratio") >= 14, "some ratio changes were not checked"
 
 
-# Cold starts that miss the 450-cycle budget on this plant, kept as listed misses: at ratio 0 the bring-in can only
-# retard and waits three cycles for each move to reach the code
-LISTED_COLD_STARTS = {("0.7", 0): "locks after 479 cycles from reset, past the 450-cycle budget"}
-
-
 @pytest.mark.parametrize("ratio", [0, 1, 2, 3])
 @pytest.mark.parametrize("gain", ["0.7", "1.0", "1.4"])
-def test_logic_cold_start(gain, ratio, tmp_path, request):
-    if (gain, ratio) in LISTED_COLD_STARTS:
-        request.applymarker(pytest.mark.xfail(reason=LISTED_COLD_STARTS[gain, ratio], strict=True))
+def test_logic_cold_start(gain, ratio, tmp_path):
     log = simulate("tb_logic", LOGIC_SOURCES, tmp_path,
                    arguments=["+case=gain", f"+gain={gain}", f"+ratio={ratio}"])
     assert "G measured" in log and "cold start" in log
@@ -177,6 +170,10 @@ MUTATIONS = {
     "take-back by the far side": ("tb_bring_in", "ormsel_bring_in.sv",
                                   "assign needed     = past_half ? 3'sd1 : past_back ? -3'sd1 : 3'sd0;",
                                   "assign needed     = past_half ? -3'sd1 : past_back ? 3'sd1 : 3'sd0;"),
+    "one-way code judged by the reset P": ("tb_bring_in", "ormsel_bring_in.sv",
+                                           "assign judged_period = one_way && !period_measured ? PERIOD_BOUND : "
+                                           "period_steps;",
+                                           "assign judged_period = period_steps;"),
     "blind schedule of ratio 0 short": ("tb_bring_in", "ormsel_bring_in.sv",
                                         "2'd0:    begin blind_length = 3'd3; blind_m = 2'd3; end",
                                         "2'd0:    begin blind_length = 3'd2; blind_m = 2'd3; end"),

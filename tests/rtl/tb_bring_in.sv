@@ -14,10 +14,12 @@ module tb_bring_in;
   logic              saturated_now = 1'b1;
   logic signed [6:0] error_now = 7'sd32;
   logic [7:0]        period_steps = 8'd37;
+  logic              period_measured = 1'b1;
   logic              active;
   logic [1:0]        m_next;
   logic              done;
   logic              failed;
+  logic              overshot;
   int                failures = 0;
 
   ormsel_bring_in dut (.*);
@@ -51,13 +53,15 @@ module tb_bring_in;
     abort = 1'b0;
   endtask
 
-  // Plant: the phase in TDC steps, which each M off the ratio moves by a period three edges later
+  // Plant: the phase in TDC steps, which each M off the ratio moves by a true period three edges later
+  int  true_period = 37;
   int  true_phase = 0;
   int  drift = 0;
   bit  plant_on = 1'b0;
   int  taken = 0;
   int  landing[2:0] = '{0, 0, 0};
   int  back_moves = 0;
+  int  far_codes = 0;
 
   always @(negedge clk) #1 taken = int'(m_next) - int'(ratio);
 
@@ -67,14 +71,20 @@ module tb_bring_in;
     landing[1] = landing[0];
     landing[0] = taken;
     if (taken != 0 && (taken > 0) == advance) back_moves++;
-    true_phase += landing[2] * int'(period_steps) + drift;
+    true_phase += landing[2] * true_period + drift;
+    if (advance ? true_phase <= -32 : true_phase >= 32) far_codes++;
     saturated_now = true_phase >= 32 || true_phase <= -32;
     error_now     = true_phase >= 32 ? 7'sd32 : true_phase <= -32 ? -7'sd32 : 7'(true_phase);
   end
 
   // Sweep from a phase without a restart until the bring-in ends, and judge where it leaves the phase
+  // The phase must end within half of the P that the bring-in judges by, and a sweep that moves one way
+  // only must never carry it past the far end of the span. Where an overshoot is expected, the sweep must
+  // end beyond the far end with the overshoot flagged.
   task automatic check_sweep(input string name, input int ratio_value, input bit ahead, input int phase_steps,
-                             input int drift_steps, input int limit, input bit one_way);
+                             input int drift_steps, input int limit, input bit one_way, input int judged = 37,
+                             input bit overshoot = 1'b0);
+    bit flagged;
     int cycles;
     @(negedge clk);
     ratio         = 2'(ratio_value);
@@ -84,6 +94,7 @@ module tb_bring_in;
     drift         = drift_steps;
     landing       = '{0, 0, 0};
     back_moves    = 0;
+    far_codes     = 0;
     saturated_now = true_phase >= 32 || true_phase <= -32;
     error_now     = true_phase >= 32 ? 7'sd32 : true_phase <= -32 ? -7'sd32 : 7'(true_phase);
     plant_on      = 1'b1;
@@ -95,16 +106,28 @@ module tb_bring_in;
       @(negedge clk);
       cycles++;
     end
+    flagged  = overshot;
     plant_on = 1'b0;
     if (!done) begin
       failures++;
       $display("FAIL %s: the bring-in did not end within %0d cycles", name, limit);
-    end else if (2 * true_phase > int'(period_steps) || 2 * true_phase < -int'(period_steps)) begin
+    end else if (flagged != overshoot) begin
       failures++;
-      $display("FAIL %s: ended after %0d cycles at %0d steps, past half a period", name, cycles, true_phase);
+      $display("FAIL %s: ended at %0d steps with the overshoot flag %0d", name, true_phase, flagged);
+    end else if (overshoot) begin
+      if (advance ? true_phase > -32 : true_phase < 32) begin
+        failures++;
+        $display("FAIL %s: flagged an overshoot at %0d steps, inside the span", name, true_phase);
+      end else $display("pass %s: overshot to %0d steps and flagged it", name, true_phase);
+    end else if (2 * true_phase > judged || 2 * true_phase < -judged) begin
+      failures++;
+      $display("FAIL %s: ended after %0d cycles at %0d steps, past half of %0d", name, cycles, true_phase, judged);
     end else if (one_way && back_moves != 0) begin
       failures++;
       $display("FAIL %s: %0d moves back where M moves one way only", name, back_moves);
+    end else if (one_way && far_codes != 0) begin
+      failures++;
+      $display("FAIL %s: %0d codes past the far end of the span, where M cannot take a move back", name, far_codes);
     end else $display("pass %s: ended after %0d cycles at %0d steps", name, cycles, true_phase);
     repeat (2) @(negedge clk);
   endtask
@@ -134,6 +157,29 @@ module tb_bring_in;
     check_sweep("ratio 0, early by 50 steps", 0, 1'b0, -50, 0, 10, 1'b1);
     check_sweep("ratio 3, late by 100 steps", 3, 1'b1, 100, 0, 14, 1'b1);
     check_sweep("ratio 3, late by 20 steps", 3, 1'b1, 20, 0, 6, 1'b1);
+
+    // Before P is measured, judge a one-way code by the largest P, whatever the true period
+    period_measured = 1'b0;
+    true_period     = 55;
+    check_sweep("ratio 0, early by 77 steps, P 55 against 37 in use", 0, 1'b0, -77, 0, 10, 1'b1, 59);
+    check_sweep("ratio 3, late by 78 steps, P 55 against 37 in use", 3, 1'b1, 78, 0, 10, 1'b1, 59);
+    true_period = 29;
+    check_sweep("ratio 0, early by 61 steps, P 29 against 37 in use", 0, 1'b0, -61, 0, 10, 1'b1, 59);
+    check_sweep("ratio 0, early by 48 steps, P 29 against 37 in use", 0, 1'b0, -48, 0, 10, 1'b1, 59);
+    // A sweep that can take a move back judges by the P in use and ends inside the span
+    true_period = 55;
+    check_sweep("ratio 1, early by 80 steps, P 55 against 37 in use", 1, 1'b0, -80, 0, 16, 1'b0, 63);
+    period_measured = 1'b1;
+    period_steps    = 8'd55;
+    check_sweep("ratio 0, early by 77 steps, P 55 measured", 0, 1'b0, -77, 0, 10, 1'b1, 55);
+    check_sweep("ratio 0, early by 100 steps, P 55 measured", 0, 1'b0, -100, 0, 10, 1'b1, 55);
+
+    // Flag an end past the far end that the last move explains, with a P in use short of the true one
+    period_steps = 8'd37;
+    check_sweep("ratio 0, early by 77 steps, P 55 against 37 taken as measured", 0, 1'b0, -77, 0, 12, 1'b1, 37,
+                1'b1);
+    check_sweep("ratio 3, late by 78 steps, P 55 against 37 taken as measured", 3, 1'b1, 78, 0, 12, 1'b1, 37,
+                1'b1);
 
     if (failures != 0) $fatal(1, "tb_bring_in: %0d failures", failures);
     $display("tb_bring_in: all checks passed");

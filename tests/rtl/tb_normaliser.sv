@@ -22,6 +22,7 @@ module tb_normaliser;
   logic               gains_ready;
   logic               failed;
   logic [7:0]         period_steps;
+  logic               period_measured;
   logic [12:0]        reference_steps;
   logic [15:0]        codes_per_reference;
   logic [15:0]        drift;

@@ -134,7 +134,7 @@ Lock is asserted when the sum of the TDC error magnitudes over the last 16 codes
 
 ### Divider restart
 
-The logic restarts the divider with div_sync after the band search and on a wake from standby. The divider's first edge after the release comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing reference edge, because the front end's divide-by-4 runs free, so the phase starts 1.9 to 4.2 ns late. The first whole period counts 16, which advances the phase by M periods against the ratio's own count. Before the loop closes, the logic brings the phase into the TDC span with single moves of M (one DCO period each). It moves blind by the part of the offset that every corner shares, then sweeps while the TDC reads saturated, judging each code before it is registered. A move reaches the code three reference edges after the cycle that makes it, so the moves of the last two cycles are counted as in flight. On the first code inside the span the sweep makes or takes back moves, so that with those in flight the phase ends within half a period of zero by the P in use. If the code has left the span again once every move has reached it, because the phase drifted while the moves were in flight, the sweep is taken again and judges each code only once it holds every move, so that a steady drift cannot keep it cycling over the span. At ratio 0 the divider can only retard and at ratio 3 only advance, so there each move is judged only once it has reached the code.
+The logic restarts the divider with div_sync after the band search and on a wake from standby. The divider's first edge after the release comes 0.4 to 0.9 ns plus 4 to 8 DCO cycles after the releasing reference edge, because the front end's divide-by-4 runs free, so the phase starts 1.9 to 4.2 ns late. The first whole period counts 16, which advances the phase by M periods against the ratio's own count. Before the loop closes, the logic brings the phase into the TDC span with single moves of M (one DCO period each). It moves blind by the part of the offset that every corner shares, then sweeps while the TDC reads saturated, judging each code before it is registered. A move reaches the code three reference edges after the cycle that makes it, so the moves of the last two cycles are counted as in flight. On the first code inside the span the sweep makes or takes back moves, so that with those in flight the phase ends within half a period of zero by the P in use. Until the first normalisation has measured P, a sweep that can move one way only judges by 59 steps, the largest P that the normaliser's move target allows (1.6 times the design value), so that its last move cannot carry the phase past the far end of the span, where M could not take it back. If the code has left the span again once every move has reached it, because the phase drifted while the moves were in flight, the sweep is taken again and judges each code only once it holds every move, so that a steady drift cannot keep it cycling over the span. At ratio 0 the divider can only retard and at ratio 3 only advance, so there each move is judged only once it has reached the code.
 
 | Ratio | Direction | M in each cycle from the release | Moves with the first period | Phase left after them (model) | Sweep |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The phase left after the blind moves is taken from the model's divider (model/pl
 
 Each blind M is held over every cycle that can hold the fall of the divider period that loads it, so each move lands exactly once. A saturated code at the end of a relock or a drift step is swept in the same way from where it lies, without a restart, unless M cannot move that way, in which case the divider is restarted. A relock to a new ratio, a drift step and a band walk keep the divider running. With PRESET_TRACK = 1 the start from reset releases the divider straight into TRACK, because the benches that use it place the reference on the first div edge.
 
-When the phase leaves the TDC span within a cycle of the drift measurement, the drift is bounded from the last code inside the span, or taken as 24 steps if none was read, and the fine code is stepped by that bound. If the next measurement finds the drift reversed, the step went past the target, and the fine code is stepped back by half the last step. While the bring-in runs, a saturated code takes its direction from the TDC's sign bit on every edge. Outside the bring-in the direction of the first saturated code is held, so that a cycle slip never reverses a correction. With a fine TDC step, one move of a DCO period can carry the phase across the whole span, and a held direction would then point the drift step the wrong way.
+When the phase leaves the TDC span within a cycle of the drift measurement, the drift is bounded from the last code inside the span, or taken as 24 steps if none was read, and the fine code is stepped by that bound. Where M cannot reach the phase (late at ratio 0, early at ratio 3), a phase that leaves the span on the edge after a bring-in is bounded from the bring-in's last code instead of restarting the divider, and a phase that leaves slowly after a measured drift step (under 4 steps a cycle) is closed on, so that the loop pulls it back. A bring-in that ends beyond the far end right after its own move from a code inside the span has shown no drift, and no bound is taken from the saturated codes that follow. If the next measurement finds the drift reversed, the step went past the target, and the fine code is stepped back by half the last step. While the bring-in runs, a saturated code takes its direction from the TDC's sign bit on every edge. Outside the bring-in the direction of the first saturated code is held, so that a cycle slip never reverses a correction. With a fine TDC step, one move of a DCO period can carry the phase across the whole span, and a held direction would then point the drift step the wrong way.
 
 ## Registers
 
@@ -193,4 +193,4 @@ The model bench fits the DCO's fine gain and its bend from five codes of band 9 
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come late, past the cold-start limit in cold starts at ratio 0 (logic cases fast_tdc_corners, normalise_high_drift and random_sequence, listed misses). At ratio 0 the bring-in can only retard and judges a move only once it has reached the code, one move every third cycle, so a drift of a third of a DCO period a cycle holds the phase off. One cold start of the unit testbench tb_logic (gain 0.7 at ratio 0) misses the 450-cycle budget in the same way. Relock from standby took up to 326.7 ns (ss_hot) in the clean-clone .ci/run of 2026-12-25 at 88ff585, past the 300 ns stretch row, because the bring-in after the wake waits for moves in flight. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold, so the core fails the 1.6 V row of Vce in standby. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come late, past the cold-start limit in cold starts at ratio 0 (logic cases fast_tdc_corners and normalise_high_drift, listed misses): before G is measured the preset and the drift steps overshoot, and at ratio 0 the bring-in can only retard and judges a move only once it has reached the code, one move every third cycle. On the ff_cold plant with its bands 0.3 % low, 2 of 32 cold starts at ratio 0 raise the lock pin after the 450-cycle limit (logic case restart_delay_low_bands, listed miss): the band search ends after 295 cycles there, and the normalisation and the 200 ps that its move at ratio 0 leaves take the rest. Relock from standby took up to 326.7 ns (ss_hot) in the clean-clone .ci/run of 2026-12-25 at 88ff585, past the 300 ns stretch row, because the bring-in after the wake waits for moves in flight. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold, so the core fails the 1.6 V row of Vce in standby. Each of these is a row of `signoff/pending`.
