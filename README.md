@@ -20,8 +20,8 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-25 at 88ff585,
-at commit 88ff585. The Source column says where each figure comes from. Schematic figures are hand-written
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-25 at d10f6c7,
+at commit d10f6c7. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -58,11 +58,11 @@ Rows that the table shows as unmet or missing are listed with their reasons in `
 | Phase margin after normalisation | at least 45 | 58.399 | deg | tt | 58.399 | 58.399 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Phase margin in the high gear, worst over the corner's own normalisation error and the design's envelope of 0.87 to 1.13 | at least 45 | 48.868 | deg | tt | 48.868 | 48.868 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Cold start, band search included, to mean phase error under 100 ps over 16 reference cycles | at most 3 | 2.78 | us | ss_hot | 2.36 | 2.78 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.48667 | us | ff_cold | 0.42667 | 0.48667 | met | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock after a one-step ratio change, worst over all such changes | at most 1 | 0.43333 | us | ss_hot | 0.42 | 0.43333 | met | model (z-domain loop; time rows with the RTL under cocotb) |
 | Integrated jitter, 10 kHz to 75 MHz (estimate from simulated sensitivity, device noise and TDC quantisation) | at most 15 | 4.9789 | ps | ss_hot | 4.0733 | 4.9789 | met | model (z-domain loop; time rows with the RTL under cocotb) |
-| Relock from standby with kept codes | at most 300 | 326.67 | ns | ss_hot | 300 | 326.67 | missed (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
+| Relock from standby with kept codes | at most 300 | 320 | ns | ff_cold | 286.67 | 320 | missed (stretch) | model (z-domain loop; time rows with the RTL under cocotb) |
 | Failed cases of the logic bench, no-band case included | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Cases of the logic bench that ran and passed | at least 6 | 27 |  | tt | 27 | 27 | met | RTL in Icarus |
+| Cases of the logic bench that ran and passed | at least 6 | 29 |  | tt | 29 | 29 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed logic |
@@ -89,25 +89,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, in 55 minutes of wall time and 389 CPU-minutes on an otherwise idle 8-core machine, inside the 75-minute bound and past the 240 CPU-minutes. The whole-transistor loop run took 1,136 CPU-seconds for 11,362 time points at tt, against 1,357 for the same points in the run at 81534ec (68 minutes, 486 CPU-minutes) and 2,086 for 11,362 at 0365c8c (96 minutes, 735 CPU-minutes), so the same runs cost about 1.2 to 1.8 times as much from one machine to the next. The model bench's divider restart run now goes on for four div periods after the first div edge and took 111 CPU-seconds at tt, against 31 in the run at 81534ec. A second clean-clone run at 6867041, whose code is that of 88ff585 (only documents changed), took 78 minutes and 565 CPU-minutes on the same machine later the same day, past the 75-minute bound, with the whole-transistor loop run at 1,615 CPU-seconds for the same 11,362 points, so the machine ran about 1.4 times slower then. The CPU-minute miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below, at d10f6c7, ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, with exit 0, but it took 122 minutes of wall time and 840 CPU-minutes on an otherwise idle 8-core machine, past both the 75-minute bound and the 240 CPU-minutes. The machine ran about 1.9 times slower than in the run at 88ff585: the whole-transistor loop run took 2,170 CPU-seconds for the same 11,362 time points at tt, against 1,136 there. The run at 88ff585 (55 minutes, 389 CPU-minutes, the same benches but for the logic bench's two new cases of 64 cold starts) is the last one inside the 75-minute bound; a second run of that code at 6867041 took 78 minutes and 565 CPU-minutes on the same machine (1,615 CPU-seconds for the same loop run), and the same benches took 486 CPU-minutes in 68 minutes at 81534ec and 735 in 96 at 0365c8c on slower machines. The logic bench took 3.8 CPU-minutes here, against 1.1 at 88ff585. The misses stand in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-25 at 88ff585.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-25 at d10f6c7.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 33.1 | 33.6 | 44.9 | 40.1 |  | 151.8 |
-| divider | 20.3 | 20.9 | 23.6 | 26.8 |  | 91.6 |
-| model | 10.0 | 12.6 | 11.1 | 10.8 |  | 44.4 |
-| frontend | 9.4 | 9.7 | 10.9 | 12.3 |  | 42.4 |
-| buffer | 1.2 | 1.2 | 1.5 | 1.5 | 11.9 (16) | 17.4 |
-| dco | 3.1 | 4.1 | 3.8 | 4.4 |  | 15.4 |
-| tdc | 1.3 | 1.6 | 1.5 | 1.5 |  | 6.0 |
-| logic | 1.1 |  |  |  |  | 1.1 |
-| All benches | | | | | | 370.1 |
+| loop | 70.7 | 72.0 | 93.8 | 85.9 |  | 322.4 |
+| divider | 45.0 | 45.9 | 51.8 | 59.3 |  | 202.0 |
+| model | 20.1 | 28.1 | 25.2 | 24.8 |  | 98.3 |
+| frontend | 21.4 | 21.8 | 24.2 | 27.6 |  | 94.9 |
+| buffer | 2.9 | 3.4 | 3.6 | 3.2 | 25.6 (16) | 38.8 |
+| dco | 7.4 | 10.3 | 9.2 | 9.1 |  | 36.0 |
+| tdc | 1.8 | 2.5 | 2.3 | 2.3 |  | 8.9 |
+| logic | 3.8 |  |  |  |  | 3.8 |
+| All benches | | | | | | 805.0 |
 
-The whole `.ci/run` took 55 minutes of wall time and 389 CPU minutes of user time, against 240.
+The whole `.ci/run` took 122 minutes of wall time and 840 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:
