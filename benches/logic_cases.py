@@ -129,8 +129,9 @@ class Harness:
     def new_plant(self, parameters=None, divider_count=None, repeat=False, restart=None):
         """Power the plant up afresh, as at a cold start, with the last plant's seed if repeat is set.
 
-        restart, as (whole DCO cycles, fraction), places the first div edge after the restart that follows the band
-        search, the divider's second after power-up.
+        restart, as (whole DCO cycles, fraction), places the first div edge after each of the next eight restarts
+        that follow the band search; the restart that starts the search, the divider's first after power-up, is
+        drawn.
         """
         self.plants += 0 if repeat else 1
         self.plant = Plant(parameters or self.parameters, self.seed + self.plants)
