@@ -413,3 +413,9 @@ fine DAC. Finding 19 is fixed. The other three are open, with the attempts made 
      - serious
      - One-way sweeps judge by the largest P; an overshoot gives no drift bound.
      - Logic cases restart_delay_starts and restart_delay_low_bands.
+   * - 24
+     - The known limitations gave the late ratio-0 lock pin at ff_cold only for bands 0.3 % low; the
+       nominal plant misses too, with loss_of_lock set until lock rises.
+     - minor
+     - Datasheet and pending row name the corner and ratio.
+     - Logic case restart_delay_low_bands (listed miss).

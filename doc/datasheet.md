@@ -193,4 +193,4 @@ The model bench fits the DCO's fine gain and its bend from five codes of band 9 
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come late, past the cold-start limit in cold starts at ratio 0 (logic cases fast_tdc_corners and normalise_high_drift, listed misses): before G is measured the preset and the drift steps overshoot, and at ratio 0 the bring-in can only retard and judges a move only once it has reached the code, one move every third cycle. On the ff_cold plant with its bands 0.3 % low, 2 of 32 cold starts at ratio 0 raise the lock pin after the 450-cycle limit (logic case restart_delay_low_bands, listed miss): the band search ends after 295 cycles there, and the normalisation and the 200 ps that its move at ratio 0 leaves take the rest. Relock from standby took up to 320 ns (ff_cold) in the clean-clone .ci/run of 2026-12-25 at d10f6c7, past the 300 ns stretch row, because the bring-in after the wake waits for moves in flight. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold, so the core fails the 1.6 V row of Vce in standby. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come late, past the cold-start limit in cold starts at ratio 0 (logic cases fast_tdc_corners and normalise_high_drift, listed misses): before G is measured the preset and the drift steps overshoot, and at ratio 0 the bring-in can only retard and judges a move only once it has reached the code, one move every third cycle. At ff_cold and ratio 0 a cold start can raise the lock pin after the 450-cycle limit, although its phase has locked within 3 us, so loss_of_lock is set from the sequencer's time-out at 450 cycles until lock rises and clears it (one restart delay in 80 on the nominal ff_cold plant with one set of plant seeds, 2 of 32 with its bands 0.3 % low; logic case restart_delay_low_bands, listed miss): the band search ends after 295 cycles there, and the normalisation and the 200 ps that its move at ratio 0 leaves take the rest. Relock from standby took up to 320 ns (ff_cold) in the clean-clone .ci/run of 2026-12-25 at d10f6c7, past the 300 ns stretch row, because the bring-in after the wake waits for moves in flight. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold, so the core fails the 1.6 V row of Vce in standby. Each of these is a row of `signoff/pending`.
