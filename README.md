@@ -20,8 +20,8 @@ Ormsel is an all-digital PLL on IHP SG13G2 that clocks the forwarded-clock trans
 ## Results
 
 <!-- results:begin -->
-Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-25 at d10f6c7,
-at commit d10f6c7. The Source column says where each figure comes from. Schematic figures are hand-written
+Made by scripts/results.py from `signoff run` on signoff/ormsel.toml and signoff/frontend.toml, clean-clone .ci/run of 2026-12-26 at e6a3d95,
+at commit e6a3d95. The Source column says where each figure comes from. Schematic figures are hand-written
 transistor SPICE with junction areas and estimated wire loads, at the four corners of the locked limits; in
 every bench that holds the divider front end, that block is its extracted layout (capacitance only). Model
 figures come from the z-domain model with its parameters measured at the same corner in the same bench.
@@ -89,25 +89,25 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below, at d10f6c7, ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, with exit 0, but it took 122 minutes of wall time and 840 CPU-minutes on an otherwise idle 8-core machine, past both the 75-minute bound and the 240 CPU-minutes. The machine ran about 1.9 times slower than in the run at 88ff585: the whole-transistor loop run took 2,170 CPU-seconds for the same 11,362 time points at tt, against 1,136 there. The run at 88ff585 (55 minutes, 389 CPU-minutes, the same benches but for the logic bench's two new cases of 64 cold starts) is the last one inside the 75-minute bound; a second run of that code at 6867041 took 78 minutes and 565 CPU-minutes on the same machine (1,615 CPU-seconds for the same loop run), and the same benches took 486 CPU-minutes in 68 minutes at 81534ec and 735 in 96 at 0365c8c on slower machines. The logic bench took 3.8 CPU-minutes here, against 1.1 at 88ff585. The misses stand in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below, at e6a3d95, ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, with exit 0, in 55 minutes of wall time and 388 CPU-minutes on an otherwise idle 8-core machine: inside the 75-minute bound, and past the 240 CPU-minutes. Its whole-transistor loop run took 1,170 CPU-seconds for the 11,362 time points at tt, against 1,136 at 88ff585 (55 minutes, 389 CPU-minutes). The same benches took 840 CPU-minutes in 122 minutes at d10f6c7 on a machine about 1.9 times slower by that loop run (2,170 CPU-seconds), and the benches of 88ff585, which lack the logic bench's two cases of 64 cold starts, took 565 CPU-minutes in 78 minutes at 6867041, 486 in 68 at 81534ec and 735 in 96 at 0365c8c on slower machines; a CI run on a machine as slow as that of d10f6c7 may come close to CI's 120 minutes. The logic bench took 1.7 CPU-minutes here. The miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
-CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-25 at d10f6c7.
+CPU minutes of user time, read from each bench's log in clean-clone .ci/run of 2026-12-26 at e6a3d95.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | Other runs | Total |
 |---|---:|---:|---:|---:|---:|---:|
-| loop | 70.7 | 72.0 | 93.8 | 85.9 |  | 322.4 |
-| divider | 45.0 | 45.9 | 51.8 | 59.3 |  | 202.0 |
-| model | 20.1 | 28.1 | 25.2 | 24.8 |  | 98.3 |
-| frontend | 21.4 | 21.8 | 24.2 | 27.6 |  | 94.9 |
-| buffer | 2.9 | 3.4 | 3.6 | 3.2 | 25.6 (16) | 38.8 |
-| dco | 7.4 | 10.3 | 9.2 | 9.1 |  | 36.0 |
-| tdc | 1.8 | 2.5 | 2.3 | 2.3 |  | 8.9 |
-| logic | 3.8 |  |  |  |  | 3.8 |
-| All benches | | | | | | 805.0 |
+| loop | 33.9 | 34.2 | 44.9 | 41.0 |  | 154.0 |
+| divider | 20.2 | 20.8 | 23.4 | 26.7 |  | 91.1 |
+| model | 9.2 | 12.9 | 10.6 | 10.8 |  | 43.5 |
+| frontend | 9.3 | 9.5 | 10.9 | 12.3 |  | 42.0 |
+| buffer | 1.3 | 1.3 | 1.4 | 1.5 | 12.7 (16) | 18.2 |
+| dco | 3.4 | 4.3 | 4.1 | 4.1 |  | 15.9 |
+| tdc | 1.2 | 1.6 | 1.6 | 1.5 |  | 5.9 |
+| logic | 1.7 |  |  |  |  | 1.7 |
+| All benches | | | | | | 372.2 |
 
-The whole `.ci/run` took 122 minutes of wall time and 840 CPU minutes of user time, against 240.
+The whole `.ci/run` took 55 minutes of wall time and 388 CPU minutes of user time, against 240.
 <!-- cost:end -->
 
 While you design, run one bench at one corner, for example `signoff sim signoff/ormsel.toml divider --corner ss_hot`, which prints every figure of that bench. Longer sweeps are make targets and are not part of CI:

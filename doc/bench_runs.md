@@ -1,56 +1,56 @@
 # Cost of each simulator run
 
 <!-- made by scripts/bench_cost.py -->
-CPU seconds of user time and time points of each ngspice run, read from each bench's log in clean-clone .ci/run of 2026-12-25 at d10f6c7. Runs of one name in one bench run are summed, and the mismatch samples are summed in the last column.
+CPU seconds of user time and time points of each ngspice run, read from each bench's log in clean-clone .ci/run of 2026-12-26 at e6a3d95. Runs of one name in one bench run are summed, and the mismatch samples are summed in the last column.
 
 | Bench | Run | tt | ss_hot | ff_cold | ss_cold | Other runs |
 |---|---|---:|---:|---:|---:|---:|
-| buffer | buffer_240 | 29 s, 748 points | 32 s, 748 points | 33 s, 748 points | 29 s, 748 points | 354 s, 11968 points (16) |
-| buffer | buffer_285 | 29 s, 793 points | 31 s, 793 points | 37 s, 793 points | 32 s, 793 points |  |
-| buffer | buffer_bands | 53 s, 1476 points | 63 s, 1476 points | 68 s, 1476 points | 63 s, 1476 points | 703 s, 23616 points (16) |
-| buffer | buffer_fine0 | 63 s, 1882 points | 76 s, 1882 points | 81 s, 1882 points | 71 s, 1882 points | 468 s, 17120 points (16) |
-| dco | dco | 437 s, 9495 points | 594 s, 9419 points | 543 s, 9437 points | 538 s, 9421 points |  |
-| dco | dco_dnl | 2 s, 64 points | 9 s, 64 points | 1 s, 64 points | 1 s, 64 points |  |
-| dco | dco_op | 6 s, 1 points | 12 s, 1 points | 7 s, 1 points | 8 s, 1 points |  |
-| divider | divider_2200 | 989 s, 34204 points | 1043 s, 34204 points | 1125 s, 34204 points | 1322 s, 34204 points |  |
-| divider | divider_2650 | 834 s, 28470 points | 836 s, 28470 points | 948 s, 28470 points | 1072 s, 28470 points |  |
-| divider | divider_3100 | 721 s, 24402 points | 689 s, 24402 points | 831 s, 24402 points | 955 s, 24402 points |  |
-| divider | drive_bands | 55 s, 1476 points | 64 s, 1476 points | 72 s, 1476 points | 67 s, 1476 points |  |
-| divider | drive_fine0 | 98 s, 2694 points | 117 s, 2694 points | 125 s, 2694 points | 138 s, 2694 points |  |
-| frontend | divider_2200 | 433 s, 14574 points | 451 s, 14574 points | 490 s, 14574 points | 570 s, 14574 points |  |
-| frontend | divider_2650 | 381 s, 12175 points | 378 s, 12175 points | 411 s, 12175 points | 472 s, 12175 points |  |
-| frontend | divider_3100 | 311 s, 10472 points | 302 s, 10472 points | 352 s, 10472 points | 411 s, 10472 points |  |
-| frontend | drive_bands | 55 s, 1476 points | 61 s, 1476 points | 70 s, 1476 points | 66 s, 1476 points |  |
-| frontend | drive_fine0 | 101 s, 2694 points | 114 s, 2694 points | 124 s, 2694 points | 133 s, 2694 points |  |
-| loop | bias | 1 s, 2 points | 1 s, 2 points | 1 s, 2 points | 1 s, 2 points |  |
-| loop | blocks_dco | 146 s, 2776 points | 273 s, 2721 points | 180 s, 2798 points | 186 s, 2729 points |  |
-| loop | blocks_dco_op | 8 s, 1 points | 13 s, 1 points | 6 s, 1 points | 12 s, 1 points |  |
-| loop | fit470 |  | 65 s, 3857 points |  |  |  |
-| loop | fit484 | 75 s, 3857 points |  |  |  |  |
-| loop | fit511 | 67 s, 3857 points | 58 s, 3857 points |  | 74 s, 3857 points |  |
-| loop | fit512 | 59 s, 3857 points | 63 s, 3857 points |  | 78 s, 3857 points |  |
-| loop | fit534 |  | 58 s, 3857 points |  |  |  |
-| loop | fit544 |  |  |  | 80 s, 3857 points |  |
-| loop | fit548 | 63 s, 3857 points |  |  |  |  |
-| loop | fit594 |  |  | 83 s, 3857 points |  |  |
-| loop | fit608 |  |  |  | 76 s, 3857 points |  |
-| loop | fit639 |  |  | 77 s, 3857 points |  |  |
-| loop | fit640 |  |  | 84 s, 3857 points |  |  |
-| loop | fit658 |  |  | 84 s, 3857 points |  |  |
-| loop | lock_band | 73 s, 1351 points | 150 s, 1118 points | 97 s, 1660 points | 68 s, 1172 points |  |
-| loop | lock_band_op | 8 s, 1 points | 10 s, 1 points | 5 s, 1 points | 9 s, 1 points |  |
-| loop | path | 43 s, 255 points | 38 s, 255 points | 44 s, 255 points | 36 s, 255 points |  |
+| buffer | buffer_240 | 11 s, 748 points | 12 s, 748 points | 13 s, 748 points | 14 s, 748 points | 189 s, 11968 points (16) |
+| buffer | buffer_285 | 18 s, 793 points | 14 s, 793 points | 13 s, 793 points | 14 s, 793 points |  |
+| buffer | buffer_bands | 24 s, 1476 points | 22 s, 1476 points | 24 s, 1476 points | 24 s, 1476 points | 330 s, 23616 points (16) |
+| buffer | buffer_fine0 | 24 s, 1882 points | 32 s, 1882 points | 36 s, 1882 points | 34 s, 1882 points | 237 s, 17120 points (16) |
+| dco | dco | 198 s, 9495 points | 248 s, 9419 points | 242 s, 9437 points | 240 s, 9421 points |  |
+| dco | dco_dnl | 0 s, 64 points | 3 s, 64 points | 0 s, 64 points | 0 s, 64 points |  |
+| dco | dco_op | 4 s, 1 points | 7 s, 1 points | 4 s, 1 points | 4 s, 1 points |  |
+| divider | divider_2200 | 453 s, 34204 points | 476 s, 34204 points | 519 s, 34204 points | 601 s, 34204 points |  |
+| divider | divider_2650 | 378 s, 28470 points | 385 s, 28470 points | 442 s, 28470 points | 496 s, 28470 points |  |
+| divider | divider_3100 | 329 s, 24402 points | 327 s, 24402 points | 375 s, 24402 points | 437 s, 24402 points |  |
+| divider | drive_bands | 20 s, 1476 points | 22 s, 1476 points | 25 s, 1476 points | 23 s, 1476 points |  |
+| divider | drive_fine0 | 31 s, 2694 points | 34 s, 2694 points | 40 s, 2694 points | 44 s, 2694 points |  |
+| frontend | divider_2200 | 194 s, 14574 points | 203 s, 14574 points | 226 s, 14574 points | 264 s, 14574 points |  |
+| frontend | divider_2650 | 165 s, 12175 points | 167 s, 12175 points | 191 s, 12175 points | 217 s, 12175 points |  |
+| frontend | divider_3100 | 142 s, 10472 points | 140 s, 10472 points | 166 s, 10472 points | 190 s, 10472 points |  |
+| frontend | drive_bands | 21 s, 1476 points | 23 s, 1476 points | 27 s, 1476 points | 23 s, 1476 points |  |
+| frontend | drive_fine0 | 35 s, 2694 points | 35 s, 2694 points | 40 s, 2694 points | 45 s, 2694 points |  |
+| loop | bias | 0 s, 2 points | 1 s, 2 points | 0 s, 2 points | 1 s, 2 points |  |
+| loop | blocks_dco | 54 s, 2776 points | 94 s, 2721 points | 65 s, 2798 points | 64 s, 2729 points |  |
+| loop | blocks_dco_op | 3 s, 1 points | 7 s, 1 points | 3 s, 1 points | 5 s, 1 points |  |
+| loop | fit470 |  | 27 s, 3857 points |  |  |  |
+| loop | fit484 | 27 s, 3857 points |  |  |  |  |
+| loop | fit511 | 28 s, 3857 points | 28 s, 3857 points |  | 32 s, 3857 points |  |
+| loop | fit512 | 28 s, 3857 points | 25 s, 3857 points |  | 34 s, 3857 points |  |
+| loop | fit534 |  | 26 s, 3857 points |  |  |  |
+| loop | fit544 |  |  |  | 32 s, 3857 points |  |
+| loop | fit548 | 28 s, 3857 points |  |  |  |  |
+| loop | fit594 |  |  | 34 s, 3857 points |  |  |
+| loop | fit608 |  |  |  | 32 s, 3857 points |  |
+| loop | fit639 |  |  | 34 s, 3857 points |  |  |
+| loop | fit640 |  |  | 35 s, 3857 points |  |  |
+| loop | fit658 |  |  | 36 s, 3857 points |  |  |
+| loop | lock_band | 29 s, 1351 points | 65 s, 1118 points | 46 s, 1660 points | 33 s, 1172 points |  |
+| loop | lock_band_op | 3 s, 1 points | 6 s, 1 points | 2 s, 1 points | 4 s, 1 points |  |
+| loop | path | 23 s, 255 points | 23 s, 255 points | 23 s, 255 points | 21 s, 255 points |  |
 | loop | start | 0 s, 2373 points | 0 s, 2373 points | 0 s, 2373 points | 0 s, 2373 points |  |
-| loop | step | 1394 s, 82405 points | 1357 s, 81060 points | 1953 s, 84640 points | 1758 s, 81327 points |  |
-| loop | tdc | 129 s, 657 points | 159 s, 798 points | 140 s, 567 points | 166 s, 783 points |  |
-| loop | tran | 2170 s, 11362 points | 2074 s, 11255 points | 2872 s, 11778 points | 2606 s, 11291 points |  |
-| model | blocks_dco | 105 s, 2776 points | 197 s, 2721 points | 153 s, 2798 points | 151 s, 2729 points |  |
-| model | blocks_dco_op | 6 s, 1 points | 8 s, 1 points | 4 s, 1 points | 8 s, 1 points |  |
-| model | dco_dnl | 1 s, 64 points | 8 s, 64 points | 1 s, 64 points | 1 s, 64 points |  |
-| model | isf | 141 s, 5719 points | 164 s, 5719 points | 182 s, 5719 points | 190 s, 5719 points |  |
-| model | noise | 5 s, 117 points | 112 s, 117 points | 6 s, 117 points | 7 s, 117 points |  |
-| model | noise_op | 14 s, 3 points | 28 s, 3 points | 24 s, 3 points | 44 s, 3 points |  |
-| model | restart | 221 s, 3872 points | 329 s, 3872 points | 313 s, 3872 points | 287 s, 3872 points |  |
-| model | restart_op | 9 s, 1 points | 17 s, 1 points | 6 s, 1 points | 12 s, 1 points |  |
-| model | tdc | 117 s, 657 points | 160 s, 798 points | 128 s, 567 points | 152 s, 783 points |  |
-| tdc | tdc | 108 s, 816 points | 148 s, 873 points | 135 s, 766 points | 138 s, 865 points |  |
+| loop | step | 578 s, 82405 points | 542 s, 81060 points | 749 s, 84640 points | 674 s, 81327 points |  |
+| loop | tdc | 62 s, 657 points | 82 s, 798 points | 68 s, 567 points | 77 s, 783 points |  |
+| loop | tran | 1170 s, 11362 points | 1129 s, 11255 points | 1600 s, 11778 points | 1448 s, 11291 points |  |
+| model | blocks_dco | 59 s, 2776 points | 109 s, 2721 points | 79 s, 2798 points | 74 s, 2729 points |  |
+| model | blocks_dco_op | 3 s, 1 points | 6 s, 1 points | 2 s, 1 points | 5 s, 1 points |  |
+| model | dco_dnl | 1 s, 64 points | 4 s, 64 points | 0 s, 64 points | 0 s, 64 points |  |
+| model | isf | 61 s, 5719 points | 75 s, 5719 points | 78 s, 5719 points | 82 s, 5719 points |  |
+| model | noise | 4 s, 117 points | 52 s, 117 points | 3 s, 117 points | 4 s, 117 points |  |
+| model | noise_op | 7 s, 3 points | 9 s, 3 points | 9 s, 3 points | 14 s, 3 points |  |
+| model | restart | 102 s, 3872 points | 159 s, 3872 points | 123 s, 3872 points | 115 s, 3872 points |  |
+| model | restart_op | 5 s, 1 points | 7 s, 1 points | 3 s, 1 points | 5 s, 1 points |  |
+| model | tdc | 70 s, 657 points | 91 s, 798 points | 73 s, 567 points | 89 s, 783 points |  |
+| tdc | tdc | 72 s, 816 points | 93 s, 873 points | 96 s, 766 points | 91 s, 865 points |  |

@@ -175,7 +175,7 @@ reg_data is combinational from reference-domain registers.
 
 The logic reads the TDC code taken at one reference edge on the next, and the fine code moves just after the edge that follows, so the loop is G C(z) z^-2 / (z - 1) with C(z) = Kp + Ki z / (z - 1), plus the half-cycle hold of the fine code. The normaliser computes Kp = 0.1130 / G and Ki = 0.003403 / G (the parameters KP_NORMALISED = 7406 and KI_NORMALISED = 223 in Q0.16) as 8-bit mantissas with shifts, so the loop gains do not depend on the corner's TDC step or fine gain. The design values P = 37 steps and G = 0.072 are the reset values and come from the built blocks at tt.
 
-| Figure (model bench at tt in the clean-clone .ci/run of 2026-12-25 at d10f6c7, model) | Value | Limit |
+| Figure (model bench at tt in the clean-clone .ci/run of 2026-12-26 at e6a3d95, model) | Value | Limit |
 |---|---|---|
 | Closed-loop -3 dB bandwidth, worst of normalisation errors 0.87 and 1.13 and the scales met (0.97 to 1.04) | 5.85 MHz | 4 to 6 MHz |
 | Phase margin, same scales | 58.4 deg | at least 45 |
@@ -189,8 +189,8 @@ The jitter is an estimate from the DCO's simulated impulse sensitivity (charge k
 
 The loop bench closes the loop twice at each corner. The step run holds the DCO with its bias and driver load as transistors and the RTL preset in tracking in the normal gear, with the P and G that the corner's blocks give. A bench module counts the DCO's own edges as the divider and turns each pair of edges into the code of the corner's transistor TDC, from every tap's threshold and the settling time that the TDC's short sweep measures in the same bench, because the transistor divider and TDC would cost too much over the run's hundred cycles. The band in use is fitted in the same deck from four runs with held codes, two of them across the fine DAC's nearest carry, and once the loop rests a +200 ps step moves the reference edges. The run lasts 80 comparisons after the step at every corner, 1.5 times the slowest settling of the model on the design plant (52.8 cycles at ss_hot in the loop bench of an unfinished clean-clone run at fc22a2c, 51.7 in the run at 0365c8c). The model is then put in the run's state at the step: its band is scaled so that the codes applied before the step give the run's own phase drift, its filter takes the TDC codes that the logic took (it gives back the codes that the run applied), and from the step on it closes on its own plant. Settling is the time after which the error stays within 10 % of the step for at least 8 cycles, the overshoot is compared relative to the simulated one, and the settled error is the mean magnitude of the error over the last 16 comparisons, with the largest magnitude there printed beside it (loop.settled_error_max_ps). The rows that name the settling run come from this run. The whole-loop run holds every analog block as transistors, starts in lock with the first div edge about 88 ps late and runs ten reference cycles. Both runs start the RTL with PRESET_TRACK = 1, which leaves reset as from standby with the measured P and G kept.
 
-The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant. At every lock the logic records the G in use, and the bench takes the scale of the plant's local G over it. Bandwidth, both margins and jitter are judged at the worst of the scales met and of normalisation errors of 0.87 and 1.13. The loop keeps its bandwidth inside 4 to 6 MHz for scales from 0.85 to 1.15 (model/loop.py at the normalised gains), and the logic bench holds every measured G within 10 % of the plant's local G, which leaves 5 % for the gain to change between the code where G is measured and the codes the loop then works at. The bench also measures the divider's restart on transistors at each corner, with the kit flip-flop on div_sync, the extracted front end, the counter and the TDC's input stages, and the plant places its first div edge after every release by that delay plus 4 to 7 whole DCO cycles and a fraction of one, so the time rows include the bring-in. The same run goes on for four div periods with ratio 1 on the pins, and two kit flip-flops clocked from div write ratio 3 just after the second div edge. It counted 16, 17, 19 and 19 DCO cycles in those periods at all four corners in the clean-clone .ci/run of 2026-12-25 at d10f6c7, and the model's divider, run over the same times, must count the same. The logic cases that the bench runs on the corner's plant include a band walk, whose lock adds its scale to the others.
+The model bench fits the DCO's fine gain and its bend from five codes of band 9 at each corner and runs the logic on that plant. At every lock the logic records the G in use, and the bench takes the scale of the plant's local G over it. Bandwidth, both margins and jitter are judged at the worst of the scales met and of normalisation errors of 0.87 and 1.13. The loop keeps its bandwidth inside 4 to 6 MHz for scales from 0.85 to 1.15 (model/loop.py at the normalised gains), and the logic bench holds every measured G within 10 % of the plant's local G, which leaves 5 % for the gain to change between the code where G is measured and the codes the loop then works at. The bench also measures the divider's restart on transistors at each corner, with the kit flip-flop on div_sync, the extracted front end, the counter and the TDC's input stages, and the plant places its first div edge after every release by that delay plus 4 to 7 whole DCO cycles and a fraction of one, so the time rows include the bring-in. The same run goes on for four div periods with ratio 1 on the pins, and two kit flip-flops clocked from div write ratio 3 just after the second div edge. It counted 16, 17, 19 and 19 DCO cycles in those periods at all four corners in the clean-clone .ci/run of 2026-12-26 at e6a3d95, and the model's divider, run over the same times, must count the same. The logic cases that the bench runs on the corner's plant include a band walk, whose lock adds its scale to the others.
 
 ## Known limitations
 
-The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come late, past the cold-start limit in cold starts at ratio 0 (logic cases fast_tdc_corners and normalise_high_drift, listed misses): before G is measured the preset and the drift steps overshoot, and at ratio 0 the bring-in can only retard and judges a move only once it has reached the code, one move every third cycle. At ff_cold and ratio 0 a cold start can raise the lock pin after the 450-cycle limit, although its phase has locked within 3 us, so loss_of_lock is set from the sequencer's time-out at 450 cycles until lock rises and clears it (one restart delay in 80 on the nominal ff_cold plant with one set of plant seeds, 2 of 32 with its bands 0.3 % low; logic case restart_delay_low_bands, listed miss): the band search ends after 295 cycles there, and the normalisation and the 200 ps that its move at ratio 0 leaves take the rest. Relock from standby took up to 320 ns (ff_cold) in the clean-clone .ci/run of 2026-12-25 at d10f6c7, past the 300 ns stretch row, because the bring-in after the wake waits for moves in flight. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold, so the core fails the 1.6 V row of Vce in standby. Each of these is a row of `signoff/pending`.
+The routed logic and the fractional mode are not built yet. At ss_hot the fine DAC steps by +1.69 to +1.77 LSB at its carries while the ring oscillates (schematic DCO with the extracted front end, staircases of held codes in the dco bench's deck, made outside the benches), mostly because each unit source that is switched on loads the bias line with its base current. The fine_dnl row, which holds the DAC's vb with an ideal source, does not see it, and neither do the carry steps that the model bench takes from the same DC currents. `make fine-carry` measures the oscillating step at every carry of the two lock bands at one corner, at too high a cost for CI. The step run's model is still fitted on the run it judges. The bandwidth, phase margin and jitter are still judged at the design's normalisation errors of 0.87 and 1.13 whenever those outrank the corner's own scales, and without the TDC's local step near zero. With G at 1.9 times the design value and a 7 ps TDC step, the lock pin can come late, past the cold-start limit in cold starts at ratio 0 (logic cases fast_tdc_corners and normalise_high_drift, listed misses): before G is measured the preset and the drift steps overshoot, and at ratio 0 the bring-in can only retard and judges a move only once it has reached the code, one move every third cycle. At ff_cold and ratio 0 a cold start can raise the lock pin after the 450-cycle limit, although its phase has locked within 3 us, so loss_of_lock is set from the sequencer's time-out at 450 cycles until lock rises and clears it (one restart delay in 80 on the nominal ff_cold plant with one set of plant seeds, 2 of 32 with its bands 0.3 % low; logic case restart_delay_low_bands, listed miss): the band search ends after 295 cycles there, and the normalisation and the 200 ps that its move at ratio 0 leaves take the rest. Relock from standby took up to 320 ns (ff_cold) in the clean-clone .ci/run of 2026-12-26 at e6a3d95, past the 300 ns stretch row, because the bring-in after the wake waits for moves in flight. In standby the unit current sources have their bases at vss and their collectors pulled towards vcc, which puts up to 2.6 V across them at ff_cold, so the core fails the 1.6 V row of Vce in standby. Each of these is a row of `signoff/pending`.

@@ -184,4 +184,4 @@ Each failure met while the design was built, with its cause and the fix that was
 - **A wall-clock time-out failed CI on a busy machine.** spicerun.run stopped any ngspice run after 30 minutes of wall time, the TDC's session after 10 and the DCO's operating point after 1.5. In a clean-clone run at fe1fd3e on a machine that also ran other simulations, the divider's 2.2 GHz run at ss_cold, about 25 minutes alone, passed its 30 minutes and failed the run. No run has a time-out of its own now. Each is bounded by its counts (cycles, time points and ngspice's iteration limits), and signoff's minutes key guards each bench.
 - **One configuration waited for the other.** `make check` ran signoff/frontend.toml first, on 4 of the 8 cores for 28 minutes, before signoff/ormsel.toml began. The two configurations now run side by side, each with its own log.
 - **CPU time depends on the load.** The divider bench at tt took 14.9 CPU-minutes alone on this machine (5 ngspice runs, 91,000 time points) and 42.0 in the clean-clone CI run at eaf4f4f, with every core busy. A bench's CPU minutes are therefore compared only between runs under the same load, and each ngspice run now logs its own CPU seconds and time points, so that the bench-cost table can tell a costlier run from a busier machine. The clean-clone run at 7fe0ead took 403 CPU-minutes in 60 minutes of wall time. Its loop runs took the same time points as at 04cf091 and 13 to 21 % more CPU seconds, and the blocks' DCO run took about 2,750 time points instead of 1,650 for the five codes of the bend fit.
-- **CI past 75 minutes on a slower machine (open).** The clean-clone run at 0365c8c took 96 minutes and 735 CPU-minutes on an otherwise idle 8-core machine, and CI's own run of the previous submission, with the benches of 1b0da13, took 83 minutes, where 1b0da13 had taken 54 minutes and 347 CPU-minutes. The time points of each run are those of 1b0da13 within the fixed step record, and the CPU seconds about twice as many. On the machine of the run at 0365c8c the tdc bench at tt took 108 CPU-seconds alone, 124 with eight copies at once and 130 with sixteen, against 72 on the earlier machine, so the machine is about 1.5 times slower and sharing the cores adds 15 to 21 %. The 75 minutes can therefore only be held on such a machine by the 240 CPU-minutes of ci_cost. The clean-clone run at 81534ec, with the fine DAC's fault added, took 68 minutes and 486 CPU-minutes on this session's machine, where the whole-transistor loop run at tt took 1,357 CPU-seconds for the same 11,362 time points. The clean-clone run at d10f6c7 took 122 minutes and 840 CPU-minutes with exit 0, its whole-transistor loop run 2,170 CPU-seconds for the same 11,362 points that took 1,136 at 88ff585 (55 minutes), so the machine ran about 1.9 times slower; the benches are those of 88ff585 but for 64 more cold starts in the logic bench (3.8 against 1.1 CPU-minutes).
+- **CI past 75 minutes on a slower machine (open).** The clean-clone run at 0365c8c took 96 minutes and 735 CPU-minutes on an otherwise idle 8-core machine, and CI's own run of the previous submission, with the benches of 1b0da13, took 83 minutes, where 1b0da13 had taken 54 minutes and 347 CPU-minutes. The time points of each run are those of 1b0da13 within the fixed step record, and the CPU seconds about twice as many. On the machine of the run at 0365c8c the tdc bench at tt took 108 CPU-seconds alone, 124 with eight copies at once and 130 with sixteen, against 72 on the earlier machine, so the machine is about 1.5 times slower and sharing the cores adds 15 to 21 %. The 75 minutes can therefore only be held on such a machine by the 240 CPU-minutes of ci_cost. The clean-clone run at 81534ec, with the fine DAC's fault added, took 68 minutes and 486 CPU-minutes on this session's machine, where the whole-transistor loop run at tt took 1,357 CPU-seconds for the same 11,362 time points. The clean-clone run at d10f6c7 took 122 minutes and 840 CPU-minutes with exit 0, its whole-transistor loop run 2,170 CPU-seconds for the same 11,362 points that took 1,136 at 88ff585 (55 minutes), so the machine ran about 1.9 times slower; the benches are those of 88ff585 but for 64 more cold starts in the logic bench (3.8 against 1.1 CPU-minutes). The same benches took 55 minutes and 388 CPU-minutes at e6a3d95, with 1,170 CPU-seconds for that loop run.
