@@ -31,7 +31,7 @@ Each failure met while the design was built, with its cause and the fix that was
 - **Time-out beside a lock.** A lock that rose on the edge at which a relock's budget ran out left lock and loss of lock both high, because the time-out was set on that edge and raised loss of lock on the next, and register 9 kept 0. The lock detector now passes its rising lock to the sequencer, which raises no time-out on that edge and times the relock on the next (logic case lock_at_budget_end, register 9 reads 150).
 - **Ratio-0 sweep past the far end before P was measured.** Until the first normalisation the bring-in judged half a period by the reset P of 37 steps, while P is 55 steps at ratio 0 at ff_cold. A sweep that can only retard moved again from a code of -20 steps (-151 ps) and put the phase past the far end of the span, where M cannot take it back. In the failing starts of the logic case restart_delay_low_bands at 0812956 the divider was then restarted twice into the same overshoot before the fine code was stepped by the 24-step bound taken from a saturated code, about 40 cycles late; on a DCO that is nearly on frequency that bound is a drift that is not there. Until P is measured a one-way sweep now judges by 59 steps, the largest P that the normaliser's move target allows, so none of its moves can leave the span. A bring-in that still ends past the far end right after its own move from a code inside the span is flagged, and no drift bound is taken from the saturated codes after it. Where M cannot reach the phase, a phase that leaves the span on the edge after a bring-in has its drift bounded from the bring-in's last code instead of a divider restart, and one that leaves slowly after a measured drift step (under 4 steps a cycle) is closed on. The logic case restart_delay_low_bands (ff_cold plant with its bands 0.3 % low, 32 restart delays at ratio 0) missed 3 starts at 0812956, 2 of them with the overshoot; it now misses 2, neither with an overshoot, and stays a listed miss (next entry). Cold starts over 32 restart delays at ratio 0 on the nominal ff_cold plant (restart_delay_starts), and over 16 at ratios 1 to 3 at ff_cold and every ratio at ss_hot (scratch scan, not kept), all locked within the budget. Tries that did not stay, each from 0812956 with the logic cases run through benches/logicsim.run from a scratch script: the 59-step judgment and the overshoot flag alone missed 35 of 240 cold starts at ratio 0 on the model bench's ff_cold plant with its bands scaled by 0.997 to 1.002 (52 at 0812956), and 1 of 80 restart delays on the logic bench's ff_cold plant, which passed at 0812956; adding the bound from the bring-in's last code brought the 240 to 25 and left the 1 of 80; judging by a bound of 64 steps, so that no move is made from a code inside the span before P is measured, missed the same 1 of 80. The kept design adds the close after a slow measured drift step: that start then locks its true phase after 366 cycles, but its normalisation takes 57 cycles and the lock pin still comes after 450 (next entry); with another set of plant seeds all 80 restart delays lock, the last lock pin at 449 cycles. In the fast_tdc_corners listed miss the run of cold starts at ratio 0 on the ss_hot-like plant, which had passed at 0812956 with its lock pin at 447 cycles, now misses: the sweep no longer moves from code 3, and the measured drift step that follows uses the design G against 1.9 times it, reverses the drift, and the retard-only sweep cannot catch the phase.
 - **Lock pin late at ratio 0 on shifted ff_cold bands (open).** On the logic bench's ff_cold plant with its bands scaled by 0.998, 1.001 or 1.002, 25 of 96 cold starts at ratio 0 still raise the lock pin after the 450-cycle limit (none at 0.997, 0.999 or 1.0; 48 of 192 at 0812956 over the six scales; scratch scan over 4 to 8 restart cycles, not kept). The band search ends after about 295 cycles there; acquisition takes 50 to 110, the normalisation 30 to 57, and its move at ratio 0 leaves the phase about 200 ps late for the loop to pull back before the lock window fills. On the nominal bands one start of 80 misses in the same way (entry above). Three attempts are recorded in the entry above. A faster approach in the normalisation or a band search that needs fewer than five windows at band 0 would give the margin; neither is built.
-- **Late lock pin given for shifted bands only.** The datasheet's known limitations and the pending row gave the late lock pin at ratio 0 only for the ff_cold plant with its bands 0.3 % low, so a reader took the ff_cold corner itself to raise the pin within 450 cycles. One restart delay in 80 on the nominal ff_cold plant misses too (entry above), and in such a start the sequencer's time-out at 450 cycles sets loss_of_lock until lock rises and clears it. Both documents now name the corner and the ratio.
+- **Late lock pin given for shifted bands only.** The datasheet's known limitations and the pending row gave the late lock pin at ratio 0 only for the ff_cold plant with its bands 0.3 % low, so they read as if the ff_cold corner itself raised the pin within 450 cycles. One restart delay in 80 on the nominal ff_cold plant misses too (entry above), and in such a start the sequencer's time-out at 450 cycles sets loss_of_lock until lock rises and clears it. Both documents now name the corner and the ratio.
 - **Gains of the model and the logic apart.** The logic's defaults (Kp G 7340, Ki G 216 in Q0.16) differed from the model's (7406, 223). Both use 7406 and 223.
 - **Lock pin ahead of the true phase.** At ss_hot and ss_cold the lock pin rose while the true mean error was still above 100 ps, because the TDC's offset (up to 16 ps) and half-step rounding made the codes read low. Lock is judged at 75 ps of code error.
 - **Lock while the integrator was pinned.** After a ratio change the fine code sat at 1023 when lock rose, and the band walk that followed threw the phase out by 450 ps. Lock is withheld while the integrator sits at either end.
