@@ -89,7 +89,7 @@ Two commands do all the set-up on a fresh machine:
 
 ### Bench cost
 
-CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below, at e6a3d95, ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, with exit 0, in 55 minutes of wall time and 388 CPU-minutes on an otherwise idle 8-core machine: inside the 75-minute bound, and past the 240 CPU-minutes. Its whole-transistor loop run took 1,170 CPU-seconds for the 11,362 time points at tt, against 1,136 at 88ff585 (55 minutes, 389 CPU-minutes). The same benches took 840 CPU-minutes in 122 minutes at d10f6c7 on a machine about 1.9 times slower by that loop run (2,170 CPU-seconds), and the benches of 88ff585, which lack the logic bench's two cases of 64 cold starts, took 565 CPU-minutes in 78 minutes at 6867041, 486 in 68 at 81534ec and 735 in 96 at 0365c8c on slower machines; a CI run on a machine as slow as that of d10f6c7 may come close to CI's 120 minutes. The logic bench took 1.7 CPU-minutes here. The miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
+CI's aim is 240 CPU-minutes of user time for the whole `.ci/run`, which would fit CI's 120 minutes on a 2-core machine, and the whole run must end within 75 minutes on an idle 8-core machine. The run below, at e6a3d95, ended in SIGNOFF OPEN for signoff/ormsel.toml (every failure is on the pending list) and SIGNOFF PASS for signoff/frontend.toml, with exit 0, in 55 minutes of wall time and 388 CPU-minutes on an otherwise idle 8-core machine: inside the 75-minute bound, and past the 240 CPU-minutes. Its whole-transistor loop run took 1,170 CPU-seconds for the 11,362 time points at tt, against 1,136 at 88ff585 (55 minutes, 389 CPU-minutes). The same benches took 840 CPU-minutes in 122 minutes at d10f6c7 on a machine about 1.9 times slower by that loop run (2,170 CPU-seconds), and the benches of 88ff585, which lack the logic bench's two cases of 64 cold starts, took 565 CPU-minutes in 78 minutes at 6867041, 486 in 68 at 81534ec and 735 in 96 at 0365c8c on slower machines; on a machine as slow as that of d10f6c7 a CI run can pass CI's 120 minutes. The logic bench took 1.7 CPU-minutes here. The miss stands in `signoff/pending` (row ci_cost). The two configurations run side by side, and no bench stops a run on wall time of its own. `doc/bench_runs.md`, made by the same script from the same logs, lists every ngspice run of every bench with its CPU seconds and time points.
 
 <!-- cost:begin -->
 <!-- made by scripts/bench_cost.py -->
